@@ -1,0 +1,93 @@
+Ring oscillator and bias generator, every band at the window's ends and middle
+
+Vdd vdd 0 {vdd}
+
+* bias, powered up through a kit inverter
+Vpd pdsrc 0 {vdd}
+Xpd pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen
+XMcp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* band code through kit inverters; the control block writes the inverted bits
+Vb0 b0src 0 0
+Vb1 b1src 0 0
+Vb2 b2src 0 0
+Xb0 b0src 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+Xb1 b1src 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+Xb2 b2src 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+
+* vctrl held by a weak source against the loop filter, as by an idle pump
+Vctrl vset 0 0.9
+XRset vset vctrl 0 sky130_fd_pr__res_xhigh_po w=1.41 l=67.6
+Xfilter vctrl 0 loop_filter
+
+* ring on its own supply branch for the power figure
+Vring vdd vdd_ring 0
+Xdut vctrl band0 band1 band2 ibias_ring ring vdd_ring 0 ring_vco
+
+* prescaler clock input with its rail, the counters' clock behind it
+Xcomp iref_comp vddp vdd 0 compensator
+Xmc vdd 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
+Xpre ring mc pout vddp vdd 0 prescaler45
+Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
+
+* divide2 clock input (one clocked pair) and wire, estimated until that block exists
+Cdivide ring 0 10f
+
+* The ring starts from its metastable operating point and would sit there for
+* tens of nanoseconds, so we start it with one node low.
+.ic v(xdut.x1)=0
+
+.save v(ring) v(vctrl) i(Vring)
+.options method=trap
+
+.control
+let vsupply = @Vdd[dc]
+let half = vsupply / 2
+let points = vector(3)
+let points[0] = 0.45
+let points[1] = vsupply / 2
+let points[2] = vsupply - 0.45
+echo "band point vctrl_v freq_mhz freq_late_mhz swing_v power_mw vdd_v" > ring_table.txt
+
+* two windows of four periods, after 36 ns for the band bias to settle
+let band = 0
+while band lt 8
+  let bit0 = band - 2 * floor(band / 2)
+  let bit1 = floor(band / 2) - 2 * floor(band / 4)
+  let bit2 = floor(band / 4)
+  alter Vb0 dc = vsupply * (1 - bit0)
+  alter Vb1 dc = vsupply * (1 - bit1)
+  alter Vb2 dc = vsupply * (1 - bit2)
+  let point = 0
+  while point lt 3
+    let vset = points[point]
+    alter Vctrl dc = vset
+    let step = band lt 4 ? 20e-12 : 12e-12
+    tran $&step 66n
+
+    * a failed measure keeps its old value, so each is cleared first
+    let early = 0
+    let late = 0
+    let high = 0
+    let low = 0
+    let current = 0
+    meas tran early trig v(ring) val=$&half td=36n rise=1 targ v(ring) val=$&half td=36n rise=5 > /dev/null
+    meas tran late trig v(ring) val=$&half td=48n rise=1 targ v(ring) val=$&half td=48n rise=5 > /dev/null
+    meas tran high max v(ring) from=36n to=66n > /dev/null
+    meas tran low min v(ring) from=36n to=66n > /dev/null
+    meas tran current avg i(Vring) from=36n to=66n > /dev/null
+    let vctrl_now = v(vctrl)[length(v(vctrl)) - 1]
+    let freq = early gt 0 ? 4e-6 / early : 0
+    let freq_late = late gt 0 ? 4e-6 / late : 0
+    let swing = high - low
+    let power = current * vsupply * 1e3
+    echo "$&band $&point $&vctrl_now $&freq $&freq_late $&swing $&power $&vsupply" >> ring_table.txt
+    destroy $curplot
+    let point = point + 1
+  end
+  let band = band + 1
+end
+.endc
+
+.end

@@ -1,0 +1,50 @@
+# Sampling-clock PLL for a 10-bit pipeline ADC, SKY130
+
+This IP turns a 50 MHz reference into a 300 to 475 MHz sampling clock for a 10-bit pipeline ADC, at 1.8 V from -40 to 125 C. It is an integer-N charge-pump PLL. A three-stage current-starved ring runs at twice the output frequency (600 to 950 MHz) in one of eight current bands, and a TSPC divide-by-2 makes the 50% output that a tapered buffer drives into the ADC's 300 fF sampling load. The feedback divider is pulse-swallow (N = 4P + S = 12 to 19) around a dual-modulus 4/5 E-TSPC prescaler. The prescaler runs from its own rail, vddp, which a compensator sets from NMOS and PMOS threshold replicas fed by a constant-gm current, so that the prescaler draws just enough current at each corner.
+
+```
+             up/dn            vctrl                    ring 600-950 MHz
+ ref ──►[pfd]──►[charge_pump]──┬──►[ring_vco]──┬──►[divide2]──►[clock_buffer]──► out 300-475 MHz
+ 50 MHz   ▲          ▲     [loop_filter]  ▲ band│                                  (300 fF)
+          │          │ hold               │     ▼
+          │ fb  [program_counter]◄──[prescaler45]◄── vddp ──[compensator]◄──[bias_gen]
+          └─────────[swallow_counter]──mc──►                                  (all bias currents)
+```
+
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `spice/`, and `spice/pll.spice` wires them. The counters and the PFD's flip-flops are kit standard cells, simulated from netlists that `kit/extract.sh` extracts from the kit's own layouts, so that they carry junction areas and wiring capacitance. The SystemVerilog logic, the real-number model, the noise budget, the C bring-up and the layouts are not built yet; `signoff/pending` lists them.
+
+## Results
+
+Figures are from the schematics (no block is drawn yet), printed by the benches in `benches/`.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Phase error after a 0.5 ns step, N = 19 (ps) | at most 50 | RESULT_LOCK | not run to lock | not run to lock | loop bench, transistors, schematic |
+| Reference cycles with a wrong count | 0 | RESULT_COUNT | | | loop bench, schematic |
+| Power in lock at 475 MHz into 300 fF (mW) | at most 20 | RESULT_POWER | | | loop bench, schematic |
+| Lowest frequency, band 0 (MHz) | at most 600 | 384 | 356 | 407 | ring bench, schematic |
+| Highest frequency, band 7 (MHz) | at least 950 | 1298 | 1035 | 1582 | ring bench, schematic |
+| Worst overlap of adjacent bands (%) | at least 10 | 37.1 | 26.8 | 44.1 | ring bench, schematic |
+| Divider miscounts, N = 12 to 19 | 0 | RESULT_MISCOUNT | | | divider bench, schematic |
+| Output duty cycle (%) | 48.5 to 51.5 | 50.11 | 50.07 | 49.82 | duty bench, schematic |
+| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.83 to 50.36 | 49.68 to 50.44 | 49.63 to 50.00 | duty bench, schematic |
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, the SKY130 PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+
+On a fresh machine, set up and run the main job, the whole transistor loop at the typical corner:
+
+```
+make setup kit && signoff sim signoff/pll.toml loop --corner tt
+```
+
+and pass the tests:
+
+```
+python3 -m pytest -q tests
+```
+
+`make ring` (or `prescaler`, `divider`, `duty`, `pump`, `loop`) runs one bench at `CORNER=tt`, `ss` or `ff`, and `.ci/run` does what CI does: the tests, then `signoff run` on every configuration in `signoff/`, then the pending list. `make plots` redraws the figures in `doc/plots/` from the runs left in `build/`.
+
+RUN_TIMES

@@ -1,0 +1,75 @@
+# Design failures
+
+Each entry is something that did not work on the way to the first closed loop, with its cause and the fix. Figures are schematic.
+
+## Loop
+
+**Behavioural loop started 9 ns off.** The first behavioural deck let the divider start from a count of zero, so its first feedback edge came at 0.5 ns, 9 ns ahead of the reference. The loop then settled from a 9 ns error and still showed 66 ps after 1.7 us. Fix: the reference is timed from the first feedback edge, so the loop starts from the intended 0.5 ns step. The behavioural deck presets the divider's count, and the transistor bench finds the first feedback edge in a short run with the reference held low.
+
+## bias_gen and ring_vco
+
+**Standard-threshold starved inverters.** With the PMOS threshold near 1 V the starving devices had no headroom at 1.71 V, and the frequency rose only as the square root of the current. Fix: lvt inverters.
+
+**Ring summing diode left the V-to-I in triode.** A standard PMOS diode sat 0.6 V below vdd, leaving the offset and vctrl NMOS devices with almost no drain voltage. Fix: an lvt diode and mirror. The pump reference in bias_gen had the same fault, where a standard PMOS diode stacked on a gate-source voltage needed more than 1.8 V. Same fix.
+
+**Start-up overshoot.** The start-up's sense node sat at 0.65 V and kept injecting current into the core, and the first fixed version overshot the outputs by 3x. Fix: a 4/1 um sense NMOS, a 20 um long pull-up and a 2 um long injector.
+
+**iref_comp 10% low.** Its output device was 4 um long against a 2 um core device. Fix: the core's own device size.
+
+**Fine share moved with the resistor corner.** With the offset current taken from a constant-gm mirror and the fine current from vctrl over xhigh_po, kappa spread from 0.125 to 0.40 per volt. Fix: the offset is a gate-source voltage over the same resistor type.
+
+**False DC solution.** The xhigh_po model's resistance turns negative a few hundred volts up, and with an initial condition on the ring the solver put a resistor node at 48.6 kV, so the ring ran at 60 MHz. Fix: a PMOS junction clamp to vdd on every resistor node that has no other DC path. The compensator's Miller resistor later gave the same out-of-range error during the DC solution at ss, and got the same clamp.
+
+**Control-language comparisons.** In ngspice's control language `<` and `>` are file redirections, which broke the bench's loops. Fix: `lt` and `gt`.
+
+**Faster when cold.** Charge stored under 280 um wide starving devices made band 0 run at 657 MHz at tt and -40 C, over the 600 MHz limit, and at ss and -40 C the frequency fell as vctrl rose. Fix: starving devices of half the width, a DAC offset of 4 units and a larger fine share.
+
+**Starving devices next to the output.** Tried and dropped, because the ring became switch-limited at 189 to 330 MHz.
+
+## Prescaler, compensator and counters
+
+**Prescaler divided by 6 at 1.2 GHz.** vddp at 1.1 V was below vtn + |vtp| (about 1.19 V at tt), and the path from q2 back into the first flip-flop had three PMOS devices in series plus an inverter. Fix: the inverter moved ahead of the second flip-flop, the OR split over two input latches with an AND in the n stage, and vddp raised to about 1.3 V. At ff with vddp at 1.26 V the limit rose from about 1.4 to 1.9 GHz.
+
+**Three inverting TSPC flip-flops cannot count 4/5.** The two flip-flop loop needs an odd number of inversions. Fix: one static inverter in the loop.
+
+**Replica stack too high.** With standard devices at 10 uA the stack needs 1.8 to 1.9 V before vddp orders ss > tt > ff, far above the reference's headroom. Fix: an lvt PMOS and an NMOS at high current density, giving 1.35 V at tt, 1.38 V at ss and 1.32 V at ff.
+
+**Regulator sagged at start-up.** Standard PMOS loads left the amplifier's input pair in triode, and with the pass device off at DC vddp sagged to 1.11 V for 30 ns. Fix: lvt loads, a 10 uA bleed, a long input pair and a smaller Miller capacitor. The regulator then undershot when the load fell, which a 60 kOhm resistor in series with the Miller capacitor cured.
+
+**fb period one cycle long at the end of the divider run.** fb trails the clock, so the last run lost its final edge and counted one miscount at N = 19. Fix: one more period at the end of the bench's plan.
+
+**Divider bench took 30 minutes a corner.** Almost all of it is the kit cells' transistors. Fix: five fb periods at 1.2 GHz and three at N x 50 MHz, with one period skipped only after P and S change, about 20 minutes a corner.
+
+## PFD, charge pump and loop filter
+
+**Multi-finger ratio error.** A 7-finger source carried 1.8% more current per unit than a single finger, for 2.1% mismatch at ss. Fix: repeated units.
+
+**Mismatch doubled in the sample runs.** Without the kit's mult parameter equal to m, the mismatch model gives an m-fold device the spread of one unit. Fix: mult equal to m.
+
+**No headroom with standard PMOS sources.** No amplifier output level suited both halves of the replica loop over the window. Fix: lvt sources, and the amplifier split into an NMOS half driving vbp and a PMOS half driving a trim diode.
+
+**Output pass gate dropped 156 mV.** A standard-threshold pass gate in the output path was 4.5 kOhm at mid-rail. Fix: lvt pass gates. The hold switch had the same fault, leaving vctrl 65 mV short of vhold after 100 ns; a wider lvt gate brought that to 9.5 mV.
+
+**PMOS cascode in triode.** The cascode bias diode (W = 1, L = 4) set too low a gate voltage, so the cascode left saturation at the window top at ss and Iup fell 1%. Fix: W = 1, L = 1 and wider PMOS units, now 0.05%.
+
+**Up to 2.7 fC of net charge a cycle.** Both steering switches were off during each crossover and the complement path (a pass gate) was skewed against the true path (an inverter), so the source node jumped and squeezed the cascode. That is up to 77 ps of static offset. Weak cross-coupled inverters, sizing the paths to cancel, and a NOR latch were tried and failed. Fix: identical NAND-latch stages on both sides, now -0.21 to +0.35 fC.
+
+**lvt PMOS mismatch three times the NMOS's.** With W = 6, L = 1 units the worst mismatch over the window was about 6% rms. Fix: W = 12, L = 2 PMOS and W = 4, L = 2 NMOS units, now about 3% rms.
+
+## Closed loop
+
+**Ring bias still settling when the reference started.** In the first transistor loop the ring ran at 878 MHz 5 ns after start and 927 MHz at 15 ns, while its band bias settled, and the reference arrived at 19.6 ns. The loop saw a frequency step on top of the phase step, undershot by 272 ps and still read 45.7 ps at the end. Fix: the bench holds the loop open through the pump's hold input with vctrl at the preset for 80 ns, then releases it just before the step. The ring's later version, with half-width starving devices, settles its band bias with a time constant of about 6 ns.
+
+**Feedback edge three times slower than the reference's.** fb came straight from a kit flip-flop with a 100 ps edge, against 30 ps on the reference, and the loop locked with fb 35 ps early at vdd/2 (15 ps at 1.2 V). Fix: fb leaves the program counter through the same kit buffer as the reference.
+
+## divide2 and clock_buffer
+
+**Duty cycle followed the ring's edge rate.** The first output stage took its two launch clocks straight from the ring, one through a pass gate and an inverter, the other through two inverters. The pass gate passes a slow edge while the inverters sharpen it, so the duty cycle moved 0.45% between an 80 ps and a 270 ps ring edge. Fix: both launch clocks come from one inverted node, which also makes that inverter's mismatch common to both edges and lightens the ring's load.
+
+**Mismatch too high with near-minimum devices.** With timed devices about 0.7 um wide, sigma of the duty cycle was 0.28% at tt, since the threshold mismatch of small NMOS devices is large. Fix: widen the slave NMOS, the pass-gate NMOS and the buffer's first stage, and skew the split inverters so that only the device carrying the timed edge is wide. Sigma fell to 0.09% at tt.
+
+**Edges drifted apart at ss and -40 C.** With an even taper the buffer gave 49.41% at ss and -40 C against 50.12% at ss, because PMOS-driven delays differed between the two edge paths. Fix: an uneven taper (second stage NMOS 4 um, last stage NMOS 18 um and PMOS 54 um). The spread over the three corners and both crossings is now 49.82 to 50.13%.
+
+**Master latch too weak.** After the slave grew, the master's output rose in 272 ps at ss and settled only 50 ps before the next edge at 950 MHz. At 1.3 GHz, ss and -40 C, the duty cycle collapsed to 33%. Fix: a wider master second stage. divide2 now divides correctly to 1.3 GHz at ss.
+
+**Cross-coupled inverters between the launch clocks did not pay.** They were added to align the two launch clocks, cost about 50 uW and aligned them little, so they were taken out.
