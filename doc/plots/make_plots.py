@@ -22,11 +22,11 @@ RUNS = ROOT / "build" / "signoff"
 
 
 def run_folder(bench, corner):
-    # a whole run's folder first, else the one signoff sim leaves
-    for folder in [RUNS / "pll" / "spec" / bench / corner, RUNS / f"pll.sim.{bench}" / "spec" / bench / corner]:
-        if folder.is_dir():
-            return folder
-    raise SystemExit(f"make_plots: no {bench} run at {corner}; run 'make {bench} CORNER={corner}' first")
+    # the newest run of the bench that signoff run or signoff sim left
+    folders = [f for f in RUNS.glob(f"*/spec/{bench}/{corner}") if f.is_dir()]
+    if not folders:
+        raise SystemExit(f"make_plots: no {bench} run at {corner}; run 'make {bench} CORNER={corner}' first")
+    return max(folders, key=lambda folder: folder.stat().st_mtime)
 
 
 def tuning_curves(out):
@@ -50,11 +50,13 @@ def tuning_curves(out):
 
 def lock_transient(out):
     folder = run_folder("loop", "tt")
-    wave = read_wrdata(folder / "loop.txt", ["v(ref)", "v(xpll.fb)", "v(xpll.vctrl)"])
+    wave = read_wrdata(folder / "loop.txt", ["v(ref)", "v(hold)", "v(xpll.fb)", "v(xpll.vctrl)"])
     time = wave["time"]
-    vdd = 0.5 * (wave["v(ref)"].max() + wave["v(ref)"].min())
-    ref = crossings(time, wave["v(ref)"], vdd, "rise")
-    fb = crossings(time, wave["v(xpll.fb)"], vdd, "rise")
+    half = 0.5 * (wave["v(ref)"].max() + wave["v(ref)"].min())
+    release = crossings(time, wave["v(hold)"], half, "fall")[0]
+    ref = crossings(time, wave["v(ref)"], half, "rise")
+    ref = ref[ref > release]
+    fb = crossings(time, wave["v(xpll.fb)"], half, "rise")
     errors = phase_errors(ref, fb)
     start = ref[0]
 
