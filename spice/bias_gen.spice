@@ -3,6 +3,7 @@
 .subckt bias_gen pd ibias_cp ibias_ring iref_comp vdd vss
 
 * beta multiplier, 1:4 with source resistor
+* long L against supply sensitivity
 XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 vbp vbn nsrc vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XM3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -12,12 +13,14 @@ XR1 nsrc vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.5
 XM5 nsrc vdd nsrc vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
+* weak pull-up, which XM7 overrides once the core runs
 XM6 start pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM7 start vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * long L limits the kick, which would otherwise overshoot the outputs by 3x
 XM8 vbp start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down
+* minimum inverter; small switches only hold nodes at the rails
 XM9 pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM10 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM11 vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,6 +30,7 @@ XM14 drive pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XM15 vgs_mirror pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
+* weak diode, so the mirrors under the cascodes stay saturated
 XM16 vcas vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM17 vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -38,9 +42,11 @@ XM18 drive vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20
 XM19 drive vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM20 vgs_mirror drive vref vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR2 vref vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
+* junction clamp, as XM5
 XM21 vref vdd vref vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt, since a standard PMOS diode above vref leaves XM20 in triode
 XM22 vgs_mirror vgs_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 1:1 output mirror, wide cascode for headroom
 XM23 cp_mid vgs_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM24 ibias_cp vcas cp_mid vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 

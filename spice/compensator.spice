@@ -23,6 +23,7 @@ XM7 sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4
 XM8 gate sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pass device
+* minimum L, for a low drop at the prescaler's current
 XM9 vddp gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * Miller compensation with a zero resistor

@@ -15,6 +15,7 @@ XT1 launch_p vdd clk_b vss sky130_fd_pr__nfet_01v8 W=1.35 L=0.15 ad=0.3915 as=0.
 XT2 launch_p vss clk_b vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * master latch, open while clk is low
+* first stage small: light on q, drives only the second
 XM1 stack_a q vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XM2 latch_a launch_n stack_a vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XM3 latch_a q vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78

@@ -3,6 +3,7 @@
 .subckt loop_filter vctrl vss
 
 * 13 kOhm
+* xhigh_po, the type the pump reference is built on
 XR1 vctrl zero vss sky130_fd_pr__res_xhigh_po w=1.41 l=8.78
 
 * 40 pF and 2 pF in 1 pF units

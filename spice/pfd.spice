@@ -3,6 +3,7 @@
 .subckt pfd ref fb up upb dn dnb vdd vss
 
 * edge flip-flops
+* drive 1, loads are a few local gates
 Xff_up ref vdd rst_b vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
 Xff_dn fb vdd rst_b vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 
@@ -18,10 +19,12 @@ Xdelay2 both_d vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
 * built alike, so what the latch does to the pulse width cancels between up and dn.
 
 * up side: complement and pass gate into the latch
+* 2:1 P/N; the pass gate copies the inverter for equal delay
 XM1 qup_n qup vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XM2 qup_n qup vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XM3 qup_d vdd qup vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XM4 qup_d vss qup vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* series NMOS as wide as the PMOS for equal edges
 XM5 up_n qup_d up_n_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 up_n_s upb_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7 up_n qup_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,6 +34,7 @@ XM10 upb_n_s up_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.5
 XM11 upb_n qup_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM12 upb_n up_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one inverter, so up and upb are both low while they swap
+* 2:1 P/N, stronger to drive the pump's switches
 XM13 up up_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM14 up up_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM15 upb upb_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,6 +54,7 @@ XM26 dn_l_s dnb_l vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.5
 XM27 dn_l qdn_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM28 dn_l dnb_l vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * two inverters, so dn and dnb are both high while they swap
+* 2:1 P/N; last pair as on the up side
 XM29 dnb_m dnb_l vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XM30 dnb_m dnb_l vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XM31 dn_m dn_l vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

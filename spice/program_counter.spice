@@ -2,6 +2,7 @@
 
 .subckt program_counter clk p0 p1 p2 load fb vdd vss
 
+* clock buffer, drive 2 for five flip-flops
 Xclock clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_2
 
 * count down, load takes P

@@ -28,9 +28,11 @@ XM6 fine vdd fine vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 * lvt diode leaves XM3 and XM4 in saturation
 XM7 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM8 unit sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* diode sized as one DAC unit
 XM9 unit unit vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band DAC, 4 + code units
+* switches repeat with their units, short L for a low drop
 XM10 vbp unit vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 XM11 tap1 unit vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM12 vbp band0 tap1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,12 +65,14 @@ XM30 x3 x2 sn3 vss sky130_fd_pr__nfet_01v8_lvt W=42 L=0.3 nf=8 ad=6.09 as=7.6125
 XM31 sn3 vbn vss vss sky130_fd_pr__nfet_01v8 W=42 L=0.5 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
 
 * level restorer
+* 2:1 P/N, a light first stage on x3
 XM32 restore x3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM33 restore x3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM34 ring restore vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM35 ring restore vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * matching loads on x1 and x2
+* each a copy of the restorer's first inverter
 XM36 dummy1 x1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM37 dummy1 x1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM38 dummy2 x2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,6 +2,7 @@
 
 .subckt swallow_counter clk s0 s1 load mc vdd vss
 
+* clock buffer, drive 1 for three flip-flops
 Xclock clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_1
 
 * count down to zero and hold there, load takes S

@@ -15,23 +15,23 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices in `s
 
 ## Results
 
-Figures are from the schematics (no block is drawn yet), printed by the benches in `benches/`.
+Figures are from the schematics (no block is drawn yet), printed by the benches in `benches/` in one whole `signoff run` at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Its verdict is SIGNOFF OPEN: the rows that fail are those of the parts not built yet, listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error 1.6 us after a 0.5 ns step, N = 19 (ps) | at most 50 | 18.6 | RESULT_SS | RESULT_FF | loop bench, whole loop on transistors, schematic |
-| Reference cycles with a count other than 19 | 0 | 0 of 79 | COUNT_SS | COUNT_FF | loop bench, schematic |
-| Power in lock at 475 MHz into 300 fF (mW) | at most 20 | 5.73 | | | loop bench, schematic |
+| Phase error 1.6 us after a 0.5 ns step, N = 19 (ps) | at most 50 | 18.6 | 39.4 | 9.0 | loop bench, whole loop on transistors, schematic |
+| Reference cycles with a count other than 19 | 0 | 0 of 79 | 0 of 79 | 0 of 79 | loop bench, schematic |
+| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 5.73 | 5.22 | 6.67 | loop bench, schematic |
 | Lowest frequency, band 0 (MHz) | at most 600 | 384 | 356 | 407 | ring bench, schematic |
 | Highest frequency, band 7 (MHz) | at least 950 | 1298 | 1035 | 1582 | ring bench, schematic |
 | Worst overlap of adjacent bands (%) | at least 10 | 37.1 | 26.8 | 44.1 | ring bench, schematic |
-| Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | MISS_TT | 0 | MISS_FF | divider bench, schematic |
+| Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Prescaler's highest correct input frequency (MHz) | at least 1050 | 2100 | 1900 | 2200 | prescaler bench, schematic |
 | Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 63.0 | 66.2 | 61.9 | prescaler bench, schematic |
 | vddp (V) | ordered ss > tt > ff | 1.345 | 1.368 | 1.312 | prescaler bench, schematic |
-| Reference spur at the output (dBc) | at most -35 | -83.0 | -84.7 | -79.7 | pump bench, schematic |
+| Reference spur at the output (dBc) | at most -35 | -83.0 | -84.7 | -79.4 | pump bench, schematic |
 | Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -67.7 | | | pump bench, schematic |
-| Pump up and down mismatch over the window (%) | | 0.070 | 0.052 | 0.084 | pump bench, schematic |
+| Pump up and down mismatch over the window (%) | 1.5 in the plan | 0.070 | 0.052 | 0.81 | pump bench, schematic |
 | Output duty cycle (%) | 48.5 to 51.5 | 50.11 | 50.07 | 49.82 | duty bench, schematic |
 | Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.83 to 50.36 | 49.68 to 50.44 | 49.63 to 50.00 | duty bench, schematic |
 
@@ -55,7 +55,7 @@ python3 -m pytest -q tests
 
 ## Run times
 
-The machine has 8 cores, shared by other simulations during these runs. At tt the loop bench took 26.7 minutes: 4.7 minutes to find the preset on the ring alone and to time the step, and 22.0 minutes for the 1.6 us transistor run. A 100 ns slice of the same run at ss took 3.2 minutes, so the whole ss run takes about 55 minutes. That is over the 30 minutes a corner for which the specification allows one run, so the split into a settling run on the fitted model and ten reference cycles on transistors stands in `signoff/pending` until the model exists. The divider bench takes about 20 minutes a corner and the ring bench about 6.
+The machine has 8 cores. In the whole run, with eight simulations at a time, the loop bench took 33 minutes at tt, 31 at ss and 34 at ff, of which the 1.6 us transistor run was 27.0, 25.3 and 27.9 minutes; finding the preset on the ring alone and timing the step take the rest. On a quieter machine the tt bench took 26.7 minutes (22.0 for the transistor run), and a 100 ns slice at ss took 3.2 minutes. A corner is therefore at or just over the 30 minutes for which the specification allows one run, and the split into a settling run on the fitted model and ten reference cycles on transistors stands in `signoff/pending` until the model exists. The divider bench takes about 20 minutes a corner and the ring bench about 6. `.ci/run` took 58 minutes in all.
 
 ## Notes
 

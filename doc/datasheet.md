@@ -44,7 +44,33 @@ Every MOSFET carries junction areas and every net an estimated wire capacitance.
 
 All figures are from schematics (no block is drawn yet), at the corners of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Phase error 1.6 us after a 0.5 ns step, N = 19 (ps) | at most 50 | 18.6 | 39.4 | 9.0 | loop bench |
+| Static offset at the end, fb minus ref (ps) | | -17.1 | -35.7 | -8.6 | loop bench |
+| Reference cycles with a count other than 19 | 0 | 0 of 79 | 0 of 79 | 0 of 79 | loop bench |
+| Power in lock, whole IP, 475 MHz into 300 fF (mW) | at most 20 at tt | 5.73 | 5.22 | 6.67 | loop bench |
+| Band and vctrl preset for 950 MHz | | 4, 1.015 V | 7, 0.817 V | 3, 1.033 V | loop bench |
+| Ring gain at the preset (MHz/V) | | 286 | 204 | 357 | loop bench |
+| Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 384 | 356 | 407 | ring bench |
+| Highest frequency, band 7 at the window top (MHz) | at least 950 | 1298 | 1035 | 1582 | ring bench |
+| Worst overlap of adjacent bands (%) | at least 10 | 37.1 | 26.8 | 44.1 | ring bench |
+| Kvco/f at mid-window, lowest to highest band (1/V) | | 0.25 to 0.41 | 0.20 to 0.38 | 0.29 to 0.42 | ring bench |
+| Ring power, band 7 at the window top (mW) | | 5.40 | 4.05 | 7.40 | ring bench |
+| Prescaler's highest correct input frequency (MHz) | at least 1050 | 2100 | 1900 | 2200 | prescaler bench |
+| Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 63.0 | 66.2 | 61.9 | prescaler bench |
+| vddp (V) | ordered ss > tt > ff | 1.345 | 1.368 | 1.312 | prescaler bench |
+| Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
+| Reference spur at the output (dBc) | at most -35 | -83.0 | -84.7 | -79.4 | pump bench |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -67.7 | | | pump bench |
+| Pump up and down mismatch over the window (%) | 1.5 in the plan | 0.07 | 0.05 | 0.81 | pump bench |
+| Output duty cycle (%) | 48.5 to 51.5 | 50.11 | 50.07 | 49.82 | duty bench |
+| Duty cycle, mean and 3 sigma, 30 mismatch samples (%) | 48.5 to 51.5 | 49.83 to 50.36 | 49.68 to 50.44 | 49.63 to 50.00 | duty bench |
+| Output rise and fall, 10 to 90% into 300 fF (ps) | | 84, 76 | 103, 100 | 69, 57 | duty bench |
+
+Every figure above comes from one whole `signoff run` of `signoff/pll.toml` on the schematics, whose verdict was SIGNOFF OPEN. The loop figures are from the whole loop on transistors, held open for 80 ns at the preset while the bias settles, then released just before the reference steps 0.5 ns ahead. Its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
+
+A few figures come from scratch runs of single blocks made while designing, and are marked so where they appear. At the crossings of the ranges, ss at -40 C with low resistors puts band 0's bottom at 702 MHz, over the 600 MHz limit, because the ring's offset current goes as 1/R. ss at -40 C and 1.71 V and ff at 125 C and 1.71 V hold the ring rows, and the prescaler (1700 and 2100 MHz), the duty cycle (50.12% and 50.13%) and the pump (mismatch at most 0.31%) hold theirs there.
 
 ## Not built yet
 
