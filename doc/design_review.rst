@@ -100,8 +100,10 @@ exist yet the row says pending and gives its key in ``signoff/pending``.
      - major
      - vctrl preset from the ring at that corner to within 10 mV, a 0.5 ns
        step and a 1.6 us run.
-     - Row ``lock_typical`` of the loop bench at tt. Pending: rows
-       ``lock_corners`` and ``model_agreement``.
+     - Rows ``lock_typical`` and ``lock_corners`` of the loop bench, which
+       presets vctrl from the ring alone and holds the loop open at the preset
+       while the bias settles. Pending: row ``model_agreement``
+       (``pll:spec:model_agreement``).
    * - 11
      - Lock declared on counts alone misses a lasting frequency error. With
        the ring held 3% low each 32-cycle window counts 31 or 32, never off by
