@@ -45,10 +45,15 @@ set wr_vecnames
 
 * every N at its lock frequency N x 50 MHz and at 1.3 GHz, 10% above the top of the band that band search picks at ff
 compose divisors values 12 13 14 15 16 17 18 19
+* Each case is a whole number of fb periods, so every step of P and S lands at
+* the same point of the count. Five periods at 1.3 GHz leave two to judge after
+* the one skipped wherever that point is; with four, a step just before a
+* reload leaves only one. The lead covers the counters' power-up state, whose
+* first fb edge comes about 20 input cycles in.
 let fast = 1.3e9
 let fastperiods = 5
 let lockperiods = 3
-let settle = 60e-9
+let settle = 20e-9
 let edge = 50e-12
 let vsupply = @Vdd[dc]
 
@@ -177,8 +182,10 @@ alter @Vp2[pwl] = p2pwl
 alter @Vs0[pwl] = s0pwl
 alter @Vs1[pwl] = s1pwl
 
+* Steps of 40 ps between edges, where the counters sit still; the clock's corners
+* and the cells' own edges set finer steps where they switch.
 let stop = now
-tran 5p $&stop 0 16p
+tran 5p $&stop 0 40p
 wrdata divider.txt v(clk) v(pout) v(fb) v(p0) v(p1) v(p2) v(s0) v(s1)
 .endc
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole PLL on transistors at N = 19: ring preset, then a phase step on the reference."""
+"""Closed loop at N = 19: settling run, ten cycles on transistors, and the model's step response."""
 
 import os
 import re
@@ -10,37 +10,38 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import lock  # noqa: E402
+from measure import lock, step  # noqa: E402
 from measure.wave import WaveformError, crossings, read_wrdata  # noqa: E402
+from model import fit  # noqa: E402
 
 FREF = 50e6
 MODULUS = 19
 P_BITS = (0, 0, 1)      # P = 4, p0 first
 S_BITS = (1, 1)         # S = 3, s0 first
 TARGET_HZ = MODULUS * FREF
-STEP = 0.5e-9
-SETTLE = 1.6e-6
-HOLD = 80e-9            # loop held open while bias and ring settle
-PRESET_TOLERANCE = 0.010
-WINDOW_MARGIN = 0.45
-RING_ITERATIONS = 8
-JUDGED_CYCLES = 8
 ROOT = Path(__file__).resolve().parents[1]
+MODEL_BINARY = ROOT / "build" / "model" / "tb_loop"
+
+# settling run and the model: 0.5 ns step, run until the error stops moving
+STEP = 0.5e-9
+SETTLE = 3.0e-6
+JUDGED_CYCLES = 8
+COMPARED_CYCLES = 100
+FB_FIRST = MODULUS
+
+# transistor runs: loop held open at the preset while the ring's bias settles
+HOLD = 60e-9
+SMALL_STEP = 0.3e-9
+CHECK_CYCLES = 10
+PRESET_TOLERANCE = 2e-3
+RING_ITERATIONS = 6
+
+# the whole 1.6 us transistor run, outside CI (make loop-full)
+FULL_SETTLE = 1.6e-6
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}; run through signoff")
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file: {os.environ[name]}")
-    return {name: os.environ[name] for name in names}
 
 
 def logic_sources(prefix, bits, vdd):
@@ -52,29 +53,63 @@ def logic_sources(prefix, bits, vdd):
     return lines
 
 
-def deck_head(env, title):
-    return [
+def deck_head(env, title, klu=True):
+    lines = [
         title,
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        "* KLU runs this netlist about 20% faster than the default solver",
-        ".options method=trap klu",
-        "Vdd vdd 0 {vdd}",
     ]
+    if klu:
+        lines.append("* KLU runs the whole loop about 20% faster than the default solver")
+        lines.append(".options method=trap klu")
+    else:
+        lines.append(".options method=trap")
+    lines.append("Vdd vdd 0 {vdd}")
+    return lines
 
 
-def run_ngspice(deck_text, name, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"ngspice failed on {deck}; see {log}")
-    return text
+# the fit's runner, which also reads the log for errors that leave exit code 0
+run_ngspice = fit.run_ngspice
 
+
+def reference_source(timing, running=True):
+    """The source's edge crosses vdd/2 at timing["ref"], and whole periods before it when running."""
+    period = 1 / FREF
+    delay = timing["ref"] % period if running else timing["ref"]
+    if delay < 0.1e-9:
+        delay += period
+    return (f"Vref ref_src 0 pulse(0 {{vdd}} {delay - 25e-12:.6e} 50p 50p "
+            f"{period / 2 - 50e-12:.6e} {period:.6e})")
+
+
+# ---------------------------------------------------------------- model parameters
+
+UNMEASURED = (
+    "Fitted by the loop bench for the model's step run at N = 19. That run stays near 950 MHz,",
+    "with the bias up from the start and no logic, so the divider's speed, the lock window and",
+    "the bias's start play no part in it and are not measured: divider_fmax_hz, lock_window_delay_s",
+    "and bias_settle_s below are placeholders, and the model bench measures all three.",
+)
+
+
+def step_parameters(env, folder):
+    vdd = float(env["SIGNOFF_VDD"])
+    low, high = fit.window(vdd)
+    pump = fit.measure_pump(env, folder)
+    reset, _, _ = fit.measure_pfd_reset(env, folder)
+    r, c1, c2, _ = fit.measure_filter(env, folder)
+    points, table = fit.measure_ring(env, folder)
+    return {
+        "corner": env["SIGNOFF_CORNER"], "vdd_v": vdd, "temp_c": float(env["SIGNOFF_TEMP"]),
+        "fref_hz": FREF, "pfd_reset_s": reset,
+        "cp_vctrl_v": pump["cp_vctrl_v"], "cp_up_a": pump["cp_up_a"], "cp_dn_a": pump["cp_dn_a"],
+        "hold_r_ohm": pump["hold_r_ohm"], "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2,
+        "window_bottom_v": low, "window_top_v": high, "ring_vctrl_v": points, "ring_band_hz": table,
+        "divider_fmax_hz": 10 * TARGET_HZ, "lock_window_delay_s": 1 / FREF, "bias_settle_s": 1e-9,
+    }
+
+
+# ---------------------------------------------------------------- preset
 
 def ring_deck(env, band, vctrl, settle):
     # ring as in the loop: bias_gen, and the prescaler and divide2 as its load
@@ -111,45 +146,130 @@ def ring_deck(env, band, vctrl, settle):
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(env, folder, band, vctrl, settle=HOLD):
-    text = run_ngspice(ring_deck(env, band, vctrl, settle), f"ring_b{band}_{vctrl:.4f}", folder)
+def ring_frequency(env, folder, band, vctrl):
+    text = run_ngspice(ring_deck(env, band, vctrl, HOLD), f"ring_b{band}_{vctrl:.4f}", folder)
     found = re.findall(r"^ring_hz\s+([-+0-9.eE]+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise BenchError(f"no ring frequency at band {band}, vctrl {vctrl:.4f} V")
     return float(found[0])
 
 
-def preset(env, folder):
-    """Band and vctrl that give the target at this corner, with the frequency and gain found there."""
-    vdd = float(env["SIGNOFF_VDD"])
-    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    middle = (low + high) / 2
+def table_crossing(points, freqs, target):
+    """vctrl and local gain where a band's table reaches the target, by linear interpolation."""
+    for (v0, f0), (v1, f1) in zip(zip(points, freqs), zip(points[1:], freqs[1:])):
+        if f0 <= target <= f1:
+            gain = (f1 - f0) / (v1 - v0)
+            return v0 + (target - f0) / gain, gain
+    return None
 
-    # band: the one whose mid-window frequency lies nearest the target, by ratio
-    mids = {band: ring_frequency(env, folder, band, middle, settle=20e-9) for band in range(8)}
-    band = min(mids, key=lambda b: abs(mids[b] / TARGET_HZ - 1))
 
-    # vctrl: regula falsi inside the window, on the settled ring
-    v_low, v_high = low, high
-    f_low, f_high = ring_frequency(env, folder, band, low), ring_frequency(env, folder, band, high)
-    if not f_low <= TARGET_HZ <= f_high:
-        raise BenchError(f"band {band} spans {f_low / 1e6:.0f} to {f_high / 1e6:.0f} MHz, "
-                         f"not {TARGET_HZ / 1e6:.0f} MHz")
+def preset(env, folder, table):
+    """Band and vctrl that give the target on the ring alone, starting from the fitted table.
+
+    The band is the one whose crossing lies nearest mid-window; vctrl is then
+    found on the settled transistor ring by the secant method.
+    """
+    points = table["vctrl_v"]
+    middle = (points[0] + points[-1]) / 2
+    choices = {}
+    for band, freqs in table["bands"].items():
+        crossing = table_crossing(points, freqs, TARGET_HZ)
+        if crossing:
+            choices[band] = crossing
+    if not choices:
+        raise BenchError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz inside the window")
+    band = min(choices, key=lambda b: abs(choices[b][0] - middle))
+    vctrl, gain = choices[band]
+
+    trials = []
     for _ in range(RING_ITERATIONS):
-        gain = (f_high - f_low) / (v_high - v_low)
-        vctrl = v_low + (TARGET_HZ - f_low) / gain
         frequency = ring_frequency(env, folder, band, vctrl)
-        if abs(frequency - TARGET_HZ) / gain < PRESET_TOLERANCE / 5:
-            break
-        if frequency < TARGET_HZ:
-            v_low, f_low = vctrl, frequency
-        else:
-            v_high, f_high = vctrl, frequency
-    error = abs(frequency - TARGET_HZ) / gain
-    if error > PRESET_TOLERANCE:
-        raise BenchError(f"vctrl preset {vctrl:.4f} V is {error * 1e3:.1f} mV from {TARGET_HZ / 1e6:.0f} MHz")
-    return band, vctrl, frequency, gain
+        trials.append((vctrl, frequency))
+        if len(trials) >= 2:
+            (va, fa), (vb, fb) = trials[-2], trials[-1]
+            if fb != fa and vb != va:
+                gain = (fb - fa) / (vb - va)
+        error = (TARGET_HZ - frequency) / gain
+        if abs(error) < PRESET_TOLERANCE:
+            return band, vctrl, frequency, gain
+        vctrl += error
+    raise BenchError(f"vctrl preset {vctrl:.4f} V is still {error * 1e3:.1f} mV from "
+                     f"{TARGET_HZ / 1e6:.0f} MHz after {RING_ITERATIONS} runs")
 
+
+# ---------------------------------------------------------------- settling run
+
+def settling_deck(env, band, vctrl, table, timing, stop, waves):
+    """PFD, pump and filter on transistors; ring and dividers behavioural, from the fitted table.
+
+    The divider's first feedback edge comes before any reference edge, and the
+    PFD is idle until then, so vctrl stays at the preset.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    points = " ".join(f"{v:.6f}" for v in table["vctrl_v"])
+    freqs = " ".join(f"{f:.6e}" for f in table["bands"][band])
+    lines = deck_head(env, f"Settling run, N = {MODULUS}, band {band}", klu=False)
+    lines += [
+        reference_source(timing, running=False),
+        "* reference and feedback through kit buffers, fed apart from the IP's supply",
+        "Vdrive vdrive 0 {vdd}",
+        "Xref_buffer ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2",
+        "Xfb_buffer fb_a 0 0 vdrive vdrive fb sky130_fd_sc_hd__buf_2",
+        "Vpd pd_src 0 0",
+        "Rpd pd_src pd 1k",
+        "Vhold hold_src 0 0",
+        "Rhold hold_src hold 1k",
+        "Vvhold vhold_src 0 {:.6f}".format(vctrl),
+        "Rvhold vhold_src vhold 1k",
+        "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
+        "* ring's reference stack as the load of ibias_ring",
+        "XMring1 ibias_ring ibias_ring ring_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16",
+        "XMring2 ring_stack ring_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16",
+        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd 0 charge_pump",
+        "Xfilter vctrl 0 loop_filter",
+        "Cw_vctrl vctrl 0 8f",
+        "* behavioural ring, this corner's table for the band, and divider",
+        "avco vctrl ring_d ring_model",
+        f".model ring_model d_osc(cntl_array=[{points}] freq_array=[{freqs}]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+        "adivide ring_d fb_d divider_model",
+        f".model divider_model d_fdiv(div_factor={MODULUS} high_cycles=4 i_count={MODULUS // 2}",
+        "+ rise_delay=1e-12 fall_delay=1e-12)",
+        "abridge [fb_d] [fb_a] to_analog",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        f".ic v(vctrl)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"tran 20p {stop:.6e} 0 50p",
+        f"wrdata {waves} v(ref) v(fb) v(vctrl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settling_timing(env, folder, band, vctrl, table):
+    """The first feedback edge and the reference buffer's delay, from a short run.
+
+    The reference edge of this run comes after the first feedback edge, which it
+    cannot move, so the real run can put its reference edge the step ahead.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    probe = {"ref": 25e-9}
+    run_ngspice(settling_deck(env, band, vctrl, table, probe, 30e-9, "settle_probe.txt"), "settle_probe", folder)
+    wave = read_wrdata(folder / "settle_probe.txt", ["v(ref)", "v(fb)"])
+    fb = crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    ref = crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    if len(fb) < 1 or len(ref) != 1 or fb[0] > probe["ref"]:
+        raise BenchError("the settling run's first feedback edge did not come before 25 ns")
+    buffer_delay = ref[0] - probe["ref"]
+    return {"ref": fb[0] - STEP - buffer_delay, "edge": fb[0] - STEP}
+
+
+# ---------------------------------------------------------------- whole loop on transistors
 
 def loop_deck(env, band, vctrl, timing, stop, waves):
     """The whole PLL, held open with vctrl at the preset until timing['release'].
@@ -159,19 +279,12 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
     """
     vdd = float(env["SIGNOFF_VDD"])
     band_bits = [(band >> index) & 1 for index in range(3)]
-    period = 1 / FREF
-    # the source's edge crosses vdd/2 at timing["ref"] plus whole periods
-    delay = timing["ref"] % period
-    if delay < 0.1e-9:
-        delay += period
-    reference = (f"Vref ref_src 0 pulse(0 {{vdd}} {delay - 25e-12:.6e} 50p 50p "
-                 f"{period / 2 - 50e-12:.6e} {period:.6e})")
     release = timing["release"]
     lines = deck_head(env, f"PLL loop, N = {MODULUS}, band {band}")
     lines += [
         ".include {}".format(ROOT / "spice" / "pll.spice"),
         "Vdrive vdrive 0 {vdd}",
-        reference,
+        reference_source(timing),
         "* reference through a kit buffer, fed apart from the IP's supply",
         "Xref_buffer ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2",
         "Vpd pd_src 0 0",
@@ -183,7 +296,7 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
         *logic_sources("band", band_bits, vdd),
         *logic_sources("p", P_BITS, vdd),
         *logic_sources("s", S_BITS, vdd),
-        "Xpll ref out pd hold vhold band0 band1 band2 p0 p1 p2 s0 s1 vdd 0 pll",
+        "Xpll ref out pd hold vhold band0 band1 band2 p0 p1 p2 s0 s1 late early vdd 0 pll",
         "Cout out 0 300f",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.zero)={vctrl:.6f} v(xpll.xvco.x1)=0",
         ".save v(ref_src) v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) i(vdd)",
@@ -200,15 +313,15 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
     return "\n".join(lines) + "\n"
 
 
-def step_timing(env, folder, band, vctrl):
+def loop_timing(env, folder, band, vctrl, lead):
     """Hold release and reference timing, from a run held open throughout.
 
-    The reference edge reaches the PFD exactly the step ahead of the first feedback
+    The reference edge reaches the PFD exactly `lead` ahead of the first feedback
     edge after the release, which falls after the edges of the cycle before, so the
     PFD is idle then.
     """
     vdd = float(env["SIGNOFF_VDD"])
-    stop = HOLD + 3 / FREF
+    stop = HOLD + 2.5 / FREF
     held = {"ref": 1e-9, "release": stop}
     run_ngspice(loop_deck(env, band, vctrl, held, stop, "prerun.txt"), "prerun", folder)
     wave = read_wrdata(folder / "prerun.txt", ["v(ref_src)", "v(ref)", "v(xpll.fb)"])
@@ -223,46 +336,119 @@ def step_timing(env, folder, band, vctrl):
     after = fb[fb > HOLD]
     if len(after) < 2:
         raise BenchError(f"fewer than two feedback edges between {HOLD * 1e9:.0f} and {stop * 1e9:.0f} ns")
-    ref = after[1] - STEP - buffer_delay
+    ref = after[1] - lead - buffer_delay
     release = max(after[0], ref + buffer_delay - 1 / FREF) + 3e-9
     if release > ref - 5e-9:
         raise BenchError("feedback edges too irregular to release the hold between them")
     return {"ref": ref, "release": release, "buffer": buffer_delay}
 
 
+# ---------------------------------------------------------------- model
+
+def run_model(folder, params, band, vctrl, stop):
+    if not MODEL_BINARY.is_file():
+        raise BenchError(f"no model binary {MODEL_BINARY}; run 'make model' first")
+    record = folder / "model_step.txt"
+    command = [str(MODEL_BINARY), f"+params={params}", "+mode=step", f"+n={MODULUS}", f"+band={band}",
+               f"+vctrl0={vctrl:.6f}", f"+step_s={STEP:.6e}", f"+fb_first={FB_FIRST}",
+               f"+out={record}", f"+stop_us={stop * 1e6:.4f}"]
+    with (folder / "model_step.log").open("w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"the model's step run failed; see {folder / 'model_step.log'}")
+    return record
+
+
+def measure(module, args, label):
+    """Run a measure's main() and fail the bench if it fails."""
+    print(f"{label}:")
+    if module.main(args) != 0:
+        raise BenchError(f"{label}: the measurement failed")
+
+
 def main():
-    env = environment()
+    env = fit.environment()
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
     corner = env["SIGNOFF_CORNER"]
+    whole = os.environ.get("LOOP_RUN", "split")
+    if whole not in ("split", "full"):
+        raise BenchError(f"LOOP_RUN must be split or full, not {whole!r}")
 
-    band, vctrl, frequency, gain = preset(env, folder)
-    print(f"loop run: corner {corner}, schematic, band {band}, vctrl preset {vctrl:.4f} V "
-          f"giving {frequency / 1e6:.2f} MHz on the ring alone")
+    # blocks at this corner, for the behavioural ring and the model
+    params = step_parameters(env, folder)
+    params_file = folder / "params.txt"
+    fit.write_params(params_file, params, UNMEASURED)
+    table = {"vctrl_v": params["ring_vctrl_v"], "bands": params["ring_band_hz"]}
+
+    band, vctrl, frequency, gain = preset(env, folder, table)
+    print(f"loop bench: corner {corner}, schematic, band {band}, vctrl preset {vctrl:.4f} V "
+          f"giving {frequency / 1e6:.2f} MHz on the transistor ring alone")
     print(f"band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_mhz = {frequency / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
 
-    timing = step_timing(env, folder, band, vctrl)
-    stop = timing["ref"] + SETTLE
+    # model of the same step
+    record = run_model(folder, params_file, band, vctrl, SETTLE + 0.1e-6)
+
+    if whole == "split":
+        timing = settling_timing(env, folder, band, vctrl, table)
+        stop = timing["edge"] + SETTLE
+        wall = time.time()
+        run_ngspice(settling_deck(env, band, vctrl, table, timing, stop, "settle.txt"), "settle", folder)
+        print(f"settling run: PFD, pump and filter on transistors, ring and divider behavioural from "
+              f"this corner's table; {STEP * 1e9:.2f} ns step, {SETTLE * 1e6:.2f} us in "
+              f"{(time.time() - wall) / 60:.1f} min")
+        after = f"{timing['edge'] - 1e-9:.6e}"
+        measure(lock, [str(folder / "settle.txt"), "--vdd", str(vdd), "--last", str(JUDGED_CYCLES),
+                       "--after", after], "settling run")
+        measure(step, [str(folder / "settle.txt"), str(record), "--vdd", str(vdd), "--after", after,
+                       "--cycles", str(COMPARED_CYCLES)], "settling run against the model")
+
+        timing = loop_timing(env, folder, band, vctrl, SMALL_STEP)
+        stop = timing["ref"] + timing["buffer"] + (CHECK_CYCLES + 0.5) / FREF
+        wall = time.time()
+        run_ngspice(loop_deck(env, band, vctrl, timing, stop, "loop.txt"), "loop", folder)
+        print(f"transistor run: whole loop held at the preset to {timing['release'] * 1e9:.1f} ns, then "
+              f"{CHECK_CYCLES} reference cycles after a {SMALL_STEP * 1e9:.2f} ns step, in "
+              f"{(time.time() - wall) / 60:.1f} min")
+        measure(lock, [str(folder / "loop.txt"), "--vdd", str(vdd), "--ref", "v(ref)", "--fb", "v(xpll.fb)",
+                       "--ring", "v(xpll.ring)", "--modulus", str(MODULUS), "--supply", "idd",
+                       "--correction", str(CHECK_CYCLES), "--after", f"{timing['release']:.6e}"],
+                "transistor run")
+        return 0
+
+    timing = loop_timing(env, folder, band, vctrl, STEP)
+    stop = timing["ref"] + FULL_SETTLE
     wall = time.time()
     run_ngspice(loop_deck(env, band, vctrl, timing, stop, "loop.txt"), "loop", folder)
-    print(f"loop run: held open to {timing['release'] * 1e9:.1f} ns, then the reference leads the "
-          f"next feedback edge at the PFD by {STEP * 1e9:.2f} ns, at "
-          f"{(timing['ref'] + timing['buffer']) * 1e9:.2f} ns; {SETTLE * 1e6:.2f} us run in "
-          f"{(time.time() - wall) / 60:.1f} min")
-
-    args = [str(folder / "loop.txt"), "--vdd", str(vdd), "--modulus", str(MODULUS),
-            "--ref", "v(ref)", "--fb", "v(xpll.fb)", "--ring", "v(xpll.ring)",
-            "--supply", "idd", "--last", str(JUDGED_CYCLES), "--after", f"{timing['release']:.6e}"]
-    return lock.main(args)
+    print(f"whole transistor run: held open to {timing['release'] * 1e9:.1f} ns, then the reference "
+          f"leads the next feedback edge at the PFD by {STEP * 1e9:.2f} ns; {FULL_SETTLE * 1e6:.2f} us "
+          f"in {(time.time() - wall) / 60:.1f} min")
+    after = f"{timing['ref'] + timing['buffer'] - 1e-9:.6e}"
+    # both are judged, so that a run that has not settled still shows its step error
+    failed = []
+    for module, args, label in [
+            (lock, [str(folder / "loop.txt"), "--vdd", str(vdd), "--ref", "v(ref)", "--fb", "v(xpll.fb)",
+                    "--ring", "v(xpll.ring)", "--modulus", str(MODULUS), "--supply", "idd",
+                    "--last", str(JUDGED_CYCLES), "--after", f"{timing['release']:.6e}"], "whole transistor run"),
+            (step, [str(folder / "loop.txt"), str(record), "--vdd", str(vdd), "--ref", "v(ref)",
+                    "--fb", "v(xpll.fb)", "--after", after, "--cycles", str(int(FULL_SETTLE * FREF) - 2)],
+             "whole transistor run against the model")]:
+        try:
+            measure(module, args, label)
+        except BenchError as error:
+            failed.append(str(error))
+    if failed:
+        raise BenchError("; ".join(failed))
+    return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, WaveformError) as error:
+    except (BenchError, WaveformError, fit.FitError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -35,14 +35,18 @@ set wr_singlescale
 set wr_vecnames
 
 * sweep plan in Hz, with 950 MHz for the supply current
-compose freqs values 0.6e9 0.7e9 0.8e9 0.9e9 0.95e9 1.0e9 1.1e9 1.2e9 1.3e9 1.4e9 1.5e9 1.6e9 1.7e9 1.8e9 1.9e9 2.0e9 2.1e9 2.2e9 2.3e9 2.4e9 2.5e9 2.6e9
-let cycles = 40
-let settle = 100e-9
+* The schematic first fails at 2.0 to 2.3 GHz over the corners, so the plan ends
+* at 2.4 GHz. Each modulus runs 25 cycles, which hold at least four whole output
+* periods when dividing by 5, so two are left to judge after the two skipped.
+compose freqs values 0.6e9 0.7e9 0.8e9 0.9e9 0.95e9 1.0e9 1.1e9 1.2e9 1.3e9 1.4e9 1.5e9 1.6e9 1.7e9 1.8e9 1.9e9 2.0e9 2.1e9 2.2e9 2.3e9 2.4e9
+let cycles = 25
+let settle = 40e-9
 let edge = 50e-12
 let vsupply = @Vdd[dc]
 
 * The compensator starts from its idle operating point, so the first
-* frequency runs for 100 ns before the sweep proper.
+* frequency runs for 40 ns before the sweep proper; vddp has settled to a
+* millivolt well before the 950 MHz step.
 let nfreq = length(freqs)
 let lead = floor(settle * freqs[0])
 let total = lead + 2 * cycles * nfreq
@@ -91,7 +95,8 @@ alter @Vclk[pwl] = clkpwl
 alter @Vmc[pwl] = mcpwl
 
 let stop = now
-tran 4p $&stop 0 8p
+* 16 ps is 30 steps a cycle at 2.1 GHz, where the verdict falls
+tran 4p $&stop 0 16p
 wrdata prescaler.txt v(clk) v(out) v(mc) v(vddp) i(Vdd)
 .endc
 

@@ -25,9 +25,9 @@ Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd_pump 0 charge_pump
 Xfilter vctrl 0 loop_filter
 .ic v(vctrl)={vdd/2} v(xfilter.zero)={vdd/2}
 
-* ring in band 7, the highest gain, with vctrl 50 mV below mid-window and then above
-Vring_ctrl ring_ctrl 0 pwl(0 {vdd/2-0.05} 200n {vdd/2-0.05} 200.1n {vdd/2+0.05})
-Xvco ring_ctrl band_high band_high band_high ibias_ring ring vdd 0 ring_vco
+* ring in band 7, the highest gain, on a control source and a bias of its own
+Vring_ctrl ring_ctrl 0 0
+Xvco ring_ctrl band_high band_high band_high ibias_vco ring vdd 0 ring_vco
 * the ring would sit at its metastable point for tens of ns without a kick
 .ic v(xvco.x1)=0
 
@@ -47,7 +47,10 @@ Xbias_dc pd ibias_dc ibias_ring_dc iref_dc vdd 0 bias_gen
 * copy of the ring's reference stack as the load of the unused ring output
 XMring_dc1 ibias_ring_dc ibias_ring_dc ring_dc_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMring_dc2 ring_dc_stack ring_dc_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Xcomp_dc iref_dc vddp_dc vdd 0 compensator
+* A diode stands for the compensator on the reference that it takes: with a
+* second compensator's loop the operating point failed under mismatch (ss
+* and ff samples), and its transient fallback ran for over 10 minutes.
+XMcomp_dc iref_dc iref_dc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vup_select up_select 0 0
 Vdn_select dn_select 0 0
 Xup_drive1 up_select 0 0 vdd vdd upb_dc sky130_fd_sc_hd__inv_1
@@ -57,35 +60,121 @@ Xdn_drive2 dnb_dc 0 0 vdd vdd dn_dc sky130_fd_sc_hd__inv_1
 Vctrl_dc vctrl_dc 0 {vdd/2}
 Xpump_dc up_dc upb_dc dn_dc dnb_dc hold vhold ibias_dc vctrl_dc vdd 0 charge_pump
 
+* the ring's bias, which the control block powers down for the lock run
+Vring_on ring_on 0 {vdd}
+Xring_pd_drive ring_on 0 0 vdd vdd ring_pd sky130_fd_sc_hd__inv_1
+Xbias_ring ring_pd ibias_ring_cp ibias_vco iref_ring vdd 0 bias_gen
+XMring_cp ibias_ring_cp ibias_ring_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_comp iref_ring iref_ring 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The ring's input end, from its reference stack to the DAC's unit diode, is
+* copied from spice/ring_vco.spice and must follow it. It loads vctrl and the
+* pump's bias as the ring does in the loop.
+XMload1 ibias_ring ibias_ring load_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMload2 load_stack load_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMload3 load_sum ibias_ring load_base 0 sky130_fd_pr__nfet_01v8_lvt W=7.92 L=2 ad=2.2968 as=2.2968 pd=16.42 ps=16.42
+XRload1 load_base 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=22.36
+XMload4 load_sum vctrl load_fine 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRload2 load_fine 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=49.1
+XMload5 load_base vdd load_base vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMload6 load_fine vdd load_fine vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMload7 load_sum load_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMload8 load_unit load_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMload9 load_unit load_unit 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cload1 load_stack 0 1f
+Cload2 load_base 0 1f
+Cload3 load_sum 0 1f
+Cload4 load_fine 0 1f
+Cload5 load_unit 0 1f
+
 .options method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Vectors made before the first analysis stay visible in every later plot; one
+* made after an analysis is lost with that analysis's plot.
 let vsupply = @Vdd[dc]
 let half = vsupply / 2
-let failed = 0
-
-* up and down currents at the window's ends and middle
+let ring_low = half - 0.05
+let ring_high = half + 0.05
 compose window values 0.45 0 0
 let window[1] = vsupply / 2
 let window[2] = vsupply - 0.45
 let iup = vector(3)
 let idn = vector(3)
+let level = 0
+let point = 0
+let failed = 0
+
+* Each measure is preset, because a failed one keeps whatever was there.
+let ring_span_low = 0
+let ring_span_high = 0
+let up_width = 0
+let dn_width = 0
+let pump_current = 0
+let pfd_current = 0
+
+* ring's gain, one short run at each control level
+* Its bias settles from the operating point within 6 ns, and we time the next
+* four cycles. The dc pump holds still through every run, with up on and vctrl
+* at the window's bottom, middle and top in turn, so each run's first point
+* gives one up current.
+alter Vup_select dc = $&vsupply
+alter Vdn_select dc = 0
+let level = window[0]
+alter Vctrl_dc dc = $&level
+alter Vring_ctrl dc = $&ring_low
+tran 10p 12n 0 20p
+meas tran ring_span_low trig v(ring) val=$&half td=6n rise=1 targ v(ring) val=$&half td=6n rise=5 > /dev/null
+let iup[0] = i(Vctrl_dc)[0]
+set ring_span_low = "$&ring_span_low"
+
+let level = window[1]
+alter Vctrl_dc dc = $&level
+alter Vring_ctrl dc = $&ring_high
+tran 10p 12n 0 20p
+meas tran ring_span_high trig v(ring) val=$&half td=6n rise=1 targ v(ring) val=$&half td=6n rise=5 > /dev/null
+let iup[1] = i(Vctrl_dc)[0]
+set ring_span_high = "$&ring_span_high"
+
+* down currents, with the ring's bias off, each from a short run's first point
+* A run's initial point holds the filter and the ring at their .ic values,
+* which a plain op does not: at one ss sample gmin stepping drove the
+* filter's zero node far enough for its resistor model to overflow.
+alter Vring_ctrl dc = 0
+alter Vring_on dc = 0
+alter Vup_select dc = 0
+alter Vdn_select dc = $&vsupply
 let point = 0
 while point < 3
   let level = window[point]
   alter Vctrl_dc dc = $&level
-  alter Vup_select dc = $&vsupply
-  alter Vdn_select dc = 0
-  op
-  let iup[point] = i(Vctrl_dc)
-  alter Vup_select dc = 0
-  alter Vdn_select dc = $&vsupply
-  op
-  let idn[point] = -i(Vctrl_dc)
+  tran 10p 20p
+  let idn[point] = -i(Vctrl_dc)[0]
   let point = point + 1
 end
+
+* lock with the ring stopped, the last two reference cycles kept
+* The ripple is about 50 uV on a 0.9 V node, under the default tolerance of
+* 0.9 mV, so this run alone tightens it; with the ring stopped its steps are
+* long between the reference edges. The first reference cycle builds most of
+* vctrl's offset across the filter's resistor.
+alter Vup_select dc = $&vsupply
+alter Vdn_select dc = 0
+let level = window[2]
+alter Vctrl_dc dc = $&level
+option reltol=1e-5
+tran 10p 60n 20n 500p
+meas tran up_width trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1 > /dev/null
+meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1 > /dev/null
+meas tran pump_current avg i(Vpump_meter) from=20n to=60n > /dev/null
+meas tran pfd_current avg i(Vpfd_meter) from=20n to=60n > /dev/null
+let iup[2] = i(Vctrl_dc)[0]
+let ring_span_low = $ring_span_low
+let ring_span_high = $ring_span_high
+
 let mismatch = 100 * abs(iup - idn) / ((iup + idn) / 2)
 let mismatch_pct = vecmax(mismatch)
 let iup_low_ua = 1e6 * iup[0]
@@ -102,29 +191,12 @@ echo "idn_mid_ua = $&idn_mid_ua"
 echo "idn_high_ua = $&idn_high_ua"
 echo "mismatch_pct = $&mismatch_pct"
 
-* lock, with the last ten reference cycles kept
-tran 10p 300n 100n 20p
-
-* Each measure is preset, because a failed one keeps whatever was there.
-let up_width = 0
-let dn_width = 0
-let ring_span_low = 0
-let ring_span_high = 0
-let pump_current = 0
-let pfd_current = 0
-meas tran up_width trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2 > /dev/null
-meas tran dn_width trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2 > /dev/null
-meas tran ring_span_low trig v(ring) val=$&half td=120n rise=1 targ v(ring) val=$&half td=120n rise=41 > /dev/null
-meas tran ring_span_high trig v(ring) val=$&half td=220n rise=1 targ v(ring) val=$&half td=220n rise=41 > /dev/null
-meas tran pump_current avg i(Vpump_meter) from=100n to=300n > /dev/null
-meas tran pfd_current avg i(Vpfd_meter) from=100n to=300n > /dev/null
-
 if up_width <= 0 or dn_width <= 0
   echo "Error: no up or dn pulse in the lock window"
   let failed = 1
 end
 if ring_span_low <= 0 or ring_span_high <= 0
-  echo "Error: the ring did not run 40 cycles in a measuring window"
+  echo "Error: the ring did not run four cycles in a measuring window"
   let failed = 1
 end
 if pump_current <= 0 or pfd_current <= 0
@@ -139,9 +211,9 @@ if failed = 0
   end
   let pump_power_mw = 1e3 * vsupply * pump_current
   let pfd_power_mw = 1e3 * vsupply * pfd_current
-  let ring_low_mhz = 40 / ring_span_low / 1e6
-  let ring_high_mhz = 40 / ring_span_high / 1e6
-  let kvco_hz_per_v = (40 / ring_span_high - 40 / ring_span_low) / 0.1
+  let ring_low_mhz = 4 / ring_span_low / 1e6
+  let ring_high_mhz = 4 / ring_span_high / 1e6
+  let kvco_hz_per_v = (4 / ring_span_high - 4 / ring_span_low) / 0.1
   echo "overlap_ps = $&overlap_ps"
   echo "pump_power_mw = $&pump_power_mw"
   echo "pfd_power_mw = $&pfd_power_mw"

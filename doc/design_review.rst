@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no
 part in it and worked concrete cases through it by hand. The ten findings below
 were all accepted and the plan changed. A second reading of the plan added cases
-11 to 15. Each row names the test or run that covers it. Where that test does not
-exist yet the row says pending and gives its key in ``signoff/pending``.
+11 to 15, and the review of the first closed loop added its findings 11 to 17,
+which stand here as rows 16 to 22. Each row names the test or run that covers it.
+Where that test does not exist yet the row says pending and gives its key in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,10 @@ exist yet the row says pending and gives its key in ``signoff/pending``.
      - critical
      - A band 0 result counting high, or band 7 counting low, is counted again
        with vctrl held at the window's edge, and fails only if still out.
-     - Pending: logic bench cases at ss and ff, N = 12 and 19, and row
-       ``lock_time`` (``pll:spec:logic_bench``, ``pll:spec:lock_time``).
+     - Logic bench: every N at the ss and ff parameter sets, and cases
+       ``band0_count33`` and ``band7_count31`` at tt, where the end band is
+       counted again at the window's edge; row ``logic_bench``. Row
+       ``lock_time`` of the model bench, whose cold starts run the same RTL.
    * - 3
      - The binary search can keep a band that cannot reach the target when the
        target lies between two bands' mid-window frequencies with one count of
@@ -40,8 +44,9 @@ exist yet the row says pending and gives its key in ``signoff/pending``.
      - critical
      - The bracketing neighbour is counted after the three steps, and the band
        whose count is nearer 32 is kept.
-     - Pending: logic bench cases one count either side of a band boundary,
-       and row ``lock_time`` (``pll:spec:logic_bench``, ``pll:spec:lock_time``).
+     - Logic bench cases ``band3_count31``, ``band3_count33`` and
+       ``band1_count33`` at tt; row ``logic_bench``. The planted fault
+       ``logic_wrong_neighbour`` keeps the farther band and must fail that row.
    * - 4
      - A bare threshold sum puts vddp lowest at ss and 125 C, where the
        prescaler is slowest.
@@ -57,9 +62,9 @@ exist yet the row says pending and gives its key in ``signoff/pending``.
      - major
      - The prescaler must divide with 10% headroom up to the highest frequency
        that search and acquisition reach at each corner.
-     - Row ``swallow`` of the divider bench, run at 1.2 GHz as well as at
-       N x 50 MHz. Pending: row ``prescaler_headroom`` of the model
-       (``pll:spec:prescaler_headroom``).
+     - Row ``swallow`` of the divider bench, run at 1.3 GHz as well as at
+       N x 50 MHz, and row ``prescaler_headroom`` of the model bench, which
+       sweeps the whole divider upward at N = 13 and 19.
    * - 6
      - Pump mismatch of 5% with a 1 ns PFD overlap at ss gives a 50 ps static
        offset before any settling error.
@@ -75,9 +80,10 @@ exist yet the row says pending and gives its key in ``signoff/pending``.
      - major
      - Loop centred on 2.0 MHz at mid-window, with Icp about 35 uA and kappa
        about 0.35 per volt.
-     - Pending: rows ``bandwidth_typical``, ``bandwidth`` and
-       ``phase_margin`` of the model (``pll:spec:bandwidth_typical`` and the
-       others).
+     - Rows ``bandwidth_typical``, ``bandwidth_typical_low``, ``bandwidth``
+       and ``phase_margin`` of the model bench, over every N and band that
+       locks. The planted fault ``filter_resistor`` halves the filter's
+       resistor and must fail ``bandwidth_typical``.
    * - 8
      - A TSPC divide-by-2 rises a stage later than it falls; 30 ps of
        difference gives 48.6% at 475 MHz, and the difference doubles from ff to
@@ -100,10 +106,11 @@ exist yet the row says pending and gives its key in ``signoff/pending``.
      - major
      - vctrl preset from the ring at that corner to within 10 mV, a 0.5 ns
        step and a 1.6 us run.
-     - Rows ``lock_typical`` and ``lock_corners`` of the loop bench, which
-       presets vctrl from the ring alone and holds the loop open at the preset
-       while the bias settles. Pending: row ``model_agreement``
-       (``pll:spec:model_agreement``).
+     - Rows ``lock_typical`` and ``lock_corners`` of the loop bench's
+       settling run, which presets vctrl from the ring alone and holds the
+       loop open at the preset while the bias settles, and row
+       ``model_agreement``, which compares the model's step response with it
+       cycle by cycle.
    * - 11
      - Lock declared on counts alone misses a lasting frequency error. With
        the ring held 3% low each 32-cycle window counts 31 or 32, never off by
@@ -111,8 +118,11 @@ exist yet the row says pending and gives its key in ``signoff/pending``.
      - major
      - Lock and loss of lock are judged on phase: every PFD pulse in a window
        must be under about 1 ns, with the count kept as a coarse check.
-     - Pending: logic bench cases with the loop held 0.5% and 3% off
-       (``pll:spec:logic_bench``, ``logic``).
+     - The lock_window block samples up and dn 1.4 ns after each edge, and
+       its bench prints the thresholds (rows ``lock_window_threshold_late``,
+       ``lock_window_threshold_early``, ``lock_window_false_flags``). Logic
+       bench cases with the loop held 0.5% and 3% off, from the start and
+       after lock; row ``logic_bench``.
    * - 12
      - A band chosen at one temperature does not hold over the range. At tt,
        band 4 and mid-window the ring runs at 1046 MHz at -40 C and 819 MHz at
@@ -149,5 +159,56 @@ exist yet the row says pending and gives its key in ``signoff/pending``.
      - The divider bench runs every N with mc switching at 1.3 GHz, at least
        10% above the top of the band that band search picks at any corner.
        The model takes the lower of the prescaler's and the divider's limits.
-     - Row ``swallow`` of the divider bench. Pending: the model's use of the
-       limit (``pll:spec:prescaler_headroom``).
+     - Row ``swallow`` of the divider bench, and row ``prescaler_headroom``
+       of the model bench, whose model drops edges above the divider's
+       measured limit.
+   * - 16
+     - The band DAC adds units to a fixed offset, so the low bands step by 20
+       to 25% and kappa runs from 0.25 to 0.41 per volt at tt. The bandwidth
+       then spreads over the bands, and a row on the largest alone misses the
+       low end.
+     - major
+     - Row ``bandwidth_typical_low`` bounds the smallest over N and bands.
+       Holding Icp x kappa over the bands is the next issue's.
+     - Row ``bandwidth_typical_low`` of the model bench at tt: 1.577 MHz
+       against 1.5 (N = 18, band 5), met on today's bands.
+   * - 17
+     - Lock judged while the phase still moves: at ss the judged cycles
+       drifted about 1 ps a cycle.
+     - major
+     - ``measure/lock.py`` fails when the error drifts by more than 2 ps over
+       the judged cycles, and the settling run lasts 3.0 us after the step.
+     - Rows ``lock_typical`` and ``lock_corners``; tests
+       ``tests/test_lock.py`` with a settled and a drifting record.
+   * - 18
+     - Pump mismatch times the PFD overlap gives 13 to 21 ps of offset sigma,
+       and no bench prints it.
+     - major
+     - Larger units with the replica inside the array, a shorter overlap and
+       the pump bench printing the offset under mismatch.
+     - Pending (``pump_offset``).
+   * - 19
+     - No layout margin at the top of the ring's range: band 7 reaches only
+       8.9% above 950 MHz at ss with 3 fF wire estimates.
+     - major
+     - Wire estimates from a floorplan of the ring and 15% margin at ss.
+     - Pending (``ring_margin``).
+   * - 20
+     - The duty bench drives divide2 harder than the ring does, and only at
+       950 MHz.
+     - major
+     - Drive divide2 from ring_vco with the prescaler's load at 600 and
+       950 MHz.
+     - Pending (``duty_real_ring``).
+   * - 21
+     - CI took 58 minutes on 8 cores, twice its aim.
+     - major
+     - The loop bench split into a settling run and ten transistor cycles, the
+       whole run kept as ``make loop-full``, lean block benches, and each
+       bench's core-minutes in the README.
+     - The CI run recorded in the README.
+   * - 22
+     - Ring DAC units multiplied with m but not mult get one unit's mismatch.
+     - minor
+     - mult equal to m.
+     - Pending (``ring_dac_mult``).

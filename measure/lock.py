@@ -1,4 +1,4 @@
-"""Lock error, divider count and power of a closed-loop run."""
+"""Lock error, drift, divider count, power and correction of a closed-loop run."""
 
 import argparse
 import sys
@@ -21,11 +21,30 @@ def phase_errors(ref_edges, fb_edges):
     return nearest - ref_edges
 
 
-def lock_error(ref_edges, fb_edges, last):
-    """Worst absolute and mean signed phase error over the last reference cycles.
+# a record whose judged cycles still move by more than this has not settled
+MAX_DRIFT = 2e-12
+
+
+def drift(errors):
+    """Change of the phase error across a run of cycles, from a least-squares straight line.
+
+    The line, rather than the first and last values, keeps a cycle's ripple out of it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 3:
+        raise WaveformError("fewer than three cycles to judge the drift on")
+    index = np.arange(len(errors))
+    slope = np.polyfit(index, errors, 1)[0]
+    return float(slope * (len(errors) - 1))
+
+
+def lock_error(ref_edges, fb_edges, last, max_drift=MAX_DRIFT):
+    """Worst absolute and mean signed phase error over the last reference cycles, and their drift.
 
     A reference edge whose nearest feedback edge is half a period or more away
-    means the loop is not locked there, and fails.
+    means the loop is not locked there, and fails. So does a record that still
+    drifts by more than max_drift over the judged cycles, since its error is not
+    yet the settled one.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
@@ -40,7 +59,11 @@ def lock_error(ref_edges, fb_edges, last):
     window = errors[-last:]
     if np.any(np.abs(window) >= period / 2):
         raise WaveformError("a reference edge in the last cycles has no feedback edge within half a period")
-    return float(np.max(np.abs(window))), float(np.mean(window))
+    moved = drift(window)
+    if abs(moved) > max_drift:
+        raise WaveformError(f"the phase error still moves {moved * 1e12:+.2f} ps over the last {last} cycles, "
+                            f"more than {max_drift * 1e12:g} ps: the run has not settled")
+    return float(np.max(np.abs(window))), float(np.mean(window)), moved
 
 
 def count_errors(ring_edges, fb_edges, modulus):
@@ -51,6 +74,21 @@ def count_errors(ring_edges, fb_edges, modulus):
         raise WaveformError("fewer than two feedback edges")
     counts = np.searchsorted(ring_edges, fb_edges[1:]) - np.searchsorted(ring_edges, fb_edges[:-1])
     return int(np.sum(counts != modulus)), len(counts), counts
+
+
+def correction(ref_edges, fb_edges, cycles):
+    """How far the phase error moved toward zero over the first reference cycles.
+
+    Positive when the loop answers a phase error in the right direction: a lagging
+    feedback edge must come earlier, a leading one later.
+    """
+    errors = phase_errors(ref_edges, fb_edges)
+    if len(errors) < cycles:
+        raise WaveformError(f"only {len(errors)} reference cycles, {cycles} needed for the correction")
+    first, last = errors[0], errors[cycles - 1]
+    if first == 0:
+        raise WaveformError("no phase error at the first cycle to correct")
+    return float((first - last) * np.sign(first)), float(first), float(last)
 
 
 def average_power(time, current, vdd, start, stop):
@@ -68,34 +106,52 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.lock")
     parser.add_argument("wavefile")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--modulus", type=int, required=True)
     parser.add_argument("--ref", default="v(ref)")
     parser.add_argument("--fb", default="v(fb)")
-    parser.add_argument("--ring", default="v(ring)")
+    parser.add_argument("--ring", help="column of the ring, for the divider count")
+    parser.add_argument("--modulus", type=int, help="N, needed with --ring")
     parser.add_argument("--supply", help="column of the IP's supply current, drawn from vdd")
-    parser.add_argument("--last", type=int, default=8, help="reference cycles judged at the end")
+    parser.add_argument("--last", type=int, default=0, help="reference cycles judged for lock at the end")
+    parser.add_argument("--correction", type=int, default=0,
+                        help="reference cycles after --after over which the correction is read")
     parser.add_argument("--after", type=float, default=0.0, help="ignore edges before this time (s)")
     args = parser.parse_args(argv)
 
     try:
-        names = [args.ref, args.fb, args.ring] + ([args.supply] if args.supply else [])
+        if args.ring and not args.modulus:
+            raise WaveformError("--ring needs --modulus")
+        if not (args.last or args.ring or args.supply or args.correction):
+            raise WaveformError("nothing to measure: give --last, --ring, --supply or --correction")
+        names = [args.ref, args.fb] + [name for name in (args.ring, args.supply) if name]
         wave = read_wrdata(args.wavefile, names)
         time = wave["time"]
         level = args.vdd / 2
         ref = crossings(time, wave[args.ref], level, "rise")
         fb = crossings(time, wave[args.fb], level, "rise")
-        ring = crossings(time, wave[args.ring], level, "rise")
         ref, fb = ref[ref >= args.after], fb[fb >= args.after]
+        if len(ref) < 2 or len(fb) < 2:
+            raise WaveformError(f"fewer than two reference or feedback edges after {args.after:g} s")
 
-        worst, offset = lock_error(ref, fb, args.last)
-        errors, periods, _ = count_errors(ring, fb, args.modulus)
-        print(f"lock_error_ps = {worst * 1e12:.2f}")
-        print(f"lock_offset_ps = {offset * 1e12:.2f}")
-        print(f"count_errors = {errors}")
-        print(f"counted_cycles = {periods}")
+        if args.last:
+            worst, offset, moved = lock_error(ref, fb, args.last)
+            print(f"lock_error_ps = {worst * 1e12:.2f}")
+            print(f"lock_offset_ps = {offset * 1e12:.2f}")
+            print(f"lock_drift_ps = {moved * 1e12:.2f}")
+        if args.ring:
+            ring = crossings(time, wave[args.ring], level, "rise")
+            errors, periods, _ = count_errors(ring, fb, args.modulus)
+            print(f"count_errors = {errors}")
+            print(f"counted_cycles = {periods}")
+        if args.correction:
+            moved, first, last = correction(ref, fb, args.correction)
+            print(f"correction_ps = {moved * 1e12:.2f}")
+            print(f"correction_first_ps = {first * 1e12:.2f}")
+            print(f"correction_last_ps = {last * 1e12:.2f}")
         if args.supply:
-            start = ref[-args.last - 1]
-            power = average_power(time, wave[args.supply], args.vdd, start, ref[-1])
+            cycles = args.last or args.correction or len(ref) - 1
+            if len(ref) < cycles + 1:
+                raise WaveformError(f"only {len(ref)} reference edges for power over {cycles} cycles")
+            power = average_power(time, wave[args.supply], args.vdd, ref[-cycles - 1], ref[-1])
             print(f"power_mw = {power * 1e3:.3f}")
     except WaveformError as error:
         print(f"measure.lock: {error}", file=sys.stderr)

@@ -16,7 +16,7 @@ SUPPLY_HZ = 950e6
 # lands anywhere in the prescaler's cycle, so the first period can be of
 # either length, and we allow one more for the rail to follow the new load.
 SKIP_PERIODS = 2
-MIN_PERIODS = 4
+MIN_PERIODS = 2
 
 
 class AnalysisError(ValueError):

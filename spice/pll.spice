@@ -1,6 +1,6 @@
 * Sampling-clock PLL, top level
 
-.subckt pll ref out pd hold vhold band0 band1 band2 p0 p1 p2 s0 s1 vdd vss
+.subckt pll ref out pd hold vhold band0 band1 band2 p0 p1 p2 s0 s1 late early vdd vss
 
 Xbias pd ibias_cp ibias_ring iref_comp vdd vss bias_gen
 
@@ -8,6 +8,9 @@ Xbias pd ibias_cp ibias_ring iref_comp vdd vss bias_gen
 Xpfd ref fb up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd vss charge_pump
 Xfilter vctrl vss loop_filter
+
+* phase flags for the lock detector
+Xwindow ref fb up dn late early vdd vss lock_window
 
 Xvco vctrl band0 band1 band2 ibias_ring ring vdd vss ring_vco
 
@@ -32,6 +35,8 @@ Cw_up up vss 2f
 Cw_upb upb vss 2f
 Cw_dn dn vss 2f
 Cw_dnb dnb vss 2f
+Cw_up_window up vss 1f
+Cw_dn_window dn vss 1f
 Cw_vctrl vctrl vss 8f
 Cw_vddp vddp vss 5f
 Cw_ibias_cp ibias_cp vss 5f

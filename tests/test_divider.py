@@ -20,7 +20,7 @@ def square(time, rises, falls):
     return np.where(last >= 0, kinds[np.maximum(last, 0)], 0.0) * VDD
 
 
-def divider_run(plan=PLAN, periods=None, lead=72, faults=None, missing=()):
+def divider_run(plan=PLAN, periods=None, lead=26, faults=None, missing=()):
     """Waveforms of the divider bench from a behavioural model of the counters.
 
     faults maps (n, speed) to the fault put into one checked fb period of that case:
@@ -34,7 +34,9 @@ def divider_run(plan=PLAN, periods=None, lead=72, faults=None, missing=()):
     cases = [case for case in plan if case not in missing]
     for index, (n, speed) in enumerate(cases):
         frequency = n * 50e6 if speed == "lock" else FAST_HZ
-        for _ in range(periods[speed] * n + (lead if index == 0 else 0)):
+        # the bench runs its last case one period longer, since fb trails the clock
+        extra = (lead if index == 0 else 0) + (n if index == len(cases) - 1 else 0)
+        for _ in range(periods[speed] * n + extra):
             edges.append(now)
             case_of_edge.append(index)
             now += 1 / frequency
@@ -171,3 +173,15 @@ def test_the_file_is_read_and_printed(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "miscounts = 1" in captured.out
     assert "N = 15" in captured.err
+
+
+
+@pytest.mark.parametrize("lead", range(14, 50, 3))
+def test_every_n_is_recovered_wherever_the_count_starts(lead):
+    assert analyse(divider_run(lead=lead))["miscounts"] == 0
+
+
+def test_four_fast_periods_leave_too_few_to_judge_at_an_unlucky_phase():
+    figures = analyse(divider_run(periods={"fast": 4, "lock": 3}, lead=24))
+    assert figures["miscounts"] >= 1
+    assert all("fb periods to check" in " ".join(problems) for problems in figures["failures"].values())

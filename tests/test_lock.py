@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.lock import average_power, count_errors, lock_error, main
+from measure.lock import average_power, correction, count_errors, drift, lock_error, main
 from measure.wave import WaveformError
 
 PERIOD = 20e-9
@@ -12,35 +12,37 @@ def edges(count, offset=0.0):
 
 
 def test_known_phase_error_is_recovered():
-    worst, offset = lock_error(edges(20), edges(20, 30e-12), last=8)
+    worst, offset, moved = lock_error(edges(20), edges(20, 30e-12), last=8)
     assert worst == pytest.approx(30e-12, abs=1e-15)
     assert offset == pytest.approx(30e-12, abs=1e-15)
+    assert moved == pytest.approx(0, abs=1e-16)
 
 
 def test_sign_follows_which_edge_leads():
-    _, lagging = lock_error(edges(20), edges(20, 30e-12), last=8)
-    _, leading = lock_error(edges(20), edges(20, -30e-12), last=8)
+    _, lagging, _ = lock_error(edges(20), edges(20, 30e-12), last=8)
+    _, leading, _ = lock_error(edges(20), edges(20, -30e-12), last=8)
     assert lagging == pytest.approx(30e-12, abs=1e-15)
     assert leading == pytest.approx(-30e-12, abs=1e-15)
 
 
 def test_twice_the_error_reads_twice():
-    worst, _ = lock_error(edges(20), edges(20, 60e-12), last=8)
+    worst, _, _ = lock_error(edges(20), edges(20, 60e-12), last=8)
     assert worst == pytest.approx(60e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("late", [[10e-12, -40e-12], [-40e-12, 10e-12]])
+# palindromes, so that the straight line through them is flat
+@pytest.mark.parametrize("late", [[10e-12, -40e-12, -40e-12, 10e-12] * 2, [-40e-12, 10e-12, 10e-12, -40e-12] * 2])
 def test_worst_is_found_in_either_order(late):
     fb = edges(20)
-    fb[-2:] += late
-    worst, _ = lock_error(edges(20), fb, last=8)
+    fb[-8:] += np.array(late)
+    worst, _, _ = lock_error(edges(20), fb, last=8)
     assert worst == pytest.approx(40e-12, abs=1e-15)
 
 
 def test_only_the_last_cycles_count():
     fb = edges(20)
     fb[:5] += 2e-9
-    worst, _ = lock_error(edges(20), fb, last=8)
+    worst, _, _ = lock_error(edges(20), fb, last=8)
     assert worst == pytest.approx(0, abs=1e-15)
 
 
@@ -53,6 +55,64 @@ def test_missing_feedback_edge_fails():
 def test_too_short_a_record_fails():
     with pytest.raises(WaveformError, match="to judge"):
         lock_error(edges(5), edges(5), last=8)
+
+
+def ramp(slope, count=20, offset=10e-12):
+    return edges(count) + offset + slope * np.arange(count)
+
+
+def test_drift_of_a_straight_ramp():
+    assert drift(np.arange(8) * 0.5e-12) == pytest.approx(3.5e-12, rel=1e-9)
+    assert drift(-np.arange(8) * 0.5e-12) == pytest.approx(-3.5e-12, rel=1e-9)
+    assert drift(np.full(8, 7e-12)) == pytest.approx(0, abs=1e-18)
+
+
+def test_drift_ignores_a_symmetric_ripple():
+    ripple = np.array([1, -1, -1, 1, 1, -1, -1, 1]) * 3e-12
+    assert drift(ripple + 5e-12) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("slope", [1e-12, -1e-12])
+def test_a_record_still_moving_fails_either_way(slope):
+    with pytest.raises(WaveformError, match="not settled"):
+        lock_error(edges(20), ramp(slope), last=8)
+
+
+def test_a_slow_enough_drift_passes_and_is_reported():
+    worst, _, moved = lock_error(edges(20), ramp(0.2e-12), last=8)
+    assert moved == pytest.approx(1.4e-12, rel=1e-6)
+    assert worst == pytest.approx(10e-12 + 0.2e-12 * 19, rel=1e-6)
+
+
+def test_drift_needs_three_cycles():
+    with pytest.raises(WaveformError, match="three cycles"):
+        drift([1e-12, 2e-12])
+
+
+def test_correction_of_a_lagging_feedback():
+    fb = edges(12) + 200e-12 * 0.8 ** np.arange(12)
+    moved, first, last = correction(edges(12), fb, 10)
+    assert first == pytest.approx(200e-12, rel=1e-6)
+    assert last == pytest.approx(200e-12 * 0.8 ** 9, rel=1e-6)
+    assert moved == pytest.approx(first - last, rel=1e-6)
+
+
+def test_correction_of_a_leading_feedback_is_also_positive():
+    fb = edges(12) - 200e-12 * 0.8 ** np.arange(12)
+    moved, _, _ = correction(edges(12), fb, 10)
+    assert moved == pytest.approx(200e-12 * (1 - 0.8 ** 9), rel=1e-6)
+
+
+def test_a_growing_error_is_a_wrong_correction():
+    fb = edges(12) + 100e-12 * 1.1 ** np.arange(12)
+    moved, _, _ = correction(edges(12), fb, 10)
+    assert moved < 0
+    assert moved == pytest.approx(-100e-12 * (1.1 ** 9 - 1), rel=1e-6)
+
+
+def test_correction_needs_its_cycles():
+    with pytest.raises(WaveformError, match="needed for the correction"):
+        correction(edges(5), edges(5, 1e-10), 10)
 
 
 def test_counts():
@@ -98,8 +158,10 @@ def write_run(path, fb_delay=25e-12):
 
 def test_command_on_a_synthetic_run(tmp_path, capsys):
     path = write_run(tmp_path / "loop.txt")
-    assert main([str(path), "--vdd", "1.8", "--modulus", "19", "--supply", "i(vdd)"]) == 0
+    assert main([str(path), "--vdd", "1.8", "--ring", "v(ring)", "--modulus", "19", "--supply", "i(vdd)",
+                 "--last", "8"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["lock_drift_ps"]) == pytest.approx(0, abs=0.01)
     assert float(figures["lock_error_ps"]) == pytest.approx(25, abs=0.01)
     assert float(figures["lock_offset_ps"]) == pytest.approx(25, abs=0.01)
     assert int(figures["count_errors"]) == 0
@@ -107,8 +169,15 @@ def test_command_on_a_synthetic_run(tmp_path, capsys):
 
 
 def test_command_fails_on_missing_or_garbled_input(tmp_path, capsys):
-    assert main([str(tmp_path / "none.txt"), "--vdd", "1.8", "--modulus", "19"]) == 1
+    assert main([str(tmp_path / "none.txt"), "--vdd", "1.8", "--last", "8"]) == 1
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" time v(ref) v(fb)\n 0 0 0\n 1e-9 1.8\n")
-    assert main([str(garbled), "--vdd", "1.8", "--modulus", "19"]) == 1
+    assert main([str(garbled), "--vdd", "1.8", "--last", "8"]) == 1
+    assert "measure.lock" in capsys.readouterr().err
+
+
+def test_command_asks_for_something_to_measure(tmp_path, capsys):
+    path = write_run(tmp_path / "loop.txt")
+    assert main([str(path), "--vdd", "1.8"]) == 1
+    assert main([str(path), "--vdd", "1.8", "--ring", "v(ring)"]) == 1
     assert "measure.lock" in capsys.readouterr().err

@@ -15,24 +15,27 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure.lock import phase_errors  # noqa: E402
+from measure.step import read_model_record  # noqa: E402
 from measure.ring import read_table  # noqa: E402
 from measure.wave import crossings, read_wrdata  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff"
 
 
-def run_folder(bench, corner):
-    # the newest run of the bench that signoff run or signoff sim left
-    folders = [f for f in RUNS.glob(f"*/spec/{bench}/{corner}") if f.is_dir()]
+def run_folder(bench, corner, holding, lacking=None):
+    # the newest run of the bench that signoff run or signoff sim left with that file
+    folders = [f for f in RUNS.glob(f"*/spec/{bench}/{corner}")
+               if (f / holding).is_file() and not (lacking and (f / lacking).exists())]
     if not folders:
-        raise SystemExit(f"make_plots: no {bench} run at {corner}; run 'make {bench} CORNER={corner}' first")
-    return max(folders, key=lambda folder: folder.stat().st_mtime)
+        raise SystemExit(f"make_plots: no {bench} run at {corner} left {holding}"
+                         + (f" without {lacking}" if lacking else "") + "; run that bench first")
+    return max(folders, key=lambda folder: (folder / holding).stat().st_mtime)
 
 
 def tuning_curves(out):
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
     for axis, corner in zip(axes, ["ss", "tt", "ff"]):
-        rows = read_table(run_folder("ring", corner) / "ring_table.txt")
+        rows = read_table(run_folder("ring", corner, "ring_table.txt") / "ring_table.txt")
         for band in range(8):
             points = [rows[(band, point)] for point in range(3)]
             axis.plot([p["vctrl_v"] for p in points], [p["freq_mhz"] for p in points],
@@ -49,7 +52,8 @@ def tuning_curves(out):
 
 
 def lock_transient(out):
-    folder = run_folder("loop", "tt")
+    # the whole transistor run of make loop-full, which has no settling run
+    folder = run_folder("loop", "tt", "loop.txt", lacking="settle.txt")
     wave = read_wrdata(folder / "loop.txt", ["v(ref)", "v(hold)", "v(xpll.fb)", "v(xpll.vctrl)"])
     time = wave["time"]
     half = 0.5 * (wave["v(ref)"].max() + wave["v(ref)"].min())
@@ -70,7 +74,35 @@ def lock_transient(out):
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time after the 0.5 ns step (us)")
     bottom.grid(True, linewidth=0.3)
-    figure.suptitle("Lock transient, transistor loop at tt, N = 19, schematic", fontsize=9)
+    figure.suptitle("Lock transient, whole loop on transistors at tt, N = 19, schematic (make loop-full)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
+def step_response(out):
+    # the settling run against the model, both from the loop bench's split run at tt
+    folder = run_folder("loop", "tt", "settle.txt")
+    wave = read_wrdata(folder / "settle.txt", ["v(ref)", "v(fb)"])
+    half = 0.5 * (wave["v(ref)"].max() + wave["v(ref)"].min())
+    ref = crossings(wave["time"], wave["v(ref)"], half, "rise")
+    fb = crossings(wave["time"], wave["v(fb)"], half, "rise")
+    errors = phase_errors(ref, fb)
+    stepped = np.flatnonzero(np.abs(errors) > 0.4e-9)
+    if len(stepped) == 0:
+        raise SystemExit("make_plots: no 0.5 ns step in the settling run")
+    transistor = errors[stepped[0]:]
+    model = read_model_record(folder / "model_step.txt")["phase_error_s"]
+    cycles = min(len(transistor), len(model), 120)
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(np.arange(cycles) / 50, transistor[:cycles] * 1e12, marker=".", markersize=3, linewidth=0.6,
+              label="settling run: PFD, pump, filter on transistors")
+    axis.plot(np.arange(cycles) / 50, model[:cycles] * 1e12, linewidth=0.8, label="real-number model")
+    axis.set_xlabel("time after the 0.5 ns step (us)")
+    axis.set_ylabel("fb - ref (ps)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.suptitle("Phase step at tt, N = 19, schematic: loop bench's settling run and the model", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
@@ -81,6 +113,7 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     tuning_curves(out / "ring_tuning.png")
+    step_response(out / "step_response.png")
     lock_transient(out / "lock_transient.png")
 
 

@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Logic bench: pll_ctrl around the real-number model at each parameter set, and the reset test."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "logic"
+SETS = ["tt", "ss", "ff"]
+# a hung simulation is a crash; every case ends in under 60 us of simulated time
+RUN_LIMIT_S = 900
+
+CHECK = re.compile(r"^check (\S+) (PASS|FAIL) ?(.*)$")
+SUMMARY = re.compile(r"^summary checks=(\d+) failed=(\d+) time_us=([0-9.]+)$")
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cases(corner):
+    """Runs at one parameter set, each a name and its plusargs."""
+    runs = [(f"lock_n{n}", ["+case=lock", f"+n={n}"]) for n in range(12, 20)]
+    if corner == "tt":
+        for band, count in [(3, 31), (3, 33), (1, 33), (0, 33), (7, 31)]:
+            runs.append((f"band{band}_count{count}", ["+case=boundary", f"+band={band}", f"+count={count}"]))
+        runs.append(("too_slow", ["+case=slow"]))
+        for offset, after in [("0.5", 0), ("-3", 0), ("-0.5", 1), ("3", 1)]:
+            when = "after_lock" if after else "from_start"
+            runs.append((f"held_{offset}pct_{when}", ["+case=held", f"+offset={offset}", f"+after_lock={after}"]))
+        runs.append(("relock", ["+case=relock"]))
+        runs.append(("registers", ["+case=registers"]))
+    return runs
+
+
+def parse_case(text):
+    """Checks of one run, as (name, passed, detail), from the testbench's output.
+
+    The summary line must be there once and agree with the check lines, so that a run cut
+    short or garbled never reads as passed.
+    """
+    checks = []
+    summaries = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("%Error") or line.startswith("%Fatal"):
+            raise BenchError(f"simulation error: {line}")
+        if line.startswith("check"):
+            match = CHECK.match(line)
+            if not match:
+                raise BenchError(f"unreadable check line: {line!r}")
+            checks.append((match.group(1), match.group(2) == "PASS", match.group(3)))
+        elif line.startswith("summary"):
+            match = SUMMARY.match(line)
+            if not match:
+                raise BenchError(f"unreadable summary line: {line!r}")
+            summaries.append((int(match.group(1)), int(match.group(2))))
+    if len(summaries) != 1:
+        raise BenchError(f"{len(summaries)} summary lines, expected one")
+    total, failed = summaries[0]
+    if total == 0:
+        raise BenchError("no checks ran")
+    if total != len(checks) or failed != sum(not passed for _, passed, _ in checks):
+        raise BenchError(f"summary says {total} checks and {failed} failed, the lines say "
+                         f"{len(checks)} and {sum(not passed for _, passed, _ in checks)}")
+    return checks
+
+
+def parse_reset(text):
+    """Count of unknown outputs from the reset test."""
+    counts = [int(match.group(1)) for match in map(UNKNOWN.match, text.splitlines()) if match]
+    if len(counts) != 1:
+        raise BenchError(f"{len(counts)} unknown_outputs lines in the reset test, expected one")
+    return counts[0]
+
+
+def run(command, log, cwd):
+    with log.open("w") as handle:
+        try:
+            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=RUN_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{command[0]} ran over {RUN_LIMIT_S} s; see {log}") from None
+    text = log.read_text()
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command[:3]))} ... exited with {result.returncode}; see {log}")
+    return text
+
+
+def model_sources(model):
+    if not (model / "pll_model.sv").is_file():
+        raise BenchError(f"no pll_model.sv in {model}")
+    # packages first; the model's own testbenches have tops of their own
+    sources = [path for path in model.glob("*.sv") if not path.name.startswith("tb_")]
+    return sorted(sources, key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+
+
+def build(work, model):
+    sources = [BENCH / "tb_logic.sv", *sorted((ROOT / "rtl").glob("*.sv")), *model_sources(model)]
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "tb_logic", "--Mdir", str(work / "obj"), "-o", "tb_logic",
+               "--build-jobs", "2", f"-I{model}", *map(str, sources)]
+    run(command, work / "build.log", work)
+    return work / "obj" / "tb_logic"
+
+
+def run_case(binary, params, corner, name, plusargs, work):
+    log = work / f"{corner}_{name}.log"
+    text = run([str(binary), f"+params={params}", *plusargs], log, work)
+    return corner, name, parse_case(text)
+
+
+def reset_test(work):
+    binary = work / "reset_tb.vvp"
+    sources = [*sorted((ROOT / "rtl").glob("*.sv")), BENCH / "reset_tb.sv"]
+    run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], work / "reset_build.log", work)
+    return parse_reset(run(["vvp", "-n", str(binary)], work / "reset.log", work))
+
+
+def report(corner, name, checks):
+    failed = [check for check in checks if not check[1]]
+    if failed:
+        print(f"FAIL {corner} {name}: {len(failed)} of {len(checks)} checks failed")
+        for check_name, _, detail in failed:
+            print(f"     {check_name}: {detail}")
+    else:
+        details = [detail for check_name, _, detail in checks
+                   if check_name == "search" or check_name.endswith(("_lock", "_frequency", "_gives_up", "_loss"))]
+        print(f"PASS {corner} {name}: {len(checks)} checks; {'; '.join(details)}")
+    return len(failed)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", type=Path, default=ROOT / "model", help="folder of the model's sources")
+    parser.add_argument("--params", type=Path, default=ROOT / "model" / "params",
+                        help="folder of tt.txt, ss.txt and ff.txt")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        params = {corner: (args.params / f"{corner}.txt").resolve() for corner in SETS}
+        for corner, path in params.items():
+            if not path.is_file():
+                raise BenchError(f"no parameter set for {corner}: {path}")
+        binary = build(work, args.model.resolve())
+
+        jobs = [(corner, name, plusargs) for corner in SETS for name, plusargs in cases(corner)]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = [pool.submit(run_case, binary, params[corner], corner, name, plusargs, work)
+                       for corner, name, plusargs in jobs]
+            results = [future.result() for future in futures]
+
+        failures = {corner: 0 for corner in SETS}
+        for corner, name, checks in results:
+            failures[corner] += report(corner, name, checks)
+        unknown = reset_test(work)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for corner in SETS:
+        print(f"failures_{corner} = {failures[corner]}")
+    print(f"failures = {sum(failures.values())}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Loop model: parameter fit, loop equations and the SystemVerilog model."""

@@ -1,0 +1,1077 @@
+"""Parameters of the loop model, measured on transistors at the corner that signoff gives."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure.wave import WaveformError, crossings, read_wrdata  # noqa: E402
+
+FREF = 50e6
+BANDS = tuple(range(8))
+POINTS = 7
+WINDOW_MARGIN = 0.45
+PUMP_OUTER_MARGIN = 0.2
+HOLD_PROBE = 0.01
+
+# ring table: the band bias settles with a time constant of about 6 ns
+RING_FIRST_SETTLE = 20e-9
+RING_SETTLE = 15e-9
+RING_MEASURE = 16e-9
+RING_AGREEMENT = 0.005
+RING_MAX_STEP = 20e-12
+
+# divider: upward sweep in 8% steps, two feedback periods a step
+# At tt every N from 12 to 19 failed first at the same step (the prescaler's
+# limit, 2.08 GHz correct); N = 13 and 19 cover one and three swallowed cycles.
+DIVIDER_MODULI = (13, 19)
+DIVIDER_START_HZ = 1.0e9
+DIVIDER_RATIO = 1.08
+DIVIDER_CEILING_HZ = 4.0e9
+DIVIDER_PERIODS = 2
+DIVIDER_LEAD_PERIODS = 2
+DIVIDER_MARGIN = 2e-9
+DIVIDER_EDGE = 50e-12
+# A correctness check rather than a frequency measurement: 20 ps is 50 steps a
+# cycle at the sweep's start and 23 at the tt limit, and 10 ps found the same
+# limit at tt in 1.5 times the CPU time.
+DIVIDER_MAX_STEP = 20e-12
+
+PFD_EDGE = 22e-9
+BIAS_RELEASE = 10e-9
+BIAS_STOP = 2e-6
+BIAS_TOLERANCE = 0.02
+LOCK_WINDOW_EDGES = (2e-9, 22e-9)
+
+KEYS = (
+    ("corner", 1), ("vdd_v", 1), ("temp_c", 1), ("fref_hz", 1), ("pfd_reset_s", 1),
+    ("cp_vctrl_v", POINTS), ("cp_up_a", POINTS), ("cp_dn_a", POINTS), ("hold_r_ohm", 1),
+    ("filter_r_ohm", 1), ("filter_c1_f", 1), ("filter_c2_f", 1),
+    ("window_bottom_v", 1), ("window_top_v", 1), ("ring_vctrl_v", POINTS), ("ring_band_hz", None),
+    ("divider_fmax_hz", 1), ("lock_window_delay_s", 1), ("bias_settle_s", 1),
+)
+POSITIVE = ("vdd_v", "fref_hz", "pfd_reset_s", "hold_r_ohm", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
+            "window_bottom_v", "window_top_v", "divider_fmax_hz", "lock_window_delay_s", "bias_settle_s")
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- environment and ngspice
+
+def environment(environ=None):
+    environ = os.environ if environ is None else environ
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise FitError(f"not set: {', '.join(missing)}; run through signoff")
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if not Path(environ[name]).is_file():
+            raise FitError(f"{name} names no file: {environ[name]}")
+    env = {name: environ[name] for name in names}
+    for name in ["SIGNOFF_VDD", "SIGNOFF_TEMP"]:
+        try:
+            value = float(env[name])
+        except ValueError:
+            raise FitError(f"{name} is not a number: {env[name]!r}") from None
+        if not math.isfinite(value):
+            raise FitError(f"{name} is not finite: {env[name]!r}")
+    if not 1.0 < float(env["SIGNOFF_VDD"]) < 2.5:
+        raise FitError(f"SIGNOFF_VDD of {env['SIGNOFF_VDD']} V is outside this IP's supply range")
+    return env
+
+
+# A failed measure is left out: every measure that the fit reads is checked where it is read.
+_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|is not a valid .* line|^\s*undefined parameter|unable to open|"
+    r"too (few|many) parameters for subcircuit|unknown subckt|could not find",
+    re.IGNORECASE | re.MULTILINE)
+_FAILED_MEASURE = re.compile(r"^\s*(error: measure\s|\.?meas(ure)?\s.*failed!)", re.IGNORECASE)
+
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines()
+            if _ERROR.search(line) and not _FAILED_MEASURE.match(line)]
+
+
+def run_ngspice(deck_text, name, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    errors = log_errors(text)
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise FitError(f"ngspice failed on {deck}: {detail}; see {log}")
+    return text
+
+
+def deck_head(env, title, method="trap"):
+    return [
+        title,
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".options method={method} klu",
+        "Vdd vdd 0 {vdd}",
+    ]
+
+
+def logic_sources(prefix, bits, vdd):
+    # static control inputs through 1 kOhm, as the logic's output stage
+    lines = []
+    for index, bit in enumerate(bits):
+        lines.append(f"V{prefix}{index} {prefix}{index}_src 0 {vdd if bit else 0}")
+        lines.append(f"R{prefix}{index} {prefix}{index}_src {prefix}{index} 1k")
+    return lines
+
+
+def bias_lines():
+    # bias_gen with the ring's reference stack and the compensator as its loads
+    return [
+        "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
+        "XMring1 ibias_ring ibias_ring ring_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 "
+        "ad=2.32 as=4.64 pd=16.58 ps=33.16",
+        "XMring2 ring_stack ring_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 "
+        "ad=2.32 as=4.64 pd=16.58 ps=33.16",
+        "Xcomp iref_comp vddp vdd 0 compensator",
+    ]
+
+
+def echoed(text, tag, count=None):
+    """Numbers that a deck echoed on lines starting with tag."""
+    rows = []
+    for match in re.finditer(rf"^{re.escape(tag)}\s+(.*)$", text, re.MULTILINE):
+        try:
+            row = [float(field) for field in match.group(1).split()]
+        except ValueError:
+            raise FitError(f"'{tag}' line does not parse: {match.group(0).strip()}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise FitError(f"'{tag}' line holds a value that is not finite: {match.group(0).strip()}")
+        rows.append(row)
+    if count is not None and len(rows) != count:
+        raise FitError(f"{len(rows)} '{tag}' lines, {count} expected")
+    return rows
+
+
+def window(vdd):
+    return WINDOW_MARGIN, vdd - WINDOW_MARGIN
+
+
+def pump_points(vdd):
+    low, high = window(vdd)
+    inner = np.linspace(low, high, 5)
+    return [PUMP_OUTER_MARGIN, *inner.tolist(), vdd - PUMP_OUTER_MARGIN]
+
+
+def netlist_defines(path, name, depth=0):
+    """Whether a netlist, or a file that it includes, defines subcircuit name."""
+    path = Path(path)
+    if depth > 4 or not path.is_file():
+        return False
+    text = path.read_text(errors="replace")
+    if re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", text, re.IGNORECASE | re.MULTILINE):
+        return True
+    for match in re.finditer(r"^\s*\.include\s+\"?([^\s\"]+)\"?", text, re.IGNORECASE | re.MULTILINE):
+        included = Path(match.group(1))
+        if not included.is_absolute():
+            included = path.parent / included
+        if netlist_defines(included, name, depth + 1):
+            return True
+    return False
+
+
+# ---------------------------------------------------------------- pump and hold path
+
+def pump_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    middle = vdd / 2
+    lines = deck_head(env, "Pump up and down currents over vctrl, and the hold path")
+    lines += [
+        "Vpd pd_src 0 0",
+        "Rpd pd_src pd 1k",
+        *bias_lines(),
+        "* static up and dn through kit inverters",
+        "Vup_select up_select 0 0",
+        "Vdn_select dn_select 0 0",
+        "Xup_drive1 up_select 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1",
+        "Xup_drive2 upb 0 0 vdd vdd up sky130_fd_sc_hd__inv_1",
+        "Xdn_drive1 dn_select 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1",
+        "Xdn_drive2 dnb 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1",
+        "Vhold hold_src 0 0",
+        "Rhold hold_src hold 1k",
+        f"Vvhold vhold 0 {middle:.6f}",
+        f"Vctrl vctrl 0 {middle:.6f}",
+        "Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd 0 charge_pump",
+        ".control",
+    ]
+    # i(Vctrl) runs into the source's positive node, so it is the current the pump delivers
+    for level in pump_points(vdd):
+        lines += [
+            f"alter Vctrl dc = {level:.6f}",
+            f"alter Vup_select dc = {vdd}",
+            "alter Vdn_select dc = 0",
+            "op",
+            "let up_a = i(Vctrl)",
+            f'echo "pump_up {level:.6f} $&up_a"',
+            "alter Vup_select dc = 0",
+            f"alter Vdn_select dc = {vdd}",
+            "op",
+            "let dn_a = -i(Vctrl)",
+            f'echo "pump_dn {level:.6f} $&dn_a"',
+        ]
+    lines += [
+        "alter Vdn_select dc = 0",
+        f"alter Vhold dc = {vdd}",
+    ]
+    for offset in (HOLD_PROBE, -HOLD_PROBE):
+        lines += [
+            f"alter Vctrl dc = {middle + offset:.6f}",
+            "op",
+            "let into_a = -i(Vctrl)",
+            f'echo "hold_point {offset:.6f} $&into_a"',
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_pump(env, folder):
+    """Up and down currents at the seven pump points, and the hold path's resistance at mid-window."""
+    vdd = float(env["SIGNOFF_VDD"])
+    text = run_ngspice(pump_deck(env), "pump", folder)
+    ups = echoed(text, "pump_up", POINTS)
+    downs = echoed(text, "pump_dn", POINTS)
+    levels = [row[0] for row in ups]
+    up = [row[1] for row in ups]
+    down = [row[1] for row in downs]
+    if not (np.allclose(levels, pump_points(vdd), atol=1e-6) and np.allclose([row[0] for row in downs], levels)):
+        raise FitError("the pump deck's points are not the ones asked for")
+    low, high = window(vdd)
+    for level, up_a, down_a in zip(levels, up, down):
+        if low - 1e-9 <= level <= high + 1e-9 and not (1e-7 < up_a < 1e-3 and 1e-7 < down_a < 1e-3):
+            raise FitError(f"pump at {level:.3f} V: up {up_a:.3e} A, down {down_a:.3e} A, "
+                           "not a working pump inside the window")
+
+    hold = echoed(text, "hold_point", 2)
+    if hold[0][0] <= hold[1][0]:
+        raise FitError("the hold probe's points are out of order")
+    conductance = (hold[0][1] - hold[1][1]) / (hold[0][0] - hold[1][0])
+    if not 1e-7 < conductance < 1.0:
+        raise FitError(f"hold path conductance {conductance:.3e} S is not that of a closed switch")
+    return {"cp_vctrl_v": levels, "cp_up_a": up, "cp_dn_a": down, "hold_r_ohm": 1.0 / conductance}
+
+
+# ---------------------------------------------------------------- phase detector
+
+def pfd_deck(env, waves):
+    vdd = float(env["SIGNOFF_VDD"])
+    middle = vdd / 2
+    period = 1 / FREF
+    source = f"pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"
+    lines = deck_head(env, "Phase detector's overlap with edges together, loaded by the pump")
+    lines += [
+        f"Vref ref_src 0 {source}",
+        f"Vfb fb_src 0 {source}",
+        "Xref_buffer ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "Xfb_buffer fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
+        "Vpd pd_src 0 0",
+        "Rpd pd_src pd 1k",
+        *bias_lines(),
+        "Vhold hold_src 0 0",
+        "Rhold hold_src hold 1k",
+        f"Vvhold vhold 0 {middle:.6f}",
+        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd 0 charge_pump",
+        "Xfilter vctrl 0 loop_filter",
+        "Xwindow ref fb up dn late early vdd 0 lock_window",
+        "* wire estimates of the top level",
+        "Cw_up up 0 2f",
+        "Cw_upb upb 0 2f",
+        "Cw_dn dn 0 2f",
+        "Cw_dnb dnb 0 2f",
+        "Cw_up_window up 0 1f",
+        "Cw_dn_window dn 0 1f",
+        "Cw_vctrl vctrl 0 8f",
+        f".ic v(vctrl)={middle:.6f} v(xfilter.zero)={middle:.6f}",
+        ".save v(up) v(dn)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {PFD_EDGE + 6e-9:.6e} 0 10p",
+        f"wrdata {waves} v(up) v(dn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pulse(time, value, level, after):
+    """Rise and fall of the one pulse that starts after a given time."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[rises > after]
+    if len(rises) != 1:
+        raise FitError(f"{len(rises)} rising edges after {after * 1e9:.1f} ns, one expected")
+    falls = falls[falls > rises[0]]
+    if len(falls) < 1:
+        raise FitError("the pulse does not end")
+    return float(rises[0]), float(falls[0])
+
+
+def measure_pfd_reset(env, folder):
+    """Time that up and dn are both high when the two edges arrive together.
+
+    This is the reset delay as the model's PFD sees it. The second edge is
+    used, since the flip-flops' states at time zero are the DC solution's.
+    Returns the overlap with the widths of up and dn.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    run_ngspice(pfd_deck(env, "pfd.txt"), "pfd", folder)
+    wave = read_wrdata(Path(folder) / "pfd.txt", ["v(up)", "v(dn)"])
+    after = PFD_EDGE - 1e-9
+    up = pulse(wave["time"], wave["v(up)"], vdd / 2, after)
+    down = pulse(wave["time"], wave["v(dn)"], vdd / 2, after)
+    overlap = min(up[1], down[1]) - max(up[0], down[0])
+    if not 20e-12 < overlap < 5e-9:
+        raise FitError(f"up and dn overlap by {overlap * 1e12:.0f} ps with edges together, not a reset pulse")
+    return overlap, up[1] - up[0], down[1] - down[0]
+
+
+# ---------------------------------------------------------------- loop filter
+
+def filter_deck(env, table):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = deck_head(env, "Loop filter's impedance")
+    lines += [
+        f"Vctrl vctrl 0 dc {vdd / 2:.6f} ac 1",
+        "Xfilter vctrl 0 loop_filter",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 10 10k 100meg",
+        "let y = -i(Vctrl)",
+        "let yr = real(y)",
+        "let yi = imag(y)",
+        f"wrdata {table} yr yi",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path, first, names):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][0] != first or any(name not in lines[0] for name in names):
+        raise FitError(f"{path}: header is not '{first} {' '.join(names)}'")
+    try:
+        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError:
+        raise FitError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(lines[0]) or not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: garbled table")
+    return {name: data[:, lines[0].index(name)] for name in [first, *names]}
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 from the filter's admittance Y = s C2 + s C1 / (1 + s R C1).
+
+    Multiplying out gives Y = -a s Y + b s + c s^2 with a = R C1, b = C1 + C2 and
+    c = R C1 C2, which is linear in a, b and c.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    y = np.asarray(admittance, dtype=complex)
+    weight = 1 / np.abs(y)
+    columns = np.stack([-s * y, s, s * s], axis=1) * weight[:, None]
+    target = y * weight
+    scale = np.abs(columns).max(axis=0)
+    system = np.concatenate([columns.real, columns.imag]) / scale
+    solution, *_ = np.linalg.lstsq(system, np.concatenate([target.real, target.imag]), rcond=None)
+    a, b, c = solution / scale
+    if not (a > 0 and b > 0 and c > 0):
+        raise FitError("the filter's admittance does not fit R in series with C1, C2 in shunt")
+    c2 = c / a
+    c1 = b - c2
+    if c1 <= 0:
+        raise FitError("the filter fit gives no series capacitor")
+    r = a / c1
+    model = s * c2 + s * c1 / (1 + s * r * c1)
+    error = float(np.max(np.abs(model / y - 1)))
+    if error > 0.01:
+        raise FitError(f"the filter fit misses the simulated admittance by {error * 100:.1f}%")
+    return r, c1, c2, error
+
+
+def measure_filter(env, folder):
+    run_ngspice(filter_deck(env, "filter.txt"), "filter", folder)
+    table = read_columns(Path(folder) / "filter.txt", "frequency", ["yr", "yi"])
+    return fit_filter(table["frequency"], table["yr"] + 1j * table["yi"])
+
+
+# ---------------------------------------------------------------- ring table
+
+def ring_schedule(points):
+    """Start and end of each vctrl step, the first from the DC solution."""
+    steps = []
+    start = 0.0
+    for index, level in enumerate(points):
+        settle = RING_FIRST_SETTLE if index == 0 else RING_SETTLE
+        steps.append((level, start, start + settle + RING_MEASURE, settle))
+        start += settle + RING_MEASURE
+    return steps
+
+
+def ring_deck(env, band, steps, max_step, waves):
+    vdd = float(env["SIGNOFF_VDD"])
+    band_bits = [(band >> index) & 1 for index in range(3)]
+    pwl = [f"0 {steps[0][0]:.6f}"]
+    for (_, _, end, _), (level, _, _, _) in zip(steps, steps[1:]):
+        pwl.append(f"{end:.6e} {pwl[-1].split()[1]}")
+        pwl.append(f"{end + 100e-12:.6e} {level:.6f}")
+    stop = steps[-1][2]
+    lines = deck_head(env, f"Ring table, band {band}, vctrl stepped across the window")
+    lines += [
+        "Vpd pd_src 0 0",
+        "Rpd pd_src pd 1k",
+        f"Vctrl vctrl_src 0 pwl({' '.join(pwl)})",
+        "Rctrl vctrl_src vctrl 1k",
+        *logic_sources("band", band_bits, vdd),
+        "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
+        "Xcp_load ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xvco vctrl band0 band1 band2 ibias_ring ring vdd 0 ring_vco",
+        "* the ring's loads in the loop, with the top level's wire estimates",
+        "Xcomp iref_comp vddp vdd 0 compensator",
+        "Vmc mc_src 0 0",
+        "Rmc mc_src mc 1k",
+        "Xpre ring mc pout vddp vdd 0 prescaler45",
+        "Xcounter_clock1 pout 0 0 vdd vdd counter_clock1 sky130_fd_sc_hd__clkbuf_1",
+        "Xcounter_clock2 pout 0 0 vdd vdd counter_clock2 sky130_fd_sc_hd__clkbuf_2",
+        "Xdiv2 ring q vdd 0 divide2",
+        "Xbuffer q out vdd 0 clock_buffer",
+        "Cout out 0 300f",
+        "Cw_ring ring 0 10f",
+        "Cw_q q 0 4f",
+        "Cw_pout pout 0 5f",
+        "* kicks the ring off its metastable point",
+        ".ic v(xvco.x1)=0",
+        ".save v(ring)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
+        f"wrdata {waves} v(ring)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settled_frequency(edges, start, stop, settle, where=""):
+    """Ring frequency over the later of two equal windows after the settling time.
+
+    Each window holds a multiple of four periods where there is room, since the
+    prescaler's four-cycle pattern loads the ring unevenly from cycle to cycle.
+    Raises when the two windows differ by more than RING_AGREEMENT.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start + settle) & (edges <= stop)]
+    periods = (len(inside) - 1) // 2
+    if periods >= 8:
+        periods -= periods % 4
+    if periods < 2:
+        raise FitError(f"{where}: {max(len(inside) - 1, 0)} ring periods after settling, at least 4 needed")
+    late = inside[-1 - 2 * periods:]
+    early_hz = periods / (late[periods] - late[0])
+    late_hz = periods / (late[-1] - late[periods])
+    if abs(early_hz / late_hz - 1) > RING_AGREEMENT:
+        raise FitError(f"{where}: {early_hz / 1e6:.2f} MHz then {late_hz / 1e6:.2f} MHz, not settled")
+    return float(late_hz)
+
+
+def measure_ring_band(env, folder, band, points, max_step):
+    vdd = float(env["SIGNOFF_VDD"])
+    steps = ring_schedule(points)
+    waves = f"ring_b{band}.txt"
+    run_ngspice(ring_deck(env, band, steps, max_step, waves), f"ring_b{band}", folder)
+    wave = read_wrdata(Path(folder) / waves, ["v(ring)"])
+    edges = crossings(wave["time"], wave["v(ring)"], vdd / 2, "rise")
+    freqs = [settled_frequency(edges, start, stop, settle, f"band {band} at {level:.3f} V")
+             for level, start, stop, settle in steps]
+    if any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
+        raise FitError(f"band {band}: the frequency does not rise with vctrl: "
+                       + ", ".join(f"{f / 1e6:.1f}" for f in freqs) + " MHz")
+    return freqs
+
+
+def measure_ring(env, folder, log=None):
+    """Every band at seven vctrl points across the window, one transient a band.
+
+    Each band's step is at most a fiftieth of the fastest period that it can
+    reach, taken as 1.3 times the top of the band below.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    low, high = window(vdd)
+    points = np.linspace(low, high, POINTS).tolist()
+    table = {}
+    max_step = RING_MAX_STEP
+    for band in BANDS:
+        table[band] = measure_ring_band(env, folder, band, points, max_step)
+        if log:
+            log(f"ring band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
+        max_step = min(RING_MAX_STEP, 1 / (50 * 1.3 * table[band][-1]))
+        max_step = math.floor(max_step * 2e12) / 2e12
+    return points, table
+
+
+# ---------------------------------------------------------------- divider speed
+
+def divider_settings(modulus):
+    if not 12 <= modulus <= 19:
+        raise FitError(f"N = {modulus} is outside 12 to 19")
+    p, s = divmod(modulus, 4)
+    return [(p >> index) & 1 for index in range(3)], [(s >> index) & 1 for index in range(2)]
+
+
+def divider_schedule(modulus):
+    """Frequency segments of the upward sweep: a lead-in at the start frequency, then steps of DIVIDER_RATIO.
+
+    A feedback period is judged only when it lies wholly inside one segment and
+    starts DIVIDER_MARGIN after the segment does, since the divider's delay
+    reaches back into the step before. Each segment holds DIVIDER_PERIODS
+    periods after that margin, so at least one of them is judged wherever its
+    feedback edges fall.
+    """
+    segments = []
+    time = 0.0
+    frequency = DIVIDER_START_HZ
+    lead = DIVIDER_LEAD_PERIODS * modulus
+    while frequency <= DIVIDER_CEILING_HZ * (1 + 1e-9):
+        cycles = lead + DIVIDER_PERIODS * modulus + math.ceil(DIVIDER_MARGIN * frequency) + 1
+        judged_from = time + lead / frequency + DIVIDER_MARGIN
+        segments.append({"freq": frequency, "start": time, "cycles": cycles, "judged_from": judged_from,
+                         "stop": time + cycles / frequency})
+        time = segments[-1]["stop"]
+        frequency *= DIVIDER_RATIO
+        lead = 0
+    return segments
+
+
+def clock_pwl(segments, vdd):
+    points = ["0 0"]
+    for segment in segments:
+        period = 1 / segment["freq"]
+        for cycle in range(segment["cycles"]):
+            start = segment["start"] + cycle * period
+            points.append(f"{start:.6e} 0 {start + DIVIDER_EDGE:.6e} {vdd}")
+            points.append(f"{start + period / 2:.6e} {vdd} {start + period / 2 + DIVIDER_EDGE:.6e} 0")
+    return points
+
+
+def divider_deck(env, modulus, segments, waves):
+    vdd = float(env["SIGNOFF_VDD"])
+    p_bits, s_bits = divider_settings(modulus)
+    pwl = clock_pwl(segments, vdd)
+    lines = deck_head(env, f"Divider speed at N = {modulus}, clock swept upward")
+    lines += [
+        "Vpd pd_src 0 0",
+        "Rpd pd_src pd 1k",
+        "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
+        "XMcp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XMring ibias_ring ibias_ring 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "* ring-like clock through kit inverters",
+        "Vclk src 0 pwl(",
+        *[f"+ {point}" for point in pwl],
+        "+ )",
+        "Xdrive1 src 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1",
+        "Xdrive2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
+        *logic_sources("p", p_bits, vdd),
+        *logic_sources("s", s_bits, vdd),
+        "Xcomp iref_comp vddp vdd 0 compensator",
+        "Xpre clk mc pout vddp vdd 0 prescaler45",
+        "Xswallow pout s0 s1 load mc vdd 0 swallow_counter",
+        "Xprogram pout p0 p1 p2 load fb vdd 0 program_counter",
+        "Cw_pout pout 0 5f",
+        "Cw_mc mc 0 3f",
+        "Cw_load load 0 3f",
+        "Cw_fb fb 0 6f",
+        "* the phase detector's flip-flop on fb",
+        "Xpfd_flop fb vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1",
+        ".save v(fb)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    # The run pauses at the end of each segment and ends at the first one whose
+    # feedback stalls or whose first judged period is wrong. Only the analysis
+    # afterwards judges, on every period.
+    ends = " ".join(f"{segment['stop']:.6e}" for segment in segments)
+    froms = " ".join(f"{segment['judged_from']:.6e}" for segment in segments)
+    freqs = " ".join(f"{segment['freq']:.6e}" for segment in segments)
+    lines += [
+        f"compose ends values {ends}",
+        f"compose froms values {froms}",
+        f"compose freqs values {freqs}",
+        f"let half = {vdd / 2}",
+        f"let count = {len(segments)}",
+        "let k = 0",
+        "let limit = ends[0]",
+        "stop when time > $&limit",
+        f"tran {DIVIDER_MAX_STEP:.3e} {segments[-1]['stop']:.6e} 0 {DIVIDER_MAX_STEP:.3e}",
+        "while k < count",
+        "  let first = 0",
+        "  let second = 0",
+        "  let from = froms[k]",
+        "  meas tran first when v(fb)=$&half rise=1 td=$&from",
+        "  meas tran second when v(fb)=$&half rise=2 td=$&from",
+        "  let cycles = (second - first) * freqs[k]",
+        "  if first <= 0",
+        "    echo \"divider_stopped $&k\"",
+        "    break",
+        "  end",
+        f"  if second > first and abs(cycles - {modulus}) > 0.5",
+        "    echo \"divider_stopped $&k\"",
+        "    break",
+        "  end",
+        "  let k = k + 1",
+        "  if k < count",
+        "    delete all",
+        "    let limit = ends[k]",
+        "    stop when time > $&limit",
+        "    resume",
+        "  end",
+        "end",
+        f"wrdata {waves} v(fb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_limit(segments, fb_edges, modulus):
+    """The last swept frequency below the first segment with a wrong feedback period.
+
+    segments are (frequency, judged from, end) in sweep order. A period is judged
+    when both its feedback edges lie in that span, and it is wrong unless it lasts
+    `modulus` clock periods to within half of one. Its length is read against the
+    segment's clock frequency, not by counting clock edges between the feedback
+    edges: a feedback edge that falls on a clock edge would count one more or one
+    less from period to period. A segment with no judged period has a stalled
+    divider. Returns (limit, first wrong frequency).
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    frequencies = [segment[0] for segment in segments]
+    if not segments or any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise FitError("the divider sweep does not rise")
+    for index, (frequency, start, stop) in enumerate(segments):
+        inside = fb_edges[(fb_edges >= start) & (fb_edges <= stop)]
+        cycles = np.diff(inside) * frequency
+        if len(cycles) == 0 or np.any(np.abs(cycles - modulus) > 0.5):
+            if index == 0:
+                raise FitError(f"N = {modulus}: wrong already at the sweep's start, {frequency / 1e9:.3f} GHz")
+            return frequencies[index - 1], frequency
+    raise FitError(f"N = {modulus}: no wrong period up to {frequencies[-1] / 1e9:.3f} GHz; "
+                   "the sweep never found the limit")
+
+
+def measure_divider_modulus(env, folder, modulus):
+    vdd = float(env["SIGNOFF_VDD"])
+    segments = divider_schedule(modulus)
+    waves = f"divider_n{modulus}.txt"
+    text = run_ngspice(divider_deck(env, modulus, segments, waves), f"divider_n{modulus}", folder)
+    if not re.search(r"^divider_stopped\s+\d+", text, re.MULTILINE):
+        raise FitError(f"N = {modulus}: the sweep reached {DIVIDER_CEILING_HZ / 1e9:.1f} GHz without a wrong period")
+    wave = read_wrdata(Path(folder) / waves, ["v(fb)"])
+    fb = crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    end = wave["time"][-1]
+    judged = [(segment["freq"], segment["judged_from"], segment["stop"]) for segment in segments
+              if segment["stop"] <= end + 1e-12]
+    return divider_limit(judged, fb, modulus)
+
+
+def measure_divider(env, folder, moduli=DIVIDER_MODULI, log=None):
+    limits = {}
+    for modulus in moduli:
+        limits[modulus] = measure_divider_modulus(env, folder, modulus)
+        if log:
+            log(f"divider N = {modulus}: correct to {limits[modulus][0] / 1e9:.3f} GHz, "
+                f"wrong at {limits[modulus][1] / 1e9:.3f} GHz")
+    return min(limit for limit, _ in limits.values()), limits
+
+
+# ---------------------------------------------------------------- lock window
+
+def lock_window_deck(env, waves):
+    vdd = float(env["SIGNOFF_VDD"])
+    period = 1 / FREF
+    lines = deck_head(env, "Lock window's delayed reference")
+    lines += [
+        f"Vref ref_src 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+        f"Vfb fb_src 0 pulse(0 {{vdd}} 2.3n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+        "Xref_buffer ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "Xfb_buffer fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
+        "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "Xwindow ref fb up dn late early vdd 0 lock_window",
+        "* the logic's synchronising flip-flops on late and early",
+        "Xlate_flop ref late vdd 0 0 vdd vdd late_q sky130_fd_sc_hd__dfrtp_1",
+        "Xearly_flop ref early vdd 0 0 vdd vdd early_q sky130_fd_sc_hd__dfrtp_1",
+        "Cw_up up 0 2f",
+        "Cw_dn dn 0 2f",
+        "Cw_up_window up 0 1f",
+        "Cw_dn_window dn 0 1f",
+        ".save v(up) v(xwindow.ref_delayed)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {LOCK_WINDOW_EDGES[-1] + 10e-9:.6e} 0 10p",
+        f"wrdata {waves} v(up) v(xwindow.ref_delayed)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_delay(time, source, delayed, level, edges, tolerance=5e-12):
+    """Delay from the rising edge of source near each given time to the next rising edge of delayed."""
+    source_rises = crossings(time, source, level, "rise")
+    delayed_rises = crossings(time, delayed, level, "rise")
+    delays = []
+    for edge in edges:
+        near = source_rises[np.abs(source_rises - edge) < 2e-9]
+        if len(near) != 1:
+            raise FitError(f"no single rising edge of up near {edge * 1e9:.1f} ns")
+        later = delayed_rises[delayed_rises > near[0]]
+        if len(later) == 0:
+            raise FitError(f"ref_delayed does not rise after up's edge at {near[0] * 1e9:.2f} ns")
+        delays.append(float(later[0] - near[0]))
+    if max(delays) - min(delays) > tolerance:
+        raise FitError("ref_delayed's delay changes from edge to edge: "
+                       + ", ".join(f"{d * 1e12:.0f}" for d in delays) + " ps")
+    delay = float(np.mean(delays))
+    if not 0 < delay < 0.5 / FREF:
+        raise FitError(f"ref_delayed rises {delay * 1e9:.2f} ns after up, not a delayed copy of ref's rising edge")
+    return delay
+
+
+def measure_lock_window_delay(env, folder):
+    """Delay from up's rise to the delayed reference, with fb lagging 0.3 ns.
+
+    The model's PFD raises up at the reference edge itself, so its window
+    must start where the transistor PFD's up does; late then sets in both
+    when fb lags by more than this delay less the reset overlap.
+    """
+    if not netlist_defines(env["SIGNOFF_NETLIST"], "lock_window"):
+        raise FitError("the netlist holds no lock_window block, so its delay cannot be measured")
+    vdd = float(env["SIGNOFF_VDD"])
+    run_ngspice(lock_window_deck(env, "lock_window.txt"), "lock_window", folder)
+    wave = read_wrdata(Path(folder) / "lock_window.txt", ["v(up)", "v(xwindow.ref_delayed)"])
+    return edge_delay(wave["time"], wave["v(up)"], wave["v(xwindow.ref_delayed)"], vdd / 2, LOCK_WINDOW_EDGES)
+
+
+# ---------------------------------------------------------------- bias settling
+
+def bias_deck(env, waves):
+    # Released from pd high with every node at its powered-down DC value; a start
+    # from discharged nodes with the supply ramped belongs to the start-up bench.
+    vdd = float(env["SIGNOFF_VDD"])
+    middle = vdd / 2
+    release = BIAS_RELEASE
+    # Gear, since trap rings from step to step on the metered current at ff
+    lines = deck_head(env, "Bias settling after pd falls", method="gear")
+    lines += [
+        f"Vpd pd_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
+        "Rpd pd_src pd 1k",
+        "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
+        "* the ring's reference stack, metered",
+        "Vring_meter ibias_ring ring_in 0",
+        "XMring1 ring_in ring_in ring_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 "
+        "ad=2.32 as=4.64 pd=16.58 ps=33.16",
+        "XMring2 ring_stack ring_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 "
+        "ad=2.32 as=4.64 pd=16.58 ps=33.16",
+        "Xcomp iref_comp vddp vdd 0 compensator",
+        "* the pump, idle in hold, as the load of ibias_cp",
+        "Vhold hold_src 0 {vdd}",
+        "Rhold hold_src hold 1k",
+        "Vlow low 0 0",
+        "Vhigh high 0 {vdd}",
+        f"Vvhold vhold 0 {middle:.6f}",
+        f"Vctrl vctrl 0 {middle:.6f}",
+        "Xpump low high low high hold vhold ibias_cp vctrl vdd 0 charge_pump",
+        ".save i(Vring_meter)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 0.1n {BIAS_STOP:.6e} 0 1n",
+        "let ring_a = i(Vring_meter)",
+        f"wrdata {waves} ring_a",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settling_time(time, value, release, tolerance=BIAS_TOLERANCE):
+    """Time from release until value stays within tolerance of its final value.
+
+    The final value is the mean of the record's last tenth, which must itself be
+    steady, and the value must settle before the record's last fifth.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 10 or time[-1] <= release:
+        raise FitError("the record ends before the release")
+    tail = time >= time[-1] - 0.1 * (time[-1] - release)
+    final = float(np.mean(value[tail]))
+    if not final > 0:
+        raise FitError(f"final value {final:.3e} is not a positive current")
+    last_fifth = time >= time[-1] - 0.2 * (time[-1] - release)
+    if np.max(np.abs(value[last_fifth] / final - 1)) > tolerance / 4:
+        raise FitError("the value is still moving at the end of the record")
+    outside = np.nonzero((np.abs(value / final - 1) > tolerance) & (time >= release))[0]
+    if len(outside) == 0:
+        raise FitError("the value was already settled at the release, so the record shows no start-up")
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise FitError("the value never settles")
+    # interpolate the crossing into the band after the last sample outside it
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = abs(value[last] / final - 1), abs(value[last + 1] / final - 1)
+    crossing = t0 + (t1 - t0) * (e0 - tolerance) / (e0 - e1) if e0 != e1 else t1
+    settled = crossing - release
+    if crossing > time[-1] - 0.2 * (time[-1] - release):
+        raise FitError("the value settles too late in the record to trust")
+    return float(settled), final
+
+
+def measure_bias_settle(env, folder):
+    run_ngspice(bias_deck(env, "bias.txt"), "bias", folder)
+    wave = read_columns(Path(folder) / "bias.txt", "time", ["ring_a"])
+    return settling_time(wave["time"], wave["ring_a"], BIAS_RELEASE + 50e-12)
+
+
+# ---------------------------------------------------------------- the whole fit
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def parameters(env, folder, moduli=DIVIDER_MODULI, log=None):
+    """Every parameter of the model at this corner, keyed as in the parameter file."""
+    folder = Path(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    low, high = window(vdd)
+    clock = [cpu_seconds()]
+
+    def say(text):
+        now = cpu_seconds()
+        if log:
+            log(f"{text} ({now - clock[0]:.0f} CPU s)")
+        clock[0] = now
+
+    pump = measure_pump(env, folder)
+    say("pump: up " + " ".join(f"{a * 1e6:.2f}" for a in pump["cp_up_a"]) + " uA, dn "
+        + " ".join(f"{a * 1e6:.2f}" for a in pump["cp_dn_a"]) + f" uA, hold {pump['hold_r_ohm']:.0f} Ohm")
+    reset, up_width, down_width = measure_pfd_reset(env, folder)
+    say(f"pfd: up and dn overlap {reset * 1e12:.0f} ps with edges together; up {up_width * 1e12:.0f} ps, "
+        f"dn {down_width * 1e12:.0f} ps wide")
+    r, c1, c2, error = measure_filter(env, folder)
+    say(f"filter: R {r:.0f} Ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, fit within {error * 100:.2f}%")
+    delay = measure_lock_window_delay(env, folder)
+    say(f"lock_window: ref_delayed {delay * 1e12:.0f} ps after up rises")
+    settle, final = measure_bias_settle(env, folder)
+    say(f"bias: ring reference {final * 1e6:.2f} uA, within 2% {settle * 1e9:.0f} ns after pd falls")
+    points, table = measure_ring(env, folder, say)
+    fmax, _ = measure_divider(env, folder, moduli, say)
+
+    return {
+        "corner": env["SIGNOFF_CORNER"],
+        "vdd_v": vdd,
+        "temp_c": float(env["SIGNOFF_TEMP"]),
+        "fref_hz": FREF,
+        "pfd_reset_s": reset,
+        "cp_vctrl_v": pump["cp_vctrl_v"],
+        "cp_up_a": pump["cp_up_a"],
+        "cp_dn_a": pump["cp_dn_a"],
+        "hold_r_ohm": pump["hold_r_ohm"],
+        "filter_r_ohm": r,
+        "filter_c1_f": c1,
+        "filter_c2_f": c2,
+        "window_bottom_v": low,
+        "window_top_v": high,
+        "ring_vctrl_v": points,
+        "ring_band_hz": table,
+        "divider_fmax_hz": fmax,
+        "lock_window_delay_s": delay,
+        "bias_settle_s": settle,
+    }
+
+
+def step_parameters(env, folder, log=None):
+    """The parameters for a phase step at N = 19: the divider's speed is swept at that N alone."""
+    return parameters(env, folder, moduli=(19,), log=log)
+
+
+# ---------------------------------------------------------------- parameter file
+
+class ParamsError(ValueError):
+    pass
+
+
+def check_params(params):
+    """Every key, each with its count of finite values, tables rising where they must."""
+    missing = [key for key, _ in KEYS if key not in params]
+    if missing:
+        raise ParamsError(f"missing {', '.join(missing)}")
+    extra = [key for key in params if key not in dict(KEYS)]
+    if extra:
+        raise ParamsError(f"unknown {', '.join(map(str, extra))}")
+    corner = params["corner"]
+    if not isinstance(corner, str) or not re.fullmatch(r"[A-Za-z0-9_]+", corner):
+        raise ParamsError(f"corner {corner!r} is not a single word")
+
+    def numbers(key, count):
+        values = params[key] if count > 1 else [params[key]]
+        try:
+            values = [float(value) for value in values]
+        except (TypeError, ValueError):
+            raise ParamsError(f"{key}: not a number") from None
+        if len(values) != count:
+            raise ParamsError(f"{key}: {len(values)} values, {count} expected")
+        if not all(math.isfinite(value) for value in values):
+            raise ParamsError(f"{key}: a value is not finite")
+        return values
+
+    for key, count in KEYS:
+        if key in ("corner", "ring_band_hz"):
+            continue
+        values = numbers(key, count)
+        if key in POSITIVE and values[0] <= 0:
+            raise ParamsError(f"{key}: {values[0]} is not positive")
+    for key in ("cp_vctrl_v", "ring_vctrl_v"):
+        values = numbers(key, POINTS)
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise ParamsError(f"{key}: points do not rise")
+    if params["window_bottom_v"] >= params["window_top_v"]:
+        raise ParamsError("window_bottom_v is not below window_top_v")
+
+    table = params["ring_band_hz"]
+    if not isinstance(table, dict) or sorted(table) != list(BANDS):
+        raise ParamsError("ring_band_hz needs one row for each band 0 to 7")
+    for band in BANDS:
+        try:
+            row = [float(value) for value in table[band]]
+        except (TypeError, ValueError):
+            raise ParamsError(f"ring_band_hz band {band}: not a number") from None
+        if len(row) != POINTS or not all(math.isfinite(value) and value > 0 for value in row):
+            raise ParamsError(f"ring_band_hz band {band}: needs {POINTS} positive frequencies")
+
+
+def format_number(value):
+    return f"{float(value):.9g}"
+
+
+def write_params(path, params, comments=()):
+    check_params(params)
+    lines = [f"# {comment}" for comment in comments]
+    for key, count in KEYS:
+        if key == "corner":
+            lines.append(f"corner {params['corner']}")
+        elif key == "ring_band_hz":
+            for band in BANDS:
+                lines.append(f"ring_band_hz {band} " + " ".join(format_number(f) for f in params[key][band]))
+        elif count == 1:
+            lines.append(f"{key} {format_number(params[key])}")
+        else:
+            lines.append(f"{key} " + " ".join(format_number(value) for value in params[key]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """A parameter file, keys in the file's order; anything missing, extra or garbled fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"{path}: no such parameter file")
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if fields:
+            entries.append((number, fields))
+
+    expected = []
+    for key, count in KEYS:
+        if key == "ring_band_hz":
+            expected += [(key, band) for band in BANDS]
+        else:
+            expected.append((key, count))
+    if len(entries) != len(expected):
+        raise ParamsError(f"{path}: {len(entries)} entries, {len(expected)} expected")
+
+    params = {"ring_band_hz": {}}
+    for (number, fields), (key, count) in zip(entries, expected):
+        where = f"{path}:{number}"
+        if fields[0] != key:
+            raise ParamsError(f"{where}: '{fields[0]}' where '{key}' belongs")
+        values = fields[1:]
+        if key == "corner":
+            if len(values) != 1:
+                raise ParamsError(f"{where}: corner takes one word")
+            params["corner"] = values[0]
+            continue
+        if key == "ring_band_hz":
+            if not values or values[0] != str(count):
+                raise ParamsError(f"{where}: ring_band_hz row for band {count} expected")
+            values, size = values[1:], POINTS
+        else:
+            size = count
+        if len(values) != size:
+            raise ParamsError(f"{where}: {key} has {len(values)} values, {size} expected")
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise ParamsError(f"{where}: {key} holds a value that is not a number") from None
+        if key == "ring_band_hz":
+            params[key][count] = numbers
+        else:
+            params[key] = numbers if size > 1 else numbers[0]
+    try:
+        check_params(params)
+    except ParamsError as error:
+        raise ParamsError(f"{path}: {error}") from None
+    return params
+
+
+def main(argv=None):
+    """Fit at the corner in the environment and write the parameter file."""
+    args = sys.argv[1:] if argv is None else argv
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        target = Path(args[0]) if args else folder / "params.txt"
+        params = parameters(env, folder / "fit", log=print)
+        write_params(target, params, [f"fitted at corner {env['SIGNOFF_CORNER']} by model/fit.py"])
+        print(f"parameters written to {target}")
+    except (FitError, ParamsError, WaveformError) as error:
+        print(f"model fit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,202 @@
+// Band search on fb counts, vctrl held
+module band_search #(
+  parameter logic [5:0] TARGET = 6'd32,
+  parameter int unsigned SETTLE = 8
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       run,
+  output logic       count_start,
+  input  logic       count_done,
+  input  logic [5:0] count,
+  output logic [2:0] band,
+  output logic [1:0] hold_level,
+  output logic       done,
+  output logic       failed
+);
+
+  localparam logic [1:0] LEVEL_BOTTOM = 2'd0;
+  localparam logic [1:0] LEVEL_MIDDLE = 2'd1;
+  localparam logic [1:0] LEVEL_TOP    = 2'd2;
+
+  typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, CHOOSE, FINISHED} phase_t;
+  typedef enum logic [2:0] {STEP_FIRST, STEP_SECOND, STEP_THIRD, STEP_NEIGHBOUR, STEP_EDGE} step_t;
+
+  phase_t     phase;
+  step_t      step;
+  logic [2:0] settle_cycles;
+
+  // counted trials
+  logic [5:0] first_count;
+  logic [2:0] second_band;
+  logic [5:0] second_count;
+  logic [2:0] last_band;
+  logic [5:0] last_count;
+  logic [2:0] other_band;
+  logic [5:0] other_count;
+
+  // binary search step
+  logic [2:0] step_bit;
+  logic [2:0] next_trial;
+  logic       too_fast;
+
+  assign too_fast   = count > TARGET;
+  assign step_bit   = (step == STEP_FIRST) ? 3'b100 : 3'b010;
+  assign next_trial = (too_fast ? band & ~step_bit : band) | (step_bit >> 1);
+
+  // neighbour across the target
+  logic       has_neighbour;
+  logic [2:0] neighbour;
+
+  always_comb begin
+    has_neighbour = 1'b1;
+    neighbour     = band;
+    if (count == TARGET)  has_neighbour = 1'b0;
+    else if (too_fast)    neighbour = band - 3'd1;
+    else if (band == 3'd7) has_neighbour = 1'b0;
+    else                  neighbour = band + 3'd1;
+  end
+
+  // nearer of the last trial and its neighbour
+  logic [5:0] last_distance;
+  logic [5:0] other_distance;
+  logic [2:0] kept_band;
+  logic [5:0] kept_count;
+
+  assign last_distance  = (last_count > TARGET)  ? last_count - TARGET  : TARGET - last_count;
+  assign other_distance = (other_count > TARGET) ? other_count - TARGET : TARGET - other_count;
+
+  always_comb begin
+    if (last_distance < other_distance
+        || (last_distance == other_distance && last_band < other_band)) begin
+      kept_band  = last_band;
+      kept_count = last_count;
+    end else begin
+      kept_band  = other_band;
+      kept_count = other_count;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase         <= IDLE;
+      step          <= STEP_FIRST;
+      settle_cycles <= '0;
+      band          <= 3'd4;
+      hold_level    <= LEVEL_MIDDLE;
+      count_start   <= 1'b0;
+      done          <= 1'b0;
+      failed        <= 1'b0;
+      first_count   <= '0;
+      second_band   <= '0;
+      second_count  <= '0;
+      last_band     <= '0;
+      last_count    <= '0;
+      other_band    <= '0;
+      other_count   <= '0;
+    end else begin
+      count_start <= 1'b0;
+      done        <= 1'b0;
+
+      if (!run) begin
+        phase      <= IDLE;
+        hold_level <= LEVEL_MIDDLE;
+      end else begin
+        case (phase)
+          IDLE: begin
+            phase         <= SETTLING;
+            step          <= STEP_FIRST;
+            settle_cycles <= '0;
+            band          <= 3'd4;
+            hold_level    <= LEVEL_MIDDLE;
+            failed        <= 1'b0;
+          end
+
+          SETTLING:
+            if (settle_cycles == 3'(SETTLE - 1)) begin
+              phase       <= COUNTING;
+              count_start <= 1'b1;
+            end else begin
+              settle_cycles <= settle_cycles + 3'd1;
+            end
+
+          COUNTING:
+            if (count_done) begin
+              settle_cycles <= '0;
+              case (step)
+                STEP_FIRST: begin
+                  first_count <= count;
+                  band        <= next_trial;
+                  step        <= STEP_SECOND;
+                  phase       <= SETTLING;
+                end
+
+                STEP_SECOND: begin
+                  second_band  <= band;
+                  second_count <= count;
+                  band         <= next_trial;
+                  step         <= STEP_THIRD;
+                  phase        <= SETTLING;
+                end
+
+                // The neighbour may be band 4 or the second trial, already counted.
+                STEP_THIRD: begin
+                  last_band   <= band;
+                  last_count  <= count;
+                  other_band  <= band;
+                  other_count <= count;
+                  phase       <= CHOOSE;
+                  if (has_neighbour) begin
+                    if (neighbour == 3'd4) begin
+                      other_band  <= neighbour;
+                      other_count <= first_count;
+                    end else if (neighbour == second_band) begin
+                      other_band  <= neighbour;
+                      other_count <= second_count;
+                    end else begin
+                      band  <= neighbour;
+                      step  <= STEP_NEIGHBOUR;
+                      phase <= SETTLING;
+                    end
+                  end
+                end
+
+                STEP_NEIGHBOUR: begin
+                  other_band  <= band;
+                  other_count <= count;
+                  phase       <= CHOOSE;
+                end
+
+                default: begin
+                  failed     <= (band == 3'd0) ? count > TARGET : count < TARGET;
+                  hold_level <= LEVEL_MIDDLE;
+                  done       <= 1'b1;
+                  phase      <= FINISHED;
+                end
+              endcase
+            end
+
+          CHOOSE: begin
+            band          <= kept_band;
+            settle_cycles <= '0;
+            if (kept_band == 3'd0 && kept_count > TARGET) begin
+              hold_level <= LEVEL_BOTTOM;
+              step       <= STEP_EDGE;
+              phase      <= SETTLING;
+            end else if (kept_band == 3'd7 && kept_count < TARGET) begin
+              hold_level <= LEVEL_TOP;
+              step       <= STEP_EDGE;
+              phase      <= SETTLING;
+            end else begin
+              done  <= 1'b1;
+              phase <= FINISHED;
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule

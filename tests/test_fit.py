@@ -1,0 +1,393 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import fit, loop
+
+
+def sample_params():
+    return {
+        "corner": "tt",
+        "vdd_v": 1.8,
+        "temp_c": 27.0,
+        "fref_hz": 5e7,
+        "pfd_reset_s": 4.5e-10,
+        "cp_vctrl_v": [0.2, 0.45, 0.675, 0.9, 1.125, 1.35, 1.6],
+        "cp_up_a": [3.46e-5, 3.52e-5, 3.526e-5, 3.527e-5, 3.528e-5, 3.53e-5, 3.29e-5],
+        "cp_dn_a": [3.37e-5, 3.52e-5, 3.527e-5, 3.529e-5, 3.529e-5, 3.529e-5, 3.529e-5],
+        "hold_r_ohm": 387.4,
+        "filter_r_ohm": 13011.5,
+        "filter_c1_f": 4.0e-11,
+        "filter_c2_f": 2.0e-12,
+        "window_bottom_v": 0.45,
+        "window_top_v": 1.35,
+        "ring_vctrl_v": [0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35],
+        "ring_band_hz": {band: [384e6 * 1.15**band * (1 + 0.06 * k) for k in range(7)] for band in range(8)},
+        "divider_fmax_hz": 2.08e9,
+        "lock_window_delay_s": 1.4e-9,
+        "bias_settle_s": 2.3e-7,
+    }
+
+
+# ---------------------------------------------------------------- parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    params = sample_params()
+    path = tmp_path / "params.txt"
+    fit.write_params(path, params, ["generated for a test"])
+    text = path.read_text().splitlines()
+    assert text[0] == "# generated for a test"
+    assert text[1] == "corner tt"
+    assert [line.split()[0] for line in text[1:]].count("ring_band_hz") == 8
+    back = fit.read_params(path)
+    assert back["corner"] == "tt"
+    for key, value in params.items():
+        if key == "ring_band_hz":
+            for band in range(8):
+                assert back[key][band] == pytest.approx(value[band], rel=1e-8)
+        elif key != "corner":
+            assert back[key] == pytest.approx(value, rel=1e-8)
+
+
+def test_writer_refuses_a_missing_key(tmp_path):
+    params = sample_params()
+    del params["bias_settle_s"]
+    with pytest.raises(fit.ParamsError):
+        fit.write_params(tmp_path / "params.txt", params)
+
+
+def test_writer_refuses_a_short_table(tmp_path):
+    params = sample_params()
+    params["ring_band_hz"][3] = params["ring_band_hz"][3][:6]
+    with pytest.raises(fit.ParamsError):
+        fit.write_params(tmp_path / "params.txt", params)
+
+
+def write_and_edit(tmp_path, edit):
+    path = tmp_path / "params.txt"
+    fit.write_params(path, sample_params())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [line for line in lines if not line.startswith("hold_r_ohm")],
+    lambda lines: [line.replace("filter_c1_f 4e-11", "filter_c1_f 4e-11x") for line in lines],
+    lambda lines: [line.replace("filter_r_ohm", "filter_resistor") for line in lines],
+    lambda lines: [line + " 1.0" if line.startswith("cp_up_a") else line for line in lines],
+    lambda lines: [line.replace("ring_band_hz 5 ", "ring_band_hz 6 ") for line in lines],
+    lambda lines: lines[:1] + [lines[2], lines[1]] + lines[3:],
+    lambda lines: [line.replace("divider_fmax_hz 2.08e+09", "divider_fmax_hz nan") for line in lines],
+    lambda lines: [line.replace("pfd_reset_s 4.5e-10", "pfd_reset_s -4.5e-10") for line in lines],
+    lambda lines: lines + ["extra_key 1"],
+], ids=["missing", "garbled", "renamed", "long", "band_order", "key_order", "nan", "negative", "extra"])
+def test_reader_refuses_a_bad_file(tmp_path, edit):
+    with pytest.raises(fit.ParamsError):
+        fit.read_params(write_and_edit(tmp_path, edit))
+
+
+def test_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(fit.ParamsError):
+        fit.read_params(tmp_path / "none.txt")
+
+
+def test_reader_skips_comments(tmp_path):
+    path = write_and_edit(tmp_path, lambda lines: ["# first", *lines, "# last"])
+    assert fit.read_params(path)["hold_r_ohm"] == pytest.approx(387.4)
+
+
+# ---------------------------------------------------------------- ring settling
+
+def ring_edges(frequency_of_time, stop, start=0.0):
+    """Rising edges of a ring whose frequency follows a function of time."""
+    edges = [start]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + 1 / frequency_of_time(edges[-1]))
+    return np.array(edges)
+
+
+def test_settled_ring_gives_its_frequency():
+    edges = ring_edges(lambda t: 1.1e9, 40e-9)
+    assert fit.settled_frequency(edges, 0.0, 40e-9, 15e-9) == pytest.approx(1.1e9, rel=1e-9)
+
+
+def test_settling_ring_reads_the_later_window():
+    # 6 ns time constant, 5% step: settled after 30 ns, still 2% off in the first 16 ns
+    def frequency(t):
+        return 1.0e9 * (1 + 0.05 * (1 - math.exp(-t / 6e-9)))
+
+    edges = ring_edges(frequency, 60e-9)
+    value = fit.settled_frequency(edges, 0.0, 60e-9, 30e-9)
+    assert value == pytest.approx(1.05e9, rel=2e-4)
+    with pytest.raises(fit.FitError):
+        fit.settled_frequency(edges, 0.0, 16e-9, 0.0)
+
+
+def test_too_few_ring_periods_fail():
+    edges = ring_edges(lambda t: 400e6, 20e-9)
+    with pytest.raises(fit.FitError):
+        fit.settled_frequency(edges, 0.0, 20e-9, 15e-9)
+
+
+def test_ring_schedule_steps_follow_each_other():
+    steps = fit.ring_schedule([0.45, 0.6, 0.75])
+    assert steps[0][1] == 0.0
+    assert steps[1][1] == pytest.approx(steps[0][2])
+    assert steps[2][2] - steps[2][1] == pytest.approx(fit.RING_SETTLE + fit.RING_MEASURE)
+
+
+# ---------------------------------------------------------------- divider limit
+
+def sweep_record(modulus, wrong_from_hz=None, stall_from_hz=None, delay=0.9e-9):
+    """Clock and feedback edges of a swept divider that miscounts (or stops) from some frequency on."""
+    segments = fit.divider_schedule(modulus)
+    clock = np.concatenate([segment["start"] + np.arange(segment["cycles"]) / segment["freq"]
+                            for segment in segments])
+    frequency = np.concatenate([np.full(segment["cycles"], segment["freq"]) for segment in segments])
+    fb = []
+    index = 3
+    while index < len(clock):
+        if stall_from_hz and frequency[index] >= stall_from_hz:
+            break
+        fb.append(clock[index] + delay)
+        index += modulus + (1 if wrong_from_hz and frequency[index] >= wrong_from_hz else 0)
+    judged = [(segment["freq"], segment["judged_from"], segment["stop"]) for segment in segments]
+    return judged, clock, np.array(fb), [segment["freq"] for segment in segments]
+
+
+def test_divider_limit_is_the_step_below_the_first_wrong_period():
+    for modulus in (15, 16, 19):
+        judged, clock, fb, freqs = sweep_record(modulus, wrong_from_hz=2.0e9)
+        first_wrong = min(f for f in freqs if f >= 2.0e9)
+        limit, wrong = fit.divider_limit(judged, fb, modulus)
+        assert wrong == pytest.approx(first_wrong)
+        assert limit == pytest.approx(first_wrong / fit.DIVIDER_RATIO)
+
+
+def test_a_stalled_divider_is_wrong():
+    judged, clock, fb, freqs = sweep_record(19, stall_from_hz=1.5e9)
+    first_stalled = min(f for f in freqs if f >= 1.5e9)
+    assert fit.divider_limit(judged, fb, 19) == pytest.approx((first_stalled / fit.DIVIDER_RATIO, first_stalled))
+
+
+def test_a_divider_that_never_fails_is_an_error():
+    judged, clock, fb, _ = sweep_record(16)
+    with pytest.raises(fit.FitError):
+        fit.divider_limit(judged, fb, 16)
+
+
+def test_a_divider_wrong_from_the_start_is_an_error():
+    judged, clock, fb, _ = sweep_record(15, wrong_from_hz=0.5e9)
+    with pytest.raises(fit.FitError):
+        fit.divider_limit(judged, fb, 15)
+
+
+def test_counting_the_wrong_modulus_fails_at_once():
+    judged, clock, fb, _ = sweep_record(19)
+    with pytest.raises(fit.FitError):
+        fit.divider_limit(judged, fb, 18)
+
+
+def test_a_feedback_edge_on_a_clock_edge_is_not_a_miscount():
+    # fb edges that fall on clock edges, 1 ps early and late in turn: counting
+    # clock edges between them would read N + 1 and N - 1
+    judged, clock, fb, _ = sweep_record(18, wrong_from_hz=2.0e9, delay=0.0)
+    fb = fb + np.where(np.arange(len(fb)) % 2 == 0, 1e-12, -1e-12)
+    limit, wrong = fit.divider_limit(judged, fb, 18)
+    assert wrong >= 2.0e9
+
+
+def test_divider_settings_and_bad_modulus():
+    assert fit.divider_settings(19) == ([0, 0, 1], [1, 1])
+    assert fit.divider_settings(12) == ([1, 1, 0], [0, 0])
+    with pytest.raises(fit.FitError):
+        fit.divider_settings(20)
+
+
+# ---------------------------------------------------------------- filter, delays and settling
+
+def test_filter_fit_recovers_the_elements():
+    frequency = np.logspace(4, 8, 41)
+    s = 2j * np.pi * frequency
+    admittance = s * 2e-12 + s * 40e-12 / (1 + s * 13e3 * 40e-12)
+    r, c1, c2, error = fit.fit_filter(frequency, admittance)
+    assert (r, c1, c2) == pytest.approx((13e3, 40e-12, 2e-12), rel=1e-6)
+    assert error < 1e-6
+
+
+def test_filter_fit_follows_half_the_resistor():
+    frequency = np.logspace(4, 8, 41)
+    s = 2j * np.pi * frequency
+    admittance = s * 2e-12 + s * 40e-12 / (1 + s * 6.5e3 * 40e-12)
+    assert fit.fit_filter(frequency, admittance)[0] == pytest.approx(6.5e3, rel=1e-6)
+
+
+def test_filter_fit_refuses_a_plain_capacitor():
+    frequency = np.logspace(4, 8, 41)
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(frequency, 2j * np.pi * frequency * 42e-12 + 1e-3)
+
+
+def square(time, edges, width, vdd=1.8):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + width)] = vdd
+    return value
+
+
+def test_edge_delay_known_answer():
+    time = np.arange(0, 40e-9, 1e-12)
+    ref = square(time, [2e-9, 22e-9], 10e-9)
+    delayed = square(time, [3.2e-9, 23.2e-9], 10e-9)
+    assert fit.edge_delay(time, ref, delayed, 0.9, [2e-9, 22e-9]) == pytest.approx(1.2e-9, abs=2e-12)
+
+
+def test_edge_delay_refuses_an_inverted_copy():
+    time = np.arange(0, 40e-9, 1e-12)
+    ref = square(time, [2e-9, 22e-9], 10e-9)
+    inverted = 1.8 - square(time, [3.2e-9, 23.2e-9], 10e-9)
+    with pytest.raises(fit.FitError):
+        fit.edge_delay(time, ref, inverted, 0.9, [2e-9, 22e-9])
+
+
+def test_settling_time_of_an_exponential():
+    time = np.arange(0, 2e-6, 1e-9)
+    release = 10e-9
+    value = np.where(time < release, 0.0, 20e-6 * (1 - np.exp(-(time - release) / 50e-9)))
+    settled, final = fit.settling_time(time, value, release)
+    assert final == pytest.approx(20e-6, rel=1e-6)
+    assert settled == pytest.approx(50e-9 * math.log(50), rel=0.01)
+
+
+def test_settling_time_refuses_a_record_still_moving():
+    time = np.arange(0, 2e-6, 1e-9)
+    value = 20e-6 * (1 - np.exp(-time / 1e-6))
+    with pytest.raises(fit.FitError):
+        fit.settling_time(time, value, 0.0)
+
+
+def test_pulse_known_answer():
+    time = np.arange(0, 30e-9, 1e-12)
+    value = square(time, [2e-9, 22e-9], 0.45e-9)
+    rise, fall = fit.pulse(time, value, 0.9, 21e-9)
+    assert rise == pytest.approx(22e-9, abs=2e-12)
+    assert fall - rise == pytest.approx(0.45e-9, abs=2e-12)
+    with pytest.raises(fit.FitError):
+        fit.pulse(time, value, 0.9, 1e-9)
+
+
+# ---------------------------------------------------------------- environment and logs
+
+def test_environment_needs_every_variable(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    full = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    assert fit.environment(full)["SIGNOFF_CORNER"] == "tt"
+    for name in full:
+        with pytest.raises(fit.FitError):
+            fit.environment({key: value for key, value in full.items() if key != name})
+    with pytest.raises(fit.FitError):
+        fit.environment({**full, "SIGNOFF_VDD": "high"})
+    with pytest.raises(fit.FitError):
+        fit.environment({**full, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
+
+
+def test_log_errors_catch_failures_and_pass_failed_measures():
+    text = "\n".join([
+        "Warning: redefinition of .subckt sky130_fd_sc_hd__inv_1, ignored",
+        "Error: measure  second  (WHEN) : out of interval",
+        "meas tran first when v(fb)=0.9 rise=1 failed!",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    ])
+    errors = fit.log_errors(text)
+    assert len(errors) == 1 and "Timestep too small" in errors[0]
+    assert fit.log_errors("Error: unknown subckt: xwindow lock_window")
+
+
+def test_netlist_defines_follows_includes(tmp_path):
+    block = tmp_path / "lock_window.spice"
+    block.write_text(".subckt lock_window ref fb up dn late early vdd vss\n.ends\n")
+    top = tmp_path / "netlist.spice"
+    top.write_text(f".include {block}\n")
+    assert fit.netlist_defines(top, "lock_window")
+    assert not fit.netlist_defines(top, "vhold_gen")
+
+
+# ---------------------------------------------------------------- lock time from a phase record
+
+def phase_record(tau=1.2e-6, start=3e-6, first=20e-9, stop=12e-6, initial=5e-9):
+    times = np.arange(first, stop, 20e-9)
+    errors = np.where(times < start, initial, initial * np.exp(-(times - start) / tau))
+    return times, errors
+
+
+def test_lock_time_known_answer():
+    times, errors = phase_record()
+    # 5 ns decays below 50 ps after tau ln(100) = 5.53 us, at the next edge
+    expected = times[np.nonzero(np.abs(errors) >= 50e-12)[0][-1] + 1]
+    assert expected == pytest.approx(3e-6 + 1.2e-6 * math.log(100), abs=20e-9)
+    assert loop.lock_time(times, errors, 0.0, 12e-6) == pytest.approx(expected)
+    assert loop.lock_time(times, -errors, 0.0, 12e-6) == pytest.approx(expected)
+
+
+def test_lock_time_counts_from_t0():
+    times, errors = phase_record()
+    assert loop.lock_time(times, errors, 1e-9, 12e-6) == pytest.approx(loop.lock_time(times, errors, 0.0, 12e-6) - 1e-9)
+
+
+def test_lock_time_takes_the_last_excursion():
+    times, errors = phase_record()
+    errors = errors.copy()
+    late = np.argmin(np.abs(times - 10e-6))
+    errors[late] = 60e-12
+    assert loop.lock_time(times, errors, 0.0, 12e-6) == pytest.approx(times[late + 1])
+
+
+def test_an_edge_without_feedback_counts_as_outside():
+    times, errors = phase_record()
+    errors = errors.copy()
+    late = np.argmin(np.abs(times - 9e-6))
+    errors[late] = np.nan
+    assert loop.lock_time(times, errors, 0.0, 12e-6) == pytest.approx(times[late + 1])
+
+
+def test_lock_time_fails_when_never_settled_or_cut_short():
+    times, errors = phase_record(tau=5e-6)
+    with pytest.raises(loop.LoopError):
+        loop.lock_time(times, errors, 0.0, 12e-6)
+    times, errors = phase_record()
+    with pytest.raises(loop.LoopError):
+        loop.lock_time(times, errors, 0.0, 12e-6, hold=4e-6)
+    with pytest.raises(loop.LoopError):
+        loop.lock_time(times[:400], errors[:400], 0.0, 12e-6)
+
+
+def test_record_reader(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("time_s phase_error_s vctrl_v ring_hz band state locked\n"
+                    "2.0e-8 1e-9 0.9 9.5e8 4 3 0\n"
+                    "4.0e-8 2e-11 0.9 9.5e8 4 4 1\n"
+                    "6.0e-8 nan 0.9 9.5e8 4 4 1\n")
+    record = loop.read_record(path)
+    assert record["phase_error_s"][1] == pytest.approx(2e-11)
+    assert np.isnan(record["phase_error_s"][2])
+    assert record["locked"][1] == 1
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time phase vctrl ring band state locked\n1 2 3 4 5 6 7\n2 2 3 4 5 6 7\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked\n2e-8 1e-9 0.9 9.5e8 4 3\n4e-8 0 0 0 0 0 0\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked\n2e-8 x 0.9 9.5e8 4 3 0\n4e-8 0 0 0 0 0 0\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked\n4e-8 0 0.9 9.5e8 4 3 0\n2e-8 0 0 0 0 0 0\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked\n2e-8 0 nan 9.5e8 4 3 0\n4e-8 0 0 0 0 0 0\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked\n2e-8 inf 0.9 9.5e8 4 3 0\n4e-8 0 0 0 0 0 0\n",
+], ids=["empty", "header", "short_row", "garbled", "backwards", "nan", "infinite"])
+def test_record_reader_refuses_bad_input(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.read_record(path)

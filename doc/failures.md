@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is something that did not work on the way to the first closed loop, with its cause and the fix. Figures are schematic.
+Each entry is something that did not work, with its cause and the fix. Figures are schematic.
 
 ## Loop
 
@@ -73,3 +73,47 @@ Each entry is something that did not work on the way to the first closed loop, w
 **Master latch too weak.** After the slave grew, the master's output rose in 272 ps at ss and settled only 50 ps before the next edge at 950 MHz. At 1.3 GHz, ss and -40 C, the duty cycle collapsed to 33%. Fix: a wider master second stage. divide2 now divides correctly to 1.3 GHz at ss.
 
 **Cross-coupled inverters between the launch clocks did not pay.** They were added to align the two launch clocks, cost about 50 uW and aligned them little, so they were taken out.
+
+## lock_window
+
+**Three delay cells gave a 0.45 ns window.** At zero offset up falls 1.06 ns after the reference edge (0.67 ns from ref to up, then the 0.39 ns reset overlap), so a delayed reference of 1.5 ns left the late flag only 0.45 ns of threshold. Fix: a fourth clock-delay buffer; the thresholds are now 974 and 826 ps at tt.
+
+**dlygate4sd3_1 was slower at tt than at ss.** Its delay does not track the PFD's reset path over corners, and the window moved against the overlap. Fix: clkdlybuf4s50_1, whose delay scales as the PFD's own gates do, so the threshold moves far less than the delay.
+
+**A 10 ps offset step took 5 minutes.** The bench swept the fb offset in 10 ps steps. Fix: 25 ps steps, which resolve the threshold within the row's 300 ps floor many times over.
+
+**Model window started at the reference edge.** The first fit timed ref_delayed from the reference edge (2.07 ns at tt) and the model took the threshold as that delay less its reset delay, but the model's PFD raises up at the reference edge itself while the transistor PFD does so 0.67 ns later. The model's window was 0.67 ns wide of the circuit's. Fix: the fit times ref_delayed from up's rise, 1.41 ns at tt.
+
+## Logic
+
+**Lines short of the format read as -1.** Verilator's $sscanf returns -1 on a line shorter than its format, which the first parameter reader took as a count of fields. Fix: the reader checks for the count it asked for and fails otherwise.
+
+**A comment read as a pragma.** A comment line that began with the word Verilator was taken by Verilator as a directive. Fix: reworded.
+
+**Lock seen during reset.** The reset testbench checked "locked never seen" from time zero, before reset had cleared the flops. Fix: the check starts when reset releases.
+
+**Rounding by int'(x + 0.5).** The count's target in the testbench rounded differently from the RTL's integer arithmetic at exact halves. Fix: $rtoi on a value with its half added, as the RTL does.
+
+## Model
+
+**PFD reset swapped.** Verilator evaluated an intra-assignment delay (`up = #d 0`) with the value at the end of the delay, so the model's PFD reset the wrong output. Fix: a delay statement and then a blocking assignment.
+
+**$fgets short-circuit.** The parameter reader tested `$fgets(...) && line != ""`, and Verilator skipped the call when the left side was already false on the previous line. Fix: the call stands alone.
+
+**$realtime rounded inside a package function.** In a package function $realtime rounded to the package's time unit, so filter integration lost sub-nanosecond steps. Fix: times are taken in the module and passed in.
+
+**Declarations with initialisers inside loops.** Both simulators run the initialiser once, not on every pass, and the filter's step carried the previous pass's values. Fix: declarations at the top, assignments in the loop.
+
+**Icarus could not read the model.** Icarus lacks "\r" in strings, methods on array elements and queues of reals. Fix: the model builds under Verilator only, which the C bring-up uses too; the reset test, which needs X, runs the RTL alone in Icarus.
+
+## Benches and CI time
+
+**A divider limit counted from clock edges.** The model's divider sweep counted the clock edges between two feedback edges. At N = 18 at tt the feedback edge fell on a clock edge, so the count read 19, 18, 17 at 1.1 GHz and the limit came out at 1.05 GHz instead of 2.08. Fix: each feedback period is measured in time against the segment's clock period.
+
+**Pump bench hung on its operating point.** With a second bias_gen and compensator feeding the DC copy of the pump, the operating point failed under mismatch at some ss and ff samples, and ngspice's transient fallback, which runs 10 us by default, had not ended after 11 minutes. Removing the DC branch, or its compensator alone, let the same sample converge by gmin stepping. Fix: a diode stands for the second compensator on the reference it takes. A first try that ran the ring from the main bias instead converged, but took 2.3 minutes a run with the ring always running, and hung at another ff sample.
+
+**Filter resistor overflowed in an op.** With the down currents taken by plain op runs, gmin stepping at one ss sample drove the filter's zero node far enough that the resistor model's exponent overflowed, an ngspice error that voids the run. Fix: each down current is the first point of a 20 ps run, whose initial point holds the filter and the ring at their .ic values, with the ring's bias off.
+
+**Settling run judged while it still moved.** At ss the settling run of the loop bench ended 2.4 us after the step, and its last 100 cycles still drifted 1.99 ps, on the 2 ps bar. Fix: 3.0 us.
+
+**Model bench over its time.** The model's divider sweep took 3.7 CPU minutes for N = 19 alone, and three moduli in 5% steps made the bench 9.4 CPU minutes at tt. Every N failed first at the same step, the prescaler's limit, so the sweep now takes N = 13 and 19 in 8% steps, and the bench takes 5.4 CPU minutes at tt.
