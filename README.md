@@ -21,9 +21,9 @@ Figures are from the schematics (no block is drawn yet), printed by the benches 
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.07 | 2.14 | 2.63 | loop bench, settling run: PFD, pump and filter on transistors, ring and divider behavioural |
-| Drift of that error over the last 8 cycles (ps) | at most 2, or the figure fails | 0.00 | -0.13 | 0.00 | loop bench, settling run |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.31 | 1.72 | 1.53 | loop bench, model and settling run |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.07 | 2.83 | 2.66 | loop bench, settling run: PFD, pump and filter on transistors, ring and divider behavioural |
+| Drift of that error over the last 8 cycles (ps) | at most 2, or the figure fails | 0.00 | 0.55 | -0.04 | loop bench, settling run |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.28 | 1.72 | 1.54 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
 | Correction in ten cycles after a 0.3 ns step (ps, positive: towards lock) | | 273.6 | 170.8 | 246.0 | loop bench, whole loop on transistors |
 | Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 5.77 | 5.26 | 6.72 | loop bench, whole loop on transistors |
@@ -44,7 +44,7 @@ Figures are from the schematics (no block is drawn yet), printed by the benches 
 | Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 63.1 | 66.4 | 62.0 | prescaler bench |
 | vddp (V) | ordered ss > tt > ff | 1.344 | 1.367 | 1.311 | prescaler bench |
 | Reference spur at the output (dBc) | at most -35 | -84.0 | -85.0 | -82.3 | pump bench |
-| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -67.3 | -71.1 | -64.4 | pump bench |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -67.3 | | | pump bench |
 | Pump up and down mismatch over the window (%) | 1.5 in the plan | 0.070 | 0.052 | 0.084 | pump bench |
 | Output duty cycle (%) | 48.5 to 51.5 | 50.11 | 50.07 | 49.82 | duty bench |
 | Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.83 to 50.36 | 49.68 to 50.44 | 49.63 to 50.00 | duty bench |
@@ -97,7 +97,23 @@ python3 -m pytest -q tests
 
 ## Run times
 
-RUN_TIMES
+One `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, took 23.6 minutes and 110 CPU minutes in all (user and system time of the whole job), with verdict SIGNOFF OPEN and both faults caught. Each simulation runs on one thread, so a run's minutes are its CPU minutes. By bench, in that run:
+
+| Bench | tt | ss | ff | Total (CPU min) |
+|---|---|---|---|---|
+| loop | 9.5 | 8.7 | 10.5 | 28.8 |
+| model | 7.1 | 6.1 | 7.6 | 20.8 |
+| divider | 5.3 | 4.5 | 5.3 | 15.2 |
+| pump (tt with its 10 mismatch samples) | 7.4 | 0.6 | 1.0 | 9.0 |
+| lock_window | 3.0 | 2.9 | 2.7 | 8.5 |
+| ring | 2.5 | 2.5 | 2.8 | 7.8 |
+| duty (30 mismatch samples a corner) | 2.2 | 2.1 | 2.1 | 6.4 |
+| prescaler | 1.2 | 1.0 | 1.1 | 3.3 |
+| logic (no corner) | 1.2 | | | 1.2 |
+| faults: filter_resistor (model at tt), logic_wrong_neighbour | 7.8 | | | 7.8 |
+| tests (`python3 -m pytest -q tests`, the model's Verilator builds included) | | | | about 2 |
+
+The signoff part took 16 minutes for the rows and 6.6 for the faults, whose model run is the longest single item. On a 2-core machine the same 110 CPU minutes need at least 55 minutes, inside CI's two-hour limit. The whole transistor loop of `make loop-full` is not in CI; its times are in the table above.
 
 ## Notes
 

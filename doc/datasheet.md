@@ -86,8 +86,8 @@ All figures are from schematics (no block is drawn yet), at the corners of the l
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.07 | 2.14 | 2.63 | loop bench, settling run |
-| Model against the settling run, worst of 100 cycles (% of peak) | at most 20 | 2.31 | 1.72 | 1.53 | loop bench |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.07 | 2.83 | 2.66 | loop bench, settling run |
+| Model against the settling run, worst of 100 cycles (% of peak) | at most 20 | 2.28 | 1.72 | 1.54 | loop bench |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
 | Correction in ten cycles after a 0.3 ns step (ps) | towards lock | 273.6 | 170.8 | 246.0 | loop bench, whole loop on transistors |
 | Power in lock, whole IP, 475 MHz into 300 fF (mW) | at most 20 at tt | 5.77 | 5.26 | 6.72 | loop bench, whole loop on transistors |
@@ -109,7 +109,7 @@ All figures are from schematics (no block is drawn yet), at the corners of the l
 | vddp (V) | ordered ss > tt > ff | 1.344 | 1.367 | 1.311 | prescaler bench |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
 | Reference spur at the output (dBc) | at most -35 | -84.0 | -85.0 | -82.3 | pump bench |
-| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -67.3 | -71.1 | -64.4 | pump bench |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -67.3 | | | pump bench |
 | Pump up and down mismatch over the window (%) | 1.5 in the plan | 0.07 | 0.05 | 0.08 | pump bench |
 | Output duty cycle (%) | 48.5 to 51.5 | 50.11 | 50.07 | 49.82 | duty bench |
 | Duty cycle, mean and 3 sigma, 30 mismatch samples (%) | 48.5 to 51.5 | 49.83 to 50.36 | 49.68 to 50.44 | 49.63 to 50.00 | duty bench |
@@ -117,7 +117,7 @@ All figures are from schematics (no block is drawn yet), at the corners of the l
 
 All figures are from the schematics, at the corners of the limits, printed by the benches of `signoff/pll.toml` at each corner. The loop bench runs the step in two parts: a settling run with the PFD, pump, filter and bias on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step. The model's step response follows the settling run's within 2.3% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI, is in the README with its times; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
-A few figures come from scratch runs of single blocks made while designing, and are marked so where they appear. At the crossings of the ranges, ss at -40 C with low resistors puts band 0's bottom at 702 MHz, over the 600 MHz limit, because the ring's offset current goes as 1/R. ss at -40 C and 1.71 V and ff at 125 C and 1.71 V hold the ring rows, and the prescaler (1700 and 2100 MHz), the duty cycle (50.12% and 50.13%) and the pump (mismatch at most 0.31%) hold theirs there. The lock window's thresholds at ss and -40 C are 1285 and 1215 ps, and at ff, 125 C and 1.71 V 974 and 926 ps (scratch runs of its bench).
+A few figures come from scratch runs of single blocks made while designing, and are marked so where they appear. At the crossings of the ranges, ss at -40 C with low resistors puts band 0's bottom at 702 MHz, over the 600 MHz limit, because the ring's offset current goes as 1/R. ss at -40 C and 1.71 V and ff at 125 C and 1.71 V hold the ring rows, and the prescaler (1700 and 2100 MHz), the duty cycle (50.12% and 50.13%) and the pump (mismatch at most 0.31%) hold theirs there. The lock window's thresholds at ss and -40 C are 1285 and 1215 ps, and at ff, 125 C and 1.71 V 974 and 926 ps (scratch runs of its bench). The whole run draws the pump's 10 mismatch samples at tt only; a `signoff sim` of the pump bench with its samples at ss and ff gave a worst spur of -71.1 and -64.4 dBc.
 
 ## Model
 
