@@ -7,8 +7,8 @@ Vref ref_src 0 pulse(0 {vdd} 2n 60p 60p 9.94n 20n)
 Xref_buffer ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 
 * fb at 50 MHz, each edge offset from ref's: four cycles at zero (two to
-* settle), then lag and lead alternately, 0.3 ns apart held for two cycles,
-* 0.1 ns apart from 0.4 to 1.7 ns for one
+* settle), then lag and lead alternately: 0.3 ns twice, 0.4 to 1.7 ns in
+* 0.1 ns steps (0.6, 0.9, 1.2 and 1.5 ns twice), then 2 and 3 ns twice
 Vfb fb_src 0 pwl(0 0
 + 2n 0 2.06n {vdd} 12n {vdd} 12.06n 0
 + 22n 0 22.06n {vdd} 32n {vdd} 32.06n 0

@@ -49,7 +49,8 @@ XMring_dc1 ibias_ring_dc ibias_ring_dc ring_dc_stack 0 sky130_fd_pr__nfet_01v8_l
 XMring_dc2 ring_dc_stack ring_dc_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * A diode stands for the compensator on the reference that it takes: with a
 * second compensator's loop the operating point failed under mismatch (ss
-* and ff samples), and its transient fallback ran for over 10 minutes.
+* and ff samples), and its transient fallback ran for over 10 minutes. Its
+* size matters little: the copy's pump current comes from another branch.
 XMcomp_dc iref_dc iref_dc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vup_select up_select 0 0
 Vdn_select dn_select 0 0
