@@ -1,0 +1,65 @@
+Start-up from discharged nodes: supply ramped, then pd released
+
+* supply ramp
+* We ramp the supply in 1 us, the fast end of the usual 1 to 10 us, since a
+* slower ramp leaves the nodes nearer their final values at the release.
+.param ramp=1u
+.param release={ramp + 100n}
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* pd from the logic through a kit inverter, released 100 ns after the ramp
+* The logic holds pd high through reset, and the earliest enable write comes a
+* few reference cycles after the supply is up. This is the worse case: with pd
+* low from the start the outputs settled within 70 ns of the supply's arrival
+* at tt and 190 ns at ss and -40 C, against 244 and 320 ns here.
+Vpd pd_src 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
+Xpd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+
+* bias, its outputs metered
+Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen
+Vring_meter ibias_ring ring_bias 0
+Vcp_meter ibias_cp cp_bias 0
+
+* band 4, where band search starts; the logic writes the inverted bits
+Xb0 vdd 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+Xb1 vdd 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+Xb2 0 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+
+* pump in hold, steering into its dummy, vctrl on vhold at mid-window
+* A source that rises with the supply stands in for vhold's generator, which
+* is not built yet.
+Vvhold vhold 0 pwl(0 0 {ramp} {vdd / 2})
+Xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
+Xup vdd 0 0 vdd vdd up sky130_fd_sc_hd__inv_1
+Xupb 0 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1
+Xdn vdd 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1
+Xdnb 0 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1
+Xpump up upb dn dnb hold vhold cp_bias vctrl vdd 0 charge_pump
+Xfilter vctrl 0 loop_filter
+
+* ring with its loads: prescaler on vddp, counter clock, divide2
+Xring vctrl band0 band1 band2 ring_bias ring vdd 0 ring_vco
+Xcomp iref_comp vddp vdd 0 compensator
+Xmc vdd 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
+Xpre ring mc pout vddp vdd 0 prescaler45
+Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
+Cdivide ring 0 10f
+
+.save v(vdd) v(pd) v(vddp) v(vctrl) v(ring) i(Vring_meter) i(Vcp_meter)
+.options method=trap
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* every node and source starts at 0 V; the record ends 0.9 us after the release
+* No frequency is measured, so the step is left to the error control up to
+* 100 ps. A 50 ps limit and 1.2 us after the release took twice the CPU time
+* and moved no settling time by more than 4 ns.
+tran 20p 2.0u 0 100p uic
+let ring_a = i(Vring_meter)
+let pump_a = i(Vcp_meter)
+wrdata startup.txt v(vdd) v(pd) v(vddp) v(vctrl) v(ring) ring_a pump_a
+.endc
+
+.end

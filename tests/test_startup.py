@@ -1,0 +1,134 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import startup
+from measure.startup import AnalysisError, analyse, release_time, settling_time
+from measure.wave import WaveformError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+RAMP = 1e-6
+RELEASE = 1.1e-6
+STOP = 2.3e-6
+STEP = 0.5e-9
+
+
+def record(ring_tau=50e-9, vddp_tau=30e-9, pump_tau=80e-9, pd_released=True, ring_final=20e-6):
+    """A start-up record: supply ramp, pd released, each output an exponential from the release."""
+    time = np.arange(0, STOP, STEP)
+    vdd = np.clip(time / RAMP, 0, 1) * VDD
+    pd = np.where(time < RELEASE, vdd, 0.0) if pd_released else np.zeros_like(time)
+    start = RELEASE if pd_released else RAMP
+    after = np.clip(time - start, 0, None)
+    return {
+        "time": time,
+        "v(vdd)": vdd,
+        "v(pd)": pd,
+        "v(vddp)": 1.35 - 0.25 * np.exp(-after / vddp_tau),
+        "ring_a": ring_final * (1 - np.exp(-after / ring_tau)),
+        "pump_a": 10e-6 * (1 - np.exp(-after / pump_tau)),
+    }
+
+
+def test_known_settling_times():
+    figures = analyse(record())
+    # pd crosses half the supply half a step before the outputs start
+    assert figures["release"] == pytest.approx(RELEASE - STEP / 2, abs=1e-12)
+    assert figures["ring"] == pytest.approx(50e-9 * math.log(50) + STEP / 2, rel=0.002)
+    assert figures["vddp"] == pytest.approx(30e-9 * math.log(0.25 / 1.35 / 0.02) + STEP / 2, rel=0.002)
+    assert figures["pump"] == pytest.approx(80e-9 * math.log(50) + STEP / 2, rel=0.002)
+    assert figures["ring_final"] == pytest.approx(20e-6, rel=1e-6)
+    assert figures["vddp_final"] == pytest.approx(1.35, rel=1e-6)
+
+
+def test_later_and_latest_in_both_orders():
+    ring_late = analyse(record(ring_tau=100e-9, vddp_tau=30e-9, pump_tau=60e-9))
+    assert ring_late["ring_vddp"] == ring_late["ring"]
+    assert ring_late["latest"] == ring_late["ring"]
+    vddp_late = analyse(record(ring_tau=30e-9, vddp_tau=100e-9, pump_tau=20e-9))
+    assert vddp_late["ring_vddp"] == vddp_late["vddp"]
+    assert vddp_late["latest"] == vddp_late["vddp"]
+    pump_late = analyse(record(ring_tau=30e-9, vddp_tau=20e-9, pump_tau=100e-9))
+    assert pump_late["ring_vddp"] == pump_late["ring"]
+    assert pump_late["latest"] == pump_late["pump"]
+
+
+def test_pd_low_from_the_start_counts_from_the_supply():
+    time = np.arange(0, STOP, STEP)
+    vdd = np.clip(time / RAMP, 0, 1) * VDD
+    # the supply enters the 2% band at 0.98 of the ramp, on the step after
+    assert release_time(time, vdd, np.zeros_like(time)) == pytest.approx(0.98 * RAMP, abs=STEP)
+    figures = analyse(record(pd_released=False))
+    assert figures["release"] == pytest.approx(0.98 * RAMP, abs=STEP)
+
+
+def test_a_current_that_never_starts_fails():
+    with pytest.raises(AnalysisError, match="ring: .*never started"):
+        analyse(record(ring_final=0.0))
+
+
+def test_a_reversed_meter_fails():
+    with pytest.raises(AnalysisError, match="ring: .*not positive"):
+        analyse(record(ring_final=-20e-6))
+
+
+def test_a_value_still_moving_fails():
+    with pytest.raises(AnalysisError, match="pump: .*still moving"):
+        analyse(record(pump_tau=400e-9))
+
+
+def test_a_value_settled_before_the_release_fails():
+    time = np.arange(0, STOP, STEP)
+    with pytest.raises(AnalysisError, match="already settled"):
+        settling_time(time, np.full_like(time, 1.3), RELEASE)
+
+
+def test_pd_never_released_fails():
+    columns = record()
+    columns["v(pd)"] = columns["v(vdd)"]
+    with pytest.raises(AnalysisError, match="pd is never released"):
+        analyse(columns)
+
+
+def test_a_supply_that_never_rises_fails():
+    columns = record()
+    columns["v(vdd)"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(AnalysisError, match="not ramped"):
+        analyse(columns)
+    columns["v(vdd)"] = np.zeros_like(columns["time"])
+    with pytest.raises(AnalysisError, match="supply ends"):
+        analyse(columns)
+
+
+def test_a_missing_column_fails():
+    columns = record()
+    del columns["v(vddp)"]
+    with pytest.raises(AnalysisError, match="no column v\\(vddp\\)"):
+        analyse(columns)
+
+
+def test_a_garbled_record_fails():
+    with pytest.raises(WaveformError):
+        read_wrdata(CASES / "startup_garbled.txt")
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    columns = record()
+    names = ["time", "v(vdd)", "v(pd)", "v(vddp)", "ring_a", "pump_a"]
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(tmp_path / startup.WAVEFORM, data, header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_ns"]) == pytest.approx(80 * math.log(50) + 0.25, abs=0.1)
+    assert float(printed["ring_settle_ns"]) == pytest.approx(50 * math.log(50) + 0.25, abs=0.1)
+
+
+def test_main_without_a_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert startup.main() == 1
