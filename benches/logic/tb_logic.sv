@@ -62,7 +62,8 @@ module tb_logic;
   localparam logic [31:0] START     = 32'h2;
   localparam logic [31:0] MANUAL    = 32'h4;
   localparam logic [31:0] IRQ_ON    = 32'h8;
-  localparam logic [31:0] BIAS_50   = 32'd50 << 8;
+  localparam logic [7:0]  BIAS_WAIT_RESET = 8'd40;
+  localparam logic [31:0] BIAS_RESET = 32'(BIAS_WAIT_RESET) << 8;
   localparam logic [31:0] BIAS_LONG = 32'd255 << 8;
 
   localparam int OFF = 0, BIAS_WAIT = 1, SEARCH = 2, ACQUIRE = 3, LOCKED = 4, FAILED = 5;
@@ -441,7 +442,7 @@ module tb_logic;
 
   // cases
   task automatic case_lock(input int n);
-    start_loop(n, ENABLE | BIAS_50);
+    start_loop(n, ENABLE | BIAS_RESET);
     expect_lock(n, $sformatf("n%0d", n), 40.0, -1);
     run_for(3.0);
     check($sformatf("n%0d_stays_locked", n), dut.state == 3'(LOCKED) && lost_events == 0 && searches == 1,
@@ -465,7 +466,7 @@ module tb_logic;
     logic error;
     logic [31:0] status;
     ring_scale = 0.5;
-    start_loop(16, ENABLE | IRQ_ON | BIAS_50);
+    start_loop(16, ENABLE | IRQ_ON | BIAS_RESET);
     wait_state(FAILED, 40.0, reached);
     run_for(1.0);
     read_reg(STATUS, status, error);
@@ -488,7 +489,7 @@ module tb_logic;
     else                name = $sformatf("held_plus%.1f", offset_pct);
     if (after_lock) name = {name, "_after_lock"};
 
-    start_loop(n, ENABLE | IRQ_ON | BIAS_50);
+    start_loop(n, ENABLE | IRQ_ON | BIAS_RESET);
     if (after_lock) begin
       wait_state(LOCKED, 40.0, reached);
       check({name, "_first_lock"}, reached, $sformatf("state %0d", dut.state));
@@ -523,7 +524,7 @@ module tb_logic;
     logic [31:0] status;
     int first_band;
 
-    start_loop(n, ENABLE | IRQ_ON | BIAS_50);
+    start_loop(n, ENABLE | IRQ_ON | BIAS_RESET);
     wait_state(LOCKED, 40.0, reached);
     check("relock_first_lock", reached, $sformatf("state %0d", dut.state));
     if (!reached) return;
@@ -585,7 +586,7 @@ module tb_logic;
     // reset values
     ok = 1;
     detail = "";
-    read_reg(CTRL, value, error);   ok &= !error && value == 32'h3200; detail = {detail, $sformatf("CTRL 0x%0h ", value)};
+    read_reg(CTRL, value, error);   ok &= !error && value == BIAS_RESET; detail = {detail, $sformatf("CTRL 0x%0h ", value)};
     read_reg(DIVIDE, value, error); ok &= !error && value == 32'd19;   detail = {detail, $sformatf("DIVIDE %0d ", value)};
     read_reg(BAND, value, error);   ok &= !error && value == 32'h404;  detail = {detail, $sformatf("BAND 0x%0h ", value)};
     read_reg(STATUS, value, error); ok &= !error && value == 32'h0;    detail = {detail, $sformatf("STATUS 0x%0h ", value)};
@@ -635,7 +636,7 @@ module tb_logic;
       detail = {detail, $sformatf("0x%02h ", address)};
     end
     read_reg(CTRL, value, error);
-    ok &= value == 32'h3200;
+    ok &= value == BIAS_RESET;
     check("unmapped", ok, {detail, "read 0 with PSLVERR, writes refused and change nothing"});
 
     // read-only fields and the self-clearing start bit
@@ -658,14 +659,14 @@ module tb_logic;
     write_reg(DIVIDE, 32'(n), error);
     write_reg(BAND, 32'(manual_band), error);
     saw_search = 0;
-    write_reg(CTRL, ENABLE | MANUAL | BIAS_50, error);
+    write_reg(CTRL, ENABLE | MANUAL | BIAS_RESET, error);
     expect_lock(n, "manual", 30.0, manual_band);
     check("manual_no_search", !saw_search && int'(band) == manual_band,
           $sformatf("band %0d, manual %0d, search seen %b", band, manual_band, saw_search));
 
     // start calibration while enabled
     saw_search = 0;
-    write_reg(CTRL, ENABLE | START | BIAS_50, error);
+    write_reg(CTRL, ENABLE | START | BIAS_RESET, error);
     @(posedge ref_clk);
     @(negedge ref_clk);
     check("start_calibration", dut.state == 3'(BIAS_WAIT) && !pd && hold,
