@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from measure import startup  # noqa: E402
 from measure.wave import WaveformError, crossings, read_wrdata  # noqa: E402
 
 FREF = 50e6
@@ -47,9 +48,7 @@ DIVIDER_EDGE = 50e-12
 DIVIDER_MAX_STEP = 20e-12
 
 PFD_EDGE = 22e-9
-BIAS_RELEASE = 10e-9
-BIAS_STOP = 2e-6
-BIAS_TOLERANCE = 0.02
+STARTUP_DECK = ROOT / "benches" / "startup.sp"
 LOCK_WINDOW_EDGES = (2e-9, 22e-9)
 
 KEYS = (
@@ -786,83 +785,25 @@ def measure_lock_window_delay(env, folder):
 
 # ---------------------------------------------------------------- bias settling
 
-def bias_deck(env, waves):
-    # Released from pd high with every node at its powered-down DC value; a start
-    # from discharged nodes with the supply ramped belongs to the start-up bench.
-    vdd = float(env["SIGNOFF_VDD"])
-    middle = vdd / 2
-    release = BIAS_RELEASE
-    # Gear, since trap rings from step to step on the metered current at ff
-    lines = deck_head(env, "Bias settling after pd falls", method="gear")
-    lines += [
-        f"Vpd pd_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
-        "Rpd pd_src pd 1k",
-        "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
-        "* the ring's reference stack, metered",
-        "Vring_meter ibias_ring ring_in 0",
-        "XMring1 ring_in ring_in ring_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 "
-        "ad=2.32 as=4.64 pd=16.58 ps=33.16",
-        "XMring2 ring_stack ring_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 "
-        "ad=2.32 as=4.64 pd=16.58 ps=33.16",
-        "Xcomp iref_comp vddp vdd 0 compensator",
-        "* the pump, idle in hold, as the load of ibias_cp",
-        "Vhold hold_src 0 {vdd}",
-        "Rhold hold_src hold 1k",
-        "Vlow low 0 0",
-        "Vhigh high 0 {vdd}",
-        f"Vvhold vhold 0 {middle:.6f}",
-        f"Vctrl vctrl 0 {middle:.6f}",
-        "Xpump low high low high hold vhold ibias_cp vctrl vdd 0 charge_pump",
-        ".save i(Vring_meter)",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 0.1n {BIAS_STOP:.6e} 0 1n",
-        "let ring_a = i(Vring_meter)",
-        f"wrdata {waves} ring_a",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def bias_deck(env):
+    # the start-up bench's own deck, on this corner's models and cells
+    title, *body = STARTUP_DECK.read_text().splitlines()
+    head = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    return "\n".join(head + body) + "\n"
 
 
-def settling_time(time, value, release, tolerance=BIAS_TOLERANCE):
-    """Time from release until value stays within tolerance of its final value.
-
-    The final value is the mean of the record's last tenth, which must itself be
-    steady, and the value must settle before the record's last fifth.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if len(time) < 10 or time[-1] <= release:
-        raise FitError("the record ends before the release")
-    tail = time >= time[-1] - 0.1 * (time[-1] - release)
-    final = float(np.mean(value[tail]))
-    if not final > 0:
-        raise FitError(f"final value {final:.3e} is not a positive current")
-    last_fifth = time >= time[-1] - 0.2 * (time[-1] - release)
-    if np.max(np.abs(value[last_fifth] / final - 1)) > tolerance / 4:
-        raise FitError("the value is still moving at the end of the record")
-    outside = np.nonzero((np.abs(value / final - 1) > tolerance) & (time >= release))[0]
-    if len(outside) == 0:
-        raise FitError("the value was already settled at the release, so the record shows no start-up")
-    last = outside[-1]
-    if last + 1 >= len(time):
-        raise FitError("the value never settles")
-    # interpolate the crossing into the band after the last sample outside it
-    t0, t1 = time[last], time[last + 1]
-    e0, e1 = abs(value[last] / final - 1), abs(value[last + 1] / final - 1)
-    crossing = t0 + (t1 - t0) * (e0 - tolerance) / (e0 - e1) if e0 != e1 else t1
-    settled = crossing - release
-    if crossing > time[-1] - 0.2 * (time[-1] - release):
-        raise FitError("the value settles too late in the record to trust")
-    return float(settled), final
+def bias_settle(columns):
+    """Latest settling of the ring's current, vddp and the pump's bias, and the ring's current."""
+    try:
+        figures = startup.analyse(columns)
+    except startup.AnalysisError as error:
+        raise FitError(f"bias start-up: {error}") from None
+    return figures["latest"], figures["ring_final"]
 
 
 def measure_bias_settle(env, folder):
-    run_ngspice(bias_deck(env, "bias.txt"), "bias", folder)
-    wave = read_columns(Path(folder) / "bias.txt", "time", ["ring_a"])
-    return settling_time(wave["time"], wave["ring_a"], BIAS_RELEASE + 50e-12)
+    run_ngspice(bias_deck(env), "bias", folder)
+    return bias_settle(read_wrdata(Path(folder) / startup.WAVEFORM))
 
 
 # ---------------------------------------------------------------- the whole fit
@@ -896,7 +837,8 @@ def parameters(env, folder, moduli=DIVIDER_MODULI, log=None):
     delay = measure_lock_window_delay(env, folder)
     say(f"lock_window: ref_delayed {delay * 1e12:.0f} ps after up rises")
     settle, final = measure_bias_settle(env, folder)
-    say(f"bias: ring reference {final * 1e6:.2f} uA, within 2% {settle * 1e9:.0f} ns after pd falls")
+    say(f"bias: ring reference {final * 1e6:.2f} uA; ring current, vddp and pump bias within 2% "
+        f"{settle * 1e9:.0f} ns after pd falls, from discharged nodes and a ramped supply")
     points, table = measure_ring(env, folder, say)
     fmax, _ = measure_divider(env, folder, moduli, say)
 

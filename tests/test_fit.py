@@ -252,20 +252,46 @@ def test_edge_delay_refuses_an_inverted_copy():
         fit.edge_delay(time, ref, inverted, 0.9, [2e-9, 22e-9])
 
 
-def test_settling_time_of_an_exponential():
-    time = np.arange(0, 2e-6, 1e-9)
-    release = 10e-9
-    value = np.where(time < release, 0.0, 20e-6 * (1 - np.exp(-(time - release) / 50e-9)))
-    settled, final = fit.settling_time(time, value, release)
-    assert final == pytest.approx(20e-6, rel=1e-6)
-    assert settled == pytest.approx(50e-9 * math.log(50), rel=0.01)
+def start_up_record(ring_tau, vddp_tau, pump_tau):
+    # supply ramped over 1 us, pd released at 1.1 us, each output an exponential from there
+    time = np.arange(0, 2.3e-6, 0.5e-9)
+    vdd = np.clip(time / 1e-6, 0, 1) * 1.8
+    after = np.clip(time - 1.1e-6, 0, None)
+    return {
+        "time": time,
+        "v(vdd)": vdd,
+        "v(pd)": np.where(time < 1.1e-6, vdd, 0.0),
+        "v(vddp)": 1.35 - 0.25 * np.exp(-after / vddp_tau),
+        "ring_a": 20e-6 * (1 - np.exp(-after / ring_tau)),
+        "pump_a": 10e-6 * (1 - np.exp(-after / pump_tau)),
+    }
 
 
-def test_settling_time_refuses_a_record_still_moving():
-    time = np.arange(0, 2e-6, 1e-9)
-    value = 20e-6 * (1 - np.exp(-time / 1e-6))
-    with pytest.raises(fit.FitError):
-        fit.settling_time(time, value, 0.0)
+def test_bias_settle_takes_the_latest_output():
+    for taus, latest in (((50e-9, 30e-9, 80e-9), 80e-9), ((80e-9, 30e-9, 50e-9), 80e-9)):
+        settled, ring = fit.bias_settle(start_up_record(*taus))
+        assert settled == pytest.approx(latest * math.log(50), rel=0.01)
+        assert ring == pytest.approx(20e-6, rel=1e-6)
+
+
+def test_bias_settle_refuses_a_dead_output():
+    record = start_up_record(50e-9, 30e-9, 80e-9)
+    record["pump_a"] = np.zeros_like(record["time"])
+    with pytest.raises(fit.FitError, match="pump"):
+        fit.bias_settle(record)
+    del record["v(vddp)"]
+    with pytest.raises(fit.FitError, match="no column"):
+        fit.bias_settle(record)
+
+
+def test_bias_deck_is_the_start_up_bench_on_the_corner(tmp_path):
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    bench = fit.STARTUP_DECK.read_text().splitlines()
+    deck = fit.bias_deck(env).splitlines()
+    assert deck[0] == bench[0]
+    assert deck[1:3] == [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    assert deck[3:] == bench[1:]
+    assert any(line.startswith("tran ") and line.endswith(" uic") for line in deck)
 
 
 def test_pulse_known_answer():
