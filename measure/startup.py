@@ -13,6 +13,9 @@ COLUMNS = ("v(vdd)", "v(pd)", "v(vddp)", "ring_a", "pump_a")
 TOLERANCE = 0.02
 # a supply that ends below this is a broken record, not a slow corner
 MIN_SUPPLY = 1.0
+# Outputs that end below these never started. A bias core left in its zero-current
+# state still passes a few nA, which would otherwise read as a current settling.
+FLOORS = {"ring": 1e-6, "vddp": 0.5, "pump": 1e-6}
 
 
 class AnalysisError(ValueError):
@@ -45,11 +48,11 @@ def release_time(time, vdd, pd):
     return max(up, float(falls[-1])) if len(falls) else up
 
 
-def settling_time(time, value, start, tolerance=TOLERANCE):
+def settling_time(time, value, start, floor=0.0, tolerance=TOLERANCE):
     """Time from start until value stays within tolerance of its final value, and that value.
 
-    The final value is the mean of the record's last tenth, which must be positive,
-    and the value must hold within a quarter of the tolerance over the last fifth.
+    The final value is the mean of the record's last tenth, which must lie above
+    floor, and the value must hold within a quarter of the tolerance over the last fifth.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -57,8 +60,8 @@ def settling_time(time, value, start, tolerance=TOLERANCE):
         raise AnalysisError("the record ends before the release")
     span = time[-1] - start
     final = float(np.mean(value[time >= time[-1] - 0.1 * span]))
-    if not final > 0:
-        raise AnalysisError(f"the final value, {final:.3e}, is not positive: it never started")
+    if not final > floor:
+        raise AnalysisError(f"the final value, {final:.3e}, is not above {floor:.3g}: it never started")
     last_fifth = time >= time[-1] - 0.2 * span
     if np.max(np.abs(value[last_fifth] / final - 1)) > tolerance / 4:
         raise AnalysisError("the value is still moving at the end of the record")
@@ -86,7 +89,7 @@ def analyse(columns):
     figures = {}
     for name, column in (("ring", "ring_a"), ("vddp", "v(vddp)"), ("pump", "pump_a")):
         try:
-            figures[name], figures[f"{name}_final"] = settling_time(time, columns[column], start)
+            figures[name], figures[f"{name}_final"] = settling_time(time, columns[column], start, FLOORS[name])
         except AnalysisError as error:
             raise AnalysisError(f"{name}: {error}") from None
     figures["ring_vddp"] = max(figures["ring"], figures["vddp"])

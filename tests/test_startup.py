@@ -70,8 +70,14 @@ def test_a_current_that_never_starts_fails():
         analyse(record(ring_final=0.0))
 
 
+def test_a_core_left_at_zero_current_fails():
+    # a few nA of leakage through a core that never started
+    with pytest.raises(AnalysisError, match="ring: .*never started"):
+        analyse(record(ring_final=2e-9))
+
+
 def test_a_reversed_meter_fails():
-    with pytest.raises(AnalysisError, match="ring: .*not positive"):
+    with pytest.raises(AnalysisError, match="ring: .*not above"):
         analyse(record(ring_final=-20e-6))
 
 
