@@ -31,8 +31,15 @@ Xmc vdd 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
 Xpre ring mc pout vddp vdd 0 prescaler45
 Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
 
-* divide2 clock input (one clocked pair) and wire, estimated until that block exists
-Cdivide ring 0 10f
+* divide2 with the output buffer and the ADC's load behind it
+Xdiv2 ring q vdd 0 divide2
+Xbuffer q out vdd 0 clock_buffer
+Cout out 0 300f
+
+* wire estimates of the top level
+Cw_ring ring 0 10f
+Cw_q q 0 4f
+Cw_pout pout 0 5f
 
 * The ring starts from its metastable operating point and would sit there for
 * tens of nanoseconds, so we start it with one node low.

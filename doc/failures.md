@@ -26,6 +26,18 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Starving devices next to the output.** Tried and dropped, because the ring became switch-limited at 189 to 330 MHz.
 
+**Slower when hot.** At a fixed band and vctrl the ring fell 22% from -40 to 125 C at tt. The stages give 30% less frequency for each microampere when hot, and the unit current rose only 10%. Fix: half of each unit is a copy of the constant-gm reference, which rises about 70% over the range. The ring now moves by -5 to +5% over the range at mid-window.
+
+**xhigh_po has no temperature coefficient in ngspice.** Its body resistance depends on its own voltage, so ngspice builds it as a behavioural resistor and drops the model's tc1 of -2.5e-3 per kelvin. Only the head resistors keep theirs. A 0.5 V drop across one gave 7.090, 7.089 and 7.092 uA at -40, 27 and 125 C. The offset and fine currents are therefore flat over temperature in every bench, and a part whose resistor does have that coefficient would run hot bands faster than simulated.
+
+**Band mirrors out of headroom at ss.** At ss and 125 C vbp sat 0.31 V above ground, the band mirrors ran in triode, and the top bands stepped by only 4 to 5%. Band 7 stopped at 1041 MHz. Fix: mirrors of twice the width, switches three times as wide, and code units of 1.25 base units.
+
+**Wider starving devices for the top margin.** Tried at 1.3 times the width: band 7 reached 1263 MHz at ss and 125 C, but band 0 ran at 821 MHz at ss, -40 C and low resistors, charge sharing again. Dropped.
+
+**Code units of 1.5 with four base units.** Band 7 reached 1173 MHz at ss, but the first step grew to 41% and band 0 no longer overlapped band 1 (2.7% at tt, -30% at ss). Fix: five base units and code units of 1.25.
+
+**Kvco/f fell with the band.** The stages give less frequency for each added unit in the upper bands, so kappa ran from 0.41 per volt in band 0 to 0.25 in band 7 at tt. Fix: the code units come from a second V-to-I with twice the fine share of the base units.
+
 ## Prescaler, compensator and counters
 
 **Prescaler divided by 6 at 1.2 GHz.** vddp at 1.1 V was below vtn + |vtp| (about 1.19 V at tt), and the path from q2 back into the first flip-flop had three PMOS devices in series plus an inverter. Fix: the inverter moved ahead of the second flip-flop, the OR split over two input latches with an AND in the n stage, and vddp raised to about 1.3 V. At ff with vddp at 1.26 V the limit rose from about 1.4 to 1.9 GHz.
