@@ -26,7 +26,7 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Starving devices next to the output.** Tried and dropped, because the ring became switch-limited at 189 to 330 MHz.
 
-**Slower when hot.** At a fixed band and vctrl the ring fell 22% from -40 to 125 C at tt. The stages give 30% less frequency for each microampere when hot, and the unit current rose only 10%. Fix: half of each unit is a copy of the constant-gm reference, which rises about 70% over the range. The ring now moves by -5 to +5% over the range at mid-window.
+**Slower when hot.** At a fixed band and vctrl the ring fell 22% from -40 to 125 C at tt. The stages give 30% less frequency for each microampere when hot, and the unit current rose only 10%. Fix: half of each unit is a copy of the constant-gm reference, which rises about 70% over the range. Over -40 to 125 C a band's mid-window frequency now moves by -8.8 to +2.8% at tt, -6.7 to -3.3% at ss and -7.6 to +17% at ff, where band 0 gains most.
 
 **xhigh_po has no temperature coefficient in ngspice.** Its body resistance depends on its own voltage, so ngspice builds it as a behavioural resistor and drops the model's tc1 of -2.5e-3 per kelvin. Only the head resistors keep theirs. A 0.5 V drop across one gave 7.090, 7.089 and 7.092 uA at -40, 27 and 125 C. The offset and fine currents are therefore flat over temperature in every bench, and a part whose resistor does have that coefficient would run hot bands faster than simulated.
 
