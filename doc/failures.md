@@ -38,6 +38,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Kvco/f fell with the band.** The stages give less frequency for each added unit in the upper bands, so kappa ran from 0.41 per volt in band 0 to 0.25 in band 7 at tt. Fix: the code units come from a second V-to-I with twice the fine share of the base units.
 
+**Fast process, hot and low supply.** At ff, 1.71 V and 125 C, outside the signoff corners, band 0 bottoms out at 632 MHz and bands 0 and 1 overlap by only 3% (ring bench, scratch corner), so N = 12 has no band there. The temperature slope is sized at tt, and at ff the stages slow less when hot, so band 0 gains 17% from -40 to 125 C at ff against a few percent at tt. Not fixed yet.
+
 ## Prescaler, compensator and counters
 
 **Prescaler divided by 6 at 1.2 GHz.** vddp at 1.1 V was below vtn + |vtp| (about 1.19 V at tt), and the path from q2 back into the first flip-flop had three PMOS devices in series plus an inverter. Fix: the inverter moved ahead of the second flip-flop, the OR split over two input latches with an AND in the n stage, and vddp raised to about 1.3 V. At ff with vddp at 1.26 V the limit rose from about 1.4 to 1.9 GHz.
