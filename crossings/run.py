@@ -1,0 +1,109 @@
+"""Runs block benches at the crossings of the ranges and writes crossings/results.md."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "crossings/crossings.toml"
+CORNERS = ("ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc", "ss_cold_low_rc")
+ROW = re.compile(r"^row (\S+), (met|missed|measured)\b[^:]*: (.+?) \((.+)\) at (\S+)$")
+
+DESCRIPTION = {
+    "ss_cold": "ss, 1.71 V, -40 C, high R and C",
+    "ff_hot_low": "ff, 1.71 V, 125 C, low R and C",
+    "ss_low_rc": "ss, 1.71 V, 125 C, low R and C",
+    "ff_high_rc": "ff, 1.89 V, -40 C, high R and C",
+    "ss_cold_low_rc": "ss, 1.71 V, -40 C, low R and C",
+}
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def parse_rows(text, corner):
+    """Row lines of one signoff sim output as (row, status, figure, limit)."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = ROW.match(line.strip())
+        if not match:
+            raise CrossingError(f"unparsed row line: {line!r}")
+        name, status, figure, limit, where = match.groups()
+        if where != corner:
+            raise CrossingError(f"row {name} judged at {where}, expected {corner}")
+        rows.append((name, status, figure, limit))
+    return rows
+
+
+def run_one(bench, corner, out_root):
+    out = out_root / f"{bench}-{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (out_root / f"{bench}-{corner}.log").write_text(text)
+    try:
+        rows = parse_rows(result.stdout, corner)
+    except CrossingError as error:
+        return bench, corner, [], f"output not read: {error}"
+    if result.returncode != 0 or not rows:
+        last = [line for line in text.splitlines() if line.strip()][-3:]
+        return bench, corner, rows, "bench failed: " + " / ".join(last)
+    return bench, corner, rows, ""
+
+
+def table(results):
+    lines = [
+        "# Crossings",
+        "",
+        "Written by crossings/run.py (`make crossings`), which runs each block's shortest bench once",
+        "at the crossings of the ranges, on the schematic and without mismatch samples. Rows held to",
+        "tt alone are judged here too and may read missed. Do not edit by hand.",
+        "",
+        "| Crossing | Process, supply, temperature, passives |",
+        "|---|---|",
+    ]
+    lines += [f"| {corner} | {DESCRIPTION[corner]} |" for corner in CORNERS]
+    lines += ["", "| Bench | Crossing | Row | Figure | Limit | Status |", "|---|---|---|---|---|---|"]
+    failures = []
+    for bench, corner, rows, error in results:
+        for name, status, figure, limit in rows:
+            lines.append(f"| {bench} | {corner} | {name} | {figure} | {limit} | {status} |")
+        if error:
+            failures.append(f"| {bench} | {corner} | {error} |")
+    lines += ["", "## Benches that did not finish", ""]
+    if failures:
+        lines += ["| Bench | Crossing | Error |", "|---|---|---|"] + failures
+    else:
+        lines.append("None.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 crossings/run.py")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--results", default="crossings/results.md")
+    args = parser.parse_args(argv)
+
+    out_root = Path(args.out)
+    out_root.mkdir(parents=True, exist_ok=True)
+    jobs = [(bench, corner) for bench in args.benches for corner in CORNERS]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: run_one(*job, out_root), jobs))
+
+    Path(args.results).write_text(table(results))
+    missed = sum(status == "missed" for _, _, rows, _ in results for _, status, _, _ in rows)
+    failed = sum(bool(error) for *_, error in results)
+    print(f"crossings: {len(jobs)} runs, {missed} rows missed, {failed} benches failed; see {args.results}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
