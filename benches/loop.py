@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import lock, step  # noqa: E402
@@ -29,11 +31,13 @@ JUDGED_CYCLES = 8
 COMPARED_CYCLES = 100
 FB_FIRST = MODULUS
 
-# transistor runs: loop held open at the preset while the ring's bias settles
+# transistor runs: the step comes after the ring's bias settles
 HOLD = 60e-9
 SMALL_STEP = 0.3e-9
 CHECK_CYCLES = 10
 PRESET_TOLERANCE = 2e-3
+# the pre-run's reference trails fb by the buffer, a few fC a cycle
+PRERUN_DRIFT = 10e-3
 RING_ITERATIONS = 6
 
 # the whole 1.6 us transistor run, outside CI (make loop-full)
@@ -86,9 +90,10 @@ def reference_source(timing, running=True):
 
 UNMEASURED = (
     "Fitted by the loop bench for the model's step run at N = 19. That run stays near 950 MHz,",
-    "with the bias up from the start and no logic, so the divider's speed, the lock window and",
-    "the bias's start play no part in it and are not measured: divider_fmax_hz, lock_window_delay_s",
-    "and bias_settle_s below are placeholders, and the model bench measures all three.",
+    "with the bias up from the start and no logic, so the hold levels, the divider's speed, the",
+    "lock window and the bias's start play no part in it and are not measured: hold_levels_v,",
+    "hold_tau_s, divider_fmax_hz, lock_window_delay_s and bias_settle_s below are placeholders,",
+    "and the model bench measures them all.",
 )
 
 
@@ -103,7 +108,7 @@ def step_parameters(env, folder):
         "corner": env["SIGNOFF_CORNER"], "vdd_v": vdd, "temp_c": float(env["SIGNOFF_TEMP"]),
         "fref_hz": FREF, "pfd_reset_s": reset,
         "cp_vctrl_v": pump["cp_vctrl_v"], "cp_up_a": pump["cp_up_a"], "cp_dn_a": pump["cp_dn_a"],
-        "hold_r_ohm": pump["hold_r_ohm"], "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2,
+        "hold_levels_v": [low, vdd / 2, high], "hold_tau_s": 1e-9, "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2,
         "window_bottom_v": low, "window_top_v": high, "ring_vctrl_v": points, "ring_band_hz": table,
         "divider_fmax_hz": 10 * TARGET_HZ, "lock_window_delay_s": 1 / FREF, "bias_settle_s": 1e-9,
     }
@@ -219,8 +224,7 @@ def settling_deck(env, band, vctrl, table, timing, stop, waves):
         "Rpd pd_src pd 1k",
         "Vhold hold_src 0 0",
         "Rhold hold_src hold 1k",
-        "Vvhold vhold_src 0 {:.6f}".format(vctrl),
-        "Rvhold vhold_src vhold 1k",
+        *logic_sources("hold_level", (1, 0), vdd),
         "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
         "* ring's reference stack as the load of ibias_ring",
         "XMring1 ibias_ring ibias_ring ring_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16",
@@ -228,7 +232,9 @@ def settling_deck(env, band, vctrl, table, timing, stop, waves):
         "Xpfd ref fb up upb dn dnb vdd 0 pfd",
         "Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd 0 charge_pump",
         "Xfilter vctrl 0 loop_filter",
+        "Xhold pd hold hold_level0 hold_level1 vctrl vhold vdd 0 vhold_gen",
         "Cw_vctrl vctrl 0 8f",
+        "Cw_vhold vhold 0 4f",
         "* behavioural ring, this corner's table for the band, and divider",
         "avco vctrl ring_d ring_model",
         f".model ring_model d_osc(cntl_array=[{points}] freq_array=[{freqs}]",
@@ -271,42 +277,66 @@ def settling_timing(env, folder, band, vctrl, table):
 
 # ---------------------------------------------------------------- whole loop on transistors
 
-def loop_deck(env, band, vctrl, timing, stop, waves):
-    """The whole PLL, held open with vctrl at the preset until timing['release'].
+def reference_edges(timing, stop):
+    """PWL reference: early edges as timing lists them, then periodic from timing['ref'] to stop."""
+    period = 1 / FREF
+    edges = list(timing["early"])
+    edge = timing["ref"]
+    while edge < stop:
+        edges.append(edge)
+        edge += period
+    points = ["0 0"]
+    for index, rise in enumerate(edges):
+        following = edges[index + 1] if index + 1 < len(edges) else rise + period
+        fall = rise + min(period, following - rise) / 2
+        points += [f"{rise - 25e-12:.6e} 0", f"{rise + 25e-12:.6e} {{vdd}}",
+                   f"{fall - 25e-12:.6e} {{vdd}}", f"{fall + 25e-12:.6e} 0"]
+    return "Vref ref_src 0 pwl(" + " ".join(points) + ")"
 
-    The pre-run holds it open throughout, to find the feedback edges and the
-    reference buffer's delay.
+
+def loop_deck(env, band, vctrl, timing, stop, waves):
+    """The whole PLL from vctrl at the preset, hold low throughout.
+
+    Until the step the reference edges reach the PFD with the feedback edges of
+    the pre-run, so the loop starts in lock. The pre-run (timing None) feeds
+    the PFD's reference from fb itself through the same buffer, which leaves
+    the pump nearly idle while the ring's bias settles.
     """
     vdd = float(env["SIGNOFF_VDD"])
     band_bits = [(band >> index) & 1 for index in range(3)]
-    release = timing["release"]
+    if timing is None:
+        reference = ["* reference from fb through a kit buffer, for the pre-run",
+                     "Xref_buffer xpll.fb 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2"]
+        saved = "v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl)"
+    else:
+        reference = [reference_edges(timing, stop),
+                     "* reference through a kit buffer, fed apart from the IP's supply",
+                     "Xref_buffer ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2"]
+        saved = "v(ref_src) v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl)"
     lines = deck_head(env, f"PLL loop, N = {MODULUS}, band {band}")
     lines += [
         ".include {}".format(ROOT / "spice" / "pll.spice"),
         "Vdrive vdrive 0 {vdd}",
-        reference_source(timing),
-        "* reference through a kit buffer, fed apart from the IP's supply",
-        "Xref_buffer ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2",
+        *reference,
         "Vpd pd_src 0 0",
         "Rpd pd_src pd 1k",
-        f"Vhold hold_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
+        "Vhold hold_src 0 0",
         "Rhold hold_src hold 1k",
-        "Vvhold vhold_src 0 {:.6f}".format(vctrl),
-        "Rvhold vhold_src vhold 1k",
+        *logic_sources("hold_level", (1, 0), vdd),
         *logic_sources("band", band_bits, vdd),
         *logic_sources("p", P_BITS, vdd),
         *logic_sources("s", S_BITS, vdd),
-        "Xpll ref out pd hold vhold band0 band1 band2 p0 p1 p2 s0 s1 late early vdd 0 pll",
+        "Xpll ref out pd hold hold_level0 hold_level1 band0 band1 band2 p0 p1 p2 s0 s1 late early vdd 0 pll",
         "Cout out 0 300f",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.zero)={vctrl:.6f} v(xpll.xvco.x1)=0",
-        ".save v(ref_src) v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) i(vdd)",
+        f".save {saved} i(vdd)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
         f"tran 20p {stop:.6e} 0 20p",
         "let idd = -i(vdd)",
-        f"wrdata {waves} v(ref_src) v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) idd",
+        f"wrdata {waves} {saved} idd",
         ".endc",
         ".end",
     ]
@@ -314,33 +344,35 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
 
 
 def loop_timing(env, folder, band, vctrl, lead):
-    """Hold release and reference timing, from a run held open throughout.
+    """Reference edges and the step's release, from the pre-run.
 
-    The reference edge reaches the PFD exactly `lead` ahead of the first feedback
-    edge after the release, which falls after the edges of the cycle before, so the
-    PFD is idle then.
+    The reference reaches the PFD with each feedback edge of the pre-run up to
+    the first after HOLD, and exactly `lead` ahead of the next; the release
+    falls between them, so the PFD is idle then.
     """
     vdd = float(env["SIGNOFF_VDD"])
     stop = HOLD + 2.5 / FREF
-    held = {"ref": 1e-9, "release": stop}
-    run_ngspice(loop_deck(env, band, vctrl, held, stop, "prerun.txt"), "prerun", folder)
-    wave = read_wrdata(folder / "prerun.txt", ["v(ref_src)", "v(ref)", "v(xpll.fb)"])
+    run_ngspice(loop_deck(env, band, vctrl, None, stop, "prerun.txt"), "prerun", folder)
+    wave = read_wrdata(folder / "prerun.txt", ["v(ref)", "v(xpll.fb)", "v(xpll.vctrl)"])
     time = wave["time"]
     fb = crossings(time, wave["v(xpll.fb)"], vdd / 2, "rise")
-    source = crossings(time, wave["v(ref_src)"], vdd / 2, "rise")
     buffered = crossings(time, wave["v(ref)"], vdd / 2, "rise")
-    if len(source) < 2 or len(buffered) != len(source):
-        raise BenchError("the reference buffer's edges do not follow its source")
-    buffer_delay = float((buffered - source).mean())
+    if len(fb) < 2 or len(buffered) != len(fb):
+        raise BenchError("the pre-run's reference buffer does not follow fb")
+    buffer_delay = float((buffered - fb).mean())
+    moved = float(np.max(np.abs(wave["v(xpll.vctrl)"] - vctrl)))
+    if moved > PRERUN_DRIFT:
+        raise BenchError(f"vctrl moved {moved * 1e3:.1f} mV from the preset during the pre-run")
 
     after = fb[fb > HOLD]
     if len(after) < 2:
         raise BenchError(f"fewer than two feedback edges between {HOLD * 1e9:.0f} and {stop * 1e9:.0f} ns")
     ref = after[1] - lead - buffer_delay
+    early = [edge - buffer_delay for edge in fb[fb <= after[0]]]
     release = max(after[0], ref + buffer_delay - 1 / FREF) + 3e-9
-    if release > ref - 5e-9:
-        raise BenchError("feedback edges too irregular to release the hold between them")
-    return {"ref": ref, "release": release, "buffer": buffer_delay}
+    if release > ref - 5e-9 or early[0] < 0.1e-9:
+        raise BenchError("feedback edges too irregular to place the step between them")
+    return {"ref": ref, "early": early, "release": release, "buffer": buffer_delay}
 
 
 # ---------------------------------------------------------------- model

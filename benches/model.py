@@ -88,7 +88,9 @@ def main():
     print_figure("pfd_reset_ps", params["pfd_reset_s"] * 1e12, 1)
     middle = (params["window_bottom_v"] + params["window_top_v"]) / 2
     print_figure("icp_mid_ua", loop.pump_current(params, middle) * 1e6)
-    print_figure("hold_r_ohm", params["hold_r_ohm"], 1)
+    for name, level in zip(("bottom", "middle", "top"), params["hold_levels_v"]):
+        print_figure(f"hold_{name}_v", level, 4)
+    print_figure("hold_tau_ns", params["hold_tau_s"] * 1e9, 1)
     print_figure("filter_r_kohm", params["filter_r_ohm"] / 1e3)
     print_figure("filter_c1_pf", params["filter_c1_f"] * 1e12)
     print_figure("filter_c2_pf", params["filter_c2_f"] * 1e12)

@@ -119,10 +119,13 @@ def analyse(folder):
 
     errors = {name: [] for name in LEVEL_NAMES}
     settling = []
+    changes = []
     for begin, end, name in segments(wave, vdd):
         final, settled = settle(time, wave["v(vctrl)"], begin, end)
         errors[name].append(final - goal[name])
         settling.append((settled, begin, name))
+        changes.append({"begin_s": begin, "level": name, "start_v": float(np.interp(begin, time, wave["v(vctrl)"])),
+                        "final_v": final, "settle_s": settled})
     missing = [name for name in LEVEL_NAMES if not errors[name]]
     if missing:
         raise HoldError(f"the record never selects {', '.join(missing)}")
@@ -141,6 +144,7 @@ def analyse(folder):
         "settle_s": slowest[0],
         "slowest_change": (slowest[1], slowest[2]),
         "changes": len(settling),
+        "segments": changes,
         "lock_power_w": vdd * float(np.mean(current[lock])),
         "hold_power_w": vdd * float(np.trapezoid(current[hold], time[hold]) / (time[-1] - first)),
     }

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from measure import vhold  # noqa: E402
 from measure.wave import WaveformError, crossings, read_wrdata  # noqa: E402
 
 FREF = 50e6
@@ -21,7 +22,6 @@ BANDS = tuple(range(8))
 POINTS = 7
 WINDOW_MARGIN = 0.45
 PUMP_OUTER_MARGIN = 0.2
-HOLD_PROBE = 0.01
 
 # ring table: the band bias settles with a time constant of about 6 ns
 RING_FIRST_SETTLE = 20e-9
@@ -54,12 +54,12 @@ LOCK_WINDOW_EDGES = (2e-9, 22e-9)
 
 KEYS = (
     ("corner", 1), ("vdd_v", 1), ("temp_c", 1), ("fref_hz", 1), ("pfd_reset_s", 1),
-    ("cp_vctrl_v", POINTS), ("cp_up_a", POINTS), ("cp_dn_a", POINTS), ("hold_r_ohm", 1),
+    ("cp_vctrl_v", POINTS), ("cp_up_a", POINTS), ("cp_dn_a", POINTS), ("hold_levels_v", 3), ("hold_tau_s", 1),
     ("filter_r_ohm", 1), ("filter_c1_f", 1), ("filter_c2_f", 1),
     ("window_bottom_v", 1), ("window_top_v", 1), ("ring_vctrl_v", POINTS), ("ring_band_hz", None),
     ("divider_fmax_hz", 1), ("lock_window_delay_s", 1), ("bias_settle_s", 1),
 )
-POSITIVE = ("vdd_v", "fref_hz", "pfd_reset_s", "hold_r_ohm", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
+POSITIVE = ("vdd_v", "fref_hz", "pfd_reset_s", "hold_tau_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
             "window_bottom_v", "window_top_v", "divider_fmax_hz", "lock_window_delay_s", "bias_settle_s")
 
 
@@ -141,6 +141,17 @@ def logic_sources(prefix, bits, vdd):
     return lines
 
 
+def hold_lines(hold):
+    # the hold-level generator on vhold, at mid-window
+    return [
+        f"Vhold hold_src 0 {'{vdd}' if hold else 0}",
+        "Rhold hold_src hold 1k",
+        *logic_sources("hold_level", (1, 0), "{vdd}"),
+        "Xhold pd hold hold_level0 hold_level1 vctrl vhold vdd 0 vhold_gen",
+        "Cw_vhold vhold 0 4f",
+    ]
+
+
 def bias_lines():
     # bias_gen with the ring's reference stack and the compensator as its loads
     return [
@@ -201,7 +212,7 @@ def netlist_defines(path, name, depth=0):
 def pump_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     middle = vdd / 2
-    lines = deck_head(env, "Pump up and down currents over vctrl, and the hold path")
+    lines = deck_head(env, "Pump up and down currents over vctrl")
     lines += [
         "Vpd pd_src 0 0",
         "Rpd pd_src pd 1k",
@@ -213,9 +224,7 @@ def pump_deck(env):
         "Xup_drive2 upb 0 0 vdd vdd up sky130_fd_sc_hd__inv_1",
         "Xdn_drive1 dn_select 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1",
         "Xdn_drive2 dnb 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1",
-        "Vhold hold_src 0 0",
-        "Rhold hold_src hold 1k",
-        f"Vvhold vhold 0 {middle:.6f}",
+        *hold_lines(False),
         f"Vctrl vctrl 0 {middle:.6f}",
         "Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd 0 charge_pump",
         ".control",
@@ -235,23 +244,12 @@ def pump_deck(env):
             "let dn_a = -i(Vctrl)",
             f'echo "pump_dn {level:.6f} $&dn_a"',
         ]
-    lines += [
-        "alter Vdn_select dc = 0",
-        f"alter Vhold dc = {vdd}",
-    ]
-    for offset in (HOLD_PROBE, -HOLD_PROBE):
-        lines += [
-            f"alter Vctrl dc = {middle + offset:.6f}",
-            "op",
-            "let into_a = -i(Vctrl)",
-            f'echo "hold_point {offset:.6f} $&into_a"',
-        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measure_pump(env, folder):
-    """Up and down currents at the seven pump points, and the hold path's resistance at mid-window."""
+    """Up and down currents at the seven pump points."""
     vdd = float(env["SIGNOFF_VDD"])
     text = run_ngspice(pump_deck(env), "pump", folder)
     ups = echoed(text, "pump_up", POINTS)
@@ -266,14 +264,48 @@ def measure_pump(env, folder):
         if low - 1e-9 <= level <= high + 1e-9 and not (1e-7 < up_a < 1e-3 and 1e-7 < down_a < 1e-3):
             raise FitError(f"pump at {level:.3f} V: up {up_a:.3e} A, down {down_a:.3e} A, "
                            "not a working pump inside the window")
+    return {"cp_vctrl_v": levels, "cp_up_a": up, "cp_dn_a": down}
 
-    hold = echoed(text, "hold_point", 2)
-    if hold[0][0] <= hold[1][0]:
-        raise FitError("the hold probe's points are out of order")
-    conductance = (hold[0][1] - hold[1][1]) / (hold[0][0] - hold[1][0])
-    if not 1e-7 < conductance < 1.0:
-        raise FitError(f"hold path conductance {conductance:.3e} S is not that of a closed switch")
-    return {"cp_vctrl_v": levels, "cp_up_a": up, "cp_dn_a": down, "hold_r_ohm": 1.0 / conductance}
+
+# ---------------------------------------------------------------- hold levels
+
+def vhold_deck(env):
+    """The vhold bench's own deck, with this corner's models and cells."""
+    text = (ROOT / "benches" / "vhold.sp").read_text()
+    title, _, rest = text.partition("\n")
+    return "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", rest])
+
+
+def hold_fit(changes, band=vhold.SETTLE_BAND):
+    """Each level's mean final value, and the slowest first-order time constant over the changes.
+
+    A change from start to final that settles into the band after t gives
+    tau = t / ln(|final - start| / band); changes smaller than four bands say little and are left out.
+    """
+    levels = []
+    for name in vhold.LEVEL_NAMES:
+        finals = [change["final_v"] for change in changes if change["level"] == name]
+        if not finals:
+            raise FitError(f"the hold record never selects {name}")
+        levels.append(float(np.mean(finals)))
+    if not levels[0] < levels[1] < levels[2]:
+        raise FitError("hold levels " + ", ".join(f"{level:.4f}" for level in levels) + " V do not rise")
+    taus = [change["settle_s"] / math.log(abs(change["final_v"] - change["start_v"]) / band)
+            for change in changes if abs(change["final_v"] - change["start_v"]) > 4 * band]
+    if not taus or max(taus) <= 0:
+        raise FitError("no level change in the hold record is large enough to time")
+    return levels, max(taus)
+
+
+def measure_hold(env, folder):
+    """Hold levels and settling of the generator on the pump and filter, from the vhold bench's deck."""
+    run_ngspice(vhold_deck(env), "vhold", folder)
+    try:
+        result = vhold.analyse(folder)
+    except vhold.HoldError as error:
+        raise FitError(f"hold record: {error}") from None
+    levels, tau = hold_fit(result["segments"])
+    return {"hold_levels_v": levels, "hold_tau_s": tau, "settle_s": result["settle_s"]}
 
 
 # ---------------------------------------------------------------- phase detector
@@ -292,9 +324,7 @@ def pfd_deck(env, waves):
         "Vpd pd_src 0 0",
         "Rpd pd_src pd 1k",
         *bias_lines(),
-        "Vhold hold_src 0 0",
-        "Rhold hold_src hold 1k",
-        f"Vvhold vhold 0 {middle:.6f}",
+        *hold_lines(False),
         "Xpfd ref fb up upb dn dnb vdd 0 pfd",
         "Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd 0 charge_pump",
         "Xfilter vctrl 0 loop_filter",
@@ -887,7 +917,10 @@ def parameters(env, folder, moduli=DIVIDER_MODULI, log=None):
 
     pump = measure_pump(env, folder)
     say("pump: up " + " ".join(f"{a * 1e6:.2f}" for a in pump["cp_up_a"]) + " uA, dn "
-        + " ".join(f"{a * 1e6:.2f}" for a in pump["cp_dn_a"]) + f" uA, hold {pump['hold_r_ohm']:.0f} Ohm")
+        + " ".join(f"{a * 1e6:.2f}" for a in pump["cp_dn_a"]) + " uA")
+    hold = measure_hold(env, folder)
+    say("hold: levels " + " ".join(f"{v:.4f}" for v in hold["hold_levels_v"]) + " V, settled within "
+        f"{vhold.SETTLE_BAND * 1e3:.0f} mV in {hold['settle_s'] * 1e9:.0f} ns, tau {hold['hold_tau_s'] * 1e9:.1f} ns")
     reset, up_width, down_width = measure_pfd_reset(env, folder)
     say(f"pfd: up and dn overlap {reset * 1e12:.0f} ps with edges together; up {up_width * 1e12:.0f} ps, "
         f"dn {down_width * 1e12:.0f} ps wide")
@@ -909,7 +942,8 @@ def parameters(env, folder, moduli=DIVIDER_MODULI, log=None):
         "cp_vctrl_v": pump["cp_vctrl_v"],
         "cp_up_a": pump["cp_up_a"],
         "cp_dn_a": pump["cp_dn_a"],
-        "hold_r_ohm": pump["hold_r_ohm"],
+        "hold_levels_v": hold["hold_levels_v"],
+        "hold_tau_s": hold["hold_tau_s"],
         "filter_r_ohm": r,
         "filter_c1_f": c1,
         "filter_c2_f": c2,
@@ -970,6 +1004,9 @@ def check_params(params):
             raise ParamsError(f"{key}: points do not rise")
     if params["window_bottom_v"] >= params["window_top_v"]:
         raise ParamsError("window_bottom_v is not below window_top_v")
+    levels = numbers("hold_levels_v", 3)
+    if not 0 < levels[0] < levels[1] < levels[2]:
+        raise ParamsError("hold_levels_v: bottom, middle and top do not rise from zero")
 
     table = params["ring_band_hz"]
     if not isinstance(table, dict) or sorted(table) != list(BANDS):

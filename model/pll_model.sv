@@ -21,7 +21,7 @@ module pll_model (
   import pll_model_pkg::*;
 
   logic bias_up, up, dn, ring;
-  real  pump_a, c1_v, current_a, solved_s;
+  real  pump_a, hold_a, filter_a, c1_v, current_a, solved_s;
 
   initial load_params();
 
@@ -29,9 +29,13 @@ module pll_model (
 
   pfd_model pfd (.ref_clk, .fb, .up, .dn);
 
-  charge_pump_model pump (.up, .dn, .pd, .hold, .hold_level, .vctrl_v, .pump_a);
+  charge_pump_model pump (.up, .dn, .pd, .hold, .vctrl_v, .pump_a);
 
-  loop_filter_model filter (.pump_a, .hold, .vctrl_v, .c1_v, .current_a, .solved_s);
+  vhold_gen_model hold_gen (.pd, .hold, .hold_level, .vctrl_v, .c1_v, .hold_a);
+
+  assign filter_a = pump_a + hold_a;
+
+  loop_filter_model filter (.pump_a(filter_a), .hold, .vctrl_v, .c1_v, .current_a, .solved_s);
 
   ring_vco_model vco (.bias_up, .band, .vctrl_v, .c1_v, .current_a, .solved_s, .ring_scale,
                       .ring_force_hz, .ring, .ring_hz);

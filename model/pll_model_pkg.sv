@@ -12,7 +12,8 @@ package pll_model_pkg;
   string corner;
   real vdd_v, temp_c, fref_hz, pfd_reset_s;
   real cp_vctrl_v[POINTS], cp_up_a[POINTS], cp_dn_a[POINTS];
-  real hold_r_ohm, filter_r_ohm, filter_c1_f, filter_c2_f;
+  real hold_levels_v[3], hold_tau_s;
+  real filter_r_ohm, filter_c1_f, filter_c2_f;
   real window_bottom_v, window_top_v;
   real ring_vctrl_v[POINTS];
   real ring_band_hz[BANDS][POINTS];
@@ -188,7 +189,9 @@ package pll_model_pkg;
     for (int i = 0; i < POINTS; i++) cp_up_a[i] = values[i];
     read_numbers("cp_dn_a", POINTS);
     for (int i = 0; i < POINTS; i++) cp_dn_a[i] = values[i];
-    read_number("hold_r_ohm", hold_r_ohm);
+    read_numbers("hold_levels_v", 3);
+    for (int i = 0; i < 3; i++) hold_levels_v[i] = values[i];
+    read_number("hold_tau_s", hold_tau_s);
     read_number("filter_r_ohm", filter_r_ohm);
     read_number("filter_c1_f", filter_c1_f);
     read_number("filter_c2_f", filter_c2_f);
@@ -214,8 +217,10 @@ package pll_model_pkg;
 
     // values the model divides by or interpolates over
     require(fref_hz > 0 && pfd_reset_s > 0, "fref_hz and pfd_reset_s must be positive");
-    require(hold_r_ohm > 0 && filter_r_ohm > 0 && filter_c1_f > 0 && filter_c2_f > 0,
-            "hold and filter values must be positive");
+    require(hold_tau_s > 0 && filter_r_ohm > 0 && filter_c1_f > 0 && filter_c2_f > 0,
+            "hold_tau_s and the filter's values must be positive");
+    require(0 < hold_levels_v[0] && hold_levels_v[0] < hold_levels_v[1] && hold_levels_v[1] < hold_levels_v[2],
+            "hold_levels_v must rise from bottom to top");
     require(window_top_v > window_bottom_v, "window_top_v must lie above window_bottom_v");
     require(divider_fmax_hz > 0 && lock_window_delay_s > 0 && bias_settle_s > 0,
             "divider_fmax_hz, lock_window_delay_s and bias_settle_s must be positive");
@@ -261,11 +266,7 @@ package pll_model_pkg;
   endfunction
 
   function automatic real hold_level_v(int level);
-    case (level)
-      0: return window_bottom_v;
-      1: return (window_bottom_v + window_top_v) / 2.0;
-      default: return window_top_v;
-    endcase
+    return hold_levels_v[(level > 2) ? 2 : level];
   endfunction
 
   // Filter: R in series with C1, C2 in shunt, fed a constant current I for dt.

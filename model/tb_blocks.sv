@@ -9,16 +9,20 @@ module tb_blocks;
   // pump and filter alone; their hold also reaches the model
   logic       pump_up = 0, pump_dn = 0, pump_pd = 0, pump_hold = 0;
   logic [1:0] pump_level = 2'd1;
-  real        drive_a = 0.0, pump_a, filter_a, filter_vctrl_v, filter_c1_v, filter_current_a,
+  real        drive_a = 0.0, pump_a, hold_a, filter_a, filter_vctrl_v, filter_c1_v, filter_current_a,
               filter_solved_s;
   bit         pump_drives = 0;
 
   charge_pump_model pump (
-    .up(pump_up), .dn(pump_dn), .pd(pump_pd), .hold(pump_hold), .hold_level(pump_level),
-    .vctrl_v(filter_vctrl_v), .pump_a
+    .up(pump_up), .dn(pump_dn), .pd(pump_pd), .hold(pump_hold), .vctrl_v(filter_vctrl_v), .pump_a
   );
 
-  assign filter_a = pump_drives ? pump_a : drive_a;
+  vhold_gen_model hold_gen (
+    .pd(pump_pd), .hold(pump_hold), .hold_level(pump_level), .vctrl_v(filter_vctrl_v),
+    .c1_v(filter_c1_v), .hold_a
+  );
+
+  assign filter_a = pump_drives ? pump_a + hold_a : drive_a;
 
   loop_filter_model filter (
     .pump_a(filter_a), .hold(pump_hold), .vctrl_v(filter_vctrl_v), .c1_v(filter_c1_v),

@@ -1,6 +1,6 @@
 * Sampling-clock PLL, top level
 
-.subckt pll ref out pd hold vhold band0 band1 band2 p0 p1 p2 s0 s1 late early vdd vss
+.subckt pll ref out pd hold hold_level0 hold_level1 band0 band1 band2 p0 p1 p2 s0 s1 late early vdd vss
 
 Xbias pd ibias_cp ibias_ring iref_comp vdd vss bias_gen
 
@@ -8,6 +8,9 @@ Xbias pd ibias_cp ibias_ring iref_comp vdd vss bias_gen
 Xpfd ref fb up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd vss charge_pump
 Xfilter vctrl vss loop_filter
+
+* hold levels for band search
+Xhold pd hold hold_level0 hold_level1 vctrl vhold vdd vss vhold_gen
 
 * phase flags for the lock detector
 Xwindow ref fb up dn late early vdd vss lock_window
@@ -38,6 +41,8 @@ Cw_dnb dnb vss 2f
 Cw_up_window up vss 1f
 Cw_dn_window dn vss 1f
 Cw_vctrl vctrl vss 8f
+Cw_vhold vhold vss 4f
+Cw_hold hold vss 3f
 Cw_vddp vddp vss 5f
 Cw_ibias_cp ibias_cp vss 5f
 Cw_ibias_ring ibias_ring vss 5f

@@ -16,7 +16,8 @@ def sample_params():
         "cp_vctrl_v": [0.2, 0.45, 0.675, 0.9, 1.125, 1.35, 1.6],
         "cp_up_a": [3.46e-5, 3.52e-5, 3.526e-5, 3.527e-5, 3.528e-5, 3.53e-5, 3.29e-5],
         "cp_dn_a": [3.37e-5, 3.52e-5, 3.527e-5, 3.529e-5, 3.529e-5, 3.529e-5, 3.529e-5],
-        "hold_r_ohm": 387.4,
+        "hold_levels_v": [0.4509, 0.9, 1.3508],
+        "hold_tau_s": 1.95e-8,
         "filter_r_ohm": 13011.5,
         "filter_c1_f": 4.0e-11,
         "filter_c2_f": 2.0e-12,
@@ -73,7 +74,7 @@ def write_and_edit(tmp_path, edit):
 
 
 @pytest.mark.parametrize("edit", [
-    lambda lines: [line for line in lines if not line.startswith("hold_r_ohm")],
+    lambda lines: [line for line in lines if not line.startswith("hold_tau_s")],
     lambda lines: [line.replace("filter_c1_f 4e-11", "filter_c1_f 4e-11x") for line in lines],
     lambda lines: [line.replace("filter_r_ohm", "filter_resistor") for line in lines],
     lambda lines: [line + " 1.0" if line.startswith("cp_up_a") else line for line in lines],
@@ -82,7 +83,12 @@ def write_and_edit(tmp_path, edit):
     lambda lines: [line.replace("divider_fmax_hz 2.08e+09", "divider_fmax_hz nan") for line in lines],
     lambda lines: [line.replace("pfd_reset_s 4.5e-10", "pfd_reset_s -4.5e-10") for line in lines],
     lambda lines: lines + ["extra_key 1"],
-], ids=["missing", "garbled", "renamed", "long", "band_order", "key_order", "nan", "negative", "extra"])
+    lambda lines: [line.replace("hold_levels_v 0.4509 0.9 1.3508", "hold_levels_v 0.9 0.4509 1.3508")
+                   for line in lines],
+    lambda lines: [line.replace("hold_levels_v 0.4509 0.9 1.3508", "hold_levels_v 0.4509 0.9")
+                   for line in lines],
+], ids=["missing", "garbled", "renamed", "long", "band_order", "key_order", "nan", "negative", "extra",
+        "hold_order", "hold_short"])
 def test_reader_refuses_a_bad_file(tmp_path, edit):
     with pytest.raises(fit.ParamsError):
         fit.read_params(write_and_edit(tmp_path, edit))
@@ -95,7 +101,63 @@ def test_reader_refuses_a_missing_file(tmp_path):
 
 def test_reader_skips_comments(tmp_path):
     path = write_and_edit(tmp_path, lambda lines: ["# first", *lines, "# last"])
-    assert fit.read_params(path)["hold_r_ohm"] == pytest.approx(387.4)
+    params = fit.read_params(path)
+    assert params["hold_tau_s"] == pytest.approx(1.95e-8)
+    assert params["hold_levels_v"] == pytest.approx([0.4509, 0.9, 1.3508])
+
+
+# ---------------------------------------------------------------- hold levels
+
+def hold_change(level, start, final, tau, band=5e-3):
+    """A change that settles as start + (final - start)(1 - exp(-t/tau))."""
+    settle = tau * math.log(abs(final - start) / band) if abs(final - start) > band else 0.0
+    return {"begin_s": 0.0, "level": level, "start_v": start, "final_v": final, "settle_s": settle}
+
+
+def test_hold_fit_known_answer():
+    changes = [hold_change("middle", 0.7, 0.9, 20e-9), hold_change("bottom", 0.9, 0.452, 20e-9),
+               hold_change("middle", 0.452, 0.901, 20e-9), hold_change("top", 0.901, 1.349, 20e-9)]
+    levels, tau = fit.hold_fit(changes)
+    assert levels == pytest.approx([0.452, 0.9005, 1.349])
+    assert tau == pytest.approx(20e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_fit_takes_the_slowest_in_either_order(order):
+    changes = [hold_change("middle", 0.7, 0.9, 20e-9), hold_change("bottom", 0.9, 0.45, 40e-9),
+               hold_change("top", 0.45, 1.35, 20e-9)][::order]
+    assert fit.hold_fit(changes)[1] == pytest.approx(40e-9, rel=1e-6)
+
+
+def test_hold_fit_leaves_out_small_changes():
+    changes = [hold_change("middle", 0.89, 0.9, 90e-9), hold_change("bottom", 0.9, 0.45, 20e-9),
+               hold_change("top", 0.45, 1.35, 20e-9)]
+    assert fit.hold_fit(changes)[1] == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_hold_fit_refuses_a_missing_level():
+    with pytest.raises(fit.FitError, match="never selects top"):
+        fit.hold_fit([hold_change("middle", 0.7, 0.9, 20e-9), hold_change("bottom", 0.9, 0.45, 20e-9)])
+
+
+def test_hold_fit_refuses_levels_out_of_order():
+    with pytest.raises(fit.FitError, match="do not rise"):
+        fit.hold_fit([hold_change("middle", 0.7, 0.9, 20e-9), hold_change("bottom", 0.9, 1.35, 20e-9),
+                      hold_change("top", 1.35, 0.45, 20e-9)])
+
+
+def test_hold_fit_refuses_changes_too_small_to_time():
+    with pytest.raises(fit.FitError, match="large enough"):
+        fit.hold_fit([hold_change("middle", 0.9, 0.9, 20e-9), hold_change("bottom", 0.45, 0.45, 20e-9),
+                      hold_change("top", 1.35, 1.35, 20e-9)])
+
+
+def test_hold_deck_is_the_bench_with_this_corner():
+    deck = fit.vhold_deck({"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"})
+    lines = deck.splitlines()
+    assert lines[0].startswith("Hold-level generator")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "Xgen pd hold level0 level1 vctrl vhold vdd_gen 0 vhold_gen" in lines
 
 
 # ---------------------------------------------------------------- ring settling

@@ -190,19 +190,33 @@ def test_filter_follows_closed_form_for_constant_current(blocks):
 
 @pytest.mark.parametrize("level", [0, 1, 2])
 def test_hold_pulls_vctrl_to_its_level(blocks, level):
-    bottom, top = number(TT, "window_bottom_v"), number(TT, "window_top_v")
-    target = [bottom, (bottom + top) / 2, top][level]
-    r, c1, c2, hold_r = (number(TT, key) for key in ["filter_r_ohm", "filter_c1_f", "filter_c2_f",
-                                                      "hold_r_ohm"])
+    # vctrl approaches the level in one time constant, and C1 follows it through R
+    target = float(params(TT)["hold_levels_v"][0][level])
+    r, c1, tau = (number(TT, key) for key in ["filter_r_ohm", "filter_c1_f", "hold_tau_s"])
     table = block_rows(blocks, "time_s vctrl_v c1_v", f"+params={TT}", "+test=hold", "+vctrl0=0.2",
                        f"+level={level}")
     times, vctrl, c1_v = table.T
-    a = filter_matrices(r, c1, c2, hold_r)
-    b = np.array([0.0, target / (hold_r * c2)])
-    for time, v2 in zip(times, vctrl):
-        exact = advance(a, b, np.array([0.2, 0.2]), time)[1]
-        assert v2 == pytest.approx(exact, abs=0.002 * abs(target - 0.2))
-    assert abs(vctrl[-1] - target) < 0.2 * abs(target - 0.2)
+    exact = target + (0.2 - target) * np.exp(-times / tau)
+    assert np.allclose(vctrl, exact, atol=0.002 * abs(target - 0.2))
+    assert abs(vctrl[-1] - target) < 1e-3
+
+    # C1 driven through R by that vctrl, in closed form
+    k = r * c1
+    lag = target + (0.2 - target) * (tau * np.exp(-times / tau) - k * np.exp(-times / k)) / (tau - k)
+    assert np.allclose(c1_v, lag, atol=0.002 * abs(target - 0.2))
+
+
+def test_hold_time_constant_doubles(blocks, tmp_path):
+    tau = number(TT, "hold_tau_s")
+    slower = edited(TT, tmp_path, "hold_tau_s", f"hold_tau_s {2 * tau:.9g}")
+    times, fast, _ = block_rows(blocks, "time_s vctrl_v c1_v", f"+params={TT}", "+test=hold",
+                                "+vctrl0=0.2", "+level=2").T
+    _, slow, _ = block_rows(blocks, "time_s vctrl_v c1_v", f"+params={slower}", "+test=hold",
+                            "+vctrl0=0.2", "+level=2").T
+    target = float(params(TT)["hold_levels_v"][0][2])
+    at = int(np.searchsorted(times, tau))
+    assert (target - slow[at]) / (target - 0.2) == pytest.approx(np.exp(-times[at] / (2 * tau)), abs=0.01)
+    assert (target - fast[at]) / (target - 0.2) == pytest.approx(np.exp(-times[at] / tau), abs=0.01)
 
 
 # loop
@@ -293,7 +307,8 @@ def test_no_parameter_plusarg_fails(loop, tmp_path):
 @pytest.mark.parametrize("key, text, message", [
     ("filter_r_ohm", "filter_r_ohm 1.3e4x", "does not parse"),
     ("cp_up_a", "cp_up_a 35e-6 35e-6 35e-6 35e-6 35e-6 35e-6", "takes 7 values"),
-    ("hold_r_ohm", None, "expected key 'hold_r_ohm'"),
+    ("hold_tau_s", None, "expected key 'hold_tau_s'"),
+    ("hold_levels_v", "hold_levels_v 0.45 1.35 0.9", "must rise"),
     ("corner", "vdd_v 1.8", "expected key 'corner'"),
     ("ring_vctrl_v", "ring_vctrl_v 0.45 0.6 0.75 0.7 1.05 1.2 1.35", "must rise"),
 ])
