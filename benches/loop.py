@@ -36,7 +36,7 @@ HOLD = 60e-9
 SMALL_STEP = 0.3e-9
 CHECK_CYCLES = 10
 PRESET_TOLERANCE = 2e-3
-# the pre-run's reference trails fb by the buffer, a few fC a cycle
+# the pre-run's reference trails fb by the mux and buffer, a few fC a cycle
 PRERUN_DRIFT = 10e-3
 RING_ITERATIONS = 6
 
@@ -277,47 +277,33 @@ def settling_timing(env, folder, band, vctrl, table):
 
 # ---------------------------------------------------------------- whole loop on transistors
 
-def reference_edges(timing, stop):
-    """PWL reference: early edges as timing lists them, then periodic from timing['ref'] to stop."""
-    period = 1 / FREF
-    edges = list(timing["early"])
-    edge = timing["ref"]
-    while edge < stop:
-        edges.append(edge)
-        edge += period
-    points = ["0 0"]
-    for index, rise in enumerate(edges):
-        following = edges[index + 1] if index + 1 < len(edges) else rise + period
-        fall = rise + min(period, following - rise) / 2
-        points += [f"{rise - 25e-12:.6e} 0", f"{rise + 25e-12:.6e} {{vdd}}",
-                   f"{fall - 25e-12:.6e} {{vdd}}", f"{fall + 25e-12:.6e} 0"]
-    return "Vref ref_src 0 pwl(" + " ".join(points) + ")"
-
-
 def loop_deck(env, band, vctrl, timing, stop, waves):
     """The whole PLL from vctrl at the preset, hold low throughout.
 
-    Until the step the reference edges reach the PFD with the feedback edges of
-    the pre-run, so the loop starts in lock. The pre-run (timing None) feeds
-    the PFD's reference from fb itself through the same buffer, which leaves
-    the pump nearly idle while the ring's bias settles.
+    A kit mux feeds the PFD's reference from fb itself until timing['release'],
+    which leaves the pump nearly idle while the ring's bias settles, and from
+    the reference source after it. The pre-run (timing None) never switches.
+    Both runs share the netlist and the operating point, so the pre-run's
+    feedback edges are the real run's up to the release: the divider's state at
+    the operating point is one of several, and any change to the netlist can
+    pick another.
     """
     vdd = float(env["SIGNOFF_VDD"])
     band_bits = [(band >> index) & 1 for index in range(3)]
     if timing is None:
-        reference = ["* reference from fb through a kit buffer, for the pre-run",
-                     "Xref_buffer xpll.fb 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2"]
-        saved = "v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl)"
+        sources = ["Vref ref_src 0 0", "Vselect select 0 0"]
     else:
-        reference = [reference_edges(timing, stop),
-                     "* reference through a kit buffer, fed apart from the IP's supply",
-                     "Xref_buffer ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2"]
-        saved = "v(ref_src) v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl)"
+        release = timing["release"]
+        sources = [reference_source(timing, running=False),
+                   f"Vselect select 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"]
     lines = deck_head(env, f"PLL loop, N = {MODULUS}, band {band}")
     lines += [
         ".include {}".format(ROOT / "spice" / "pll.spice"),
         "Vdrive vdrive 0 {vdd}",
-        *reference,
+        *sources,
+        "* reference through a kit mux and buffer, fed apart from the IP's supply",
+        "Xref_select xpll.fb ref_src select 0 0 vdrive vdrive ref_in sky130_fd_sc_hd__mux2_1",
+        "Xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2",
         "Vpd pd_src 0 0",
         "Rpd pd_src pd 1k",
         "Vhold hold_src 0 0",
@@ -328,15 +314,18 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
         *logic_sources("s", S_BITS, vdd),
         "Xpll ref out pd hold hold_level0 hold_level1 band0 band1 band2 p0 p1 p2 s0 s1 late early vdd 0 pll",
         "Cout out 0 300f",
+        "* The PFD starts reset: with hold low, a flip-flop left set at the operating",
+        "* point would pull vctrl off the preset until the first edge.",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.zero)={vctrl:.6f} v(xpll.xvco.x1)=0",
-        f".save {saved} i(vdd)",
+        ".ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0",
+        ".save v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) i(vdd)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
         f"tran 20p {stop:.6e} 0 20p",
         "let idd = -i(vdd)",
-        f"wrdata {waves} {saved} idd",
+        f"wrdata {waves} v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) idd",
         ".endc",
         ".end",
     ]
@@ -344,11 +333,11 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
 
 
 def loop_timing(env, folder, band, vctrl, lead):
-    """Reference edges and the step's release, from the pre-run.
+    """The switch to the reference source and its first edge, from the pre-run.
 
-    The reference reaches the PFD with each feedback edge of the pre-run up to
-    the first after HOLD, and exactly `lead` ahead of the next; the release
-    falls between them, so the PFD is idle then.
+    The source's edge reaches the PFD exactly `lead` ahead of the second feedback
+    edge after HOLD, and the mux switches after the first, so the PFD is idle then.
+    The path from fb through the mux and buffer stands for the source's.
     """
     vdd = float(env["SIGNOFF_VDD"])
     stop = HOLD + 2.5 / FREF
@@ -358,7 +347,7 @@ def loop_timing(env, folder, band, vctrl, lead):
     fb = crossings(time, wave["v(xpll.fb)"], vdd / 2, "rise")
     buffered = crossings(time, wave["v(ref)"], vdd / 2, "rise")
     if len(fb) < 2 or len(buffered) != len(fb):
-        raise BenchError("the pre-run's reference buffer does not follow fb")
+        raise BenchError("the pre-run's reference does not follow fb")
     buffer_delay = float((buffered - fb).mean())
     moved = float(np.max(np.abs(wave["v(xpll.vctrl)"] - vctrl)))
     if moved > PRERUN_DRIFT:
@@ -368,11 +357,10 @@ def loop_timing(env, folder, band, vctrl, lead):
     if len(after) < 2:
         raise BenchError(f"fewer than two feedback edges between {HOLD * 1e9:.0f} and {stop * 1e9:.0f} ns")
     ref = after[1] - lead - buffer_delay
-    early = [edge - buffer_delay for edge in fb[fb <= after[0]]]
     release = max(after[0], ref + buffer_delay - 1 / FREF) + 3e-9
-    if release > ref - 5e-9 or early[0] < 0.1e-9:
-        raise BenchError("feedback edges too irregular to place the step between them")
-    return {"ref": ref, "early": early, "release": release, "buffer": buffer_delay}
+    if release > ref - 5e-9:
+        raise BenchError("feedback edges too irregular to switch the reference between them")
+    return {"ref": ref, "release": release, "buffer": buffer_delay}
 
 
 # ---------------------------------------------------------------- model
