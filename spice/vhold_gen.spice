@@ -30,7 +30,9 @@ XCref middle vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * out of the level. Outside hold the amplifier follows middle on vhold, which
 * keeps the pump's off hold switches reverse biased and the amplifier settled.
 * The gates are wide: 4.5 uA flows through them at the window's edges, and each
-* rail switch's drop must stay near twice the sense gate's.
+* rail switch's drop must stay near twice the sense gate's. The rail switches are
+* 0.5 um long, since an off switch's leakage runs through Rfeedback into vctrl:
+* at minimum length it moved the levels by 7.5 mV at ff and 125 C.
 XMsense1 vctrl hold sense_f vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsense2 vctrl hold_b sense_f vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMfollow1 vhold hold_b sense_f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,10 +40,23 @@ XMfollow2 vhold hold sense_f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0
 XRfeedback sense_f sense vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
 XRbottom1 sense bottom_a vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
 XRbottom2 bottom_a bottom_s vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
-XMbottom bottom_s bottom_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbottom bottom_s bottom_b vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XRtop1 sense top_a vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
 XRtop2 top_a top_s vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
-XMtop top_s top vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtop top_s top vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* junction clamps on resistor-only nodes, against the xhigh_po model's false
+* high-voltage solution, which stopped the operating point at ff, 125 C, 1.71 V
+XMclamp1 ref_a vdd ref_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp2 ref_b vdd ref_b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp3 ref_c vdd ref_c vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp4 ref_d vdd ref_d vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp5 ref_e vdd ref_e vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp6 ref_f vdd ref_f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp7 bottom_a vdd bottom_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp8 top_a vdd top_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp9 sense vdd sense vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclamp10 miller vdd miller vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias, 5 uA from a resistor
 XMbias_on bias_r pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
