@@ -110,6 +110,10 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **vctrl dropped to 0.19 V when hold rose.** The first generator was powered down outside hold, with its first stage parked at vdd. When hold rose, the output sink turned on at once while the driver stayed off until the first stage had recharged the 1 pF Miller capacitor by 0.7 V from its 10 uA tail, about 70 ns. vctrl fell from 0.73 to 0.19 V and took 170 ns to reach mid-window (bench vhold, tt). Fix: the amplifier stays on outside hold and follows the middle reference on vhold, and hold adds 60 uA of output current as matched driver and sink pairs. vctrl now reaches mid-window from 0.7 V in under 90 ns, and the generator draws 70 uW in lock.
 
+**Levels moved with rail-switch leakage.** At ff and 125 C (a crossing, scratch run of the vhold bench) the middle level read -7.5 mV and the top -30 mV. The off bottom switch, a minimum-length PMOS, leaked about 75 nA from vdd into the sense node, and that current ran out through the 100 kOhm feedback resistor, pulling vctrl down. Fix: both rail switches 0.5 um long, the PMOS 10 um wide to keep its on drop near twice the sense gate's. The middle level reads 0.19 mV there now.
+
+**No operating point at ff, 125 C and 1.71 V.** ngspice stopped on an overflow in the xhigh_po model, the false high-voltage solution met in bias_gen. Fix: a PMOS junction clamp to vdd on every node that only resistors and gates reach.
+
 ## Benches and CI time
 
 **A divider limit counted from clock edges.** The model's divider sweep counted the clock edges between two feedback edges. At N = 18 at tt the feedback edge fell on a clock edge, so the count read 19, 18, 17 at 1.1 GHz and the limit came out at 1.05 GHz instead of 2.08. Fix: each feedback period is measured in time against the segment's clock period.
