@@ -112,6 +112,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Levels moved with rail-switch leakage.** At ff and 125 C (a crossing, scratch run of the vhold bench) the middle level read -7.5 mV and the top -30 mV. The off bottom switch, a minimum-length PMOS, leaked about 75 nA from vdd into the sense node, and that current ran out through the 100 kOhm feedback resistor, pulling vctrl down. Fix: both rail switches 0.5 um long, the PMOS 10 um wide to keep its on drop near twice the sense gate's. The middle level reads 0.19 mV there now.
 
+**Whole-loop run started off the preset without hold.** With hold no longer tying vctrl to an ideal source, the loop bench's transistor run starts with hold low. A pre-run that fed the PFD's reference from fb, unlike the real run, changed the netlist, and the operating point put the divider in another state, so the real run's feedback edges came 4 ns from the pre-run's and vctrl fell 100 mV before the step. Later a PFD flip-flop left set at the operating point pulled vctrl 134 mV off the preset before the first edge. Fix: both runs share one netlist, a kit mux feeding the reference from fb until the step, and the PFD's reset line is held low for the operating point.
+
 **No operating point at ff, 125 C and 1.71 V.** ngspice stopped on an overflow in the xhigh_po model, the false high-voltage solution met in bias_gen. Fix: a PMOS junction clamp to vdd on every node that only resistors and gates reach.
 
 ## Benches and CI time
