@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import lock, step  # noqa: E402
@@ -29,11 +31,13 @@ JUDGED_CYCLES = 8
 COMPARED_CYCLES = 100
 FB_FIRST = MODULUS
 
-# transistor runs: loop held open at the preset while the ring's bias settles
+# transistor runs: the step comes after the ring's bias settles
 HOLD = 60e-9
 SMALL_STEP = 0.3e-9
 CHECK_CYCLES = 10
 PRESET_TOLERANCE = 2e-3
+# the pre-run's reference trails fb by the mux and buffer, a few fC a cycle
+PRERUN_DRIFT = 10e-3
 RING_ITERATIONS = 6
 
 # the whole 1.6 us transistor run, outside CI (make loop-full)
@@ -86,9 +90,10 @@ def reference_source(timing, running=True):
 
 UNMEASURED = (
     "Fitted by the loop bench for the model's step run at N = 19. That run stays near 950 MHz,",
-    "with the bias up from the start and no logic, so the divider's speed, the lock window and",
-    "the bias's start play no part in it and are not measured: divider_fmax_hz, lock_window_delay_s",
-    "and bias_settle_s below are placeholders, and the model bench measures all three.",
+    "with the bias up from the start and no logic, so the hold levels, the divider's speed, the",
+    "lock window and the bias's start play no part in it and are not measured: hold_levels_v,",
+    "hold_tau_s, divider_fmax_hz, lock_window_delay_s and bias_settle_s below are placeholders,",
+    "and the model bench measures them all.",
 )
 
 
@@ -103,7 +108,7 @@ def step_parameters(env, folder):
         "corner": env["SIGNOFF_CORNER"], "vdd_v": vdd, "temp_c": float(env["SIGNOFF_TEMP"]),
         "fref_hz": FREF, "pfd_reset_s": reset,
         "cp_vctrl_v": pump["cp_vctrl_v"], "cp_up_a": pump["cp_up_a"], "cp_dn_a": pump["cp_dn_a"],
-        "hold_r_ohm": pump["hold_r_ohm"], "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2,
+        "hold_levels_v": [low, vdd / 2, high], "hold_tau_s": 1e-9, "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2,
         "window_bottom_v": low, "window_top_v": high, "ring_vctrl_v": points, "ring_band_hz": table,
         "divider_fmax_hz": 10 * TARGET_HZ, "lock_window_delay_s": 1 / FREF, "bias_settle_s": 1e-9,
     }
@@ -219,8 +224,7 @@ def settling_deck(env, band, vctrl, table, timing, stop, waves):
         "Rpd pd_src pd 1k",
         "Vhold hold_src 0 0",
         "Rhold hold_src hold 1k",
-        "Vvhold vhold_src 0 {:.6f}".format(vctrl),
-        "Rvhold vhold_src vhold 1k",
+        *logic_sources("hold_level", (1, 0), vdd),
         "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
         "* ring's reference stack as the load of ibias_ring",
         "XMring1 ibias_ring ibias_ring ring_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16",
@@ -228,7 +232,9 @@ def settling_deck(env, band, vctrl, table, timing, stop, waves):
         "Xpfd ref fb up upb dn dnb vdd 0 pfd",
         "Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd 0 charge_pump",
         "Xfilter vctrl 0 loop_filter",
+        "Xhold pd hold hold_level0 hold_level1 vctrl vhold vdd 0 vhold_gen",
         "Cw_vctrl vctrl 0 8f",
+        "Cw_vhold vhold 0 4f",
         "* behavioural ring, this corner's table for the band, and divider",
         "avco vctrl ring_d ring_model",
         f".model ring_model d_osc(cntl_array=[{points}] freq_array=[{freqs}]",
@@ -272,41 +278,56 @@ def settling_timing(env, folder, band, vctrl, table):
 # ---------------------------------------------------------------- whole loop on transistors
 
 def loop_deck(env, band, vctrl, timing, stop, waves):
-    """The whole PLL, held open with vctrl at the preset until timing['release'].
+    """The whole PLL from vctrl at the preset, hold low throughout.
 
-    The pre-run holds it open throughout, to find the feedback edges and the
-    reference buffer's delay.
+    A kit mux feeds the PFD's reference from fb itself until timing['release'],
+    which leaves the pump nearly idle while the ring's bias settles, and from
+    the reference source after it. The pre-run (timing None) never switches.
+    Both runs share the netlist and the operating point, so the pre-run's
+    feedback edges are the real run's up to the release: the divider's state at
+    the operating point is one of several, and any change to the netlist can
+    pick another.
     """
     vdd = float(env["SIGNOFF_VDD"])
     band_bits = [(band >> index) & 1 for index in range(3)]
-    release = timing["release"]
+    if timing is None:
+        sources = ["Vref ref_src 0 0", "Vselect select 0 0"]
+    else:
+        release = timing["release"]
+        sources = [reference_source(timing, running=False),
+                   f"Vselect select 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"]
     lines = deck_head(env, f"PLL loop, N = {MODULUS}, band {band}")
     lines += [
         ".include {}".format(ROOT / "spice" / "pll.spice"),
         "Vdrive vdrive 0 {vdd}",
-        reference_source(timing),
-        "* reference through a kit buffer, fed apart from the IP's supply",
-        "Xref_buffer ref_src 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2",
+        *sources,
+        "* reference through a kit mux and buffer, fed apart from the IP's supply",
+        "Xref_select xpll.fb ref_src select 0 0 vdrive vdrive ref_in sky130_fd_sc_hd__mux2_1",
+        "Xref_buffer ref_in 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2",
         "Vpd pd_src 0 0",
         "Rpd pd_src pd 1k",
-        f"Vhold hold_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)",
+        "Vhold hold_src 0 0",
         "Rhold hold_src hold 1k",
-        "Vvhold vhold_src 0 {:.6f}".format(vctrl),
-        "Rvhold vhold_src vhold 1k",
+        *logic_sources("hold_level", (1, 0), vdd),
         *logic_sources("band", band_bits, vdd),
         *logic_sources("p", P_BITS, vdd),
         *logic_sources("s", S_BITS, vdd),
-        "Xpll ref out pd hold vhold band0 band1 band2 p0 p1 p2 s0 s1 late early vdd 0 pll",
+        "Xpll ref out pd hold hold_level0 hold_level1 band0 band1 band2 p0 p1 p2 s0 s1 late early vdd 0 pll",
         "Cout out 0 300f",
+        "* The PFD starts reset: with hold low, a flip-flop left set at the operating",
+        "* point pulls vctrl off the preset until the first edge. Its reset line is",
+        "* held low for the operating point, since holding the outputs low alone left",
+        "* a flip-flop set inside at one netlist.",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.zero)={vctrl:.6f} v(xpll.xvco.x1)=0",
-        ".save v(ref_src) v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) i(vdd)",
+        ".ic v(xpll.xpfd.rst_b)=0",
+        ".save v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) i(vdd)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
         f"tran 20p {stop:.6e} 0 20p",
         "let idd = -i(vdd)",
-        f"wrdata {waves} v(ref_src) v(ref) v(hold) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) idd",
+        f"wrdata {waves} v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) idd",
         ".endc",
         ".end",
     ]
@@ -314,24 +335,25 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
 
 
 def loop_timing(env, folder, band, vctrl, lead):
-    """Hold release and reference timing, from a run held open throughout.
+    """The switch to the reference source and its first edge, from the pre-run.
 
-    The reference edge reaches the PFD exactly `lead` ahead of the first feedback
-    edge after the release, which falls after the edges of the cycle before, so the
-    PFD is idle then.
+    The source's edge reaches the PFD exactly `lead` ahead of the second feedback
+    edge after HOLD, and the mux switches after the first, so the PFD is idle then.
+    The path from fb through the mux and buffer stands for the source's.
     """
     vdd = float(env["SIGNOFF_VDD"])
     stop = HOLD + 2.5 / FREF
-    held = {"ref": 1e-9, "release": stop}
-    run_ngspice(loop_deck(env, band, vctrl, held, stop, "prerun.txt"), "prerun", folder)
-    wave = read_wrdata(folder / "prerun.txt", ["v(ref_src)", "v(ref)", "v(xpll.fb)"])
+    run_ngspice(loop_deck(env, band, vctrl, None, stop, "prerun.txt"), "prerun", folder)
+    wave = read_wrdata(folder / "prerun.txt", ["v(ref)", "v(xpll.fb)", "v(xpll.vctrl)"])
     time = wave["time"]
     fb = crossings(time, wave["v(xpll.fb)"], vdd / 2, "rise")
-    source = crossings(time, wave["v(ref_src)"], vdd / 2, "rise")
     buffered = crossings(time, wave["v(ref)"], vdd / 2, "rise")
-    if len(source) < 2 or len(buffered) != len(source):
-        raise BenchError("the reference buffer's edges do not follow its source")
-    buffer_delay = float((buffered - source).mean())
+    if len(fb) < 2 or len(buffered) != len(fb):
+        raise BenchError("the pre-run's reference does not follow fb")
+    buffer_delay = float((buffered - fb).mean())
+    moved = float(np.max(np.abs(wave["v(xpll.vctrl)"] - vctrl)))
+    if moved > PRERUN_DRIFT:
+        raise BenchError(f"vctrl moved {moved * 1e3:.1f} mV from the preset during the pre-run")
 
     after = fb[fb > HOLD]
     if len(after) < 2:
@@ -339,7 +361,7 @@ def loop_timing(env, folder, band, vctrl, lead):
     ref = after[1] - lead - buffer_delay
     release = max(after[0], ref + buffer_delay - 1 / FREF) + 3e-9
     if release > ref - 5e-9:
-        raise BenchError("feedback edges too irregular to release the hold between them")
+        raise BenchError("feedback edges too irregular to switch the reference between them")
     return {"ref": ref, "release": release, "buffer": buffer_delay}
 
 
