@@ -1,35 +1,135 @@
-Duty cycle of divide2 and clock_buffer into the ADC load
+Duty cycle of divide2 and clock_buffer on the ring, into the ADC load
 
-* supply probes
 Vdd vdd 0 {vdd}
 Vdivide vdd vdd_divide 0
 Vbuffer vdd vdd_buffer 0
 
-* ring-like clock at 950 MHz through kit inverters
-* Two inv_4 in parallel come close to the ring's own output inverter.
-.param fring=950e6 edge=80p
-Vsource source 0 pulse(0 {vdd} 0.2n {edge} {edge} {0.5/fring-edge} {1/fring})
-Xdrive1 source 0 0 vdd vdd drive sky130_fd_sc_hd__inv_2
-Xdrive2 drive 0 0 vdd vdd ring sky130_fd_sc_hd__inv_4
-Xdrive3 drive 0 0 vdd vdd ring sky130_fd_sc_hd__inv_4
+Vpd pdsrc 0 {vdd}
+Xpd pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen
+XMcp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The ring also drives the prescaler's clocked gates, about 15 um of gate
-* width in prescaler45, and the wire between the two.
-Cprescaler ring 0 20f
-Cwire ring 0 3f
+Vb0 b0src 0 0
+Vb1 b1src 0 {vdd}
+Vb2 b2src 0 0
+Xb0 b0src 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+Xb1 b1src 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+Xb2 b2src 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+
+Vctrl vset 0 0.9
+XRset vset vctrl 0 sky130_fd_pr__res_xhigh_po w=1.41 l=67.6
+Xfilter vctrl 0 loop_filter
+
+Xring vctrl band0 band1 band2 ibias_ring ring vdd 0 ring_vco
+
+Xcomp iref_comp vddp vdd 0 compensator
+Xmc vdd 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
+Xpre ring mc pout vddp vdd 0 prescaler45
+Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
 
 Xdivide ring q vdd_divide 0 divide2
 Xbuffer q out vdd_buffer 0 clock_buffer
 Cload out 0 300f
 
+Cw_ring ring 0 10f
+Cw_q q 0 4f
+Cw_pout pout 0 5f
+Cw_mc mc 0 3f
+Cw_vddp vddp 0 5f
+Cw_ibias_cp ibias_cp 0 5f
+Cw_ibias_ring ibias_ring 0 5f
+Cw_iref_comp iref_comp 0 5f
+Cw_vctrl vctrl 0 8f
+
+.ic v(xring.x1)=0
 .options method=trap
 
-* 20 ns to settle, then 40 output cycles at about 200 steps each
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 104.3n 20n 10p
-wrdata duty.txt v(out) v(ring) v(vdd) i(vdivide) i(vbuffer)
+let vsupply = @Vdd[dc]
+let half = vsupply / 2
+let lowest = 0.45
+let highest = vsupply - 0.45
+echo "target_mhz band vctrl_v freq_mhz runs" > duty_search.txt
+
+* relative gain per volt, a first guess until two runs in one band measure it
+let gain = 0.3
+let settle = 8n
+
+* The search's state stays in the const plot, since each run's plot is
+* destroyed with every vector made in it. Figures leave a run's plot as
+* shell variables.
+foreach target 950 600
+  let goal = $target * 1e6
+  let band = $target gt 800 ? 5 : 1
+  let level = vsupply / 2
+  let level_last = 0
+  let freq_last = 0
+  let runs = 0
+  let found = 0
+  while found eq 0
+    let bit0 = band - 2 * floor(band / 2)
+    let bit1 = floor(band / 2) - 2 * floor(band / 4)
+    let bit2 = floor(band / 4)
+    alter Vb0 dc = vsupply * (1 - bit0)
+    alter Vb1 dc = vsupply * (1 - bit1)
+    alter Vb2 dc = vsupply * (1 - bit2)
+    alter Vctrl dc = level
+    let runs = runs + 1
+
+    * eight ring cycles, two of the prescaler's, after the bias settles
+    let step = 0.02 / goal
+    let stop = settle + 10.5 / goal
+    tran $&step $&stop $&settle $&step
+
+    * a failed measure keeps its old value, so it is cleared first
+    let span = 0
+    meas tran span trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=9 > /dev/null
+    let freq_run = span gt 0 ? 8 / span : 0
+    if freq_run gt 0 and abs(freq_run / goal - 1) le 0.015
+      wrdata duty_{$target}.txt v(out) v(ring) v(vdd) i(vdivide) i(vbuffer)
+    end
+    set freq = "$&freq_run"
+    destroy $curplot
+    echo "duty search: $target MHz, band $&band, vctrl $&level V, $freq Hz"
+
+    let freq = $freq
+    if freq eq 0
+      echo "duty: the ring does not run in band $&band at vctrl $&level V"
+      quit 1
+    end
+    if abs(freq / goal - 1) le 0.015
+      let found = 1
+      echo "$target $&band $&level $&freq $&runs" >> duty_search.txt
+    else
+      if runs ge 8
+        echo "duty: no band and vctrl within 1.5% of $target MHz after 8 runs, last $&freq Hz"
+        quit 1
+      end
+      if level_last gt 0
+        let gain = (ln(freq) - ln(freq_last)) / (level - level_last)
+      end
+      let level_next = level + ln(goal / freq) / gain
+      let level_last = level
+      let freq_last = freq
+
+      * out of the window: the next band up or down, from mid-window
+      if level_next gt highest and band lt 7
+        let band = band + 1
+        let level_next = vsupply / 2
+        let level_last = 0
+      end
+      if level_next lt lowest and band gt 0
+        let band = band - 1
+        let level_next = vsupply / 2
+        let level_last = 0
+      end
+      let level = level_next gt highest ? highest : level_next
+      let level = level lt lowest ? lowest : level
+    end
+  end
+end
 .endc
 
 .end

@@ -1,5 +1,6 @@
-"""Duty cycle, edge times and supply power of the output clock."""
+"""Duty cycle, edge times and supply power of the output clock at both ends of the ring's range."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,9 +9,16 @@ import numpy as np
 
 from measure.wave import WaveformError, crossings, read_wrdata
 
-WAVEFORM = "duty.txt"
+TARGETS_MHZ = (950, 600)
+WAVEFORM = "duty_{target}.txt"
 COLUMNS = ("v(out)", "v(ring)", "v(vdd)", "i(vdivide)", "i(vbuffer)")
 MIN_CYCLES = 4
+
+SEARCH = "duty_search.txt"
+SEARCH_COLUMNS = ("target_mhz", "band", "vctrl_v", "freq_mhz", "runs")
+
+# The bench searches to 1.5%, and the ring measured over out's cycles must agree.
+FREQUENCY_TOLERANCE = 0.02
 
 # out must come within 10% of both rails, or its edge times are not defined
 RAIL_MARGIN = 0.1
@@ -100,9 +108,89 @@ def analyse(columns):
         "rise_ps": rise * 1e12,
         "fall_ps": fall * 1e12,
         "period_ps": (stop - start) / (len(rises) - 1) * 1e12,
+        "ring_mhz": 2e-6 * (len(rises) - 1) / (stop - start),
         "divide2_uw": vdd * mean_over(time, columns["i(vdivide)"], start, stop) * 1e6,
         "clock_buffer_uw": vdd * mean_over(time, columns["i(vbuffer)"], start, stop) * 1e6,
     }
+
+
+def read_search(path):
+    """The band and vctrl that the bench found for each target, as {target: row}."""
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"{path}: no such search table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0]) != SEARCH_COLUMNS:
+        raise AnalysisError(f"{path}: first line is not the header '{' '.join(SEARCH_COLUMNS)}'")
+
+    rows = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(SEARCH_COLUMNS):
+            raise AnalysisError(f"{path}:{number}: {len(fields)} columns, header has {len(SEARCH_COLUMNS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise AnalysisError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise AnalysisError(f"{path}:{number}: a value is not finite")
+        row = dict(zip(SEARCH_COLUMNS, values))
+        target = int(row["target_mhz"])
+        if target != row["target_mhz"] or target not in TARGETS_MHZ:
+            raise AnalysisError(f"{path}:{number}: no target {row['target_mhz']:g} MHz")
+        if target in rows:
+            raise AnalysisError(f"{path}:{number}: target {target} MHz appears twice")
+        rows[target] = row
+
+    missing = [f"{target} MHz" for target in TARGETS_MHZ if target not in rows]
+    if missing:
+        raise AnalysisError(f"{path}: no row for {', '.join(missing)}")
+    return rows
+
+
+def worst(duties):
+    """The duty cycle farthest from 50%."""
+    if not duties:
+        raise AnalysisError("no duty cycle to judge")
+    return max(duties, key=lambda duty: abs(duty - 50))
+
+
+def measure(folder):
+    """Figures of each target, and the worst duty cycle over them."""
+    folder = Path(folder)
+    search = read_search(folder / SEARCH)
+    figures = {}
+    for target in TARGETS_MHZ:
+        try:
+            result = analyse(read_wrdata(folder / WAVEFORM.format(target=target), COLUMNS))
+        except (WaveformError, AnalysisError) as error:
+            raise AnalysisError(f"at {target} MHz: {error}") from None
+        if abs(result["ring_mhz"] / target - 1) > FREQUENCY_TOLERANCE:
+            raise AnalysisError(
+                f"the ring ran at {result['ring_mhz']:.1f} MHz, more than {FREQUENCY_TOLERANCE:.0%} from {target} MHz"
+            )
+        figures[target] = {
+            "duty": result["duty_pct"],
+            "ring": result["ring_mhz"],
+            "band": search[target]["band"],
+            "vctrl": search[target]["vctrl_v"],
+            "rise": result["rise_ps"],
+            "fall": result["fall_ps"],
+            "divide2": result["divide2_uw"],
+            "buffer": result["clock_buffer_uw"],
+        }
+
+    printed = {"duty_pct": worst([figures[target]["duty"] for target in TARGETS_MHZ])}
+    for target in TARGETS_MHZ:
+        each = figures[target]
+        printed[f"duty_{target}_pct"] = each["duty"]
+        printed[f"ring_{target}_mhz"] = each["ring"]
+        printed[f"band_{target}"] = each["band"]
+        printed[f"vctrl_{target}_v"] = each["vctrl"]
+        printed[f"rise_{target}_ps"] = each["rise"]
+        printed[f"fall_{target}_ps"] = each["fall"]
+        printed[f"divide2_{target}_uw"] = each["divide2"]
+        printed[f"clock_buffer_{target}_uw"] = each["buffer"]
+    return printed
 
 
 def main():
@@ -110,7 +198,7 @@ def main():
     if not folder:
         sys.exit("measure.duty: SIGNOFF_DIR is not set")
     try:
-        figures = analyse(read_wrdata(Path(folder) / WAVEFORM, COLUMNS))
+        figures = measure(folder)
     except (WaveformError, AnalysisError) as error:
         sys.exit(f"measure.duty: {error}")
     for name, value in figures.items():
