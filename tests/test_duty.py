@@ -104,21 +104,93 @@ def test_too_few_cycles_fail():
         analyse(columns(cycles=3))
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write(tmp_path / duty.WAVEFORM, columns(high=0.49 * PERIOD, cycles=8))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_ring_frequency_is_measured():
+    assert analyse(columns(period=2 / 950e6))["ring_mhz"] == pytest.approx(950, abs=0.01)
+
+
+@pytest.mark.parametrize("duties, expected", [((49.0, 50.5), 49.0), ((50.5, 49.0), 49.0), ((51.2, 49.5), 51.2), ((49.5, 51.2), 51.2)])
+def test_worst_is_farthest_from_half(duties, expected):
+    assert duty.worst(list(duties)) == expected
+
+
+SEARCH_HEADER = "target_mhz band vctrl_v freq_mhz runs\n"
+SEARCH_ROWS = {950: "950 5 0.70233 9.47682E+08 2\n", 600: "600 1 0.953364 6.03321E+08 2\n"}
+
+
+def bench_folder(folder, highs=None, rings=None, search=None):
+    """What the bench leaves: one waveform a target and the search table."""
+    highs = highs or {950: 0.5, 600: 0.5}
+    rings = rings or {950: 950e6, 600: 600e6}
+    for target in duty.TARGETS_MHZ:
+        period = 2 / rings[target]
+        table = columns(period=period, high=highs[target] * period, cycles=8)
+        write(folder / duty.WAVEFORM.format(target=target), table)
+    text = SEARCH_HEADER + "".join(SEARCH_ROWS.values()) if search is None else search
+    (folder / duty.SEARCH).write_text(text)
+    return folder
+
+
+def printed_figures(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     duty.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["duty_pct"]) == pytest.approx(49.0, abs=0.01)
-    assert set(printed) == {"duty_pct", "rise_ps", "fall_ps", "period_ps", "divide2_uw", "clock_buffer_uw"}
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
-def test_missing_folder_or_file_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("highs, expected", [({950: 0.49, 600: 0.505}, 49.0), ({950: 0.505, 600: 0.49}, 49.0)])
+def test_main_prints_the_worst_target(tmp_path, monkeypatch, capsys, highs, expected):
+    printed = printed_figures(bench_folder(tmp_path, highs=highs), monkeypatch, capsys)
+    assert printed["duty_pct"] == pytest.approx(expected, abs=0.01)
+    assert printed["duty_950_pct"] == pytest.approx(100 * highs[950], abs=0.01)
+    assert printed["duty_600_pct"] == pytest.approx(100 * highs[600], abs=0.01)
+    assert printed["ring_950_mhz"] == pytest.approx(950, abs=0.01)
+    assert printed["ring_600_mhz"] == pytest.approx(600, abs=0.01)
+    assert printed["band_950"] == 5 and printed["band_600"] == 1
+    assert printed["vctrl_600_v"] == pytest.approx(0.953364)
+
+
+def test_ring_off_its_target_fails(tmp_path, monkeypatch):
+    bench_folder(tmp_path, rings={950: 950e6, 600: 620e6})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="ran at 620.0 MHz, more than 2% from 600 MHz"):
+        duty.main()
+
+
+def test_missing_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR is not set"):
         duty.main()
+
+
+@pytest.mark.parametrize("target", duty.TARGETS_MHZ)
+def test_missing_waveform_fails(tmp_path, monkeypatch, target):
+    bench_folder(tmp_path)
+    (tmp_path / duty.WAVEFORM.format(target=target)).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="no such waveform file"):
+    with pytest.raises(SystemExit, match=f"at {target} MHz: .*no such waveform file"):
+        duty.main()
+
+
+@pytest.mark.parametrize(
+    "search, message",
+    [
+        (None, "no such search table"),
+        (SEARCH_HEADER + SEARCH_ROWS[950], "no row for 600 MHz"),
+        (SEARCH_HEADER + SEARCH_ROWS[600], "no row for 950 MHz"),
+        (SEARCH_HEADER + SEARCH_ROWS[950] + SEARCH_ROWS[950] + SEARCH_ROWS[600], "target 950 MHz appears twice"),
+        (SEARCH_HEADER + "700 3 0.9 7.0E+08 2\n" + "".join(SEARCH_ROWS.values()), "no target 700 MHz"),
+        (SEARCH_HEADER + "950 5 0.70233 nan 2\n" + SEARCH_ROWS[600], "not finite"),
+        (SEARCH_HEADER + "950 5 0.70233 9.47682E+08\n" + SEARCH_ROWS[600], "4 columns, header has 5"),
+        (SEARCH_HEADER + "950 five 0.70233 9.47682E+08 2\n" + SEARCH_ROWS[600], "not a number"),
+        ("".join(SEARCH_ROWS.values()), "first line is not the header"),
+        ("", "first line is not the header"),
+    ],
+)
+def test_missing_or_garbled_search_fails(tmp_path, monkeypatch, search, message):
+    bench_folder(tmp_path, search=search or "")
+    if search is None:
+        (tmp_path / duty.SEARCH).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match=f"measure.duty: .*{message}"):
         duty.main()
 
 
@@ -130,8 +202,9 @@ def test_missing_folder_or_file_fails(tmp_path, monkeypatch):
         " time v(out) v(ring) v(vdd) i(vdivide) i(vbuffer)\n 0 0 0 1.8 0 0\n 1e-9 x 0 1.8 0 0\n",
     ],
 )
-def test_garbled_file_fails(tmp_path, monkeypatch, text):
-    (tmp_path / duty.WAVEFORM).write_text(text)
+def test_garbled_waveform_fails(tmp_path, monkeypatch, text):
+    bench_folder(tmp_path)
+    (tmp_path / duty.WAVEFORM.format(target=600)).write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="measure.duty: "):
+    with pytest.raises(SystemExit, match="measure.duty: at 600 MHz: "):
         duty.main()
