@@ -55,17 +55,19 @@ echo "target_mhz band vctrl_v freq_mhz runs" > duty_search.txt
 
 * relative gain per volt, a first guess until two runs in one band measure it
 let gain = 0.3
-let settle = 8n
+let band_found = 5
 
 * The search's state stays in the const plot, since each run's plot is
 * destroyed with every vector made in it. Figures leave a run's plot as
 * shell variables.
 foreach target 950 600
   let goal = $target * 1e6
-  let band = $target gt 800 ? 5 : 1
+  let band = $target gt 800 ? 5 : band_found - 4
+  let band = band lt 0 ? 0 : band
   let level = vsupply / 2
   let level_last = 0
   let freq_last = 0
+  let miss = 1
   let runs = 0
   let found = 0
   while found eq 0
@@ -78,16 +80,25 @@ foreach target 950 600
     alter Vctrl dc = level
     let runs = runs + 1
 
-    * eight ring cycles, two of the prescaler's, after the bias settles
-    let step = 0.02 / goal
-    let stop = settle + 10.5 / goal
+    * Far from the target a short run only places the level, 50 steps a
+    * cycle after 6 ns. A run that may be the last settles for 10 ns, which
+    * the ring bias needs at ss, and takes 100 steps a cycle for edges within
+    * 1 ps. Two output cycles make one whole cycle of the prescaler.
+    let last = miss le 0.04
+    let settle = last ? 10n : 6n
+    let step = last ? 0.01 / goal : 0.02 / goal
+    let stop = settle + (last ? 7 : 8) / goal
     tran $&step $&stop $&settle $&step
 
-    * a failed measure keeps its old value, so it is cleared first
+    * four ring cycles, one of the prescaler's
+    * A failed measure keeps its old value, so it is cleared first. It fails
+    * when the ring runs far below the target, and the swing then tells
+    * that from a ring that does not run.
     let span = 0
-    meas tran span trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=9 > /dev/null
-    let freq_run = span gt 0 ? 8 / span : 0
-    if freq_run gt 0 and abs(freq_run / goal - 1) le 0.015
+    meas tran span trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=5 > /dev/null
+    let swing = vecmax(v(ring)) - vecmin(v(ring))
+    let freq_run = span gt 0 ? 4 / span : (swing gt half ? 0.6 * goal : 0)
+    if last and span gt 0 and abs(freq_run / goal - 1) le 0.015
       wrdata duty_{$target}.txt v(out) v(ring) v(vdd) i(vdivide) i(vbuffer)
     end
     set freq = "$&freq_run"
@@ -99,15 +110,20 @@ foreach target 950 600
       echo "duty: the ring does not run in band $&band at vctrl $&level V"
       quit 1
     end
-    if abs(freq / goal - 1) le 0.015
+    let miss = abs(freq / goal - 1)
+    if last and miss le 0.015
       let found = 1
+      let band_found = band
       echo "$target $&band $&level $&freq $&runs" >> duty_search.txt
-    else
-      if runs ge 8
-        echo "duty: no band and vctrl within 1.5% of $target MHz after 8 runs, last $&freq Hz"
-        quit 1
-      end
-      if level_last gt 0
+    end
+    if found eq 0 and runs ge 8
+      echo "duty: no band and vctrl within 1.5% of $target MHz after 8 runs, last $&freq Hz"
+      quit 1
+    end
+
+    * next level by secant, or by the gain so far on a band's first run
+    if found eq 0
+      if level_last gt 0 and abs(level - level_last) gt 0.01
         let gain = (ln(freq) - ln(freq_last)) / (level - level_last)
       end
       let level_next = level + ln(goal / freq) / gain
@@ -119,11 +135,13 @@ foreach target 950 600
         let band = band + 1
         let level_next = vsupply / 2
         let level_last = 0
+        let miss = 1
       end
       if level_next lt lowest and band gt 0
         let band = band - 1
         let level_next = vsupply / 2
         let level_last = 0
+        let miss = 1
       end
       let level = level_next gt highest ? highest : level_next
       let level = level lt lowest ? lowest : level

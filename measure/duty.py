@@ -12,7 +12,8 @@ from measure.wave import WaveformError, crossings, read_wrdata
 TARGETS_MHZ = (950, 600)
 WAVEFORM = "duty_{target}.txt"
 COLUMNS = ("v(out)", "v(ring)", "v(vdd)", "i(vdivide)", "i(vbuffer)")
-MIN_CYCLES = 4
+# two output cycles make one whole cycle of the prescaler load
+MIN_CYCLES = 2
 
 SEARCH = "duty_search.txt"
 SEARCH_COLUMNS = ("target_mhz", "band", "vctrl_v", "freq_mhz", "runs")

@@ -101,7 +101,7 @@ def test_glitch_fails():
 
 def test_too_few_cycles_fail():
     with pytest.raises(AnalysisError, match="fewer than"):
-        analyse(columns(cycles=3))
+        analyse(columns(cycles=2))
 
 
 def test_ring_frequency_is_measured():
