@@ -1,46 +1,56 @@
 Duty cycle of divide2 and clock_buffer on the ring, into the ADC load
 
+* supply probes
 Vdd vdd 0 {vdd}
 Vdivide vdd vdd_divide 0
 Vbuffer vdd vdd_buffer 0
 
+* bias, powered up through a kit inverter
 Vpd pdsrc 0 {vdd}
 Xpd pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen
 XMcp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* band code through kit inverters, set by the search below
 Vb0 b0src 0 0
-Vb1 b1src 0 {vdd}
+Vb1 b1src 0 0
 Vb2 b2src 0 0
 Xb0 b0src 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
 Xb1 b1src 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
 Xb2 b2src 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
 
+* vctrl held by a weak source against the loop filter, as by an idle pump
 Vctrl vset 0 0.9
 XRset vset vctrl 0 sky130_fd_pr__res_xhigh_po w=1.41 l=67.6
 Xfilter vctrl 0 loop_filter
 
 Xring vctrl band0 band1 band2 ibias_ring ring vdd 0 ring_vco
 
+* prescaler on its rail, mc low, the counters' clock buffers behind it
 Xcomp iref_comp vddp vdd 0 compensator
 Xmc vdd 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
 Xpre ring mc pout vddp vdd 0 prescaler45
-Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
+Xswallow_clock pout 0 0 vdd vdd swallow_clock sky130_fd_sc_hd__clkbuf_1
+Xprogram_clock pout 0 0 vdd vdd program_clock sky130_fd_sc_hd__clkbuf_2
 
+* output path
 Xdivide ring q vdd_divide 0 divide2
 Xbuffer q out vdd_buffer 0 clock_buffer
 Cload out 0 300f
 
+* wire estimates of the top level
 Cw_ring ring 0 10f
 Cw_q q 0 4f
 Cw_pout pout 0 5f
 Cw_mc mc 0 3f
 Cw_vddp vddp 0 5f
+Cw_vctrl vctrl 0 8f
 Cw_ibias_cp ibias_cp 0 5f
 Cw_ibias_ring ibias_ring 0 5f
 Cw_iref_comp iref_comp 0 5f
-Cw_vctrl vctrl 0 8f
 
+* The ring starts from its metastable operating point and would sit there for
+* tens of nanoseconds, so we start it with one node low.
 .ic v(xring.x1)=0
 .options method=trap
 
@@ -60,6 +70,7 @@ let band_found = 5
 * The search's state stays in the const plot, since each run's plot is
 * destroyed with every vector made in it. Figures leave a run's plot as
 * shell variables.
+* 600 MHz starts four bands below where 950 MHz was found
 foreach target 950 600
   let goal = $target * 1e6
   let band = $target gt 800 ? 5 : band_found - 4
@@ -107,7 +118,7 @@ foreach target 950 600
 
     let freq = $freq
     if freq eq 0
-      echo "duty: the ring does not run in band $&band at vctrl $&level V"
+      echo "Error: the ring does not run in band $&band at vctrl $&level V"
       quit 1
     end
     let miss = abs(freq / goal - 1)
@@ -117,14 +128,15 @@ foreach target 950 600
       echo "$target $&band $&level $&freq $&runs" >> duty_search.txt
     end
     if found eq 0 and runs ge 8
-      echo "duty: no band and vctrl within 1.5% of $target MHz after 8 runs, last $&freq Hz"
+      echo "Error: no band and vctrl within 1.5% of $target MHz after 8 runs, last $&freq Hz"
       quit 1
     end
 
     * next level by secant, or by the gain so far on a band's first run
     if found eq 0
       if level_last gt 0 and abs(level - level_last) gt 0.01
-        let gain = (ln(freq) - ln(freq_last)) / (level - level_last)
+        let slope = (ln(freq) - ln(freq_last)) / (level - level_last)
+        let gain = slope gt 0.05 ? slope : gain
       end
       let level_next = level + ln(goal / freq) / gain
       let level_last = level
