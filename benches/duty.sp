@@ -125,7 +125,8 @@ foreach target 950 600
     if last and miss le 0.015
       let found = 1
       let band_found = band
-      echo "$target $&band $&level $&freq $&runs" >> duty_search.txt
+      let freq_mhz = freq / 1e6
+      echo "$target $&band $&level $&freq_mhz $&runs" >> duty_search.txt
     end
     if found eq 0 and runs ge 8
       echo "Error: no band and vctrl within 1.5% of $target MHz after 8 runs, last $&freq Hz"

@@ -114,7 +114,7 @@ def test_worst_is_farthest_from_half(duties, expected):
 
 
 SEARCH_HEADER = "target_mhz band vctrl_v freq_mhz runs\n"
-SEARCH_ROWS = {950: "950 5 0.70233 9.47682E+08 2\n", 600: "600 1 0.953364 6.03321E+08 2\n"}
+SEARCH_ROWS = {950: "950 5 0.70233 947.682 2\n", 600: "600 1 0.953364 603.321 2\n"}
 
 
 def bench_folder(folder, highs=None, rings=None, search=None):
@@ -177,10 +177,10 @@ def test_missing_waveform_fails(tmp_path, monkeypatch, target):
         (SEARCH_HEADER + SEARCH_ROWS[950], "no row for 600 MHz"),
         (SEARCH_HEADER + SEARCH_ROWS[600], "no row for 950 MHz"),
         (SEARCH_HEADER + SEARCH_ROWS[950] + SEARCH_ROWS[950] + SEARCH_ROWS[600], "target 950 MHz appears twice"),
-        (SEARCH_HEADER + "700 3 0.9 7.0E+08 2\n" + "".join(SEARCH_ROWS.values()), "no target 700 MHz"),
+        (SEARCH_HEADER + "700 3 0.9 700.0 2\n" + "".join(SEARCH_ROWS.values()), "no target 700 MHz"),
         (SEARCH_HEADER + "950 5 0.70233 nan 2\n" + SEARCH_ROWS[600], "not finite"),
-        (SEARCH_HEADER + "950 5 0.70233 9.47682E+08\n" + SEARCH_ROWS[600], "4 columns, header has 5"),
-        (SEARCH_HEADER + "950 five 0.70233 9.47682E+08 2\n" + SEARCH_ROWS[600], "not a number"),
+        (SEARCH_HEADER + "950 5 0.70233 947.682\n" + SEARCH_ROWS[600], "4 columns, header has 5"),
+        (SEARCH_HEADER + "950 five 0.70233 947.682 2\n" + SEARCH_ROWS[600], "not a number"),
         ("".join(SEARCH_ROWS.values()), "first line is not the header"),
         ("", "first line is not the header"),
     ],
