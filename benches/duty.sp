@@ -79,6 +79,7 @@ foreach target 950 600
   let level_last = 0
   let freq_last = 0
   let miss = 1
+  let measured = 0
   let runs = 0
   let found = 0
   while found eq 0
@@ -138,22 +139,38 @@ foreach target 950 600
       if level_last gt 0 and abs(level - level_last) gt 0.01
         let slope = (ln(freq) - ln(freq_last)) / (level - level_last)
         let gain = slope gt 0.05 ? slope : gain
+        let measured = slope gt 0.05
       end
       let level_next = level + ln(goal / freq) / gain
       let level_last = level
       let freq_last = freq
 
-      * out of the window: the next band up or down, from mid-window
-      if level_next gt highest and band lt 7
-        let band = band + 1
-        let level_next = vsupply / 2
+      * Out of the window: one band up or down, or two when the level lies
+      * more than a band's step beyond the window, and the level moved back
+      * by that step. We take a band's step as 12%. Just beyond the window on
+      * a guessed gain, the window's edge is tried first, since the low bands
+      * step by up to 25%.
+      let beyond = level_next gt highest ? (level_next - highest) * gain : 0
+      let beyond = level_next lt lowest ? (lowest - level_next) * gain : beyond
+      let edge = level ge highest - 0.001 or level le lowest + 0.001
+      let step_band = measured or edge or beyond gt 0.113
+      let bands = beyond gt 0.113 ? 2 : 1
+      let up = step_band and level_next gt highest and band lt 7
+      let down = step_band and level_next lt lowest and band gt 0
+      if up
+        let bands = (band + bands) gt 7 ? 7 - band : bands
+        let band = band + bands
+        let level_next = level_next - bands * 0.113 / gain
         let level_last = 0
+        let measured = 0
         let miss = 1
       end
-      if level_next lt lowest and band gt 0
-        let band = band - 1
-        let level_next = vsupply / 2
+      if down
+        let bands = (band - bands) lt 0 ? band : bands
+        let band = band - bands
+        let level_next = level_next + bands * 0.113 / gain
         let level_last = 0
+        let measured = 0
         let miss = 1
       end
       let level = level_next gt highest ? highest : level_next
