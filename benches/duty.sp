@@ -52,7 +52,12 @@ Cw_iref_comp iref_comp 0 5f
 * The ring starts from its metastable operating point and would sit there for
 * tens of nanoseconds, so we start it with one node low.
 .ic v(xring.x1)=0
-.options method=trap
+
+* At ff and -40 C the direct Newton iteration fails at every operating point
+* of this deck. Once in 221 runs gmin and source stepping then failed too and
+* ngspice fell back to a 10 us transient with the ring running, 11 minutes for
+* one sample. Going straight to gmin stepping avoided it.
+.options method=trap noopiter
 
 .control
 set wr_singlescale
