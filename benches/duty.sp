@@ -1,35 +1,188 @@
-Duty cycle of divide2 and clock_buffer into the ADC load
+Duty cycle of divide2 and clock_buffer on the ring, into the ADC load
 
 * supply probes
 Vdd vdd 0 {vdd}
 Vdivide vdd vdd_divide 0
 Vbuffer vdd vdd_buffer 0
 
-* ring-like clock at 950 MHz through kit inverters
-* Two inv_4 in parallel come close to the ring's own output inverter.
-.param fring=950e6 edge=80p
-Vsource source 0 pulse(0 {vdd} 0.2n {edge} {edge} {0.5/fring-edge} {1/fring})
-Xdrive1 source 0 0 vdd vdd drive sky130_fd_sc_hd__inv_2
-Xdrive2 drive 0 0 vdd vdd ring sky130_fd_sc_hd__inv_4
-Xdrive3 drive 0 0 vdd vdd ring sky130_fd_sc_hd__inv_4
+* bias, powered up through a kit inverter
+Vpd pdsrc 0 {vdd}
+Xpd pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen
+XMcp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The ring also drives the prescaler's clocked gates, about 15 um of gate
-* width in prescaler45, and the wire between the two.
-Cprescaler ring 0 20f
-Cwire ring 0 3f
+* band code through kit inverters, set by the search below
+Vb0 b0src 0 0
+Vb1 b1src 0 0
+Vb2 b2src 0 0
+Xb0 b0src 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+Xb1 b1src 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+Xb2 b2src 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
 
+* vctrl held by a weak source against the loop filter, as by an idle pump
+Vctrl vset 0 0.9
+XRset vset vctrl 0 sky130_fd_pr__res_xhigh_po w=1.41 l=67.6
+Xfilter vctrl 0 loop_filter
+
+Xring vctrl band0 band1 band2 ibias_ring ring vdd 0 ring_vco
+
+* prescaler on its rail, mc low, the counters' clock buffers behind it
+Xcomp iref_comp vddp vdd 0 compensator
+Xmc vdd 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
+Xpre ring mc pout vddp vdd 0 prescaler45
+Xswallow_clock pout 0 0 vdd vdd swallow_clock sky130_fd_sc_hd__clkbuf_1
+Xprogram_clock pout 0 0 vdd vdd program_clock sky130_fd_sc_hd__clkbuf_2
+
+* output path
 Xdivide ring q vdd_divide 0 divide2
 Xbuffer q out vdd_buffer 0 clock_buffer
 Cload out 0 300f
 
-.options method=trap
+* wire estimates of the top level
+Cw_ring ring 0 10f
+Cw_q q 0 4f
+Cw_pout pout 0 5f
+Cw_mc mc 0 3f
+Cw_vddp vddp 0 5f
+Cw_vctrl vctrl 0 8f
+Cw_ibias_cp ibias_cp 0 5f
+Cw_ibias_ring ibias_ring 0 5f
+Cw_iref_comp iref_comp 0 5f
 
-* 20 ns to settle, then 40 output cycles at about 200 steps each
+* The ring starts from its metastable operating point and would sit there for
+* tens of nanoseconds, so we start it with one node low.
+.ic v(xring.x1)=0
+
+* At ff and -40 C the direct Newton iteration fails at every operating point
+* of this deck. Once in 221 runs gmin and source stepping then failed too and
+* ngspice fell back to a 10 us transient with the ring running, 11 minutes for
+* one sample. Going straight to gmin stepping avoided it.
+.options method=trap noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 104.3n 20n 10p
-wrdata duty.txt v(out) v(ring) v(vdd) i(vdivide) i(vbuffer)
+let vsupply = @Vdd[dc]
+let half = vsupply / 2
+let lowest = 0.45
+let highest = vsupply - 0.45
+echo "target_mhz band vctrl_v freq_mhz runs" > duty_search.txt
+
+* relative gain per volt, a first guess until two runs in one band measure it
+let gain = 0.3
+let band_found = 5
+
+* The search's state stays in the const plot, since each run's plot is
+* destroyed with every vector made in it. Figures leave a run's plot as
+* shell variables.
+* 600 MHz starts four bands below where 950 MHz was found
+foreach target 950 600
+  let goal = $target * 1e6
+  let band = $target gt 800 ? 5 : band_found - 4
+  let band = band lt 0 ? 0 : band
+  let level = vsupply / 2
+  let level_last = 0
+  let freq_last = 0
+  let miss = 1
+  let measured = 0
+  let runs = 0
+  let found = 0
+  while found eq 0
+    let bit0 = band - 2 * floor(band / 2)
+    let bit1 = floor(band / 2) - 2 * floor(band / 4)
+    let bit2 = floor(band / 4)
+    alter Vb0 dc = vsupply * (1 - bit0)
+    alter Vb1 dc = vsupply * (1 - bit1)
+    alter Vb2 dc = vsupply * (1 - bit2)
+    alter Vctrl dc = level
+    let runs = runs + 1
+
+    * Far from the target a short run only places the level, 50 steps a
+    * cycle after 6 ns. A run that may be the last settles for 10 ns, which
+    * the ring bias needs at ss, and takes 100 steps a cycle for edges within
+    * 1 ps. Two output cycles make one whole cycle of the prescaler.
+    let last = miss le 0.04
+    let settle = last ? 10n : 6n
+    let step = last ? 0.01 / goal : 0.02 / goal
+    let stop = settle + (last ? 7 : 8) / goal
+    tran $&step $&stop $&settle $&step
+
+    * four ring cycles, one of the prescaler's
+    * A failed measure keeps its old value, so it is cleared first. It fails
+    * when the ring runs far below the target, and the swing then tells
+    * that from a ring that does not run.
+    let span = 0
+    meas tran span trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=5 > /dev/null
+    let swing = vecmax(v(ring)) - vecmin(v(ring))
+    let freq_run = span gt 0 ? 4 / span : (swing gt half ? 0.6 * goal : 0)
+    if last and span gt 0 and abs(freq_run / goal - 1) le 0.015
+      wrdata duty_{$target}.txt v(out) v(ring) v(vdd) i(vdivide) i(vbuffer)
+    end
+    set freq = "$&freq_run"
+    destroy $curplot
+    echo "duty search: $target MHz, band $&band, vctrl $&level V, $freq Hz"
+
+    let freq = $freq
+    if freq eq 0
+      echo "Error: the ring does not run in band $&band at vctrl $&level V"
+      quit 1
+    end
+    let miss = abs(freq / goal - 1)
+    if last and miss le 0.015
+      let found = 1
+      let band_found = band
+      let freq_mhz = freq / 1e6
+      echo "$target $&band $&level $&freq_mhz $&runs" >> duty_search.txt
+    end
+    if found eq 0 and runs ge 8
+      echo "Error: no band and vctrl within 1.5% of $target MHz after 8 runs, last $&freq Hz"
+      quit 1
+    end
+
+    * next level by secant, or by the gain so far on a band's first run
+    if found eq 0
+      if level_last gt 0 and abs(level - level_last) gt 0.01
+        let slope = (ln(freq) - ln(freq_last)) / (level - level_last)
+        let gain = slope gt 0.05 ? slope : gain
+        let measured = slope gt 0.05
+      end
+      let level_next = level + ln(goal / freq) / gain
+      let level_last = level
+      let freq_last = freq
+
+      * Out of the window: one band up or down, or two when the level lies
+      * more than a band's step beyond the window, and the level moved back
+      * by that step. We take a band's step as 12%. Just beyond the window on
+      * a guessed gain, the window's edge is tried first, since the low bands
+      * step by up to 25%.
+      let beyond = level_next gt highest ? (level_next - highest) * gain : 0
+      let beyond = level_next lt lowest ? (lowest - level_next) * gain : beyond
+      let edge = level ge highest - 0.001 or level le lowest + 0.001
+      let step_band = measured or edge or beyond gt 0.113
+      let bands = beyond gt 0.113 ? 2 : 1
+      let up = step_band and level_next gt highest and band lt 7
+      let down = step_band and level_next lt lowest and band gt 0
+      if up
+        let bands = (band + bands) gt 7 ? 7 - band : bands
+        let band = band + bands
+        let level_next = level_next - bands * 0.113 / gain
+        let level_last = 0
+        let measured = 0
+        let miss = 1
+      end
+      if down
+        let bands = (band - bands) lt 0 ? band : bands
+        let band = band - bands
+        let level_next = level_next + bands * 0.113 / gain
+        let level_last = 0
+        let measured = 0
+        let miss = 1
+      end
+      let level = level_next gt highest ? highest : level_next
+      let level = level lt lowest ? lowest : level
+    end
+  end
+end
 .endc
 
 .end
