@@ -5,9 +5,12 @@ Vdd vdd 0 {vdd}
 Vpump_meter vdd vdd_pump 0
 Vpfd_meter vdd vdd_pfd 0
 
-* reference and feedback at 50 MHz, edges aligned, through kit buffers
+* reference and feedback at 50 MHz through kit buffers
+* fb is aligned for two cycles, then 2 ns late and 2 ns early, which gives
+* the locked pump's up and down currents alone. The spur run moves its edges.
 Vref ref_src 0 pulse(0 {vdd} 2n 60p 60p 9.94n 20n)
-Vfb fb_src 0 pulse(0 {vdd} 2n 60p 60p 9.94n 20n)
+Vfb fb_src 0 pwl(0 0 2n 0 2.06n {vdd} 12n {vdd} 12.06n 0 22n 0 22.06n {vdd} 32n {vdd} 32.06n 0
++ 44n 0 44.06n {vdd} 54n {vdd} 54.06n 0 60n 0 60.06n {vdd})
 Xref_buffer ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 Xfb_buffer fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 
@@ -22,8 +25,10 @@ Vvhold vhold 0 {vdd/2}
 Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen
 Xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
 Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd_pump 0 charge_pump
-Xfilter vctrl 0 loop_filter
-.ic v(vctrl)={vdd/2} v(xfilter.zero)={vdd/2}
+* the meter gives the net charge into the filter
+Vfilter_meter vctrl vfilter 0
+Xfilter vfilter 0 loop_filter
+.ic v(vctrl)={vdd/2} v(vfilter)={vdd/2} v(xfilter.zero)={vdd/2}
 
 * ring in band 7, the highest gain, on a control source and a bias of its own
 Vring_ctrl ring_ctrl 0 0
@@ -112,8 +117,17 @@ let failed = 0
 * Each measure is preset, because a failed one keeps whatever was there.
 let ring_span_low = 0
 let ring_span_high = 0
-let up_width = 0
-let dn_width = 0
+let net_charge = 0
+let residual_charge = 0
+let up_rise = 0
+let up_fall = 0
+let dn_rise = 0
+let dn_fall = 0
+let lock_up_current = 0
+let lock_dn_current = 0
+
+* net charge, up and down currents, overlap and lock offset of the locked pump
+let lock = vector(5)
 let pump_current = 0
 let pfd_current = 0
 
@@ -157,22 +171,75 @@ while point < 3
   let point = point + 1
 end
 
-* lock with the ring stopped, the last two reference cycles kept
+* locked pump's charge, overlap and currents, with the ring stopped
 * The ripple is about 50 uV on a 0.9 V node, under the default tolerance of
-* 0.9 mV, so this run alone tightens it; with the ring stopped its steps are
+* 0.9 mV, so the lock runs tighten it; with the ring stopped their steps are
 * long between the reference edges. The first reference cycle builds most of
-* vctrl's offset across the filter's resistor.
+* vctrl's offset across the filter's resistor, so the charge is taken over the
+* second. Each current is averaged once its switch has settled and before the
+* other side's edge.
 alter Vup_select dc = $&vsupply
 alter Vdn_select dc = 0
 let level = window[2]
 alter Vctrl_dc dc = $&level
 option reltol=1e-5
+tran 10p 63n 0 500p
+meas tran net_charge integ i(Vfilter_meter) from=20n to=40n > /dev/null
+meas tran up_rise when v(up)=$&half rise=1 td=20n > /dev/null
+meas tran up_fall when v(up)=$&half fall=1 td=20n > /dev/null
+meas tran dn_rise when v(dn)=$&half rise=1 td=20n > /dev/null
+meas tran dn_fall when v(dn)=$&half fall=1 td=20n > /dev/null
+meas tran lock_up_current avg i(Vfilter_meter) from=43.5n to=44.4n > /dev/null
+meas tran lock_dn_current avg i(Vfilter_meter) from=61.5n to=62.4n > /dev/null
+let iup[2] = i(Vctrl_dc)[0]
+let lock[0] = net_charge
+let lock[1] = lock_up_current
+let lock[2] = -lock_dn_current
+
+let overlap = up_fall - up_rise
+if dn_fall < up_fall
+  let overlap = dn_fall - up_rise
+end
+if dn_rise > up_rise
+  let overlap = overlap - (dn_rise - up_rise)
+end
+let lock[3] = overlap
+if up_rise <= 20e-9 or dn_rise <= 20e-9 or overlap <= 0 or overlap >= 2e-9
+  echo "Error: no overlapping up and dn pulses in the second reference cycle"
+  let failed = 1
+end
+if lock[1] <= 0 or lock[2] <= 0
+  echo "Error: no up or down current from the locked pump"
+  let failed = 1
+end
+
+* spur run at the lock offset, where the net charge a cycle is zero
+* fb leads by the net charge of aligned edges over the down current.
+if failed = 0
+  let lock[4] = lock[0] / lock[2]
+end
+if abs(lock[4]) > 1e-9
+  echo "Error: lock offset beyond 1 ns"
+  let failed = 1
+  let lock[4] = 0
+end
+let edge = 2e-9 - lock[4]
+let edge_top = edge + 60e-12
+let edge_end = edge + 10e-9
+let edge_low = edge + 10.06e-9
+let edge2 = edge + 20e-9
+let edge2_top = edge_top + 20e-9
+let edge2_end = edge_end + 20e-9
+let edge2_low = edge_low + 20e-9
+let edge3 = edge + 40e-9
+let edge3_top = edge_top + 40e-9
+let edge3_end = edge_end + 40e-9
+let edge3_low = edge_low + 40e-9
+alter @Vfb[pwl] = [ 0 0 $&edge 0 $&edge_top $&vsupply $&edge_end $&vsupply $&edge_low 0 $&edge2 0 $&edge2_top $&vsupply $&edge2_end $&vsupply $&edge2_low 0 $&edge3 0 $&edge3_top $&vsupply $&edge3_end $&vsupply $&edge3_low 0 ]
 tran 10p 60n 20n 500p
-meas tran up_width trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1 > /dev/null
-meas tran dn_width trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1 > /dev/null
+meas tran residual_charge integ i(Vfilter_meter) from=40n to=60n > /dev/null
 meas tran pump_current avg i(Vpump_meter) from=20n to=60n > /dev/null
 meas tran pfd_current avg i(Vpfd_meter) from=20n to=60n > /dev/null
-let iup[2] = i(Vctrl_dc)[0]
 let ring_span_low = $ring_span_low
 let ring_span_high = $ring_span_high
 
@@ -192,10 +259,6 @@ echo "idn_mid_ua = $&idn_mid_ua"
 echo "idn_high_ua = $&idn_high_ua"
 echo "mismatch_pct = $&mismatch_pct"
 
-if up_width <= 0 or dn_width <= 0
-  echo "Error: no up or dn pulse in the lock window"
-  let failed = 1
-end
 if ring_span_low <= 0 or ring_span_high <= 0
   echo "Error: the ring did not run four cycles in a measuring window"
   let failed = 1
@@ -206,16 +269,26 @@ if pump_current <= 0 or pfd_current <= 0
 end
 
 if failed = 0
-  let overlap_ps = 1e12 * up_width
-  if dn_width < up_width
-    let overlap_ps = 1e12 * dn_width
-  end
+  let overlap_ps = 1e12 * lock[3]
+  let lock_iup_ua = 1e6 * lock[1]
+  let lock_idn_ua = 1e6 * lock[2]
+  let lock_mismatch = (lock[1] - lock[2]) / ((lock[1] + lock[2]) / 2)
+  let lock_mismatch_pct = 100 * lock_mismatch
+  let offset_ps = lock_mismatch * overlap_ps
+  let lock_offset_ps = 1e12 * lock[4]
+  let residual_ps = 1e12 * residual_charge / lock[2]
   let pump_power_mw = 1e3 * vsupply * pump_current
   let pfd_power_mw = 1e3 * vsupply * pfd_current
   let ring_low_mhz = 4 / ring_span_low / 1e6
   let ring_high_mhz = 4 / ring_span_high / 1e6
   let kvco_hz_per_v = (4 / ring_span_high - 4 / ring_span_low) / 0.1
   echo "overlap_ps = $&overlap_ps"
+  echo "lock_iup_ua = $&lock_iup_ua"
+  echo "lock_idn_ua = $&lock_idn_ua"
+  echo "lock_mismatch_pct = $&lock_mismatch_pct"
+  echo "offset_ps = $&offset_ps"
+  echo "lock_offset_ps = $&lock_offset_ps"
+  echo "residual_ps = $&residual_ps"
   echo "pump_power_mw = $&pump_power_mw"
   echo "pfd_power_mw = $&pfd_power_mw"
   echo "ring_low_mhz = $&ring_low_mhz"

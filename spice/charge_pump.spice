@@ -5,19 +5,22 @@
 * reference, high-swing cascode
 * two units, long L on the mirror for matching
 XM1 ibias vcn ref_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XM2 ref_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+XM2 ref_s ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 
 * sink, 7 units of 5 uA
 * Ratioed devices repeat one unit with m=, because a multi-finger device of the
 * same total width runs 2% off a single finger. mult= scales the kit's mismatch
 * to the same count of units.
-XM3 sink_s ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=7 m=7
+XM3 sink_s ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=7 m=7
 XM4 ndn vcn sink_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=7 m=7
 
 * source, 7 units of 5 uA
 * lvt so that vbp sits high enough for the amplifier's NMOS half. The units are
 * large because the lvt PMOS has three times the NMOS's threshold mismatch.
-XM5 src_s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=7 m=7
+* Source and sink units have four times the area of the first loop's at the
+* same W/L: the one replica unit sets all seven, so its own mismatch reaches
+* the output almost in full.
+XM5 src_s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=7 m=7
 XM6 nup vcp src_s vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=7 m=7
 
 * steering switches, equal sizes so that up and dn see the same load
@@ -26,32 +29,32 @@ XM8 dummy dnb ndn vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.01
 XM9 pout upb nup vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM10 dummy up nup vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* replica, one unit with its switches always on
-XM11 rep_ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* replica, one unit of each row, drawn at the row's centre, switches always on
+XM11 rep_ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM12 rep_up vcp rep_ps vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * switches at 1/7 the steering width, for the same drop per unit
 XM13 rep vss rep_up vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM14 rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM15 rep_dn vcn rep_ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM16 rep_ns ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM16 rep_ns ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sets the replica amplifier's bandwidth
 XC1 rep vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * vbp from a diode stack, trimmed by the amplifier
 * three units: two through the source-unit diode, one through the trim
-XM17 vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
-XM18 bias_ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 mult=2 m=2
+XM17 vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
+XM18 bias_ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=2 m=2
 XM19 vbp vcp bias_ps vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2
 
 * cascode gates
 * one unit each into weak diodes, for high-swing cascode gates
-XM20 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM20 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM21 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM22 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM22 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM23 vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * trim current into vbp
-XM24 trim ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM24 trim ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM25 trim trim vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM26 vbp trim vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -61,14 +64,14 @@ XM27 amp_a rep amp_tn vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 p
 XM28 vbp vctrl amp_tn vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM29 amp_a amp_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM30 vbp amp_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM31 amp_tn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM31 amp_tn ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica amplifier, PMOS half into the trim diode
 * PMOS pair twice as wide, for its lower mobility
 XM32 amp_b vctrl amp_tp vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM33 trim rep amp_tp vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM34 amp_b amp_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM35 trim amp_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM36 amp_tp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM36 amp_tp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * dummy buffer
 * sized as the replica amplifier, both halves
@@ -76,12 +79,12 @@ XM37 buf_a vctrl buf_tn vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16
 XM38 dummy dummy buf_tn vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM39 buf_a buf_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM40 dummy buf_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM41 buf_tn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM41 buf_tn ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM42 buf_b vctrl buf_tp vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM43 dummy dummy buf_tp vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM44 buf_b buf_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM45 dummy buf_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM46 buf_tp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM46 buf_tp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * carries the dummy through the pump's pulses, which the buffer is too slow to follow
 XC2 dummy vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 

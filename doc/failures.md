@@ -56,6 +56,14 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **lvt PMOS mismatch three times the NMOS's.** With W = 6, L = 1 units the worst mismatch over the window was about 6% rms. Fix: W = 12, L = 2 PMOS and W = 4, L = 2 NMOS units, now about 3% rms.
 
+**Replica one unit of seven.** One 5 uA replica unit set the currents of a seven-unit array, so the replica's own mismatch reached the output almost in full, and the pump's copy showed 1.9% sigma of up and down mismatch over the window in 10 samples at tt. Fix: every source and sink unit, the replica's too, has four times the area at the same W/L (PMOS W = 24, L = 4, NMOS W = 8, L = 4), and the replica stays one unit of the row. Now 0.92% sigma over the window and 1.06% sigma for the locked pump at mid-window.
+
+**Nominal offset at ss is not the pump's.** Review finding 13 put a nominal -36 ps at ss on the pump. With the edges aligned at the PFD's inputs, the PFD, pump and filter alone gave a net charge of -0.03 fC a cycle at ss and -0.11 fC at tt before any change here, which is under 1 ps and 3.1 ps of offset. The pump bench now finds the lock offset from that charge and reads -3.1, +1.2 and -3.3 ps at tt, ss and ff. The -14 to -41 ps of the whole transistor run therefore come from what that run adds (ring, divider, supply, and a record that had not settled). We have not traced them further.
+
+**Reset straight from the NAND.** Driving the flip-flops' resets from the NAND without the two delay inverters cut the overlap from 403 to 350 ps at tt and from 580 to 521 ps at ss. In 3 of 10 mismatch samples at tt the reset pulse then ended before one flip-flop had cleared, its output stayed high and the PFD held dn on for good. Fix: the two inverters stay (doc/attempts/pump_overlap_1.md). The rest of the overlap is the kit flip-flop's reset-to-Q.
+
+**Lock offset under mismatch comes from the PFD.** Over 10 samples at tt the locked pump's lock offset has a sigma of 21.6 ps (-45 to +23 ps), while its current mismatch times the overlap has 4.4 ps. The rest, about 0.7 fC a cycle in sigma, is most likely a difference between the up and down pulses from mismatch in the PFD's flip-flops and output stages, which we have not yet shown with a run. Not fixed yet.
+
 ## Closed loop
 
 **Ring bias still settling when the reference started.** In the first transistor loop the ring ran at 878 MHz 5 ns after start and 927 MHz at 15 ns, while its band bias settled, and the reference arrived at 19.6 ns. The loop saw a frequency step on top of the phase step, undershot by 272 ps and still read 45.7 ps at the end. Fix: the bench holds the loop open through the pump's hold input with vctrl at the preset for 80 ns, then releases it just before the step. The ring's later version, with half-width starving devices, settles its band bias with a time constant of about 6 ns.
