@@ -20,16 +20,19 @@ Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen
 Vring_meter ibias_ring ring_bias 0
 Vcp_meter ibias_cp cp_bias 0
 
-* band 4, where band search starts; the logic writes the inverted bits
+* band 0; the logic writes the inverted bits
+* Band search starts in band 4; the slower band 0 cuts the run by a third and
+* gave the same settling times at tt.
 Xb0 vdd 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
 Xb1 vdd 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
-Xb2 0 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+Xb2 vdd 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
 
-* pump in hold, steering into its dummy, vctrl on vhold at mid-window
-* A source that rises with the supply stands in for vhold's generator, which
-* is not built yet.
-Vvhold vhold 0 pwl(0 0 {ramp} {vdd / 2})
+* pump in hold, steering into its dummy, vctrl held at mid-window
 Xhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
+Xlevel0 0 0 0 vdd vdd level0 sky130_fd_sc_hd__inv_1
+Xlevel1 vdd 0 0 vdd vdd level1 sky130_fd_sc_hd__inv_1
+Xgen pd hold level0 level1 vctrl vhold vdd 0 vhold_gen
+Cw_vhold vhold 0 4f
 Xup vdd 0 0 vdd vdd up sky130_fd_sc_hd__inv_1
 Xupb 0 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1
 Xdn vdd 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1
@@ -37,12 +40,13 @@ Xdnb 0 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1
 Xpump up upb dn dnb hold vhold cp_bias vctrl vdd 0 charge_pump
 Xfilter vctrl 0 loop_filter
 
-* ring with its loads: prescaler on vddp, counter clock, divide2
+* ring with its loads: prescaler on vddp, counter clock, divide2's clock input
 Xring vctrl band0 band1 band2 ring_bias ring vdd 0 ring_vco
 Xcomp iref_comp vddp vdd 0 compensator
 Xmc vdd 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
 Xpre ring mc pout vddp vdd 0 prescaler45
 Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
+* divide2 and its buffer as their clock input's capacitance, which halves the run
 Cdivide ring 0 10f
 
 .save v(vdd) v(pd) v(vddp) v(vctrl) v(ring) i(Vring_meter) i(Vcp_meter)
@@ -52,11 +56,13 @@ Cdivide ring 0 10f
 set wr_singlescale
 set wr_vecnames
 
-* every node and source starts at 0 V; the record ends 0.9 us after the release
+* every node and source starts at 0 V; the record ends 1.3 us after the release
+* The held vctrl is the slowest: the generator charges the filter's 40 pF through
+* its 13 kOhm, so it needs the longer record.
 * No frequency is measured, so the step is left to the error control up to
 * 100 ps. A 50 ps limit and 1.2 us after the release took twice the CPU time
 * and moved no settling time by more than 4 ns.
-tran 20p 2.0u 0 100p uic
+tran 20p 2.4u 0 100p uic
 let ring_a = i(Vring_meter)
 let pump_a = i(Vcp_meter)
 wrdata startup.txt v(vdd) v(pd) v(vddp) v(vctrl) v(ring) ring_a pump_a

@@ -130,10 +130,15 @@ Where that test does not exist yet the row says pending and gives its key in
        middle (scratch run of ring_vco and bias_gen at both temperatures,
        schematic).
      - critical
-     - Not fixed yet. The band current needs a temperature slope that holds
-       the frequency at fixed band and vctrl, with wider bands if needed.
-     - Pending: a row that calibrates at each temperature extreme and must
-       stay in the window at the other (``ring_temperature``).
+     - About half of each unit current is a copy of the constant-gm
+       reference, which rises about 70% from -40 to 125 C and makes up for
+       the stages' falling frequency per unit of current. At mid-window a band
+       now moves by -8.8 to +2.8% over the range at tt.
+     - Row ``ring_temperature_margin`` of the ring_temperature bench: the band
+       picked as the logic does at one end, for N = 12 and 19, keeps its
+       target inside the window at the other, by 328, 258 and 30 mV at tt, ss
+       and ff (schematic). Note that ngspice drops the xhigh_po resistor's
+       temperature coefficient (``doc/failures.md``).
    * - 13
      - No block makes vhold, yet band search holds vctrl on it at three
        levels, and the running pump pushes up to 35 uA into whatever drives it.
@@ -141,8 +146,12 @@ Where that test does not exist yet the row says pending and gives its key in
      - A transistor vhold generator with three selected levels, settling
        within 8 reference cycles, with the pump steered to its dummy during
        hold.
-     - Pending (``vhold_generator``). The pump's hold path is in place and
-       brings vctrl to within 9.5 mV of vhold in 100 ns (scratch run, tt).
+     - Block vhold_gen senses vctrl through the pump's hold switch. Rows
+       ``vhold_bottom``, ``vhold_middle``, ``vhold_top`` and
+       ``vhold_settling`` of the vhold bench, with the pump running into its
+       dummy: levels within 24 mV of 0.45 V and vdd - 0.45 V and 0.25 mV of
+       vdd/2, settled in 4.5, 6.2 and 3.2 reference cycles at tt, ss and ff.
+       The model takes the fitted levels and settling.
    * - 14
      - The sequencer waits a fixed 0.5 us for the bias, which no bench
        measures from discharged nodes, least of all at slow and cold.
@@ -150,8 +159,11 @@ Where that test does not exist yet the row says pending and gives its key in
      - A transistor bench that ramps the supply and releases pd from
        discharged nodes, at every corner and at ss and -40 C, and a
        sequencer wait set above what it measures.
-     - Pending (``startup_bench``). Scratch runs of bias_gen settle its
-       outputs to 2% within 171 to 242 ns of pd's release at tt, ss and ff.
+     - Rows ``startup_settle`` (tt, ss, ff) and ``startup_settle_ss_cold`` of
+       the startup bench: supply ramped in 1 us, every node at 0 V, pd
+       released after the ramp. The held vctrl is the slowest output, about
+       0.66 us at ss. The bias wait resets to 50 cycles (1 us), and the model
+       takes the measured time.
    * - 15
      - A divider benched with a fixed modulus never switches mc at the speed
        that acquisition reaches, about 1.1 GHz, where a late mc miscounts.
@@ -169,9 +181,10 @@ Where that test does not exist yet the row says pending and gives its key in
        low end.
      - major
      - Row ``bandwidth_typical_low`` bounds the smallest over N and bands.
-       Holding Icp x kappa over the bands is the next issue's.
-     - Row ``bandwidth_typical_low`` of the model bench at tt: 1.577 MHz
-       against 1.5 (N = 18, band 5), met on today's bands.
+       The code units come from a second V-to-I with twice the fine share,
+       which holds kappa within 0.275 to 0.360 per volt at tt.
+     - Rows ``bandwidth_typical_low`` and ``bandwidth_typical`` of the model
+       bench at tt: 1.757 and 2.317 MHz (signoff sim, schematic).
    * - 17
      - Lock judged while the phase still moves: at ss the judged cycles
        drifted about 1 ps a cycle.
@@ -184,22 +197,34 @@ Where that test does not exist yet the row says pending and gives its key in
      - Pump mismatch times the PFD overlap gives 13 to 21 ps of offset sigma,
        and no bench prints it.
      - major
-     - Larger units with the replica inside the array, a shorter overlap and
-       the pump bench printing the offset under mismatch.
-     - Pending (``pump_offset``).
+     - Source and sink units of four times the area, the replica one unit of
+       each row. The overlap stays 0.40 ns at tt and 0.58 ns at ss, since a
+       reset without its delay left a flip-flop set in 3 of 10 samples
+       (``doc/attempts/pump_overlap_1.md``). The nominal offset at ss was
+       not the pump's: the PFD, pump and filter alone give 1.2 ps.
+     - Row ``pump_offset`` (mismatch times overlap, 10 samples, three sigma
+       within -12.4 to 13.8 ps) and ``pump_lock_offset`` at every corner, met.
+       Row ``pump_lock_offset_mismatch``, the locked pump's own offset under
+       mismatch, is unmet at 21.6 ps of sigma and stands in
+       ``signoff/pending``.
    * - 19
      - No layout margin at the top of the ring's range: band 7 reaches only
        8.9% above 950 MHz at ss with 3 fF wire estimates.
      - major
-     - Wire estimates from a floorplan of the ring and 15% margin at ss.
-     - Pending (``ring_margin``).
+     - Wire estimates from a floorplan of the ring (18 to 21 fF on the stage
+       nodes, reasons in the netlist) and 15% margin at ss.
+     - Row ``ring_high_margin`` of the ring bench at ss: 1164 MHz against
+       1092.5 (schematic).
    * - 20
      - The duty bench drives divide2 harder than the ring does, and only at
        950 MHz.
      - major
      - Drive divide2 from ring_vco with the prescaler's load at 600 and
        950 MHz.
-     - Pending (``duty_real_ring``).
+     - Rows ``duty_cycle``, ``duty_cycle_mismatch`` and ``duty_cycle_tight``
+       of the duty bench, which finds a band and vctrl for each frequency at
+       the run's corner and in each sample and judges the worse: 50.06,
+       49.94 and 49.81% at tt, ss and ff (signoff sim, schematic).
    * - 21
      - CI took 58 minutes on 8 cores, twice its aim.
      - major
@@ -211,4 +236,4 @@ Where that test does not exist yet the row says pending and gives its key in
      - Ring DAC units multiplied with m but not mult get one unit's mismatch.
      - minor
      - mult equal to m.
-     - Pending (``ring_dac_mult``).
+     - Every repeated kit device in the IP carries mult equal to m.

@@ -1,4 +1,4 @@
-"""Start-up bench: settling of the ring's current, vddp and the pump's bias after pd's release."""
+"""Start-up bench: settling of the ring's current, vddp, the pump's bias and the held vctrl after pd's release."""
 
 import os
 import sys
@@ -9,13 +9,13 @@ import numpy as np
 from measure.wave import WaveformError, crossings, read_wrdata
 
 WAVEFORM = "startup.txt"
-COLUMNS = ("v(vdd)", "v(pd)", "v(vddp)", "ring_a", "pump_a")
+COLUMNS = ("v(vdd)", "v(pd)", "v(vddp)", "v(vctrl)", "ring_a", "pump_a")
 TOLERANCE = 0.02
 # a supply that ends below this is a broken record, not a slow corner
 MIN_SUPPLY = 1.0
 # Outputs that end below these never started. A bias core left in its zero-current
 # state still passes a few nA, which would otherwise read as a current settling.
-FLOORS = {"ring": 1e-6, "vddp": 0.5, "pump": 1e-6}
+FLOORS = {"ring": 1e-6, "vddp": 0.5, "pump": 1e-6, "vctrl": 0.3}
 
 
 class AnalysisError(ValueError):
@@ -87,13 +87,13 @@ def analyse(columns):
     start = release_time(time, columns["v(vdd)"], columns["v(pd)"])
 
     figures = {}
-    for name, column in (("ring", "ring_a"), ("vddp", "v(vddp)"), ("pump", "pump_a")):
+    for name, column in (("ring", "ring_a"), ("vddp", "v(vddp)"), ("pump", "pump_a"), ("vctrl", "v(vctrl)")):
         try:
             figures[name], figures[f"{name}_final"] = settling_time(time, columns[column], start, FLOORS[name])
         except AnalysisError as error:
             raise AnalysisError(f"{name}: {error}") from None
     figures["ring_vddp"] = max(figures["ring"], figures["vddp"])
-    figures["latest"] = max(figures["ring_vddp"], figures["pump"])
+    figures["latest"] = max(figures["ring_vddp"], figures["pump"], figures["vctrl"])
     figures["release"] = start
     return figures
 
@@ -116,6 +116,8 @@ def main():
     print(f"vddp_settle_ns = {figures['vddp'] * 1e9:.1f}")
     print(f"ring_vddp_settle_ns = {figures['ring_vddp'] * 1e9:.1f}")
     print(f"pump_settle_ns = {figures['pump'] * 1e9:.1f}")
+    print(f"vctrl_v = {figures['vctrl_final']:.4f}")
+    print(f"vctrl_settle_ns = {figures['vctrl'] * 1e9:.1f}")
     print(f"settle_ns = {figures['latest'] * 1e9:.1f}")
     return 0
 

@@ -61,9 +61,9 @@ module apb_regs (
       start_calibration <= 1'b0;
       manual            <= 1'b0;
       irq_enable        <= 1'b0;
-      // 0.8 us, 2.5 times the worst start-up measured on the schematic (0.32 us
-      // at ss and -40 C), for mismatch and the extracted bias nodes
-      bias_wait         <= 8'd40;
+      // 1 us, half as long again as the slowest start-up on the schematic: the
+      // held vctrl charging the filter from 0 V, about 0.66 us at ss
+      bias_wait         <= 8'd50;
       divide            <= 5'd19;
       manual_band       <= 3'd4;
       lock_lost         <= 1'b0;

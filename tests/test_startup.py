@@ -16,7 +16,7 @@ STOP = 2.3e-6
 STEP = 0.5e-9
 
 
-def record(ring_tau=50e-9, vddp_tau=30e-9, pump_tau=80e-9, pd_released=True, ring_final=20e-6):
+def record(ring_tau=50e-9, vddp_tau=30e-9, pump_tau=80e-9, vctrl_tau=40e-9, pd_released=True, ring_final=20e-6):
     """A start-up record: supply ramp, pd released, each output an exponential from the release."""
     time = np.arange(0, STOP, STEP)
     vdd = np.clip(time / RAMP, 0, 1) * VDD
@@ -30,6 +30,7 @@ def record(ring_tau=50e-9, vddp_tau=30e-9, pump_tau=80e-9, pd_released=True, rin
         "v(vddp)": 1.35 - 0.25 * np.exp(-after / vddp_tau),
         "ring_a": ring_final * (1 - np.exp(-after / ring_tau)),
         "pump_a": 10e-6 * (1 - np.exp(-after / pump_tau)),
+        "v(vctrl)": 0.9 - 0.6 * np.exp(-after / vctrl_tau),
     }
 
 
@@ -42,6 +43,7 @@ def test_known_settling_times():
     assert figures["pump"] == pytest.approx(80e-9 * math.log(50) + STEP / 2, rel=0.002)
     assert figures["ring_final"] == pytest.approx(20e-6, rel=1e-6)
     assert figures["vddp_final"] == pytest.approx(1.35, rel=1e-6)
+    assert figures["vctrl"] == pytest.approx(40e-9 * math.log(0.6 / 0.9 / 0.02) + STEP / 2, rel=0.002)
 
 
 def test_later_and_latest_in_both_orders():
@@ -54,6 +56,8 @@ def test_later_and_latest_in_both_orders():
     pump_late = analyse(record(ring_tau=30e-9, vddp_tau=20e-9, pump_tau=100e-9))
     assert pump_late["ring_vddp"] == pump_late["ring"]
     assert pump_late["latest"] == pump_late["pump"]
+    vctrl_late = analyse(record(ring_tau=30e-9, vddp_tau=20e-9, pump_tau=40e-9, vctrl_tau=100e-9))
+    assert vctrl_late["latest"] == vctrl_late["vctrl"]
 
 
 def test_pd_low_from_the_start_counts_from_the_supply():
@@ -109,6 +113,13 @@ def test_a_supply_that_never_rises_fails():
         analyse(columns)
 
 
+def test_a_held_vctrl_that_never_rises_fails():
+    columns = record()
+    columns["v(vctrl)"] = np.full_like(columns["time"], 0.05)
+    with pytest.raises(AnalysisError, match="vctrl: .*never started"):
+        analyse(columns)
+
+
 def test_a_missing_column_fails():
     columns = record()
     del columns["v(vddp)"]
@@ -123,7 +134,7 @@ def test_a_garbled_record_fails():
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     columns = record()
-    names = ["time", "v(vdd)", "v(pd)", "v(vddp)", "ring_a", "pump_a"]
+    names = ["time", "v(vdd)", "v(pd)", "v(vddp)", "v(vctrl)", "ring_a", "pump_a"]
     data = np.column_stack([columns[name] for name in names])
     np.savetxt(tmp_path / startup.WAVEFORM, data, header=" ".join(names), comments="")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

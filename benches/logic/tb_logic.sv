@@ -62,7 +62,7 @@ module tb_logic;
   localparam logic [31:0] START     = 32'h2;
   localparam logic [31:0] MANUAL    = 32'h4;
   localparam logic [31:0] IRQ_ON    = 32'h8;
-  localparam logic [7:0]  BIAS_WAIT_RESET = 8'd40;
+  localparam logic [7:0]  BIAS_WAIT_RESET = 8'd50;
   localparam logic [31:0] BIAS_RESET = 32'(BIAS_WAIT_RESET) << 8;
   localparam logic [31:0] BIAS_LONG = 32'd255 << 8;
 
