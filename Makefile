@@ -83,7 +83,7 @@ model-params: kit model
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_BENCHES ?= ring ring_temperature prescaler divider duty pump lock_window startup
+CROSSING_BENCHES ?= ring ring_temperature prescaler divider duty pump lock_window vhold startup
 .PHONY: crossings
 crossings: kit model
 	$(PYTHON) crossings/run.py $(CROSSING_BENCHES)

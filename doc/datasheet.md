@@ -2,13 +2,19 @@
 
 ## Design
 
-The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600 to 950 MHz, and divides the ring by two into the ADC's 300 to 475 MHz sampling clock. A tri-state PFD of two kit flip-flops drives a current-steering charge pump of 35 uA each way into a second-order passive filter (13 kOhm with 40 pF, and 2 pF in shunt). The ring is three current-starved inverters whose current is the sum of an offset and a vctrl-driven fine part, scaled by a 3-bit band DAC, so that the oscillator's gain is a roughly fixed share of its frequency and the loop bandwidth does not follow N.
+The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600 to 950 MHz, and divides the ring by two into the ADC's 300 to 475 MHz sampling clock. A tri-state PFD of two kit flip-flops drives a current-steering charge pump of 35 uA each way into a second-order passive filter (13 kOhm with 40 pF, and 2 pF in shunt). The ring is three current-starved inverters. Its band current is five base units plus one code unit for each step of the 3-bit band code, and each unit is the sum of an offset and a vctrl-driven fine part, so that the oscillator's gain is a roughly fixed share of its frequency and the loop bandwidth does not follow N. The code units have about twice the fine share of the base units, because the stages give less frequency for each added unit in the upper bands. This holds Kvco/f within 0.275 to 0.360 per volt over the bands at tt.
+
+A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose about 30% of frequency for each microampere from -40 to 125 C, so about half of each unit is a copy of bias_gen's constant-gm current, which rises about 70% over that span. At fixed band and mid-window the ring then moves by -8.8 to +2.8% over the range at tt, and a band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other (ring_temperature bench). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
 divide2 is a TSPC toggle whose output stage launches both edges from the ring edge through the same number of devices, and clock_buffer is three tapered inverters into 300 fF.
 
 The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each counting fb over 32 reference cycles, then the bracketing neighbour, keeping the band whose count is nearer 32. An end band that still counts the wrong way is counted again with vctrl at the window's edge, and if it is still out the search fails and STATUS says so. It then releases hold and watches lock.
+
+During hold, vhold_gen sets vctrl to the level that the logic selects. An amplifier senses vctrl itself, on the far side of the pump's hold switch, so the switch's drop does not show in the level. Switched resistors around the amplifier's input put vctrl at a quarter, a half or three quarters of vdd (0.45, 0.9 and 1.35 V at 1.8 V). The edges therefore move 22.5 mV with a 5% supply change, under 1% of ring frequency, against the 3% that one count in 32 resolves. Outside hold the amplifier follows the middle level on vhold at 70 uW, which keeps the pump's off hold switches reverse biased and avoids a step when hold rises.
+
+After pd falls the bias, the ring's current, vddp, the pump's bias and the held vctrl settle within 0.66 us of pd's release from discharged nodes at every corner (startup bench). The slowest is vctrl, which vhold_gen drives onto the filter's 40 pF through its 13 kOhm. The bias wait resets to 50 reference cycles, 1 us.
 
 Lock is judged on phase as well as on count. lock_window, a transistor block of kit cells, samples up a fixed delay after each reference edge and dn the same delay after each fb edge; a pulse still high then sets late or early. The delay puts the threshold near 1 ns of phase error (826 to 1179 ps over the corners). A 32-cycle window is good when it counts exactly 32 fb edges and neither flag shows in any of its cycles, and four good windows in a row declare lock. Once locked, a window off by two counts, or with a flag in four of its cycles, drops lock, raises irq if enabled and starts the search again. A loop held 0.5% off slips a full reference period every 200 cycles, so its phase passes the 1 ns threshold within about 10 cycles of any window, and it never reads locked.
 
@@ -19,8 +25,8 @@ Lock is judged on phase as well as on count. lock_window, a transistor block of 
 | ref | in | 50 MHz reference |
 | out | out | sampling clock, 300 to 475 MHz, into 300 fF |
 | pd | in | power-down, high turns every bias current off |
-| hold | in | high ties vctrl to vhold and steers the pump to its dummy node (band search) |
-| vhold | in | voltage that vctrl takes during hold |
+| hold | in | high holds vctrl at the selected level and steers the pump to its dummy node (band search) |
+| hold_level0, hold_level1 | in | level during hold: 0 bottom (vdd/4), 1 middle (vdd/2), 2 or 3 top (3 vdd/4) |
 | band2..band0 | in | ring current band, band2 the MSB |
 | p2..p0 | in | P of N = 4P + S, 3 or 4 |
 | s1..s0 | in | S of N = 4P + S, 0 to 3 |
@@ -47,7 +53,7 @@ The logic's ports, `rtl/pll_ctrl.sv`:
 | | | 1 start | 0 | write 1 to search again; reads 0 |
 | | | 2 manual | 0 | skip the search and use BAND's manual band |
 | | | 3 irq_enable | 0 | |
-| | | 15:8 bias_wait | 50 | reference cycles from pd low to the search, 1 us. Generous: bias settles in 0.18 to 0.23 us with the supply up (model bench fit); the start-up bench from discharged nodes is not built |
+| | | 15:8 bias_wait | 50 | reference cycles from pd low to the search, 1 us; the start-up from discharged nodes takes at most 0.66 us (startup bench) |
 | 0x04 | DIVIDE | 4:0 N | 19 | 12 to 19; any other value is refused with PSLVERR and N is kept |
 | 0x08 | BAND | 2:0 manual band | 4 | |
 | | | 10:8 calibrated band | 0 | read only |
@@ -65,9 +71,10 @@ An unmapped address answers with PSLVERR.
 | Block | Devices | Function |
 |---|---|---|
 | pfd | 36 MOSFETs and 5 kit cells | tri-state PFD, reset through a NAND and two inverters; NAND-latch output pairs for the steering switches |
-| charge_pump | 84 MOSFETs, 2 MIM | cascoded 5 uA units, 7 each way; replica-bias amplifier; rail-to-rail buffer on the dummy node; lvt hold switches |
+| charge_pump | 84 MOSFETs, 2 MIM | cascoded 5 uA units of four times the minimum-mismatch area, 7 each way and the replica; replica-bias amplifier; rail-to-rail buffer on the dummy node; lvt hold switches |
 | loop_filter | 1 xhigh_po, 42 MIM units | R 13 kOhm, C1 40 pF, C2 2 pF |
-| ring_vco | 39 MOSFETs, 2 xhigh_po | three lvt starved inverters, offset plus binary band DAC (4 + code units), level restorer |
+| ring_vco | 48 MOSFETs, 4 xhigh_po | three lvt starved inverters; base and code units from two V-to-I stages, half of each unit from the constant-gm current; band DAC of 5 base units and 1.25-unit code steps; level restorer; stage-node wire loads from a floorplan |
+| vhold_gen | 32 MOSFETs, 15 xhigh_po, 2 MIM, 4 kit cells | amplifier sensing vctrl through the pump's hold switch; levels from a resistor divider; follower on vhold outside hold |
 | prescaler45 | 43 MOSFETs | E-TSPC 4/5 on vddp, level shifter to vdd; mc sampled at the third clock edge after out rises |
 | compensator | 10 MOSFETs, 1 xhigh_po, 2 MIM | threshold replicas, error amplifier, PMOS pass device, 4.5 pF on vddp |
 | swallow_counter | 10 kit cells | 2-bit down counter, registered mc |
@@ -126,13 +133,14 @@ The real-number model in `model/` has one SystemVerilog module a block and close
 | Block | Model | Fitted from |
 |---|---|---|
 | pfd | tri-state, reset after pfd_reset_s with both outputs high | up and dn with the edges together, loaded by the pump |
-| charge_pump | up and down currents interpolated over vctrl; hold pulls vctrl to the level through hold_r_ohm | DC currents at seven vctrl points; hold's resistance |
+| charge_pump | up and down currents interpolated over vctrl | DC currents at seven vctrl points |
+| vhold_gen | during hold vctrl approaches the measured level with one time constant | levels and slowest settling from the vhold bench's deck |
 | loop_filter | R, C1 and C2, integrated exactly between events | AC admittance of the filter, fitted |
 | ring_vco | frequency over band and vctrl, a table of 8 by 7 | transient frequency at each point |
 | divider | counts N = 4P + S, drops edges above divider_fmax_hz | the whole divider swept upward at N = 13 and 19 |
 | divide2 | toggles on each ring edge | |
 | lock_window | samples up and dn lock_window_delay_s after each edge | up's rise to the delayed reference |
-| bias_gen | currents up bias_settle_s after pd falls | ring reference within 2% after pd falls, supply up |
+| bias_gen | currents up bias_settle_s after pd falls | the start-up bench's deck: supply ramped, discharged nodes, the latest of ring current, vddp, pump bias and held vctrl within 2% |
 
 `model/loop.py` holds the loop's equations. It finds every lock point (N = 12 to 19, each band whose window holds N x 50 MHz), takes the ring's gain and the pump's current there, and solves the open loop with the PFD's half-period sampling delay for crossover, phase margin and the closed loop's 3 dB bandwidth.
 
@@ -140,8 +148,4 @@ The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, 
 
 ## Not built yet
 
-The noise budget, the bring-up code, the logic's flow and the layouts are not built, nor the blocks and rows that the next issue adds. The rules below were found in review and stand for when they are.
-
-- A transistor vhold generator gives band search its three levels (window bottom, middle and top) and settles within 8 reference cycles while the pump runs into its dummy node. Until then the model and the loop bench hold vctrl on an ideal source.
-- The sequencer's bias wait is set above the settling that a start-up bench measures from discharged nodes with the supply ramped, at every corner and at ss and -40 C. Scratch runs of bias_gen alone settle within 171 to 242 ns of pd's release at tt, ss and ff, and the model bench's fit 177 to 226 ns with the supply already up.
-- The ring's frequency at fixed band and vctrl falls 22% from -40 C to 125 C at tt (scratch run, band 4, mid-window), more than the window can absorb, so a band chosen at one temperature extreme does not hold at the other. The band current needs a compensating temperature slope.
+The noise budget, the bring-up code, the logic's flow and the layouts are not built. `signoff/pending` lists them with the rows that are still unmet.
