@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all kit setup test loop ring ring_temperature prescaler divider duty pump startup signoff plots clean
+.PHONY: all kit setup test loop ring ring_temperature prescaler divider duty pump startup vhold signoff plots clean
 
 all: kit
 
@@ -20,7 +20,7 @@ test:
 
 # one bench at one corner while designing
 loop: model
-loop ring ring_temperature prescaler divider duty pump startup: kit
+loop ring ring_temperature prescaler divider duty pump startup vhold: kit
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # The whole loop on transistors for 1.6 us after the step, outside CI: about

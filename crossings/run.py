@@ -10,7 +10,8 @@ from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
 CORNERS = ("ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc", "ss_cold_low_rc")
-ROW = re.compile(r"^row (\S+), (met|missed|measured)\b[^:]*: (.+?) \((.+)\) at (\S+)$")
+ROW = re.compile(r"^row (\S+), (met|missed|measured)\b[^:]*: (.+?) \((.+)\) at (\S+)( temp=\S+)?(;.*)?$")
+UNMEASURED = re.compile(r"^row (\S+), not measured: (.+)$")
 
 DESCRIPTION = {
     "ss_cold": "ss, 1.71 V, -40 C, high R and C",
@@ -26,35 +27,56 @@ class CrossingError(RuntimeError):
 
 
 def parse_rows(text, corner):
-    """Row lines of one signoff sim output as (row, status, figure, limit)."""
+    """Row lines of one signoff sim output as (row, status, figure, limit).
+
+    A row that gave no value comes back with status "not measured" and the
+    reason in place of its limit. A row held at another temperature (at =) keeps
+    it beside its name.
+    """
     rows = []
     for line in text.splitlines():
+        line = line.strip()
         if not line.startswith("row "):
             continue
-        match = ROW.match(line.strip())
+        unmeasured = UNMEASURED.match(line)
+        if unmeasured:
+            rows.append((unmeasured.group(1), "not measured", "", unmeasured.group(2)))
+            continue
+        match = ROW.match(line)
         if not match:
             raise CrossingError(f"unparsed row line: {line!r}")
-        name, status, figure, limit, where = match.groups()
+        name, status, figure, limit, where, temperature, _ = match.groups()
         if where != corner:
             raise CrossingError(f"row {name} judged at {where}, expected {corner}")
+        if temperature:
+            name += f" (at {temperature.split('=')[1]} C)"
         rows.append((name, status, figure, limit))
     return rows
 
 
-def run_one(bench, corner, out_root):
-    out = out_root / f"{bench}-{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (out_root / f"{bench}-{corner}.log").write_text(text)
+def judge(bench, corner, text):
+    """Rows of one run, and what kept any of them from a value."""
     try:
-        rows = parse_rows(result.stdout, corner)
+        rows = parse_rows(text, corner)
     except CrossingError as error:
         return bench, corner, [], f"output not read: {error}"
-    if result.returncode != 0 or not rows:
+    if not rows:
         last = [line for line in text.splitlines() if line.strip()][-3:]
-        return bench, corner, rows, "bench failed: " + " / ".join(last)
-    return bench, corner, rows, ""
+        return bench, corner, [], "no row printed: " + " / ".join(last)
+    unmeasured = [f"{name}: {reason}" for name, status, _, reason in rows if status == "not measured"]
+    measured = [row for row in rows if row[1] != "not measured"]
+    return bench, corner, measured, " / ".join(unmeasured)
+
+
+def run_one(bench, corner, out_root, reuse=False):
+    # signoff sim exits non-zero on a missed row, so the rows decide, not its status
+    log = out_root / f"{bench}-{corner}.log"
+    if not (reuse and log.is_file()):
+        out = out_root / f"{bench}-{corner}"
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+    return judge(bench, corner, log.read_text())
 
 
 def table(results):
@@ -90,13 +112,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--results", default="crossings/results.md")
+    parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run where they exist")
     args = parser.parse_args(argv)
 
     out_root = Path(args.out)
     out_root.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner) for bench in args.benches for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(*job, out_root), jobs))
+        results = list(pool.map(lambda job: run_one(*job, out_root, args.reuse), jobs))
 
     Path(args.results).write_text(table(results))
     missed = sum(status == "missed" for _, _, rows, _ in results for _, status, _, _ in rows)

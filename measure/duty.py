@@ -1,12 +1,12 @@
 """Duty cycle, edge times and supply power of the output clock at both ends of the ring's range."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from measure.table import TableError, read_numbers
 from measure.wave import WaveformError, crossings, read_wrdata
 
 TARGETS_MHZ = (950, 600)
@@ -118,23 +118,13 @@ def analyse(columns):
 def read_search(path):
     """The band and vctrl that the bench found for each target, as {target: row}."""
     path = Path(path)
-    if not path.is_file():
-        raise AnalysisError(f"{path}: no such search table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != SEARCH_COLUMNS:
-        raise AnalysisError(f"{path}: first line is not the header '{' '.join(SEARCH_COLUMNS)}'")
+    try:
+        numbers = read_numbers(path, SEARCH_COLUMNS, "search table")
+    except TableError as error:
+        raise AnalysisError(str(error)) from None
 
     rows = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(SEARCH_COLUMNS):
-            raise AnalysisError(f"{path}:{number}: {len(fields)} columns, header has {len(SEARCH_COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise AnalysisError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise AnalysisError(f"{path}:{number}: a value is not finite")
-        row = dict(zip(SEARCH_COLUMNS, values))
+    for number, row in numbers:
         target = int(row["target_mhz"])
         if target != row["target_mhz"] or target not in TARGETS_MHZ:
             raise AnalysisError(f"{path}:{number}: no target {row['target_mhz']:g} MHz")

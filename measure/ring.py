@@ -1,9 +1,10 @@
 """Ring bench: band range, overlap of adjacent bands and gain at mid-window."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+from measure.table import TableError, read_numbers
 
 TABLE = "ring_table.txt"
 COLUMNS = ("band", "point", "vctrl_v", "freq_mhz", "freq_late_mhz", "swing_v", "power_mw", "vdd_v")
@@ -16,30 +17,11 @@ SETTLED = 0.005
 MIN_SWING = 0.9
 
 
-class TableError(ValueError):
-    pass
-
-
 def read_table(path):
     """Rows of the ring table as {(band, point): {column: value}}."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise TableError(f"{path}: first line is not the header '{' '.join(COLUMNS)}'")
-
     rows = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise TableError(f"{path}:{number}: {len(fields)} columns, header has {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TableError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: a value is not finite")
-        row = dict(zip(COLUMNS, values))
+    for number, row in read_numbers(path, COLUMNS):
         key = (int(row["band"]), int(row["point"]))
         if key[0] != row["band"] or key[1] != row["point"] or key[0] not in BANDS or key[1] not in POINTS:
             raise TableError(f"{path}:{number}: no band {row['band']:g} point {row['point']:g}")

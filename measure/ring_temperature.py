@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+from measure.table import TableError, read_numbers
+
 TABLE = "ring_temperature_table.txt"
 COLUMNS = ("temp_c", "band", "point", "vctrl_v", "freq_mhz", "freq_late_mhz", "vdd_v")
 TEMPERATURES = (-40, 125)
@@ -21,30 +23,11 @@ COUNT_LIMIT = 63
 SETTLED = 0.005
 
 
-class TableError(ValueError):
-    pass
-
-
 def read_table(path):
     """Rows of the table as {(temp_c, band, point): {column: value}}."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise TableError(f"{path}: first line is not the header '{' '.join(COLUMNS)}'")
-
     rows = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise TableError(f"{path}:{number}: {len(fields)} columns, header has {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TableError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: a value is not finite")
-        row = dict(zip(COLUMNS, values))
+    for number, row in read_numbers(path, COLUMNS):
         key = (round(row["temp_c"]), int(row["band"]), int(row["point"]))
         if (key[0] != row["temp_c"] or key[1] != row["band"] or key[2] != row["point"]
                 or key[0] not in TEMPERATURES or key[1] not in BANDS or key[2] not in POINTS):

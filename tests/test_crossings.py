@@ -23,6 +23,32 @@ def test_rows_read():
     ]
 
 
+def test_row_at_its_own_temperature():
+    text = "row startup_settle_ss_cold, met on the schematic: 629.8 ns (at most 1000) at ss_cold temp=-40\n"
+    assert crossings.parse_rows(text, "ss_cold") == [
+        ("startup_settle_ss_cold (at -40 C)", "met", "629.8 ns", "at most 1000")]
+
+
+def test_unmeasured_row_is_a_failure():
+    text = (
+        "row duty_cycle, not measured: 1 of 1 runs gave no value: at ss_low_rc, ngspice: Error: no band\n"
+        "row duty_cycle_tight, met on the schematic: 50.1 % (at least 49.25, at most 50.75) at ss_low_rc\n"
+    )
+    bench, corner, rows, error = crossings.judge("duty", "ss_low_rc", text)
+    assert rows == [("duty_cycle_tight", "met", "50.1 %", "at least 49.25, at most 50.75")]
+    assert error.startswith("duty_cycle: 1 of 1 runs gave no value")
+
+
+def test_missed_row_is_no_failure():
+    text = "row swallow, missed on the schematic: 5 (at most 0) at ss_cold_low_rc\n"
+    assert crossings.judge("divider", "ss_cold_low_rc", text) == (
+        "divider", "ss_cold_low_rc", [("swallow", "missed", "5", "at most 0")], "")
+
+
+def test_no_rows_is_a_failure():
+    assert crossings.judge("ring", "ss_cold", "Traceback\nError\n")[3].startswith("no row printed")
+
+
 def test_garbled_row_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.parse_rows("row ring_low missed 702 MHz\n", "ss_cold")

@@ -314,7 +314,7 @@ def test_edge_delay_refuses_an_inverted_copy():
         fit.edge_delay(time, ref, inverted, 0.9, [2e-9, 22e-9])
 
 
-def start_up_record(ring_tau, vddp_tau, pump_tau):
+def start_up_record(ring_tau, vddp_tau, pump_tau, vctrl_tau=40e-9):
     # supply ramped over 1 us, pd released at 1.1 us, each output an exponential from there
     time = np.arange(0, 2.3e-6, 0.5e-9)
     vdd = np.clip(time / 1e-6, 0, 1) * 1.8
@@ -326,11 +326,13 @@ def start_up_record(ring_tau, vddp_tau, pump_tau):
         "v(vddp)": 1.35 - 0.25 * np.exp(-after / vddp_tau),
         "ring_a": 20e-6 * (1 - np.exp(-after / ring_tau)),
         "pump_a": 10e-6 * (1 - np.exp(-after / pump_tau)),
+        "v(vctrl)": 0.9 * (1 - np.exp(-after / vctrl_tau)),
     }
 
 
 def test_bias_settle_takes_the_latest_output():
-    for taus, latest in (((50e-9, 30e-9, 80e-9), 80e-9), ((80e-9, 30e-9, 50e-9), 80e-9)):
+    for taus, latest in (((50e-9, 30e-9, 80e-9), 80e-9), ((80e-9, 30e-9, 50e-9), 80e-9),
+                         ((50e-9, 30e-9, 40e-9, 80e-9), 80e-9)):
         settled, ring = fit.bias_settle(start_up_record(*taus))
         assert settled == pytest.approx(latest * math.log(50), rel=0.01)
         assert ring == pytest.approx(20e-6, rel=1e-6)

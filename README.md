@@ -49,7 +49,7 @@ Figures are from the schematics (no block is drawn yet), printed by the benches 
 | Output duty cycle (%) | 48.5 to 51.5 | 50.11 | 50.07 | 49.82 | duty bench |
 | Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.83 to 50.36 | 49.68 to 50.44 | 49.63 to 50.00 | duty bench |
 
-The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
+The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
 
 The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full CORNER=tt,ss,ff`, outside CI):
 
@@ -64,9 +64,9 @@ The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full COR
 | Transistor run (min) | 16.5 | 15.6 | 19.3 |
 | Whole bench, fit and preset included (min) | 20.0 | 18.8 | 23.4 |
 
-The three corners ran at once on the 8-core machine beside other runs. At tt and ss the error still moves by more than 2 ps over the judged cycles after 1.6 us, so `measure/lock.py` refuses those two records as not settled (review finding 12) and the bench stopped there; the figures above for them come from the same records, read without the drift check by the same functions. The bench now prints the step error before it exits with that error. The whole run's static offset, -14 to -41 ps, is far larger than the settling run's, and its first cycles after the step differ from the model by up to 15% of the step, while the settling run agrees with the model within 2.3%: the model holds the PFD, pump and filter as the transistors have them, and what differs is the ring, the divider and the supply, which we have not yet traced; the pump offset work of the next issue (`pump_offset`) takes it up.
+The three corners ran at once on the 8-core machine beside other runs. At tt and ss the error still moves by more than 2 ps over the judged cycles after 1.6 us, so `measure/lock.py` refuses those two records as not settled (review finding 12) and the bench stopped there; the figures above for them come from the same records, read without the drift check by the same functions. The bench now prints the step error before it exits with that error. The whole run's static offset, -14 to -41 ps, is far larger than the settling run's, and its first cycles after the step differ from the model by up to 15% of the step, while the settling run agrees with the model within 2.3%: the model holds the PFD, pump and filter as the transistors have them, and what differs is the ring, the divider and the supply. The pump is not the cause: with the edges aligned at the PFD's inputs, the PFD, pump and filter alone leave under 0.11 fC a cycle, about 3 ps of offset (pump bench). These figures come from the loop before the ring's temperature slope and vhold_gen, and the whole run has not been repeated since.
 
-The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `bandwidth_typical` (model bench at tt); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`.
+The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `bandwidth_typical` (model bench at tt); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_settle` (startup bench at every corner).
 
 ## Running it
 
@@ -86,7 +86,8 @@ python3 -m pytest -q tests
 
 | Target | What it does |
 |---|---|
-| `make loop` (or `model`, `ring`, `prescaler`, `divider`, `duty`, `pump`, `lock_window`) | one bench at `CORNER=tt`, `ss` or `ff` |
+| `make loop` (or `model`, `ring`, `ring_temperature`, `prescaler`, `divider`, `duty`, `pump`, `startup`, `vhold`, `lock_window`) | one bench at `CORNER=tt`, `ss` or `ff` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into `crossings/results.md` |
 | `make loop-full CORNER=tt,ss,ff` | the whole loop on transistors for 1.6 us after the step, outside CI |
 | `make logic` | the logic bench around the model at the committed parameter sets |
 | `make rtl` | Verilator lint of the logic and a Yosys synthesis that must hold no latch |

@@ -138,6 +138,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **No operating point at ff, 125 C and 1.71 V.** ngspice stopped on an overflow in the xhigh_po model, the false high-voltage solution met in bias_gen. Fix: a PMOS junction clamp to vdd on every node that only resistors and gates reach.
 
+**Start-up bench held vctrl on an ideal source.** The first start-up bench ramped a source on vhold with the supply, so it timed only the bias, the ring's current, vddp and the pump's bias (at most 0.32 us at ss and -40 C), and the bias wait was cut to 40 cycles. With vhold_gen in the bench, the held vctrl is the slowest output: the generator charges the filter's 40 pF through its 13 kOhm from 0 V and settles within 2% 0.54 to 0.66 us after pd's release. Fix: vctrl joins the start-up measurement, and the bias wait went back to 50 cycles (1 us).
+
 ## Benches and CI time
 
 **A divider limit counted from clock edges.** The model's divider sweep counted the clock edges between two feedback edges. At N = 18 at tt the feedback edge fell on a clock edge, so the count read 19, 18, 17 at 1.1 GHz and the limit came out at 1.05 GHz instead of 2.08. Fix: each feedback period is measured in time against the segment's clock period.
