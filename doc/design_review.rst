@@ -43,7 +43,8 @@ Where that test does not exist yet the row says pending and gives its key in
        error (tt, N = 12, count 33 keeps band 0).
      - critical
      - The bracketing neighbour is counted after the three steps, and the band
-       whose count is nearer 32 is kept.
+       whose count is nearer 32 is kept. On a tie the lower band is counted
+       again at the window's top and kept only if it reaches 32.
      - Logic bench cases ``band3_count31``, ``band3_count33`` and
        ``band1_count33`` at tt; row ``logic_bench``. The planted fault
        ``logic_wrong_neighbour`` keeps the farther band and must fail that row.

@@ -78,6 +78,20 @@ def settling_time(time, value, start, floor=0.0, tolerance=TOLERANCE):
     return float(crossing - start), final
 
 
+def stuck_outputs(columns):
+    """Outputs whose final value lies at or below their floor: they never started."""
+    columns = {name.lower(): values for name, values in columns.items()}
+    stuck = []
+    for name, column in (("ring", "ring_a"), ("vddp", "v(vddp)"), ("pump", "pump_a"), ("vctrl", "v(vctrl)")):
+        if column not in columns:
+            raise AnalysisError(f"no column {column}")
+        values = np.asarray(columns[column], dtype=float)
+        final = float(np.mean(values[-max(1, len(values) // 10):]))
+        if not final > FLOORS[name]:
+            stuck.append(name)
+    return stuck
+
+
 def analyse(columns):
     columns = {name.lower(): values for name, values in columns.items()}
     missing = [name for name in ("time",) + COLUMNS if name not in columns]
@@ -103,8 +117,16 @@ def main():
     if not folder:
         print("measure.startup: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+    # A start-up that never happens prints its count of stuck outputs and no
+    # settling time, so the settling rows fail for want of a value.
     try:
-        figures = analyse(read_wrdata(Path(folder) / WAVEFORM))
+        columns = read_wrdata(Path(folder) / WAVEFORM)
+        stuck = stuck_outputs(columns)
+        print(f"stuck_outputs = {len(stuck)}")
+        if stuck:
+            print(f"measure.startup: never started: {', '.join(stuck)}", file=sys.stderr)
+            return 0
+        figures = analyse(columns)
     except (WaveformError, AnalysisError) as error:
         print(f"measure.startup: {error}", file=sys.stderr)
         return 1

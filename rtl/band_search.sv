@@ -20,7 +20,7 @@ module band_search #(
   localparam logic [1:0] LEVEL_TOP    = 2'd2;
 
   typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, CHOOSE, FINISHED} phase_t;
-  typedef enum logic [2:0] {STEP_FIRST, STEP_SECOND, STEP_THIRD, STEP_NEIGHBOUR, STEP_EDGE} step_t;
+  typedef enum logic [2:0] {STEP_FIRST, STEP_SECOND, STEP_THIRD, STEP_NEIGHBOUR, STEP_EDGE, STEP_TIE} step_t;
 
   phase_t     phase;
   step_t      step;
@@ -62,9 +62,17 @@ module band_search #(
   logic [5:0] other_distance;
   logic [2:0] kept_band;
   logic [5:0] kept_count;
+  logic       tie;
+  logic [2:0] upper_band;
+  logic [2:0] tie_band;
 
   assign last_distance  = (last_count > TARGET)  ? last_count - TARGET  : TARGET - last_count;
   assign other_distance = (other_count > TARGET) ? other_count - TARGET : TARGET - other_count;
+
+  // Equally near counts leave the target between the two bands' reach, so the
+  // slower band is counted again at the window's top and kept only if it gets there.
+  assign tie        = last_distance == other_distance && last_band != other_band;
+  assign upper_band = (last_band > other_band) ? last_band : other_band;
 
   always_comb begin
     if (last_distance < other_distance
@@ -94,6 +102,7 @@ module band_search #(
       last_count    <= '0;
       other_band    <= '0;
       other_count   <= '0;
+      tie_band      <= '0;
     end else begin
       count_start <= 1'b0;
       done        <= 1'b0;
@@ -167,6 +176,13 @@ module band_search #(
                   phase       <= CHOOSE;
                 end
 
+                STEP_TIE: begin
+                  if (count < TARGET) band <= tie_band;
+                  hold_level <= LEVEL_MIDDLE;
+                  done       <= 1'b1;
+                  phase      <= FINISHED;
+                end
+
                 default: begin
                   failed     <= (band == 3'd0) ? count > TARGET : count < TARGET;
                   hold_level <= LEVEL_MIDDLE;
@@ -179,7 +195,12 @@ module band_search #(
           CHOOSE: begin
             band          <= kept_band;
             settle_cycles <= '0;
-            if (kept_band == 3'd0 && kept_count > TARGET) begin
+            if (tie) begin
+              tie_band   <= upper_band;
+              hold_level <= LEVEL_TOP;
+              step       <= STEP_TIE;
+              phase      <= SETTLING;
+            end else if (kept_band == 3'd0 && kept_count > TARGET) begin
               hold_level <= LEVEL_BOTTOM;
               step       <= STEP_EDGE;
               phase      <= SETTLING;

@@ -120,6 +120,26 @@ def test_a_held_vctrl_that_never_rises_fails():
         analyse(columns)
 
 
+def test_stuck_outputs_counted():
+    assert startup.stuck_outputs(record()) == []
+    assert startup.stuck_outputs(record(ring_final=2e-9)) == ["ring"]
+    columns = record(ring_final=0.0)
+    columns["v(vddp)"] = np.zeros_like(columns["time"])
+    assert startup.stuck_outputs(columns) == ["ring", "vddp"]
+
+
+def test_main_counts_a_start_up_that_never_happens(tmp_path, monkeypatch, capsys):
+    columns = record(ring_final=2e-9)
+    names = ["time", "v(vdd)", "v(pd)", "v(vddp)", "v(vctrl)", "ring_a", "pump_a"]
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(tmp_path / startup.WAVEFORM, data, header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 0
+    printed = capsys.readouterr().out
+    assert "stuck_outputs = 1" in printed
+    assert "settle_ns" not in printed
+
+
 def test_a_missing_column_fails():
     columns = record()
     del columns["v(vddp)"]

@@ -254,6 +254,8 @@ module tb_logic;
     int trial = 0;
     int counted[8] = '{default: -1};
     int last_band, last_count, kept, kept_count, neighbour, neighbour_count, edge_count;
+    int lower, upper;
+    bit tied = 0;
     bit expect_failed = 0;
     string path = "";
     string problem = "";
@@ -301,13 +303,30 @@ module tb_logic;
               kept = neighbour;
               kept_count = neighbour_count;
             end
+            tied = distance(neighbour_count) == distance(last_count);
           end
         end
       end
     end
 
+    // a tie: the slower band counted again at the window's top
+    if (problem == "" && tied) begin
+      lower = neighbour < last_band ? neighbour : last_band;
+      upper = neighbour < last_band ? last_band : neighbour;
+      if (k >= step_band.size())
+        problem = $sformatf("bands %0d and %0d tied but band %0d was not counted again at the top", lower, upper, lower);
+      else if (step_band[k] != lower || step_level[k] != 2)
+        problem = $sformatf("tie step counted band %0d level %0d, expected band %0d level 2",
+                            step_band[k], step_level[k], lower);
+      else begin
+        kept = step_count[k] < TARGET ? upper : lower;
+        path = {path, $sformatf("%0d@top:%0d ", lower, step_count[k])};
+        k++;
+      end
+    end
+
     // end band at the window's edge
-    if (problem == "" && ((kept == 0 && kept_count > TARGET) || (kept == 7 && kept_count < TARGET))) begin
+    if (problem == "" && !tied && ((kept == 0 && kept_count > TARGET) || (kept == 7 && kept_count < TARGET))) begin
       if (k >= step_band.size())
         problem = $sformatf("band %0d counted %0d but was not counted again at the edge", kept, kept_count);
       else if (step_band[k] != kept || step_level[k] != (kept == 0 ? 0 : 2))

@@ -66,7 +66,7 @@ The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full COR
 
 The three corners ran at once on the 8-core machine beside other runs. At tt and ss the error still moves by more than 2 ps over the judged cycles after 1.6 us, so `measure/lock.py` refuses those two records as not settled (review finding 12) and the bench stopped there; the figures above for them come from the same records, read without the drift check by the same functions. The bench now prints the step error before it exits with that error. The whole run's static offset, -14 to -41 ps, is far larger than the settling run's, and its first cycles after the step differ from the model by up to 15% of the step, while the settling run agrees with the model within 2.3%: the model holds the PFD, pump and filter as the transistors have them, and what differs is the ring, the divider and the supply. The pump is not the cause: with the edges aligned at the PFD's inputs, the PFD, pump and filter alone leave under 0.11 fC a cycle, about 3 ps of offset (pump bench). These figures come from the loop before the ring's temperature slope and vhold_gen, and the whole run has not been repeated since.
 
-The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `bandwidth_typical` (model bench at tt); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_settle` (startup bench at every corner).
+The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `bandwidth_typical` (model bench at tt); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner).
 
 ## Running it
 

@@ -10,7 +10,7 @@ The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of i
 
 divide2 is a TSPC toggle whose output stage launches both edges from the ring edge through the same number of devices, and clock_buffer is three tapered inverters into 300 fF.
 
-The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each counting fb over 32 reference cycles, then the bracketing neighbour, keeping the band whose count is nearer 32. An end band that still counts the wrong way is counted again with vctrl at the window's edge, and if it is still out the search fails and STATUS says so. It then releases hold and watches lock.
+The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each counting fb over 32 reference cycles, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top, and kept only if it reaches 32. An end band that still counts the wrong way is counted again with vctrl at the window's edge, and if it is still out the search fails and STATUS says so. It then releases hold and watches lock.
 
 During hold, vhold_gen sets vctrl to the level that the logic selects. An amplifier senses vctrl itself, on the far side of the pump's hold switch, so the switch's drop does not show in the level. Switched resistors around the amplifier's input put vctrl at a quarter, a half or three quarters of vdd (0.45, 0.9 and 1.35 V at 1.8 V). The edges therefore move 22.5 mV with a 5% supply change, under 1% of ring frequency, against the 3% that one count in 32 resolves. Outside hold the amplifier follows the middle level on vhold at 70 uW, which keeps the pump's off hold switches reverse biased and avoids a step when hold rises.
 
@@ -83,7 +83,7 @@ An unmapped address answers with PSLVERR.
 | clock_buffer | 6 MOSFETs | three tapered inverters |
 | bias_gen | 27 MOSFETs, 2 xhigh_po | 1:4 beta multiplier with start-up and pd; Icp reference as a gate-source voltage over xhigh_po |
 | lock_window | 10 kit cells | four clock-delay buffers on ref and on fb, and a flip-flop that samples up (late) or dn (early) |
-| pll_ctrl | 687 kit cells, 6923 um2 of cell area (Yosys mapped to the tt Liberty, before placement) | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
+| pll_ctrl | 687 kit cells, 6923 um2 of cell area (Yosys mapped to the tt Liberty, before placement, measured before the tie rule of band search) | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
 
 Every MOSFET carries junction areas and every net an estimated wire capacitance. The kit cells are simulated from netlists extracted from the kit's layouts by `kit/extract.sh`, which carry the same.
 

@@ -116,6 +116,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Rounding by int'(x + 0.5).** The count's target in the testbench rounded differently from the RTL's integer arithmetic at exact halves. Fix: $rtoi on a value with its half added, as the RTL does.
 
+**A tie kept a band that could not reach.** With the ring's new bands the ss parameter set put 650 MHz (N = 13) between band 0, which counted 29 at mid-window and reaches only 642 MHz at the window's top, and band 1, which counted 35. Equal distances kept the lower band, and the loop locked at 1.31 V, outside the window. Fix: on a tie the lower band is counted again at the window's top and kept only if it reaches 32, else the upper band is kept.
+
 ## Model
 
 **PFD reset swapped.** Verilator evaluated an intra-assignment delay (`up = #d 0`) with the value at the end of the delay, so the model's PFD reset the wrong output. Fix: a delay statement and then a blocking assignment.
