@@ -17,37 +17,43 @@ The control logic in `rtl/` (`pll_ctrl`, clocked by the reference) powers the an
 
 ## Results
 
-Figures are from the schematics (no block is drawn yet), printed by the benches in `benches/` in one whole `signoff run` at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Its verdict is SIGNOFF OPEN: the rows that fail are those of the parts not built yet, listed in `signoff/pending`.
+Figures are from the schematics (no block is drawn yet), printed by the benches in `benches/` in one whole `signoff run` of `.ci/run` at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Its verdict is SIGNOFF OPEN: the rows that fail are those of the parts not built yet, listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.07 | 2.83 | 2.66 | loop bench, settling run: PFD, pump and filter on transistors, ring and divider behavioural |
-| Drift of that error over the last 8 cycles (ps) | at most 2, or the figure fails | 0.00 | 0.55 | -0.04 | loop bench, settling run |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.28 | 1.72 | 1.54 | loop bench, model and settling run |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 3.91 | 1.58 | 2.66 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.68 | 2.76 | 1.78 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
-| Correction in ten cycles after a 0.3 ns step (ps, positive: towards lock) | | 273.6 | 170.8 | 246.0 | loop bench, whole loop on transistors |
-| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 5.77 | 5.26 | 6.72 | loop bench, whole loop on transistors |
-| Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.1 | 58.8 | model bench |
-| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.93 | 2.66 | model bench |
-| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.58 | 1.16 | 1.84 | model bench |
-| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.18 | 6.84 | 6.40 | model bench |
-| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 83.2 | 93.2 | 106.4 | model bench |
+| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.04 | | | loop bench, whole loop on transistors |
+| Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.2 | 58.8 | model bench |
+| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.56 | 3.11 | model bench |
+| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.76 | | | model bench |
+| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model bench |
+| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 85.4 | 73.1 | 82.9 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Lock window thresholds, late and early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | lock_window bench |
 | Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
-| Lowest frequency, band 0 (MHz) | at most 600 | 384 | 356 | 407 | ring bench |
-| Highest frequency, band 7 (MHz) | at least 950 | 1298 | 1035 | 1582 | ring bench |
-| Worst overlap of adjacent bands (%) | at least 10 | 37.1 | 26.8 | 44.1 | ring bench |
+| Lowest frequency, band 0 (MHz) | at most 600 | 497 | 522 | 472 | ring bench |
+| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1479 | 1164 | 1798 | ring bench |
+| Worst overlap of adjacent bands (%) | at least 10 | 35.5 | 12.1 | 49.6 | ring bench |
+| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0 | 328 | 258 | 29.9 | ring_temperature bench |
+| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 632, and 630 at -40 C | 542 | startup bench |
+| Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
+| Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | vhold bench |
+| Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | vhold bench |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
 | Prescaler's highest correct input frequency (MHz) | at least 1050 | 2100 | 1900 | 2200 | prescaler bench |
 | Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 63.1 | 66.4 | 62.0 | prescaler bench |
-| vddp (V) | ordered ss > tt > ff | 1.344 | 1.367 | 1.311 | prescaler bench |
-| Reference spur at the output (dBc) | at most -35 | -84.0 | -85.0 | -82.3 | pump bench |
-| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -67.3 | | | pump bench |
-| Pump up and down mismatch over the window (%) | 1.5 in the plan | 0.070 | 0.052 | 0.084 | pump bench |
-| Output duty cycle (%) | 48.5 to 51.5 | 50.11 | 50.07 | 49.82 | duty bench |
-| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.83 to 50.36 | 49.68 to 50.44 | 49.63 to 50.00 | duty bench |
+| Reference spur at the pump's lock offset (dBc) | at most -35 | -82.5 | -86.8 | -81.1 | pump bench |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -78.3 | | | pump bench |
+| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way | -12.5 to 13.8 | | | pump bench |
+| Lock offset from the locked pump's net charge (ps) | 15 either way | -3.11 | 1.23 | -3.28 | pump bench |
+| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -81.0 to 48.2 | | | pump bench |
+| Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 50.06 | 49.94 | 49.81 | duty bench |
+| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.77 to 50.33 | 49.58 to 50.32 | 49.64 to 49.98 | duty bench |
+
+The duty bench drives divide2 from the ring itself, biased and loaded as in the loop (prescaler on vddp with the counters' clock buffers, divide2, clock_buffer into 300 fF and the top level's wire estimates). It finds a band and vctrl for 950 and 600 MHz at each corner and in each mismatch sample, within 1.5%, and judges the duty cycle farther from 50%. The pump bench finds the lead of fb at which the locked pump's net charge a cycle is zero and takes the spur there.
 
 The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
 
@@ -98,23 +104,28 @@ python3 -m pytest -q tests
 
 ## Run times
 
-One `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, took 23.6 minutes and 110 CPU minutes in all (user and system time of the whole job), with verdict SIGNOFF OPEN and both faults caught. Each simulation runs on one thread, so a run's minutes are its CPU minutes. By bench, in that run:
+One `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, took 30.7 minutes and 165 CPU minutes in all (user and system time of the whole job), with verdict SIGNOFF OPEN and the three faults caught. That is over CI's aim of 30 minutes and 150 CPU minutes, and stands in `signoff/pending` (`ci_time`). On a 2-core machine the same CPU minutes need at least 83 minutes, inside CI's two-hour limit. Each simulation runs on one thread, so a run's minutes are its CPU minutes. By bench, from `signoff sim` runs of each bench on the same netlists (user time):
 
 | Bench | tt | ss | ff | Total (CPU min) |
 |---|---|---|---|---|
-| loop | 9.5 | 8.7 | 10.5 | 28.8 |
-| model | 7.1 | 6.1 | 7.6 | 20.8 |
-| divider | 5.3 | 4.5 | 5.3 | 15.2 |
-| pump (tt with its 10 mismatch samples) | 7.4 | 0.6 | 1.0 | 9.0 |
-| lock_window | 3.0 | 2.9 | 2.7 | 8.5 |
-| ring | 2.5 | 2.5 | 2.8 | 7.8 |
-| duty (30 mismatch samples a corner) | 2.2 | 2.1 | 2.1 | 6.4 |
+| loop | 9.6 | 8.7 | 10.5 | 28.8 |
+| model (with the start-up and vhold decks) | 7.7 | 6.5 | 8.3 | 22.5 |
+| duty (a search and 30 mismatch samples a corner) | 5.3 | 6.0 | 7.4 | 18.7 |
+| divider | 5.3 | 4.5 | 5.3 | 15.1 |
+| ring | 3.1 | 3.4 | 3.3 | 9.8 |
+| ring_temperature | 3.2 | 3.2 | 3.4 | 9.8 |
+| lock_window | 3.0 | 2.9 | 2.7 | 8.6 |
+| pump (tt with its 10 mismatch samples) | 7.0 | 0.6 | 0.8 | 8.4 |
+| startup (ss also at -40 C) | 1.9 | 3.8 | 1.9 | 7.6 |
 | prescaler | 1.2 | 1.0 | 1.1 | 3.3 |
+| vhold | 0.6 | 0.6 | 1.0 | 2.2 |
 | logic (no corner) | 1.2 | | | 1.2 |
-| faults: filter_resistor (model at tt), logic_wrong_neighbour | 7.8 | | | 7.8 |
+| faults: filter_resistor (model at tt), logic_wrong_neighbour, startup_injector (startup at every corner) | about 12 | | | about 12 |
 | tests (`python3 -m pytest -q tests`, the model's Verilator builds included) | | | | about 2 |
 
-The signoff part took 16 minutes for the rows and 6.6 for the faults, whose model run is the longest single item. On a 2-core machine the same 110 CPU minutes need at least 55 minutes, inside CI's two-hour limit. The whole transistor loop of `make loop-full` is not in CI; its times are in the table above.
+The loop figures at ss and ff and the lock_window and divider figures come from the run before this ring and vhold_gen. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
+
+`make crossings` runs nine block benches at five crossings outside CI, about 100 CPU minutes.
 
 ## Notes
 

@@ -93,38 +93,41 @@ All figures are from schematics (no block is drawn yet), at the corners of the l
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.07 | 2.83 | 2.66 | loop bench, settling run |
-| Model against the settling run, worst of 100 cycles (% of peak) | at most 20 | 2.28 | 1.72 | 1.54 | loop bench |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 3.91 | 1.58 | 2.66 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.68 | 2.76 | 1.78 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
-| Correction in ten cycles after a 0.3 ns step (ps) | towards lock | 273.6 | 170.8 | 246.0 | loop bench, whole loop on transistors |
-| Power in lock, whole IP, 475 MHz into 300 fF (mW) | at most 20 at tt | 5.77 | 5.26 | 6.72 | loop bench, whole loop on transistors |
-| Band and vctrl preset for 950 MHz | | 4, 1.015 V | 7, 0.816 V | 3, 1.031 V | loop bench |
-| Ring gain at the preset (MHz/V) | | 298 | 208 | 363 | loop bench |
-| Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.1 | 58.8 | model bench |
-| Closed-loop bandwidth, largest and smallest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32, 1.58 | 1.93, 1.16 | 2.66, 1.84 | model bench |
-| Cold start, band search included, worst over N (us) | at most 10 | 6.18 | 6.84 | 6.40 | model bench |
-| Divider's highest correct frequency (MHz) | | 1999 | 1851 | 2159 | model bench, swept in 8% steps |
-| Prescaler headroom over the highest ring frequency reached (%) | at least 10 | 83.2 | 93.2 | 106.4 | model bench |
+| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.04 | | | loop bench, whole loop on transistors |
+| Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.2 | 58.8 | model bench |
+| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.56 | 3.11 | model bench |
+| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.76 | | | model bench |
+| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model bench |
+| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 85.4 | 73.1 | 82.9 | model bench |
+| Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
+| Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Lock window thresholds, late and early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | lock_window bench |
-| Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 384 | 356 | 407 | ring bench |
-| Highest frequency, band 7 at the window top (MHz) | at least 950 | 1298 | 1035 | 1582 | ring bench |
-| Worst overlap of adjacent bands (%) | at least 10 | 37.1 | 26.8 | 44.1 | ring bench |
-| Kvco/f at mid-window, lowest to highest band (1/V) | | 0.25 to 0.41 | 0.20 to 0.38 | 0.29 to 0.42 | ring bench |
-| Ring power, band 7 at the window top (mW) | | 5.40 | 4.05 | 7.40 | ring bench |
+| Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
+| Lowest frequency, band 0 (MHz) | at most 600 | 497 | 522 | 472 | ring bench |
+| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1479 | 1164 | 1798 | ring bench |
+| Worst overlap of adjacent bands (%) | at least 10 | 35.5 | 12.1 | 49.6 | ring bench |
+| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0 | 328 | 258 | 29.9 | ring_temperature bench |
+| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 632, and 630 at -40 C | 542 | startup bench |
+| Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
+| Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | vhold bench |
+| Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | vhold bench |
+| Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
 | Prescaler's highest correct input frequency (MHz) | at least 1050 | 2100 | 1900 | 2200 | prescaler bench |
 | Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 63.1 | 66.4 | 62.0 | prescaler bench |
-| vddp (V) | ordered ss > tt > ff | 1.344 | 1.367 | 1.311 | prescaler bench |
-| Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
-| Reference spur at the output (dBc) | at most -35 | -84.0 | -85.0 | -82.3 | pump bench |
-| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -67.3 | | | pump bench |
-| Pump up and down mismatch over the window (%) | 1.5 in the plan | 0.07 | 0.05 | 0.08 | pump bench |
-| Output duty cycle (%) | 48.5 to 51.5 | 50.11 | 50.07 | 49.82 | duty bench |
-| Duty cycle, mean and 3 sigma, 30 mismatch samples (%) | 48.5 to 51.5 | 49.83 to 50.36 | 49.68 to 50.44 | 49.63 to 50.00 | duty bench |
-| Output rise and fall, 10 to 90% into 300 fF (ps) | | 84, 76 | 103, 100 | 69, 57 | duty bench |
+| Reference spur at the pump's lock offset (dBc) | at most -35 | -82.5 | -86.8 | -81.1 | pump bench |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -78.3 | | | pump bench |
+| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way | -12.5 to 13.8 | | | pump bench |
+| Lock offset from the locked pump's net charge (ps) | 15 either way | -3.11 | 1.23 | -3.28 | pump bench |
+| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -81.0 to 48.2 | | | pump bench |
+| Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 50.06 | 49.94 | 49.81 | duty bench |
+| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.77 to 50.33 | 49.58 to 50.32 | 49.64 to 49.98 | duty bench |
 
-All figures are from the schematics, at the corners of the limits, printed by the benches of `signoff/pll.toml` at each corner. The loop bench runs the step in two parts: a settling run with the PFD, pump, filter and bias on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step. The model's step response follows the settling run's within 2.3% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI, is in the README with its times; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
+The figures come from one whole `signoff run` of `.ci/run` on the schematics. The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step. The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI before this ring and vhold_gen, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
-A few figures come from scratch runs of single blocks made while designing, and are marked so where they appear. At the crossings of the ranges, ss at -40 C with low resistors puts band 0's bottom at 702 MHz, over the 600 MHz limit, because the ring's offset current goes as 1/R. ss at -40 C and 1.71 V and ff at 125 C and 1.71 V hold the ring rows, and the prescaler (1700 and 2100 MHz), the duty cycle (50.12% and 50.13%) and the pump (mismatch at most 0.31%) hold theirs there. The lock window's thresholds at ss and -40 C are 1285 and 1215 ps, and at ff, 125 C and 1.71 V 974 and 926 ps (scratch runs of its bench). The whole run draws the pump's 10 mismatch samples at tt only; a `signoff sim` of the pump bench with its samples at ss and ff gave a worst spur of -71.1 and -64.4 dBc.
+The crossings of the ranges (`make crossings`, results in `crossings/results.md`) hold every row of the prescaler, pump, lock window and start-up benches. They miss where the resistors are low or the process fast and hot at low supply: band 0 bottoms out at 632 to 724 MHz, bands 0 and 1 overlap by only 3%, and N = 12 then has no band. The divider miscounts at ff, -40 C with high resistors (N = 12 at 1.3 GHz) and at ss, -40 C with low resistors (five N at N x 50 MHz), and the top hold level is 0.57 mV over its row at ss, -40 C and low resistors. `signoff/pending` lists each.
 
 ## Model
 
