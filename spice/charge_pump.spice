@@ -29,7 +29,7 @@ XM8 dummy dnb ndn vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.01
 XM9 pout upb nup vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM10 dummy up nup vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* replica, one unit of each row, drawn at the row's centre, switches always on
+* replica, one unit of each row, for the row's centre once drawn; switches always on
 XM11 rep_ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM12 rep_up vcp rep_ps vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * switches at 1/7 the steering width, for the same drop per unit
