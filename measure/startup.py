@@ -11,6 +11,10 @@ from measure.wave import WaveformError, crossings, read_wrdata
 WAVEFORM = "startup.txt"
 COLUMNS = ("v(vdd)", "v(pd)", "v(vddp)", "v(vctrl)", "ring_a", "pump_a")
 TOLERANCE = 0.02
+# The ring's switching rides on its current and on vddp (0.2 to 0.3% at ss and
+# -40 C), and a time step landing on a peak once read 0.56% and failed the
+# still-moving check. Outputs are averaged over a few ring periods first.
+AVERAGE = 10e-9
 # a supply that ends below this is a broken record, not a slow corner
 MIN_SUPPLY = 1.0
 # Outputs that end below these never started. A bias core left in its zero-current
@@ -46,6 +50,24 @@ def release_time(time, vdd, pd):
         raise AnalysisError("pd is never released")
     falls = crossings(time, pd, supply / 2, "fall")
     return max(up, float(falls[-1])) if len(falls) else up
+
+
+def window_mean(time, value, width=AVERAGE):
+    """Mean of value over a window of width centred on each time point, cut at the record's ends."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if np.any(np.diff(time) <= 0):
+        raise AnalysisError("the record's time does not increase")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+
+    def area_to(edge):
+        # exact for the piecewise-linear record
+        k = np.clip(np.searchsorted(time, edge, side="right") - 1, 0, len(time) - 1)
+        return area[k] + (edge - time[k]) * (value[k] + np.interp(edge, time, value)) / 2
+
+    low = np.maximum(time - width / 2, time[0])
+    high = np.minimum(time + width / 2, time[-1])
+    return (area_to(high) - area_to(low)) / (high - low)
 
 
 def settling_time(time, value, start, floor=0.0, tolerance=TOLERANCE):
@@ -103,7 +125,8 @@ def analyse(columns):
     figures = {}
     for name, column in (("ring", "ring_a"), ("vddp", "v(vddp)"), ("pump", "pump_a"), ("vctrl", "v(vctrl)")):
         try:
-            figures[name], figures[f"{name}_final"] = settling_time(time, columns[column], start, FLOORS[name])
+            mean = window_mean(time, columns[column])
+            figures[name], figures[f"{name}_final"] = settling_time(time, mean, start, FLOORS[name])
         except AnalysisError as error:
             raise AnalysisError(f"{name}: {error}") from None
     figures["ring_vddp"] = max(figures["ring"], figures["vddp"])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import startup
-from measure.startup import AnalysisError, analyse, release_time, settling_time
+from measure.startup import AnalysisError, analyse, release_time, settling_time, window_mean
 from measure.wave import WaveformError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -34,16 +34,26 @@ def record(ring_tau=50e-9, vddp_tau=30e-9, pump_tau=80e-9, vctrl_tau=40e-9, pd_r
     }
 
 
+def window_lag(tau):
+    """Later settling of an exponential read through the centred window: its mean is sinh(x)/x high."""
+    x = startup.AVERAGE / (2 * tau)
+    return tau * math.log(math.sinh(x) / x)
+
+
 def test_known_settling_times():
     figures = analyse(record())
     # pd crosses half the supply half a step before the outputs start
     assert figures["release"] == pytest.approx(RELEASE - STEP / 2, abs=1e-12)
-    assert figures["ring"] == pytest.approx(50e-9 * math.log(50) + STEP / 2, rel=0.002)
-    assert figures["vddp"] == pytest.approx(30e-9 * math.log(0.25 / 1.35 / 0.02) + STEP / 2, rel=0.002)
-    assert figures["pump"] == pytest.approx(80e-9 * math.log(50) + STEP / 2, rel=0.002)
+    assert figures["ring"] == pytest.approx(50e-9 * math.log(50) + window_lag(50e-9) + STEP / 2, rel=0.002)
+    assert figures["vddp"] == pytest.approx(
+        30e-9 * math.log(0.25 / 1.35 / 0.02) + window_lag(30e-9) + STEP / 2, rel=0.002
+    )
+    assert figures["pump"] == pytest.approx(80e-9 * math.log(50) + window_lag(80e-9) + STEP / 2, rel=0.002)
     assert figures["ring_final"] == pytest.approx(20e-6, rel=1e-6)
     assert figures["vddp_final"] == pytest.approx(1.35, rel=1e-6)
-    assert figures["vctrl"] == pytest.approx(40e-9 * math.log(0.6 / 0.9 / 0.02) + STEP / 2, rel=0.002)
+    assert figures["vctrl"] == pytest.approx(
+        40e-9 * math.log(0.6 / 0.9 / 0.02) + window_lag(40e-9) + STEP / 2, rel=0.002
+    )
 
 
 def test_later_and_latest_in_both_orders():
@@ -88,6 +98,38 @@ def test_a_reversed_meter_fails():
 def test_a_value_still_moving_fails():
     with pytest.raises(AnalysisError, match="pump: .*still moving"):
         analyse(record(pump_tau=400e-9))
+
+
+def test_ring_ripple_and_a_sampled_peak_are_averaged_out():
+    clean = analyse(record())
+    columns = record()
+    time = columns["time"]
+    # 2% ripple at 500 MHz, and one sample 0.6% high late in the record
+    columns["ring_a"] = columns["ring_a"] * (1 + 0.02 * np.sin(2 * np.pi * 500e6 * time))
+    columns["ring_a"][np.searchsorted(time, 2.25e-6)] *= 1.006
+    rippled = analyse(columns)
+    assert rippled["ring"] == pytest.approx(clean["ring"], abs=2e-9)
+    assert rippled["ring_final"] == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_window_mean_known_answers():
+    time = np.concatenate((np.arange(0, 50e-9, 0.1e-9), np.arange(50e-9, 100e-9, 0.37e-9)))
+    # a ramp is its own centred mean away from the ends
+    ramp = window_mean(time, time * 1e6)
+    inside = (time > 10e-9) & (time < 90e-9)
+    assert np.allclose(ramp[inside], time[inside] * 1e6, rtol=1e-9)
+    # whole periods of a sine average to zero; a step reads half at its edge
+    sine = window_mean(time, np.sin(2 * np.pi * 200e6 * time))
+    assert np.max(np.abs(sine[inside])) < 0.02
+    step = window_mean(time, np.where(time >= 40e-9, 1.0, 0.0))
+    assert step[np.argmin(np.abs(time - 40e-9))] == pytest.approx(0.5, abs=0.02)
+    assert step[np.argmin(np.abs(time - 46e-9))] == pytest.approx(1.0)
+    assert step[np.argmin(np.abs(time - 34e-9))] == pytest.approx(0.0)
+
+
+def test_window_mean_of_a_record_whose_time_goes_back_fails():
+    with pytest.raises(AnalysisError, match="does not increase"):
+        window_mean(np.array([0.0, 1e-9, 0.5e-9, 2e-9]), np.ones(4))
 
 
 def test_a_value_settled_before_the_release_fails():
