@@ -75,10 +75,12 @@ let band_found = 5
 * The search's state stays in the const plot, since each run's plot is
 * destroyed with every vector made in it. Figures leave a run's plot as
 * shell variables.
-* 600 MHz starts four bands below where 950 MHz was found
+* 950 MHz starts in band 4, 600 MHz five bands below where 950 MHz was found
+* In a whole run, 950 MHz lay in band 4 at tt, 5 at ss and 3 at ff, and
+* 600 MHz in band 0 in 85 of the 93 runs.
 foreach target 950 600
   let goal = $target * 1e6
-  let band = $target gt 800 ? 5 : band_found - 4
+  let band = $target gt 800 ? 4 : band_found - 5
   let band = band lt 0 ? 0 : band
   let level = vsupply / 2
   let level_last = 0

@@ -27,6 +27,10 @@ PUMP_OUTER_MARGIN = 0.2
 RING_FIRST_SETTLE = 20e-9
 RING_SETTLE = 15e-9
 RING_MEASURE = 16e-9
+# Above band 0 the window holds this many periods of the band below's bottom,
+# which lies below the band's own, and no more than RING_MEASURE: two windows
+# of four periods each, less on the faster bands.
+RING_MEASURE_PERIODS = 9
 RING_AGREEMENT = 0.005
 RING_MAX_STEP = 20e-12
 
@@ -34,7 +38,11 @@ RING_MAX_STEP = 20e-12
 # At tt every N from 12 to 19 failed first at the same step (the prescaler's
 # limit, 2.08 GHz correct); N = 13 and 19 cover one and three swallowed cycles.
 DIVIDER_MODULI = (13, 19)
-DIVIDER_START_HZ = 1.0e9
+# The sweep starts at the divider bench's top speed, 10% over the top of the
+# band that band search picks at ff. A divider wrong there already fails that
+# bench, and here ends the fit with an error. Starting at 1 GHz cost a third
+# more CPU time, most of it in the lead-in.
+DIVIDER_START_HZ = 1.3e9
 DIVIDER_RATIO = 1.08
 DIVIDER_CEILING_HZ = 4.0e9
 DIVIDER_PERIODS = 2
@@ -455,15 +463,25 @@ def measure_filter(env, folder):
 
 # ---------------------------------------------------------------- ring table
 
-def ring_schedule(points):
+def ring_schedule(points, measure=RING_MEASURE):
     """Start and end of each vctrl step, the first from the DC solution."""
     steps = []
     start = 0.0
     for index, level in enumerate(points):
         settle = RING_FIRST_SETTLE if index == 0 else RING_SETTLE
-        steps.append((level, start, start + settle + RING_MEASURE, settle))
-        start += settle + RING_MEASURE
+        steps.append((level, start, start + settle + measure, settle))
+        start += settle + measure
     return steps
+
+
+def ring_measure_time(band_below):
+    """Measuring window of a band's steps, from the table of the band below (None for band 0)."""
+    if band_below is None:
+        return RING_MEASURE
+    bottom = min(band_below)
+    if not bottom > 0:
+        raise FitError(f"the band below reads {bottom:g} Hz at its bottom")
+    return min(RING_MEASURE, math.ceil(RING_MEASURE_PERIODS / bottom * 1e10) / 1e10)
 
 
 def ring_deck(env, band, steps, max_step, waves):
@@ -521,7 +539,7 @@ def settled_frequency(edges, start, stop, settle, where=""):
     edges = np.asarray(edges, dtype=float)
     inside = edges[(edges >= start + settle) & (edges <= stop)]
     periods = (len(inside) - 1) // 2
-    if periods >= 8:
+    if periods >= 4:
         periods -= periods % 4
     if periods < 2:
         raise FitError(f"{where}: {max(len(inside) - 1, 0)} ring periods after settling, at least 4 needed")
@@ -533,9 +551,9 @@ def settled_frequency(edges, start, stop, settle, where=""):
     return float(late_hz)
 
 
-def measure_ring_band(env, folder, band, points, max_step):
+def measure_ring_band(env, folder, band, points, max_step, measure=RING_MEASURE):
     vdd = float(env["SIGNOFF_VDD"])
-    steps = ring_schedule(points)
+    steps = ring_schedule(points, measure)
     waves = f"ring_b{band}.txt"
     run_ngspice(ring_deck(env, band, steps, max_step, waves), f"ring_b{band}", folder)
     wave = read_wrdata(Path(folder) / waves, ["v(ring)"])
@@ -560,7 +578,8 @@ def measure_ring(env, folder, log=None):
     table = {}
     max_step = RING_MAX_STEP
     for band in BANDS:
-        table[band] = measure_ring_band(env, folder, band, points, max_step)
+        measure = ring_measure_time(table.get(band - 1))
+        table[band] = measure_ring_band(env, folder, band, points, max_step, measure)
         if log:
             log(f"ring band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
         max_step = min(RING_MAX_STEP, 1 / (50 * 1.3 * table[band][-1]))

@@ -193,11 +193,36 @@ def test_too_few_ring_periods_fail():
         fit.settled_frequency(edges, 0.0, 20e-9, 15e-9)
 
 
+def test_windows_hold_whole_patterns_of_four():
+    # a ring whose every fourth period is 4% longer, as under the prescaler's
+    # pattern, with room for six periods a window: five would read one pattern
+    # cycle more in one window than in the other
+    def period(index):
+        return (1.04 if index % 4 == 3 else 1.0) / 1.0e9
+
+    edges = np.cumsum([0.0] + [period(i) for i in range(60)])
+    value = fit.settled_frequency(edges, 0.0, edges[13] + 1e-12, 0.0)
+    assert value == pytest.approx(4 / 4.04e-9, rel=1e-9)
+
+
+def test_ring_measure_time_from_the_band_below():
+    assert fit.ring_measure_time(None) == fit.RING_MEASURE
+    # 9 periods of 900 MHz, rounded up to 0.1 ns
+    assert fit.ring_measure_time([900e6, 1.1e9]) == pytest.approx(10.0e-9)
+    assert fit.ring_measure_time([1.1e9, 900e6]) == pytest.approx(10.0e-9)
+    # a slow band below gives no more than the whole window
+    assert fit.ring_measure_time([300e6, 500e6]) == fit.RING_MEASURE
+    with pytest.raises(fit.FitError):
+        fit.ring_measure_time([0.0, 500e6])
+
+
 def test_ring_schedule_steps_follow_each_other():
     steps = fit.ring_schedule([0.45, 0.6, 0.75])
     assert steps[0][1] == 0.0
     assert steps[1][1] == pytest.approx(steps[0][2])
     assert steps[2][2] - steps[2][1] == pytest.approx(fit.RING_SETTLE + fit.RING_MEASURE)
+    short = fit.ring_schedule([0.45, 0.6], 10e-9)
+    assert short[1][2] - short[1][1] == pytest.approx(fit.RING_SETTLE + 10e-9)
 
 
 # ---------------------------------------------------------------- divider limit
