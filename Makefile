@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all kit setup test loop ring ring_temperature prescaler divider duty pump startup vhold signoff plots clean
+.PHONY: all kit setup test loop ring ring_temperature prescaler divider duty pump startup vhold signoff plots layout clean
 
 all: kit
 
@@ -11,6 +11,14 @@ kit: build/kit/sky130_fd_sc_hd.spice
 
 build/kit/sky130_fd_sc_hd.spice: kit/cells.txt kit/extract.sh
 	kit/extract.sh
+
+# drawn blocks: one script a cell, GDS under build/gds
+LAYOUT_CELLS = $(basename $(notdir $(filter-out layout/kit.py layout/plot.py,$(wildcard layout/*.py))))
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	@mkdir -p $(@D)
+	$(PYTHON) $< $@
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
