@@ -74,6 +74,19 @@ class Cell:
         if pin:
             self.cell.shapes(self.layer(layer, PINS)).insert(db.DBox(*pin))
 
+    def place(self, part, x, y, angle=0, mirror=False):
+        """Copies every shape of another Cell here: mirrored about the x axis if asked,
+        turned counter-clockwise by angle degrees, then moved to (x, y). Returns the
+        transformation, so that points of the part can be mapped with it."""
+        if angle % 90:
+            raise ValueError(f"angle {angle} is not a multiple of 90")
+        trans = db.DCplxTrans(1.0, angle, mirror, x, y)
+        for index in part.layout.layer_indexes():
+            target = self.cell.shapes(self.layout.layer(part.layout.get_info(index)))
+            for shape in part.cell.shapes(index).each():
+                target.insert(shape, trans)
+        return trans
+
     def bbox(self):
         return self.cell.dbbox()
 
@@ -137,7 +150,8 @@ def mos(cell, x, y, kind, w, l, nf=1, vt="", gates="top", sd_metal=True):
 
     The gates join in a poly bar above ("top") or below ("bottom") the diff, with
     one contact at the bar's centre; with gates=None the poly ends at its endcap.
-    Source/drain columns get licons and li, and mcon and met1 where sd_metal.
+    Source/drain columns get licons and li, and mcon and met1 where sd_metal:
+    True for every column, False for none, or the indices of some columns.
     Returns the x of each source/drain column (left to right), the x of each
     gate, the gate contact's centre and the diff's box.
     """
@@ -154,16 +168,20 @@ def mos(cell, x, y, kind, w, l, nf=1, vt="", gates="top", sd_metal=True):
     elif vt:
         raise ValueError(f"threshold {vt!r} is not '' or 'lvt'")
 
+    if sd_metal is True:
+        metal = set(range(nf + 1))
+    else:
+        metal = set(sd_metal or ())
     columns = []
     for k in range(nf + 1):
         cx = x + k * (SD + l) + SD / 2
         columns.append(cx)
         for cy in contacts_along((y, y + w), end=0.04):
             centred(cell, "licon", cx, cy, CONTACT, CONTACT)
-            if sd_metal:
+            if k in metal:
                 centred(cell, "mcon", cx, cy, CONTACT, CONTACT)
         cell.rect("li", cx - LI_WIDTH / 2, y - 0.04, cx + LI_WIDTH / 2, y + w + 0.04)
-        if sd_metal:
+        if k in metal:
             cell.rect("met1", cx - 0.115, y - 0.02, cx + 0.115, y + w + 0.02)
 
     gate_xs = [x + SD + k * (SD + l) + l / 2 for k in range(nf)]

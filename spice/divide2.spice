@@ -33,16 +33,4 @@ XS2 q launch_p stack_up vdd sky130_fd_pr__pfet_01v8 W=8.5 L=0.15 nf=2 ad=1.232 a
 XS3 q launch_n stack_down vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XS4 stack_down latch_q vss vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
-* estimated wire load
-C1 clk_b vss 1f
-C2 launch_n vss 2f
-C3 launch_p vss 2f
-C4 stack_a vss 0.5f
-C5 latch_a vss 1f
-C6 stack_b vss 0.5f
-C7 latch_q vss 1f
-C8 stack_up vss 0.5f
-C9 stack_down vss 0.5f
-C10 q vss 2f
-
 .ends

@@ -56,3 +56,33 @@ def test_bad_device_arguments_fail():
         kit.mos(cell, 0, 0, "n", 1.0, 0.15, gates="left")
     with pytest.raises(ValueError, match="empty"):
         cell.rect("met1", 1.0, 0.0, 0.5, 1.0)
+
+
+def test_placed_part_turns_and_moves():
+    part = kit.Cell("part")
+    device = kit.mos(part, 0.0, 0.0, "n", 2.0, 0.15, gates=None)
+    cell = kit.Cell("whole")
+    cell.rect("met1", 0.0, 0.0, 0.5, 0.5)
+    trans = cell.place(part, 3.0, 1.0, angle=270)
+    # a quarter turn clockwise: the diff's x span becomes its y span below y = 1
+    (diff,) = boxes(cell, "diff")
+    assert (diff.left, diff.bottom, diff.right, diff.top) == pytest.approx((3.0, 1.0 - 0.73, 5.0, 1.0))
+    gate = trans * kit.db.DPoint(device["gates"][0], 0.0)
+    assert (gate.x, gate.y) == pytest.approx((3.0, 1.0 - kit.SD - 0.075))
+    # the layers already there are shared, not duplicated
+    assert len(boxes(cell, "met1")) == 1 + 2
+    assert len(boxes(part, "diff")) == 1
+    with pytest.raises(ValueError, match="multiple of 90"):
+        cell.place(part, 0.0, 0.0, angle=45)
+
+
+def test_metal_on_chosen_columns_only():
+    cell = kit.Cell("some_metal")
+    device = kit.mos(cell, 0.0, 0.0, "p", 1.0, 0.15, nf=2, gates=None, sd_metal=(0, 2))
+    strips = boxes(cell, "met1")
+    assert sorted(round(b.center().x, 3) for b in strips) == pytest.approx([device["sd"][0], device["sd"][2]])
+    assert len(boxes(cell, "mcon")) == 2 * 3
+    assert len(boxes(cell, "licon")) == 3 * 3
+    bare = kit.Cell("no_metal")
+    kit.mos(bare, 0.0, 0.0, "n", 1.0, 0.15, sd_metal=False)
+    assert boxes(bare, "met1") == [] and boxes(bare, "mcon") == []
