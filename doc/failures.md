@@ -155,3 +155,11 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 **Model bench over its time.** The model's divider sweep took 3.7 CPU minutes for N = 19 alone, and three moduli in 5% steps made the bench 9.4 CPU minutes at tt. Every N failed first at the same step, the prescaler's limit, so the sweep now takes N = 13 and 19 in 8% steps, and the bench takes 5.4 CPU minutes at tt.
 
 **Start-up read as still moving at ss and -40 C.** One CI run of the start-up bench failed startup_settle_ss_cold: a single time step landed on a peak of the ring's switching current, 0.56% above the final value late in the record, and the settling check allows 0.5% over the last fifth. The same deck gave 0.22% in other runs, where ngspice took a few hundred different steps. Fix: measure/startup.py averages each output over 10 ns, five periods of band 0 at ss and -40 C, before judging it. The failed record now reads 629.7 ns, as the passing runs did.
+
+## Layout
+
+**divide2: implants too close.** Each device drawn by `kit.mos` has its own nsdm or psdm box, and where XT, XB and the first master stage stand 0.27 to 0.57 um apart the boxes came 0.02 to 0.32 um apart, under the 0.38 um implant spacing in both decks. Fix: one bridging implant box between each such pair, taken from the two devices' diffs.
+
+**divide2: vias on neighbouring rows.** The channel rows are 0.45 um apart, enough for met2 tracks, but a via1 landing is 0.32 um tall on met1. The launch_p drop's via and the latch_q gate via at XS1's outer finger came 0.13 um apart on met1. Fix: the latch_q vias step 0.14 um outwards from their gate pads.
+
+**divide2: launch_n carried more wire than launch_p.** The first drawing matched the two routed paths in length, but the extraction gave 4.17 fF on launch_n and 2.73 fF on launch_p. Taking XB1 down to 1 um in a trial cell showed that its 4.6 um drain column (li, contacts and met1 over the well) brings about 1 fF, and the lateral gap to its vdd column very little (0.17 um strips moved it 0.05 fF and fail the 0.03 um met1 enclosure of mcon anyway). Fix: launch_n moved to the row of the P gate pads, which removed the master's two drops, and launch_p's drain strips were run on up the P row and down the N row. The nets now carry 4.03 and 3.83 fF.
