@@ -145,10 +145,14 @@ def worst(duties):
     return max(duties, key=lambda duty: abs(duty - 50))
 
 
-def measure(folder):
-    """Figures of each target, and the worst duty cycle over them."""
+def measure(folder, searched=True):
+    """Figures of each target, and the worst duty cycle over them.
+
+    searched: the ring was set to each target by the bench's band and vctrl
+    search, whose table names them; without it the clock came from a source.
+    """
     folder = Path(folder)
-    search = read_search(folder / SEARCH)
+    search = read_search(folder / SEARCH) if searched else None
     figures = {}
     for target in TARGETS_MHZ:
         try:
@@ -162,21 +166,23 @@ def measure(folder):
         figures[target] = {
             "duty": result["duty_pct"],
             "ring": result["ring_mhz"],
-            "band": search[target]["band"],
-            "vctrl": search[target]["vctrl_v"],
             "rise": result["rise_ps"],
             "fall": result["fall_ps"],
             "divide2": result["divide2_uw"],
             "buffer": result["clock_buffer_uw"],
         }
+        if search:
+            figures[target]["band"] = search[target]["band"]
+            figures[target]["vctrl"] = search[target]["vctrl_v"]
 
     printed = {"duty_pct": worst([figures[target]["duty"] for target in TARGETS_MHZ])}
     for target in TARGETS_MHZ:
         each = figures[target]
         printed[f"duty_{target}_pct"] = each["duty"]
         printed[f"ring_{target}_mhz"] = each["ring"]
-        printed[f"band_{target}"] = each["band"]
-        printed[f"vctrl_{target}_v"] = each["vctrl"]
+        if search:
+            printed[f"band_{target}"] = each["band"]
+            printed[f"vctrl_{target}_v"] = each["vctrl"]
         printed[f"rise_{target}_ps"] = each["rise"]
         printed[f"fall_{target}_ps"] = each["fall"]
         printed[f"divide2_{target}_uw"] = each["divide2"]
@@ -184,12 +190,15 @@ def measure(folder):
     return printed
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--source-clock"]):
+        sys.exit(f"measure.duty: unknown arguments {' '.join(argv)}; the only one is --source-clock")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("measure.duty: SIGNOFF_DIR is not set")
     try:
-        figures = measure(folder)
+        figures = measure(folder, searched=not argv)
     except (WaveformError, AnalysisError) as error:
         sys.exit(f"measure.duty: {error}")
     for name, value in figures.items():

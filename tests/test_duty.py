@@ -130,9 +130,9 @@ def bench_folder(folder, highs=None, rings=None, search=None):
     return folder
 
 
-def printed_figures(folder, monkeypatch, capsys):
+def printed_figures(folder, monkeypatch, capsys, argv=()):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    duty.main()
+    duty.main(list(argv))
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
@@ -148,17 +148,42 @@ def test_main_prints_the_worst_target(tmp_path, monkeypatch, capsys, highs, expe
     assert printed["vctrl_600_v"] == pytest.approx(0.953364)
 
 
+@pytest.mark.parametrize("highs, expected", [({950: 0.515, 600: 0.496}, 51.5), ({950: 0.496, 600: 0.515}, 51.5)])
+def test_source_clock_needs_no_search(tmp_path, monkeypatch, capsys, highs, expected):
+    folder = bench_folder(tmp_path, highs=highs)
+    (folder / duty.SEARCH).unlink()
+    printed = printed_figures(folder, monkeypatch, capsys, ["--source-clock"])
+    assert printed["duty_pct"] == pytest.approx(expected, abs=0.01)
+    assert printed["ring_600_mhz"] == pytest.approx(600, abs=0.01)
+    assert not any(name.startswith(("band_", "vctrl_")) for name in printed)
+
+
+def test_source_clock_still_needs_both_waveforms(tmp_path, monkeypatch):
+    bench_folder(tmp_path)
+    (tmp_path / duty.WAVEFORM.format(target=600)).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="at 600 MHz: .*no such waveform file"):
+        duty.main(["--source-clock"])
+
+
+def test_unknown_argument_fails(tmp_path, monkeypatch):
+    bench_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="unknown arguments --fast"):
+        duty.main(["--fast"])
+
+
 def test_ring_off_its_target_fails(tmp_path, monkeypatch):
     bench_folder(tmp_path, rings={950: 950e6, 600: 620e6})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="ran at 620.0 MHz, more than 2% from 600 MHz"):
-        duty.main()
+        duty.main([])
 
 
 def test_missing_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR is not set"):
-        duty.main()
+        duty.main([])
 
 
 @pytest.mark.parametrize("target", duty.TARGETS_MHZ)
@@ -167,7 +192,7 @@ def test_missing_waveform_fails(tmp_path, monkeypatch, target):
     (tmp_path / duty.WAVEFORM.format(target=target)).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match=f"at {target} MHz: .*no such waveform file"):
-        duty.main()
+        duty.main([])
 
 
 @pytest.mark.parametrize(
@@ -191,7 +216,7 @@ def test_missing_or_garbled_search_fails(tmp_path, monkeypatch, search, message)
         (tmp_path / duty.SEARCH).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match=f"measure.duty: .*{message}"):
-        duty.main()
+        duty.main([])
 
 
 @pytest.mark.parametrize(
@@ -207,4 +232,4 @@ def test_garbled_waveform_fails(tmp_path, monkeypatch, text):
     (tmp_path / duty.WAVEFORM.format(target=600)).write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="measure.duty: at 600 MHz: "):
-        duty.main()
+        duty.main([])
