@@ -14,6 +14,7 @@ N_TOP = 3.09
 ROW_Q = 3.44
 ROW_LATCH = 3.89
 ROW_LAUNCH_P = 4.34
+# launch_n runs on the row of the P gate pads, so its gates need no drop
 ROW_LAUNCH_N = 4.79
 P_BOTTOM = 5.14
 TAP_HEIGHT = 0.34
@@ -162,7 +163,9 @@ def build(path):
     # The P stack reads vdd, stack_up, q, stack_up, vdd, so both launch_p
     # fingers sit beside q and both latch_q fingers outside them. The N stack
     # is turned a quarter so that its 2.2 um width straddles the same axis,
-    # and q runs straight down that axis from one drain to the other.
+    # and q runs straight down that axis from one drain to the other. No
+    # current leaves the stack_up columns, so they get no met1, which keeps
+    # about 0.75 fF of coupling off q.
     centre = 9.45
     stack_p = kit.mos(cell, centre - 1.025, P_BOTTOM, "p", 4.25, L, nf=4, gates=None, sd_metal=(0, 2, 4))
     outer_left, inner_left, inner_right, outer_right = stack_p["gates"]
