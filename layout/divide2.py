@@ -164,8 +164,8 @@ def build(path):
     # fingers sit beside q and both latch_q fingers outside them. The N stack
     # is turned a quarter so that its 2.2 um width straddles the same axis,
     # and q runs straight down that axis from one drain to the other. No
-    # current leaves the stack_up columns, so they get no met1, which keeps
-    # about 0.75 fF of coupling off q.
+    # current leaves the stack_up columns, so they get no met1, which halves
+    # q's coupling to stack_up.
     centre = 9.45
     stack_p = kit.mos(cell, centre - 1.025, P_BOTTOM, "p", 4.25, L, nf=4, gates=None, sd_metal=(0, 2, 4))
     outer_left, inner_left, inner_right, outer_right = stack_p["gates"]
