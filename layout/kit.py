@@ -1,4 +1,4 @@
-"""sky130 layers and the few drawn primitives that the blocks share: MOS fingers, contacts, vias, taps, labels."""
+"""sky130 layers and the few drawn primitives that the blocks share: MOS fingers, contacts, vias, taps, labels, MIM capacitors and xhigh_po resistors."""
 
 import klayout.db as db
 
@@ -189,3 +189,93 @@ def tap_row(cell, x1, x2, y, kind, height=0.34):
     for cx in contacts_along((x1, x2), end=0.12):
         centred(cell, "licon", cx, y + height / 2, CONTACT, CONTACT)
     cell.rect("li", x1, y + height / 2 - LI_WIDTH / 2, x2, y + height / 2 + LI_WIDTH / 2)
+
+
+# MIM capacitor
+CAPM_PLATE = 0.2        # met3 around capm; the kit's generator uses the same
+CAPM_VIA = 0.2          # capm around via3; the rule is 0.14
+
+
+def mim(cell, x, y, w, l, pitch=0.8):
+    """sky130_fd_pr__cap_mim_m3_1 of capm w by l from (x, y).
+
+    The bottom plate is met3, CAPM_PLATE around capm. The top plate is met4 over
+    a grid of via3 kept CAPM_VIA inside capm. Returns the boxes of capm, of the
+    met3 plate and of the met4 plate.
+    """
+    if w < 1.0 or l < 1.0:
+        raise ValueError(f"MIM of {w} by {l} um is under the 1 um minimum")
+    capm = (x, y, x + w, y + l)
+    plate = (x - CAPM_PLATE, y - CAPM_PLATE, x + w + CAPM_PLATE, y + l + CAPM_PLATE)
+    cell.rect("capm", *capm)
+    cell.rect("met3", *plate)
+
+    def grid(low, high):
+        inner = (low + CAPM_VIA + 0.1, high - CAPM_VIA - 0.1)
+        count = max(1, int((inner[1] - inner[0]) / pitch + 1e-9) + 1)
+        first = (inner[0] + inner[1]) / 2 - (count - 1) * pitch / 2
+        return [first + k * pitch for k in range(count)]
+
+    xs, ys = grid(x, x + w), grid(y, y + l)
+    for cx in xs:
+        for cy in ys:
+            centred(cell, "via3", cx, cy, 0.2, 0.2)
+    top = (xs[0] - 0.165, ys[0] - 0.165, xs[-1] + 0.165, ys[-1] + 0.165)
+    cell.rect("met4", *top)
+    return {"capm": capm, "plate": plate, "top": top}
+
+
+# precision poly resistor
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_HEAD = 2.08         # poly beyond the body at each end; the licon slot is 2.0 long
+RES_SLOT = 0.19
+RES_SLOT_SPACE = 0.52
+
+
+def xhigh_po(cell, x, y, l, w=0.35, axis="x"):
+    """sky130_fd_pr__res_xhigh_po of body w by l, poly starting at (x, y).
+
+    The body runs along axis from the corner (x, y) of the poly, with a contact
+    head of RES_HEAD at each end. Magic extracts the length as the poly_res
+    marker, so the marker is exactly l long. Returns the centres of the two
+    heads' met1 and the box of all the poly.
+    """
+    if not any(abs(w - width) < 1e-6 for width in XHIGH_PO_WIDTHS):
+        raise ValueError(f"xhigh_po width {w} is not one of the kit's {XHIGH_PO_WIDTHS}")
+    if axis not in ("x", "y"):
+        raise ValueError(f"axis {axis!r} is not x or y")
+    if l < 0.5:
+        raise ValueError(f"xhigh_po length {l} is under 0.5 um")
+
+    # u runs along the resistor, v across it
+    def box(name, u1, v1, u2, v2):
+        if axis == "x":
+            cell.rect(name, x + u1, y + v1, x + u2, y + v2)
+        else:
+            cell.rect(name, x + v1, y + u1, x + v2, y + u2)
+
+    total = l + 2 * RES_HEAD
+    box("poly", 0, 0, total, w)
+    box("poly_res", RES_HEAD, 0, RES_HEAD + l, w)
+    box("urpm", -0.2, min(0.0, w / 2 - 0.635), total + 0.2, max(w, w / 2 + 0.635))
+    box("psdm", -0.11, -0.11, total + 0.11, w + 0.11)
+    box("npc", -0.095, -0.095, total + 0.095, w + 0.095)
+
+    slots = max(1, int((w - 0.16 + RES_SLOT_SPACE) / (RES_SLOT + RES_SLOT_SPACE) + 1e-9))
+    slot_pitch = RES_SLOT + RES_SLOT_SPACE
+    slot_vs = [w / 2 + (k - (slots - 1) / 2) * slot_pitch for k in range(slots)]
+    ends = []
+    for start in (0.08, RES_HEAD + l):
+        for v in slot_vs:
+            box("licon", start, v - RES_SLOT / 2, start + 2.0, v + RES_SLOT / 2)
+        low, high = start - 0.08, start + 2.08
+        box("li", low, 0, high, w)
+        for u in contacts_along((low, high), end=0.09):
+            for v in slot_vs:
+                box("mcon", u - CONTACT / 2, v - CONTACT / 2, u + CONTACT / 2, v + CONTACT / 2)
+        box("met1", low + 0.025, w / 2 - max(0.125, (slot_vs[-1] - slot_vs[0]) / 2 + 0.115),
+            high - 0.025, w / 2 + max(0.125, (slot_vs[-1] - slot_vs[0]) / 2 + 0.115))
+        centre = ((low + high) / 2, w / 2)
+        ends.append((x + centre[0], y + centre[1]) if axis == "x" else (x + centre[1], y + centre[0]))
+    poly = (x, y, x + total, y + w) if axis == "x" else (x, y, x + w, y + total)
+    return {"ends": ends, "poly": poly}

@@ -37,11 +37,4 @@ XC1 zero vddp sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * rail decoupling, 45 x 45 um (about 4.5 pF)
 XC2 vddp vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 
-* estimated wire load
-C1 mid vss 2f
-C2 tail vss 2f
-C3 sense vss 2f
-C4 gate vss 2f
-C5 zero vss 2f
-
 .ends

@@ -56,3 +56,63 @@ def test_bad_device_arguments_fail():
         kit.mos(cell, 0, 0, "n", 1.0, 0.15, gates="left")
     with pytest.raises(ValueError, match="empty"):
         cell.rect("met1", 1.0, 0.0, 0.5, 1.0)
+
+
+def test_mim_plates_and_contacts():
+    cell = kit.Cell("mim")
+    cap = kit.mim(cell, 1.0, 2.0, 12.0, 10.0)
+    (capm,) = boxes(cell, "capm")
+    assert (capm.width(), capm.height()) == pytest.approx((12.0, 10.0))
+    assert cap["capm"] == pytest.approx((1.0, 2.0, 13.0, 12.0))
+    (plate,) = boxes(cell, "met3")
+    assert plate.left == pytest.approx(capm.left - 0.2)
+    assert plate.top == pytest.approx(capm.top + 0.2)
+    (top,) = boxes(cell, "met4")
+    cuts = boxes(cell, "via3")
+    assert len(cuts) > 100
+    for cut in cuts:
+        assert cut.left - capm.left >= 0.14 - 1e-9 and capm.right - cut.right >= 0.14 - 1e-9
+        assert cut.bottom - capm.bottom >= 0.14 - 1e-9 and capm.top - cut.top >= 0.14 - 1e-9
+        assert cut.left - top.left >= 0.065 - 1e-9 and top.top - cut.top >= 0.065 - 1e-9
+    # the top plate stays inside capm
+    assert capm.contains(top.p1) and capm.contains(top.p2)
+
+
+def test_mim_too_small_fails():
+    with pytest.raises(ValueError, match="minimum"):
+        kit.mim(kit.Cell("small"), 0, 0, 0.8, 5.0)
+
+
+def test_xhigh_po_body_is_the_marker():
+    cell = kit.Cell("res")
+    res = kit.xhigh_po(cell, 0.0, 0.0, 8.0)
+    (poly,) = boxes(cell, "poly")
+    (body,) = boxes(cell, "poly_res")
+    assert (poly.width(), poly.height()) == pytest.approx((12.16, 0.35))
+    assert (body.left, body.right) == pytest.approx((2.08, 10.08))
+    assert res["ends"] == [pytest.approx((1.08, 0.175)), pytest.approx((11.08, 0.175))]
+    slots = sorted(boxes(cell, "licon"), key=lambda b: b.left)
+    assert [(b.left, b.right) for b in slots] == [pytest.approx((0.08, 2.08)), pytest.approx((10.08, 12.08))]
+    assert all(b.height() == pytest.approx(0.19) for b in slots)
+    (urpm,) = boxes(cell, "urpm")
+    assert urpm.height() >= 1.27 - 1e-9
+    assert len(boxes(cell, "mcon")) == 12
+
+
+def test_xhigh_po_along_y_is_the_transpose():
+    cell = kit.Cell("res_y")
+    res = kit.xhigh_po(cell, 1.0, 2.0, 5.0, w=0.69, axis="y")
+    (body,) = boxes(cell, "poly_res")
+    assert (body.left, body.bottom, body.right, body.top) == pytest.approx((1.0, 4.08, 1.69, 9.08))
+    assert res["ends"][0] == pytest.approx((1.345, 3.08))
+    assert res["ends"][1] == pytest.approx((1.345, 10.08))
+
+
+def test_xhigh_po_bad_arguments_fail():
+    cell = kit.Cell("bad_res")
+    with pytest.raises(ValueError, match="width"):
+        kit.xhigh_po(cell, 0, 0, 8.0, w=0.5)
+    with pytest.raises(ValueError, match="axis"):
+        kit.xhigh_po(cell, 0, 0, 8.0, axis="z")
+    with pytest.raises(ValueError, match="length"):
+        kit.xhigh_po(cell, 0, 0, 0.2)

@@ -155,3 +155,7 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 **Model bench over its time.** The model's divider sweep took 3.7 CPU minutes for N = 19 alone, and three moduli in 5% steps made the bench 9.4 CPU minutes at tt. Every N failed first at the same step, the prescaler's limit, so the sweep now takes N = 13 and 19 in 8% steps, and the bench takes 5.4 CPU minutes at tt.
 
 **Start-up read as still moving at ss and -40 C.** One CI run of the start-up bench failed startup_settle_ss_cold: a single time step landed on a peak of the ring's switching current, 0.56% above the final value late in the record, and the settling check allows 0.5% over the last fifth. The same deck gave 0.22% in other runs, where ngspice took a few hundred different steps. Fix: measure/startup.py averages each output over 10 ns, five periods of band 0 at ss and -40 C, before judging it. The failed record now reads 629.7 ns, as the passing runs did.
+
+## Layout
+
+**Compensator implants too close.** The first compensator layout failed one KLayout rule, psdm.1: the clamp XM10 and the load pair XM7/XM8 each carry their own p implant, and the two boxes sat 0.12 um apart against a spacing of 0.38 um. Fix: one p implant box over all the devices of the vdd well, as the NMOS row already had for its n implant.
