@@ -33,10 +33,9 @@ def build(path):
 
     # NMOS row on the substrate tap
     # XM3, XM1 and XM4 are one device drawn three times at one pitch, source
-    # left and gate up, with the replica XM1 in the middle so that both mirror
-    # outputs see the same neighbours. XM2 sits straight above XM1 on the same
-    # gate line, and the pair and its loads are each drawn as one diffusion
-    # around a shared centre column, so each half sees the same surroundings.
+    # left and gate up, with the replica XM1 between its two mirror outputs.
+    # XM2 sits straight above XM1 on the same gate line. The input pair and
+    # its loads are each one diffusion, mirrored about a shared centre column.
     row = 1.0
     kit.tap_row(cell, 0.3, 14.0, 0.0, "p")
     xm3 = kit.mos(cell, 0.6, row, "n", 0.42, 0.15)
