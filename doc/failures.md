@@ -163,3 +163,5 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 **divide2: vias on neighbouring rows.** The channel rows are 0.45 um apart, enough for met2 tracks, but a via1 landing is 0.32 um tall on met1. The launch_p drop's via and the latch_q gate via at XS1's outer finger came 0.13 um apart on met1. Fix: the latch_q vias step 0.14 um outwards from their gate pads.
 
 **divide2: launch_n carried more wire than launch_p.** The first drawing matched the two routed paths in length, but the extraction gave 4.17 fF on launch_n and 2.73 fF on launch_p. Taking XB1 down to 1 um in a trial cell showed that its 4.6 um drain column (li, contacts and met1 over the well) brings about 1 fF, and the lateral gap to its vdd column very little (0.17 um strips moved it 0.05 fF and fail the 0.03 um met1 enclosure of mcon anyway). Fix: launch_n moved to the row of the P gate pads, which removed the master's two drops, and launch_p's drain strips were run on up the P row and down the N row. The nets now carry 4.03 and 3.83 fF.
+
+**Compensator implants too close.** The first compensator layout failed one KLayout rule, psdm.1: the clamp XM10 and the load pair XM7/XM8 each carry their own p implant, and the two boxes sat 0.12 um apart against a spacing of 0.38 um. Fix: one p implant box over all the devices of the vdd well, as the NMOS row already had for its n implant.
