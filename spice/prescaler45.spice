@@ -67,32 +67,4 @@ XM41 shiftb shift vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 XM42 out shift vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XM43 out shift vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* estimated wire load
-C1 a1 vss 1f
-C2 b1 vss 1f
-C3 c1 vss 1f
-C4 x1 vss 2f
-C5 w1 vss 2f
-C6 y1 vss 2f
-C7 d1 vss 1f
-C8 f1 vss 1f
-C9 e1 vss 1f
-C10 q1 vss 2f
-C11 q1b vss 2f
-C12 a2 vss 1f
-C13 x2 vss 2f
-C14 y2 vss 2f
-C15 d2 vss 1f
-C16 e2 vss 1f
-C17 q2 vss 3f
-C18 q2b vss 2f
-C19 a3 vss 1f
-C20 x3 vss 2f
-C21 y3 vss 2f
-C22 d3 vss 1f
-C23 e3 vss 1f
-C24 q3 vss 2f
-C25 shift vss 2f
-C26 shiftb vss 2f
-
 .ends
