@@ -155,3 +155,7 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 **Model bench over its time.** The model's divider sweep took 3.7 CPU minutes for N = 19 alone, and three moduli in 5% steps made the bench 9.4 CPU minutes at tt. Every N failed first at the same step, the prescaler's limit, so the sweep now takes N = 13 and 19 in 8% steps, and the bench takes 5.4 CPU minutes at tt.
 
 **Start-up read as still moving at ss and -40 C.** One CI run of the start-up bench failed startup_settle_ss_cold: a single time step landed on a peak of the ring's switching current, 0.56% above the final value late in the record, and the settling check allows 0.5% over the last fifth. The same deck gave 0.22% in other runs, where ngspice took a few hundred different steps. Fix: measure/startup.py averages each output over 10 ns, five periods of band 0 at ss and -40 C, before judging it. The failed record now reads 629.7 ns, as the passing runs did.
+
+## Layout
+
+**prescaler45: the level shifter's two input contacts.** M38 (q2) and M39 (q2b) sit 0.44 um apart, between shift's column on one side and shiftb's on the other, so their gate contacts have no room side by side. The first try moved M38's contact left at the same height and left its gate line running up beside it, 0.11 um from M39's contact (poly.2). The second raised M39's contact by 0.24 um and stopped M38's gate line just inside its own contact, which left a 0.05 um step of poly at the joint (poly.1a). Fix: shiftb runs on met1 instead of li, M38's contact covers its whole gate line 0.04 um to the left, M39's is centred on its gate 0.21 um away at the same height, and q2b's li climbs over M38's contact to an mcon above the vss column. The PMOS contact levels kept the raised height, which q2b's li needs.
