@@ -501,7 +501,7 @@ def build(path):
     start = third(*flop_pins["output"])
     end = first(*first_pins["q3"])
     kit.via2(top, *start)
-    turn = -1.0
+    turn = -0.6
     top.rect("met3", start[0] - 0.15, start[1], start[0] + 0.15, turn + 0.15)
     top.rect("met3", end[0] - 0.15, turn - 0.15, start[0] + 0.15, turn + 0.15)
     top.rect("met3", end[0] - 0.15, turn - 0.15, end[0] + 0.15, end[1])
