@@ -26,7 +26,8 @@ SHIFT_Q2B = 2.42
 SHIFT_P_LOW = 2.84
 SHIFT_P_HIGH = 3.38
 SHIFT_P_BOTTOM = 3.70
-INVERTER_P_BOTTOM = SHIFT_P_LOW + 0.32
+INVERTER_CONTACT = 2.50
+INVERTER_P_BOTTOM = INVERTER_CONTACT + 0.32
 INVERTER_P_TOP = INVERTER_P_BOTTOM + 1.68
 SHIFT_TAP = INVERTER_P_TOP + 0.33
 
@@ -334,10 +335,12 @@ def level_shifter(top):
     # shift to M41 and the inverter
     shift, shiftb = n_columns[0], n_columns[2]
     cell.rect("met1", shift - 0.115, N_BOTTOM - 0.02, shift + 0.115, SHIFT_P_BOTTOM + 0.44)
-    gate_contact(cell, s2 + 0.12, SHIFT_P_LOW,
-                 poly=(s2 - 0.015, SHIFT_P_LOW - 0.165, s2 + 0.255, SHIFT_P_LOW + 0.165))
+    gate_contact(cell, s2 + 0.12, INVERTER_CONTACT,
+                 poly=(s2 - 0.015, INVERTER_CONTACT - 0.165, s2 + 0.255, INVERTER_CONTACT + 0.165))
     gate_contact(cell, s1 - 0.12, SHIFT_P_LOW, li=li_bar(s1 - 0.12, SHIFT_P_LOW))
-    cell.rect("li", s2 + 0.035, SHIFT_P_LOW - 0.085, s1 + 0.045, SHIFT_P_LOW + 0.085)
+    cell.rect("li", s2 + 0.035, INVERTER_CONTACT - 0.085, s2 + 0.785, INVERTER_CONTACT + 0.085)
+    cell.rect("li", s2 + 0.615, INVERTER_CONTACT - 0.085, s2 + 0.785, SHIFT_P_LOW + 0.085)
+    cell.rect("li", s2 + 0.615, SHIFT_P_LOW - 0.085, s1 + 0.045, SHIFT_P_LOW + 0.085)
     kit.mcon(cell, shift, SHIFT_P_LOW)
 
     # shiftb to M40
@@ -426,13 +429,13 @@ def build(path):
 
     # npc over the gate contacts
     # The level shifter's upper band leaves out the inverter, whose PMOS
-    # starts 0.32 above its gate contact.
+    # starts 0.32 above its own gate contact.
     top.rect("npc", left - 0.05, LEVEL1 - 0.185 - 0.17, right + 0.05, LEVEL3 + 0.185 - 0.17)
     top.rect("npc", third_left - 0.05, 0.17 - LEVEL3 - 0.185, third_right + 0.05, 0.17 - LEVEL1 + 0.185)
-    top.rect("npc", shifter_left - 0.05, 0.17 - SHIFT_P_LOW - 0.185, shifter_right + 0.05,
+    top.rect("npc", shifter_left - 0.05, 0.17 - INVERTER_CONTACT - 0.185, shifter_right + 0.05,
              0.17 - SHIFT_N_CONTACT + 0.185)
     top.rect("npc", shifter(0.6, 0)[0], 0.17 - SHIFT_P_HIGH - 0.185, shifter_right + 0.05,
-             0.17 - SHIFT_P_LOW - 0.085)
+             0.17 - INVERTER_CONTACT - 0.1)
 
     # rails
     rails = {
