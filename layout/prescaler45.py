@@ -387,7 +387,7 @@ def build(path):
     shifter_cell, shifter_pins = level_shifter(top)
 
     # upper row, first and second flip-flops
-    # Both rows share the vss tap at y = 0; the lower row is turned over.
+    # Both rows share the vss tap at y = 0, and the lower row is turned over.
     x1 = 3.6
     x2 = x1 + first_pins["right"] + 0.27 - flop_pins["left"]
     first = Placement(top, first_cell, db.DTrans(db.DVector(x1, -0.17)))
@@ -461,9 +461,10 @@ def build(path):
     # clock
     # clk comes in on a met3 trunk at the middle of the cell, above the first
     # flip-flop's bar contact, and drops through via2 onto one met2 track in
-    # each row's channel: the upper one feeds the first and second flip-flops,
-    # the lower one the third. In each flip-flop a poly bar joins the clocked
-    # gates under one contact; only M6 of the first one has its own.
+    # each row's channel. The upper track feeds the first and second
+    # flip-flops and the lower one the third. In each flip-flop a poly bar
+    # joins the clocked gates under one contact, and only M6 of the first one
+    # has a contact of its own.
     trunk = 3.9
     upper = first(*first_pins["clock"][1])[1]
     lower = third(*flop_pins["clock"])[1]
