@@ -165,3 +165,5 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 **divide2: launch_n carried more wire than launch_p.** The first drawing matched the two routed paths in length, but the extraction gave 4.17 fF on launch_n and 2.73 fF on launch_p. Taking XB1 down to 1 um in a trial cell showed that its 4.6 um drain column (li, contacts and met1 over the well) brings about 1 fF, and the lateral gap to its vdd column very little (0.17 um strips moved it 0.05 fF and fail the 0.03 um met1 enclosure of mcon anyway). Fix: launch_n moved to the row of the P gate pads, which removed the master's two drops, and launch_p's drain strips were run on up the P row and down the N row. The nets now carry 4.03 and 3.83 fF.
 
 **Compensator implants too close.** The first compensator layout failed one KLayout rule, psdm.1: the clamp XM10 and the load pair XM7/XM8 each carry their own p implant, and the two boxes sat 0.12 um apart against a spacing of 0.38 um. Fix: one p implant box over all the devices of the vdd well, as the NMOS row already had for its n implant.
+
+**prescaler45: the level shifter's two input contacts.** M38 (q2) and M39 (q2b) sit 0.44 um apart, between shift's column on one side and shiftb's on the other, so their gate contacts have no room side by side. The first try moved M38's contact left at the same height and left its gate line running up beside it, 0.11 um from M39's contact (poly.2). The second raised M39's contact by 0.24 um and stopped M38's gate line just inside its own contact, which left a 0.05 um step of poly at the joint (poly.1a). Fix: shiftb runs on met1 instead of li, M38's contact covers its whole gate line 0.04 um to the left, M39's is centred on its gate 0.21 um away at the same height, and q2b's li climbs over M38's contact to an mcon above the vss column. The PMOS contact levels kept the raised height, which q2b's li needs.
