@@ -89,12 +89,48 @@ def reference_source(timing, running=True):
 # ---------------------------------------------------------------- model parameters
 
 UNMEASURED = (
-    "Fitted by the loop bench for the model's step run at N = 19. That run stays near 950 MHz,",
-    "with the bias up from the start and no logic, so the hold levels, the divider's speed, the",
-    "lock window and the bias's start play no part in it and are not measured: hold_levels_v,",
-    "hold_tau_s, divider_fmax_hz, lock_window_delay_s and bias_settle_s below are placeholders,",
-    "and the model bench measures them all.",
+    "Fitted by the loop bench for the model's step run at N = 19. That run stays near 950 MHz",
+    "in one band, with the bias up from the start and no logic, so the hold levels, the divider's",
+    "speed, the lock window, the bias's start and the other bands play no part in it and are not",
+    "measured: hold_levels_v, hold_tau_s, divider_fmax_hz, lock_window_delay_s and bias_settle_s",
+    "below are placeholders, the other bands' rows of ring_band_hz are zero, and the model bench",
+    "measures them all.",
 )
+
+# band walk: starts where the target lay at tt
+FIRST_BAND = 3
+
+
+def choose_band(probe, first=FIRST_BAND):
+    """Band whose frequency at mid-window lies nearest the target, walking from `first`.
+
+    probe(band) runs the transistor ring at mid-window. A band's frequency rises
+    with its code, so the walk stops at the first band that lies farther from the
+    target than the one before. Returns the band and every probe's frequency.
+    """
+    probes = {}
+
+    def distance(band):
+        if band not in probes:
+            probes[band] = probe(band)
+            if not probes[band] > 0:
+                raise BenchError(f"band {band} reads {probes[band]:g} Hz at mid-window")
+        return abs(np.log(probes[band] / TARGET_HZ))
+
+    band = first
+    while True:
+        distance(band)
+        neighbour = band + (1 if probes[band] < TARGET_HZ else -1)
+        if neighbour not in fit.BANDS or distance(neighbour) >= distance(band):
+            return band, probes
+        band = neighbour
+
+
+def band_below_ends(env, folder, band, low, high):
+    """Bottom and top of the band below, by probes, for the chosen band's step and window."""
+    if band == 0:
+        return None
+    return [ring_frequency(env, folder, band - 1, low), ring_frequency(env, folder, band - 1, high)]
 
 
 def step_parameters(env, folder):
@@ -103,7 +139,15 @@ def step_parameters(env, folder):
     pump = fit.measure_pump(env, folder)
     reset, _, _ = fit.measure_pfd_reset(env, folder)
     r, c1, c2, _ = fit.measure_filter(env, folder)
-    points, table = fit.measure_ring(env, folder)
+
+    # the chosen band alone, measured as the model bench's fit measures each band
+    band, probes = choose_band(lambda b: ring_frequency(env, folder, b, (low + high) / 2))
+    print("loop bench: probes at mid-window, band " + ", ".join(
+        f"{b} {f / 1e6:.1f} MHz" for b, f in sorted(probes.items())))
+    below = band_below_ends(env, folder, band, low, high)
+    points = np.linspace(low, high, fit.POINTS).tolist()
+    freqs = fit.measure_ring_band(env, folder, band, points, fit.ring_max_step(below), fit.ring_measure_time(below))
+    table = {b: freqs if b == band else [0.0] * fit.POINTS for b in fit.BANDS}
     return {
         "corner": env["SIGNOFF_CORNER"], "vdd_v": vdd, "temp_c": float(env["SIGNOFF_TEMP"]),
         "fref_hz": FREF, "pfd_reset_s": reset,

@@ -576,15 +576,22 @@ def measure_ring(env, folder, log=None):
     low, high = window(vdd)
     points = np.linspace(low, high, POINTS).tolist()
     table = {}
-    max_step = RING_MAX_STEP
     for band in BANDS:
-        measure = ring_measure_time(table.get(band - 1))
-        table[band] = measure_ring_band(env, folder, band, points, max_step, measure)
+        below = table.get(band - 1)
+        table[band] = measure_ring_band(env, folder, band, points, ring_max_step(below), ring_measure_time(below))
         if log:
             log(f"ring band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
-        max_step = min(RING_MAX_STEP, 1 / (50 * 1.3 * table[band][-1]))
-        max_step = math.floor(max_step * 2e12) / 2e12
     return points, table
+
+
+def ring_max_step(band_below):
+    """Largest time step of a band's run, from the table of the band below (None for band 0)."""
+    if band_below is None:
+        return RING_MAX_STEP
+    top = max(band_below)
+    if not top > 0:
+        raise FitError(f"the band below reads {top:g} Hz at its top")
+    return math.floor(min(RING_MAX_STEP, 1 / (50 * 1.3 * top)) * 2e12) / 2e12
 
 
 # ---------------------------------------------------------------- divider speed
@@ -971,13 +978,20 @@ def check_params(params):
     table = params["ring_band_hz"]
     if not isinstance(table, dict) or sorted(table) != list(BANDS):
         raise ParamsError("ring_band_hz needs one row for each band 0 to 7")
+    # a row of zeros is a band not measured, which the model refuses to run in
+    measured = 0
     for band in BANDS:
         try:
             row = [float(value) for value in table[band]]
         except (TypeError, ValueError):
             raise ParamsError(f"ring_band_hz band {band}: not a number") from None
+        if len(row) == POINTS and all(value == 0 for value in row):
+            continue
         if len(row) != POINTS or not all(math.isfinite(value) and value > 0 for value in row):
-            raise ParamsError(f"ring_band_hz band {band}: needs {POINTS} positive frequencies")
+            raise ParamsError(f"ring_band_hz band {band}: needs {POINTS} positive frequencies, or zeros if not measured")
+        measured += 1
+    if not measured:
+        raise ParamsError("ring_band_hz: no band is measured")
 
 
 def format_number(value):

@@ -258,10 +258,14 @@ package pll_model_pkg;
     return (current > 0.0) ? current : 0.0;
   endfunction
 
+  // a band whose row is all zeros was not measured
   function automatic real ring_frequency_hz(int band, real vctrl, real scale);
     int i = ring_segment(vctrl);
-    real frequency = scale * line_through(vctrl, ring_vctrl_v[i], ring_vctrl_v[i + 1],
-                                          ring_band_hz[band][i], ring_band_hz[band][i + 1]);
+    real frequency;
+    if (ring_band_hz[band][0] == 0.0 && ring_band_hz[band][POINTS - 1] == 0.0)
+      $fatal(1, "%s: band %0d was not measured, and the model reached it", params_path, band);
+    frequency = scale * line_through(vctrl, ring_vctrl_v[i], ring_vctrl_v[i + 1],
+                                     ring_band_hz[band][i], ring_band_hz[band][i + 1]);
     return (frequency > RING_FLOOR_HZ) ? frequency : RING_FLOOR_HZ;
   endfunction
 

@@ -65,6 +65,34 @@ def test_writer_refuses_a_short_table(tmp_path):
         fit.write_params(tmp_path / "params.txt", params)
 
 
+def test_a_band_of_zeros_is_not_measured(tmp_path):
+    params = sample_params()
+    params["ring_band_hz"][2] = [0.0] * fit.POINTS
+    fit.write_params(tmp_path / "params.txt", params)
+    assert fit.read_params(tmp_path / "params.txt")["ring_band_hz"][2] == [0.0] * fit.POINTS
+
+
+def test_a_band_half_zero_or_no_band_at_all_fails(tmp_path):
+    params = sample_params()
+    params["ring_band_hz"][2] = [0.0] * 3 + params["ring_band_hz"][2][3:]
+    with pytest.raises(fit.ParamsError, match="band 2"):
+        fit.write_params(tmp_path / "params.txt", params)
+    params["ring_band_hz"] = {band: [0.0] * fit.POINTS for band in fit.BANDS}
+    with pytest.raises(fit.ParamsError, match="no band is measured"):
+        fit.write_params(tmp_path / "params.txt", params)
+
+
+def test_ring_max_step_from_the_band_below():
+    assert fit.ring_max_step(None) == fit.RING_MAX_STEP
+    # a fiftieth of 1.3 x 998 MHz is 15.4 ps, floored to the half ps
+    assert fit.ring_max_step([725e6, 998e6]) == pytest.approx(15.0e-12)
+    assert fit.ring_max_step([998e6, 725e6]) == pytest.approx(15.0e-12)
+    # a slow band below leaves the ceiling
+    assert fit.ring_max_step([400e6, 500e6]) == fit.RING_MAX_STEP
+    with pytest.raises(fit.FitError):
+        fit.ring_max_step([0.0, 0.0])
+
+
 def write_and_edit(tmp_path, edit):
     path = tmp_path / "params.txt"
     fit.write_params(path, sample_params())

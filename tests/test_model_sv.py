@@ -320,6 +320,33 @@ def test_garbled_parameter_file_fails(loop, tmp_path, key, text, message):
     assert message in result.stdout + result.stderr
 
 
+def only_band(path, tmp_path, kept):
+    """A copy of a parameter file whose other bands are zero, as the loop bench writes it."""
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["ring_band_hz"] and int(fields[1]) != kept:
+            line = f"ring_band_hz {fields[1]} " + " ".join(["0"] * (len(fields) - 2))
+        lines.append(line)
+    copy = tmp_path / f"band_{kept}_only.txt"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
+def test_a_step_run_needs_only_its_band(loop, tmp_path):
+    vctrl0 = step_vctrl(TT, 4, 950e6)
+    arguments = ["+mode=step", "+n=19", "+stop_us=0.2", f"+vctrl0={vctrl0:.6f}", "+step_s=0.5e-9",
+                 "+fb_first=19"]
+    kept = loop_rows(loop, tmp_path, f"+params={only_band(TT, tmp_path, 4)}", *arguments, "+band=4")
+    whole = loop_rows(loop, tmp_path, f"+params={TT}", *arguments, "+band=4")
+    assert np.array_equal(kept, whole)
+
+    result = run(loop, f"+params={only_band(TT, tmp_path, 3)}", *arguments, "+band=4",
+                 f"+out={tmp_path / 'out.txt'}")
+    assert result.returncode != 0
+    assert "band 4 was not measured" in result.stdout + result.stderr
+
+
 @pytest.mark.parametrize("plusarg", ["+vctrl0=0.9V", "+n=21", "+mode=warm"])
 def test_garbled_plusarg_fails(loop, tmp_path, plusarg):
     arguments = {"+mode": "+mode=step", "+n": "+n=19", "+vctrl0": "+vctrl0=0.9"}
