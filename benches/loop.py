@@ -146,7 +146,7 @@ def step_parameters(env, folder):
         f"{b} {f / 1e6:.1f} MHz" for b, f in sorted(probes.items())))
     below = band_below_ends(env, folder, band, low, high)
     points = np.linspace(low, high, fit.POINTS).tolist()
-    freqs = fit.measure_ring_band(env, folder, band, points, fit.ring_max_step(below), fit.ring_measure_time(below))
+    freqs = fit.measure_ring_band(env, folder, band, points, *fit.ring_run_settings(below))
     table = {b: freqs if b == band else [0.0] * fit.POINTS for b in fit.BANDS}
     return {
         "corner": env["SIGNOFF_CORNER"], "vdd_v": vdd, "temp_c": float(env["SIGNOFF_TEMP"]),

@@ -474,14 +474,21 @@ def ring_schedule(points, measure=RING_MEASURE):
     return steps
 
 
-def ring_measure_time(band_below):
-    """Measuring window of a band's steps, from the table of the band below (None for band 0)."""
+def ring_run_settings(band_below):
+    """Largest time step and measuring window of a band's run, from the band below's table.
+
+    With no band below (band 0) they are RING_MAX_STEP and RING_MEASURE. The step
+    is a fiftieth of the fastest period the band can reach, taken as 1.3 times
+    the top of the band below; the window holds RING_MEASURE_PERIODS periods of
+    the band below's bottom.
+    """
     if band_below is None:
-        return RING_MEASURE
-    bottom = min(band_below)
+        return RING_MAX_STEP, RING_MEASURE
+    top, bottom = max(band_below), min(band_below)
     if not bottom > 0:
         raise FitError(f"the band below reads {bottom:g} Hz at its bottom")
-    return min(RING_MEASURE, math.ceil(RING_MEASURE_PERIODS / bottom * 1e10) / 1e10)
+    step = math.floor(min(RING_MAX_STEP, 1 / (50 * 1.3 * top)) * 2e12) / 2e12
+    return step, min(RING_MEASURE, math.ceil(RING_MEASURE_PERIODS / bottom * 1e10) / 1e10)
 
 
 def ring_deck(env, band, steps, max_step, waves):
@@ -577,21 +584,10 @@ def measure_ring(env, folder, log=None):
     points = np.linspace(low, high, POINTS).tolist()
     table = {}
     for band in BANDS:
-        below = table.get(band - 1)
-        table[band] = measure_ring_band(env, folder, band, points, ring_max_step(below), ring_measure_time(below))
+        table[band] = measure_ring_band(env, folder, band, points, *ring_run_settings(table.get(band - 1)))
         if log:
             log(f"ring band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
     return points, table
-
-
-def ring_max_step(band_below):
-    """Largest time step of a band's run, from the table of the band below (None for band 0)."""
-    if band_below is None:
-        return RING_MAX_STEP
-    top = max(band_below)
-    if not top > 0:
-        raise FitError(f"the band below reads {top:g} Hz at its top")
-    return math.floor(min(RING_MAX_STEP, 1 / (50 * 1.3 * top)) * 2e12) / 2e12
 
 
 # ---------------------------------------------------------------- divider speed

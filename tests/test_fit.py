@@ -82,15 +82,18 @@ def test_a_band_half_zero_or_no_band_at_all_fails(tmp_path):
         fit.write_params(tmp_path / "params.txt", params)
 
 
-def test_ring_max_step_from_the_band_below():
-    assert fit.ring_max_step(None) == fit.RING_MAX_STEP
-    # a fiftieth of 1.3 x 998 MHz is 15.4 ps, floored to the half ps
-    assert fit.ring_max_step([725e6, 998e6]) == pytest.approx(15.0e-12)
-    assert fit.ring_max_step([998e6, 725e6]) == pytest.approx(15.0e-12)
-    # a slow band below leaves the ceiling
-    assert fit.ring_max_step([400e6, 500e6]) == fit.RING_MAX_STEP
+def test_ring_run_settings_from_the_band_below():
+    assert fit.ring_run_settings(None) == (fit.RING_MAX_STEP, fit.RING_MEASURE)
+    # a fiftieth of 1.3 x 998 MHz is 15.4 ps, floored to the half ps; 9 periods
+    # of 900 MHz are 10 ns
+    for band_below in ([900e6, 998e6], [998e6, 900e6]):
+        step, window = fit.ring_run_settings(band_below)
+        assert step == pytest.approx(15.0e-12)
+        assert window == pytest.approx(10.0e-9)
+    # a slow band below leaves both at their ceilings
+    assert fit.ring_run_settings([300e6, 500e6]) == (fit.RING_MAX_STEP, fit.RING_MEASURE)
     with pytest.raises(fit.FitError):
-        fit.ring_max_step([0.0, 0.0])
+        fit.ring_run_settings([0.0, 500e6])
 
 
 def write_and_edit(tmp_path, edit):
@@ -231,17 +234,6 @@ def test_windows_hold_whole_patterns_of_four():
     edges = np.cumsum([0.0] + [period(i) for i in range(60)])
     value = fit.settled_frequency(edges, 0.0, edges[13] + 1e-12, 0.0)
     assert value == pytest.approx(4 / 4.04e-9, rel=1e-9)
-
-
-def test_ring_measure_time_from_the_band_below():
-    assert fit.ring_measure_time(None) == fit.RING_MEASURE
-    # 9 periods of 900 MHz, rounded up to 0.1 ns
-    assert fit.ring_measure_time([900e6, 1.1e9]) == pytest.approx(10.0e-9)
-    assert fit.ring_measure_time([1.1e9, 900e6]) == pytest.approx(10.0e-9)
-    # a slow band below gives no more than the whole window
-    assert fit.ring_measure_time([300e6, 500e6]) == fit.RING_MEASURE
-    with pytest.raises(fit.FitError):
-        fit.ring_measure_time([0.0, 500e6])
 
 
 def test_ring_schedule_steps_follow_each_other():
