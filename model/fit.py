@@ -474,14 +474,21 @@ def ring_schedule(points, measure=RING_MEASURE):
     return steps
 
 
-def ring_measure_time(band_below):
-    """Measuring window of a band's steps, from the table of the band below (None for band 0)."""
+def ring_run_settings(band_below):
+    """Largest time step and measuring window of a band's run, from the band below's table.
+
+    With no band below (band 0) they are RING_MAX_STEP and RING_MEASURE. The step
+    is a fiftieth of the fastest period the band can reach, taken as 1.3 times
+    the top of the band below; the window holds RING_MEASURE_PERIODS periods of
+    the band below's bottom.
+    """
     if band_below is None:
-        return RING_MEASURE
-    bottom = min(band_below)
+        return RING_MAX_STEP, RING_MEASURE
+    top, bottom = max(band_below), min(band_below)
     if not bottom > 0:
         raise FitError(f"the band below reads {bottom:g} Hz at its bottom")
-    return min(RING_MEASURE, math.ceil(RING_MEASURE_PERIODS / bottom * 1e10) / 1e10)
+    step = math.floor(min(RING_MAX_STEP, 1 / (50 * 1.3 * top)) * 2e12) / 2e12
+    return step, min(RING_MEASURE, math.ceil(RING_MEASURE_PERIODS / bottom * 1e10) / 1e10)
 
 
 def ring_deck(env, band, steps, max_step, waves):
@@ -576,14 +583,10 @@ def measure_ring(env, folder, log=None):
     low, high = window(vdd)
     points = np.linspace(low, high, POINTS).tolist()
     table = {}
-    max_step = RING_MAX_STEP
     for band in BANDS:
-        measure = ring_measure_time(table.get(band - 1))
-        table[band] = measure_ring_band(env, folder, band, points, max_step, measure)
+        table[band] = measure_ring_band(env, folder, band, points, *ring_run_settings(table.get(band - 1)))
         if log:
             log(f"ring band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
-        max_step = min(RING_MAX_STEP, 1 / (50 * 1.3 * table[band][-1]))
-        max_step = math.floor(max_step * 2e12) / 2e12
     return points, table
 
 
@@ -971,13 +974,20 @@ def check_params(params):
     table = params["ring_band_hz"]
     if not isinstance(table, dict) or sorted(table) != list(BANDS):
         raise ParamsError("ring_band_hz needs one row for each band 0 to 7")
+    # a row of zeros is a band not measured, which the model refuses to run in
+    measured = 0
     for band in BANDS:
         try:
             row = [float(value) for value in table[band]]
         except (TypeError, ValueError):
             raise ParamsError(f"ring_band_hz band {band}: not a number") from None
+        if len(row) == POINTS and all(value == 0 for value in row):
+            continue
         if len(row) != POINTS or not all(math.isfinite(value) and value > 0 for value in row):
-            raise ParamsError(f"ring_band_hz band {band}: needs {POINTS} positive frequencies")
+            raise ParamsError(f"ring_band_hz band {band}: needs {POINTS} positive frequencies, or zeros if not measured")
+        measured += 1
+    if not measured:
+        raise ParamsError("ring_band_hz: no band is measured")
 
 
 def format_number(value):

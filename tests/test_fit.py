@@ -65,6 +65,37 @@ def test_writer_refuses_a_short_table(tmp_path):
         fit.write_params(tmp_path / "params.txt", params)
 
 
+def test_a_band_of_zeros_is_not_measured(tmp_path):
+    params = sample_params()
+    params["ring_band_hz"][2] = [0.0] * fit.POINTS
+    fit.write_params(tmp_path / "params.txt", params)
+    assert fit.read_params(tmp_path / "params.txt")["ring_band_hz"][2] == [0.0] * fit.POINTS
+
+
+def test_a_band_half_zero_or_no_band_at_all_fails(tmp_path):
+    params = sample_params()
+    params["ring_band_hz"][2] = [0.0] * 3 + params["ring_band_hz"][2][3:]
+    with pytest.raises(fit.ParamsError, match="band 2"):
+        fit.write_params(tmp_path / "params.txt", params)
+    params["ring_band_hz"] = {band: [0.0] * fit.POINTS for band in fit.BANDS}
+    with pytest.raises(fit.ParamsError, match="no band is measured"):
+        fit.write_params(tmp_path / "params.txt", params)
+
+
+def test_ring_run_settings_from_the_band_below():
+    assert fit.ring_run_settings(None) == (fit.RING_MAX_STEP, fit.RING_MEASURE)
+    # a fiftieth of 1.3 x 998 MHz is 15.4 ps, floored to the half ps; 9 periods
+    # of 900 MHz are 10 ns
+    for band_below in ([900e6, 998e6], [998e6, 900e6]):
+        step, window = fit.ring_run_settings(band_below)
+        assert step == pytest.approx(15.0e-12)
+        assert window == pytest.approx(10.0e-9)
+    # a slow band below leaves both at their ceilings
+    assert fit.ring_run_settings([300e6, 500e6]) == (fit.RING_MAX_STEP, fit.RING_MEASURE)
+    with pytest.raises(fit.FitError):
+        fit.ring_run_settings([0.0, 500e6])
+
+
 def write_and_edit(tmp_path, edit):
     path = tmp_path / "params.txt"
     fit.write_params(path, sample_params())
@@ -203,17 +234,6 @@ def test_windows_hold_whole_patterns_of_four():
     edges = np.cumsum([0.0] + [period(i) for i in range(60)])
     value = fit.settled_frequency(edges, 0.0, edges[13] + 1e-12, 0.0)
     assert value == pytest.approx(4 / 4.04e-9, rel=1e-9)
-
-
-def test_ring_measure_time_from_the_band_below():
-    assert fit.ring_measure_time(None) == fit.RING_MEASURE
-    # 9 periods of 900 MHz, rounded up to 0.1 ns
-    assert fit.ring_measure_time([900e6, 1.1e9]) == pytest.approx(10.0e-9)
-    assert fit.ring_measure_time([1.1e9, 900e6]) == pytest.approx(10.0e-9)
-    # a slow band below gives no more than the whole window
-    assert fit.ring_measure_time([300e6, 500e6]) == fit.RING_MEASURE
-    with pytest.raises(fit.FitError):
-        fit.ring_measure_time([0.0, 500e6])
 
 
 def test_ring_schedule_steps_follow_each_other():
