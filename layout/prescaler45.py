@@ -92,6 +92,16 @@ def gate_contact(cell, x, y, poly=None, li=None):
         kit.centred(cell, "li", x, y, 0.17, 0.33)
 
 
+def y_node(cell, gate, p_drain, n_drain):
+    """A flip-flop's y node: the output stage's gate contact, the p drain on li, the n drain on met1."""
+    gate_contact(cell, gate, LEVEL2)
+    cell.rect("li", min(gate, p_drain) - 0.085, LEVEL2 - 0.085, max(gate, p_drain) + 0.085, LEVEL2 + 0.085)
+    cell.rect("li", p_drain - 0.085, LEVEL2 - 0.085, p_drain + 0.085, P_BOTTOM + 0.04)
+    kit.mcon(cell, p_drain, LEVEL2)
+    cell.rect("met1", n_drain - 0.115, N_BOTTOM - 0.02, n_drain + 0.115, LEVEL2 + 0.07)
+    cell.rect("met1", min(p_drain, n_drain), LEVEL2 - 0.07, max(p_drain, n_drain), LEVEL2 + 0.07)
+
+
 def li_bar(x, y, left=0.165, right=0.165):
     """li box 0.17 high around a licon at (x, y)."""
     return (x - left, y - 0.085, x + right, y + 0.085)
@@ -146,13 +156,7 @@ def flop(top):
     pins["output"] = (output, 2.06)
 
     # y node
-    gate_contact(cell, g0, LEVEL2)
-    p_drain, n_drain = p_columns[2], n_columns[4]
-    cell.rect("li", g0 - 0.085, LEVEL2 - 0.085, p_drain + 0.085, LEVEL2 + 0.085)
-    cell.rect("li", p_drain - 0.085, LEVEL2 - 0.085, p_drain + 0.085, P_BOTTOM + 0.04)
-    kit.mcon(cell, p_drain, LEVEL2)
-    cell.rect("met1", n_drain - 0.115, N_BOTTOM - 0.02, n_drain + 0.115, LEVEL2 + 0.07)
-    cell.rect("met1", p_drain, LEVEL2 - 0.07, n_drain, LEVEL2 + 0.07)
+    y_node(cell, g0, p_columns[2], n_columns[4])
 
     # p latch
     b0 = g2 + 1.0
@@ -218,13 +222,7 @@ def first_flop(top):
     pins["output"] = (output, 2.36)
 
     # y node
-    gate_contact(cell, m4, LEVEL2)
-    p_drain, n_drain = p_columns[0], n_columns[0]
-    cell.rect("li", p_drain - 0.085, LEVEL2 - 0.085, m4 + 0.085, LEVEL2 + 0.085)
-    cell.rect("li", p_drain - 0.085, LEVEL2 - 0.085, p_drain + 0.085, P_BOTTOM + 0.04)
-    kit.mcon(cell, p_drain, LEVEL2)
-    cell.rect("met1", n_drain - 0.115, N_BOTTOM - 0.02, n_drain + 0.115, LEVEL2 + 0.07)
-    cell.rect("met1", n_drain, LEVEL2 - 0.07, p_drain, LEVEL2 + 0.07)
+    y_node(cell, m4, p_columns[0], n_columns[0])
 
     # q2 latch
     p0, p1 = -1.0, -0.56
