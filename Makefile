@@ -20,6 +20,11 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 
+# a PNG of each drawn block, committed in doc/plots
+.PHONY: layout-plots
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
+
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 

@@ -321,7 +321,7 @@ def settling_timing(env, folder, band, vctrl, table):
 
 # ---------------------------------------------------------------- whole loop on transistors
 
-def loop_deck(env, band, vctrl, timing, stop, waves):
+def loop_deck(env, band, vctrl, timing, stop, waves, klu=True):
     """The whole PLL from vctrl at the preset, hold low throughout.
 
     A kit mux feeds the PFD's reference from fb itself until timing['release'],
@@ -340,7 +340,7 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
         release = timing["release"]
         sources = [reference_source(timing, running=False),
                    f"Vselect select 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"]
-    lines = deck_head(env, f"PLL loop, N = {MODULUS}, band {band}")
+    lines = deck_head(env, f"PLL loop, N = {MODULUS}, band {band}", klu)
     lines += [
         ".include {}".format(ROOT / "spice" / "pll.spice"),
         "Vdrive vdrive 0 {vdd}",
@@ -369,6 +369,10 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        "* ngspice's last resort for the operating point, a transient of 10 us at",
+        "* this run's step, takes longer than the bench's time-out; cut to 1 ns, it",
+        "* ends at once, and the bench refuses the run.",
+        "optran 1 1 1 1n 1n 0",
         f"tran 20p {stop:.6e} 0 20p",
         "let idd = -i(vdd)",
         f"wrdata {waves} v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) idd",
@@ -378,7 +382,36 @@ def loop_deck(env, band, vctrl, timing, stop, waves):
     return "\n".join(lines) + "\n"
 
 
-def loop_timing(env, folder, band, vctrl, lead):
+# solvers for the whole loop's operating point, in the order tried
+SOLVERS = (("KLU", True), ("the default sparse solver", False))
+TRANSIENT_OP = "Transient op started"
+
+
+def loop_solver(env, folder, band, vctrl):
+    """The first solver whose gmin or source stepping finds the whole loop's operating point.
+
+    At ff both stepping methods failed on the drawn compensator's netlist with KLU
+    and passed with the default solver, and the reverse with the schematic's: the
+    loop's operating point lies at the edge of what stepping finds. A run of
+    40 ps shows the operating point; the pre-run and the real run then take the
+    same solver, and so the same operating point.
+    """
+    for name, klu in SOLVERS:
+        run = "operating_point_klu" if klu else "operating_point_sparse"
+        text = run_ngspice(loop_deck(env, band, vctrl, None, 40e-12, f"{run}.txt", klu), run, folder)
+        if TRANSIENT_OP not in text:
+            print(f"loop bench: operating point found with {name}")
+            return klu
+    raise BenchError("gmin and source stepping find no operating point of the whole loop with any solver")
+
+
+def checked_loop_run(env, folder, band, vctrl, timing, stop, waves, klu, run):
+    text = run_ngspice(loop_deck(env, band, vctrl, timing, stop, waves, klu), run, folder)
+    if TRANSIENT_OP in text:
+        raise BenchError(f"the {run} found its operating point only by ngspice's transient fallback")
+
+
+def loop_timing(env, folder, band, vctrl, lead, klu=True):
     """The switch to the reference source and its first edge, from the pre-run.
 
     The source's edge reaches the PFD exactly `lead` ahead of the second feedback
@@ -387,7 +420,7 @@ def loop_timing(env, folder, band, vctrl, lead):
     """
     vdd = float(env["SIGNOFF_VDD"])
     stop = HOLD + 2.5 / FREF
-    run_ngspice(loop_deck(env, band, vctrl, None, stop, "prerun.txt"), "prerun", folder)
+    checked_loop_run(env, folder, band, vctrl, None, stop, "prerun.txt", klu, "prerun")
     wave = read_wrdata(folder / "prerun.txt", ["v(ref)", "v(xpll.fb)", "v(xpll.vctrl)"])
     time = wave["time"]
     fb = crossings(time, wave["v(xpll.fb)"], vdd / 2, "rise")
@@ -473,10 +506,11 @@ def main():
         measure(step, [str(folder / "settle.txt"), str(record), "--vdd", str(vdd), "--after", after,
                        "--cycles", str(COMPARED_CYCLES)], "settling run against the model")
 
-        timing = loop_timing(env, folder, band, vctrl, SMALL_STEP)
+        klu = loop_solver(env, folder, band, vctrl)
+        timing = loop_timing(env, folder, band, vctrl, SMALL_STEP, klu)
         stop = timing["ref"] + timing["buffer"] + (CHECK_CYCLES + 0.5) / FREF
         wall = time.time()
-        run_ngspice(loop_deck(env, band, vctrl, timing, stop, "loop.txt"), "loop", folder)
+        checked_loop_run(env, folder, band, vctrl, timing, stop, "loop.txt", klu, "loop")
         print(f"transistor run: whole loop held at the preset to {timing['release'] * 1e9:.1f} ns, then "
               f"{CHECK_CYCLES} reference cycles after a {SMALL_STEP * 1e9:.2f} ns step, in "
               f"{(time.time() - wall) / 60:.1f} min")
@@ -486,10 +520,11 @@ def main():
                 "transistor run")
         return 0
 
-    timing = loop_timing(env, folder, band, vctrl, STEP)
+    klu = loop_solver(env, folder, band, vctrl)
+    timing = loop_timing(env, folder, band, vctrl, STEP, klu)
     stop = timing["ref"] + FULL_SETTLE
     wall = time.time()
-    run_ngspice(loop_deck(env, band, vctrl, timing, stop, "loop.txt"), "loop", folder)
+    checked_loop_run(env, folder, band, vctrl, timing, stop, "loop.txt", klu, "loop")
     print(f"whole transistor run: held open to {timing['release'] * 1e9:.1f} ns, then the reference "
           f"leads the next feedback edge at the PFD by {STEP * 1e9:.2f} ns; {FULL_SETTLE * 1e6:.2f} us "
           f"in {(time.time() - wall) / 60:.1f} min")

@@ -13,7 +13,7 @@ This IP turns a 50 MHz reference into a 300 to 475 MHz sampling clock for a 10-b
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices in `spice/`, and `spice/pll.spice` wires them. The counters, the PFD's flip-flops and the lock window are kit standard cells, simulated from netlists that `kit/extract.sh` extracts from the kit's own layouts, so that they carry junction areas and wiring capacitance.
 
-The control logic in `rtl/` (`pll_ctrl`, clocked by the reference) powers the analog part up, picks the band by counting fb, closes the loop and judges lock on phase from the lock window's flags as well as on count; software reaches it over APB. The real-number model in `model/` has one SystemVerilog module a block, fitted to the blocks' own transistors at each corner, and closes the loop around the same RTL under Verilator. `doc/datasheet.md` describes both, with the registers. The noise budget, the C bring-up, the logic's flow and the layouts are not built yet; `signoff/pending` lists them.
+The control logic in `rtl/` (`pll_ctrl`, clocked by the reference) powers the analog part up, picks the band by counting fb, closes the loop and judges lock on phase from the lock window's flags as well as on count; software reaches it over APB. The real-number model in `model/` has one SystemVerilog module a block, fitted to the blocks' own transistors at each corner, and closes the loop around the same RTL under Verilator. `doc/datasheet.md` describes both, with the registers. The prescaler, its compensator and divide2 are drawn in KLayout by short scripts in `layout/`, and every bench simulates them from their extracted netlists. The noise budget, the C bring-up and the logic's flow are not built yet; `signoff/pending` lists them.
 
 ## Results
 
