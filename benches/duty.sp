@@ -62,6 +62,10 @@ Cw_iref_comp iref_comp 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+* Where gmin and source stepping both fail, ngspice's transient fallback runs
+* 10 us at the run's step: 11 minutes for one ff sample of a whole run. 300 ns
+* covers the bias's start and gave that sample the same duty cycle in 37 s.
+optran 0 1 1 1n 300n 0
 let vsupply = @Vdd[dc]
 let half = vsupply / 2
 let lowest = 0.45

@@ -55,7 +55,11 @@ Where that test does not exist yet the row says pending and gives its key in
      - The replicas run on the constant-gm current, whose overdrive grows as
        mobility falls, so vddp is ordered ss > tt > ff.
      - Rows ``prescaler_speed`` and ``prescaler_current`` of the prescaler
-       bench, which prints vddp at each corner.
+       bench, which prints vddp at each corner, and ``drawn_prescaler_speed``
+       and ``drawn_prescaler_current`` of ``signoff/prescaler.toml`` on the
+       extracted prescaler45 and compensator: 2300, 2000 and 2400 MHz at tt,
+       ss and ff, 59.9 uA at tt. The planted fault ``replica_length`` draws
+       the NMOS replica 0.18 um long and is caught by LVS.
    * - 5
      - At ff the first search step (band 4, mid-window) runs near 1.05 GHz; a
        prescaler that is only just fast enough drops edges and the search
@@ -65,7 +69,8 @@ Where that test does not exist yet the row says pending and gives its key in
        that search and acquisition reach at each corner.
      - Row ``swallow`` of the divider bench, run at 1.3 GHz as well as at
        N x 50 MHz, and row ``prescaler_headroom`` of the model bench, which
-       sweeps the whole divider upward at N = 13 and 19.
+       sweeps the whole divider upward at N = 13 and 19 from 1.3 GHz: 106.6,
+       78.7 and 103.8% at tt, ss and ff with prescaler45 extracted.
    * - 6
      - Pump mismatch of 5% with a 1 ns PFD overlap at ss gives a 50 ps static
        offset before any settling error.
@@ -92,7 +97,11 @@ Where that test does not exist yet the row says pending and gives its key in
      - major
      - divide2 ends in a stage that launches both edges from the ring edge
        through the same number of devices, with devices above minimum size.
-     - Rows ``duty_cycle`` and ``duty_cycle_mismatch`` of the duty bench.
+     - Rows ``duty_cycle`` and ``duty_cycle_mismatch`` of the duty bench on
+       the extracted divide2, and ``drawn_duty_cycle`` of
+       ``signoff/divide2.toml``: 49.97, 49.88 and 49.73% at tt, ss and ff.
+       The drawn output stage is symmetric about q and its two launch nets
+       carry 4.03 and 3.83 fF.
    * - 9
      - At N = 12, 125 C and the window top the ring gives 8.1 ps and the total
        8.4 ps, over the 7 ps stretch.
@@ -224,8 +233,11 @@ Where that test does not exist yet the row says pending and gives its key in
        950 MHz.
      - Rows ``duty_cycle``, ``duty_cycle_mismatch`` and ``duty_cycle_tight``
        of the duty bench, which finds a band and vctrl for each frequency at
-       the run's corner and in each sample and judges the worse: 50.06,
-       49.94 and 49.81% at tt, ss and ff (signoff sim, schematic).
+       the run's corner and in each sample and judges the worse: 49.95,
+       49.90 and 49.71% at tt, ss and ff, 49.50 to 50.31% at three sigma,
+       with divide2 and the prescaler extracted (CI run). Row
+       ``drawn_duty_cycle`` of ``signoff/divide2.toml`` drives the drawn
+       divide2 from a copy of the ring's output stage.
    * - 21
      - CI took 58 minutes on 8 cores, twice its aim.
      - major

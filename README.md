@@ -17,19 +17,19 @@ The control logic in `rtl/` (`pll_ctrl`, clocked by the reference) powers the an
 
 ## Results
 
-Figures are from the schematics (no block is drawn yet), printed by the benches in `benches/` in one whole `signoff run` of `.ci/run` at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Its verdict is SIGNOFF OPEN: the rows that fail are those of the parts not built yet, listed in `signoff/pending`.
+Figures are printed by the benches in `benches/` in one whole `.ci/run` on a clean clone (the run recorded under Run times), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Every bench simulates the schematics, except prescaler45, compensator and divide2, which it takes from their extracted layouts; a run marked extracted depends on them. The verdicts are SIGNOFF OPEN for `signoff/pll.toml`, where the rows that fail are those of the parts not built yet, listed in `signoff/pending`, and SIGNOFF PASS for `signoff/prescaler.toml` and `signoff/divide2.toml`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 3.91 | 1.58 | 2.66 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.68 | 2.76 | 1.78 | loop bench, model and settling run |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 4.28 | 1.57 | 2.09 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.77 | 2.69 | 1.77 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
-| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.04 | | | loop bench, whole loop on transistors |
-| Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.2 | 58.8 | model bench |
-| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.56 | 3.11 | model bench |
-| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.76 | | | model bench |
+| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.08 | | | loop bench, whole loop on transistors |
+| Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.1 | 58.8 | model bench |
+| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.57 | 3.12 | model bench |
+| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model bench |
 | Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model bench |
-| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 85.4 | 73.1 | 82.9 | model bench |
+| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 106.6 | 78.7 | 103.8 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Lock window thresholds, late and early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | lock_window bench |
@@ -37,23 +37,26 @@ Figures are from the schematics (no block is drawn yet), printed by the benches 
 | Lowest frequency, band 0 (MHz) | at most 600 | 497 | 522 | 472 | ring bench |
 | Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1479 | 1164 | 1798 | ring bench |
 | Worst overlap of adjacent bands (%) | at least 10 | 35.5 | 12.1 | 49.6 | ring bench |
-| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0 | 328 | 258 | 29.9 | ring_temperature bench |
+| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0 | 328 | 258 | 29.5 | ring_temperature bench |
 | Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 632, and 630 at -40 C | 542 | startup bench |
 | Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
 | Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | vhold bench |
 | Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | vhold bench |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
-| Prescaler's highest correct input frequency (MHz) | at least 1050 | 2100 | 1900 | 2200 | prescaler bench |
-| Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 63.1 | 66.4 | 62.0 | prescaler bench |
-| Reference spur at the pump's lock offset (dBc) | at most -35 | -82.5 | -86.8 | -81.1 | pump bench |
-| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -78.3 | | | pump bench |
-| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way | -12.5 to 13.8 | | | pump bench |
+| Prescaler's highest correct input frequency (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench, extracted |
+| Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 59.9 | 62.2 | 59.5 | prescaler bench, extracted |
+| Reference spur at the pump's lock offset (dBc) | at most -35 | -82.5 | -87.2 | -81.1 | pump bench |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -78.0 | | | pump bench |
+| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way | -12.4 to 13.8 | | | pump bench |
 | Lock offset from the locked pump's net charge (ps) | 15 either way | -3.11 | 1.23 | -3.28 | pump bench |
-| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -81.0 to 48.2 | | | pump bench |
-| Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 50.06 | 49.94 | 49.81 | duty bench |
-| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.77 to 50.33 | 49.58 to 50.32 | 49.64 to 49.98 | duty bench |
+| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -80.6 to 48.7 | | | pump bench |
+| Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.95 | 49.90 | 49.71 | duty bench, divide2 extracted |
+| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.68 to 50.24 | 49.50 to 50.31 | 49.52 to 49.91 | duty bench, divide2 extracted |
+| Prescaler's highest correct input frequency, drawn blocks (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench of `signoff/prescaler.toml`, extracted |
+| Prescaler and compensator supply, drawn blocks (uA) | at most 300 at tt | 59.9 | | | prescaler bench of `signoff/prescaler.toml`, extracted |
+| Duty cycle of the drawn divide2 on a ring-like clock, worse of 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | duty bench of `signoff/divide2.toml`, extracted |
 
-The duty bench drives divide2 from the ring itself, biased and loaded as in the loop (prescaler on vddp with the counters' clock buffers, divide2, clock_buffer into 300 fF and the top level's wire estimates). It finds a band and vctrl for 950 and 600 MHz at each corner and in each mismatch sample, within 1.5%, and judges the duty cycle farther from 50%. The pump bench finds the lead of fb at which the locked pump's net charge a cycle is zero and takes the spur there.
+The prescaler's limit in the model bench is swept from 1.3 GHz in 8% steps (from 1 GHz before), so its headroom reads on a different grid from the schematic run's 85.4, 73.1 and 82.9%. The duty bench drives divide2 from the ring itself, biased and loaded as in the loop (prescaler on vddp with the counters' clock buffers, divide2, clock_buffer into 300 fF and the top level's wire estimates). It finds a band and vctrl for 950 and 600 MHz at each corner and in each mismatch sample, within 1.5%, and judges the duty cycle farther from 50%. The pump bench finds the lead of fb at which the locked pump's net charge a cycle is zero and takes the spur there.
 
 The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
 
@@ -72,11 +75,33 @@ The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full COR
 
 The three corners ran at once on the 8-core machine beside other runs. At tt and ss the error still moves by more than 2 ps over the judged cycles after 1.6 us, so `measure/lock.py` refuses those two records as not settled (review finding 12) and the bench stopped there; the figures above for them come from the same records, read without the drift check by the same functions. The bench now prints the step error before it exits with that error. The whole run's static offset, -14 to -41 ps, is far larger than the settling run's, and its first cycles after the step differ from the model by up to 15% of the step, while the settling run agrees with the model within 2.3%: the model holds the PFD, pump and filter as the transistors have them, and what differs is the ring, the divider and the supply. The pump is not the cause: with the edges aligned at the PFD's inputs, the PFD, pump and filter alone leave under 0.11 fC a cycle, about 3 ps of offset (pump bench). These figures come from the loop before the ring's temperature slope and vhold_gen, and the whole run has not been repeated since.
 
+## Layout
+
+The prescaler, its compensator and divide2 are drawn by one short KLayout script each in `layout/` (`make layout` writes the GDS to `build/gds/`), placing every device and wire by hand-chosen coordinates on the primitives of `layout/kit.py`. Two configurations of kind analog sign them off: `signoff/prescaler.toml` runs the prescaler bench on the extracted prescaler45 and compensator, and `signoff/divide2.toml` runs `benches/divide2_duty.sp`, which drives the extracted divide2 from a copy of the ring's output stage with the prescaler's load, through clock_buffer into 300 fF at 600 and 950 MHz. The three cells have their `layout` keys in `signoff/pll.toml` too, so every bench of the loop simulates their extracted netlists (capacitance only) and the schematics carry no wire estimates of their own.
+
+| Block | Area (um2) | Extracted wiring (fF) | DRC (KLayout deck, Magic's full rules) | LVS | Layout |
+|---|---|---|---|---|---|
+| prescaler45 | 102.9 | 30.4 | clean | 43 devices match | two rows sharing a vss tap; the second and third flip-flops are one cell placed twice, the first its mirror image; clk on a met3 trunk and one met2 track a row; the level shifter's PMOS in an n-well of their own on vdd |
+| compensator | 2697.6 | 214.4, of which about 180 lies across the two MIMs' plates | clean | 13 devices match | the 45 um MIM on the right; the replicas, tail, bleed and input pair in one NMOS row beside it, the PMOS replica straight above its NMOS twin |
+| divide2 | 123.5 | 27.3 | clean | 16 devices match | P devices above a 2 um channel and N below; the output stage symmetric about q, the N stack turned to straddle q's axis; launch_n and launch_p matched to 4.03 and 3.83 fF |
+
+Areas are the bounding boxes, reported and not binding (stretch rows `prescaler_area`, `compensator_area`, `divide2_area`). From schematic with wire estimates to extracted layout the figures move as below; the schematic column is the CI run before the layouts, the extracted one the CI run recorded above.
+
+| Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
+|---|---|---|
+| Prescaler's highest correct input frequency (MHz) | 2100 / 1900 / 2200 | 2300 / 2000 / 2400 |
+| Prescaler and compensator supply at 950 MHz (uA) | 63.1 / 66.4 / 62.0 | 59.9 / 62.2 / 59.5 |
+| Duty cycle on the ring, worse of 600 and 950 MHz (%) | 50.06 / 49.94 / 49.81 | 49.95 / 49.90 / 49.71 |
+| Duty cycle, 3 sigma of 30 mismatch samples (%) | 49.77-50.33 / 49.58-50.32 / 49.64-49.98 | 49.68-50.24 / 49.50-50.31 / 49.52-49.91 |
+| Duty cycle on the drawn bench, worse of 600 and 950 MHz (%) | | 49.97 / 49.88 / 49.73 |
+
+The drawn prescaler is a step of the bench's 100 MHz sweep faster than its schematic: its diffusions are shared and its 30 fF of wiring is less than the 41 fF the schematic estimated. The planted layout fault of `signoff/prescaler.toml`, `replica_length`, draws the compensator's NMOS threshold replica 0.18 um long instead of 0.15 um and is caught by LVS.
+
 The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `bandwidth_typical` (model bench at tt); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner).
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, Netgen, KLayout's Python module, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 On a fresh machine, set up, build the model and run the main job, the loop bench at the typical corner:
 
@@ -93,6 +118,8 @@ python3 -m pytest -q tests
 | Target | What it does |
 |---|---|
 | `make loop` (or `model`, `ring`, `ring_temperature`, `prescaler`, `divider`, `duty`, `pump`, `startup`, `vhold`, `lock_window`) | one bench at `CORNER=tt`, `ss` or `ff` |
+| `make layout` | the drawn blocks' GDS in `build/gds/` |
+| `make layout-plots` | a PNG of each drawn block in `doc/plots/` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into `crossings/results.md` |
 | `make loop-full CORNER=tt,ss,ff` | the whole loop on transistors for 1.6 us after the step, outside CI |
 | `make logic` | the logic bench around the model at the committed parameter sets |
@@ -104,26 +131,27 @@ python3 -m pytest -q tests
 
 ## Run times
 
-One `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, took 30.7 minutes and 165 CPU minutes in all (user and system time of the whole job), with verdict SIGNOFF OPEN and the three faults caught. That is over CI's aim of 30 minutes and 150 CPU minutes, and stands in `signoff/pending` (`ci_time`). On a 2-core machine the same CPU minutes need at least 83 minutes, inside CI's two-hour limit. Each simulation runs on one thread, so a run's minutes are its CPU minutes. By bench, from `signoff sim` runs of each bench on the same netlists (user time):
+The `.ci/run` recorded here, on a clean clone with an empty HOME on the 8-core machine, took 28.6 minutes and 152.3 CPU minutes (user and system time of the whole job), with the verdicts above and all four planted faults caught. That is inside CI's aim of 30 minutes but 2.3 minutes over its 150 CPU minutes, and stands in `signoff/pending` (`ci_time`); the two cuts made so far are in `doc/attempts/ci_time-1.md` and `doc/attempts/ci_time-2.md`. On a 2-core machine the same CPU minutes need at least 77 minutes, inside CI's two-hour limit. Each simulation runs on one thread, so a run's minutes are its CPU minutes. By bench (CPU minutes, user time of `signoff sim` runs of one bench on the same netlists, or where marked, of the CI run before the layouts):
 
 | Bench | tt | ss | ff | Total (CPU min) |
 |---|---|---|---|---|
-| loop | 9.6 | 8.7 | 10.5 | 28.8 |
-| model (with the start-up and vhold decks) | 7.7 | 6.5 | 8.3 | 22.5 |
-| duty (a search and 30 mismatch samples a corner) | 5.3 | 6.0 | 7.4 | 18.7 |
+| loop | 8.0 | 8.0 (CI) | 10.0 | about 26 |
+| model (with the start-up and vhold decks) | 6.5 | 6.3 (CI) | 9.2 (CI) | 22.0 |
+| duty (a search and 30 mismatch samples a corner) | about 4.5 | 4.7 | about 5.5 | about 15 |
 | divider | 5.3 | 4.5 | 5.3 | 15.1 |
 | ring | 3.1 | 3.4 | 3.3 | 9.8 |
 | ring_temperature | 3.2 | 3.2 | 3.4 | 9.8 |
 | lock_window | 3.0 | 2.9 | 2.7 | 8.6 |
 | pump (tt with its 10 mismatch samples) | 7.0 | 0.6 | 0.8 | 8.4 |
 | startup (ss also at -40 C) | 1.9 | 3.8 | 1.9 | 7.6 |
-| prescaler | 1.2 | 1.0 | 1.1 | 3.3 |
+| prescaler, in `signoff/pll.toml` and again in `signoff/prescaler.toml` | 1.0 | 1.0 | 1.0 | 6.0 for both |
 | vhold | 0.6 | 0.6 | 1.0 | 2.2 |
+| duty of `signoff/divide2.toml` | 0.14 | 0.16 | 0.15 | 0.45 |
 | logic (no corner) | 1.2 | | | 1.2 |
-| faults: filter_resistor (model at tt), logic_wrong_neighbour, startup_injector (startup at every corner) | about 12 | | | about 12 |
-| tests (`python3 -m pytest -q tests`, the model's Verilator builds included) | | | | about 2 |
+| faults: filter_resistor (model at tt), logic_wrong_neighbour, startup_injector (startup at every corner), replica_length (LVS) | about 12 | | | about 12 |
+| tests (`python3 -m pytest -q tests`, the model's Verilator builds included) and `make layout` | | | | about 3 |
 
-The loop figures at ss and ff and the lock_window and divider figures come from the run before this ring and vhold_gen. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
+The rows without a mark beside ss and ff were measured before this round of layouts and cuts; the divider, ring, ring_temperature, lock_window, pump, startup and vhold benches did not change. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
 
 `make crossings` runs nine block benches at five crossings outside CI, about 100 CPU minutes.
 

@@ -158,6 +158,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Whole loop's operating point at ff.** With the drawn compensator in the loop, the transistor runs of the loop bench at ff found no operating point: gmin and source stepping both failed, and ngspice's transient fallback ran 10 us at the run's 20 ps step, past the bench's 45-minute time-out. The only change was the pass device extracted as four devices instead of one of four fingers. With that device as one instance the same deck converged, and with the extracted one it converged on the default sparse solver instead of KLU: the loop's operating point lies at the edge of what stepping finds, and small differences decide it. Fix: the bench tries KLU and then the default solver on a 40 ps run and takes the first that finds the operating point by stepping, for both the pre-run and the real run, and the fallback is cut to 1 ns so that a run which still needs it fails at once. At ff the default solver found it; the run takes 10 CPU minutes.
 
+**Duty sample on the transient fallback.** In the CI run with the drawn blocks, one ff mismatch sample of the duty bench found one operating point only by ngspice's transient fallback, 10 us at the run's step, and took 11.1 of the bench's 18.8 CPU minutes at ff. Fix: the fallback is cut to 300 ns, which covers the bias's start; that sample then gave the same duty cycle (49.80% at 950 MHz) in 37 s, and the ff corner takes 8.2 CPU minutes.
+
 ## Layout
 
 **divide2: implants too close.** Each device drawn by `kit.mos` has its own nsdm or psdm box, and where XT, XB and the first master stage stand 0.27 to 0.57 um apart the boxes came 0.02 to 0.32 um apart, under the 0.38 um implant spacing in both decks. Fix: one bridging implant box between each such pair, taken from the two devices' diffs.
