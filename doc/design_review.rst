@@ -244,9 +244,10 @@ Where that test does not exist yet the row says pending and gives its key in
      - The loop bench split into a settling run and ten transistor cycles, the
        whole run kept as ``make loop-full``, lean block benches, and each
        bench's core-minutes in the README.
-     - The CI run recorded in the README: 30.7 minutes and 165 CPU minutes on
-       8 cores after this issue's benches, over the aim, and listed in
-       ``signoff/pending`` (``ci_time``).
+     - The CI run recorded in the README: 30.1 minutes and 161.9 CPU minutes
+       on 8 cores with the drawn blocks (28.6 and 152.3 in the run before),
+       over the aim of 150 CPU minutes, and listed in ``signoff/pending``
+       (``ci_time``) with two rounds of cuts in ``doc/attempts/``.
    * - 22
      - Ring DAC units multiplied with m but not mult get one unit's mismatch.
      - minor

@@ -17,11 +17,11 @@ The control logic in `rtl/` (`pll_ctrl`, clocked by the reference) powers the an
 
 ## Results
 
-Figures are printed by the benches in `benches/` in one whole `.ci/run` on a clean clone (the run recorded under Run times), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Every bench simulates the schematics, except prescaler45, compensator and divide2, which it takes from their extracted layouts; a run marked extracted depends on them. The verdicts are SIGNOFF OPEN for `signoff/pll.toml`, where the rows that fail are those of the parts not built yet, listed in `signoff/pending`, and SIGNOFF PASS for `signoff/prescaler.toml` and `signoff/divide2.toml`.
+Figures are printed by the benches in `benches/` in one whole `.ci/run` on a clean clone (the run recorded under Run times), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Every bench simulates the schematics, except prescaler45, compensator and divide2, which it takes from their extracted layouts wherever it uses them (every transistor bench loads or biases something with them); the runs marked extracted are those whose figures are the drawn blocks' own. The verdicts are SIGNOFF OPEN for `signoff/pll.toml`, where the rows that fail are those of the parts not built yet, listed in `signoff/pending`, and SIGNOFF PASS for `signoff/prescaler.toml` and `signoff/divide2.toml`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 4.28 | 1.57 | 2.09 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 4.08 | 1.57 | 2.69 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
 | Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.77 | 2.69 | 1.77 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
 | Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.08 | | | loop bench, whole loop on transistors |
@@ -58,7 +58,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 
 The prescaler's limit in the model bench is swept from 1.3 GHz in 8% steps (from 1 GHz before), so its headroom reads on a different grid from the schematic run's 85.4, 73.1 and 82.9%. The duty bench drives divide2 from the ring itself, biased and loaded as in the loop (prescaler on vddp with the counters' clock buffers, divide2, clock_buffer into 300 fF and the top level's wire estimates). It finds a band and vctrl for 950 and 600 MHz at each corner and in each mismatch sample, within 1.5%, and judges the duty cycle farther from 50%. The pump bench finds the lead of fb at which the locked pump's net charge a cycle is zero and takes the spur there.
 
-The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
+The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The band is the one whose frequency at mid-window, probed on the transistor ring, lies nearest 950 MHz (band 3 at tt, 4 at ss and 2 at ff), and only that band's table is measured. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Its operating point is found by gmin or source stepping with KLU, or failing that with the default sparse solver (at ff in the recorded run); a run that needs ngspice's transient fallback fails. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
 
 The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full CORNER=tt,ss,ff`, outside CI):
 
@@ -131,27 +131,26 @@ python3 -m pytest -q tests
 
 ## Run times
 
-The `.ci/run` recorded here, on a clean clone with an empty HOME on the 8-core machine, took 28.6 minutes and 152.3 CPU minutes (user and system time of the whole job), with the verdicts above and all four planted faults caught. That is inside CI's aim of 30 minutes but 2.3 minutes over its 150 CPU minutes, and stands in `signoff/pending` (`ci_time`); the two cuts made so far are in `doc/attempts/ci_time-1.md` and `doc/attempts/ci_time-2.md`. On a 2-core machine the same CPU minutes need at least 77 minutes, inside CI's two-hour limit. Each simulation runs on one thread, so a run's minutes are its CPU minutes. By bench (CPU minutes, user time of `signoff sim` runs of one bench on the same netlists, or where marked, of the CI run before the layouts):
+The `.ci/run` recorded here, on a clean clone with an empty HOME on the 8-core machine, took 30.1 minutes and 161.9 CPU minutes (user and system time of the whole job), with the verdicts above and all four planted faults caught. The run before it, on the same code but for the duty bench's cut fallback, took 28.6 minutes and 152.3 CPU minutes. Both are over CI's aim of 150 CPU minutes, and the second is at its 30 minutes; `ci_time` in `signoff/pending` stands for it, and the cuts made so far are in `doc/attempts/ci_time-1.md` and `doc/attempts/ci_time-2.md`. On a 2-core machine the same CPU minutes need at least 81 minutes, inside CI's two-hour limit. Each simulation runs on one thread, so a run's minutes are its CPU minutes. By bench, from the recorded run (minutes from each run's first to last file, which under the run's full load read above a lone run's CPU time):
 
-| Bench | tt | ss | ff | Total (CPU min) |
+| Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|
-| loop | 8.0 | 8.0 (CI) | 10.0 | about 26 |
-| model (with the start-up and vhold decks) | 6.5 | 6.3 (CI) | 9.2 (CI) | 22.0 |
-| duty (a search and 30 mismatch samples a corner) | about 4.5 | 4.7 | about 5.5 | about 15 |
-| divider | 5.3 | 4.5 | 5.3 | 15.1 |
-| ring | 3.1 | 3.4 | 3.3 | 9.8 |
-| ring_temperature | 3.2 | 3.2 | 3.4 | 9.8 |
-| lock_window | 3.0 | 2.9 | 2.7 | 8.6 |
-| pump (tt with its 10 mismatch samples) | 7.0 | 0.6 | 0.8 | 8.4 |
-| startup (ss also at -40 C) | 1.9 | 3.8 | 1.9 | 7.6 |
-| prescaler, in `signoff/pll.toml` and again in `signoff/prescaler.toml` | 1.0 | 1.0 | 1.0 | 6.0 for both |
-| vhold | 0.6 | 0.6 | 1.0 | 2.2 |
-| duty of `signoff/divide2.toml` | 0.14 | 0.16 | 0.15 | 0.45 |
-| logic (no corner) | 1.2 | | | 1.2 |
-| faults: filter_resistor (model at tt), logic_wrong_neighbour, startup_injector (startup at every corner), replica_length (LVS) | about 12 | | | about 12 |
-| tests (`python3 -m pytest -q tests`, the model's Verilator builds included) and `make layout` | | | | about 3 |
+| loop | 10.6 | 9.9 | 13.3 | 33.8 |
+| model (with the start-up and vhold decks) | 8.0 | 7.5 | 10.5 | 26.0 |
+| duty (a search and 30 mismatch samples a corner) | 6.5 | 5.0 | 9.1 | 20.7 |
+| ring_temperature | 4.1 | 4.0 | 4.2 | 12.4 |
+| divider | 4.0 | 3.6 | 4.0 | 11.6 |
+| ring | 3.2 | 3.0 | 3.5 | 9.7 |
+| pump (tt with its 10 mismatch samples) | 7.8 | 0.6 | 0.9 | 9.3 |
+| startup (ss also at -40 C) | 1.5 | 3.5 | 2.6 | 7.7 |
+| lock_window | 2.5 | 2.5 | 2.6 | 7.6 |
+| prescaler, in `signoff/pll.toml` and again in `signoff/prescaler.toml` | 2.0 | 2.0 | 2.0 | 5.9 |
+| vhold | 0.7 | 0.6 | 1.3 | 2.6 |
+| logic (no corner) | 0.6 | | | 0.6 |
+| duty of `signoff/divide2.toml` | 0.1 | 0.1 | 0.1 | 0.4 |
+| faults: filter_resistor (model at tt) 7.2, startup_injector (startup at every corner) 2.0, logic_wrong_neighbour 0.6, replica_length (LVS) under 0.1 | | | | 9.8 |
 
-The rows without a mark beside ss and ff were measured before this round of layouts and cuts; the divider, ring, ring_temperature, lock_window, pump, startup and vhold benches did not change. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
+The tests (`python3 -m pytest -q tests`, the model's Verilator builds included) and `make layout` take about 3 minutes more. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
 
 `make crossings` runs nine block benches at five crossings outside CI, about 100 CPU minutes.
 

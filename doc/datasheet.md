@@ -75,25 +75,25 @@ An unmapped address answers with PSLVERR.
 | loop_filter | 1 xhigh_po, 42 MIM units | R 13 kOhm, C1 40 pF, C2 2 pF |
 | ring_vco | 48 MOSFETs, 4 xhigh_po | three lvt starved inverters; base and code units from two V-to-I stages, half of each unit from the constant-gm current; band DAC of 5 base units and 1.25-unit code steps; level restorer; stage-node wire loads from a floorplan |
 | vhold_gen | 32 MOSFETs, 15 xhigh_po, 2 MIM, 4 kit cells | amplifier sensing vctrl through the pump's hold switch; levels from a resistor divider; follower on vhold outside hold |
-| prescaler45 | 43 MOSFETs | E-TSPC 4/5 on vddp, level shifter to vdd; mc sampled at the third clock edge after out rises |
-| compensator | 10 MOSFETs, 1 xhigh_po, 2 MIM | threshold replicas, error amplifier, PMOS pass device, 4.5 pF on vddp |
+| prescaler45 | 43 MOSFETs, drawn in 102.9 um2 (not binding) | E-TSPC 4/5 on vddp, level shifter to vdd in its own well; mc sampled at the third clock edge after out rises |
+| compensator | 10 MOSFETs, 1 xhigh_po, 2 MIM, drawn in 2697.6 um2 (not binding) | threshold replicas, error amplifier, PMOS pass device, 4.5 pF on vddp |
 | swallow_counter | 10 kit cells | 2-bit down counter, registered mc |
 | program_counter | 14 kit cells | 3-bit down counter, registered load and fb, fb through a kit buffer |
-| divide2 | 16 MOSFETs | TSPC master, clocked-inverter output launched from one inverted clock |
+| divide2 | 16 MOSFETs, drawn in 123.5 um2 (not binding) | TSPC master, clocked-inverter output launched from one inverted clock |
 | clock_buffer | 6 MOSFETs | three tapered inverters |
 | bias_gen | 27 MOSFETs, 2 xhigh_po | 1:4 beta multiplier with start-up and pd; Icp reference as a gate-source voltage over xhigh_po |
 | lock_window | 10 kit cells | four clock-delay buffers on ref and on fb, and a flip-flop that samples up (late) or dn (early) |
 | pll_ctrl | 687 kit cells, 6923 um2 of cell area (Yosys mapped to the tt Liberty, before placement, measured before the tie rule of band search) | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
 
-Every MOSFET carries junction areas and every net an estimated wire capacitance. The kit cells are simulated from netlists extracted from the kit's layouts by `kit/extract.sh`, which carry the same.
+Every schematic MOSFET carries junction areas and every net of a schematic an estimated wire capacitance. prescaler45, compensator and divide2 are drawn, and every bench simulates their netlists as Magic extracts them from the layouts (capacitance only), so their schematics carry no wire estimates. The kit cells are simulated from netlists extracted from the kit's layouts by `kit/extract.sh`.
 
 ## Results
 
-All figures are from schematics (no block is drawn yet), at the corners of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
+Figures come from the schematics, with prescaler45, compensator and divide2 extracted from their layouts wherever a bench uses them (every transistor bench loads or biases something with them; the runs marked extracted are the drawn blocks' own figures), at the corners of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 4.28 | 1.57 | 2.09 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 4.08 | 1.57 | 2.69 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
 | Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.77 | 2.69 | 1.77 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
 | Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.08 | | | loop bench, whole loop on transistors |
@@ -124,10 +124,32 @@ All figures are from schematics (no block is drawn yet), at the corners of the l
 | Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -80.6 to 48.7 | | | pump bench |
 | Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.95 | 49.90 | 49.71 | duty bench, divide2 extracted |
 | Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.68 to 50.24 | 49.50 to 50.31 | 49.52 to 49.91 | duty bench, divide2 extracted |
+| Prescaler's highest correct input frequency, drawn blocks (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench of `signoff/prescaler.toml`, extracted |
+| Prescaler and compensator supply, drawn blocks (uA) | at most 300 at tt | 59.9 | | | prescaler bench of `signoff/prescaler.toml`, extracted |
+| Duty cycle of the drawn divide2 on a ring-like clock, worse of 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | duty bench of `signoff/divide2.toml`, extracted |
 
-The figures come from one whole `signoff run` of `.ci/run` on the schematics. The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step. The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI before this ring and vhold_gen, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
+The figures come from one whole `.ci/run` on a clean clone, the run recorded in the README. The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step. The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI before this ring and vhold_gen, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
 The crossings of the ranges (`make crossings`, results in `crossings/results.md`) hold every row of the prescaler, pump, lock window and start-up benches. They miss where the resistors are low or the process fast and hot at low supply: band 0 bottoms out at 632 to 724 MHz, bands 0 and 1 overlap by only 3%, and N = 12 then has no band. The divider miscounts at ff, -40 C with high resistors (N = 12 at 1.3 GHz) and at ss, -40 C with low resistors (five N at N x 50 MHz), and the top hold level is 0.57 mV over its row at ss, -40 C and low resistors. `signoff/pending` lists each.
+
+## Layout
+
+prescaler45, compensator and divide2 are drawn by the scripts in `layout/`, one a block, and pass DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff/prescaler.toml` and `signoff/divide2.toml`. The areas are the bounding boxes, reported and not binding.
+
+| Block | Area (um2) | Extracted wiring (fF) | Drawn so that |
+|---|---|---|---|
+| prescaler45 | 102.9 | 30.4 | the three flip-flops are alike (the second and third one cell, the first its mirror), clk reaches each row on one met2 track from a met3 trunk, and the level shifter sits in a well of its own on vdd |
+| compensator | 2697.6 | 214.4, about 180 of it across the MIMs' plates | the replicas, tail, bleed and input pair share one NMOS row beside the 45 um MIM, the PMOS replica above its NMOS twin |
+| divide2 | 123.5 | 27.3 | the output stage is symmetric about q and the two launch nets carry 4.03 and 3.83 fF |
+
+| Figure, tt / ss / ff | Schematic with wire estimates | Extracted |
+|---|---|---|
+| Prescaler's highest correct input frequency (MHz) | 2100 / 1900 / 2200 | 2300 / 2000 / 2400 |
+| Prescaler and compensator supply at 950 MHz (uA) | 63.1 / 66.4 / 62.0 | 59.9 / 62.2 / 59.5 |
+| Duty cycle on the ring, worse of 600 and 950 MHz (%) | 50.06 / 49.94 / 49.81 | 49.95 / 49.90 / 49.71 |
+| Duty cycle, 3 sigma of 30 mismatch samples (%) | 49.77-50.33 / 49.58-50.32 / 49.64-49.98 | 49.68-50.24 / 49.50-50.31 / 49.52-49.91 |
+
+The schematic column is the CI run before the layouts, the extracted one the CI run recorded in the README.
 
 ## Model
 
@@ -151,4 +173,4 @@ The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, 
 
 ## Not built yet
 
-The noise budget, the bring-up code, the logic's flow and the layouts are not built. `signoff/pending` lists them with the rows that are still unmet.
+The noise budget, the bring-up code and the logic's flow are not built. `signoff/pending` lists them with the rows that are still unmet.
