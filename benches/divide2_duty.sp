@@ -21,6 +21,7 @@ XMr4 ring restore 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 Vpd pdsrc 0 {vdd}
 Xpd pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen
+* diodes stand for the pump's and the ring's bias inputs, as in the duty bench
 XMcp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMring ibias_ring ibias_ring 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcomp iref_comp vddp vdd 0 compensator
@@ -30,6 +31,8 @@ Xswallow_clock pout 0 0 vdd vdd swallow_clock sky130_fd_sc_hd__clkbuf_1
 Xprogram_clock pout 0 0 vdd vdd program_clock sky130_fd_sc_hd__clkbuf_2
 
 * output path, divide2 drawn and extracted
+* The prescaler above is its schematic, which has no wire estimates of its own
+* now; its clock input loads the ring a little less than the drawn one would.
 Xdivide ring q vdd_divide 0 divide2
 Xbuffer q out vdd_buffer 0 clock_buffer
 Cload out 0 300f
