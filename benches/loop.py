@@ -390,9 +390,10 @@ TRANSIENT_OP = "Transient op started"
 def loop_solver(env, folder, band, vctrl):
     """The first solver whose gmin or source stepping finds the whole loop's operating point.
 
-    At ff both stepping methods failed on the drawn compensator's netlist with KLU
-    and passed with the default solver, and the reverse with the schematic's: the
-    loop's operating point lies at the edge of what stepping finds. A run of
+    At ff both stepping methods failed with KLU on the drawn compensator's netlist,
+    whose pass device is four devices, and passed with the default solver, or with
+    KLU once the pass device was one instance of four fingers as in the schematic:
+    the loop's operating point lies at the edge of what stepping finds. A run of
     40 ps shows the operating point; the pre-run and the real run then take the
     same solver, and so the same operating point.
     """
