@@ -82,6 +82,24 @@ build/model/tb_loop: $(wildcard model/*.sv) $(wildcard rtl/*.sv)
 	$(VERILATOR) $(MODEL_FLAGS) --top-module tb_loop -Mdir build/model/tb_loop.obj -o ../tb_loop \
 		$(MODEL_SOURCES) model/tb_loop.sv $(RTL_SOURCES)
 
+# bring-up driver, compiled alone as a bare-metal part would, linked into a Verilator harness
+FIRMWARE_CFLAGS = -std=c11 -Wall -Wextra -Werror -O2
+FIRMWARE_SOURCES = firmware/harness_top.sv firmware/harness.cpp
+
+.PHONY: firmware
+firmware: build/firmware/harness
+
+build/firmware/pll.o: firmware/pll.c firmware/pll.h
+	mkdir -p build/firmware
+	gcc $(FIRMWARE_CFLAGS) -c firmware/pll.c -o $@
+
+# Verilator's own make does not see the driver's object change, so the old harness goes first.
+build/firmware/harness: build/firmware/pll.o $(FIRMWARE_SOURCES) firmware/pll.h $(wildcard model/*.sv) $(wildcard rtl/*.sv)
+	rm -f $@
+	$(VERILATOR) --cc --exe --build --timing --no-sched-zero-delay -O2 --build-jobs 2 \
+		--top-module harness_top -Mdir build/firmware/harness.obj -o ../harness -CFLAGS -I$(CURDIR)/firmware \
+		$(MODEL_SOURCES) $(RTL_SOURCES) $(FIRMWARE_SOURCES) $(CURDIR)/build/firmware/pll.o
+
 # the model's parameter sets, fitted by the model bench at each corner
 .PHONY: model-params
 model-params: kit model
