@@ -19,7 +19,8 @@ LOCK_CASES = [f"n{n}" for n in range(12, 20)]
 FAILED_CALIBRATION = ["too_slow", "no_lock"]
 CASES = {
     "tt": ["reset_values", *LOCK_CASES, "refuse_n11", "refuse_n20", "refuse_n44", "divide_pslverr",
-           "divide_write_lost", *FAILED_CALIBRATION, "no_lock_longest_wait", "poll_limit"],
+           "divide_write_lost", "ctrl_write_lost", "count_off", *FAILED_CALIBRATION,
+           "no_lock_longest_wait", "poll_limit"],
     "ss": [*LOCK_CASES, *FAILED_CALIBRATION],
     "ff": [*LOCK_CASES, *FAILED_CALIBRATION],
 }

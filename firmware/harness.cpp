@@ -32,9 +32,9 @@ struct Bus {
   uint32_t status_reads = 0;
   uint64_t waited = 0;
   uint32_t errors = 0;
-  bool drop_divide_write = false;
-  bool stuck_status = false;
-  uint32_t stuck_status_value = 0;
+  int64_t dropped_write = -1;
+  int64_t forced_read = -1;
+  uint32_t forced_value = 0;
 };
 
 Bus bus;
@@ -164,17 +164,15 @@ extern "C" uint32_t pll_platform_read(uint32_t offset)
   bus.reads++;
   uint32_t value = transfer(false, offset, 0, error);
   if (error) bus.errors++;
-  if (offset == PLL_STATUS) {
-    bus.status_reads++;
-    if (bus.stuck_status) value = bus.stuck_status_value;
-  }
+  if (offset == PLL_STATUS) bus.status_reads++;
+  if (offset == bus.forced_read) value = bus.forced_value;
   return value;
 }
 
 extern "C" void pll_platform_write(uint32_t offset, uint32_t value)
 {
   bus.writes++;
-  if (bus.drop_divide_write && offset == PLL_DIVIDE) return;
+  if (offset == bus.dropped_write) return;
   bool error;
   transfer(true, offset, value, error);
   if (error) bus.errors++;
@@ -291,19 +289,33 @@ Outcome divide_pslverr()
   return {pass, detail};
 }
 
-Outcome divide_write_lost()
+// a write that the platform drops, as a bus that loses it would
+Outcome write_lost(uint32_t offset, const char *name, pll_result expected)
 {
-  const uint32_t divide = 12;
-  bus.drop_divide_write = true;
+  bus.dropped_write = offset;
   pll_report report;
-  const pll_result result = pll_bring_up(divide, &report);
+  const pll_result result = pll_bring_up(12, &report);
 
   bool error;
   const uint32_t ctrl = raw_read(PLL_CTRL, error);
   const bool still_off = !error && !(ctrl & PLL_CTRL_ENABLE);
-  return {result == PLL_ERROR_DIVIDE_READBACK && still_off,
-          format("DIVIDE write of %" PRIu32 " dropped: %s (%d), CTRL 0x%" PRIx32 " after", divide,
+  return {result == expected && still_off,
+          format("%s write dropped: %s (%d), CTRL 0x%" PRIx32 " after", name,
                  pll_result_name(result), static_cast<int>(result), ctrl)};
+}
+
+Outcome divide_write_lost() { return write_lost(PLL_DIVIDE, "DIVIDE", PLL_ERROR_DIVIDE_READBACK); }
+Outcome ctrl_write_lost() { return write_lost(PLL_CTRL, "CTRL", PLL_ERROR_CTRL_READBACK); }
+
+// COUNT read as 28 in lock, which the logic would have called a loss
+Outcome count_off()
+{
+  bus.forced_read = PLL_COUNT;
+  bus.forced_value = 28;
+  pll_report report;
+  const pll_result result = pll_bring_up(16, &report);
+  return {result == PLL_ERROR_COUNT && report.state == PLL_STATE_LOCKED && report.count == 28,
+          result_text(result, report) + format(", COUNT %" PRIu32, report.count)};
 }
 
 Outcome failed_calibration(uint32_t divide, pll_result expected, uint32_t expected_flags)
@@ -347,8 +359,8 @@ Outcome no_lock_longest_wait()
 
 Outcome poll_limit()
 {
-  bus.stuck_status = true;
-  bus.stuck_status_value = PLL_STATE_SEARCH << PLL_STATUS_STATE_SHIFT;
+  bus.forced_read = PLL_STATUS;
+  bus.forced_value = PLL_STATE_SEARCH << PLL_STATUS_STATE_SHIFT;
   pll_report report;
   const pll_result result = pll_bring_up(19, &report);
   const bool pass = result == PLL_ERROR_TIMEOUT && report.polls == PLL_POLL_LIMIT &&
@@ -378,6 +390,8 @@ const std::vector<Case> &cases()
       {"refuse_n44", refuse_at<44>},
       {"divide_pslverr", divide_pslverr},
       {"divide_write_lost", divide_write_lost},
+      {"ctrl_write_lost", ctrl_write_lost},
+      {"count_off", count_off},
       {"too_slow", too_slow},
       {"no_lock", no_lock},
       {"no_lock_longest_wait", no_lock_longest_wait},

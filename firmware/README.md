@@ -57,5 +57,6 @@ Each case prints `case NAME PASS|FAIL detail` and the run ends with `summary cas
 | `reset_values` | tt | every register reads the reset value of `pll.h` |
 | `refuse_n11`, `refuse_n20`, `refuse_n44` | tt | code 1 with no bus access (44 is 0x2C, whose low five bits read 12) |
 | `divide_pslverr` | tt | raw writes of 11 and 20 get PSLVERR and N still reads 15 |
-| `divide_write_lost` | tt | a DIVIDE write that the platform drops gives code 2 and leaves the PLL off |
+| `divide_write_lost`, `ctrl_write_lost` | tt | a DIVIDE or CTRL write that the platform drops gives code 2 or 3 and leaves the PLL off |
+| `count_off` | tt | with COUNT read as 28 in lock, code 7 |
 | `poll_limit` | tt | with STATUS stuck in search, code 6 after exactly 256 reads |
