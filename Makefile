@@ -60,6 +60,11 @@ rtl:
 	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl; select -assert-none t:*latch* t:*LATCH*; tee -o /dev/stdout stat"
 
+# the logic through the stock OpenROAD flow; its run folder is build/flow/orfs
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 plots: kit
 	$(PYTHON) doc/plots/make_plots.py
 
