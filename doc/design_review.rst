@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no
 part in it and worked concrete cases through it by hand. The ten findings below
 were all accepted and the plan changed. A second reading of the plan added cases
 11 to 15, and the review of the first closed loop added its findings 11 to 17,
-which stand here as rows 16 to 22. Each row names the test or run that covers it.
+which stand here as rows 16 to 22. The review of the drawn loop added findings
+18 to 26, rows 23 to 31. Each row names the test or run that covers it.
 Where that test does not exist yet the row says pending and gives its key in
 ``signoff/pending``.
 
@@ -253,3 +254,78 @@ Where that test does not exist yet the row says pending and gives its key in
      - minor
      - mult equal to m.
      - Every repeated kit device in the IP carries mult equal to m.
+   * - 23
+     - Power-down leaves the ring running. With pd high, vctrl stays on the
+       filter's 42 pF and the fine V-to-I takes its gate from vctrl alone, so
+       ring_vco and bias_gen at tt, band 4 and 0.9 V draw 859 uA and still
+       swing the ring 200 ns later.
+     - critical
+     - pd in ring_vco, turning its units, DAC and starving bias off whatever
+       vctrl holds, and a row of our own on the IP's supply current in pd at
+       every corner.
+     - Not built yet: ring_vco has no pd. Listed in ``signoff/pending`` as
+       ``own:power_down``.
+   * - 24
+     - A tie between bands 0 and 1 at ss and N = 13 recounts band 0 at the
+       top hold level, 3 vdd/4 = 1.282 V, 22 mV above the window, where it
+       reads 32 and is kept, and the loop locks near 1.31 V.
+     - major
+     - Hold levels at the window's edges from an I x R edge, and one count of
+       margin on every recount (at least 33 at the top, at most 31 at the
+       bottom).
+     - Not built yet. Listed as ``own:search_margin``; the supply's share of
+       the levels is ``crossing:vhold``.
+   * - 25
+     - No row reads the ten transistor cycles' correction, so a loop whose
+       pump up and dn are swapped in ``pll.spice`` leaves CI green.
+     - major
+     - Locked row ``loop_correction`` at every corner, and a planted fault
+       that swaps the pump's up and dn.
+     - Row ``loop_correction`` of the loop bench (``correction_ps``, at least
+       10 ps) at tt, ss and ff. The planted fault is not built yet
+       (``own:fault_pump_swap``).
+   * - 26
+     - The model is compared only with the settling run, whose ring is the
+       model's own table and whose divider is ideal.
+     - major
+     - Locked row ``model_agreement_whole``: the model against the ten-cycle
+       transistor run after the same step, and ``make loop-full`` rerun on
+       today's netlists.
+     - Not built yet: ``pll:spec:model_agreement_whole`` in
+       ``signoff/pending``.
+   * - 27
+     - Lock windows are not back to back: COUNT changes every 39 to 42
+       reference cycles, so about 8 cycles in 40 go unwatched.
+     - minor
+     - Windows back to back, every reset value as the register table gives
+       it.
+     - The datasheet gives BAND's calibrated field the reset value the logic
+       has, 4, and the firmware bench's case ``reset_values`` reads every
+       register after reset. The windows are not back to back yet
+       (``own:lock_windows``).
+   * - 28
+     - After a loss of lock the lock detector opens the search's first count
+       3 cycles after the band switch, not after the 8 settling cycles.
+     - minor
+     - No restart in lock_detect on the cycle that lost is high; the counter
+       arms only from band search.
+     - Not built yet (``own:relock_arm``).
+   * - 29
+     - With low passives band 0 bottoms out at 632 to 724 MHz at the
+       crossings and N = 12 has no band; with high passives at ff band 0
+       falls to 314 MHz. The linear DAC steps by 25% at the bottom and 10% at
+       the top.
+     - critical
+     - A band DAC of equal-ratio steps of about 1.17 with bands of about
+       1.35, and a bias that leans less on the resistor.
+     - Rows ``ring_low``, ``ring_high``, ``band_overlap`` and
+       ``ring_temperature_margin`` at tt, ss and ff, met; the crossings miss
+       and stand as ``crossing:ring_ss_cold`` and ``crossing:ring_ff_hot``.
+   * - 30
+     - The divider counts short at two crossings inside the operating range
+       (ss, -40 C, low passives at N x 50 MHz; ff, -40 C, high passives,
+       N = 12 at 1.3 GHz).
+     - critical
+     - Trace and mend it, and a divider row at ss and -40 C.
+     - Row ``swallow`` at tt, ss and ff, met; the crossings stand as
+       ``crossing:divider``.
