@@ -25,7 +25,12 @@ build/gds/%.gds: layout/%.py layout/kit.py
 layout-plots: layout
 	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
-setup:
+# packages, then everything the main job reads: kit cells, drawn blocks, the model
+.PHONY: packages
+setup: packages
+	$(MAKE) kit layout model
+
+packages:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 test:
