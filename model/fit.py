@@ -128,12 +128,12 @@ def run_ngspice(deck_text, name, folder):
     return text
 
 
-def deck_head(env, title, method="trap"):
+def deck_head(env, title, method="trap", solver="klu"):
     return [
         title,
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".options method={method} klu",
+        f".options method={method} {solver}",
         "Vdd vdd 0 {vdd}",
     ]
 
@@ -167,6 +167,18 @@ def bias_lines():
         "XMring2 ring_stack ring_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 "
         "ad=2.32 as=4.64 pd=16.58 ps=33.16",
         "Xcomp iref_comp vddp vdd 0 compensator",
+    ]
+
+
+def steering_lines():
+    # static up and dn through kit inverters, set by the select sources
+    return [
+        "Vup_select up_select 0 0",
+        "Vdn_select dn_select 0 0",
+        "Xup_drive1 up_select 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1",
+        "Xup_drive2 upb 0 0 vdd vdd up sky130_fd_sc_hd__inv_1",
+        "Xdn_drive1 dn_select 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1",
+        "Xdn_drive2 dnb 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1",
     ]
 
 
@@ -223,13 +235,7 @@ def pump_deck(env):
         "Vpd pd_src 0 0",
         "Rpd pd_src pd 1k",
         *bias_lines(),
-        "* static up and dn through kit inverters",
-        "Vup_select up_select 0 0",
-        "Vdn_select dn_select 0 0",
-        "Xup_drive1 up_select 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1",
-        "Xup_drive2 upb 0 0 vdd vdd up sky130_fd_sc_hd__inv_1",
-        "Xdn_drive1 dn_select 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1",
-        "Xdn_drive2 dnb 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1",
+        *steering_lines(),
         *hold_lines(False),
         f"Vctrl vctrl 0 {middle:.6f}",
         "Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd 0 charge_pump",
@@ -410,13 +416,16 @@ def filter_deck(env, table):
     return "\n".join(lines) + "\n"
 
 
-def read_columns(path, first, names):
+def read_columns(path, first, names=None):
+    """Columns of a wrdata table whose header starts with first; names=None gives every column."""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: no such table")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if names is None and lines:
+        names = lines[0][1:]
     if not lines or lines[0][0] != first or any(name not in lines[0] for name in names):
-        raise FitError(f"{path}: header is not '{first} {' '.join(names)}'")
+        raise FitError(f"{path}: header is not '{first} {' '.join(names or [])}'")
     try:
         data = np.array([[float(field) for field in fields] for fields in lines[1:]])
     except ValueError:
@@ -599,6 +608,24 @@ def divider_settings(modulus):
     return [(p >> index) & 1 for index in range(3)], [(s >> index) & 1 for index in range(2)]
 
 
+def divider_lines(modulus, vdd, clock):
+    """Prescaler and counters set to N = modulus, with the top level's wire estimates and the PFD's load on fb."""
+    p_bits, s_bits = divider_settings(modulus)
+    return [
+        *logic_sources("p", p_bits, vdd),
+        *logic_sources("s", s_bits, vdd),
+        f"Xpre {clock} mc pout vddp vdd 0 prescaler45",
+        "Xswallow pout s0 s1 load mc vdd 0 swallow_counter",
+        "Xprogram pout p0 p1 p2 load fb vdd 0 program_counter",
+        "Cw_pout pout 0 5f",
+        "Cw_mc mc 0 3f",
+        "Cw_load load 0 3f",
+        "Cw_fb fb 0 6f",
+        "* the phase detector's flip-flop on fb",
+        "Xpfd_flop fb vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1",
+    ]
+
+
 def divider_schedule(modulus):
     """Frequency segments of the upward sweep: a lead-in at the start frequency, then steps of DIVIDER_RATIO.
 
@@ -636,7 +663,6 @@ def clock_pwl(segments, vdd):
 
 def divider_deck(env, modulus, segments, waves):
     vdd = float(env["SIGNOFF_VDD"])
-    p_bits, s_bits = divider_settings(modulus)
     pwl = clock_pwl(segments, vdd)
     lines = deck_head(env, f"Divider speed at N = {modulus}, clock swept upward")
     lines += [
@@ -651,18 +677,8 @@ def divider_deck(env, modulus, segments, waves):
         "+ )",
         "Xdrive1 src 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1",
         "Xdrive2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
-        *logic_sources("p", p_bits, vdd),
-        *logic_sources("s", s_bits, vdd),
         "Xcomp iref_comp vddp vdd 0 compensator",
-        "Xpre clk mc pout vddp vdd 0 prescaler45",
-        "Xswallow pout s0 s1 load mc vdd 0 swallow_counter",
-        "Xprogram pout p0 p1 p2 load fb vdd 0 program_counter",
-        "Cw_pout pout 0 5f",
-        "Cw_mc mc 0 3f",
-        "Cw_load load 0 3f",
-        "Cw_fb fb 0 6f",
-        "* the phase detector's flip-flop on fb",
-        "Xpfd_flop fb vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1",
+        *divider_lines(modulus, vdd, "clk"),
         ".save v(fb)",
         ".control",
         "set wr_singlescale",

@@ -2,6 +2,7 @@
 """Plots for the datasheet, from the run folders that signoff leaves in build/."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -107,6 +108,61 @@ def step_response(out):
     figure.savefig(out, dpi=110)
 
 
+def read_noise_table(path):
+    # the model bench's small noise tables: comment lines, a header, then numbers
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    comments = [line for line in lines if line.startswith("#")]
+    rows = [line.split() for line in lines if not line.startswith("#")]
+    header, data = rows[0], np.array([[float(field) for field in row] for row in rows[1:]])
+    return comments, {name: data[:, index] for index, name in enumerate(header)}
+
+
+def noise_budget(ring_out, output_out, corner="tt"):
+    folder = run_folder("model", corner, "noise_output.txt")
+    comments, ring = read_noise_table(folder / "noise_ring.txt")
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    frequency = ring.pop("frequency_hz")
+    for name, level in ring.items():
+        style = {"linewidth": 1.2, "color": "black", "linestyle": "--"} if name == "total" else {"linewidth": 0.9}
+        axis.semilogx(frequency, level, label=name, **style)
+    axis.set_xlim(1e4, 1e8)
+    axis.set_ylim(-160, -20)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) = S_phi / 2 (dBc/Hz)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6)
+    where = re.search(r"at (N = .*?), carrier (\S+) MHz", comments[0])
+    figure.suptitle(f"Free ring by source at {where.group(1)}, {where.group(2)} MHz; estimate from .noise and the "
+                    f"ISF, {corner}, schematic", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ring_out, dpi=110)
+
+    comments, output = read_noise_table(folder / "noise_output.txt")
+    where = re.search(r"at (N = .*?), output (\S+) MHz", comments[0])
+    carrier = float(where.group(2)) * 1e6
+    frequency = output.pop("frequency_hz")
+    total = sum(output.values())
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for name, density in list(output.items()) + [("total", total)]:
+        level = 10 * np.log10(np.maximum((2 * np.pi * carrier) ** 2 * density / 2, 1e-30))
+        style = {"linewidth": 1.2, "color": "black", "linestyle": "--"} if name == "total" else {"linewidth": 0.9}
+        left.semilogx(frequency, level, label=name, **style)
+    left.set_ylim(-170, -60)
+    left.set_xlabel("offset (Hz)")
+    left.set_ylabel(f"L(f) at {carrier / 1e6:.0f} MHz (dBc/Hz)")
+    left.grid(True, linewidth=0.3)
+    left.legend(fontsize=6)
+    steps = 0.5 * (total[1:] + total[:-1]) * np.diff(frequency)
+    right.semilogx(frequency, np.sqrt(np.concatenate([[0.0], np.cumsum(steps)])) * 1e12, color="black")
+    right.set_xlabel("upper end of the integration (Hz), from 10 kHz")
+    right.set_ylabel("rms jitter (ps)")
+    right.grid(True, linewidth=0.3)
+    figure.suptitle(f"Output by source with the loop at {where.group(1)}, and its jitter from 10 kHz; estimate from "
+                    f".noise and the ISF, {corner}, schematic", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output_out, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
@@ -115,6 +171,7 @@ def main():
     tuning_curves(out / "ring_tuning.png")
     step_response(out / "step_response.png")
     lock_transient(out / "lock_transient.png")
+    noise_budget(out / "noise_ring.png", out / "noise_output.png")
 
 
 if __name__ == "__main__":

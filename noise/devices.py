@@ -1,0 +1,194 @@
+"""The ring held still at one lock point: the bias chain's noise and the stage devices' noise.
+
+Both decks hold the three stage nodes with sources, so the ring cannot run
+and .noise sees one bias point. The bias chain's deck holds them at their
+mean over the cycle; the stage deck moves them through points of the cycle.
+"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import fit
+from noise import NoiseError, netlist, spectra
+from noise.ring import STAGES, ring_lines
+
+# one-sided densities from 1 kHz to 1 GHz
+NOISE_SWEEP = "dec 10 1k 1g"
+SUPPLIES = {"vdd", "vss", "0"}
+
+
+# ---------------------------------------------------------------- netlist
+
+def resistor_bodies(path, cells):
+    """Paths of every xhigh_po resistor in the given instances, as {instance: cell}."""
+    table = netlist.subckt_table([path])
+    return [f"{instance}.{name}" for instance, cell in cells.items()
+            for name, model, _, _ in netlist.devices(table, cell) if "res_xhigh_po" in model]
+
+
+def stage_devices(path, stage, cell="ring_vco"):
+    """A cell's devices whose current reaches a stage node: drain-source paths from it to a supply."""
+    table = netlist.subckt_table([path])
+    devices = [device for device in netlist.devices(table, cell) if "fet" in device[1]]
+    reached, frontier, found = {stage}, [stage], []
+    while frontier:
+        net = frontier.pop()
+        for name, model, drain, source in devices:
+            if net in (drain, source) and (name, model) not in found:
+                found.append((name, model))
+                other = source if net == drain else drain
+                if other not in SUPPLIES and other not in reached:
+                    reached.add(other)
+                    frontier.append(other)
+    if not found:
+        raise NoiseError(f"no device of {cell} drives {stage}")
+    return found
+
+
+# ---------------------------------------------------------------- resistor bodies
+
+def body_name(path):
+    return "body_" + path.replace(".", "_")
+
+
+def body_lines(paths):
+    """A thermal copy across each xhigh_po body: a plain resistor's noise, read by a noiseless VCCS.
+
+    The kit builds the body as a behavioural resistor, which is silent in .noise.
+    With the copy equal to the body and the gain 1/R, the VCCS puts 4kT/R across
+    the body. Both are set at the operating point by body_control.
+    """
+    lines = []
+    for path in paths:
+        name = body_name(path)
+        lines += [f"R{name} {name} 0 1meg", f"G{name} {path}.t1 {path}.t2 {name} 0 1u"]
+    return lines
+
+
+def body_control(paths):
+    # A body's value is its voltage over the current in the head beside it.
+    lines = ["op"]
+    for path in paths:
+        name = body_name(path)
+        lines += [
+            f"let r_{name} = abs(v({path}.t1, {path}.t2) / @r.{path}.rend1[i])",
+            f"let g_{name} = 1 / r_{name}",
+            f"alter r{name} = $&r_{name}",
+            f"alter g{name} gain = $&g_{name}",
+            f'echo "body {path} $&r_{name}"',
+        ]
+    return lines
+
+
+def read_bodies(text, paths):
+    found = re.findall(r"^body\s+(\S+)\s+([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    values = {path: float(value) for path, value in found}
+    if sorted(values) != sorted(paths) or not all(1.0 < value < 1e9 for value in values.values()):
+        raise NoiseError("resistor bodies at the operating point: " + ", ".join(f"{p} {v:g}" for p, v in values.items())
+                         + f"; expected one value between 1 Ohm and 1 GOhm for each of {', '.join(paths)}")
+    return values
+
+
+# ---------------------------------------------------------------- held ring
+
+def held_lines(env, band, vctrl, voltages):
+    lines = ring_lines(env, band, vctrl)
+    lines += [f"V{stage} xvco.{stage} 0 {voltage:.6f}" for stage, voltage in zip(STAGES, voltages)]
+    # .noise needs an input with an AC value; this one reaches nothing
+    lines += ["Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1k"]
+    return lines
+
+
+def starving_control(mean, step):
+    """Three operating points of the held ring at the cycle's mean: alone, step into vbn, step into vbp."""
+    lines = [f"alter v{stage} dc = {voltage:.6f}" for stage, voltage in zip(STAGES, mean)]
+    for name, vbn, vbp in (("base", 0, 0), ("vbn", step, 0), ("vbp", 0, step)):
+        lines += [f"alter ivbn dc = {vbn:.4e}", f"alter ivbp dc = {vbp:.4e}", "op",
+                  f'echo "starving {name} $&v(xvco.vbp) $&v(xvco.vbn)"']
+    return lines + ["alter ivbn dc = 0", "alter ivbp dc = 0"]
+
+
+def read_starving(text, name):
+    found = {match[0]: (float(match[1]), float(match[2]))
+             for match in re.findall(r"^starving\s+(\w+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+    if sorted(found) != ["base", "vbn", "vbp"]:
+        raise NoiseError(f"{name}: the held ring's starving nodes were not all echoed")
+    return {key: {"vbp": value[0], "vbn": value[1]} for key, value in found.items()}
+
+
+def bias_noise_deck(env, band, vctrl, voltages, kp, kn, bodies, table):
+    """.noise of Kp v(vbp) + Kn v(vbn), the ring's frequency in Hz, through noiseless VCVS."""
+    lines = fit.deck_head(env, f"Bias chain's noise to the ring's frequency, band {band}, vctrl {vctrl:.4f} V",
+                          solver="sparse")
+    lines += held_lines(env, band, vctrl, voltages)
+    lines += body_lines(bodies)
+    lines += [f"Ekp freq kn_out xvco.vbp 0 {kp:.6e}", f"Ekn kn_out 0 xvco.vbn 0 {kn:.6e}", "Rfreq freq 0 1meg"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += body_control(bodies)
+    lines += [f"noise v(freq) vnoise_in {NOISE_SWEEP} 1", "setplot previous", f"wrdata {table} all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_bias_chain(env, folder, band, vctrl, voltages, kp, kn):
+    """Frequency noise (Hz^2/Hz) of the ring from its bias chain, by device, with the body values used."""
+    bodies = resistor_bodies(env["SIGNOFF_NETLIST"], {"xvco": "ring_vco", "xbias": "bias_gen"})
+    name = f"bias_noise_b{band}_{vctrl:.4f}"
+    table = f"{name}.txt"
+    text = fit.run_ngspice(bias_noise_deck(env, band, vctrl, voltages, kp, kn, bodies, table), name, folder)
+    values = read_bodies(text, bodies)
+    columns = spectra.read_table(Path(folder) / table)
+    return {"frequency": columns["frequency"], "total": spectra.total_density(columns),
+            "devices": spectra.device_spectra(columns), "bodies": values}
+
+
+# ---------------------------------------------------------------- stage devices over the cycle
+
+def stage_columns(devices):
+    columns = ["onoise_spectrum"]
+    for name, model in devices:
+        column = f"onoise.m.xvco.{name}.m{model}"
+        columns += [column, column + ".1overf"]
+    return columns
+
+
+def stage_noise_deck(env, band, vctrl, voltages, step, devices, table):
+    """The starving nodes' steps with the ring held, then .noise of the current into x1 at each cycle point.
+
+    The source holding x1 takes the stage's noise current; a noiseless CCVS of
+    1 Ohm reads it as a voltage.
+    """
+    lines = fit.deck_head(env, f"Stage noise over the cycle, band {band}, vctrl {vctrl:.4f} V", solver="sparse")
+    lines += held_lines(env, band, vctrl, voltages[0])
+    lines += ["Ivbn 0 xvco.vbn dc 0", "Ivbp 0 xvco.vbp dc 0", "Hsense sense 0 Vx1 1", "Rsense sense 0 1meg"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += starving_control(np.mean(voltages, axis=0), step)
+    for index, point in enumerate(voltages):
+        lines += [f"alter v{stage} dc = {voltage:.6f}" for stage, voltage in zip(STAGES, point)]
+        lines += [f"noise v(sense) vnoise_in {NOISE_SWEEP} 1", "setplot previous",
+                  f"wrdata {table}_{index}.txt " + " ".join(stage_columns(devices)), "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_stage_noise(env, folder, band, vctrl, voltages, step):
+    """Stage 1's noise current into x1 (A^2/Hz) at each cycle point, white summed and flicker by device,
+    with the held ring's starving nodes alone and with step (A) into each."""
+    devices = stage_devices(env["SIGNOFF_NETLIST"], "x1")
+    name = f"stage_noise_b{band}_{vctrl:.4f}"
+    text = fit.run_ngspice(stage_noise_deck(env, band, vctrl, voltages, step, devices, name), name, folder)
+    starving = read_starving(text, name)
+    white, flicker, frequency = [], [], None
+    for index in range(len(voltages)):
+        columns = spectra.read_table(Path(folder) / f"{name}_{index}.txt", stage_columns(devices))
+        if frequency is not None and not np.allclose(columns["frequency"], frequency):
+            raise NoiseError(f"{name}_{index}.txt: frequencies differ from the first point's")
+        frequency = columns["frequency"]
+        parts = spectra.device_spectra(columns)
+        white.append(sum(part["white"] for part in parts.values()))
+        flicker.append({label: part["flicker"] for label, part in parts.items()})
+    labels = sorted(flicker[0])
+    return {"frequency": frequency, "white": np.array(white),
+            "flicker": {label: np.array([point[label] for point in flicker]) for label in labels},
+            "devices": labels, "starving": starving}

@@ -1,0 +1,42 @@
+# Noise budget
+
+The model bench ends with an estimate of the loop's random jitter, integrated from 10 kHz to 20 MHz at every lock point of its corner. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate built from .noise at fixed bias points and from the ring's impulse sensitivity function (ISF) measured with charge kicks. None of it is a measured random jitter, and the jitter of a noiseless transient is never read as one. The code is in `noise/`, and `noise/budget.py` holds the equations.
+
+## Sources
+
+We split the output's timing noise into six sources. The ring's own noise reaches the output through 1/(1 + L), and the sources on the reference side through L/(1 + L), with L(s) from `model/loop.py` at each lock point's Icp, Kvco and N, PFD delay included. The output's own edges add directly.
+
+| Source | How it is simulated | Shaping |
+|---|---|---|
+| ring_stages | .noise of the current into stage node x1 at 24 points of the running cycle, with the three stage nodes held at those voltages, combined with the ISF | 1/(1 + L) |
+| ring_bias | .noise of Kp v(vbp) + Kn v(vbn) with the ring held still, from the band DAC, mirrors, V-to-I and bias_gen | 1/(1 + L) |
+| pump | .noise of the pump's output current with up and dn both on, at the lock point's vctrl, gated by the PFD's overlap | L/(1 + L) |
+| resistor | the loop filter resistor's 4kTR, by hand | L/(1 + L) |
+| divider | a bound on a feedback edge's jitter from kT/C at the prescaler's and counters' nodes | L/(1 + L) |
+| buffers | the same bound on an output edge through divide2 and clock_buffer | none |
+
+## The ring
+
+A kick of charge q at phase theta of the cycle moves every later edge by h(theta) q. We measure h in one transient of 20 kicks of 4 fC on x1, four periods apart, each a 20 ps pulse against the stage's 0.4 ns edge and under 2% of the node's q_max. Each kick's shift is read from lines fitted to the six edge sequences of x1, x2 and x3 before and after it, leaving out the first period after the kick. The three stages are alike, so x2 and x3 see the same h shifted by a third of a cycle, and their noise adds three times stage 1's share. Half the kick gave the same h within 0.02% in rms at N = 12, tt; single points moved by up to 10%, except where h falls steeply through the falling edge of x1.
+
+With dx/dt = h(theta) i(t) for the excess time x, the stage noise combines as in Hajimiri and Lee's treatment of cyclostationary noise. The white part gives S_y = mean over the cycle of h^2 S_i(theta). Each device's flicker follows its bias over the cycle, so only the cycle's mean of h sqrt(S_i) passes, and S_y = 3 (mean of h sqrt(S_i(theta)))^2, device by device.
+
+The stages take their current from a chain that nothing filters inside the loop's bandwidth: the band DAC's unit, its mirrors, the V-to-I and bias_gen behind them. The bias chain's deck holds the stage nodes still and writes the ring's frequency noise directly, through noiseless VCVS, as Kp v(vbp) + Kn v(vbn). Kp and Kn come from 1 uA steps into vbn and then into vbp: the frequency steps from the running ring, and the node steps from the held ring that .noise sees, solved together because a step on vbp moves vbn too. This makes the product right for any current into those nodes whatever the two rings' impedances are. At tt Kp is about -1.45 GHz/V and Kn about +1.9 GHz/V.
+
+The kit builds the xhigh_po body as a behavioural resistor, which is silent in .noise. We put a thermal copy across each body in ring_vco and bias_gen, a plain resistor of the body's value at the operating point read by a noiseless VCCS of gain 1/R, which adds 4kT/R.
+
+## The pump and the filter
+
+The pump's currents reach the filter only while the PFD's reset overlaps them, for pfd_reset_s of the model's fit in every 20 ns. The white part of its output noise is weighted by that duty and the flicker by its square. A mean current i reads as a timing error i / (Icp fref). The filter resistor's 4kTR in series with C1 becomes the current 4kTR |jwC1 / (1 + jwRC1)|^2 into vctrl, taken the same way.
+
+## The dividers and the buffer
+
+One short transient runs the prescaler, both counters, divide2 and clock_buffer from a ring-like clock at the lowest N. Every node that drives a gate and crosses its mid-swing between the clock edge that starts an edge and that edge adds kT/C over its slew squared. C counts the netlist's capacitors and the gates on the node but no junction, so the figure bounds the thermal jitter from above. Parallel branches that switch in the same window are counted too.
+
+## Lock points and cost
+
+Measuring every lock point would cost about 5 CPU minutes a corner, so each band's lowest and highest vctrl are measured and the points between them interpolated, log-linear in vctrl for every source. The ISF is measured at the measured points of lowest and highest ring frequency, and h f0 is interpolated in f0 between them. At tt its rms moved by 4% between bands 2 and 4 at N = 19. The pump is measured at every lock point's vctrl. The bench prints which points were measured and which interpolated.
+
+## Conventions
+
+Timing jitter in seconds is the same at the ring and at the divided output. Phase noise is printed as L(f) = S_phi(f)/2 in dBc/Hz at the ring's carrier N x 50 MHz, and the plots of the output use 2 pi times the output frequency.
