@@ -22,8 +22,11 @@ from noise.pump import BOLTZMANN
 GATE_CAPACITANCE = 8.4e-15
 C_FLOOR = 0.5e-15
 EDGE_STEPS = 40
-# fb periods run before the one that is read, for the counters to start
-EDGE_LEAD = 1
+# From any state the 3-bit program counter reaches its terminal count within
+# eight prescaler cycles, so the run lasts that long at the larger modulus, then
+# one feedback period more. The first clock cycles are not written.
+COUNTER_CYCLES = 8 * 5
+EDGE_LEAD = 10
 # nodes swinging less than this are not switching
 MIN_SWING = 0.3
 # each cell with its nets in the deck
@@ -102,7 +105,7 @@ def internal_nets(table, cell, prefix, loads=None):
 def edge_deck(env, modulus, frequency, nets, waves):
     vdd = float(env["SIGNOFF_VDD"])
     period = 1 / frequency
-    cycles = (EDGE_LEAD + 1) * modulus + 2
+    cycles = COUNTER_CYCLES + modulus + 2
     stop = cycles * period
     step = period / EDGE_STEPS
     pwl = fit.clock_pwl([{"freq": frequency, "start": 0.0, "cycles": cycles}], vdd)
@@ -128,7 +131,7 @@ def edge_deck(env, modulus, frequency, nets, waves):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {step:.4e} {stop:.6e} {EDGE_LEAD * modulus * period:.6e} {step:.4e}",
+        f"tran {step:.4e} {stop:.6e} {EDGE_LEAD * period:.6e} {step:.4e}",
         f"wrdata {waves} " + " ".join(f"v({net})" for net in nets),
         ".endc",
         ".end",

@@ -10,19 +10,21 @@ from noise import NoiseError
 def subckt_table(paths):
     """Every subcircuit in the files and in the project's files they include, as {name: (ports, lines)}.
 
-    Names, ports and lines are in lower case. The kit's model files lie outside
-    the project and are not read.
+    Names, ports and lines are in lower case. Included files outside the
+    project, the kit's model files among them, are not read.
     """
     table, seen, queue = {}, set(), [Path(path) for path in paths]
     while queue:
         path = queue.pop()
-        if path in seen or not path.is_file() or (seen and not path.resolve().is_relative_to(fit.ROOT)):
+        if path in seen or not path.is_file():
             continue
         seen.add(path)
         text = path.read_text(errors="replace")
         for match in re.finditer(r"^\s*\.include\s+\"?([^\s\"]+)\"?", text, re.IGNORECASE | re.MULTILINE):
             included = Path(match.group(1))
-            queue.append(included if included.is_absolute() else path.parent / included)
+            included = included if included.is_absolute() else path.parent / included
+            if included.resolve().is_relative_to(fit.ROOT):
+                queue.append(included)
         for match in re.finditer(r"^\s*\.subckt\s+(\S+)([^\n]*)\n(.*?)^\s*\.ends", text,
                                  re.IGNORECASE | re.MULTILINE | re.DOTALL):
             ports = [field.lower() for field in match.group(2).split() if "=" not in field]

@@ -379,3 +379,23 @@ def test_an_edge_run_without_feedback_edges_fails():
     wave = {"time": time, "v(clk)": clock, "v(out)": clock, "v(fb)": np.zeros_like(time)}
     with pytest.raises(NoiseError):
         edges.edge_jitter(wave, {"out": [300e-15, 0.0]}, 1.8, 27.0)
+
+
+def test_ring_sources_list_the_bias_chain_by_device():
+    phases = np.arange(4) / 4
+    entry = {
+        "cycle": {"frequency": 600e6, "phases": phases},
+        "stage": {"white": np.full((4, 2), 1e-22), "flicker": {"xm20": np.full((4, 2), 4e-22)}},
+        "bias": {"total": np.array([9e10, 9e8]),
+                 "devices": {"xvco.xm9": {"white": np.array([1e10, 1e8]), "flicker": np.array([7e10, 7e8])},
+                             "xbias.xm1": {"white": np.array([1e6, 1e4]), "flicker": np.array([0.0, 0.0])}}},
+    }
+    isfs = [{"frequency": 600e6, "phases": phases, "h": np.full(4, 1000.0)}]
+    listed = budget.listed_devices(entry)
+    assert listed == {"xvco.xm9"}
+    sources = budget.ring_sources(entry, isfs, listed)
+    carrier = 600e6 ** 2
+    assert sources["stages_white"] == pytest.approx(3 * 1e6 * 1e-22 * np.ones(2))
+    assert sources["stages_flicker"] == pytest.approx(3 * 1e6 * 4e-22 * np.ones(2))
+    assert sources["bias:xvco.xm9:flicker"] == pytest.approx(np.array([7e10, 7e8]) / carrier)
+    assert sources["bias:other"] == pytest.approx(np.array([1e10, 1e8]) / carrier)

@@ -164,14 +164,18 @@ def noise_budget(ring_out, output_out, corner="tt"):
 
 
 def main():
+    plots = {
+        "tuning": lambda out: tuning_curves(out / "ring_tuning.png"),
+        "step": lambda out: step_response(out / "step_response.png"),
+        "lock": lambda out: lock_transient(out / "lock_transient.png"),
+        "noise": lambda out: noise_budget(out / "noise_ring.png", out / "noise_output.png"),
+    }
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--only", nargs="+", choices=sorted(plots), help="draw these plots alone")
     args = parser.parse_args()
-    out = Path(args.out)
-    tuning_curves(out / "ring_tuning.png")
-    step_response(out / "step_response.png")
-    lock_transient(out / "lock_transient.png")
-    noise_budget(out / "noise_ring.png", out / "noise_output.png")
+    for name in args.only or plots:
+        plots[name](Path(args.out))
 
 
 if __name__ == "__main__":
