@@ -2,6 +2,28 @@
 
 The model bench ends with an estimate of the loop's random jitter, integrated from 10 kHz to 20 MHz at every lock point of its corner. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate built from .noise at fixed bias points and from the ring's impulse sensitivity function (ISF) measured with charge kicks. None of it is a measured random jitter, and the jitter of a noiseless transient is never read as one. The code is in `noise/`, and `noise/budget.py` holds the equations.
 
+## Results
+
+The bias chain sets the ring's noise today, as review finding 26 expected, and the estimate misses the specification's 10 ps by a factor of ten at every corner. The band DAC's unit diode XM9 is the largest single source, mostly in flicker. Each figure below comes from the model bench's noise budget at its corner, on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 0, 0.985 V | N = 12, band 1, 0.485 V |
+| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 108.9 | 105.9 | 111.0 |
+| of which the ring's bias chain | 108.7 | 105.7 | 110.8 |
+| the ring's stages | 6.0 | 6.0 | 5.7 |
+| the pump | 2.2 | 2.6 | 1.7 |
+| the filter resistor | 0.96 | 1.00 | 0.86 |
+| the feedback divider, bound | 0.47 | 0.74 | 0.38 |
+| divide2 and clock_buffer, bound | 0.03 | 0.04 | 0.02 |
+| Jitter at the best lock point (ps rms) | 69.0 | 60.8 | 72.5 |
+| Free ring L(1 MHz) at 600 MHz (dBc/Hz) | -72.7 | -74.6 | -71.4 |
+| of which the stages alone | -98.0 | -99.7 | -97.3 |
+| XM9 alone, with its flicker share | -77.1, 74% | -79.4, 64% | -76.7, 80% |
+| CPU time of the budget (minutes) | 2.45 | 2.84 | 3.13 |
+
+`doc/plots/noise_ring.png` shows the free ring by source at the worst point at tt, and `doc/plots/noise_output.png` the output by source with the loop and the jitter as the integration's upper end rises. `make plots` draws them from a model bench run left in `build/`, which keeps its small tables as `noise_points.txt`, `noise_ring.txt` and `noise_output.txt`.
+
 ## Sources
 
 We split the output's timing noise into six sources. The ring's own noise reaches the output through 1/(1 + L), and the sources on the reference side through L/(1 + L), with L(s) from `model/loop.py` at each lock point's Icp, Kvco and N, PFD delay included. The output's own edges add directly.
@@ -17,11 +39,11 @@ We split the output's timing noise into six sources. The ring's own noise reache
 
 ## The ring
 
-A kick of charge q at phase theta of the cycle moves every later edge by h(theta) q. We measure h in one transient of 20 kicks of 4 fC on x1, four periods apart, each a 20 ps pulse against the stage's 0.4 ns edge and under 2% of the node's q_max. Each kick's shift is read from lines fitted to the six edge sequences of x1, x2 and x3 before and after it, leaving out the first period after the kick. The three stages are alike, so x2 and x3 see the same h shifted by a third of a cycle, and their noise adds three times stage 1's share. Half the kick gave the same h within 0.02% in rms at N = 12, tt; single points moved by up to 10%, except where h falls steeply through the falling edge of x1.
+A kick of charge q at phase theta of the cycle moves every later edge by h(theta) q. We measure h in one transient of 20 kicks of 4 fC on x1, four periods apart, each a 20 ps pulse against the stage's 0.4 ns edge and under 2% of the node's q_max. Each kick's shift is read from lines fitted to the six edge sequences of x1, x2 and x3 before and after it, leaving out the first period after the kick. The three stages are alike, so x2 and x3 see the same h shifted by a third of a cycle, and their noise adds three times stage 1's share. Half the kick gave the same h within 0.02% in rms at N = 12, tt; single points moved by up to 11%, except where h falls steeply through the falling edge of x1.
 
 With dx/dt = h(theta) i(t) for the excess time x, the stage noise combines as in Hajimiri and Lee's treatment of cyclostationary noise. The white part gives S_y = mean over the cycle of h^2 S_i(theta). Each device's flicker follows its bias over the cycle, so only the cycle's mean of h sqrt(S_i) passes, and S_y = 3 (mean of h sqrt(S_i(theta)))^2, device by device.
 
-The stages take their current from a chain that nothing filters inside the loop's bandwidth: the band DAC's unit, its mirrors, the V-to-I and bias_gen behind them. The bias chain's deck holds the stage nodes still and writes the ring's frequency noise directly, through noiseless VCVS, as Kp v(vbp) + Kn v(vbn). Kp and Kn come from 1 uA steps into vbn and then into vbp: the frequency steps from the running ring, and the node steps from the held ring that .noise sees, solved together because a step on vbp moves vbn too. This makes the product right for any current into those nodes whatever the two rings' impedances are. At tt Kp is about -1.45 GHz/V and Kn about +1.9 GHz/V.
+The stages take their current from a chain that nothing filters inside the loop's bandwidth: the band DAC's unit, its mirrors, the V-to-I and bias_gen behind them. The bias chain's deck holds the stage nodes still and writes the ring's frequency noise directly, through noiseless VCVS, as Kp v(vbp) + Kn v(vbn). Kp and Kn come from 1 uA steps into vbn and then into vbp: the frequency steps from the running ring, and the node steps from the held ring that .noise sees, solved together because a step on vbp moves vbn too. This makes the product right for any current into those nodes whatever the two rings' impedances are. At tt Kp is about -1.45 GHz/V and Kn about +1.9 GHz/V. Note that the held ring also sets the roll-off of vbp and vbn at high offsets, where the running ring's starving gates load them a little differently.
 
 The kit builds the xhigh_po body as a behavioural resistor, which is silent in .noise. We put a thermal copy across each body in ring_vco and bias_gen, a plain resistor of the body's value at the operating point read by a noiseless VCCS of gain 1/R, which adds 4kT/R.
 
@@ -35,7 +57,7 @@ One short transient runs the prescaler, both counters, divide2 and clock_buffer 
 
 ## Lock points and cost
 
-Measuring every lock point would cost about 5 CPU minutes a corner, so each band's lowest and highest vctrl are measured and the points between them interpolated, log-linear in vctrl for every source. The ISF is measured at the measured points of lowest and highest ring frequency, and h f0 is interpolated in f0 between them. At tt its rms moved by 4% between bands 2 and 4 at N = 19. The pump is measured at every lock point's vctrl. The bench prints which points were measured and which interpolated.
+Measuring every lock point would cost about 4.5 to 5 CPU minutes a corner, so each band's lowest and highest vctrl are measured and the points between them interpolated, log-linear in vctrl for every source. The ISF is measured at the measured points of lowest and highest ring frequency, and h f0 is interpolated in f0 between them. At tt its rms moved by 4% between bands 2 and 4 at N = 19. The pump is measured at every lock point's vctrl. The bench prints which points were measured and which interpolated.
 
 ## Conventions
 
