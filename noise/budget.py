@@ -338,6 +338,8 @@ def estimate(env, params, folder, log):
         f"{edge_sigmas['nodes']} nodes at N = {lowest['n']} ({meter.lap():.0f} CPU s)")
 
     noise_frequency = entries[0]["frequency"]
+    if not all(np.allclose(entry["frequency"], noise_frequency) for entry in [*entries, *pump_noise.values()]):
+        raise NoiseError("the noise tables do not share one frequency sweep")
     span = grid()
     results = []
     for point in points:

@@ -31,8 +31,9 @@ def ring_lines(env, band, vctrl):
     """ring_vco with bias_gen at one band, vctrl held by a source.
 
     The prescaler, divide2 and buffer are left off the ring's output. The level
-    restorer keeps them off the stage nodes: with them the ring ran 0.02% slower
-    at tt, and the kick run took twice as long.
+    restorer keeps them off the stage nodes: at tt the held ring runs within 0.1%
+    of the model's table, which was measured with them, and they would double
+    the kick run's time.
     """
     vdd = float(env["SIGNOFF_VDD"])
     return [
