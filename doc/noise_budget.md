@@ -57,7 +57,7 @@ One short transient runs the prescaler, both counters, divide2 and clock_buffer 
 
 ## Lock points and cost
 
-Measuring every lock point would cost about 4.5 to 5 CPU minutes a corner, so each band's lowest and highest vctrl are measured and the points between them interpolated, log-linear in vctrl for every source. The ISF is measured at the measured points of lowest and highest ring frequency, and h f0 is interpolated in f0 between them. At tt its rms moved by 4% between bands 2 and 4 at N = 19. The pump is measured at every lock point's vctrl. The bench prints which points were measured and which interpolated.
+Measuring every lock point would cost 3.2 to 4.6 CPU minutes a corner, against the 2.5 to 3.1 in the table above, so each band's lowest and highest vctrl are measured and the points between them interpolated, log-linear in vctrl for every source. The ISF is measured at the measured points of lowest and highest ring frequency, and h f0 is interpolated in f0 between them. At tt its rms moved by 4% between bands 2 and 4 at N = 19. The pump is measured at every lock point's vctrl. The bench prints which points were measured and which interpolated.
 
 ## Conventions
 
