@@ -109,8 +109,11 @@ Where that test does not exist yet the row says pending and gives its key in
      - major
      - The ring is budgeted at its worst lock point with 6 mW at band 7, and
        the budget reports the worst over N and lock points.
-     - Pending: rows ``jitter`` and ``jitter_stretch`` of the noise budget
-       (``pll:spec:jitter``).
+     - Rows ``jitter`` and ``jitter_stretch`` of the model bench, whose noise
+       budget takes the worst over every N and lock point: 108.9, 105.9 and
+       111.0 ps at tt, ss and ff, all at N = 12 (schematic, estimate). Unmet,
+       because the ring's bias chain dominates (row 31); the stages alone give
+       5.7 to 6.0 ps, near this row's budget. Listed as ``pll:spec:jitter``.
    * - 10
      - A 1 us transistor run leaves 59 ps after a 1 ns step, and 102 ps with
        vctrl preset 20 mV off.
@@ -329,3 +332,19 @@ Where that test does not exist yet the row says pending and gives its key in
      - Trace and mend it, and a divider row at ss and -40 C.
      - Row ``swallow`` at tt, ss and ff, met; the crossings stand as
        ``crossing:divider``.
+   * - 31
+     - The ring's bias chain sets its noise. The band DAC's unit current is
+       mirrored 5 to 10 times into the DAC and 17.5 times into each stage,
+       and nothing filters vbp or vbn inside the loop's bandwidth, so the
+       review's estimate put L(1 MHz) near -72 dBc/Hz at 950 MHz and the
+       jitter at 64 to 113 ps.
+     - critical
+     - A band current quieter than the stages: the band path filtered well
+       below the loop's bandwidth and apart from the fine path, reference
+       units at higher current and area, a smaller mirror ratio.
+     - The noise budget of the model bench (``doc/noise_budget.md``) agrees
+       with the finding: free ring L(1 MHz) of -72.7, -74.6 and -71.4 dBc/Hz
+       at 600 MHz at tt, ss and ff, of which the stages alone -98.0, -99.7
+       and -97.3; the unit diode XM9 alone -77.1 dBc/Hz at tt, 74% in
+       flicker. Row ``jitter`` reads 108.9, 105.9 and 111.0 ps and stands
+       in ``signoff/pending``; the quieter band current is not built.

@@ -160,6 +160,14 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Duty sample on the transient fallback.** In the CI run with the drawn blocks, one ff mismatch sample of the duty bench found one operating point only by ngspice's transient fallback, 10 us at the run's step, and took 11.1 of the bench's 18.8 CPU minutes at ff. Fix: the fallback is cut to 300 ns, which covers the bias's start; that sample then gave the same duty cycle (49.80% at 950 MHz) in 37 s, and the ff corner takes 8.2 CPU minutes.
 
+**Bring-up case that could succeed.** The first failed-calibration case of the firmware bench scaled the ring by a fixed 0.5, as the logic bench does. At the ff parameter set the scaled ring still reached 800 MHz, so the driver rightly returned ok and the case failed. Fix: the case scales the ring so that band 7 at the window's top reaches 80% of the target, and it fails to calibrate at every set.
+
+**Harness not relinked.** Verilator's make does not relink the harness when the driver's object changes, so a changed driver was first run with the old binary. Fix: `make firmware` deletes the harness before linking it.
+
+**Noise budget's divider run too short at ss.** The budget's run of the prescaler, counters, divide2 and clock_buffer found no feedback edge at ss, because from their start-up state the counters had not reached terminal count. Fix: the run lasts eight prescaler cycles at modulus 5 and one feedback period more.
+
+**Hand runs without signoff's initialisation.** Decks run by hand without signoff's `.spiceinit` (ngbehavior=hsa) put the ring about 1.3% fast. Hand runs of the project's decks point SPICE_USERINIT_DIR at the `spice` folder of a signoff run.
+
 ## Layout
 
 **divide2: implants too close.** Each device drawn by `kit.mos` has its own nsdm or psdm box, and where XT, XB and the first master stage stand 0.27 to 0.57 um apart the boxes came 0.02 to 0.32 um apart, under the 0.38 um implant spacing in both decks. Fix: one bridging implant box between each such pair, taken from the two devices' diffs.
