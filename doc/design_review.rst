@@ -285,7 +285,8 @@ Where that test does not exist yet the row says pending and gives its key in
      - Locked row ``loop_correction`` at every corner, and a planted fault
        that swaps the pump's up and dn.
      - Row ``loop_correction`` of the loop bench (``correction_ps``, at least
-       10 ps) at tt, ss and ff. The planted fault is not built yet
+       10 ps), met at 323.4, 184.4 and 286.3 ps at tt, ss and ff (CI run,
+       drawn blocks extracted). The planted fault is not built yet
        (``own:fault_pump_swap``).
    * - 26
      - The model is compared only with the settling run, whose ring is the

@@ -13,7 +13,7 @@ This IP turns a 50 MHz reference into a 300 to 475 MHz sampling clock for a 10-b
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices in `spice/`, and `spice/pll.spice` wires them. The counters, the PFD's flip-flops and the lock window are kit standard cells, simulated from netlists that `kit/extract.sh` extracts from the kit's own layouts, so that they carry junction areas and wiring capacitance.
 
-The control logic in `rtl/` (`pll_ctrl`, clocked by the reference) powers the analog part up, picks the band by counting fb, closes the loop and judges lock on phase from the lock window's flags as well as on count; software reaches it over APB. The real-number model in `model/` has one SystemVerilog module a block, fitted to the blocks' own transistors at each corner, and closes the loop around the same RTL under Verilator. `doc/datasheet.md` describes both, with the registers. The prescaler, its compensator and divide2 are drawn in KLayout by short scripts in `layout/`, and every bench simulates them from their extracted netlists. The noise budget, the C bring-up and the logic's flow are not built yet; `signoff/pending` lists them.
+The control logic in `rtl/` (`pll_ctrl`, clocked by the reference) powers the analog part up, picks the band by counting fb, closes the loop and judges lock on phase from the lock window's flags as well as on count; software reaches it over APB. The real-number model in `model/` has one SystemVerilog module a block, fitted to the blocks' own transistors at each corner, and closes the loop around the same RTL under Verilator. `doc/datasheet.md` describes both, with the registers. The prescaler, its compensator and divide2 are drawn in KLayout by short scripts in `layout/`, and every bench simulates them from their extracted netlists. The logic goes through the kit's stock OpenROAD flow (`flow/`), the C bring-up driver in `firmware/` runs against the model and the logic under Verilator, and the noise budget in `noise/` estimates the random jitter from .noise and the ring's impulse sensitivity (`doc/noise_budget.md`).
 
 ## Results
 
@@ -21,17 +21,24 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 4.08 | 1.57 | 2.69 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 3.94 | 1.58 | 2.45 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
 | Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.77 | 2.69 | 1.77 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
 | Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.08 | | | loop bench, whole loop on transistors |
+| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 323.4 | 184.4 | 286.3 | loop bench, whole loop on transistors |
+| Model against the ten transistor cycles, worst cycle (% of the step) | at most 20 | not measured | | | pending: the loop bench does not yet compare them |
 | Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.1 | 58.8 | model bench |
 | Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.57 | 3.12 | model bench |
 | Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model bench |
 | Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model bench |
+| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7), unmet | 108.9 | 105.9 | 111.0 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic |
 | Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 106.6 | 78.7 | 103.8 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
+| Bring-up failures, C driver against the logic and the model, 41 cases | 0 | 0 | | | firmware bench, model at the tt, ss and ff parameter sets |
+| DRC and antenna violations of the logic's routed layout | 0 | 0 | | | flow bench |
+| Worst setup slack of the logic, 5% derate (ns) | at least 0 | 0.471 | | | flow bench: 0.471 at the slow Liberty corner, 1.998 at the fast |
+| Worst hold slack of the logic, 5% derate (ns) | at least 0 | 0.066 | | | flow bench: 0.066 at slow, 0.089 at fast |
 | Lock window thresholds, late and early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | lock_window bench |
 | Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
 | Lowest frequency, band 0 (MHz) | at most 600 | 497 | 522 | 472 | ring bench |
@@ -97,23 +104,29 @@ Areas are the bounding boxes, reported and not binding (stretch rows `prescaler_
 
 The drawn prescaler is a step of the bench's 100 MHz sweep faster than its schematic: its diffusions are shared and its 30 fF of wiring is less than the 41 fF the schematic estimated. The planted layout fault of `signoff/prescaler.toml`, `replica_length`, draws the compensator's NMOS threshold replica 0.18 um long instead of 0.15 um and is caught by LVS.
 
+The logic, `pll_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, configuration and SDC in `flow/`), timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. In the recorded CI run it placed 1235 cells, 270 of them well taps and 148 flip-flops, with 9965 um2 of cell area on a 145.2 um square die at 49% utilisation, and routed with no DRC or antenna violation (flow bench).
+
 The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `bandwidth_typical` (model bench at tt); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner).
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, Netgen, KLayout's Python module, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, Netgen, KLayout's Python module, Verilator, Icarus Verilog, gcc, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
-On a fresh machine, set up, build the model and run the main job, the loop bench at the typical corner:
+On a fresh machine, set up (the Python packages, the kit's cells, the drawn blocks and the model) and run the main job, the loop bench at the typical corner:
 
 ```
-make setup kit model && signoff sim signoff/pll.toml loop --corner tt
+make setup && signoff sim signoff/pll.toml loop --corner tt
 ```
+
+On a fresh clone with an empty HOME on the 8-core machine of the recorded CI run, the two took 17.5 minutes in all (18.7 CPU minutes), most of it the loop bench. The bench prints every loop row and meets each of them at tt but one: row model_agreement_whole has no figure yet and stands in `signoff/pending`, so `signoff sim` exits with status 1.
 
 and pass the tests:
 
 ```
 python3 -m pytest -q tests
 ```
+
+which takes under a minute (505 tests).
 
 | Target | What it does |
 |---|---|
@@ -123,34 +136,38 @@ python3 -m pytest -q tests
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into `crossings/results.md` |
 | `make loop-full CORNER=tt,ss,ff` | the whole loop on transistors for 1.6 us after the step, outside CI |
 | `make logic` | the logic bench around the model at the committed parameter sets |
+| `make flow` | the logic through the stock OpenROAD flow, in `build/flow/orfs` |
+| `make firmware` | the bring-up driver and its Verilator harness, in `build/firmware` |
 | `make rtl` | Verilator lint of the logic and a Yosys synthesis that must hold no latch |
 | `make model` | the model's testbenches under Verilator, in `build/model/` |
 | `make model-params` | the model bench at tt, ss and ff, and `model/params/*.txt` from its fits |
-| `make plots` | the figures in `doc/plots/` from the runs left in `build/` |
+| `make plots` | the figures in `doc/plots/` from the runs left in `build/`, the noise budget's from a model bench run |
 | `.ci/run` | what CI does: the tests, the model's build, `signoff run` on every configuration in `signoff/`, then the pending list |
 
 ## Run times
 
-The `.ci/run` recorded here, on a clean clone with an empty HOME on the 8-core machine, took 30.1 minutes and 161.9 CPU minutes (user and system time of the whole job), with the verdicts above and all four planted faults caught. The run before it, on the same code but for the duty bench's cut fallback, took 28.6 minutes and 152.3 CPU minutes. Both are over CI's aim of 150 CPU minutes, and the second is at its 30 minutes; `ci_time` in `signoff/pending` stands for it, and the cuts made so far are in `doc/attempts/ci_time-1.md` and `doc/attempts/ci_time-2.md`. On a 2-core machine the same CPU minutes need at least 81 minutes, inside CI's two-hour limit. Each simulation runs on one thread, so a run's minutes are its CPU minutes. By bench, from the recorded run (minutes from each run's first to last file, which under the run's full load read above a lone run's CPU time):
+The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'Model bench time-out 45 minutes ...'. It took 79.4 minutes and 475.6 CPU minutes (user and system time of the whole job), with the verdicts above and all four planted faults caught. The benches that did not change since the run recorded before (30.1 minutes and 161.9 CPU minutes, before the flow, the bring-up and the noise budget) took 2.7 to 3.2 times as long here, so most of the rise is the machine: the ring bench alone, on the code before this run's additions, took 5.3 CPU minutes here against 3.2 minutes under the earlier run's full load. The run is far over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it. On 2 cores of this machine its CPU minutes would need about 4 hours, over CI's two-hour limit, and about 1.5 hours on 2 cores of the earlier machine. Each simulation runs on one thread, so a run's minutes are its CPU minutes; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, which under the run's full load read above a lone run's CPU time):
 
 | Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|
-| loop | 10.6 | 9.9 | 13.3 | 33.8 |
-| model (with the start-up and vhold decks) | 8.0 | 7.5 | 10.5 | 26.0 |
-| duty (a search and 30 mismatch samples a corner) | 6.5 | 5.0 | 9.1 | 20.7 |
-| ring_temperature | 4.1 | 4.0 | 4.2 | 12.4 |
-| divider | 4.0 | 3.6 | 4.0 | 11.6 |
-| ring | 3.2 | 3.0 | 3.5 | 9.7 |
-| pump (tt with its 10 mismatch samples) | 7.8 | 0.6 | 0.9 | 9.3 |
-| startup (ss also at -40 C) | 1.5 | 3.5 | 2.6 | 7.7 |
-| lock_window | 2.5 | 2.5 | 2.6 | 7.6 |
-| prescaler, in `signoff/pll.toml` and again in `signoff/prescaler.toml` | 2.0 | 2.0 | 2.0 | 5.9 |
-| vhold | 0.7 | 0.6 | 1.3 | 2.6 |
-| logic (no corner) | 0.6 | | | 0.6 |
-| duty of `signoff/divide2.toml` | 0.1 | 0.1 | 0.1 | 0.4 |
-| faults: filter_resistor (model at tt) 7.2, startup_injector (startup at every corner) 2.0, logic_wrong_neighbour 0.6, replica_length (LVS) under 0.1 | | | | 9.8 |
+| model (fit, noise budget, cold starts) | 29.9 | 26.6 | 36.5 | 93.0 |
+| loop | 28.8 | 26.3 | 34.7 | 89.8 |
+| duty (a search and 30 mismatch samples a corner) | 21.2 | 15.3 | 25.0 | 61.5 |
+| divider | 11.7 | 12.1 | 13.7 | 37.5 |
+| pump (tt with its 10 mismatch samples) | 25.0 | 2.0 | 2.8 | 29.8 |
+| ring | 9.2 | 8.5 | 10.8 | 28.5 |
+| ring_temperature | 9.2 | 9.1 | 8.8 | 27.1 |
+| lock_window | 9.3 | 8.8 | 8.9 | 27.0 |
+| startup (ss also at -40 C) | 5.0 | 10.0 | 8.3 | 23.3 |
+| prescaler, in `signoff/pll.toml` and again in `signoff/prescaler.toml` | 3.4 | 3.4 | 3.5 | 10.3 |
+| vhold | 2.4 | 1.6 | 3.0 | 7.0 |
+| flow (no corner; wall minutes on up to 4 cores, about 10 CPU minutes alone) | 6.5 | | | 6.5 |
+| firmware (no corner; the harness's Verilator build is most of it) | 1.5 | | | 1.5 |
+| logic (no corner) | 1.4 | | | 1.4 |
+| duty of `signoff/divide2.toml` | 0.2 | 0.2 | 0.2 | 0.6 |
+| faults: filter_resistor (model at tt) 17.7, startup_injector (startup at every corner) 5.1, logic_wrong_neighbour 1.4, replica_length (LVS) under 0.1 | | | | 24.2 |
 
-The tests (`python3 -m pytest -q tests`, the model's Verilator builds included) and `make layout` take about 3 minutes more. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
+The noise budget's share of the model bench is 3.4 to 4.2 CPU minutes a corner (printed as noise_cpu_min). The tests (`python3 -m pytest -q tests`, the model's Verilator builds included) and `make layout` take a few minutes more. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
 
 `make crossings` runs nine block benches at five crossings outside CI, about 100 CPU minutes.
 

@@ -56,7 +56,7 @@ The logic's ports, `rtl/pll_ctrl.sv`:
 | | | 15:8 bias_wait | 50 | reference cycles from pd low to the search, 1 us; the start-up from discharged nodes takes at most 0.66 us (startup bench) |
 | 0x04 | DIVIDE | 4:0 N | 19 | 12 to 19; any other value is refused with PSLVERR and N is kept |
 | 0x08 | BAND | 2:0 manual band | 4 | |
-| | | 10:8 calibrated band | 0 | read only |
+| | | 10:8 calibrated band | 4 | read only; the search starts from band 4 |
 | 0x0C | STATUS | 0 locked | 0 | read only |
 | | | 1 done | 0 | search finished; with failed: no lock in 32 windows |
 | | | 2 failed | 0 | with done low: no band reaches the target |
@@ -83,52 +83,72 @@ An unmapped address answers with PSLVERR.
 | clock_buffer | 6 MOSFETs | three tapered inverters |
 | bias_gen | 27 MOSFETs, 2 xhigh_po | 1:4 beta multiplier with start-up and pd; Icp reference as a gate-source voltage over xhigh_po |
 | lock_window | 10 kit cells | four clock-delay buffers on ref and on fb, and a flip-flop that samples up (late) or dn (early) |
-| pll_ctrl | 687 kit cells, 6923 um2 of cell area (Yosys mapped to the tt Liberty, before placement, measured before the tie rule of band search) | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
+| pll_ctrl | 1235 kit cells (270 of them well taps, 148 flip-flops), 9965 um2 of cell area after the stock OpenROAD flow (flow bench), on a 145.2 um square die | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
 
 Every schematic MOSFET carries junction areas and every net of a schematic an estimated wire capacitance. prescaler45, compensator and divide2 are drawn, and every bench simulates their netlists as Magic extracts them from the layouts (capacitance only), so their schematics carry no wire estimates. The kit cells are simulated from netlists extracted from the kit's layouts by `kit/extract.sh`.
 
 ## Results
 
-Figures come from the schematics, with prescaler45, compensator and divide2 extracted from their layouts wherever a bench uses them (every transistor bench loads or biases something with them; the runs marked extracted are the drawn blocks' own figures), at the corners of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
+Every row of the limits is below, with its limit, its figure at each corner and where the figure comes from: the real-number model fitted at that corner, the schematics, or the extracted layouts of prescaler45, compensator and divide2, which every transistor bench uses wherever it loads or biases something with them. The corners are those of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Every figure comes from the CI run recorded in the README.
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 4.08 | 1.57 | 2.69 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.77 | 2.69 | 1.77 | loop bench, model and settling run |
-| Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
-| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.08 | | | loop bench, whole loop on transistors |
-| Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.1 | 58.8 | model bench |
-| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.57 | 3.12 | model bench |
-| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model bench |
-| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model bench |
-| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 106.6 | 78.7 | 103.8 | model bench |
-| Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
-| Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
-| Lock window thresholds, late and early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | lock_window bench |
-| Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
-| Lowest frequency, band 0 (MHz) | at most 600 | 497 | 522 | 472 | ring bench |
-| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1479 | 1164 | 1798 | ring bench |
-| Worst overlap of adjacent bands (%) | at least 10 | 35.5 | 12.1 | 49.6 | ring bench |
-| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0 | 328 | 258 | 29.5 | ring_temperature bench |
-| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 632, and 630 at -40 C | 542 | startup bench |
-| Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
-| Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | vhold bench |
-| Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | vhold bench |
-| Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
-| Prescaler's highest correct input frequency (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench, extracted |
-| Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 59.9 | 62.2 | 59.5 | prescaler bench, extracted |
-| Reference spur at the pump's lock offset (dBc) | at most -35 | -82.5 | -87.2 | -81.1 | pump bench |
-| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -78.0 | | | pump bench |
-| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way | -12.4 to 13.8 | | | pump bench |
-| Lock offset from the locked pump's net charge (ps) | 15 either way | -3.11 | 1.23 | -3.28 | pump bench |
-| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -80.6 to 48.7 | | | pump bench |
-| Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.95 | 49.90 | 49.71 | duty bench, divide2 extracted |
-| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.68 to 50.24 | 49.50 to 50.31 | 49.52 to 49.91 | duty bench, divide2 extracted |
-| Prescaler's highest correct input frequency, drawn blocks (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench of `signoff/prescaler.toml`, extracted |
-| Prescaler and compensator supply, drawn blocks (uA) | at most 300 at tt | 59.9 | | | prescaler bench of `signoff/prescaler.toml`, extracted |
-| Duty cycle of the drawn divide2 on a ring-like clock, worse of 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | duty bench of `signoff/divide2.toml`, extracted |
+| Row | Limit | tt | ss | ff | From | Run |
+|---|---|---|---|---|---|---|
+| ring_low, band 0's lowest frequency (MHz) | at most 600 | 496.9 | 522.3 | 472.2 | schematic | ring bench |
+| ring_high, band 7's highest frequency (MHz) | at least 950 | 1479.2 | 1164.4 | 1797.6 | schematic | ring bench |
+| band_overlap, worst of adjacent bands (%) | at least 10 | 35.5 | 12.1 | 49.6 | schematic | ring bench |
+| prescaler_speed (MHz) | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
+| prescaler_current, prescaler and compensator at 950 MHz (uA) | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
+| prescaler_current_corners, stretch (uA) | none | 59.9 | 62.2 | 59.5 | extracted | prescaler bench |
+| swallow, N from 12 to 19 counted wrong | 0 | 0 | 0 | 0 | extracted prescaler, schematic counters | divider bench |
+| duty_cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.95 | 49.90 | 49.71 | extracted divide2 | duty bench |
+| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.68 to 50.24 | 49.50 to 50.31 | 49.52 to 49.91 | extracted divide2 | duty bench |
+| duty_cycle_tight, stretch (%) | 49.25 to 50.75 | met, as above | | | extracted divide2 | duty bench |
+| reference_spur (dBc) | at most -35 | -82.5 | -87.2 | -81.1 | schematic | pump bench, at the pump's lock offset |
+| reference_spur_mismatch, worst of 10 samples (dBc) | at most -35 | -78.0 | | | schematic | pump bench |
+| phase_margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.1 | 58.8 | model | model bench |
+| bandwidth, largest (MHz) | at most 5 | 2.32 | 1.57 | 3.12 | model | model bench |
+| bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.32 | | | model | model bench |
+| bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model | model bench |
+| lock_time, cold start with band search, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model | model bench |
+| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10, unmet | 108.9 | 105.9 | 111.0 | model with the noise estimate, schematic | model bench, noise budget |
+| jitter_stretch (ps) | at most 7, unmet | 108.9 | 105.9 | 111.0 | as jitter | model bench, noise budget |
+| prescaler_headroom (%) | at least 10 | 106.6 | 78.7 | 103.8 | model, fitted on the extracted prescaler | model bench |
+| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 3.94 | | | schematic | loop bench, settling run |
+| lock_corners (ps) | at most 50 | 3.94 | 1.58 | 2.45 | schematic | loop bench, settling run |
+| divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.08 | 5.55 | 7.08 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement, against the settling run (% of the step's peak) | at most 20 | 2.77 | 2.69 | 1.77 | model and schematic | loop bench |
+| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 323.4 | 184.4 | 286.3 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement_whole, against the ten transistor cycles (%) | at most 20, not measured | | | | | the loop bench does not yet compare them |
+| logic_bench, failed checks | 0 | 0 | | | RTL around the model | logic bench, tt, ss and ff parameter sets |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | logic bench, Icarus |
+| bringup, failed cases of 41 | 0 | 0 | | | C driver, RTL and model | firmware bench, tt, ss and ff parameter sets |
+| flow_violations, DRC and antenna | 0 | 0 | | | routed logic | flow bench |
+| flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.471 | | | routed logic | flow bench |
+| flow_hold, worst of slow and fast (ns) | at least 0 | 0.066 | | | routed logic | flow bench |
+| prescaler_area, compensator_area, divide2_area (um2) | not binding | 102.9, 2697.6, 123.5 | | | layout, bounding box | signoff's LVS |
+| drawn_prescaler_speed (MHz), `signoff/prescaler.toml` | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
+| drawn_prescaler_current (uA), `signoff/prescaler.toml` | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
+| drawn_duty_cycle (%), `signoff/divide2.toml` | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | extracted | duty bench of the drawn divide2 on a copy of the ring's output stage |
 
-The figures come from one whole `.ci/run` on a clean clone, the run recorded in the README. The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step. The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI before this ring and vhold_gen, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
+Our own rows, in `signoff/pll.toml`:
+
+| Row | Limit | tt | ss | ff | From | Run |
+|---|---|---|---|---|---|---|
+| lock_window_threshold_late, early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | schematic | lock_window bench |
+| lock_window_false_flags, offsets up to 0.3 ns | 0 | 0 | 0 | 0 | schematic | lock_window bench |
+| pump_offset, mismatch times overlap, 3 sigma of 10 samples (ps) | 15 either way | -12.4 to 13.8 | | | schematic | pump bench |
+| pump_lock_offset (ps) | 15 either way | -3.11 | 1.23 | -3.28 | schematic | pump bench |
+| pump_lock_offset_mismatch, 3 sigma of 10 samples (ps) | 15 either way, unmet | -80.6 to 48.7 | | | schematic | pump bench |
+| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 629.5 | 631.7 | 542.3 | schematic | startup bench |
+| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 629.8 | | schematic | startup bench |
+| startup_stuck, outputs that never start | 0 | 0 | 0 | 0 | schematic | startup bench |
+| ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0 | 328.1 | 258.1 | 29.5 | schematic | ring_temperature bench |
+| ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1164.4 | | schematic | ring bench |
+| vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | schematic | vhold bench |
+| vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | schematic | vhold bench |
+
+The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI before this ring and vhold_gen, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
 The crossings of the ranges (`make crossings`, results in `crossings/results.md`) hold every row of the prescaler, pump, lock window and start-up benches. They miss where the resistors are low or the process fast and hot at low supply: band 0 bottoms out at 632 to 724 MHz, bands 0 and 1 overlap by only 3%, and N = 12 then has no band. The divider miscounts at ff, -40 C with high resistors (N = 12 at 1.3 GHz) and at ss, -40 C with low resistors (five N at N x 50 MHz), and the top hold level is 0.57 mV over its row at ss, -40 C and low resistors. `signoff/pending` lists each.
 
@@ -171,6 +191,53 @@ The real-number model in `model/` has one SystemVerilog module a block and close
 
 The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, are written by `make model-params` from the model bench at each corner, and say so in their first line.
 
-## Not built yet
+## Noise
 
-The noise budget, the bring-up code and the logic's flow are not built. `signoff/pending` lists them with the rows that are still unmet.
+The noise budget (`noise/`, described in `doc/noise_budget.md`) estimates the output's random jitter at every lock point of the model bench's corner. It is an estimate, not a measured random jitter, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's stages come from their impulse sensitivity, measured with 20 charge kicks in one transient, and from .noise at 24 bias points of the running cycle. The ring's bias chain, the pump and the filter resistor come from .noise at the lock point, with the xhigh_po resistors' 4kT/R added by hand, and the dividers and buffers from a kT/C bound at their switching nodes. The model's fitted loop shapes them, the ring's through 1/(1 + L) and the reference side's through L/(1 + L), and the jitter is integrated from 10 kHz to 20 MHz.
+
+| Figure, worst lock point of each corner (model bench, schematic, estimate) | tt | ss | ff |
+|---|---|---|---|
+| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 0, 0.985 V | N = 12, band 1, 0.485 V |
+| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 105.9 | 111.0 |
+| of which the ring's bias chain | 108.7 | 105.7 | 110.8 |
+| the ring's stages | 6.0 | 6.0 | 5.7 |
+| the pump | 2.2 | 2.6 | 1.7 |
+| the filter resistor | 0.96 | 1.00 | 0.86 |
+| the feedback divider, upper bound | 0.47 | 0.74 | 0.38 |
+| divide2 and clock_buffer, upper bound | 0.03 | 0.04 | 0.02 |
+| Free ring L(1 MHz) at 600 MHz (dBc/Hz) | -72.7 | -74.6 | -71.4 |
+| of which the stages alone | -98.0 | -99.7 | -97.3 |
+
+Today the ring's bias chain sets the jitter, and the row misses its 10 ps by a factor of ten at every corner. The band DAC's unit current reaches the stages through two mirrors with nothing to filter it inside the loop's bandwidth, and its unit diode XM9 in flicker is the largest single source (review finding 26). The stages alone would meet the row. `doc/plots/noise_ring.png` gives the free ring's phase noise by source at the worst lock point at tt, and `doc/plots/noise_output.png` the output's by source with the loop, with the jitter as the integration's upper end rises.
+
+## Bring-up
+
+The C driver in `firmware/` (`pll.h`, `pll.c`) is what a system engineer runs first. `pll_bring_up(N, &report)` reaches the registers only through the platform's read, write and wait functions, and bounds every wait by a count of polls.
+
+| Step | Register access | Checked | Return code on failure |
+|---|---|---|---|
+| Check N | none | N is 12 to 19 | 1, N out of range |
+| Program N | write and read DIVIDE | N reads back | 2 |
+| Clear lock lost | write 1 to STATUS bit 3 | | |
+| Power up and search | read CTRL, write enable and start, read CTRL | enable set and manual clear, bias wait and interrupt enable kept | 3 |
+| Wait for lock | up to 256 times, wait 16 reference cycles and read STATUS | failed, then locked | 4 no band reaches the target, 5 no lock in 32 windows, 6 poll limit |
+| Read the result | read BAND and COUNT | COUNT within one of 32 | 7 |
+
+The firmware bench compiles the driver with gcc, links it into a Verilator harness of `pll_ctrl` and the real-number model, and drives the APB from the driver's platform functions. Its cases are every N at the tt, ss and ff parameter sets, three refused N (11, 20 and 44, whose low five bits read 12), raw writes that the logic refuses with PSLVERR, a calibration that cannot succeed (ring too slow for the target), a loop that never locks (ring held 0.5% fast), writes that the platform drops, a COUNT off target and a logic stuck in search. `firmware/README.md` lists them with what each must show.
+
+## Logic's layout
+
+`pll_ctrl` goes through the kit's stock OpenROAD flow on sky130hd by `benches/flow.py` (`make flow`), with the configuration and SDC in `flow/`. It is timed at the slow (ss, 1.60 V, 100 C, the slowest hd view of the kit) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. The APB inputs arrive 40% of the cycle after the clock and the outputs must be valid 40% before the next, both counted from the clock tree's mean arrival, and late and early are timed from the lock window's own flip-flops. The crossings between ref_clk and fb are the counter's and the early flag's synchronisers and the count that ref reads after the run flag falls, each bounded to one fb period.
+
+| Figure (flow bench) | slow | fast | Limit |
+|---|---|---|---|
+| Setup slack (ns) | 0.471 | 1.998 | at least 0 |
+| Hold slack (ns) | 0.066 | 0.089 | at least 0 |
+| DRC and antenna violations after routing | 0 | | 0 |
+| Cells, area | 1235 cells (270 well taps, 148 flip-flops), 9965 um2 on a 145.2 um square die | | not binding |
+
+The worst setup path is the combinational APB read from pwdata to pslverr at the slow corner, which the 40% budgets on each side leave a fifth of the cycle. Tighter bus budgets would break this path first.
+
+## Open items
+
+`signoff/pending` lists every row that is still unmet, with its reason and figure, and the fixes of the last review that are not built yet.

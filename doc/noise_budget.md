@@ -4,7 +4,7 @@ The model bench ends with an estimate of the loop's random jitter, integrated fr
 
 ## Results
 
-The bias chain sets the ring's noise today, as review finding 26 expected, and the estimate misses the specification's 10 ps by a factor of ten at every corner. The band DAC's unit diode XM9 is the largest single source, mostly in flicker. Each figure below comes from the model bench's noise budget at its corner, on the schematic.
+The bias chain sets the ring's noise today, as review finding 26 expected, and the estimate misses the specification's 10 ps by a factor of ten at every corner. The band DAC's unit diode XM9 is the largest single source, mostly in flicker. Each figure below comes from the model bench's noise budget at its corner, on the schematic, and the CI run recorded in the README gave the same. The CPU times are from runs of the model bench alone (`signoff sim`); under CI's full load they read 4.2, 3.4 and 3.9 minutes.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

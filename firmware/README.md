@@ -8,7 +8,7 @@
 | `void pll_platform_write(uint32_t offset, uint32_t value)` | one 32-bit APB write |
 | `void pll_platform_wait(uint32_t reference_cycles)` | waits at least that many 50 MHz reference cycles |
 
-Register offsets, fields and reset values are named in `pll.h` and agree with the register table of the datasheet, except that BAND's calibrated field leaves reset at 4, as the logic does.
+Register offsets, fields and reset values are named in `pll.h` and agree with the register table of the datasheet.
 
 ## Bring-up sequence
 
