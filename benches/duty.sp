@@ -24,7 +24,7 @@ Vctrl vset 0 0.9
 XRset vset vctrl 0 sky130_fd_pr__res_xhigh_po w=1.41 l=67.6
 Xfilter vctrl 0 loop_filter
 
-Xring vctrl band0 band1 band2 ibias_ring ring vdd 0 ring_vco
+Xring vctrl band0 band1 band2 ibias_ring pd 0 ring vdd 0 ring_vco
 
 * prescaler on its rail, mc low, the counters' clock buffers behind it
 Xcomp iref_comp vddp vdd 0 compensator

@@ -32,7 +32,7 @@ Xfilter vfilter 0 loop_filter
 
 * ring in band 7, the highest gain, on a control source and a bias of its own
 Vring_ctrl ring_ctrl 0 0
-Xvco ring_ctrl band_high band_high band_high ibias_vco ring vdd 0 ring_vco
+Xvco ring_ctrl band_high band_high band_high ibias_vco ring_pd 0 ring vdd 0 ring_vco
 * the ring would sit at its metastable point for tens of ns without a kick
 .ic v(xvco.x1)=0
 

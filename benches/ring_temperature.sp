@@ -26,7 +26,7 @@ Rctrl vset vctrl 1k
 
 * ring on its own supply branch
 Vring vdd vdd_ring 0
-Xdut vctrl band0 band1 band2 ibias_ring ring vdd_ring 0 ring_vco
+Xdut vctrl band0 band1 band2 ibias_ring pd 0 ring vdd_ring 0 ring_vco
 
 * prescaler clock input with its rail, the counters' clock behind it
 Xcomp iref_comp vddp vdd 0 compensator

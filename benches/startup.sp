@@ -41,7 +41,7 @@ Xpump up upb dn dnb hold vhold cp_bias vctrl vdd 0 charge_pump
 Xfilter vctrl 0 loop_filter
 
 * ring with its loads: prescaler on vddp, counter clock, divide2's clock input
-Xring vctrl band0 band1 band2 ring_bias ring vdd 0 ring_vco
+Xring vctrl band0 band1 band2 ring_bias pd hold ring vdd 0 ring_vco
 Xcomp iref_comp vddp vdd 0 compensator
 Xmc vdd 0 0 vdd vdd mc sky130_fd_sc_hd__inv_1
 Xpre ring mc pout vddp vdd 0 prescaler45

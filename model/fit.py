@@ -517,7 +517,7 @@ def ring_deck(env, band, steps, max_step, waves):
         *logic_sources("band", band_bits, vdd),
         "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
         "Xcp_load ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Xvco vctrl band0 band1 band2 ibias_ring ring vdd 0 ring_vco",
+        "Xvco vctrl band0 band1 band2 ibias_ring pd 0 ring vdd 0 ring_vco",
         "* the ring's loads in the loop, with the top level's wire estimates",
         "Xcomp iref_comp vddp vdd 0 compensator",
         "Vmc mc_src 0 0",

@@ -15,7 +15,7 @@ Xhold pd hold hold_level0 hold_level1 vctrl vhold vdd vss vhold_gen
 * phase flags for the lock detector
 Xwindow ref fb up dn late early vdd vss lock_window
 
-Xvco vctrl band0 band1 band2 ibias_ring ring vdd vss ring_vco
+Xvco vctrl band0 band1 band2 ibias_ring pd hold ring vdd vss ring_vco
 
 * pulse-swallow divider
 Xcomp iref_comp vddp vdd vss compensator

@@ -1,125 +1,243 @@
-* Ring oscillator, three current-starved stages with a band DAC
+* Ring oscillator, three current-starved stages with an equal-ratio band DAC
 
-.subckt ring_vco vctrl band0 band1 band2 ibias ring vdd vss
+.subckt ring_vco vctrl band0 band1 band2 ibias pd hold ring vdd vss
+
+* power-down and band bits
+* pd forces every inverted bit high and every bit low.
+XM50 pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM51 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM52 b0n band0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM53 b0n pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM54 b0n band0 nand0 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM55 nand0 pdb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM56 b1n band1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM57 b1n pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM58 b1n band1 nand1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM59 nand1 pdb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM60 b2n band2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM61 b2n pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM62 b2n band2 nand2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM63 nand2 pdb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM64 b0p b0n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM65 b0p b0n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM66 b1p b1n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM67 b1p b1n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM68 b2p b2n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM69 b2p b2n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reference stack
 * lvt on top keeps the stack inside the bias output's compliance at ss
 XM1 ibias ibias stack vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM2 stack stack vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* unit current
-* The offset current is the stack's lower gate-source voltage over XR1, the same
-* resistor type as the fine path, so the fine share does not move with the
-* resistor corner.
-XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=7.92 L=2 ad=2.2968 as=2.2968 pd=16.42 ps=16.42
-XR1 base vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=59.2
-* Half of the unit is a copy of the constant-gm reference, which rises about 70%
-* from -40 to 125 C. It makes up for the stages, whose frequency per unit of
-* current falls 30% over the same span, so a band keeps its frequency when hot.
-XM40 sum stack vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* lvt so the fine path still conducts at the window's bottom when cold
-XM4 sum vctrl fine vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2 fine vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=54.5
-
-* junction clamps
+* band unit, 25 uA
+* The offset half is the stack's lower gate-source voltage over XR1. The other
+* half copies the constant-gm reference, which rises about 70% from -40 to 125 C
+* and makes up for the stages, whose frequency per unit of current falls 30% over
+* that span. Twice the old unit's current and four times its area, for flicker.
+XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=19.8 L=2 nf=2 ad=2.871 as=5.742 pd=20.58 ps=41.16
+XR1 base vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=23.7
+XM40 sum stack vss vss sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+* junction clamp
 * The xhigh_po model's resistance turns negative a few hundred volts up, which
 * gives the DC solver a false solution with base near 50 kV. A p+ junction to vdd
-* on each resistor node rules that out. The channels never conduct.
+* rules that out. The channel never conducts.
 XM5 base vdd base vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM6 fine vdd fine vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt diode leaves XM3 and XM40 in saturation
+XM7 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* current summing
-* lvt diode leaves XM3 and XM4 in saturation
-XM7 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM8 unit sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* diode sized as one DAC unit
-XM9 unit unit vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* band DAC, equal ratios
+* Over the crossings band 0's bottom moved 2.3 times (314 to 724 MHz) with the
+* resistor and process, and the window needs 950/600 = 1.58, so the ring must span
+* about 1.58 x 2.3 = 3.7 in all. Eight bands with steps of r = 1.18 and a band of
+* 1.35 give 1.18^7 x 1.35 = 4.5, and adjacent bands share (1.35 - 1.18) / 0.35 =
+* 49% of a band. Band k carries r^k base currents, so the thermometer segment k
+* weighs r^k - r^(k-1): 0.180, 0.212, 0.251, 0.296, 0.349, 0.412 and 0.485.
+* Segment widths are those weights times the 64 um base, all at L = 2.
+XM10 draw0 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57 L=2 nf=8 ad=16.53 as=16.53 pd=114.6 ps=114.6
+XM11 draw1 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.362 L=2 nf=2 ad=2.425 as=2.425 pd=17.3 ps=17.3
+XM12 draw2 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.587 L=2 nf=2 ad=2.78 as=2.78 pd=19.75 ps=19.75
+XM13 draw3 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.74 L=2 nf=2 ad=3.404 as=3.404 pd=24.05 ps=24.05
+XM14 draw4 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=14.64 L=2 nf=2 ad=4.245 as=4.245 pd=29.86 ps=29.86
+XM15 draw5 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18.95 L=2 nf=2 ad=5.495 as=5.495 pd=38.47 ps=38.47
+XM16 draw6 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=26.04 L=2 nf=2 ad=7.551 as=7.551 pd=52.66 ps=52.66
+XM17 draw7 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40.54 L=2 nf=4 ad=11.76 as=11.76 pd=81.67 ps=81.67
+* base segment's pd switch; the others open with their bits
+XM18 draw0 pd rawn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* segment 1: any bit
+XM19 draw1 b0n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM20 draw1 b1n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM21 draw1 b2n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* segment 2: band1 or band2
+XM22 draw2 b1n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM23 draw2 b2n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* segment 3: band2, or band1 and band0
+XM24 draw3 b2n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM25 draw3 b1n dser3 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM26 dser3 b0n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* segment 4: band2
+XM27 draw4 b2n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* segment 5: band2, and band1 or band0
+XM28 draw5 b2n dser5 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM29 dser5 b1n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM30 dser5 b0n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* segment 6: band2 and band1
+XM31 draw6 b2n dser6 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM32 dser6 b1n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* segment 7: all three
+XM33 draw7 b2n dser7a vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM34 dser7a b1n dser7b vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM35 dser7b b0n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* code unit
-* A second V-to-I with twice the fine share feeds the code units. The stages give
-* less frequency for each added unit in the upper bands, and the larger fine share
-* there holds Kvco/f within 0.33 to 0.36 per volt over the bands that lock at tt.
-* Its current is 1.25 base units at mid-window, so that band 7 keeps 15% over
-* 950 MHz at ss.
-XM41 sumb ibias baseb vss sky130_fd_pr__nfet_01v8_lvt W=7.92 L=2 ad=2.2968 as=2.2968 pd=16.42 ps=16.42
-XR3 baseb vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=76.1
-XM42 sumb stack vss vss sky130_fd_pr__nfet_01v8 W=6.2 L=2 ad=1.798 as=1.798 pd=12.98 ps=12.98
-XM43 sumb vctrl fineb vss sky130_fd_pr__nfet_01v8_lvt W=7.9 L=1 ad=2.291 as=2.291 pd=16.38 ps=16.38
-XR4 fineb vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.2
-* junction clamps, as XM5 and XM6
-XM44 baseb vdd baseb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM45 fineb vdd fineb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM46 sumb sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-XM47 unitb sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-XM48 unitb unitb vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* band current into the stages, 1:8
+* 100 uA in band 0 keeps the diode's 1/gm near 1.5 kOhm, so the filter settles in
+* 40 ns with its bypass on, five times within the search's 8 settling cycles.
+XM36 rawn rawn vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM37 rawp rawn vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM38 rawp rawp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* band DAC, 5 base units and a code unit for each step of the code
-* Five base units keep the first step at 25%, which band 0 still overlaps at ss.
-* The mirrors are wide for their current because at ss and 125 C vbp sits only
-* 0.3 V above ground.
-* switches repeat with their units, short L for a low drop
-XM10 vbp unit vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5
-XM11 tap1 unitb vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM12 vbp band0 tap1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM13 tap2 unitb vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2
-XM14 vbp band1 tap2 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-XM15 tap4 unitb vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=4 m=4
-XM16 vbp band2 tap4 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=4 m=4
+* band filters, 1 MOhm and 20 pF, 8 kHz
+* The loop crosses over near 2 MHz and its zero sits near 300 kHz, so the DAC's
+* and bias_gen's noise above 8 kHz is cut before the loop stops suppressing the
+* ring's. The resistor's own noise integrates to kT/C below the corner, where the
+* loop suppresses it. The filters carry no vctrl signal, so they add no pole to
+* the loop. During hold the band may change, and the bypass switches settle the
+* filters within the search's settling cycles.
+XR5 rawn vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=316
+XR6 rawp vbp vss sky130_fd_pr__res_xhigh_po w=0.69 l=316
+XM41 rawn hold vbn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM42 rawp hold vbp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gate capacitors, 20 x 10 um x 12 each, under the DAC's routing
+XM43 vss vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12 m=12
+XM44 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12 m=12
 
-* starving bias, 1:17.5
-XM17 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM18 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM19 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* fine V-to-I, the same segments as the band DAC
+* Each segment is its own degenerated follower on vctrl, width and conductance in
+* the segment's weight, so the fine current is a fixed share of the band current
+* in every band and Kvco/f does not follow the band. Base: 40 um over 5.8 kOhm.
+* lvt so the fine path still conducts at the window's bottom when cold.
+* The switches sit between follower and resistor, where their 200 Ohm is small
+* against the resistor and the followers keep their drain headroom.
+XM70 fsum vctrl fsrc0 vss sky130_fd_pr__nfet_01v8_lvt W=21 L=1 nf=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+XM80 fsrc0 pdb fres0 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR10 fres0 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=14.45
+* segment 1: any bit
+XM71 fsum vctrl fsrc1 vss sky130_fd_pr__nfet_01v8_lvt W=3.247 L=1 ad=0.9415 as=0.9415 pd=7.073 ps=7.073
+XM81 fsrc1 b0p fres1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM82 fsrc1 b1p fres1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM83 fsrc1 b2p fres1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR11 fres1 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=93.47
+* segment 2: band1 or band2
+XM72 fsum vctrl fsrc2 vss sky130_fd_pr__nfet_01v8_lvt W=4.92 L=1 ad=1.427 as=1.427 pd=10.42 ps=10.42
+XM84 fsrc2 b1p fres2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM85 fsrc2 b2p fres2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR12 fres2 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=61.67
+* segment 3: band2, or band1 and band0
+XM73 fsum vctrl fsrc3 vss sky130_fd_pr__nfet_01v8_lvt W=6.533 L=1 ad=1.895 as=1.895 pd=13.65 ps=13.65
+XM86 fsrc3 b2p fres3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM87 fsrc3 b1p fser3a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM88 fser3a b0p fres3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR13 fres3 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=46.45
+* segment 4: band2
+XM74 fsum vctrl fsrc4 vss sky130_fd_pr__nfet_01v8_lvt W=8.73 L=1 ad=2.532 as=2.532 pd=18.04 ps=18.04
+XM89 fsrc4 b2p fres4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR14 fres4 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=34.76
+* segment 5: band2, and band1 or band0
+XM75 fsum vctrl fsrc5 vss sky130_fd_pr__nfet_01v8_lvt W=12.14 L=1 ad=3.522 as=3.522 pd=24.87 ps=24.87
+XM90 fsrc5 b2p fser5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM91 fser5 b1p fres5 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM92 fser5 b0p fres5 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR15 fres5 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=24.99
+* segment 6: band2 and band1
+XM76 fsum vctrl fsrc6 vss sky130_fd_pr__nfet_01v8_lvt W=17.54 L=1 ad=5.086 as=5.086 pd=35.65 ps=35.65
+XM93 fsrc6 b2p fser6a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM94 fser6a b1p fres6 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR16 fres6 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=17.3
+* segment 7: all three
+XM77 fsum vctrl fsrc7 vss sky130_fd_pr__nfet_01v8_lvt W=27.35 L=1 ad=7.931 as=7.931 pd=55.28 ps=55.28
+XM95 fsrc7 b2p fser7a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM96 fser7a b1p fser7b vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM97 fser7b b0p fres7 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR17 fres7 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=11.1
+
+* fine current into the stages, 1:4, unfiltered
+* lvt, since an lvt diode leaves the followers in saturation at the window's top;
+* the stages' fine PMOS are lvt to match it.
+XM111 fsum fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM112 vfn fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM113 vfn vfn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down pulls
+* Every bias to its off rail and every stage node to a rail, so that neither the
+* held vctrl nor a floating stage node draws current.
+XM100 ibias pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM101 sum pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM102 rawn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM103 vbn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM104 vfn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM105 rawp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM106 vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM107 fsum pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM108 x1 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM109 x2 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM110 x3 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * starved stages
 * The inverters are lvt because the standard PMOS threshold (about 1 V) leaves the
 * starving devices no headroom at 1.71 V. The lvt PMOS sits at its own minimum L.
-* The starving devices are kept narrow because the charge stored on sp and sn is
+* Each side starves through a band device on its filtered bias and a fine device
+* on the fine bias, together as wide as the single devices they replace. The
+* starving devices are kept narrow because the charge stored on sp and sn is
 * dumped at every edge, which sped the ring up by 40% at -40 C with twice the width.
-XM20 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=0.5 nf=8 ad=20.3 as=25.375 pd=142.32 ps=177.9
-XM21 x1 x3 sp1 vdd sky130_fd_pr__pfet_01v8_lvt W=84 L=0.35 nf=8 ad=12.18 as=15.225 pd=86.32 ps=107.9
-XM22 x1 x3 sn1 vss sky130_fd_pr__nfet_01v8_lvt W=42 L=0.3 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
-XM23 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 W=42 L=0.5 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
-XM24 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=0.5 nf=8 ad=20.3 as=25.375 pd=142.32 ps=177.9
-XM25 x2 x1 sp2 vdd sky130_fd_pr__pfet_01v8_lvt W=84 L=0.35 nf=8 ad=12.18 as=15.225 pd=86.32 ps=107.9
-XM26 x2 x1 sn2 vss sky130_fd_pr__nfet_01v8_lvt W=42 L=0.3 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
-XM27 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 W=42 L=0.5 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
-XM28 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=0.5 nf=8 ad=20.3 as=25.375 pd=142.32 ps=177.9
-XM29 x3 x2 sp3 vdd sky130_fd_pr__pfet_01v8_lvt W=84 L=0.35 nf=8 ad=12.18 as=15.225 pd=86.32 ps=107.9
-XM30 x3 x2 sn3 vss sky130_fd_pr__nfet_01v8_lvt W=42 L=0.3 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
-XM31 sn3 vbn vss vss sky130_fd_pr__nfet_01v8 W=42 L=0.5 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
+XM120 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=99.32 ps=124.15
+XM121 sp1 fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
+XM122 x1 x3 sp1 vdd sky130_fd_pr__pfet_01v8_lvt W=84 L=0.35 nf=8 ad=12.18 as=15.225 pd=86.32 ps=107.9
+XM123 x1 x3 sn1 vss sky130_fd_pr__nfet_01v8_lvt W=42 L=0.3 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
+XM124 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=41.16 ps=51.45
+XM125 sn1 vfn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
+XM126 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=99.32 ps=124.15
+XM127 sp2 fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
+XM128 x2 x1 sp2 vdd sky130_fd_pr__pfet_01v8_lvt W=84 L=0.35 nf=8 ad=12.18 as=15.225 pd=86.32 ps=107.9
+XM129 x2 x1 sn2 vss sky130_fd_pr__nfet_01v8_lvt W=42 L=0.3 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
+XM130 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=41.16 ps=51.45
+XM131 sn2 vfn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
+XM132 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=99.32 ps=124.15
+XM133 sp3 fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
+XM134 x3 x2 sp3 vdd sky130_fd_pr__pfet_01v8_lvt W=84 L=0.35 nf=8 ad=12.18 as=15.225 pd=86.32 ps=107.9
+XM135 x3 x2 sn3 vss sky130_fd_pr__nfet_01v8_lvt W=42 L=0.3 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4
+XM136 sn3 vbn vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=41.16 ps=51.45
+XM137 sn3 vfn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45
 
 * level restorer
 * 2:1 P/N, a light first stage on x3
-XM32 restore x3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM33 restore x3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM34 ring restore vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM35 ring restore vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM140 restore x3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM141 restore x3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM142 ring restore vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM143 ring restore vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * matching loads on x1 and x2
 * each a copy of the restorer's first inverter
-XM36 dummy1 x1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM37 dummy1 x1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM38 dummy2 x2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM39 dummy2 x2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM144 dummy1 x1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM145 dummy1 x1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM146 dummy2 x2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM147 dummy2 x2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
 * The stage nodes come from a floorplan of the ring. The three stages stand side
-* by side at an 11 um pitch, each a column of its four 8-finger devices (17.5,
-* 10.5, 5.25 and 5.25 um fingers) about 45 um tall. The figures use the kit's
-* extraction values (magic tech file): M1 25.8 aF/um2 and 40.6 aF/um of edge,
-* 44 aF/um of sidewall at 0.25 um, M2 17.5 and 37.8, poly 106 and 55.
+* by side at an 11 um pitch, each a column of its 8-finger devices about 45 um
+* tall. The figures use the kit's extraction values (magic tech file): M1
+* 25.8 aF/um2 and 40.6 aF/um of edge, 44 aF/um of sidewall at 0.25 um, M2 17.5
+* and 37.8, poly 106 and 55.
 C1 stack vss 1f
 C2 base vss 1f
-C3 sum vss 1f
-C4 fine vss 1f
-C5 unit vss 1f
-* gate bus over three stages, 45 um M1 (4.0f) and 3 x 8 um of poly heads (3.9f)
-C6 vbp vss 8f
-C7 vbn vss 8f
-C8 tap1 vss 1f
-C9 tap2 vss 1f
-C10 tap4 vss 1f
+C3 sum vss 4f
+C5 rawn vss 2f
+C6 rawp vss 2f
+* gate buses over three stages, 45 um M1 (4.0f) and 3 x 8 um of poly heads (3.9f)
+C7 vbp vss 8f
+C8 vbn vss 8f
+C9 fsum vss 8f
+C10 vfn vss 8f
 * drain strips, 63 um of M1 at 0.23 um (9.0f with the sidewall to the source
 * strips), drain spine 35 um M1 (3.1f), 11 um M2 to the next stage (0.9f), its
 * gate heads and riser (4.3f), load inverter tap (0.5f)
@@ -139,9 +257,5 @@ C19 sn3 vss 6f
 C20 restore vss 1f
 C21 dummy1 vss 1f
 C22 dummy2 vss 1f
-C23 sumb vss 1f
-C24 baseb vss 1f
-C25 fineb vss 1f
-C26 unitb vss 1f
 
 .ends
