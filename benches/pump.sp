@@ -73,25 +73,25 @@ Xbias_ring ring_pd ibias_ring_cp ibias_vco iref_ring vdd 0 bias_gen
 XMring_cp ibias_ring_cp ibias_ring_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMring_comp iref_ring iref_ring 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The ring's input end, from its reference stack to the DAC's unit diode, is
+* The ring's input end, its reference unit and its fine followers, is
 * copied from spice/ring_vco.spice and must follow it. It loads vctrl and the
 * pump's bias as the ring does in the loop.
 XMload1 ibias_ring ibias_ring load_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMload2 load_stack load_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMload3 load_sum ibias_ring load_base 0 sky130_fd_pr__nfet_01v8_lvt W=7.92 L=2 ad=2.2968 as=2.2968 pd=16.42 ps=16.42
-XRload1 load_base 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=22.36
-XMload4 load_sum vctrl load_fine 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRload2 load_fine 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=49.1
+XMload3 load_sum ibias_ring load_base 0 sky130_fd_pr__nfet_01v8_lvt W=19.8 L=2 nf=2 ad=2.871 as=5.742 pd=20.58 ps=41.16
+XRload1 load_base 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=23.7
+XMload4 load_sum load_stack 0 0 sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
 XMload5 load_base vdd load_base vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMload6 load_fine vdd load_fine vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMload7 load_sum load_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMload8 load_unit load_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMload9 load_unit load_unit 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload6 load_sum load_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* the fine followers of band 7 as one device: 95.2 um and 14.45 / 4.53 um of resistor
+XMload7 load_fine vctrl load_source 0 sky130_fd_pr__nfet_01v8_lvt W=95.2 L=1 nf=8 ad=13.8 as=15.53 pd=98.52 ps=110.83
+XRload2 load_source 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=3.19
+XMload8 load_fine load_fine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 Cload1 load_stack 0 1f
 Cload2 load_base 0 1f
-Cload3 load_sum 0 1f
-Cload4 load_fine 0 1f
-Cload5 load_unit 0 1f
+Cload3 load_sum 0 4f
+Cload4 load_source 0 1f
+Cload5 load_fine 0 8f
 
 .options method=trap
 

@@ -105,8 +105,13 @@ XM38 rawp rawp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.
 * filters within the search's settling cycles.
 XR5 rawn vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=316
 XR6 rawp vbp vss sky130_fd_pr__res_xhigh_po w=0.69 l=316
+* vbn sits near 1 V, where an NMOS switch alone left 60 mV after the 8 cycles, so
+* an lvt PMOS on holdb joins it
 XM41 rawn hold vbn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM42 rawp hold vbp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM45 rawn holdb vbn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM42 rawp hold vbp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM46 holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM47 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * gate capacitors, 20 x 10 um x 12 each, under the DAC's routing
 XM43 vss vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12 m=12
 XM44 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12 m=12
