@@ -79,7 +79,28 @@ def run_one(bench, corner, out_root, reuse=False):
     return judge(bench, corner, log.read_text())
 
 
-def table(results):
+def kept_rows(text, rerun):
+    """Rows and failures of an earlier results file for the benches not in rerun.
+
+    Each kept row comes back with its bench, so the table can say which run made it.
+    """
+    rows, failures = [], []
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if not line.startswith("| ") or cells[0] in ("Bench", "Crossing", "---") or cells[0] in CORNERS:
+            continue
+        if cells[0] in rerun:
+            continue
+        if len(cells) == 6:
+            rows.append(tuple(cells))
+        elif len(cells) == 3:
+            failures.append(tuple(cells))
+        else:
+            raise CrossingError(f"unparsed line of the earlier results: {line!r}")
+    return rows, failures
+
+
+def table(results, kept=((), ()), kept_from=""):
     lines = [
         "# Crossings",
         "",
@@ -98,6 +119,12 @@ def table(results):
             lines.append(f"| {bench} | {corner} | {name} | {figure} | {limit} | {status} |")
         if error:
             failures.append(f"| {bench} | {corner} | {error} |")
+    kept_rows_, kept_failures = kept
+    lines += [f"| {' | '.join(row)} |" for row in kept_rows_]
+    failures += [f"| {' | '.join(row)} |" for row in kept_failures]
+    if kept_rows_ or kept_failures:
+        benches = sorted({row[0] for row in list(kept_rows_) + list(kept_failures)})
+        lines[6:6] = [f"The rows of {', '.join(benches)} were not run this time and are kept from {kept_from}.", ""]
     lines += ["", "## Benches that did not finish", ""]
     if failures:
         lines += ["| Bench | Crossing | Error |", "|---|---|---|"] + failures
@@ -113,7 +140,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--results", default="crossings/results.md")
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run where they exist")
+    parser.add_argument("--keep", metavar="RUN",
+                        help="keep the other benches' rows of the results file, naming the run that made them")
     args = parser.parse_args(argv)
+
+    kept = ((), ())
+    if args.keep:
+        earlier = Path(args.results)
+        if not earlier.is_file():
+            raise CrossingError(f"--keep: there is no earlier {earlier}")
+        kept = kept_rows(earlier.read_text(), set(args.benches))
 
     out_root = Path(args.out)
     out_root.mkdir(parents=True, exist_ok=True)
@@ -121,7 +157,7 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run_one(*job, out_root, args.reuse), jobs))
 
-    Path(args.results).write_text(table(results))
+    Path(args.results).write_text(table(results, kept, args.keep or ""))
     missed = sum(status == "missed" for _, _, rows, _ in results for _, status, _, _ in rows)
     failed = sum(bool(error) for *_, error in results)
     print(f"crossings: {len(jobs)} runs, {missed} rows missed, {failed} benches failed; see {args.results}")

@@ -30,21 +30,25 @@ XM69 b2p b2n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 p
 XM1 ibias ibias stack vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM2 stack stack vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* band unit, 25 uA
-* The offset half is the stack's lower gate-source voltage over XR1. The other
-* half copies the constant-gm reference, which rises about 70% from -40 to 125 C
-* and makes up for the stages, whose frequency per unit of current falls 30% over
-* that span. Twice the old unit's current and four times its area, for flicker.
-XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=19.8 L=2 nf=2 ad=2.871 as=5.742 pd=20.58 ps=41.16
-XR1 base vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=23.7
-XM40 sum stack vss vss sky130_fd_pr__nfet_01v8 W=12.5 L=2 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16
+* band units, 25 uA each
+* The stages' frequency for a given current falls with temperature, and falls
+* further the harder they are driven, so the upper bands need a current that rises
+* more. The base unit takes four fifths of its current from the stack's lower
+* gate-source voltage over XR1 (+3% from -40 to 125 C at tt) and one fifth from the
+* constant-gm reference (+74%); the segments' unit is all constant-gm current.
+* Twice the old unit's current and four times its area, for flicker.
+XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=39.6 L=2 nf=4 ad=5.742 as=8.613 pd=41.16 ps=61.74
+XR1 base vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.85
+XM40 sum stack vss vss sky130_fd_pr__nfet_01v8 W=5.1 L=2 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XM48 sumb stack vss vss sky130_fd_pr__nfet_01v8 W=25.5 L=2 nf=2 ad=3.698 as=7.395 pd=26.08 ps=52.16
 * junction clamp
 * The xhigh_po model's resistance turns negative a few hundred volts up, which
 * gives the DC solver a false solution with base near 50 kV. A p+ junction to vdd
 * rules that out. The channel never conducts.
 XM5 base vdd base vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt diode leaves XM3 and XM40 in saturation
+* lvt diodes leave XM3, XM40 and XM48 in saturation
 XM7 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM8 sumb sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * band DAC, equal ratios
 * Over the crossings band 0's bottom moved 2.3 times (314 to 724 MHz) with the
@@ -55,13 +59,13 @@ XM7 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd
 * weighs r^k - r^(k-1): 0.180, 0.212, 0.251, 0.296, 0.349, 0.412 and 0.485.
 * Segment widths are those weights times the 64 um base, all at L = 2.
 XM10 draw0 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57 L=2 nf=8 ad=16.53 as=16.53 pd=114.6 ps=114.6
-XM11 draw1 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.362 L=2 nf=2 ad=2.425 as=2.425 pd=17.3 ps=17.3
-XM12 draw2 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.587 L=2 nf=2 ad=2.78 as=2.78 pd=19.75 ps=19.75
-XM13 draw3 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.74 L=2 nf=2 ad=3.404 as=3.404 pd=24.05 ps=24.05
-XM14 draw4 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=14.64 L=2 nf=2 ad=4.245 as=4.245 pd=29.86 ps=29.86
-XM15 draw5 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18.95 L=2 nf=2 ad=5.495 as=5.495 pd=38.47 ps=38.47
-XM16 draw6 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=26.04 L=2 nf=2 ad=7.551 as=7.551 pd=52.66 ps=52.66
-XM17 draw7 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40.54 L=2 nf=4 ad=11.76 as=11.76 pd=81.67 ps=81.67
+XM11 draw1 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.362 L=2 nf=2 ad=2.425 as=2.425 pd=17.3 ps=17.3
+XM12 draw2 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.587 L=2 nf=2 ad=2.78 as=2.78 pd=19.75 ps=19.75
+XM13 draw3 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.74 L=2 nf=2 ad=3.404 as=3.404 pd=24.05 ps=24.05
+XM14 draw4 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=14.64 L=2 nf=2 ad=4.245 as=4.245 pd=29.86 ps=29.86
+XM15 draw5 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=18.95 L=2 nf=2 ad=5.495 as=5.495 pd=38.47 ps=38.47
+XM16 draw6 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=26.04 L=2 nf=2 ad=7.551 as=7.551 pd=52.66 ps=52.66
+XM17 draw7 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40.54 L=2 nf=4 ad=11.76 as=11.76 pd=81.67 ps=81.67
 * base segment's pd switch; the others open with their bits
 XM18 draw0 pd rawn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * segment 1: any bit
@@ -177,6 +181,7 @@ XM113 vfn vfn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 
 * held vctrl nor a floating stage node draws current.
 XM100 ibias pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM101 sum pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM115 sumb pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM102 rawn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM103 vbn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM104 vfn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -235,7 +240,8 @@ XM147 dummy2 x2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 * and 37.8, poly 106 and 55.
 C1 stack vss 1f
 C2 base vss 1f
-C3 sum vss 4f
+C3 sum vss 2f
+C4 sumb vss 4f
 C5 rawn vss 2f
 C6 rawp vss 2f
 * gate buses over three stages, 45 um M1 (4.0f) and 3 x 8 um of poly heads (3.9f)

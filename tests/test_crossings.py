@@ -63,3 +63,45 @@ def test_failed_bench_listed():
     text = crossings.table([("ring", "ss_cold", [], "bench failed: no oscillation")])
     assert "| ring | ss_cold | bench failed: no oscillation |" in text
     assert "None." not in text
+
+
+EARLIER = """# Crossings
+
+| Crossing | Process, supply, temperature, passives |
+|---|---|
+| ss_cold | ss, 1.71 V, -40 C, high R and C |
+
+| Bench | Crossing | Row | Figure | Limit | Status |
+|---|---|---|---|---|---|
+| ring | ss_cold | ring_low | 545.13 MHz | at most 600 | met |
+| divider | ss_cold_low_rc | swallow | 5 | at most 0 | missed |
+
+## Benches that did not finish
+
+| Bench | Crossing | Error |
+|---|---|---|
+| duty | ss_low_rc | duty_cycle: no band |
+"""
+
+
+def test_kept_rows_leave_out_the_rerun_benches():
+    rows, failures = crossings.kept_rows(EARLIER, {"ring"})
+    assert rows == [("divider", "ss_cold_low_rc", "swallow", "5", "at most 0", "missed")]
+    assert failures == [("duty", "ss_low_rc", "duty_cycle: no band")]
+    rows, failures = crossings.kept_rows(EARLIER, {"divider", "duty"})
+    assert rows == [("ring", "ss_cold", "ring_low", "545.13 MHz", "at most 600", "met")]
+    assert failures == []
+
+
+def test_kept_rows_named_in_the_table():
+    kept = crossings.kept_rows(EARLIER, {"ring"})
+    text = crossings.table([("ring", "ss_cold", [("ring_low", "met", "415 MHz", "at most 600")], "")], kept, "run X")
+    assert "The rows of divider, duty were not run this time and are kept from run X." in text
+    assert "| divider | ss_cold_low_rc | swallow | 5 | at most 0 | missed |" in text
+    assert "| ring | ss_cold | ring_low | 415 MHz | at most 600 | met |" in text
+    assert "545.13" not in text
+
+
+def test_garbled_earlier_results_fail():
+    with pytest.raises(crossings.CrossingError):
+        crossings.kept_rows("| ring | ss_cold | ring_low | 415 MHz |\n", set())
