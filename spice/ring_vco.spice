@@ -36,6 +36,8 @@ XM2 stack stack vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd
 * more. The base unit takes four fifths of its current from the stack's lower
 * gate-source voltage over XR1 (+3% from -40 to 125 C at tt) and one fifth from the
 * constant-gm reference (+74%); the segments' unit is all constant-gm current.
+* Half from the constant-gm reference left band 2 at ff 30% faster hot, a third
+* missed at both ss and ff (doc/attempts/ring_temperature-1.md to -3.md).
 * Twice the old unit's current and four times its area, for flicker.
 XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=39.6 L=2 nf=4 ad=5.742 as=8.613 pd=41.16 ps=61.74
 XR1 base vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.85

@@ -40,6 +40,16 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Fast process, hot and low supply.** At ff, 1.71 V and 125 C, outside the signoff corners, band 0 bottoms out at 632 MHz and bands 0 and 1 overlap by only 3% (ring bench, scratch corner), so N = 12 has no band there. The temperature slope is sized at tt, and at ff the stages slow less when hot, so band 0 gains 17% from -40 to 125 C at ff against a few percent at tt. Not fixed yet.
 
+**Band current as noisy as its unit diode.** The noise budget put 99% of the jitter (106 to 111 ps) on the ring's bias chain. The 12 uA unit of W = 4, L = 1 devices went through two mirrors and a gain of 17.5 into the stages, and nothing filtered it inside the loop's bandwidth. Fix: band and fine paths apart, the band bias filtered at 8 kHz with a bypass during hold, 25 uA units of four times the area and a 1:8 mirror (review finding 26).
+
+**Linear DAC spent its range at the top.** Five base units and 1.25-unit code steps gave 25% steps at the bottom and 10% at the top, so the low-passive crossings lost band 0's bottom. Fix: a thermometer DAC whose segments grow by the stages' measured frequency per current, so each band starts 1.157 times above the one below.
+
+**Standard PMOS switches near 1 V.** The first switches of both DACs were standard PMOS between the segments and diodes that sit 1.0 to 1.3 V up, with 1.0 to 1.3 V of gate drive. The fine base segment's switch dropped 0.55 V at 52 uA and the fine current stopped rising at the window's top. Fix: lvt PMOS switches in the band DAC, and NMOS switches between each fine follower and its resistor.
+
+**Filter bypass too slow on vbn.** An NMOS bypass alone, with vbn near 1.1 V, left vbn 62 mV short and the ring 6.8% slow 160 ns after a band step from 4 to 7 at tt. Fix: an lvt PMOS on holdb beside it; the ring is now within 0.2% after the same 160 ns.
+
+**One unit for every band moved with temperature.** With every segment on one half-offset, half constant-gm unit, band 0 ran 8% faster and band 7 12% slower hot at tt, and at ff band 2 ran 30% faster, so ring_temperature_margin read -178 mV at ff and -11 mV at ss. The stages lose more when driven harder, and the geometric DAC drives band 7 at 3.3 times band 0. Fix: two units, the base segment's mostly offset current and the segments' all constant-gm (doc/attempts/ring_temperature-1.md to -3.md).
+
 ## Prescaler, compensator and counters
 
 **Prescaler divided by 6 at 1.2 GHz.** vddp at 1.1 V was below vtn + |vtp| (about 1.19 V at tt), and the path from q2 back into the first flip-flop had three PMOS devices in series plus an inverter. Fix: the inverter moved ahead of the second flip-flop, the OR split over two input latches with an AND in the n stage, and vddp raised to about 1.3 V. At ff with vddp at 1.26 V the limit rose from about 1.4 to 1.9 GHz.
