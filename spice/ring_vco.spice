@@ -55,11 +55,13 @@ XM8 sumb sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 
 * band DAC, equal ratios
 * Over the crossings band 0's bottom moved 2.3 times (314 to 724 MHz) with the
 * resistor and process, and the window needs 950/600 = 1.58, so the ring must span
-* about 1.58 x 2.3 = 3.7 in all. Eight bands with steps of r = 1.18 and a band of
-* 1.35 give 1.18^7 x 1.35 = 4.5, and adjacent bands share (1.35 - 1.18) / 0.35 =
-* 49% of a band. Band k carries r^k base currents, so the thermometer segment k
-* weighs r^k - r^(k-1): 0.180, 0.212, 0.251, 0.296, 0.349, 0.412 and 0.485.
-* Segment widths are those weights times the 64 um base, all at L = 2.
+* about 1.58 x 2.3 = 3.7 in all. Eight bands starting r = 1.157 apart, each
+* 1.33 wide, give 1.157^7 x 1.33 = 3.7, and adjacent bands share (1.33 - 1.157) /
+* 0.33 = 52% of a band. The stages give less frequency for each added microampere
+* the harder they run (f goes as I^1.0 in band 0 and I^0.5 in band 7 at tt), so
+* the current steps grow with the band: the thermometer segments weigh 0.147,
+* 0.168, 0.206, 0.257, 0.332, 0.457 and 0.711 of the 57 um base, all at L = 2,
+* read off the ring's measured frequency against current at tt.
 XM10 draw0 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=57 L=2 nf=8 ad=16.53 as=16.53 pd=114.6 ps=114.6
 XM11 draw1 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.362 L=2 nf=2 ad=2.425 as=2.425 pd=17.3 ps=17.3
 XM12 draw2 sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.587 L=2 nf=2 ad=2.78 as=2.78 pd=19.75 ps=19.75
@@ -125,51 +127,54 @@ XM44 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps
 * fine V-to-I, the same segments as the band DAC
 * Each segment is its own degenerated follower on vctrl, width and conductance in
 * the segment's weight, so the fine current is a fixed share of the band current
-* in every band and Kvco/f does not follow the band. Base: 40 um over 5.8 kOhm.
+* in every band. Base: 21 um over about 10 kOhm. The fine segments grow faster than the
+* band's (0.155 to 1.302 of the base), since a band needs a larger share of fine
+* current for the same 1.33 span where the stages run harder.
 * lvt so the fine path still conducts at the window's bottom when cold.
-* The switches sit between follower and resistor, where their 200 Ohm is small
-* against the resistor and the followers keep their drain headroom.
+* The switches sit under the resistors with their sources on vss. Between follower
+* and resistor they cut off at the window's top at ss and 1.71 V, where band 3
+* then fell with vctrl.
 XM70 fsum vctrl fsrc0 vss sky130_fd_pr__nfet_01v8_lvt W=21 L=1 nf=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
-XM80 fsrc0 pdb fres0 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR10 fres0 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=14.45
+XM80 fres0 pdb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR10 fsrc0 fres0 vss sky130_fd_pr__res_xhigh_po w=2.85 l=14.45
 * segment 1: any bit
 XM71 fsum vctrl fsrc1 vss sky130_fd_pr__nfet_01v8_lvt W=3.247 L=1 ad=0.9415 as=0.9415 pd=7.073 ps=7.073
-XM81 fsrc1 b0p fres1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM82 fsrc1 b1p fres1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM83 fsrc1 b2p fres1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR11 fres1 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=93.47
+XM81 fres1 b0p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM82 fres1 b1p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM83 fres1 b2p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR11 fsrc1 fres1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=93.47
 * segment 2: band1 or band2
 XM72 fsum vctrl fsrc2 vss sky130_fd_pr__nfet_01v8_lvt W=4.92 L=1 ad=1.427 as=1.427 pd=10.42 ps=10.42
-XM84 fsrc2 b1p fres2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM85 fsrc2 b2p fres2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR12 fres2 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=61.67
+XM84 fres2 b1p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM85 fres2 b2p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR12 fsrc2 fres2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=61.67
 * segment 3: band2, or band1 and band0
 XM73 fsum vctrl fsrc3 vss sky130_fd_pr__nfet_01v8_lvt W=6.533 L=1 ad=1.895 as=1.895 pd=13.65 ps=13.65
-XM86 fsrc3 b2p fres3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM87 fsrc3 b1p fser3a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM88 fser3a b0p fres3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR13 fres3 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=46.45
+XM86 fres3 b2p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM87 fres3 b1p fser3a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM88 fser3a b0p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR13 fsrc3 fres3 vss sky130_fd_pr__res_xhigh_po w=2.85 l=46.45
 * segment 4: band2
 XM74 fsum vctrl fsrc4 vss sky130_fd_pr__nfet_01v8_lvt W=8.73 L=1 ad=2.532 as=2.532 pd=18.04 ps=18.04
-XM89 fsrc4 b2p fres4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR14 fres4 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=34.76
+XM89 fres4 b2p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR14 fsrc4 fres4 vss sky130_fd_pr__res_xhigh_po w=2.85 l=34.76
 * segment 5: band2, and band1 or band0
 XM75 fsum vctrl fsrc5 vss sky130_fd_pr__nfet_01v8_lvt W=12.14 L=1 ad=3.522 as=3.522 pd=24.87 ps=24.87
-XM90 fsrc5 b2p fser5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM91 fser5 b1p fres5 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM92 fser5 b0p fres5 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR15 fres5 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=24.99
+XM90 fres5 b2p fser5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM91 fser5 b1p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM92 fser5 b0p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR15 fsrc5 fres5 vss sky130_fd_pr__res_xhigh_po w=2.85 l=24.99
 * segment 6: band2 and band1
 XM76 fsum vctrl fsrc6 vss sky130_fd_pr__nfet_01v8_lvt W=17.54 L=1 ad=5.086 as=5.086 pd=35.65 ps=35.65
-XM93 fsrc6 b2p fser6a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM94 fser6a b1p fres6 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR16 fres6 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=17.3
+XM93 fres6 b2p fser6a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM94 fser6a b1p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR16 fsrc6 fres6 vss sky130_fd_pr__res_xhigh_po w=2.85 l=17.3
 * segment 7: all three
 XM77 fsum vctrl fsrc7 vss sky130_fd_pr__nfet_01v8_lvt W=27.35 L=1 ad=7.931 as=7.931 pd=55.28 ps=55.28
-XM95 fsrc7 b2p fser7a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM95 fres7 b2p fser7a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM96 fser7a b1p fser7b vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM97 fser7b b0p fres7 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR17 fres7 vss vss sky130_fd_pr__res_xhigh_po w=2.85 l=11.1
+XM97 fser7b b0p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR17 fsrc7 fres7 vss sky130_fd_pr__res_xhigh_po w=2.85 l=11.1
 
 * fine current into the stages, 1:4, unfiltered
 * lvt, since an lvt diode leaves the followers in saturation at the window's top;
