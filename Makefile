@@ -73,6 +73,14 @@ flow:
 plots: kit
 	$(PYTHON) doc/plots/make_plots.py
 
+# The free ring's noise before its band filter: ring_vco of 543bb5c in the cells
+# of a model bench run at tt (NOISE_RUN, or the newest in build/signoff), on that
+# ring's committed tt parameters.
+.PHONY: noise-before
+noise-before: kit
+	$(PYTHON) -m noise.replay build/noise_before --params model/params/tt.txt --before $(if $(NOISE_RUN),--run $(NOISE_RUN))
+	$(PYTHON) doc/plots/make_plots.py --only noise_before
+
 # real-number model and its testbenches; the package goes first, as do any RTL packages
 VERILATOR ?= verilator
 MODEL_FLAGS = --binary --timing --no-sched-zero-delay -O2 --build-jobs 2

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.wave import WaveformError  # noqa: E402
 from model import fit, loop  # noqa: E402
-from noise import NoiseError, budget  # noqa: E402
+from noise import NoiseError, budget, report  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_BINARY = ROOT / "build" / "model" / "tb_loop"
@@ -71,41 +71,6 @@ def print_figure(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}")
 
 
-def report_noise(summary, params, folder):
-    say("jitter figures are an estimate from .noise and the ring's impulse sensitivity, not a measured random "
-        "jitter: ngspice's devices are silent in transient")
-    for key in ("measured", "interpolated"):
-        points = ", ".join(f"N = {point['n']} band {point['band']} at {point['vctrl']:.3f} V" for point in summary[key])
-        say(f"noise {key}: {points or 'none'}")
-    for result in summary["results"]:
-        point = result["point"]
-        say(f"N = {point['n']}, band {point['band']}, vctrl {point['vctrl']:.3f} V "
-            f"({'measured' if result['measured'] else 'interpolated'}): jitter {result['jitter'] * 1e12:.2f} ps; "
-            + ", ".join(f"{name} {result['parts'][name] * 1e12:.3f}" for name in budget.SOURCES))
-    worst = summary["worst"]
-    point = worst["point"]
-    say(f"worst jitter: N = {point['n']}, band {point['band']}, vctrl {point['vctrl']:.3f} V "
-        f"({'measured' if worst['measured'] else 'interpolated'}), 10 kHz to 20 MHz")
-    print_figure("jitter_ps", worst["jitter"] * 1e12, 2)
-    for name in budget.SOURCES:
-        print_figure(f"jitter_{name}_ps", worst["parts"][name] * 1e12)
-
-    carrier = point["n"] * params["fref_hz"]
-    frequency = summary["noise_frequency"]
-    say(f"free ring at the worst point, L(1 MHz) as S_phi/2 at {carrier / 1e6:.0f} MHz, by source")
-    print_figure("ring_l1mhz_dbc", budget.free_ring_level(worst, frequency, list(worst["sources"]), carrier), 1)
-    print_figure("ring_l1mhz_stages_dbc",
-                 budget.free_ring_level(worst, frequency, ["stages_white", "stages_flicker"], carrier), 1)
-    bias = [name for name in worst["sources"] if name.startswith("bias:")]
-    print_figure("ring_l1mhz_bias_dbc", budget.free_ring_level(worst, frequency, bias, carrier), 1)
-    for device, share in budget.device_shares(worst, frequency)[:6]:
-        both = share["white"] + share["flicker"]
-        level = budget.free_ring_level(worst, frequency, [f"bias:{device}:white", f"bias:{device}:flicker"], carrier)
-        say(f"  bias chain {device}: {level:.1f} dBc/Hz, {share['flicker'] / both * 100:.0f}% flicker")
-    budget.write_tables(summary, params, folder)
-    print_figure("noise_cpu_min", summary["cpu_s"] / 60, 2)
-
-
 def main():
     env = fit.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -159,7 +124,7 @@ def main():
         failures.append(f"noise budget: {error}")
     else:
         noise_cpu = summary["cpu_s"]
-        report_noise(summary, params, folder)
+        report.report_noise(summary, params, folder, say)
 
     # cold starts in the model, one N at a time
     start = fit.cpu_seconds()

@@ -18,6 +18,8 @@ HIGH_HZ = 20e6
 POINTS_PER_DECADE = 100
 STAGES = 3
 FLOOR = 1e-300
+# interpolation carries a silent source as FLOOR; below this a density counts as none
+SILENT = 1e-250
 
 
 # ---------------------------------------------------------------- ring stages
@@ -197,23 +199,23 @@ def interpolate_sources(point, measured):
 
 # ---------------------------------------------------------------- measuring a lock point
 
-def measure_point(env, folder, point, fref):
-    """Cycle, df/dv at the starving nodes, the bias chain's noise and the stage noise at one lock point.
+def measure_point(env, folder, point, fref, cell=ring.RING_VCO):
+    """Cycle, df/dv at the starving gates, the bias chain's noise and the stage noise at one lock point.
 
-    The frequency steps come from the running ring and the node steps from the
-    held ring that .noise sees, so that Kp v(vbp) + Kn v(vbn) gives the running
-    ring's frequency for any current into the starving nodes, whatever the two
-    rings' node impedances.
+    The frequency steps come from the running ring and the gate steps from the
+    held ring that .noise sees, so that sum K_i v(gate_i) gives the running
+    ring's frequency for any current into the gates, whatever the two rings'
+    node impedances.
     """
     band, vctrl = point["band"], point["vctrl"]
-    cycle = ring.measure_cycle(env, folder, band, vctrl, 1 / (point["n"] * fref))
-    stage = devices.measure_stage_noise(env, folder, band, vctrl, cycle["voltages"], ring.STEP_CURRENT)
-    states = {key: {"frequency": cycle["frequencies"][key], **stage["starving"][key]} for key in ("base", "vbn", "vbp")}
-    kp, kn = ring.starving_gains(states["base"], states["vbn"], states["vbp"])
-    bias = devices.measure_bias_chain(env, folder, band, vctrl, cycle["voltages"].mean(axis=0), kp, kn)
+    cycle = ring.measure_cycle(env, folder, band, vctrl, 1 / (point["n"] * fref), cell)
+    stage = devices.measure_stage_noise(env, folder, band, vctrl, cycle["voltages"], cell)
+    states = {key: {"frequency": frequency, **stage["starving"][key]} for key, frequency in cycle["frequencies"].items()}
+    gains = ring.starving_gains(states, cell.gates)
+    bias = devices.measure_bias_chain(env, folder, band, vctrl, cycle["voltages"].mean(axis=0), gains, cell)
     if not np.allclose(bias["frequency"], stage["frequency"]):
         raise NoiseError("the bias chain's and the stages' noise come on different frequencies")
-    return {"point": point, "cycle": cycle, "kp": kp, "kn": kn, "bias": bias, "stage": stage,
+    return {"point": point, "cycle": cycle, "gains": gains, "bias": bias, "stage": stage,
             "frequency": bias["frequency"]}
 
 
@@ -224,11 +226,13 @@ def listed_devices(entry, share=1e-3):
             if np.any(parts["white"] + parts["flicker"] > share * bias["total"])}
 
 
-def ring_sources(entry, isfs, listed):
+def ring_sources(entry, isfs, listed, groups):
     """The ring's fractional-frequency noise S_y (1/Hz) by source at one measured lock point.
 
-    Keys: stages_white, stages_flicker, bias:DEVICE:white and :flicker for each
-    listed device of the bias chain, and bias:other for the rest of it.
+    Keys: stages_white and stages_flicker; GROUP:DEVICE:white and :flicker for
+    each listed device of the bias chain, its group from groups (band when not
+    named); and GROUP:other for the rest of each group. The chain's total less
+    its devices, the output's own resistor, goes to band:other.
     """
     cycle, stage, bias = entry["cycle"], entry["stage"], entry["bias"]
     h = isf_at(cycle["frequency"], isfs, cycle["phases"])
@@ -236,18 +240,32 @@ def ring_sources(entry, isfs, listed):
                "stages_flicker": sum(stage_flicker(h, stage["flicker"]).values())}
     carrier = cycle["frequency"]
     total = fractional_from_frequency(bias["total"], carrier)
-    rest = total.copy()
-    for device in sorted(listed):
-        parts = bias["devices"].get(device, {"white": 0 * total, "flicker": 0 * total})
+    rest = {name: np.zeros_like(total) for name in devices.CHAIN_GROUPS}
+    residue = total.copy()
+    for device, parts in sorted(bias["devices"].items()):
+        name = groups.get(device, "band")
         for kind in ("white", "flicker"):
-            sources[f"bias:{device}:{kind}"] = fractional_from_frequency(parts[kind], carrier)
-            rest -= sources[f"bias:{device}:{kind}"]
-    sources["bias:other"] = np.clip(rest, 0.0, None)
+            density = fractional_from_frequency(parts[kind], carrier)
+            residue -= density
+            if device in listed:
+                sources[f"{name}:{device}:{kind}"] = density
+            else:
+                rest[name] += density
+    for device in sorted(set(listed) - set(bias["devices"])):
+        for kind in ("white", "flicker"):
+            sources[f"{groups.get(device, 'band')}:{device}:{kind}"] = np.zeros_like(total)
+    rest["band"] += np.clip(residue, 0.0, None)
+    sources.update({f"{name}:other": density for name, density in rest.items()})
     return sources
 
 
 def group(sources, prefix):
-    return sum(density for name, density in sources.items() if name.startswith(prefix))
+    return sum((density for name, density in sources.items() if name.startswith(prefix)),
+               np.zeros_like(next(iter(sources.values()))))
+
+
+# the ring's sources as the budget prints them, by the prefix of their names
+RING_GROUPS = {"ring_stages": "stages_", "band_chain": "band:", "band_filter": "filter:", "fine_path": "fine:"}
 
 
 # ---------------------------------------------------------------- the budget
@@ -257,7 +275,7 @@ def lock_point_budget(point, sources, noise_frequency, pump_noise, edge_sigmas, 
     fref = params["fref_hz"]
     ring_parts = {name: log_resample(noise_frequency, timing_from_fractional(density, noise_frequency), span)
                   for name, density in sources.items()}
-    ring_side = {"ring_stages": group(ring_parts, "stages_"), "ring_bias": group(ring_parts, "bias:")}
+    ring_side = {name: group(ring_parts, prefix) for name, prefix in RING_GROUPS.items()}
     duty = params["pfd_reset_s"] * fref
     reference_side = {
         "pump": log_resample(noise_frequency, pump.pump_timing(pump_noise["white"], pump_noise["flicker"], duty,
@@ -287,7 +305,7 @@ class Meter:
         return fit.cpu_seconds() - self.start
 
 
-def estimate(env, params, folder, log):
+def estimate(env, params, folder, log, cell=ring.RING_VCO):
     """The budget at this corner: every lock point's jitter by source, and the worst.
 
     The lowest and highest vctrl of each band are measured and the lock points
@@ -301,20 +319,22 @@ def estimate(env, params, folder, log):
     meter = Meter()
     points = loop.lock_points(params)
     measured_points, interpolated_points = bracket(points)
+    groups = devices.chain_groups(env["SIGNOFF_NETLIST"], cell.gates)
 
     entries = []
     for point in measured_points:
-        entry = measure_point(env, folder, point, fref)
+        entry = measure_point(env, folder, point, fref, cell)
         entries.append(entry)
+        gains = ", ".join(f"{node} {gain / 1e9:.3f}" for node, gain in entry["gains"].items())
         log(f"N = {point['n']}, band {point['band']}, vctrl {point['vctrl']:.3f} V: ring "
-            f"{entry['cycle']['frequency'] / 1e6:.1f} MHz, Kp {entry['kp'] / 1e9:.3f} GHz/V, "
-            f"Kn {entry['kn'] / 1e9:.3f} GHz/V ({meter.lap():.0f} CPU s)")
+            f"{entry['cycle']['frequency'] / 1e6:.1f} MHz, df/dv (GHz/V) {gains} ({meter.lap():.0f} CPU s)")
 
     by_frequency = sorted(entries, key=lambda entry: entry["cycle"]["frequency"])
     isfs = []
     for entry in [by_frequency[0], by_frequency[-1]] if len(by_frequency) > 1 else by_frequency:
         point = entry["point"]
-        result = isf.measure_isf(env, folder, point["band"], point["vctrl"], 1 / entry["cycle"]["frequency"])
+        result = isf.measure_isf(env, folder, point["band"], point["vctrl"], 1 / entry["cycle"]["frequency"],
+                                 cell=cell)
         result["frequency"] = 1 / result["period"]
         result["point"] = point
         isfs.append(result)
@@ -324,7 +344,7 @@ def estimate(env, params, folder, log):
             f"({meter.lap():.0f} CPU s)")
     listed = set().union(*(listed_devices(entry) for entry in entries))
     for entry in entries:
-        entry["sources"] = ring_sources(entry, isfs, listed)
+        entry["sources"] = ring_sources(entry, isfs, listed, groups)
 
     levels = sorted({round(point["vctrl"], 6) for point in points})
     pump_noise = {entry["vctrl"]: entry for entry in pump.measure_pump(env, folder, levels)}
@@ -351,12 +371,13 @@ def estimate(env, params, folder, log):
         results.append(result)
     return {"results": results, "worst": worst(results), "span": span, "noise_frequency": noise_frequency,
             "isfs": isfs, "entries": entries, "edges": edge_sigmas, "cpu_s": meter.total(),
-            "measured": measured_points, "interpolated": interpolated_points}
+            "measured": measured_points, "interpolated": interpolated_points, "groups": groups}
 
 
 # ---------------------------------------------------------------- report
 
-SOURCES = ("ring_stages", "ring_bias", "pump", "resistor", "divider", "buffers")
+SOURCES = (*RING_GROUPS, "pump", "resistor", "divider", "buffers")
+OFFSETS = (1e6, 10e6)
 
 
 def free_ring_level(result, noise_frequency, names, carrier, at=1e6):
@@ -365,18 +386,30 @@ def free_ring_level(result, noise_frequency, names, carrier, at=1e6):
     return float(phase_noise_dbc(timing_from_fractional(density, at), carrier)[0])
 
 
+def free_ring_levels(result, noise_frequency, carrier, at=1e6):
+    """The free ring's L at one offset, in all and by group; None for a group with no noise."""
+    sources = result["sources"]
+    levels = {"total": free_ring_level(result, noise_frequency, list(sources), carrier, at)}
+    for name, prefix in RING_GROUPS.items():
+        names = [source for source in sources if source.startswith(prefix)]
+        silent = not any(np.any(sources[source] > SILENT) for source in names)
+        levels[name] = None if silent else free_ring_level(result, noise_frequency, names, carrier, at)
+    return levels
+
+
 def device_shares(result, noise_frequency, at=1e6):
-    """The bias chain's devices by their S_y at one frequency, largest first, with their flicker share."""
+    """The bias chain's listed devices by their S_y at one frequency, largest first, with group and flicker share."""
     totals = {}
     for name, density in result["sources"].items():
-        if name.startswith("bias:") and name != "bias:other":
-            _, device, kind = name.split(":")
+        fields = name.split(":")
+        if len(fields) == 3:
             value = float(log_resample(noise_frequency, density, np.array([at]))[0])
-            totals.setdefault(device, {"white": 0.0, "flicker": 0.0})[kind] = value
+            entry = totals.setdefault(fields[1], {"group": fields[0], "white": 0.0, "flicker": 0.0})
+            entry[fields[2]] = value
     return sorted(totals.items(), key=lambda item: -(item[1]["white"] + item[1]["flicker"]))
 
 
-def write_tables(summary, params, folder):
+def write_tables(summary, params, folder, netlist="schematic"):
     """Small text tables for the plots: lock points, the free ring at the worst point, the output's noise."""
     worst_result, span, noise_frequency = summary["worst"], summary["span"], summary["noise_frequency"]
     lines = ["n band vctrl_v measured jitter_ps " + " ".join(f"{name}_ps" for name in SOURCES)]
@@ -388,25 +421,21 @@ def write_tables(summary, params, folder):
 
     carrier = worst_result["point"]["n"] * params["fref_hz"]
     sources = worst_result["sources"]
-    groups = {
-        "stages_white": sources["stages_white"],
-        "stages_flicker": sources["stages_flicker"],
-        "bias_white": group({k: v for k, v in sources.items() if k.endswith(":white")}, "bias:"),
-        "bias_flicker": group({k: v for k, v in sources.items() if k.endswith(":flicker")}, "bias:"),
-        "bias_other": sources["bias:other"],
-    }
-    for device, _ in device_shares(worst_result, noise_frequency)[:3]:
-        groups[device] = sources[f"bias:{device}:white"] + sources[f"bias:{device}:flicker"]
+    groups = {"stages_white": sources["stages_white"], "stages_flicker": sources["stages_flicker"]}
+    groups.update({name: group(sources, prefix) for name, prefix in RING_GROUPS.items() if name != "ring_stages"})
+    for device, share in device_shares(worst_result, noise_frequency)[:3]:
+        groups[device] = sources[f"{share['group']}:{device}:white"] + sources[f"{share['group']}:{device}:flicker"]
+    groups = {name: density for name, density in groups.items() if np.any(density > SILENT)}
     groups["total"] = sum(sources.values())
     where = f"N = {worst_result['point']['n']}, band {worst_result['point']['band']}"
-    lines = [f"# free ring at {where}, carrier {carrier / 1e6:.6g} MHz, L(f) in dBc/Hz",
+    lines = [f"# free ring at {where}, carrier {carrier / 1e6:.6g} MHz, L(f) in dBc/Hz", f"# netlist: {netlist}",
              "frequency_hz " + " ".join(groups)]
     for k, frequency in enumerate(noise_frequency):
         values = [phase_noise_dbc(timing_from_fractional(density[k], frequency), carrier) for density in groups.values()]
         lines.append(f"{frequency:.6e} " + " ".join(f"{value:.3f}" for value in values))
     (folder / "noise_ring.txt").write_text("\n".join(lines) + "\n")
 
-    lines = [f"# output at {where}, output {carrier / 2e6:.6g} MHz, S_x in s^2/Hz",
+    lines = [f"# output at {where}, output {carrier / 2e6:.6g} MHz, S_x in s^2/Hz", f"# netlist: {netlist}",
              "frequency_hz " + " ".join(SOURCES)]
     for k, frequency in enumerate(span):
         lines.append(f"{frequency:.6e} " + " ".join(f"{worst_result['shaped'][name][k]:.6e}" for name in SOURCES))

@@ -11,7 +11,7 @@ import numpy as np
 
 from model import fit
 from noise import NoiseError
-from noise.ring import EDGES, edge_sequences, read_stage_waves, ring_lines, transient_lines
+from noise.ring import EDGES, RING_VCO, edge_sequences, read_stage_waves, ring_lines, transient_lines
 
 KICKS = 20
 # periods from one kick to the next; the first after a kick is left out of the fits
@@ -49,12 +49,12 @@ def kick_pwl(times, charge):
     return points
 
 
-def kick_deck(env, band, vctrl, period, times, charge, waves):
+def kick_deck(env, band, vctrl, period, times, charge, waves, cell=RING_VCO):
     step = period / ISF_STEPS
     stop = times[-1] + (KICK_SPACING + 1 / len(times)) * period
     lines = fit.deck_head(env, f"Ring impulse sensitivity, {len(times)} kicks on {KICK_NODE}, band {band}, "
                                f"vctrl {vctrl:.4f} V")
-    lines += ring_lines(env, band, vctrl)
+    lines += ring_lines(env, band, vctrl, cell)
     lines += [
         f"Ikick 0 xvco.{KICK_NODE} pwl(",
         *[f"+ {point}" for point in kick_pwl(times, charge)],
@@ -110,13 +110,13 @@ def kick_response(sequences, times, period, charge):
     return np.array(phases)[order], np.array(sensitivities)[order], np.array(spreads)[order]
 
 
-def measure_isf(env, folder, band, vctrl, period, charge=KICK_CHARGE, kicks=KICKS, tag=""):
+def measure_isf(env, folder, band, vctrl, period, charge=KICK_CHARGE, kicks=KICKS, tag="", cell=RING_VCO):
     """h(phase) of the ring's stage node x1 at one lock point, from one transient."""
     vdd = float(env["SIGNOFF_VDD"])
     name = f"kicks_b{band}_{vctrl:.4f}{tag}"
     waves = f"{name}.txt"
     times = kick_times(period, kicks)
-    fit.run_ngspice(kick_deck(env, band, vctrl, period, times, charge, waves), name, folder)
+    fit.run_ngspice(kick_deck(env, band, vctrl, period, times, charge, waves, cell), name, folder)
     wave = read_stage_waves(Path(folder) / waves, "kick run")
     sequences = edge_sequences(wave, vdd / 2)
     rises = sequences[(KICK_NODE, "rise")]

@@ -1,5 +1,6 @@
-"""The ring at one lock point: its running cycle and its frequency's gain from the starving bias."""
+"""The ring at one lock point: its running cycle and its frequency's gain from the starving gates."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,24 +12,49 @@ from noise import NoiseError
 STAGES = ("x1", "x2", "x3")
 EDGES = tuple((stage, edge) for stage in STAGES for edge in ("rise", "fall"))
 
-# vbp and vbn settle with about 6 ns once the ring runs, and within 5 ns of a step
 SETTLE = 20e-9
-WINDOW = 8e-9
-STEP_SETTLE = 8e-9
-# about 3 mV on either starving node, a 1% move of the ring
-STEP_CURRENT = 1e-6
-STEP_EDGE = 100e-12
+WINDOW_PERIODS = 8
 CYCLE_STEPS = 50
 CYCLE_POINTS = 24
 MIN_EDGES = 4
+
+
+@dataclass(frozen=True)
+class Gate:
+    """A starving gate node of the ring: the current stepped into it, the sign its df/dv must have, its path."""
+
+    node: str
+    step: float
+    sign: int
+    path: str
+
+
+@dataclass(frozen=True)
+class RingCell:
+    """How the budget instantiates a ring: its ports in the decks and its starving gate nodes."""
+
+    ports: str
+    gates: tuple
+
+
+# The band nodes sit behind 1 MOhm with hold low, so 3 nA moves them about 3 mV,
+# as 1 uA moves the diode nodes of the fine path. A PMOS gate slows the ring as
+# it rises and an NMOS gate speeds it up.
+GATES = (
+    Gate("vbp", 3e-9, -1, "band"),
+    Gate("vbn", 3e-9, 1, "band"),
+    Gate("fsum", 1e-6, -1, "fine"),
+    Gate("vfn", 1e-6, 1, "fine"),
+)
+RING_VCO = RingCell("vctrl band0 band1 band2 ibias_ring pd 0 ring vdd 0", GATES)
 
 
 def band_bits(band):
     return [(band >> index) & 1 for index in range(3)]
 
 
-def ring_lines(env, band, vctrl):
-    """ring_vco with bias_gen at one band, vctrl held by a source.
+def ring_lines(env, band, vctrl, cell=RING_VCO):
+    """ring_vco with bias_gen at one band, vctrl held by a source, hold low.
 
     The prescaler, divide2 and buffer are left off the ring's output. The level
     restorer keeps them off the stage nodes: at tt the held ring runs within 0.1%
@@ -44,7 +70,7 @@ def ring_lines(env, band, vctrl):
         "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
         "Xcp_load ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Xcomp iref_comp vddp vdd 0 compensator",
-        "Xvco vctrl band0 band1 band2 ibias_ring pd 0 ring vdd 0 ring_vco",
+        f"Xvco {cell.ports} ring_vco",
         "Cw_ring ring 0 10f",
     ]
 
@@ -55,26 +81,35 @@ def stage_vectors():
 
 # ---------------------------------------------------------------- running cycle and df/dv
 
-def cycle_schedule():
-    """Windows of the cycle run: unperturbed, then a current step on vbn, then one on vbp instead."""
-    base = (SETTLE, SETTLE + WINDOW)
-    vbn = (base[1] + STEP_SETTLE, base[1] + STEP_SETTLE + WINDOW)
-    vbp = (vbn[1] + STEP_SETTLE, vbn[1] + STEP_SETTLE + WINDOW)
-    return {"base": base, "vbn": vbn, "vbp": vbp, "vbn_step": base[1], "vbp_step": vbn[1]}
+def step_sources(cell):
+    return [f"I{gate.node} 0 xvco.{gate.node} dc 0" for gate in cell.gates]
 
 
-def cycle_deck(env, band, vctrl, period, waves):
-    schedule = cycle_schedule()
-    on, off = schedule["vbn_step"], schedule["vbp_step"]
+def step_states(cell):
+    """The DC steps of a cycle run or an operating point: none, then each gate's current alone."""
+    states = [("base", {gate.node: 0.0 for gate in cell.gates})]
+    for stepped in cell.gates:
+        states.append((stepped.node, {gate.node: gate.step if gate is stepped else 0.0 for gate in cell.gates}))
+    return states
+
+
+def cycle_deck(env, band, vctrl, period, waves, cell=RING_VCO):
+    """One transient unperturbed and one with a DC current into each gate, in one ngspice run.
+
+    The band gates settle through 1 MOhm onto 20 pF, 20 us, so each step goes in
+    before the operating point instead of during a run.
+    """
     step = period / CYCLE_STEPS
-    lines = fit.deck_head(env, f"Ring cycle and df/dv at the starving nodes, band {band}, vctrl {vctrl:.4f} V")
-    lines += ring_lines(env, band, vctrl)
-    lines += [
-        f"Ivbn 0 xvco.vbn pwl(0 0 {on:.6e} 0 {on + STEP_EDGE:.6e} {STEP_CURRENT:.3e} "
-        f"{off:.6e} {STEP_CURRENT:.3e} {off + STEP_EDGE:.6e} 0)",
-        f"Ivbp 0 xvco.vbp pwl(0 0 {off:.6e} 0 {off + STEP_EDGE:.6e} {STEP_CURRENT:.3e})",
-        *transient_lines(step, schedule["vbp"][1], waves),
-    ]
+    lines = fit.deck_head(env, f"Ring cycle and df/dv at the starving gates, band {band}, vctrl {vctrl:.4f} V")
+    lines += ring_lines(env, band, vctrl, cell)
+    lines += step_sources(cell)
+    lines += [".ic v(xvco.x1)=0", ".save " + " ".join(stage_vectors()), ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames"]
+    for name, currents in step_states(cell):
+        lines += [f"alter i{node} dc = {current:.4e}" for node, current in currents.items()]
+        lines += [f"tran {step:.4e} {SETTLE + WINDOW_PERIODS * period:.6e} 0 {step:.4e}",
+                  f"wrdata {waves}_{name}.txt " + " ".join(stage_vectors()), "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -120,19 +155,31 @@ def window_frequency(sequences, start, stop):
     return float(np.mean(frequencies))
 
 
-def starving_gains(base, vbn_step, vbp_step):
-    """Kp and Kn (Hz/V), df = Kp dv(vbp) + Kn dv(vbn), from the two steps against the base.
+def starving_gains(states, gates):
+    """df/dv (Hz/V) at each gate, df = sum K_i dv_i, from a step into each gate against the base.
 
-    Each state holds the ring's frequency and the two node voltages. A step on
-    vbp moves vbn too, through the mirror that makes vbn, so the two steps are
-    solved together.
+    Each state holds the ring's frequency and every gate's voltage. A step into
+    one gate moves others too, through the mirrors between them, so the steps
+    are solved together. A gain against its gate's sign fails.
     """
-    changes = np.array([[state["vbp"] - base["vbp"], state["vbn"] - base["vbn"]] for state in (vbn_step, vbp_step)])
-    shifts = np.array([state["frequency"] - base["frequency"] for state in (vbn_step, vbp_step)])
-    if not np.all(np.isfinite(changes)) or np.linalg.cond(changes) > 100:
-        raise NoiseError("the steps on vbn and vbp move the two nodes alike, so df/dv cannot be told apart")
-    kp, kn = np.linalg.solve(changes, shifts)
-    return float(kp), float(kn)
+    nodes = [gate.node for gate in gates]
+    missing = [node for node in ["base", *nodes] if node not in states]
+    if missing:
+        raise NoiseError(f"no step state for {', '.join(missing)}; df/dv needs a step into every gate")
+    base = states["base"]
+    try:
+        changes = np.array([[states[stepped][node] - base[node] for node in nodes] for stepped in nodes])
+    except KeyError as error:
+        raise NoiseError(f"a step state lacks the voltage of {error.args[0]}") from None
+    shifts = np.array([states[stepped]["frequency"] - base["frequency"] for stepped in nodes])
+    if not np.all(np.isfinite(changes)) or not np.all(np.isfinite(shifts)) or np.linalg.cond(changes) > 100:
+        raise NoiseError("the steps move the gates alike, so df/dv at " + ", ".join(nodes) + " cannot be told apart")
+    gains = dict(zip(nodes, np.linalg.solve(changes, shifts).tolist()))
+    for gate in gates:
+        if np.sign(gains[gate.node]) != gate.sign:
+            raise NoiseError(f"df/dv at {gate.node} is {gains[gate.node] / 1e9:.3f} GHz/V, where its sign must be "
+                             f"{'+' if gate.sign > 0 else '-'}")
+    return gains
 
 
 def cycle_points(wave, sequences, start, stop, count=CYCLE_POINTS):
@@ -152,15 +199,17 @@ def cycle_points(wave, sequences, start, stop, count=CYCLE_POINTS):
     return phases, voltages / (len(rises) - 1)
 
 
-def measure_cycle(env, folder, band, vctrl, period):
-    """Frequency alone and with each current step, and the cycle's stage voltages, at one lock point."""
+def measure_cycle(env, folder, band, vctrl, period, cell=RING_VCO):
+    """Frequency alone and with each gate's step, and the cycle's stage voltages, at one lock point."""
     vdd = float(env["SIGNOFF_VDD"])
     name = f"cycle_b{band}_{vctrl:.4f}"
-    waves = f"{name}.txt"
-    fit.run_ngspice(cycle_deck(env, band, vctrl, period, waves), name, folder)
-    wave = read_stage_waves(Path(folder) / waves, "cycle run")
-    sequences = edge_sequences(wave, vdd / 2)
-    schedule = cycle_schedule()
-    frequencies = {key: window_frequency(sequences, *schedule[key]) for key in ("base", "vbn", "vbp")}
-    phases, voltages = cycle_points(wave, sequences, *schedule["base"])
+    fit.run_ngspice(cycle_deck(env, band, vctrl, period, name, cell), name, folder)
+    window = (SETTLE, SETTLE + WINDOW_PERIODS * period)
+    frequencies = {}
+    for state, _ in step_states(cell):
+        wave = read_stage_waves(Path(folder) / f"{name}_{state}.txt", f"cycle run, {state}")
+        sequences = edge_sequences(wave, vdd / 2)
+        frequencies[state] = window_frequency(sequences, *window)
+        if state == "base":
+            phases, voltages = cycle_points(wave, sequences, *window)
     return {"frequency": frequencies["base"], "frequencies": frequencies, "phases": phases, "voltages": voltages}

@@ -13,6 +13,7 @@ _MOSFET = re.compile(r"^onoise\.m\.(?P<path>.+)\.m[^.]+$")
 _RESISTOR = re.compile(r"^onoise_r\.(?P<path>.+)\.rend\d+$")
 _BODY = re.compile(r"^onoise_rbody_(?P<path>.+)$")
 _FLICKER_SUFFIXES = (".1overf", "_1overf")
+_PART_SUFFIXES = (*_FLICKER_SUFFIXES, "_thermal")
 
 
 def read_table(path, names=None):
@@ -30,6 +31,8 @@ def read_table(path, names=None):
 
 def device_label(column):
     """The instance a device's column belongs to, as xvco.xm9; None for a column that is no device's total."""
+    if column.endswith(_PART_SUFFIXES):
+        return None
     for pattern in (_MOSFET, _RESISTOR, _BODY):
         match = pattern.match(column)
         if match:

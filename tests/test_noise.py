@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noise import NoiseError, budget, devices, edges, isf, netlist, pump, ring, spectra
+from noise import NoiseError, budget, devices, edges, isf, netlist, pump, replay, ring, spectra
 
 CASES = Path(__file__).parent / "cases"
 
@@ -266,21 +266,102 @@ def test_kick_pulses_carry_their_charge():
 
 # ---------------------------------------------------------------- ring cycle and df/dv
 
-def test_starving_gains_recover_kp_and_kn():
-    kp, kn = -1.5e9, 1.9e9
-    base = {"frequency": 600e6, "vbp": 0.5, "vbn": 0.95}
-    vbn_step = {"frequency": 600e6 + kn * 3e-3, "vbp": 0.5, "vbn": 0.953}
-    vbp_step = {"frequency": 600e6 + kp * 2.8e-3 + kn * -2.7e-3, "vbp": 0.5028, "vbn": 0.9473}
-    assert ring.starving_gains(base, vbn_step, vbp_step) == pytest.approx((kp, kn), rel=1e-6)
-    # the steps told apart by their node moves, not their order
-    assert ring.starving_gains(base, vbp_step, vbn_step) == pytest.approx((kp, kn), rel=1e-6)
+FOUR = ring.GATES
+KNOWN = {"vbp": -1.1e9, "vbn": 1.75e9, "fsum": -0.26e9, "vfn": 0.5e9}
 
 
-def test_steps_that_move_both_nodes_alike_fail():
-    base = {"frequency": 600e6, "vbp": 0.5, "vbn": 0.95}
-    step = {"frequency": 601e6, "vbp": 0.501, "vbn": 0.951}
+def step_states(gains=KNOWN, gates=FOUR):
+    """Base and one step a gate: each step moves its own gate and, for fsum, vfn through the mirror."""
+    base = {"frequency": 600e6, "vbp": 0.51, "vbn": 0.89, "fsum": 1.21, "vfn": 0.80}
+    moves = {"vbp": {"vbp": 3e-3}, "vbn": {"vbn": 3e-3, "vbp": -6e-6},
+             "fsum": {"fsum": 3.7e-3, "vfn": -3.1e-3}, "vfn": {"vfn": 2.8e-3}}
+    states = {"base": base}
+    for gate in gates:
+        state = {node: base[node] + moves[gate.node].get(node, 0.0) for node in gains}
+        state["frequency"] = base["frequency"] + sum(gains[node] * (state[node] - base[node]) for node in gains)
+        states[gate.node] = state
+    return states
+
+
+def test_four_gate_steps_give_back_known_gains():
+    assert ring.starving_gains(step_states(), FOUR) == pytest.approx(KNOWN, rel=1e-6)
+    # the gates' order in the list does not matter
+    assert ring.starving_gains(step_states(), FOUR[::-1]) == pytest.approx(KNOWN, rel=1e-6)
+    # twice the frequency moves give twice the gains
+    doubled = {node: 2 * gain for node, gain in KNOWN.items()}
+    assert ring.starving_gains(step_states(doubled), FOUR) == pytest.approx(doubled, rel=1e-6)
+
+
+def test_a_gain_of_the_wrong_sign_fails():
+    swapped = dict(KNOWN, vfn=-KNOWN["vfn"])
+    with pytest.raises(NoiseError, match="vfn"):
+        ring.starving_gains(step_states(swapped), FOUR)
+    wrong = (FOUR[0], ring.Gate("vbn", 3e-9, -1, "band"), *FOUR[2:])
+    with pytest.raises(NoiseError, match="vbn"):
+        ring.starving_gains(step_states(), wrong)
+
+
+def test_a_gate_without_its_step_fails():
+    states = step_states()
+    del states["fsum"]
+    with pytest.raises(NoiseError, match="fsum"):
+        ring.starving_gains(states, FOUR)
+    states = step_states()
+    del states["vbn"]["vfn"]
+    with pytest.raises(NoiseError, match="vfn"):
+        ring.starving_gains(states, FOUR)
+
+
+def test_steps_that_move_the_gates_alike_fail():
+    states = step_states()
+    states["vbn"] = dict(states["vbp"])
     with pytest.raises(NoiseError):
-        ring.starving_gains(base, step, dict(step))
+        ring.starving_gains(states, FOUR)
+
+
+def test_two_gate_ring_needs_only_its_list():
+    gates = (ring.Gate("vbp", 1e-6, -1, "band"), ring.Gate("vbn", 1e-6, 1, "band"))
+    known = {"vbp": -1.45e9, "vbn": 1.9e9}
+    assert ring.starving_gains(step_states(known, gates), gates) == pytest.approx(known, rel=1e-6)
+
+
+def test_cycle_deck_runs_the_base_and_one_step_a_gate():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
+    deck = ring.cycle_deck(env, 0, 0.9, 1 / 600e6, "cycle")
+    assert deck.count("\ntran ") == 5
+    for name in ("base", "vbp", "vbn", "fsum", "vfn"):
+        assert f"wrdata cycle_{name}.txt" in deck
+    assert "alter ivbn dc = 3.0000e-09" in deck and "alter ifsum dc = 1.0000e-06" in deck
+    assert "Xvco vctrl band0 band1 band2 ibias_ring pd 0 ring vdd 0 ring_vco" in deck
+
+
+def test_held_ring_steps_are_read_for_every_gate():
+    text = "\n".join(["starving base 0.5 0.9 1.2 0.8", "starving vbp 0.503 0.9 1.2 0.8",
+                      "starving vbn 0.5 0.903 1.2 0.8", "starving fsum 0.5 0.9 1.204 0.797",
+                      "starving vfn 0.5 0.9 1.2 0.803"])
+    states = devices.read_starving(text, "held")
+    assert states["fsum"] == {"vbp": 0.5, "vbn": 0.9, "fsum": 1.204, "vfn": 0.797}
+    with pytest.raises(NoiseError, match="held"):
+        devices.read_starving(text.replace("starving vfn 0.5 0.9 1.2 0.803", ""), "held")
+    with pytest.raises(NoiseError, match="held"):
+        devices.read_starving(text.replace("0.803", "0.8x3"), "held")
+
+
+def test_frequency_output_sums_every_gate_in_series():
+    lines = devices.frequency_lines({"vbp": -1.1e9, "vbn": 1.75e9, "fsum": -2.6e8})
+    assert lines[:3] == ["Ek_vbp freq freq_1 xvco.vbp 0 -1.100000e+09", "Ek_vbn freq_1 freq_2 xvco.vbn 0 1.750000e+09",
+                         "Ek_fsum freq_2 0 xvco.fsum 0 -2.600000e+08"]
+    with pytest.raises(NoiseError):
+        devices.frequency_lines({})
+
+
+def test_chain_devices_fall_in_the_fine_path_and_the_band_filter():
+    gates = (ring.Gate("vbn", 3e-9, 1, "band"), ring.Gate("fsum", 1e-6, -1, "fine"))
+    groups = devices.chain_groups(CASES / "noise_ring_paths.spice", gates, cell="paths", instance="xr")
+    assert groups == {"xr.xm4": "fine", "xr.xm5": "fine", "xr.xr2": "fine", "xr.xr1": "filter"}
+    # with no fine gate the followers belong to the band chain
+    assert devices.chain_groups(CASES / "noise_ring_paths.spice", gates[:1], cell="paths", instance="xr") == \
+        {"xr.xr1": "filter"}
 
 
 def test_window_frequency_and_cycle_points():
@@ -381,21 +462,71 @@ def test_an_edge_run_without_feedback_edges_fails():
         edges.edge_jitter(wave, {"out": [300e-15, 0.0]}, 1.8, 27.0)
 
 
-def test_ring_sources_list_the_bias_chain_by_device():
+def test_ring_sources_list_the_bias_chain_by_device_and_group():
     phases = np.arange(4) / 4
     entry = {
         "cycle": {"frequency": 600e6, "phases": phases},
         "stage": {"white": np.full((4, 2), 1e-22), "flicker": {"xm20": np.full((4, 2), 4e-22)}},
-        "bias": {"total": np.array([9e10, 9e8]),
-                 "devices": {"xvco.xm9": {"white": np.array([1e10, 1e8]), "flicker": np.array([7e10, 7e8])},
+        "bias": {"total": np.array([8.3006e10, 8.3006e8]),
+                 "devices": {"xvco.xm36": {"white": np.array([1e10, 1e8]), "flicker": np.array([7e10, 7e8])},
+                             "xvco.xm113": {"white": np.array([1e9, 1e7]), "flicker": np.array([2e9, 2e7])},
+                             "xvco.xr5": {"white": np.array([5e6, 5e4]), "flicker": np.array([0.0, 0.0])},
                              "xbias.xm1": {"white": np.array([1e6, 1e4]), "flicker": np.array([0.0, 0.0])}}},
     }
     isfs = [{"frequency": 600e6, "phases": phases, "h": np.full(4, 1000.0)}]
     listed = budget.listed_devices(entry)
-    assert listed == {"xvco.xm9"}
-    sources = budget.ring_sources(entry, isfs, listed)
+    assert listed == {"xvco.xm36", "xvco.xm113"}
+    groups = {"xvco.xm113": "fine", "xvco.xr5": "filter"}
+    sources = budget.ring_sources(entry, isfs, listed, groups)
     carrier = 600e6 ** 2
     assert sources["stages_white"] == pytest.approx(3 * 1e6 * 1e-22 * np.ones(2))
     assert sources["stages_flicker"] == pytest.approx(3 * 1e6 * 4e-22 * np.ones(2))
-    assert sources["bias:xvco.xm9:flicker"] == pytest.approx(np.array([7e10, 7e8]) / carrier)
-    assert sources["bias:other"] == pytest.approx(np.array([1e10, 1e8]) / carrier)
+    assert sources["band:xvco.xm36:flicker"] == pytest.approx(np.array([7e10, 7e8]) / carrier)
+    assert sources["fine:xvco.xm113:white"] == pytest.approx(np.array([1e9, 1e7]) / carrier)
+    assert sources["filter:other"] == pytest.approx(np.array([5e6, 5e4]) / carrier)
+    assert sources["band:other"] == pytest.approx(np.array([1e6, 1e4]) / carrier)
+    assert sources["fine:other"] == pytest.approx([0.0, 0.0])
+    # every group adds up to the chain's total
+    chain = sum(density for name, density in sources.items() if not name.startswith("stages_"))
+    assert chain == pytest.approx(entry["bias"]["total"] / carrier)
+
+
+def test_free_ring_levels_by_group_and_a_silent_group():
+    frequency = np.array([1e5, 1e6, 1e7, 1e8])
+    sy = np.full(4, 1e-17)
+    result = {"sources": {"stages_white": sy, "band:other": 3 * sy, "filter:other": 0 * sy, "fine:other": sy}}
+    levels = budget.free_ring_levels(result, frequency, 600e6, at=1e6)
+    # L = S_phi / 2 = S_y f0^2 / f^2 / 2
+    single = 10 * math.log10(1e-17 * 600e6 ** 2 / 1e6 ** 2 / 2)
+    assert levels["ring_stages"] == pytest.approx(single)
+    assert levels["band_chain"] == pytest.approx(single + 10 * math.log10(3))
+    assert levels["total"] == pytest.approx(single + 10 * math.log10(5))
+    assert levels["band_filter"] is None
+
+
+# ---------------------------------------------------------------- replay on another ring
+
+def test_a_ring_is_swapped_for_a_committed_one():
+    cells = ".subckt pfd a b\nX1 a b inv\n.ends\n.subckt ring_vco vctrl ring vdd vss\nXM1 new\n.ends\n.subckt tail c\n.ends\n"
+    old = "* old\n.subckt ring_vco vctrl band0 ring vdd vss\nXM9 old\n.ends\n"
+    swapped = replay.swap_subckt(cells, "ring_vco", old)
+    assert "XM9 old" in swapped and "XM1 new" not in swapped
+    assert swapped.startswith(".subckt pfd a b") and swapped.endswith(".subckt tail c\n.ends\n")
+    with pytest.raises(NoiseError):
+        replay.swap_subckt(cells, "ring_vco", "* nothing here\n")
+    with pytest.raises(NoiseError):
+        replay.swap_subckt(cells + cells, "ring_vco", old)
+
+
+def test_replay_refuses_a_header_at_other_conditions(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    params = {"corner": "tt", "temp_c": 27.0, "vdd_v": 1.8}
+    env = replay.environment(run, tmp_path / "out", params, "* cells\n")
+    assert env["SIGNOFF_NETLIST"] == str(tmp_path / "out" / "cells.spice")
+    with pytest.raises(NoiseError):
+        replay.environment(run, tmp_path / "out", dict(params, temp_c=125.0), "* cells\n")
+    (run / "header.spice").write_text("* tt\n")
+    with pytest.raises(NoiseError):
+        replay.environment(run, tmp_path / "out", params, "* cells\n")

@@ -109,7 +109,9 @@ def step_response(out):
 
 
 def read_noise_table(path):
-    # the model bench's small noise tables: comment lines, a header, then numbers
+    # the noise budget's small tables: comment lines, a header, then numbers
+    if not path.is_file():
+        raise SystemExit(f"make_plots: no {path}; run the model bench or the noise replay first")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     comments = [line for line in lines if line.startswith("#")]
     rows = [line.split() for line in lines if not line.startswith("#")]
@@ -117,8 +119,12 @@ def read_noise_table(path):
     return comments, {name: data[:, index] for index, name in enumerate(header)}
 
 
-def noise_budget(ring_out, output_out, corner="tt"):
-    folder = run_folder("model", corner, "noise_output.txt")
+def netlist_of(comments):
+    found = [line.split(":", 1)[1].strip() for line in comments if line.startswith("# netlist:")]
+    return found[0] if found else "schematic"
+
+
+def free_ring(folder, out, corner, made_by):
     comments, ring = read_noise_table(folder / "noise_ring.txt")
     figure, axis = plt.subplots(figsize=(6, 3.6))
     frequency = ring.pop("frequency_hz")
@@ -132,10 +138,16 @@ def noise_budget(ring_out, output_out, corner="tt"):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6)
     where = re.search(r"at (N = .*?), carrier (\S+) MHz", comments[0])
-    figure.suptitle(f"Free ring by source at {where.group(1)}, {where.group(2)} MHz; estimate from .noise and the "
-                    f"ISF, {corner}, schematic", fontsize=8)
+    figure.suptitle(f"Free ring by source at {where.group(1)}, {where.group(2)} MHz, {corner}; {made_by}\n"
+                    f"{netlist_of(comments)}; estimate from .noise and the ISF", fontsize=8)
     figure.tight_layout()
-    figure.savefig(ring_out, dpi=110)
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def noise_budget(ring_out, output_out, folder=None, corner="tt"):
+    folder = folder or run_folder("model", corner, "noise_output.txt")
+    free_ring(folder, ring_out, corner, "model bench")
 
     comments, output = read_noise_table(folder / "noise_output.txt")
     where = re.search(r"at (N = .*?), output (\S+) MHz", comments[0])
@@ -158,9 +170,16 @@ def noise_budget(ring_out, output_out, corner="tt"):
     right.set_ylabel("rms jitter (ps)")
     right.grid(True, linewidth=0.3)
     figure.suptitle(f"Output by source with the loop at {where.group(1)}, and its jitter from 10 kHz; estimate from "
-                    f".noise and the ISF, {corner}, schematic", fontsize=8)
+                    f".noise and the ISF, {corner}, model bench, {netlist_of(comments)}", fontsize=8)
     figure.tight_layout()
-    figure.savefig(output_out, dpi=110)
+    figure.savefig(output_out, dpi=90)
+    plt.close(figure)
+
+
+def noise_before(out, folder=ROOT / "build" / "noise_before"):
+    # The ring before its band filter: ring_vco of 543bb5c, by make noise-before
+    # (python3 -m noise.replay --before), at tt with that ring's committed model/params/tt.txt.
+    free_ring(folder, out, "tt", "make noise-before")
 
 
 def main():
@@ -168,13 +187,17 @@ def main():
         "tuning": lambda out: tuning_curves(out / "ring_tuning.png"),
         "step": lambda out: step_response(out / "step_response.png"),
         "lock": lambda out: lock_transient(out / "lock_transient.png"),
-        "noise": lambda out: noise_budget(out / "noise_ring.png", out / "noise_output.png"),
+        "noise": lambda out: noise_budget(out / "noise_ring.png", out / "noise_output.png", args.model_run),
+        "noise_before": lambda out: noise_before(out / "noise_ring_before.png"),
     }
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--model-run", type=Path, help="the model bench's run folder at tt for the noise plots "
+                                                       "(default: the newest in build/signoff)")
     parser.add_argument("--only", nargs="+", choices=sorted(plots), help="draw these plots alone")
     args = parser.parse_args()
-    for name in args.only or plots:
+    # the before plot needs make noise-before's own run
+    for name in args.only or [name for name in plots if name != "noise_before"]:
         plots[name](Path(args.out))
 
 
