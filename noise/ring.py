@@ -12,7 +12,11 @@ from noise import NoiseError
 STAGES = ("x1", "x2", "x3")
 EDGES = tuple((stage, edge) for stage in STAGES for edge in ("rise", "fall"))
 
-SETTLE = 20e-9
+# The ring's period settles within 1 ps of its own in 10 ns from its start, and
+# the gates do not move while it starts: the band gates sit on 20 pF and the fine
+# gates on diodes. At tt, N = 12, band 1, windows from 12 and 20 ns gave the same
+# gains within 2%.
+SETTLE = 12e-9
 WINDOW_PERIODS = 8
 CYCLE_STEPS = 50
 CYCLE_POINTS = 24

@@ -26,16 +26,20 @@ The bias chain sets the ring's noise today, as review finding 26 expected, and t
 
 ## Sources
 
-We split the output's timing noise into six sources. The ring's own noise reaches the output through 1/(1 + L), and the sources on the reference side through L/(1 + L), with L(s) from `model/loop.py` at each lock point's Icp, Kvco and N, PFD delay included. The output's own edges add directly.
+We split the output's timing noise into eight sources. The ring's own noise reaches the output through 1/(1 + L), and the sources on the reference side through L/(1 + L), with L(s) from `model/loop.py` at each lock point's Icp, Kvco and N, PFD delay included. The output's own edges add directly.
 
 | Source | How it is simulated | Shaping |
 |---|---|---|
 | ring_stages | .noise of the current into stage node x1 at 24 points of the running cycle, with the three stage nodes held at those voltages, combined with the ISF | 1/(1 + L) |
-| ring_bias | .noise of Kp v(vbp) + Kn v(vbn) with the ring held still, from the band DAC, mirrors, V-to-I and bias_gen | 1/(1 + L) |
+| band_chain | .noise of the sum of K_i v(gate_i) with the ring held still, from the reference unit, the band DAC, its mirrors and bias_gen | 1/(1 + L) |
+| band_filter | the same output, from the band filters' resistors XR5 and XR6 | 1/(1 + L) |
+| fine_path | the same output, from the fine V-to-I's followers, switches and resistors and the diodes on fsum and vfn | 1/(1 + L) |
 | pump | .noise of the pump's output current with up and dn both on, at the lock point's vctrl, gated by the PFD's overlap | L/(1 + L) |
 | resistor | the loop filter resistor's 4kTR, by hand | L/(1 + L) |
 | divider | a bound on a feedback edge's jitter from kT/C at the prescaler's and counters' nodes | L/(1 + L) |
 | buffers | the same bound on an output edge through divide2 and clock_buffer | none |
+
+The model bench prints the jitter of each source at the worst lock point, and the free ring's L at 1 MHz and 10 MHz in all and for each of the ring's four sources.
 
 ## The ring
 
@@ -43,9 +47,15 @@ A kick of charge q at phase theta of the cycle moves every later edge by h(theta
 
 With dx/dt = h(theta) i(t) for the excess time x, the stage noise combines as in Hajimiri and Lee's treatment of cyclostationary noise. The white part gives S_y = mean over the cycle of h^2 S_i(theta). Each device's flicker follows its bias over the cycle, so only the cycle's mean of h sqrt(S_i) passes, and S_y = 3 (mean of h sqrt(S_i(theta)))^2, device by device.
 
-The stages take their current from a chain that nothing filters inside the loop's bandwidth: the band DAC's unit, its mirrors, the V-to-I and bias_gen behind them. The bias chain's deck holds the stage nodes still and writes the ring's frequency noise directly, through noiseless VCVS, as Kp v(vbp) + Kn v(vbn). Kp and Kn come from 1 uA steps into vbn and then into vbp: the frequency steps from the running ring, and the node steps from the held ring that .noise sees, solved together because a step on vbp moves vbn too. This makes the product right for any current into those nodes whatever the two rings' impedances are. At tt Kp is about -1.45 GHz/V and Kn about +1.9 GHz/V. Note that the held ring also sets the roll-off of vbp and vbn at high offsets, where the running ring's starving gates load them a little differently.
+The stages take their current through four starving gates. The band path runs from the reference unit (XM3 over XR1 and the constant-gm copy XM40) into the diode `sum`, through the equal-ratio DAC into `rawn` and its copy `rawp`, and through a filter of about 1 MOhm and 20 pF onto `vbn` and `vbp`. In lock hold is low and the bypass switches XM41 and XM42 are off, so the filters are in, and every deck of the budget ties hold low. The fine path runs from vctrl through the degenerated followers into the diode `fsum` and its copy `vfn`, with no filter. The gates are named in one list, `GATES` in `noise/ring.py`, each with the current that moves it by about 3 mV, the sign its gain must have and its path, so a ring with other gates needs only another list.
 
-The kit builds the xhigh_po body as a behavioural resistor, which is silent in .noise. We put a thermal copy across each body in ring_vco and bias_gen, a plain resistor of the body's value at the operating point read by a noiseless VCCS of gain 1/R, which adds 4kT/R.
+The bias chain's deck holds the stage nodes still and writes the ring's frequency noise directly, through noiseless VCVS in series, as the sum of K_i v(gate_i). Each K_i comes from a DC current into one gate at a time: the frequency shifts from the running ring, and the gate moves from operating points of the held ring that .noise sees. The steps are solved together, because a step into fsum moves vfn too through XM112. This makes the product right for any current into the gates whatever the two rings' impedances are. The band gates settle through 1 MOhm onto 20 pF in about 20 us, far longer than any run, so each step goes in before the operating point. The cycle deck runs one short transient of the ring alone and one with each gate's current, in one ngspice process. A gain against its gate's sign stops the budget.
+
+As a check at tt, band 0 and vctrl 0.9 V, the gains on fsum and vfn with those nodes' moves against vctrl give 169 MHz/V, where the running ring at vctrl 0.89 and 0.91 V gives 171 MHz/V. On the ring before the band filter the same check gave 214.0 against 214.8 MHz/V. There the earlier steps of 1 uA inside one transient, with 8 ns to settle, had read the gain on vbp 12% low.
+
+The fine path holds every device on a drain-source or resistor path from a fine gate to a supply, and the band filter the resistors with an end on a band gate, both found in the netlist. Every other device of the chain, bias_gen's among them, counts in the band chain.
+
+The kit builds the xhigh_po body as a behavioural resistor, which is silent in .noise. We put a thermal copy across each body in ring_vco and bias_gen, a plain resistor of the body's value at the operating point read by a noiseless VCCS of gain 1/R, which adds 4kT/R. That covers the band filters' XR5 and XR6, the fine path's XR10 to XR17, the reference unit's XR1 and bias_gen's XR1 and XR2. ngspice 45 writes each copy's noise once more in a column ending in `_thermal`, which the split by device reads as a part of the copy and not as a device of its own.
 
 ## The pump and the filter
 
@@ -57,7 +67,11 @@ One short transient runs the prescaler, both counters, divide2 and clock_buffer 
 
 ## Lock points and cost
 
-Measuring every lock point would cost 3.2 to 4.6 CPU minutes a corner, against the 2.5 to 3.1 in the table above, so each band's lowest and highest vctrl are measured and the points between them interpolated, log-linear in vctrl for every source. The ISF is measured at the measured points of lowest and highest ring frequency, and h f0 is interpolated in f0 between them. At tt its rms moved by 4% between bands 2 and 4 at N = 19. The pump is measured at every lock point's vctrl. The bench prints which points were measured and which interpolated.
+To keep the budget's CPU time down, each band's lowest and highest vctrl are measured and the points between them interpolated, log-linear in vctrl for every source. The ISF is measured at the measured points of lowest and highest ring frequency, and h f0 is interpolated in f0 between them. At tt its rms moved by 4% between bands 2 and 4 at N = 19. The pump is measured at every lock point's vctrl. The bench prints which points were measured and which interpolated.
+
+## Running the budget alone
+
+`python3 -m noise.replay OUT --run RUN` runs the budget again on the header and cells of a finished model bench run and its `params.txt`, without the fit, and prints the same figures and tables into OUT. With `--before` it puts ring_vco of 543bb5c, the ring before the band filter, in place of the run's, with that ring's ports and its two gates vbp and vbn. `make noise-before` does this with the old ring's committed `model/params/tt.txt` and draws `doc/plots/noise_ring_before.png`.
 
 ## Conventions
 
