@@ -88,6 +88,9 @@ def main(argv=None):
         parser.error("give --run, --params or both")
     params = fit.read_params(args.params or args.run / "params.txt")
     run = (args.run or newest_run(params["corner"])).resolve()
+    for name in ("header.spice", "cells.spice"):
+        if not (run / name).is_file():
+            raise NoiseError(f"{run} holds no {name}; give a model bench run folder")
     cells = (run / "cells.spice").read_text()
     cell, netlist = RING_VCO, "ring_vco of the run, schematic"
     if args.before:

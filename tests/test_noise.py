@@ -530,3 +530,10 @@ def test_replay_refuses_a_header_at_other_conditions(tmp_path):
     (run / "header.spice").write_text("* tt\n")
     with pytest.raises(NoiseError):
         replay.environment(run, tmp_path / "out", params, "* cells\n")
+
+
+def test_replay_of_a_folder_without_cells_fails(tmp_path):
+    (tmp_path / "params.txt").write_text((Path(__file__).parents[1] / "model" / "params" / "tt.txt").read_text())
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    with pytest.raises(NoiseError, match="cells.spice"):
+        replay.main([str(tmp_path / "out"), "--run", str(tmp_path)])
