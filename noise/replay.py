@@ -1,6 +1,7 @@
 """The noise budget alone, on the header and cells of a finished model bench run and a parameter file."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -50,6 +51,18 @@ def committed_cell(commit, cell):
     return result.stdout
 
 
+def userinit_dir(run):
+    """The folder of the .spiceinit that signoff gave the run, found above the bench's folder.
+
+    Its settings (ngbehavior=hsa among them) move the ring by a few percent, so
+    the budget does not run without them.
+    """
+    for folder in list(run.parents)[:4]:
+        if (folder / "spice" / ".spiceinit").is_file():
+            return folder / "spice"
+    raise NoiseError(f"no spice/.spiceinit above {run}; ngspice must run with the settings signoff gave the run")
+
+
 def environment(run, out, params, cells):
     """The bench's environment for the budget, with the run's header and the given cells.
 
@@ -92,12 +105,14 @@ def main(argv=None):
         if not (run / name).is_file():
             raise NoiseError(f"{run} holds no {name}; give a model bench run folder")
     cells = (run / "cells.spice").read_text()
+    os.environ["SPICE_USERINIT_DIR"] = str(userinit_dir(run))
     cell, netlist = RING_VCO, "ring_vco of the run, schematic"
     if args.before:
         cells = swap_subckt(cells, "ring_vco", committed_cell(BEFORE_COMMIT, "ring_vco"))
         cell, netlist = BEFORE, f"ring_vco of {BEFORE_COMMIT}, before the band filter, schematic"
     env = environment(run, args.out, params, cells)
-    say(f"run {run}, parameters {args.params or run / 'params.txt'}, {netlist}")
+    say(f"run {run}, parameters {args.params or run / 'params.txt'}, {netlist}, ngspice settings from "
+        f"{os.environ['SPICE_USERINIT_DIR']}")
     summary = budget.estimate(env, params, args.out / "noise", log=say, cell=cell)
     report.report_noise(summary, params, args.out, say, netlist)
     return 0

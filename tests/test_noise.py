@@ -532,6 +532,16 @@ def test_replay_refuses_a_header_at_other_conditions(tmp_path):
         replay.environment(run, tmp_path / "out", params, "* cells\n")
 
 
+def test_replay_finds_the_run_s_ngspice_settings(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    with pytest.raises(NoiseError, match="spiceinit"):
+        replay.userinit_dir(run)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert replay.userinit_dir(run) == tmp_path / "spice"
+
+
 def test_replay_of_a_folder_without_cells_fails(tmp_path):
     (tmp_path / "params.txt").write_text((Path(__file__).parents[1] / "model" / "params" / "tt.txt").read_text())
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n")
