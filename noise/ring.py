@@ -15,7 +15,7 @@ EDGES = tuple((stage, edge) for stage in STAGES for edge in ("rise", "fall"))
 # The ring's period settles within 1 ps of its own in 10 ns from its start, and
 # the gates do not move while it starts: the band gates sit on 20 pF and the fine
 # gates on diodes. At tt, N = 12, band 1, windows from 12 and 20 ns gave the same
-# gains within 2%.
+# gains within 0.6%.
 SETTLE = 12e-9
 WINDOW_PERIODS = 8
 CYCLE_STEPS = 50

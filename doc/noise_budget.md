@@ -51,7 +51,7 @@ The stages take their current through four starving gates. The band path runs fr
 
 The bias chain's deck holds the stage nodes still and writes the ring's frequency noise directly, through noiseless VCVS in series, as the sum of K_i v(gate_i). Each K_i comes from a DC current into one gate at a time: the frequency shifts from the running ring, and the gate moves from operating points of the held ring that .noise sees. The steps are solved together, because a step into fsum moves vfn too through XM112. This makes the product right for any current into the gates whatever the two rings' impedances are. The band gates settle through 1 MOhm onto 20 pF in about 20 us, far longer than any run, so each step goes in before the operating point. The cycle deck runs one short transient of the ring alone and one with each gate's current, in one ngspice process. A gain against its gate's sign stops the budget.
 
-As a check at tt, band 0 and vctrl 0.9 V, the gains on fsum and vfn with those nodes' moves against vctrl give 169 MHz/V, where the running ring at vctrl 0.89 and 0.91 V gives 171 MHz/V. On the ring before the band filter the same check gave 214.0 against 214.8 MHz/V. There the earlier steps of 1 uA inside one transient, with 8 ns to settle, had read the gain on vbp 12% low.
+As a check at tt, at the lock point N = 12 in band 1 (vctrl 1.313 V), the four gains with the gates' moves against vctrl give 187.7 MHz/V, where the running ring at vctrl 1.303 and 1.323 V gives 187.3 MHz/V. Windows from 12 and from 20 ns after the start gave the same gains within 0.6%. On the ring before the band filter, at N = 12 in band 0, the same check gave 213.8 against 212.3 MHz/V, with the gain on vbp at -1.65 GHz/V. The earlier steps of 1 uA inside one transient, with 8 ns to settle, had read it as -1.45 GHz/V.
 
 The fine path holds every device on a drain-source or resistor path from a fine gate to a supply, and the band filter the resistors with an end on a band gate, both found in the netlist. Every other device of the chain, bias_gen's among them, counts in the band chain.
 
