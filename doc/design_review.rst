@@ -266,8 +266,17 @@ Where that test does not exist yet the row says pending and gives its key in
      - pd in ring_vco, turning its units, DAC and starving bias off whatever
        vctrl holds, and a row of our own on the IP's supply current in pd at
        every corner.
-     - Not built yet: ring_vco has no pd. Listed in ``signoff/pending`` as
-       ``own:power_down``.
+     - ring_vco takes pd and hold (``spice/pll.spice``). In pd it pulls
+       ibias, both units and every starving bias to their off rails and the
+       stage nodes to rails; on the power_down bench (whole PLL, pd and hold
+       high, vctrl held at vdd - 0.45 V, bands 4 and 7) it draws 3.4 nA at
+       tt and 0.11 uA at ss and 125 C, and the ring does not swing. Row
+       ``power_down_current`` (at most 2 uA, leakage of the blocks that switch
+       off at ss and 125 C) is unmet at 78.9 uA at tt and 103.3 uA at ff, and
+       gives no figure at ss, because divide2's master latch floats in pd
+       (66 to 68 uA), the lock window and PFD keep switching on the running
+       reference (14 uA), and at ss vhold_gen's reference string lands on a
+       false solution of the xhigh_po model. It stands in ``signoff/pending``.
    * - 24
      - A tie between bands 0 and 1 at ss and N = 13 recounts band 0 at the
        top hold level, 3 vdd/4 = 1.282 V, 22 mV above the window, where it
@@ -322,9 +331,16 @@ Where that test does not exist yet the row says pending and gives its key in
      - critical
      - A band DAC of equal-ratio steps of about 1.17 with bands of about
        1.35, and a bias that leans less on the resistor.
-     - Rows ``ring_low``, ``ring_high``, ``band_overlap`` and
-       ``ring_temperature_margin`` at tt, ss and ff, met; the crossings miss
-       and stand as ``crossing:ring_ss_cold`` and ``crossing:ring_ff_hot``.
+     - A thermometer band DAC whose bands start 1.157 apart and span about
+       1.33, 3.7 times in all, derived in the netlist's comments from the
+       crossings' spread; the base segment's unit is mostly an offset current
+       (1/R), the upper segments' a constant-gm current. Ring bench at tt,
+       ss and ff: ``ring_low``, ``ring_high`` and ``band_overlap`` met (see
+       the datasheet). ``make crossings`` reran the ring and ring_temperature
+       benches (``crossings/results.md``). ``ring_temperature_margin`` is met
+       at tt and ff and unmet at ss (-99.4 mV) after three mixes of the band
+       units (``doc/attempts/ring_temperature-1.md`` to ``-3.md``), and
+       stands in ``signoff/pending``.
    * - 30
      - The divider counts short at two crossings inside the operating range
        (ss, -40 C, low passives at N x 50 MHz; ff, -40 C, high passives,
@@ -343,9 +359,16 @@ Where that test does not exist yet the row says pending and gives its key in
      - A band current quieter than the stages: the band path filtered well
        below the loop's bandwidth and apart from the fine path, reference
        units at higher current and area, a smaller mirror ratio.
-     - The noise budget of the model bench (``doc/noise_budget.md``) agrees
-       with the finding: free ring L(1 MHz) of -72.7, -74.6 and -71.4 dBc/Hz
-       at 600 MHz at tt, ss and ff, of which the stages alone -98.0, -99.7
-       and -97.3; the unit diode XM9 alone -77.1 dBc/Hz at tt, 74% in
-       flicker. Row ``jitter`` reads 108.9, 105.9 and 111.0 ps and stands
-       in ``signoff/pending``; the quieter band current is not built.
+     - Band and fine paths apart. The band current comes from two 25 uA units
+       of four times the old unit's area through a thermometer DAC into
+       diodes of 1/8 the stages' band current, and through 1 MOhm and 20 pF
+       (8 kHz) with a bypass during hold onto the stages' band devices. The
+       fine current comes from switched followers on vctrl into a 1:4 lvt
+       diode. The noise budget (``doc/noise_budget.md``) now takes the four
+       starving gates. At tt (model bench, schematic) the worst lock point
+       (N = 12, band 1, 1.313 V) gives 11.39 ps: fine path 8.92, stages 6.36,
+       pump 2.02, band chain 1.68, band filter resistors 1.31. Before the
+       change it was 108.9 ps, 108.7 of it the bias chain. ``jitter`` stays
+       in ``signoff/pending`` at that figure, now set by the unfiltered fine
+       path. Plots ``doc/plots/noise_ring_before.png`` and
+       ``noise_ring.png``.

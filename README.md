@@ -31,7 +31,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.57 | 3.12 | model bench |
 | Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model bench |
 | Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model bench |
-| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7), unmet | 108.9 | 105.9 | 111.0 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic |
+| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7), unmet at tt | 11.39 | 9.10 | | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic; runs on the ring as first redesigned (datasheet, Noise), 108.9 / 105.9 / 111.0 before the band filter |
 | Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 106.6 | 78.7 | 103.8 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
@@ -41,12 +41,13 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Worst hold slack of the logic, 5% derate (ns) | at least 0 | 0.066 | | | flow bench: 0.066 at slow, 0.089 at fast |
 | Lock window thresholds, late and early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | lock_window bench |
 | Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
-| Lowest frequency, band 0 (MHz) | at most 600 | 497 | 522 | 472 | ring bench |
-| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1479 | 1164 | 1798 | ring bench |
-| Worst overlap of adjacent bands (%) | at least 10 | 35.5 | 12.1 | 49.6 | ring bench |
+| Lowest frequency, band 0 (MHz) | at most 600 | 389 | 388 | 387 | ring bench |
+| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1550 | 1221 | 1878 | ring bench |
+| Worst overlap of adjacent bands (%) | at least 10 | 43.7 | 26.5 | 51.4 | ring bench |
 | Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0 | 328 | 258 | 29.5 | ring_temperature bench |
 | Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 632, and 630 at -40 C | 542 | startup bench |
 | Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
+| Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet | 78.9 | no figure | 103.3 | power_down bench: ring_vco 3.4 nA at tt; divide2, the lock window and the PFD draw the rest, and at ss vhold_gen lands on a false solution |
 | Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | vhold bench |
 | Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | vhold bench |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
@@ -161,13 +162,14 @@ The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core
 | startup (ss also at -40 C) | 5.0 | 10.0 | 8.3 | 23.3 |
 | prescaler, in `signoff/pll.toml` and again in `signoff/prescaler.toml` | 3.4 | 3.4 | 3.5 | 10.3 |
 | vhold | 2.4 | 1.6 | 3.0 | 7.0 |
+| power_down (not in the recorded run; a lone run's CPU time) | 2.9 | 2.9 | 2.9 | 8.7 |
 | flow (no corner; wall minutes on up to 4 cores, about 10 CPU minutes alone) | 6.5 | | | 6.5 |
 | firmware (no corner; the harness's Verilator build is most of it) | 1.5 | | | 1.5 |
 | logic (no corner) | 1.4 | | | 1.4 |
 | duty of `signoff/divide2.toml` | 0.2 | 0.2 | 0.2 | 0.6 |
 | faults: filter_resistor (model at tt) 17.7, startup_injector (startup at every corner) 5.1, logic_wrong_neighbour 1.4, replica_length (LVS) under 0.1 | | | | 24.2 |
 
-The noise budget's share of the model bench is 3.4 to 4.2 CPU minutes a corner (printed as noise_cpu_min). The tests (`python3 -m pytest -q tests`, the model's Verilator builds included) and `make layout` take a few minutes more. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
+The noise budget's share of the model bench was 3.4 to 4.2 CPU minutes a corner in the recorded run, and is 6 to 8 with the four starving gates of the redesigned ring (printed as noise_cpu_min; 7.5 at tt in a lone run). The tests (`python3 -m pytest -q tests`, the model's Verilator builds included) and `make layout` take a few minutes more. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
 
 `make crossings` runs nine block benches at five crossings outside CI, about 100 CPU minutes.
 

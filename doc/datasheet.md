@@ -2,9 +2,13 @@
 
 ## Design
 
-The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600 to 950 MHz, and divides the ring by two into the ADC's 300 to 475 MHz sampling clock. A tri-state PFD of two kit flip-flops drives a current-steering charge pump of 35 uA each way into a second-order passive filter (13 kOhm with 40 pF, and 2 pF in shunt). The ring is three current-starved inverters. Its band current is five base units plus one code unit for each step of the 3-bit band code, and each unit is the sum of an offset and a vctrl-driven fine part, so that the oscillator's gain is a roughly fixed share of its frequency and the loop bandwidth does not follow N. The code units have about twice the fine share of the base units, because the stages give less frequency for each added unit in the upper bands. This holds Kvco/f within 0.275 to 0.360 per volt over the bands at tt.
+The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600 to 950 MHz, and divides the ring by two into the ADC's 300 to 475 MHz sampling clock. A tri-state PFD of two kit flip-flops drives a current-steering charge pump of 35 uA each way into a second-order passive filter (13 kOhm with 40 pF, and 2 pF in shunt). The ring is three current-starved inverters, each starved on both sides by two devices in parallel: a band device on a filtered bias and a fine device on the vctrl path. The band current comes from two 25 uA units through a thermometer DAC into diodes that carry 1/8 of the stages' band current, and from those diodes through 1 MOhm and 20 pF (8 kHz) onto the band devices' gates. The filter sits well below the loop's 2 MHz bandwidth, so the DAC's, the units' and bias_gen's noise is cut where the loop no longer suppresses the ring's, and since no vctrl signal passes through it, it adds no pole to the loop. While hold is high the filter's resistors are bypassed, so a band settles within the search's 8 settling cycles. The fine current comes from degenerated lvt followers on vctrl, one per DAC segment and switched with it, into an lvt diode that drives the fine devices 1:4. It is thus a fixed share of the band current in every band, and the oscillator's gain stays a roughly fixed share of its frequency, so that the loop bandwidth does not follow N.
 
-A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose about 30% of frequency for each microampere from -40 to 125 C, so about half of each unit is a copy of bias_gen's constant-gm current, which rises about 70% over that span. At fixed band and mid-window the ring then moves by -8.8 to +2.8% over the range at tt, and a band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other (ring_temperature bench). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
+The bands stand in equal ratios. Each band starts 1.157 times above the one below and spans about 1.33 over the window, so that eight bands cover 3.7 times with about half a band of overlap. This spread covers the 2.3 times that band 0's bottom moves over the resistor's and the process's range, on top of the 1.58 times that 600 to 950 MHz needs. The stages give less frequency for each added microampere the harder they run, so the DAC's segments grow with the band (0.147 to 0.711 of the base segment) and the fine segments grow faster still.
+
+A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run. The base segment's unit is therefore four fifths an offset current (a gate-source voltage over xhigh_po, +3% from -40 to 125 C) and one fifth a copy of bias_gen's constant-gm current (+74%), and the upper segments' unit is all constant-gm current. A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ff, but at ss N = 12 misses by 99 mV (ring_temperature bench; see Open items). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
+
+In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl.
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
@@ -24,7 +28,7 @@ Lock is judged on phase as well as on count. lock_window, a transistor block of 
 |---|---|---|
 | ref | in | 50 MHz reference |
 | out | out | sampling clock, 300 to 475 MHz, into 300 fF |
-| pd | in | power-down, high turns every bias current off |
+| pd | in | power-down, high turns every bias current and the ring off; divide2, the lock window and the PFD still draw current (Open items) |
 | hold | in | high holds vctrl at the selected level and steers the pump to its dummy node (band search) |
 | hold_level0, hold_level1 | in | level during hold: 0 bottom (vdd/4), 1 middle (vdd/2), 2 or 3 top (3 vdd/4) |
 | band2..band0 | in | ring current band, band2 the MSB |
@@ -73,7 +77,7 @@ An unmapped address answers with PSLVERR.
 | pfd | 36 MOSFETs and 5 kit cells | tri-state PFD, reset through a NAND and two inverters; NAND-latch output pairs for the steering switches |
 | charge_pump | 84 MOSFETs, 2 MIM | cascoded 5 uA units of four times the minimum-mismatch area, 7 each way and the replica; replica-bias amplifier; rail-to-rail buffer on the dummy node; lvt hold switches |
 | loop_filter | 1 xhigh_po, 42 MIM units | R 13 kOhm, C1 40 pF, C2 2 pF |
-| ring_vco | 48 MOSFETs, 4 xhigh_po | three lvt starved inverters; base and code units from two V-to-I stages, half of each unit from the constant-gm current; band DAC of 5 base units and 1.25-unit code steps; level restorer; stage-node wire loads from a floorplan |
+| ring_vco | 147 MOSFET instances (two of them MOS capacitors of 12 units), 11 xhigh_po | three lvt starved inverters, each side a band device on a filtered bias and a fine device; two 25 uA band units; thermometer band DAC into 1:8 diodes, 1 MOhm and 20 pF filters with a bypass in hold; switched fine followers on vctrl into a 1:4 lvt diode; pd gating; level restorer; stage-node wire loads from a floorplan |
 | vhold_gen | 32 MOSFETs, 15 xhigh_po, 2 MIM, 4 kit cells | amplifier sensing vctrl through the pump's hold switch; levels from a resistor divider; follower on vhold outside hold |
 | prescaler45 | 43 MOSFETs, drawn in 102.9 um2 (not binding) | E-TSPC 4/5 on vddp, level shifter to vdd in its own well; mc sampled at the third clock edge after out rises |
 | compensator | 10 MOSFETs, 1 xhigh_po, 2 MIM, drawn in 2697.6 um2 (not binding) | threshold replicas, error amplifier, PMOS pass device, 4.5 pF on vddp |
@@ -89,13 +93,13 @@ Every schematic MOSFET carries junction areas and every net of a schematic an es
 
 ## Results
 
-Every row of the limits is below, with its limit, its figure at each corner and where the figure comes from: the real-number model fitted at that corner, the schematics, or the extracted layouts of prescaler45, compensator and divide2, which every transistor bench uses wherever it loads or biases something with them. The corners are those of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Every figure comes from the CI run recorded in the README.
+Every row of the limits is below, with its limit, its figure at each corner and where the figure comes from: the real-number model fitted at that corner, the schematics, or the extracted layouts of prescaler45, compensator and divide2, which every transistor bench uses wherever it loads or biases something with them. The corners are those of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The ring bench's rows come from the CI run on commit 6c4755e ('ring_vco: junction clamps ...'), the first on the redesigned ring, and the power-down, jitter and ring_temperature rows from the runs named in their lines. Every other figure still comes from the CI run recorded in the README, on the ring before its band current was redesigned; the rows of the loop, model, pump, duty and start-up benches drive or load the ring and have not been rerun here.
 
 | Row | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
-| ring_low, band 0's lowest frequency (MHz) | at most 600 | 496.9 | 522.3 | 472.2 | schematic | ring bench |
-| ring_high, band 7's highest frequency (MHz) | at least 950 | 1479.2 | 1164.4 | 1797.6 | schematic | ring bench |
-| band_overlap, worst of adjacent bands (%) | at least 10 | 35.5 | 12.1 | 49.6 | schematic | ring bench |
+| ring_low, band 0's lowest frequency (MHz) | at most 600 | 388.7 | 387.6 | 386.5 | schematic | ring bench |
+| ring_high, band 7's highest frequency (MHz) | at least 950 | 1550.1 | 1221.0 | 1877.9 | schematic | ring bench |
+| band_overlap, worst of adjacent bands (%) | at least 10 | 43.7 | 26.5 | 51.4 | schematic | ring bench |
 | prescaler_speed (MHz) | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
 | prescaler_current, prescaler and compensator at 950 MHz (uA) | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
 | prescaler_current_corners, stretch (uA) | none | 59.9 | 62.2 | 59.5 | extracted | prescaler bench |
@@ -110,8 +114,8 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.32 | | | model | model bench |
 | bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model | model bench |
 | lock_time, cold start with band search, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model | model bench |
-| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10, unmet | 108.9 | 105.9 | 111.0 | model with the noise estimate, schematic | model bench, noise budget |
-| jitter_stretch (ps) | at most 7, unmet | 108.9 | 105.9 | 111.0 | as jitter | model bench, noise budget |
+| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10, unmet at tt | 11.39 | 9.10 | | model with the noise estimate, schematic | model bench, noise budget, on the ring as first redesigned (see Noise) |
+| jitter_stretch (ps) | at most 7, unmet | 11.39 | 9.10 | | as jitter | as jitter |
 | prescaler_headroom (%) | at least 10 | 106.6 | 78.7 | 103.8 | model, fitted on the extracted prescaler | model bench |
 | lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 3.94 | | | schematic | loop bench, settling run |
 | lock_corners (ps) | at most 50 | 3.94 | 1.58 | 2.45 | schematic | loop bench, settling run |
@@ -144,7 +148,8 @@ Our own rows, in `signoff/pll.toml`:
 | startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 629.8 | | schematic | startup bench |
 | startup_stuck, outputs that never start | 0 | 0 | 0 | 0 | schematic | startup bench |
 | ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0 | 328.1 | 258.1 | 29.5 | schematic | ring_temperature bench |
-| ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1164.4 | | schematic | ring bench |
+| ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1221.0 | | schematic | ring bench |
+| power_down_current, whole IP with pd high and vctrl at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet | 78.9 | no figure | 103.3 | schematic, divide2 and compensator extracted | power_down bench, lone runs; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
 | vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | schematic | vhold bench |
 | vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | schematic | vhold bench |
 
@@ -195,20 +200,28 @@ The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, 
 
 The noise budget (`noise/`, described in `doc/noise_budget.md`) estimates the output's random jitter at every lock point of the model bench's corner. It is an estimate, not a measured random jitter, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's stages come from their impulse sensitivity, measured with 20 charge kicks in one transient, and from .noise at 24 bias points of the running cycle. The ring's bias chain, the pump and the filter resistor come from .noise at the lock point, with the xhigh_po resistors' 4kT/R added by hand, and the dividers and buffers from a kT/C bound at their switching nodes. The model's fitted loop shapes them, the ring's through 1/(1 + L) and the reference side's through L/(1 + L), and the jitter is integrated from 10 kHz to 20 MHz.
 
-| Figure, worst lock point of each corner (model bench, schematic, estimate) | tt | ss | ff |
-|---|---|---|---|
-| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 0, 0.985 V | N = 12, band 1, 0.485 V |
-| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 105.9 | 111.0 |
-| of which the ring's bias chain | 108.7 | 105.7 | 110.8 |
-| the ring's stages | 6.0 | 6.0 | 5.7 |
-| the pump | 2.2 | 2.6 | 1.7 |
-| the filter resistor | 0.96 | 1.00 | 0.86 |
-| the feedback divider, upper bound | 0.47 | 0.74 | 0.38 |
-| divide2 and clock_buffer, upper bound | 0.03 | 0.04 | 0.02 |
-| Free ring L(1 MHz) at 600 MHz (dBc/Hz) | -72.7 | -74.6 | -71.4 |
-| of which the stages alone | -98.0 | -99.7 | -97.3 |
+The ring's bias chain now splits in three: the band chain (units, DAC, diodes and bias_gen, behind the 8 kHz filters), the band filters' own resistors, and the unfiltered fine path (followers, their resistors and the fine diodes). The budget takes a gain for each of the four starving gates (vbp, vbn, fsum, vfn) from a current step into each in the running ring.
 
-Today the ring's bias chain sets the jitter, and the row misses its 10 ps by a factor of ten at every corner. The band DAC's unit current reaches the stages through two mirrors with nothing to filter it inside the loop's bandwidth, and its unit diode XM9 in flicker is the largest single source (review finding 26). The stages alone would meet the row. `doc/plots/noise_ring.png` gives the free ring's phase noise by source at the worst lock point at tt, and `doc/plots/noise_output.png` the output's by source with the loop, with the jitter as the integration's upper end rises.
+| Figure at the worst lock point (model bench, schematic, estimate) | tt, before | tt | ss |
+|---|---|---|---|
+| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 1, 1.313 V | N = 13, band 2, 1.164 V |
+| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 11.39 | 9.10 |
+| of which the fine path | | 8.92 | 6.34 |
+| the ring's stages | 6.0 | 6.36 | 5.50 |
+| the pump | 2.2 | 2.02 | 2.54 |
+| the band chain (before: the whole bias chain) | 108.7 | 1.68 | 1.66 |
+| the band filters' resistors | | 1.31 | 1.30 |
+| the loop filter's resistor | 0.96 | 0.90 | 0.98 |
+| the feedback divider, upper bound | 0.47 | 0.45 | 0.73 |
+| divide2 and clock_buffer, upper bound | 0.03 | 0.03 | 0.04 |
+| Free ring L(1 MHz) at 600 MHz (dBc/Hz) | -72.7 | -93.3 | -96.4 |
+| of which the stages alone | -98.0 | -98.1 | -99.9 |
+| of which the fine path | | -95.1 | |
+| Free ring L(10 MHz) at 600 MHz (dBc/Hz) | -97.0 | -118.0 | |
+
+The "before" column is the CI run before the band current was redesigned (L(10 MHz) from `make noise-before`, which replays the budget on that ring). The tt and ss columns come from model bench runs on the ring as first redesigned, before its band units were split for temperature and its fine switches moved under their resistors; at 27 C those changes leave the currents as they were. The CI run recorded in the README gives the figures of the ring as it is, at all three corners.
+
+The band filter took the bias chain from 108.7 ps to 1.7 ps, and the jitter now misses its 10 ps at tt by 14%. What remains is the fine path, whose current reaches 0.32 to 0.48 of the band current at the window's top and is not filtered, mostly the flicker of its diodes XM111 and XM113 and their copy XM112, and the stages themselves. `doc/plots/noise_ring_before.png` and `doc/plots/noise_ring.png` give the free ring's phase noise by source at the worst lock point at tt before and after, and `doc/plots/noise_output.png` the output's by source with the loop.
 
 ## Bring-up
 

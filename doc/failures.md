@@ -38,7 +38,7 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Kvco/f fell with the band.** The stages give less frequency for each added unit in the upper bands, so kappa ran from 0.41 per volt in band 0 to 0.25 in band 7 at tt. Fix: the code units come from a second V-to-I with twice the fine share of the base units.
 
-**Fast process, hot and low supply.** At ff, 1.71 V and 125 C, outside the signoff corners, band 0 bottoms out at 632 MHz and bands 0 and 1 overlap by only 3% (ring bench, scratch corner), so N = 12 has no band there. The temperature slope is sized at tt, and at ff the stages slow less when hot, so band 0 gains 17% from -40 to 125 C at ff against a few percent at tt. Not fixed yet.
+**Fast process, hot and low supply.** At ff, 1.71 V and 125 C, outside the signoff corners, the linear DAC's band 0 bottomed out at 632 MHz and bands 0 and 1 overlapped by only 3% (ring bench, scratch corner), so N = 12 had no band there. Fix: the equal-ratio DAC (crossings/results.md has today's figures).
 
 **Band current as noisy as its unit diode.** The noise budget put 99% of the jitter (106 to 111 ps) on the ring's bias chain. The 12 uA unit of W = 4, L = 1 devices went through two mirrors and a gain of 17.5 into the stages, and nothing filtered it inside the loop's bandwidth. Fix: band and fine paths apart, the band bias filtered at 8 kHz with a bypass during hold, 25 uA units of four times the area and a 1:8 mirror (review finding 26).
 
@@ -49,6 +49,12 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 **Filter bypass too slow on vbn.** An NMOS bypass alone, with vbn near 1.1 V, left vbn 62 mV short and the ring 6.8% slow 160 ns after a band step from 4 to 7 at tt. Fix: an lvt PMOS on holdb beside it; the ring is now within 0.2% after the same 160 ns.
 
 **One unit for every band moved with temperature.** With every segment on one half-offset, half constant-gm unit, band 0 ran 8% faster and band 7 12% slower hot at tt, and at ff band 2 ran 30% faster, so ring_temperature_margin read -178 mV at ff and -11 mV at ss. The stages lose more when driven harder, and the geometric DAC drives band 7 at 3.3 times band 0. Fix: two units, the base segment's mostly offset current and the segments' all constant-gm (doc/attempts/ring_temperature-1.md to -3.md).
+
+**Fine switches cut off at the window's top.** With the fine segments' NMOS switches between follower and resistor, their sources sat 0.8 V up at vctrl = 1.26 V, and at ss and 1.71 V they cut off: band 3 fell from 878 to 866 MHz as vctrl rose at ss, 125 C and low resistors (crossings run). Fix: the switches under the resistors, sources on vss.
+
+**False solution on an off segment.** With the switches under the resistors, a segment whose switches are off leaves its resistor with no DC path at either end, and at tt band 4 at the window's top found the xhigh_po model's false solution, drawing 13.9 mW and running at 1749 MHz (ring bench). Fix: a PMOS junction clamp on both resistor nodes of every fine segment.
+
+**Power-down left other blocks drawing.** With ring_vco off in pd (3.4 nA at tt), the IP still drew 78.9 uA at tt and 103.3 uA at ff on the power_down bench: divide2's master latch floats when the ring stops high and its output stage conducts both ways (66 to 68 uA), and the lock window and PFD keep switching on the running reference (14 uA). At ss vhold_gen's reference string, whose bottom pd leaves open, lands on a false solution of the xhigh_po model and draws 1.9 mA in simulation. Not fixed yet: divide2 needs a pd pull on its drawn layout and vhold_gen a pd tie on its string.
 
 ## Prescaler, compensator and counters
 
