@@ -31,7 +31,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.57 | 3.12 | model bench |
 | Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model bench |
 | Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model bench |
-| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7), unmet at tt | 11.39 | 9.10 | | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic; runs on the ring as first redesigned (datasheet, Noise), 108.9 / 105.9 / 111.0 before the band filter |
+| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7), unmet at tt and ff | 11.39 | 9.10 | 11.47 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic; runs on the ring as first redesigned (datasheet, Noise), 108.9 / 105.9 / 111.0 before the band filter |
 | Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 106.6 | 78.7 | 103.8 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |

@@ -114,8 +114,8 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.32 | | | model | model bench |
 | bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model | model bench |
 | lock_time, cold start with band search, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model | model bench |
-| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10, unmet at tt | 11.39 | 9.10 | | model with the noise estimate, schematic | model bench, noise budget, on the ring as first redesigned (see Noise) |
-| jitter_stretch (ps) | at most 7, unmet | 11.39 | 9.10 | | as jitter | as jitter |
+| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10, unmet at tt and ff | 11.39 | 9.10 | 11.47 | model with the noise estimate, schematic | model bench, noise budget, on the ring as first redesigned (see Noise) |
+| jitter_stretch (ps) | at most 7, unmet | 11.39 | 9.10 | 11.47 | as jitter | as jitter |
 | prescaler_headroom (%) | at least 10 | 106.6 | 78.7 | 103.8 | model, fitted on the extracted prescaler | model bench |
 | lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 3.94 | | | schematic | loop bench, settling run |
 | lock_corners (ps) | at most 50 | 3.94 | 1.58 | 2.45 | schematic | loop bench, settling run |

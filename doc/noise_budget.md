@@ -4,23 +4,30 @@ The model bench ends with an estimate of the loop's random jitter, integrated fr
 
 ## Results
 
-The bias chain sets the ring's noise today, as review finding 26 expected, and the estimate misses the specification's 10 ps by a factor of ten at every corner. The band DAC's unit diode XM9 is the largest single source, mostly in flicker. Each figure below comes from the model bench's noise budget at its corner, on the schematic, and the CI run recorded in the README gave the same. The CPU times are from runs of the model bench alone (`signoff sim`); under CI's full load they read 4.2, 3.4 and 3.9 minutes.
+With the band bias filtered at 8 kHz, the bias chain that set the old ring's noise (108.7 ps at tt, the DAC's unit diode XM9 its largest source) now gives 1.7 ps, and the band filters' own resistors 1.3 ps. The jitter misses the specification's 10 ps by 14% at tt and ff and meets it at ss. The unfiltered fine path is now the largest source, almost all of it flicker in XM113, the small NMOS diode that makes vfn and is copied 1:4 into the stages' fine NMOS. Each figure below comes from the model bench's noise budget at its corner, on the schematic, in runs of the bench alone on the ring as first redesigned (before its band units were split for temperature and its fine switches moved under their resistors, which leave the currents at 27 C as they were).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 0, 0.985 V | N = 12, band 1, 0.485 V |
-| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 108.9 | 105.9 | 111.0 |
-| of which the ring's bias chain | 108.7 | 105.7 | 110.8 |
-| the ring's stages | 6.0 | 6.0 | 5.7 |
-| the pump | 2.2 | 2.6 | 1.7 |
-| the filter resistor | 0.96 | 1.00 | 0.86 |
-| the feedback divider, bound | 0.47 | 0.74 | 0.38 |
+| Worst lock point | N = 12, band 1, 1.313 V | N = 13, band 2, 1.164 V | N = 12, band 1, 1.360 V |
+| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 11.39 | 9.10 | 11.47 |
+| of which the fine path | 8.92 | 6.34 | 9.51 |
+| the ring's stages | 6.36 | 5.50 | 5.86 |
+| the band chain | 1.68 | 1.66 | 1.45 |
+| the band filters' resistors | 1.31 | 1.30 | 1.13 |
+| the pump | 2.02 | 2.54 | 1.57 |
+| the loop filter's resistor | 0.90 | 0.98 | 0.80 |
+| the feedback divider, bound | 0.45 | 0.73 | 0.36 |
 | divide2 and clock_buffer, bound | 0.03 | 0.04 | 0.02 |
-| Jitter at the best lock point (ps rms) | 69.0 | 60.8 | 72.5 |
-| Free ring L(1 MHz) at 600 MHz (dBc/Hz) | -72.7 | -74.6 | -71.4 |
-| of which the stages alone | -98.0 | -99.7 | -97.3 |
-| XM9 alone, with its flicker share | -77.1, 74% | -79.4, 64% | -76.7, 80% |
-| CPU time of the budget (minutes) | 2.45 | 2.84 | 3.13 |
+| Jitter at the best lock point (ps rms) | 4.84 | 4.57 | 5.52 |
+| Free ring L(1 MHz) (dBc/Hz; carrier 600, 650, 600 MHz) | -93.3 | -96.4 | -91.9 |
+| stages, band chain, band filters, fine path | -98.1, -117.3, -115.7, -95.1 | -99.9, -119.6, -118.0, -99.0 | -97.6, -115.9, -114.4, -93.3 |
+| Free ring L(10 MHz) (dBc/Hz) | -118.0 | -119.4 | -117.8 |
+| stages, band chain, band filters, fine path | -121.0, -161.2, -155.7, -121.1 | -121.5, -162.5, -158.0, -123.7 | -121.7, -160.6, -154.4, -120.0 |
+| XM113 alone at 1 MHz, with its flicker share | -95.9, 95% | -100.3, 92% | -93.9, 97% |
+| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.137, 1.733, -0.475, 0.643 | -1.010, 1.020, -0.379, 0.368 | -1.221, 2.247, -0.538, 0.889 |
+| CPU time of the budget (minutes) | 7.52 | 9.43 | 8.37 |
+
+Before the change, `make noise-before` (ring_vco of commit 543bb5c at tt) gives 113.55 ps at N = 12, band 0, 0.981 V: the bias chain 113.36, the stages 6.05, and L(1 MHz) -72.3 dBc/Hz (stages -97.9), L(10 MHz) -97.0 (stages -120.7), XM9 alone -76.5 dBc/Hz with 74% flicker. One replay at tt outside the bench, with the fine diodes XM111 and XM112 at W = 60, L = 2 and XM113 at W = 16, L = 2, gave 7.78 ps (fine path 3.34, stages 6.30); that would meet 10 ps but not the stretch's 7, where the stages take over. It is not in the netlist, since it changes the fine mirror's ratio and the ring's tuning.
 
 `doc/plots/noise_ring.png` shows the free ring by source at the worst point at tt, and `doc/plots/noise_output.png` the output by source with the loop and the jitter as the integration's upper end rises. `make plots` draws them from a model bench run left in `build/`, which keeps its small tables as `noise_points.txt`, `noise_ring.txt` and `noise_output.txt`.
 
