@@ -29,14 +29,16 @@ XM8 dummy dnb ndn vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.01
 XM9 pout upb nup vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM10 dummy up nup vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* replica, one unit of each row, for the row's centre once drawn; switches always on
-XM11 rep_ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM12 rep_up vcp rep_ps vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* switches at 1/7 the steering width, for the same drop per unit
-XM13 rep vss rep_up vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM14 rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM15 rep_dn vcn rep_ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM16 rep_ns ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* replica, two units of each row, for the row's centre once drawn; switches always on
+* Two units, not one: the replica's own mismatch against the row's seven sets
+* the locked pump's up and down match, and one unit left 4.45 ps of sigma.
+XM11 rep_ps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=2 m=2
+XM12 rep_up vcp rep_ps vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2
+* switches at 2/7 the steering width, for the same drop per unit
+XM13 rep vss rep_up vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14 rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15 rep_dn vcn rep_ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XM16 rep_ns ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 * sets the replica amplifier's bandwidth
 XC1 rep vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
