@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import startup, vhold  # noqa: E402
+from measure.filter import FilterError, fit as measure_filter_fit  # noqa: E402
 from measure.wave import WaveformError, crossings, read_wrdata  # noqa: E402
 
 FREF = 50e6
@@ -436,32 +437,11 @@ def read_columns(path, first, names=None):
 
 
 def fit_filter(frequency, admittance):
-    """R, C1 and C2 from the filter's admittance Y = s C2 + s C1 / (1 + s R C1).
-
-    Multiplying out gives Y = -a s Y + b s + c s^2 with a = R C1, b = C1 + C2 and
-    c = R C1 C2, which is linear in a, b and c.
-    """
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    y = np.asarray(admittance, dtype=complex)
-    weight = 1 / np.abs(y)
-    columns = np.stack([-s * y, s, s * s], axis=1) * weight[:, None]
-    target = y * weight
-    scale = np.abs(columns).max(axis=0)
-    system = np.concatenate([columns.real, columns.imag]) / scale
-    solution, *_ = np.linalg.lstsq(system, np.concatenate([target.real, target.imag]), rcond=None)
-    a, b, c = solution / scale
-    if not (a > 0 and b > 0 and c > 0):
-        raise FitError("the filter's admittance does not fit R in series with C1, C2 in shunt")
-    c2 = c / a
-    c1 = b - c2
-    if c1 <= 0:
-        raise FitError("the filter fit gives no series capacitor")
-    r = a / c1
-    model = s * c2 + s * c1 / (1 + s * r * c1)
-    error = float(np.max(np.abs(model / y - 1)))
-    if error > 0.01:
-        raise FitError(f"the filter fit misses the simulated admittance by {error * 100:.1f}%")
-    return r, c1, c2, error
+    """R, C1, C2 and the misfit of the filter's admittance, as the filter bench fits it."""
+    try:
+        return measure_filter_fit(frequency, admittance)
+    except FilterError as error:
+        raise FitError(f"filter: {error}") from None
 
 
 def measure_filter(env, folder):

@@ -328,6 +328,9 @@ def estimate(env, params, folder, log, cell=ring.RING_VCO):
         gains = ", ".join(f"{node} {gain / 1e9:.3f}" for node, gain in entry["gains"].items())
         log(f"N = {point['n']}, band {point['band']}, vctrl {point['vctrl']:.3f} V: ring "
             f"{entry['cycle']['frequency'] / 1e6:.1f} MHz, df/dv (GHz/V) {gains} ({meter.lap():.0f} CPU s)")
+        if entry["bias"]["negative_parts"]:
+            log(f"N = {point['n']}: negative channel density taken as zero in "
+                + ", ".join(entry["bias"]["negative_parts"]))
 
     by_frequency = sorted(entries, key=lambda entry: entry["cycle"]["frequency"])
     isfs = []

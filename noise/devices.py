@@ -188,7 +188,8 @@ def measure_bias_chain(env, folder, band, vctrl, voltages, gains, cell=RING_VCO)
     values = read_bodies(text, bodies)
     columns = spectra.read_table(Path(folder) / table)
     return {"frequency": columns["frequency"], "total": spectra.total_density(columns),
-            "devices": spectra.device_spectra(columns), "bodies": values}
+            "devices": spectra.device_spectra(columns), "bodies": values,
+            "negative_parts": columns["negative_parts"]}
 
 
 # ---------------------------------------------------------------- stage devices over the cycle

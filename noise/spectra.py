@@ -14,19 +14,65 @@ _RESISTOR = re.compile(r"^onoise_r\.(?P<path>.+)\.rend\d+$")
 _BODY = re.compile(r"^onoise_rbody_(?P<path>.+)$")
 _FLICKER_SUFFIXES = (".1overf", "_1overf")
 _PART_SUFFIXES = (*_FLICKER_SUFFIXES, "_thermal")
+_CHANNEL = re.compile(r"^onoise\.m\..+\.m[^.]+\.id$")
 
 
 def read_table(path, names=None):
-    """Columns of a noise table (frequency first); every value must be a finite number."""
+    """Columns of a noise table (frequency first); every value must be a finite number.
+
+    The one exception is a MOSFET's channel part, which the kit's BSIM4 can give
+    a negative density when the device is a fully-on switch (ngspice prints its
+    root as nan). That part is taken as zero: the device's total is rebuilt from
+    its other parts and onoise_spectrum gets the negative density back. Such
+    devices are listed under the key "negative_parts".
+    """
     path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][0] != "frequency" or any(name not in lines[0] for name in names or []):
+        raise NoiseError(f"{path}: header is not 'frequency {' '.join(names or [])}'")
+    header = lines[0]
     try:
-        table = fit.read_columns(path, "frequency", names)
-    except fit.FitError as error:
-        raise NoiseError(str(error)) from None
+        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise NoiseError(f"{path}: garbled table")
+    table = {}
+    for index, name in enumerate(header):
+        table.setdefault(name, data[:, index])
+    negative = _negative_channel_parts(table)
+    bad = [name for name, values in table.items() if not np.all(np.isfinite(values))]
+    if bad:
+        raise NoiseError(f"{path}: garbled table, non-finite values in {', '.join(bad[:4])}")
+    if names is not None:
+        table = {name: table[name] for name in ["frequency", *names]}
     frequency = table["frequency"]
     if len(frequency) < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: the frequencies do not rise from above zero")
+    table["negative_parts"] = negative
     return table
+
+
+def _negative_channel_parts(table):
+    """Drop each MOSFET's non-finite channel part, rebuilding its total; returns the devices."""
+    found = []
+    for column in [name for name in table if _CHANNEL.match(name)]:
+        if np.all(np.isfinite(table[column])):
+            continue
+        total_name = column[: -len(".id")]
+        parts = [name for name in table if name.startswith(total_name + ".") and name != column]
+        if total_name not in table or not all(np.all(np.isfinite(table[name])) for name in parts):
+            continue
+        rebuilt = sum(table[name] ** 2 for name in parts)
+        negative = table[total_name] ** 2 - rebuilt
+        table[total_name] = np.sqrt(rebuilt)
+        if "onoise_spectrum" in table:
+            table["onoise_spectrum"] = np.sqrt(table["onoise_spectrum"] ** 2 - np.minimum(negative, 0.0))
+        del table[column]
+        found.append(device_label(total_name))
+    return found
 
 
 def device_label(column):

@@ -547,3 +547,22 @@ def test_replay_of_a_folder_without_cells_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n")
     with pytest.raises(NoiseError, match="cells.spice"):
         replay.main([str(tmp_path / "out"), "--run", str(tmp_path)])
+
+
+def test_negative_channel_part_is_taken_as_zero():
+    # densities 16 + 4 - 3 at 1 kHz and 1 + 4 - 0 at 10 kHz; the channel's -3 prints as nan
+    table = spectra.read_table(CASES / "noise_table_negative.txt")
+    assert table["negative_parts"] == ["xvco.xm80"]
+    parts = spectra.device_spectra(table)
+    assert parts["xvco.xm80"]["flicker"] == pytest.approx([16, 1])
+    assert parts["xvco.xm80"]["white"] == pytest.approx([4, 4])
+    assert spectra.total_density(table) == pytest.approx([20, 5])
+
+
+def test_non_finite_total_still_fails(tmp_path):
+    text = (CASES / "noise_table_negative.txt").read_text().splitlines()
+    fields = text[1].split()
+    fields[2] = "nan"
+    (tmp_path / "table.txt").write_text("\n".join([text[0], " ".join(fields), text[2]]) + "\n")
+    with pytest.raises(NoiseError, match="non-finite"):
+        spectra.read_table(tmp_path / "table.txt")
