@@ -33,6 +33,9 @@ FB_FIRST = MODULUS
 
 # transistor runs: the step comes after the ring's bias settles
 HOLD = 60e-9
+# Probes that choose the band and the band below's ends settle as the model
+# bench's ring table does, since they only pick a band and a time step.
+PROBE_SETTLE = 20e-9
 SMALL_STEP = 0.3e-9
 CHECK_CYCLES = 10
 PRESET_TOLERANCE = 2e-3
@@ -130,7 +133,8 @@ def band_below_ends(env, folder, band, low, high):
     """Bottom and top of the band below, by probes, for the chosen band's step and window."""
     if band == 0:
         return None
-    return [ring_frequency(env, folder, band - 1, low), ring_frequency(env, folder, band - 1, high)]
+    return [ring_frequency(env, folder, band - 1, low, PROBE_SETTLE),
+            ring_frequency(env, folder, band - 1, high, PROBE_SETTLE)]
 
 
 def step_parameters(env, folder):
@@ -141,7 +145,7 @@ def step_parameters(env, folder):
     r, c1, c2, _ = fit.measure_filter(env, folder)
 
     # the chosen band alone, measured as the model bench's fit measures each band
-    band, probes = choose_band(lambda b: ring_frequency(env, folder, b, (low + high) / 2))
+    band, probes = choose_band(lambda b: ring_frequency(env, folder, b, (low + high) / 2, PROBE_SETTLE))
     print("loop bench: probes at mid-window, band " + ", ".join(
         f"{b} {f / 1e6:.1f} MHz" for b, f in sorted(probes.items())))
     below = band_below_ends(env, folder, band, low, high)
@@ -195,8 +199,8 @@ def ring_deck(env, band, vctrl, settle):
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(env, folder, band, vctrl):
-    text = run_ngspice(ring_deck(env, band, vctrl, HOLD), f"ring_b{band}_{vctrl:.4f}", folder)
+def ring_frequency(env, folder, band, vctrl, settle=HOLD):
+    text = run_ngspice(ring_deck(env, band, vctrl, settle), f"ring_b{band}_{vctrl:.4f}", folder)
     found = re.findall(r"^ring_hz\s+([-+0-9.eE]+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise BenchError(f"no ring frequency at band {band}, vctrl {vctrl:.4f} V")
