@@ -79,18 +79,17 @@ let band_found = 5
 * The search's state stays in the const plot, since each run's plot is
 * destroyed with every vector made in it. Figures leave a run's plot as
 * shell variables.
-* 950 MHz starts in band 4, 600 MHz five bands below where 950 MHz was found
-* In a whole run, 950 MHz lay in band 4 at tt, 5 at ss and 3 at ff, and
-* 600 MHz in band 0 in 85 of the 93 runs.
+* 950 MHz starts in band 4, 600 MHz three bands below where 950 MHz was found
+* The bands step by 1.157, so 950 / 600 lies 3.1 bands apart. On the nominal
+* runs 950 MHz lay in band 4 at tt and ff and 5 at ss, 600 MHz in band 1, 2 and 1.
 foreach target 950 600
   let goal = $target * 1e6
-  let band = $target gt 800 ? 4 : band_found - 5
+  let band = $target gt 800 ? 4 : band_found - 3
   let band = band lt 0 ? 0 : band
   let level = vsupply / 2
   let level_last = 0
   let freq_last = 0
   let miss = 1
-  let measured = 0
   let runs = 0
   let found = 0
   while found eq 0
@@ -150,7 +149,6 @@ foreach target 950 600
       if level_last gt 0 and abs(level - level_last) gt 0.01
         let slope = (ln(freq) - ln(freq_last)) / (level - level_last)
         let gain = slope gt 0.05 ? slope : gain
-        let measured = slope gt 0.05
       end
       let level_next = level + ln(goal / freq) / gain
       let level_last = level
@@ -158,30 +156,26 @@ foreach target 950 600
 
       * Out of the window: one band up or down, or two when the level lies
       * more than a band's step beyond the window, and the level moved back
-      * by that step. We take a band's step as 12%. Just beyond the window on
-      * a guessed gain, the window's edge is tried first, since the low bands
-      * step by up to 25%.
+      * by that step. A band's step is ln(1.157) = 0.146. Adjacent bands share
+      * half their span, so a step towards the target never passes it.
       let beyond = level_next gt highest ? (level_next - highest) * gain : 0
       let beyond = level_next lt lowest ? (lowest - level_next) * gain : beyond
-      let edge = level ge highest - 0.001 or level le lowest + 0.001
-      let step_band = measured or edge or beyond gt 0.113
-      let bands = beyond gt 0.113 ? 2 : 1
+      let step_band = beyond gt 0
+      let bands = beyond gt 0.146 ? 2 : 1
       let up = step_band and level_next gt highest and band lt 7
       let down = step_band and level_next lt lowest and band gt 0
       if up
         let bands = (band + bands) gt 7 ? 7 - band : bands
         let band = band + bands
-        let level_next = level_next - bands * 0.113 / gain
+        let level_next = level_next - bands * 0.146 / gain
         let level_last = 0
-        let measured = 0
         let miss = 1
       end
       if down
         let bands = (band - bands) lt 0 ? band : bands
         let band = band - bands
-        let level_next = level_next + bands * 0.113 / gain
+        let level_next = level_next + bands * 0.146 / gain
         let level_last = 0
-        let measured = 0
         let miss = 1
       end
       let level = level_next gt highest ? highest : level_next
