@@ -90,7 +90,9 @@ Where that test does not exist yet the row says pending and gives its key in
      - Rows ``bandwidth_typical``, ``bandwidth_typical_low``, ``bandwidth``
        and ``phase_margin`` of the model bench, over every N and band that
        locks. The planted fault ``filter_resistor`` halves the filter's
-       resistor and must fail ``bandwidth_typical``.
+       resistor and must fail row ``filter_resistor`` of the filter bench
+       (12.7 to 16.8 kOhm at tt, the range over which the model bench's
+       bandwidths at tt stay inside ``bandwidth_typical``).
    * - 8
      - A TSPC divide-by-2 rises a stage later than it falls; 30 ps of
        difference gives 48.6% at 475 MHz, and the difference doubles from ff to

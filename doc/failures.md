@@ -90,6 +90,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Nominal offset at ss is not the pump's.** Review finding 13 put a nominal -36 ps at ss on the pump. With the edges aligned at the PFD's inputs, the PFD, pump and filter alone gave a net charge of -0.03 fC a cycle at ss and -0.11 fC at tt before any change here, which is under 1 ps and 3.1 ps of offset. The pump bench now finds the lock offset from that charge and reads -3.1, +1.2 and -3.3 ps at tt, ss and ff. The -14 to -41 ps of the whole transistor run therefore come from what that run adds (ring, divider, supply, and a record that had not settled). We have not traced them further.
 
+**One replica unit against seven, again.** After the ring's redesign the pump bench's copy of the ring's input end grew, the mismatch samples drew new values, and row pump_offset read 15.6 ps at tt (mean 2.5 ps, sigma 4.45 ps over 10 samples) against 15 ps. The replica's single unit still set most of the spread. Fix: two replica units of each row, with switches of twice the width, for 13.0 ps (sigma 3.54 ps) on the same samples and 9 uW more.
+
 **Reset straight from the NAND.** Driving the flip-flops' resets from the NAND without the two delay inverters cut the overlap from 403 to 350 ps at tt and from 580 to 521 ps at ss. In 3 of 10 mismatch samples at tt the reset pulse then ended before one flip-flop had cleared, its output stayed high and the PFD held dn on for good. Fix: the two inverters stay (doc/attempts/pump_overlap_1.md). The rest of the overlap is the kit flip-flop's reset-to-Q.
 
 **Lock offset under mismatch comes from the PFD.** Over 10 samples at tt the locked pump's lock offset has a sigma of 21.6 ps (-45 to +23 ps), while its current mismatch times the overlap has 4.4 ps. The rest, about 0.7 fC a cycle in sigma, is most likely a difference between the up and down pulses from mismatch in the PFD's flip-flops and output stages, which we have not yet shown with a run. Not fixed yet.
@@ -181,6 +183,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 **Harness not relinked.** Verilator's make does not relink the harness when the driver's object changes, so a changed driver was first run with the old binary. Fix: `make firmware` deletes the harness before linking it.
 
 **Noise budget's divider run too short at ss.** The budget's run of the prescaler, counters, divide2 and clock_buffer found no feedback edge at ss, because from their start-up state the counters had not reached terminal count. Fix: the run lasts eight prescaler cycles at modulus 5 and one feedback period more.
+
+**Noise table with a nan at ff.** At ff and -40 C the kit's BSIM4 gave the fully-on base switch of the fine path, XM80, a negative channel density, which ngspice prints as nan, and the budget refused the whole table. Fix: a non-finite channel part of a MOSFET whose other parts are finite is taken as zero, the device's total is rebuilt from the others and the output total gets the negative density back; the budget's log names the device. The switch sits under a 14 kOhm resistor, so its own thermal noise is small beside the resistor's.
 
 **Hand runs without signoff's initialisation.** Decks run by hand without signoff's `.spiceinit` (ngbehavior=hsa) put the ring about 1.3% fast. Hand runs of the project's decks point SPICE_USERINIT_DIR at the `spice` folder of a signoff run.
 
