@@ -86,7 +86,7 @@ XMload6 load_sum load_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2
 * the fine followers of band 7 as one device: 95.2 um and 14.45 / 4.53 um of resistor
 XMload7 load_fine vctrl load_source 0 sky130_fd_pr__nfet_01v8_lvt W=95.2 L=1 nf=8 ad=13.8 as=15.53 pd=98.52 ps=110.83
 XRload2 load_source 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=3.19
-XMload8 load_fine load_fine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMload8 load_fine load_fine vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
 Cload1 load_stack 0 1f
 Cload2 load_base 0 1f
 Cload3 load_sum 0 4f

@@ -199,9 +199,9 @@ XM157 fres7 vdd fres7 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 * fine current into the stages, 1:4, unfiltered
 * lvt, since an lvt diode leaves the followers in saturation at the window's top;
 * the stages' fine PMOS are lvt to match it.
-XM111 fsum fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM112 vfn fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM113 vfn vfn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM111 fsum fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
+XM112 vfn fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
+XM113 vfn vfn vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=2.9 pd=17.16 ps=21.45
 
 * power-down pulls
 * Every bias to its off rail and every stage node to a rail, so that neither the
