@@ -198,10 +198,15 @@ XM157 fres7 vdd fres7 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 
 * fine current into the stages, 1:4, unfiltered
 * lvt, since an lvt diode leaves the followers in saturation at the window's top;
-* the stages' fine PMOS are lvt to match it.
+* the stages' fine PMOS are lvt to match it. The diodes are four times as long as
+* the stages' fine devices, for flicker: the fine path is unfiltered, and at
+* L = 0.5 the diodes set 8.3 of the 10.8 ps of jitter at N = 12, tt. XM111 and
+* XM112 keep the W/L of 15/0.5. XM113 is a quarter narrower than 16/2, because the
+* stages' short NMOS have the higher threshold: at 16/2 they carried well under
+* four times its current at low vctrl, and bandwidth_typical_low fell to 1.41 MHz.
 XM111 fsum fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
 XM112 vfn fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=4 ad=8.7 as=10.875 pd=61.16 ps=76.45
-XM113 vfn vfn vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=2.9 pd=17.16 ps=21.45
+XM113 vfn vfn vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=2 ad=1.74 as=2.175 pd=13.16 ps=16.45
 
 * power-down pulls
 * Every bias to its off rail and every stage node to a rail, so that neither the
