@@ -91,7 +91,7 @@ Where that test does not exist yet the row says pending and gives its key in
        and ``phase_margin`` of the model bench, over every N and band that
        locks. The planted fault ``filter_resistor`` halves the filter's
        resistor and must fail row ``filter_resistor`` of the filter bench
-       (12.7 to 16.8 kOhm at tt, the range over which the model bench's
+       (12.5 to 14.4 kOhm at tt, the range over which the model bench's
        bandwidths at tt stay inside ``bandwidth_typical``).
    * - 8
      - A TSPC divide-by-2 rises a stage later than it falls; 30 ps of
