@@ -54,6 +54,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **False solution on an off segment.** With the switches under the resistors, a segment whose switches are off leaves its resistor with no DC path at either end, and at tt band 4 at the window's top found the xhigh_po model's false solution, drawing 13.9 mW and running at 1749 MHz (ring bench). Fix: a PMOS junction clamp on both resistor nodes of every fine segment.
 
+**Fine path as noisy as its diodes.** With the band bias filtered, the unfiltered fine path set 8.3 of the 10.8 ps of jitter at N = 12, tt, most of it the flicker of the fine diodes XM113 and XM111 (W/L 4/0.5 and 15/0.5) behind a 1:4 mirror. The first fix made both diodes four times longer at the same W/L (16/2 and 60/2): jitter fell to 7.55 ps at tt and 6.38 ps at ff, but the stages' L = 0.5 NMOS, whose threshold is the higher, then carried well under four times XM113's current at low vctrl, the ring's gain at N = 16 fell by a tenth and bandwidth_typical_low read 1.414 MHz (model bench, tt). Fix: XM113 a quarter narrower, 12/2, which gave 1.57 MHz and 7.36 ps at tt.
+
 **Power-down left other blocks drawing.** With ring_vco off in pd (3.4 nA at tt), the IP still drew 78.9 uA at tt and 103.3 uA at ff on the power_down bench: divide2's master latch floats when the ring stops high and its output stage conducts both ways (66 to 68 uA), and the lock window and PFD keep switching on the running reference (14 uA). At ss vhold_gen's reference string, whose bottom pd leaves open, lands on a false solution of the xhigh_po model and draws 1.9 mA in simulation. Not fixed yet: divide2 needs a pd pull on its drawn layout and vhold_gen a pd tie on its string.
 
 ## Prescaler, compensator and counters
