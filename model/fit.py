@@ -24,9 +24,10 @@ POINTS = 7
 WINDOW_MARGIN = 0.45
 PUMP_OUTER_MARGIN = 0.2
 
-# ring table: the band bias settles with a time constant of about 6 ns
+# ring table: each vctrl step settles the fine bias, whose diodes carry least
+# current at ff, -40 C and low vctrl; there 15 ns left band 2 0.5% short
 RING_FIRST_SETTLE = 20e-9
-RING_SETTLE = 15e-9
+RING_SETTLE = 20e-9
 RING_MEASURE = 16e-9
 # Above band 0 the window holds this many periods of the band below's bottom,
 # which lies below the band's own, and no more than RING_MEASURE: two windows
