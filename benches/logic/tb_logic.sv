@@ -484,7 +484,8 @@ module tb_logic;
     bit reached;
     logic error;
     logic [31:0] status;
-    ring_scale = 0.5;
+    // band 7 at the window's top reaches 80% of 800 MHz, at every parameter set
+    ring_scale = 0.8 * 16 * fref_hz / ring_band_hz[7][6];
     start_loop(16, ENABLE | IRQ_ON | BIAS_RESET);
     wait_state(FAILED, 40.0, reached);
     run_for(1.0);

@@ -182,6 +182,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Bring-up case that could succeed.** The first failed-calibration case of the firmware bench scaled the ring by a fixed 0.5, as the logic bench does. At the ff parameter set the scaled ring still reached 800 MHz, so the driver rightly returned ok and the case failed. Fix: the case scales the ring so that band 7 at the window's top reaches 80% of the target, and it fails to calibrate at every set.
 
+**Logic case that could lock.** The logic bench's too_slow case still scaled the ring by a fixed 0.5. With the fine diodes' refit the tt table's band 7 reached 1605 MHz at the window's top, so the halved ring reached 802 MHz and locked at N = 16, and the case failed. Fix: as in the firmware bench, the case scales the ring so that band 7 at the window's top reaches 80% of the target.
+
 **Harness not relinked.** Verilator's make does not relink the harness when the driver's object changes, so a changed driver was first run with the old binary. Fix: `make firmware` deletes the harness before linking it.
 
 **Noise budget's divider run too short at ss.** The budget's run of the prescaler, counters, divide2 and clock_buffer found no feedback edge at ss, because from their start-up state the counters had not reached terminal count. Fix: the run lasts eight prescaler cycles at modulus 5 and one feedback period more.
