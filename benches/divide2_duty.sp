@@ -33,7 +33,7 @@ Xprogram_clock pout 0 0 vdd vdd program_clock sky130_fd_sc_hd__clkbuf_2
 * output path, divide2 drawn and extracted
 * The prescaler above is its schematic, which has no wire estimates of its own
 * now; its clock input loads the ring a little less than the drawn one would.
-Xdivide ring q vdd_divide 0 divide2
+Xdivide ring 0 q vdd_divide 0 divide2
 Xbuffer q out vdd_buffer 0 clock_buffer
 Cload out 0 300f
 

@@ -34,7 +34,7 @@ Xswallow_clock pout 0 0 vdd vdd swallow_clock sky130_fd_sc_hd__clkbuf_1
 Xprogram_clock pout 0 0 vdd vdd program_clock sky130_fd_sc_hd__clkbuf_2
 
 * output path
-Xdivide ring q vdd_divide 0 divide2
+Xdivide ring 0 q vdd_divide 0 divide2
 Xbuffer q out vdd_buffer 0 clock_buffer
 Cload out 0 300f
 

@@ -182,7 +182,7 @@ def ring_deck(env, band, vctrl, settle):
         "Vmc mc_src 0 0",
         "Rmc mc_src mc 1k",
         "Xpre ring mc pout vddp vdd 0 prescaler45",
-        "Xdiv2 ring q vdd 0 divide2",
+        "Xdiv2 ring 0 q vdd 0 divide2",
         "Xbuffer q out vdd 0 clock_buffer",
         "Cout out 0 300f",
         "* kicks the ring off its metastable point",

@@ -35,7 +35,7 @@ Xpre ring mc pout vddp vdd 0 prescaler45
 Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
 
 * divide2 with the output buffer and the ADC's load behind it
-Xdiv2 ring q vdd 0 divide2
+Xdiv2 ring 0 q vdd 0 divide2
 Xbuffer q out vdd 0 clock_buffer
 Cout out 0 300f
 

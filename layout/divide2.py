@@ -5,7 +5,7 @@ import klayout.db as db
 import kit
 
 L = 0.15
-WIDTH = 11.5
+WIDTH = 12.9
 
 # P devices stand on one line above the channel and N devices hang from one
 # below it, so every gate is contacted in the channel and the rails are fed by
@@ -222,6 +222,19 @@ def build(path):
     kit.via1(cell, centre, ROW_Q)
     cell.label("met1", "q", centre, ROW_Q)
 
+    # power-down pull XMpd, right of the output stage
+    # latch_q's track runs on to its drain; the gate pad stands above that via
+    # to keep met1 clear of it.
+    pull = kit.mos(cell, 11.6, N_TOP - 0.42, "n", 0.42, L, gates=None)
+    pull_drain, pull_source = pull["sd"]
+    pull_gate = pull["gates"][0]
+    poly(cell, pull_gate - L / 2, N_TOP, pull_gate + L / 2, ROW_LAUNCH_N)
+    gate_pad(cell, pull_gate, ROW_LAUNCH_N)
+    cell.label("met1", "pd", pull_gate, ROW_LAUNCH_N)
+    vertical(cell, "met1", pull_drain, N_TOP - 0.42, ROW_LATCH)
+    kit.via1(cell, pull_drain, ROW_LATCH)
+    vertical(cell, "met1", pull_source, TAP_HEIGHT, N_TOP)
+
     # channel tracks
     # launch_n and launch_p leave neighbouring drivers on parallel rows. With
     # the drops at each end, each net carries 8 to 9 um of routed wire.
@@ -229,7 +242,7 @@ def build(path):
     horizontal(cell, "met2", pass_out, launch_p_tap, ROW_LAUNCH_P)
     horizontal(cell, "met2", launch_out, launch_n_pad.x, ROW_LAUNCH_N)
     horizontal(cell, "met2", latch_a, latch_a_gate, ROW_LATCH)
-    horizontal(cell, "met2", latch_q, latch_q_pad.x, ROW_LATCH)
+    horizontal(cell, "met2", latch_q, pull_drain, ROW_LATCH)
     horizontal(cell, "met2", q_gate, centre, ROW_Q)
 
     # implant bridges

@@ -505,7 +505,7 @@ def ring_deck(env, band, steps, max_step, waves):
         "Xpre ring mc pout vddp vdd 0 prescaler45",
         "Xcounter_clock1 pout 0 0 vdd vdd counter_clock1 sky130_fd_sc_hd__clkbuf_1",
         "Xcounter_clock2 pout 0 0 vdd vdd counter_clock2 sky130_fd_sc_hd__clkbuf_2",
-        "Xdiv2 ring q vdd 0 divide2",
+        "Xdiv2 ring 0 q vdd 0 divide2",
         "Xbuffer q out vdd 0 clock_buffer",
         "Cout out 0 300f",
         "Cw_ring ring 0 10f",

@@ -34,7 +34,7 @@ CELLS = {
     "xpre": ("prescaler45", ["clk", "mc", "pout", "vddp", "vdd", "0"]),
     "xswallow": ("swallow_counter", ["pout", "s0", "s1", "load", "mc", "vdd", "0"]),
     "xprogram": ("program_counter", ["pout", "p0", "p1", "p2", "load", "fb", "vdd", "0"]),
-    "xdiv2": ("divide2", ["clk", "q", "vdd", "0"]),
+    "xdiv2": ("divide2", ["clk", "0", "q", "vdd", "0"]),
     "xbuffer": ("clock_buffer", ["q", "out", "vdd", "0"]),
 }
 # the deck's own capacitors on the nets between the cells
@@ -121,7 +121,7 @@ def edge_deck(env, modulus, frequency, nets, waves):
         "Xdrive1 src 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1",
         "Xdrive2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2",
         *fit.divider_lines(modulus, vdd, "clk"),
-        "Xdiv2 clk q vdd 0 divide2",
+        "Xdiv2 clk 0 q vdd 0 divide2",
         "Xbuffer q out vdd 0 clock_buffer",
         "Cout out 0 300f",
         "Cw_q q 0 4f",

@@ -1,6 +1,6 @@
 * Divide-by-2, TSPC master and a balanced clocked output stage
 
-.subckt divide2 clk q vdd vss
+.subckt divide2 clk pd q vdd vss
 
 * clock split
 * Both launch clocks are taken from clk_b, so the ring's edge rate and
@@ -23,6 +23,13 @@ XM3 latch_a q vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=
 XM4 stack_b latch_a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5 latch_q launch_n stack_b vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 latch_q latch_a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down pull
+* In pd the ring stops with clk high, which leaves latch_q floating and the
+* output stage conducting both ways. Pulling latch_q low sets q high and
+* latch_a low, a static state.
+* minimum size, its drain junction loads latch_q
+XMpd latch_q pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output stage
 * Each edge of q is launched by the clock device next to q, one stage after the

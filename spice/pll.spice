@@ -24,7 +24,7 @@ Xswallow pout s0 s1 load mc vdd vss swallow_counter
 Xprogram pout p0 p1 p2 load fb vdd vss program_counter
 
 * output
-Xdiv2 ring q vdd vss divide2
+Xdiv2 ring pd q vdd vss divide2
 Xbuffer q out vdd vss clock_buffer
 
 * estimated wire loads between blocks
