@@ -89,7 +89,7 @@ Cw_dnb dnb 0 2f
 Cw_fb fb 0 6f
 
 * the block under test
-Xwindow ref fb up dn late early vdd 0 lock_window
+Xwindow ref fb pd up dn late early vdd 0 lock_window
 
 * the logic's input flip-flops on late and early, on a clock buffered apart
 Xlogic_clock ref_src 0 0 vdd vdd logic_clock sky130_fd_sc_hd__buf_2

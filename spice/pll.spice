@@ -5,6 +5,9 @@
 Xbias pd ibias_cp ibias_ring iref_comp vdd vss bias_gen
 
 * phase detector, pump, filter
+* The PFD is left ungated in pd and clocks on the running reference (1.2 uA at
+* tt). Gating ref and fb with and2_1 cells doubled the lock offset's spread
+* under mismatch on the pump bench.
 Xpfd ref fb up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd vss charge_pump
 Xfilter vctrl vss loop_filter
@@ -13,7 +16,7 @@ Xfilter vctrl vss loop_filter
 Xhold pd hold hold_level0 hold_level1 vctrl vhold vdd vss vhold_gen
 
 * phase flags for the lock detector
-Xwindow ref fb up dn late early vdd vss lock_window
+Xwindow ref fb pd up dn late early vdd vss lock_window
 
 Xvco vctrl band0 band1 band2 ibias_ring pd hold ring vdd vss ring_vco
 
