@@ -45,14 +45,21 @@ Clate7 late7 0 2f
 Cearly7 early7 0 2f
 
 * vctrl left at the window's top, as when pd rises after a lock there
+* vhold and the Miller node, joined to vctrl through the hold switch and Rnull,
+* start with it.
 .ic v(xpll4.vctrl)={vdd-0.45} v(xpll4.xfilter.zero)={vdd-0.45}
++ v(xpll4.vhold)={vdd-0.45} v(xpll4.xhold.miller)={vdd-0.45}
 + v(xpll7.vctrl)={vdd-0.45} v(xpll7.xfilter.zero)={vdd-0.45}
++ v(xpll7.vhold)={vdd-0.45} v(xpll7.xhold.miller)={vdd-0.45}
 
+* Trap rings on the supply current from one step to the next; the measure's
+* windows end on time points, where the ringing cancels.
 .options method=trap
 .save v(vdd4) i(Vband4) i(Vband7) v(ref) v(xpll4.vctrl) v(xpll7.vctrl) v(xpll4.ring) v(xpll7.ring)
 + v(out4) v(out7)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -34,11 +34,16 @@ class PowerDownError(ValueError):
 
 
 def window_mean(time, value, begin, end):
-    """Mean of a piecewise-linear record between begin and end."""
-    inside = (time > begin) & (time < end)
-    marks = np.concatenate(([begin], time[inside], [end]))
-    values = np.interp(marks, time, value)
-    return float(np.trapezoid(values, marks) / (end - begin))
+    """Mean of a record between its time points nearest begin and end."""
+    # Trap rings on a supply current from one step to the next, but the
+    # trapezoid integral between two of its own time points is the charge
+    # that moved, which does not ring. A bound inside a step would take part
+    # of one ringing sample: 0.1 uA on a mean of 20 nA.
+    first = int(np.argmin(np.abs(time - begin)))
+    last = int(np.argmin(np.abs(time - end)))
+    if last <= first:
+        raise PowerDownError(f"no time point between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return float(np.trapezoid(value[first:last + 1], time[first:last + 1]) / (time[last] - time[first]))
 
 
 def settled_current(time, current):

@@ -68,6 +68,31 @@ def test_ring_swing_is_reported(tmp_path, capsys):
     assert figures(capsys)["ring_swing_mv"] == pytest.approx(1200, abs=1)
 
 
+def trap_ringing(wave, amplitude=13e-6):
+    """The supply current as trap gives it, each sample off the mean by turns, so
+    that the trapezoid between time points still holds the charge."""
+    sign = np.where(np.arange(len(wave["time"])) % 2, -1.0, 1.0)
+    for name in ("band4_a", "band7_a"):
+        wave[name] = wave[name] + amplitude * sign
+    return wave
+
+
+def uneven_record(**kwargs):
+    """A record on 1 ns steps, one of them short, so that the windows' nominal
+    bounds fall inside steps at different phases, and a last short step."""
+    wave = record(**kwargs)
+    time = np.concatenate((np.arange(0.0, 150.3e-9, 1e-9), np.arange(150.3e-9, STOP - 0.5e-9, 1e-9), [STOP]))
+    return {name: (time if name == "time" else np.interp(time, wave["time"], values))
+            for name, values in wave.items()}
+
+
+def test_trap_ringing_does_not_move_the_mean(tmp_path):
+    # 13 uA of step-to-step ringing on 20 nA, the case met with the IP off
+    write(tmp_path, trap_ringing(uneven_record(band4=20e-9, band7=20e-9, spike=0.0)))
+    result = analyse(tmp_path)
+    assert result["bands"][4]["current_a"] == pytest.approx(20e-9, abs=0.2e-9)
+
+
 def test_early_decay_is_settled(tmp_path):
     # 20 uA decaying with 20 ns is gone long before the last two windows
     write(tmp_path, record(tau=20e-9, spike=0.0))
