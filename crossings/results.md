@@ -4,6 +4,8 @@ Written by crossings/run.py (`make crossings`), which runs each block's shortest
 at the crossings of the ranges, on the schematic and without mismatch samples. Rows held to
 tt alone are judged here too and may read missed. Do not edit by hand.
 
+The rows of divider, duty, lock_window, prescaler, pump, startup, vhold were not run this time and are kept from make crossings of c574922, on the linear DAC.
+
 | Crossing | Process, supply, temperature, passives |
 |---|---|
 | ss_cold | ss, 1.71 V, -40 C, high R and C |
@@ -14,31 +16,30 @@ tt alone are judged here too and may read missed. Do not edit by hand.
 
 | Bench | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
-| ring | ss_cold | ring_low | 545.13 MHz | at most 600 | met |
-| ring | ss_cold | ring_high | 1339.3 MHz | at least 950 | met |
-| ring | ss_cold | band_overlap | 40.43 % | at least 10 | met |
-| ring | ss_cold | ring_high_margin | 1339.3 MHz | at least 1092.5 | met |
-| ring | ff_hot_low | ring_low | 632.01 MHz | at most 600 | missed |
-| ring | ff_hot_low | ring_high | 1299 MHz | at least 950 | met |
-| ring | ff_hot_low | band_overlap | 3.1294 % | at least 10 | missed |
-| ring | ff_hot_low | ring_high_margin | 1299 MHz | at least 1092.5 | met |
-| ring | ss_low_rc | ring_low | 713.43 MHz | at most 600 | missed |
-| ring | ss_low_rc | ring_high | 1219.8 MHz | at least 950 | met |
-| ring | ss_low_rc | band_overlap | 3.1725 % | at least 10 | missed |
-| ring | ss_low_rc | ring_high_margin | 1219.8 MHz | at least 1092.5 | met |
-| ring | ff_high_rc | ring_low | 314.08 MHz | at most 600 | met |
-| ring | ff_high_rc | ring_high | 1446.7 MHz | at least 950 | met |
-| ring | ff_high_rc | band_overlap | 54.069 % | at least 10 | met |
-| ring | ff_high_rc | ring_high_margin | 1446.7 MHz | at least 1092.5 | met |
-| ring | ss_cold_low_rc | ring_low | 723.92 MHz | at most 600 | missed |
-| ring | ss_cold_low_rc | ring_high | 1491.1 MHz | at least 950 | met |
-| ring | ss_cold_low_rc | band_overlap | 33.831 % | at least 10 | met |
-| ring | ss_cold_low_rc | ring_high_margin | 1491.1 MHz | at least 1092.5 | met |
-| ring_temperature | ss_cold | ring_temperature_margin | 258.03 mV | at least 0 | met |
-| ring_temperature | ff_hot_low | ring_temperature_margin | -196.32 mV | at least 0 | missed |
-| ring_temperature | ss_low_rc | ring_temperature_margin | -799.13 mV | at least 0 | missed |
-| ring_temperature | ff_high_rc | ring_temperature_margin | 19.291 mV | at least 0 | met |
-| ring_temperature | ss_cold_low_rc | ring_temperature_margin | -799.13 mV | at least 0 | missed |
+| ring | ss_cold | ring_low | 473.18 MHz | at most 600 | met |
+| ring | ss_cold | ring_high | 1445.3 MHz | at least 950 | met |
+| ring | ss_cold | band_overlap | 41.45 % | at least 10 | met |
+| ring | ss_cold | ring_high_margin | 1445.3 MHz | at least 1092.5 | met |
+| ring | ff_hot_low | ring_low | 491.84 MHz | at most 600 | met |
+| ring | ff_hot_low | ring_high | 1412.9 MHz | at least 950 | met |
+| ring | ff_hot_low | band_overlap | 34.594 % | at least 10 | met |
+| ring | ff_hot_low | ring_high_margin | 1412.9 MHz | at least 1092.5 | met |
+| ring | ss_low_rc | ring_low | 541.36 MHz | at most 600 | met |
+| ring | ss_low_rc | ring_high | 1329.9 MHz | at least 950 | met |
+| ring | ss_low_rc | band_overlap | 33.935 % | at least 10 | met |
+| ring | ss_low_rc | ring_high_margin | 1329.9 MHz | at least 1092.5 | met |
+| ring | ff_high_rc | ring_low | 259.26 MHz | at most 600 | met |
+| ring | ff_high_rc | ring_high | 1570 MHz | at least 950 | met |
+| ring | ff_high_rc | band_overlap | 55.1 % | at least 10 | met |
+| ring | ff_high_rc | ring_high_margin | 1570 MHz | at least 1092.5 | met |
+| ring | ss_cold_low_rc | ring_low | 612.16 MHz | at most 600 | missed |
+| ring | ss_cold_low_rc | ring_high | 1664.2 MHz | at least 950 | met |
+| ring | ss_cold_low_rc | band_overlap | 40.313 % | at least 10 | met |
+| ring | ss_cold_low_rc | ring_high_margin | 1664.2 MHz | at least 1092.5 | met |
+| ring_temperature | ss_cold | ring_temperature_margin | -104.37 mV | at least 0 | missed |
+| ring_temperature | ff_hot_low | ring_temperature_margin | 94.282 mV | at least 0 | met |
+| ring_temperature | ss_low_rc | ring_temperature_margin | -84.468 mV | at least 0 | missed |
+| ring_temperature | ss_cold_low_rc | ring_temperature_margin | -84.468 mV | at least 0 | missed |
 | prescaler | ss_cold | prescaler_speed | 1700 MHz | at least 1050 | met |
 | prescaler | ss_cold | prescaler_current | 56.37 uA | at most 300 | met |
 | prescaler | ss_cold | prescaler_current_corners | 56.37 uA | no limit | measured |
@@ -121,6 +122,7 @@ tt alone are judged here too and may read missed. Do not edit by hand.
 
 | Bench | Crossing | Error |
 |---|---|---|
+| ring_temperature | ff_high_rc | ring_temperature_margin: 1 of 1 runs gave no value: at ff_high_rc, the post of bench ring_temperature exited with 1: measure.ring_temperature: -40 C band 0 point 0: no oscillation was measured; see /work/runs/cross1/ring_temperature-ff_high_rc/spec/ring_temperature/ff_high_rc/post.log |
 | duty | ff_hot_low | duty_cycle: 1 of 1 runs gave no value: at ff_hot_low, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 6.35873E+08 Hz; see build/crossings/duty-ff_hot_low/spec/duty/ff_hot_low/run.log |
 | duty | ss_low_rc | duty_cycle: 1 of 1 runs gave no value: at ss_low_rc, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 7.15997E+08 Hz; see build/crossings/duty-ss_low_rc/spec/duty/ss_low_rc/run.log |
 | duty | ss_cold_low_rc | duty_cycle: 1 of 1 runs gave no value: at ss_cold_low_rc, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 7.28072E+08 Hz; see build/crossings/duty-ss_cold_low_rc/spec/duty/ss_cold_low_rc/run.log |
