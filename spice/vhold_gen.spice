@@ -20,10 +20,6 @@ XRref7 ref_e ref_f vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
 XRref8 ref_f ref_on vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
 * wide, a few hundred ohms against 400 kOhm
 XMref_on ref_on pd_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The string is tied to vdd in pd, so that it carries no current and still has
-* a DC path: left open, it found the xhigh_po model's false solution at ss.
-* minimum, carries no current
-XMref_off ref_on pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * filters the divider's noise at the amplifier's input
 XCref middle vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
@@ -61,8 +57,10 @@ XMclamp7 bottom_a vdd bottom_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12
 XMclamp8 top_a vdd top_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp9 sense vdd sense vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp10 miller vdd miller vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The string's nodes are clamped to vss as well: tied to vdd in pd it carries
-* no current, and at ff ref_e then found the false solution 72 kV below vss.
+* The string's nodes are clamped to vss as well. In pd its bottom is open and it
+* carries no current; with the vdd clamps alone it found the false solution at ss,
+* and with the string tied to vdd ref_e went 72 kV below vss at ff. A tie to vdd
+* also slowed the start-up's vctrl past the startup bench's record at ss.
 XMclamp11 ref_a vss ref_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp12 ref_b vss ref_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp13 ref_c vss ref_c vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
