@@ -119,7 +119,7 @@ On a fresh machine, set up (the Python packages, the kit's cells, the drawn bloc
 make setup && signoff sim signoff/pll.toml loop --corner tt
 ```
 
-On a fresh clone with an empty HOME on the 8-core machine of the recorded CI run, the two took 17.5 minutes in all (18.7 CPU minutes), most of it the loop bench. The bench prints every loop row and meets each of them at tt but one: row model_agreement_whole has no figure yet and stands in `signoff/pending`, so `signoff sim` exits with status 1.
+On a fresh clone with an empty HOME on the 8-core machine of the recorded CI run, and beside that run, the two took 19.6 minutes in all (18.4 CPU minutes), most of it the loop bench. The bench prints every loop row and meets each of them at tt but one: row model_agreement_whole has no figure yet and stands in `signoff/pending`, so `signoff sim` exits with status 1.
 
 and pass the tests:
 
@@ -127,7 +127,7 @@ and pass the tests:
 python3 -m pytest -q tests
 ```
 
-which takes under a minute (505 tests).
+which takes under a minute (541 tests, 20 s on a fresh clone).
 
 | Target | What it does |
 |---|---|
