@@ -57,18 +57,6 @@ XMclamp7 bottom_a vdd bottom_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12
 XMclamp8 top_a vdd top_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp9 sense vdd sense vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp10 miller vdd miller vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The string's nodes are clamped to vss as well. In pd its bottom is open and it
-* carries no current; with the vdd clamps alone it found the false solution at ss,
-* and with the string tied to vdd ref_e went 72 kV below vss at ff. A tie to vdd
-* also slowed the start-up's vctrl past the startup bench's record at ss.
-XMclamp11 ref_a vss ref_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp12 ref_b vss ref_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp13 ref_c vss ref_c vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp14 ref_d vss ref_d vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp15 ref_e vss ref_e vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp16 ref_f vss ref_f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp17 middle vss middle vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp18 middle vdd middle vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias, 5 uA from a resistor
 XMbias_on bias_r pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
