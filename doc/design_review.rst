@@ -213,15 +213,16 @@ Where that test does not exist yet the row says pending and gives its key in
      - Pump mismatch times the PFD overlap gives 13 to 21 ps of offset sigma,
        and no bench prints it.
      - major
-     - Source and sink units of four times the area, the replica one unit of
+     - Source and sink units of four times the area, the replica two units of
        each row. The overlap stays 0.40 ns at tt and 0.58 ns at ss, since a
        reset without its delay left a flip-flop set in 3 of 10 samples
        (``doc/attempts/pump_overlap_1.md``). The nominal offset at ss was
        not the pump's: the PFD, pump and filter alone give 1.2 ps.
      - Row ``pump_offset`` (mismatch times overlap, 10 samples, three sigma
-       within -12.4 to 13.8 ps) and ``pump_lock_offset`` at every corner, met.
-       Row ``pump_lock_offset_mismatch``, the locked pump's own offset under
-       mismatch, is unmet at 21.6 ps of sigma and stands in
+       within -8.3 to 13.0 ps; with one replica unit it read 15.6 ps after the
+       ring's redesign) and ``pump_lock_offset`` at every corner, met (CI
+       run). Row ``pump_lock_offset_mismatch``, the locked pump's own offset
+       under mismatch, is unmet at -83.1 to 49.3 ps and stands in
        ``signoff/pending``.
    * - 19
      - No layout margin at the top of the ring's range: band 7 reaches only
@@ -250,10 +251,11 @@ Where that test does not exist yet the row says pending and gives its key in
      - The loop bench split into a settling run and ten transistor cycles, the
        whole run kept as ``make loop-full``, lean block benches, and each
        bench's core-minutes in the README.
-     - The CI run recorded in the README: 30.1 minutes and 161.9 CPU minutes
-       on 8 cores with the drawn blocks (28.6 and 152.3 in the run before),
-       over the aim of 150 CPU minutes, and listed in ``signoff/pending``
-       (``ci_time``) with two rounds of cuts in ``doc/attempts/``.
+     - The CI run recorded in the README, on 8 cores, over the aims of 30
+       minutes and 150 CPU minutes and listed in ``signoff/pending``
+       (``own:ci_time``) with three rounds of cuts in ``doc/attempts/``; the
+       third moved the planted filter fault from the model bench to a filter
+       bench of seconds.
    * - 22
      - Ring DAC units multiplied with m but not mult get one unit's mismatch.
      - minor
@@ -272,13 +274,14 @@ Where that test does not exist yet the row says pending and gives its key in
        ibias, both units and every starving bias to their off rails and the
        stage nodes to rails; on the power_down bench (whole PLL, pd and hold
        high, vctrl held at vdd - 0.45 V, bands 4 and 7) it draws 3.4 nA at
-       tt and 0.11 uA at ss and 125 C, and the ring does not swing. Row
-       ``power_down_current`` (at most 2 uA, leakage of the blocks that switch
-       off at ss and 125 C) is unmet at 78.9 uA at tt and 103.3 uA at ff, and
-       gives no figure at ss, because divide2's master latch floats in pd
-       (66 to 68 uA), the lock window and PFD keep switching on the running
-       reference (14 uA), and at ss vhold_gen's reference string lands on a
-       false solution of the xhigh_po model. It stands in ``signoff/pending``.
+       tt and 0.11 uA at ss and 125 C, and the ring does not swing. divide2
+       pulls its latch_q low in pd and the lock window gates its inputs; the
+       PFD still clocks on the running reference, since gating it doubled
+       the lock offset's spread under mismatch. Row ``power_down_current``
+       (at most 2 uA, leakage of the blocks that switch off at ss and 125 C)
+       is met at tt at 1.22 uA (CI run) and gives no figure at ss and ff,
+       where the operating point lands on a false solution of the xhigh_po
+       model in vhold_gen; it stands in ``signoff/pending``.
    * - 24
      - A tie between bands 0 and 1 at ss and N = 13 recounts band 0 at the
        top hold level, 3 vdd/4 = 1.282 V, 22 mV above the window, where it
@@ -339,10 +342,12 @@ Where that test does not exist yet the row says pending and gives its key in
        (1/R), the upper segments' a constant-gm current. Ring bench at tt,
        ss and ff: ``ring_low``, ``ring_high`` and ``band_overlap`` met (see
        the datasheet). ``make crossings`` reran the ring and ring_temperature
-       benches (``crossings/results.md``). ``ring_temperature_margin`` is met
-       at tt and ff and unmet at ss (-99.4 mV) after three mixes of the band
-       units (``doc/attempts/ring_temperature-1.md`` to ``-3.md``), and
-       stands in ``signoff/pending``.
+       benches on today's ring (``crossings/results.md``): every ring row is
+       met at the five crossings but ``ring_low`` at ss, -40 C and low
+       resistors (612.2 MHz). ``ring_temperature_margin`` is met at tt and ff
+       and unmet at ss (-104.4 mV, CI run) after three mixes of the band units
+       (``doc/attempts/ring_temperature-1.md`` to ``-3.md``), and stands in
+       ``signoff/pending`` with the crossings that miss.
    * - 30
      - The divider counts short at two crossings inside the operating range
        (ss, -40 C, low passives at N x 50 MHz; ff, -40 C, high passives,
@@ -365,12 +370,13 @@ Where that test does not exist yet the row says pending and gives its key in
        of four times the old unit's area through a thermometer DAC into
        diodes of 1/8 the stages' band current, and through 1 MOhm and 20 pF
        (8 kHz) with a bypass during hold onto the stages' band devices. The
-       fine current comes from switched followers on vctrl into a 1:4 lvt
-       diode. The noise budget (``doc/noise_budget.md``) now takes the four
-       starving gates. At tt (model bench, schematic) the worst lock point
-       (N = 12, band 1, 1.313 V) gives 11.39 ps: fine path 8.92, stages 6.36,
-       pump 2.02, band chain 1.68, band filter resistors 1.31. Before the
-       change it was 108.9 ps, 108.7 of it the bias chain. ``jitter`` stays
-       in ``signoff/pending`` at that figure, now set by the unfiltered fine
-       path. Plots ``doc/plots/noise_ring_before.png`` and
-       ``noise_ring.png``.
+       fine current comes from switched followers on vctrl into 1:4
+       diodes four times the stages' length. The noise budget
+       (``doc/noise_budget.md``) takes the four starving gates. Row
+       ``jitter`` is met at 7.37, 6.86 and 6.47 ps at tt, ss and ff (CI run,
+       schematic): at tt the stages 5.80, fine path 3.66, pump 1.82, band
+       chain 1.21, band filter resistors 1.15. Before the change it was
+       108.9 ps, 108.7 of it the bias chain, and with the band filter but
+       fine diodes at L = 0.5 it was 10.79 ps at tt. L(1 MHz) at 600 MHz
+       went from -72.7 to -96.7 dBc/Hz. Plots
+       ``doc/plots/noise_ring_before.png`` and ``noise_ring.png``.

@@ -6,9 +6,9 @@ The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600
 
 The bands stand in equal ratios. Each band starts 1.157 times above the one below and spans about 1.33 over the window, so that eight bands cover 3.7 times with about half a band of overlap. This spread covers the 2.3 times that band 0's bottom moves over the resistor's and the process's range, on top of the 1.58 times that 600 to 950 MHz needs. The stages give less frequency for each added microampere the harder they run, so the DAC's segments grow with the band (0.147 to 0.711 of the base segment) and the fine segments grow faster still.
 
-A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run. The base segment's unit is therefore four fifths an offset current (a gate-source voltage over xhigh_po, +3% from -40 to 125 C) and one fifth a copy of bias_gen's constant-gm current (+74%), and the upper segments' unit is all constant-gm current. A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ff, but at ss N = 12 misses by 99 mV (ring_temperature bench; see Open items). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
+A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run. The base segment's unit is therefore four fifths an offset current (a gate-source voltage over xhigh_po, +3% from -40 to 125 C) and one fifth a copy of bias_gen's constant-gm current (+74%), and the upper segments' unit is all constant-gm current. A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ff, but at ss N = 12 misses by 104 mV (ring_temperature bench; see Open items). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
 
-In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl.
+In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). With pd high and vctrl left at the window's top the whole IP draws 1.22 uA at tt, 1.20 uA of it the PFD (power_down bench); at ss and ff the bench finds no operating point (Open items).
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
@@ -28,7 +28,7 @@ Lock is judged on phase as well as on count. lock_window, a transistor block of 
 |---|---|---|
 | ref | in | 50 MHz reference |
 | out | out | sampling clock, 300 to 475 MHz, into 300 fF |
-| pd | in | power-down, high turns every bias current and the ring off; divide2, the lock window and the PFD still draw current (Open items) |
+| pd | in | power-down, high turns every bias current and the ring off, holds divide2's output still and gates the lock window's inputs; the PFD still clocks on the running reference, 1.2 uA at tt (Open items) |
 | hold | in | high holds vctrl at the selected level and steers the pump to its dummy node (band search) |
 | hold_level0, hold_level1 | in | level during hold: 0 bottom (vdd/4), 1 middle (vdd/2), 2 or 3 top (3 vdd/4) |
 | band2..band0 | in | ring current band, band2 the MSB |
@@ -75,54 +75,54 @@ An unmapped address answers with PSLVERR.
 | Block | Devices | Function |
 |---|---|---|
 | pfd | 36 MOSFETs and 5 kit cells | tri-state PFD, reset through a NAND and two inverters; NAND-latch output pairs for the steering switches |
-| charge_pump | 84 MOSFETs, 2 MIM | cascoded 5 uA units of four times the minimum-mismatch area, 7 each way and the replica; replica-bias amplifier; rail-to-rail buffer on the dummy node; lvt hold switches |
+| charge_pump | 84 MOSFETs, 2 MIM | cascoded 5 uA units of four times the minimum-mismatch area, 7 each way and a replica of 2; replica-bias amplifier; rail-to-rail buffer on the dummy node; lvt hold switches |
 | loop_filter | 1 xhigh_po, 42 MIM units | R 13 kOhm, C1 40 pF, C2 2 pF |
-| ring_vco | 147 MOSFET instances (two of them MOS capacitors of 12 units), 11 xhigh_po | three lvt starved inverters, each side a band device on a filtered bias and a fine device; two 25 uA band units; thermometer band DAC into 1:8 diodes, 1 MOhm and 20 pF filters with a bypass in hold; switched fine followers on vctrl into a 1:4 lvt diode; pd gating; level restorer; stage-node wire loads from a floorplan |
+| ring_vco | 147 MOSFET instances (two of them MOS capacitors of 12 units), 11 xhigh_po | three lvt starved inverters, each side a band device on a filtered bias and a fine device; two 25 uA band units; thermometer band DAC into 1:8 diodes, 1 MOhm and 20 pF filters with a bypass in hold; switched fine followers on vctrl into 1:4 diodes four times the stages' length; pd gating; level restorer; stage-node wire loads from a floorplan |
 | vhold_gen | 32 MOSFETs, 15 xhigh_po, 2 MIM, 4 kit cells | amplifier sensing vctrl through the pump's hold switch; levels from a resistor divider; follower on vhold outside hold |
 | prescaler45 | 43 MOSFETs, drawn in 102.9 um2 (not binding) | E-TSPC 4/5 on vddp, level shifter to vdd in its own well; mc sampled at the third clock edge after out rises |
 | compensator | 10 MOSFETs, 1 xhigh_po, 2 MIM, drawn in 2697.6 um2 (not binding) | threshold replicas, error amplifier, PMOS pass device, 4.5 pF on vddp |
 | swallow_counter | 10 kit cells | 2-bit down counter, registered mc |
 | program_counter | 14 kit cells | 3-bit down counter, registered load and fb, fb through a kit buffer |
-| divide2 | 16 MOSFETs, drawn in 123.5 um2 (not binding) | TSPC master, clocked-inverter output launched from one inverted clock |
+| divide2 | 17 MOSFETs, drawn in 138.5 um2 (not binding) | TSPC master, clocked-inverter output launched from one inverted clock; a minimum pull on latch_q in pd |
 | clock_buffer | 6 MOSFETs | three tapered inverters |
 | bias_gen | 27 MOSFETs, 2 xhigh_po | 1:4 beta multiplier with start-up and pd; Icp reference as a gate-source voltage over xhigh_po |
-| lock_window | 10 kit cells | four clock-delay buffers on ref and on fb, and a flip-flop that samples up (late) or dn (early) |
+| lock_window | 13 kit cells | ref and fb gated by pd through identical and2_1 cells, four clock-delay buffers on each, and a flip-flop that samples up (late) or dn (early) |
 | pll_ctrl | 1235 kit cells (270 of them well taps, 148 flip-flops), 9965 um2 of cell area after the stock OpenROAD flow (flow bench), on a 145.2 um square die | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
 
 Every schematic MOSFET carries junction areas and every net of a schematic an estimated wire capacitance. prescaler45, compensator and divide2 are drawn, and every bench simulates their netlists as Magic extracts them from the layouts (capacitance only), so their schematics carry no wire estimates. The kit cells are simulated from netlists extracted from the kit's layouts by `kit/extract.sh`.
 
 ## Results
 
-Every row of the limits is below, with its limit, its figure at each corner and where the figure comes from: the real-number model fitted at that corner, the schematics, or the extracted layouts of prescaler45, compensator and divide2, which every transistor bench uses wherever it loads or biases something with them. The corners are those of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The ring bench's rows come from the CI run on commit 6c4755e ('ring_vco: junction clamps ...'), the first on the redesigned ring, and the power-down, jitter and ring_temperature rows from the runs named in their lines. Every other figure still comes from the CI run recorded in the README, on the ring before its band current was redesigned; the rows of the loop, model, pump, duty and start-up benches drive or load the ring and have not been rerun here.
+Every row of the limits is below, with its limit, its figure at each corner and where the figure comes from: the real-number model fitted at that corner, the schematics, or the extracted layouts of prescaler45, compensator and divide2, which every transistor bench uses wherever it loads or biases something with them. The corners are those of the limits: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Every figure comes from the CI run recorded in the README.
 
 | Row | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
-| ring_low, band 0's lowest frequency (MHz) | at most 600 | 388.7 | 387.6 | 386.5 | schematic | ring bench |
-| ring_high, band 7's highest frequency (MHz) | at least 950 | 1550.1 | 1221.0 | 1877.9 | schematic | ring bench |
-| band_overlap, worst of adjacent bands (%) | at least 10 | 43.7 | 26.5 | 51.4 | schematic | ring bench |
+| ring_low, band 0's lowest frequency (MHz) | at most 600 | 390.1 | 388.7 | 388.6 | schematic | ring bench |
+| ring_high, band 7's highest frequency (MHz) | at least 950 | 1604.6 | 1249.7 | 1957.7 | schematic | ring bench |
+| band_overlap, worst of adjacent bands (%) | at least 10 | 48.9 | 30.7 | 57.5 | schematic | ring bench |
 | prescaler_speed (MHz) | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
 | prescaler_current, prescaler and compensator at 950 MHz (uA) | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
 | prescaler_current_corners, stretch (uA) | none | 59.9 | 62.2 | 59.5 | extracted | prescaler bench |
 | swallow, N from 12 to 19 counted wrong | 0 | 0 | 0 | 0 | extracted prescaler, schematic counters | divider bench |
-| duty_cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.95 | 49.90 | 49.71 | extracted divide2 | duty bench |
-| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.68 to 50.24 | 49.50 to 50.31 | 49.52 to 49.91 | extracted divide2 | duty bench |
+| duty_cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.90 | 49.72 | extracted divide2 | duty bench |
+| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.74 to 50.19 | 49.57 to 50.22 | 49.57 to 49.87 of 29; one sample has no figure (Open items) | extracted divide2 | duty bench |
 | duty_cycle_tight, stretch (%) | 49.25 to 50.75 | met, as above | | | extracted divide2 | duty bench |
-| reference_spur (dBc) | at most -35 | -82.5 | -87.2 | -81.1 | schematic | pump bench, at the pump's lock offset |
-| reference_spur_mismatch, worst of 10 samples (dBc) | at most -35 | -78.0 | | | schematic | pump bench |
-| phase_margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.1 | 58.8 | model | model bench |
-| bandwidth, largest (MHz) | at most 5 | 2.32 | 1.57 | 3.12 | model | model bench |
-| bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.32 | | | model | model bench |
-| bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model | model bench |
-| lock_time, cold start with band search, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model | model bench |
-| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10, unmet at tt and ff | 11.39 | 9.10 | 11.47 | model with the noise estimate, schematic | model bench, noise budget, on the ring as first redesigned (see Noise) |
-| jitter_stretch (ps) | at most 7, unmet | 11.39 | 9.10 | 11.47 | as jitter | as jitter |
-| prescaler_headroom (%) | at least 10 | 106.6 | 78.7 | 103.8 | model, fitted on the extracted prescaler | model bench |
-| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 3.94 | | | schematic | loop bench, settling run |
-| lock_corners (ps) | at most 50 | 3.94 | 1.58 | 2.45 | schematic | loop bench, settling run |
-| divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.08 | 5.55 | 7.08 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement, against the settling run (% of the step's peak) | at most 20 | 2.77 | 2.69 | 1.77 | model and schematic | loop bench |
-| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 323.4 | 184.4 | 286.3 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| reference_spur (dBc) | at most -35 | -81.0 | -81.4 | -80.8 | schematic | pump bench, at the pump's lock offset |
+| reference_spur_mismatch, worst of 10 samples (dBc) | at most -35 | -76.0 | | | schematic | pump bench |
+| phase_margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.1 | 58.9 | model | model bench |
+| bandwidth, largest (MHz) | at most 5 | 2.22 | 1.91 | 2.75 | model | model bench |
+| bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.22 | | | model | model bench |
+| bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model | model bench |
+| lock_time, cold start with band search, worst over N (us) | at most 10 | 6.40 | 6.96 | 5.52 | model | model bench |
+| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 | 7.37 | 6.86 | 6.47 | model with the noise estimate, schematic | model bench, noise budget (see Noise) |
+| jitter_stretch (ps) | at most 7, unmet at tt | 7.37 | 6.86 | 6.47 | as jitter | as jitter |
+| prescaler_headroom (%) | at least 10 | 81.9 | 84.7 | 74.7 | model, fitted on the extracted prescaler | model bench |
+| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.33 | | | schematic | loop bench, settling run |
+| lock_corners (ps) | at most 50 | 2.33 | 0.66 | LOOPFF_LOCK | schematic | loop bench, settling run |
+| divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | LOOPFF_COUNT | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | 6.16 | LOOPFF_POWER | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement, against the settling run (% of the step's peak) | at most 20 | 2.48 | 2.41 | LOOPFF_STEP | model and schematic | loop bench |
+| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 308.1 | 254.4 | LOOPFF_CORR | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
 | model_agreement_whole, against the ten transistor cycles (%) | at most 20, not measured | | | | | the loop bench does not yet compare them |
 | logic_bench, failed checks | 0 | 0 | | | RTL around the model | logic bench, tt, ss and ff parameter sets |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | logic bench, Icarus |
@@ -130,7 +130,7 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | flow_violations, DRC and antenna | 0 | 0 | | | routed logic | flow bench |
 | flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.471 | | | routed logic | flow bench |
 | flow_hold, worst of slow and fast (ns) | at least 0 | 0.066 | | | routed logic | flow bench |
-| prescaler_area, compensator_area, divide2_area (um2) | not binding | 102.9, 2697.6, 123.5 | | | layout, bounding box | signoff's LVS |
+| prescaler_area, compensator_area, divide2_area (um2) | not binding | 102.9, 2697.6, 138.5 | | | layout, bounding box | signoff's LVS |
 | drawn_prescaler_speed (MHz), `signoff/prescaler.toml` | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
 | drawn_prescaler_current (uA), `signoff/prescaler.toml` | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
 | drawn_duty_cycle (%), `signoff/divide2.toml` | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | extracted | duty bench of the drawn divide2 on a copy of the ring's output stage |
@@ -139,23 +139,24 @@ Our own rows, in `signoff/pll.toml`:
 
 | Row | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
-| lock_window_threshold_late, early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | schematic | lock_window bench |
+| filter_resistor, the loop filter's series resistor (kOhm) | 12.5 to 14.4 at tt | 13.01 | | | schematic | filter bench, a fit of the filter's admittance |
+| lock_window_threshold_late, early (ps) | 300 to 2000 | 1074, 1026 | 1280, 1220 | 771, 729 | schematic | lock_window bench |
 | lock_window_false_flags, offsets up to 0.3 ns | 0 | 0 | 0 | 0 | schematic | lock_window bench |
-| pump_offset, mismatch times overlap, 3 sigma of 10 samples (ps) | 15 either way | -12.4 to 13.8 | | | schematic | pump bench |
-| pump_lock_offset (ps) | 15 either way | -3.11 | 1.23 | -3.28 | schematic | pump bench |
-| pump_lock_offset_mismatch, 3 sigma of 10 samples (ps) | 15 either way, unmet | -80.6 to 48.7 | | | schematic | pump bench |
-| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 629.5 | 631.7 | 542.3 | schematic | startup bench |
-| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 629.8 | | schematic | startup bench |
+| pump_offset, mismatch times overlap, 3 sigma of 10 samples (ps) | 15 either way | -8.26 to 12.95 | | | schematic | pump bench |
+| pump_lock_offset (ps) | 15 either way | -3.12 | 1.45 | -3.20 | schematic | pump bench |
+| pump_lock_offset_mismatch, 3 sigma of 10 samples (ps) | 15 either way, unmet | -83.1 to 49.3 | | | schematic | pump bench |
+| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 630.2 | 630.6 | 543.1 | schematic | startup bench |
+| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 628.4 | | schematic | startup bench |
 | startup_stuck, outputs that never start | 0 | 0 | 0 | 0 | schematic | startup bench |
-| ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0 | 328.1 | 258.1 | 29.5 | schematic | ring_temperature bench |
-| ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1221.0 | | schematic | ring bench |
-| power_down_current, whole IP with pd high and vctrl at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet | 78.9 | no figure | 103.3 | schematic, divide2 and compensator extracted | power_down bench, lone runs; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
-| vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | schematic | vhold bench |
-| vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | schematic | vhold bench |
+| ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ss | 56.4 | -104.4 | 256.6 | schematic | ring_temperature bench |
+| ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1249.7 | | schematic | ring bench |
+| power_down_current, whole IP with pd high and vctrl at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet at ss and ff | PD_TT | no figure | no figure | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
+| vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.16, 0.22, 0.31 | -21.86, 0.24, 22.29 | 23.98, -0.09, -22.01 | schematic | vhold bench |
+| vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.51 | 6.20 | 3.24 | schematic | vhold bench |
 
 The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI before this ring and vhold_gen, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
-The crossings of the ranges (`make crossings`, results in `crossings/results.md`) hold every row of the prescaler, pump, lock window and start-up benches. They miss where the resistors are low or the process fast and hot at low supply: band 0 bottoms out at 632 to 724 MHz, bands 0 and 1 overlap by only 3%, and N = 12 then has no band. The divider miscounts at ff, -40 C with high resistors (N = 12 at 1.3 GHz) and at ss, -40 C with low resistors (five N at N x 50 MHz), and the top hold level is 0.57 mV over its row at ss, -40 C and low resistors. `signoff/pending` lists each.
+The crossings of the ranges (`make crossings`, results in `crossings/results.md`) hold every row of the prescaler, pump, lock window and start-up benches, in a run on the linear DAC; the ring and ring_temperature benches were rerun there on today's ring. The ring's rows hold at every crossing but one: at ss, -40 C and low resistors band 0 bottoms out at 612.2 MHz, over the 600 MHz of ring_low. A band picked at one end of the temperature range and used at the other misses by 104.4 mV at ss and -40 C and by 84.5 mV at ss with low resistors, and at ff, -40 C with high resistors band 0 runs near 260 MHz, too slow for the ring_temperature bench's window. The divider miscounts at ff, -40 C with high resistors (N = 12 at 1.3 GHz) and at ss, -40 C with low resistors (five N at N x 50 MHz), in the run on the linear DAC, and the top hold level is 0.57 mV over its row at ss, -40 C and low resistors. `signoff/pending` lists each.
 
 ## Layout
 
@@ -194,7 +195,7 @@ The real-number model in `model/` has one SystemVerilog module a block and close
 
 `model/loop.py` holds the loop's equations. It finds every lock point (N = 12 to 19, each band whose window holds N x 50 MHz), takes the ring's gain and the pump's current there, and solves the open loop with the PFD's half-period sampling delay for crossover, phase margin and the closed loop's 3 dB bandwidth.
 
-The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, are written by `make model-params` from the model bench at each corner, and say so in their first line.
+The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, are the params.txt that the model bench writes at each corner, as `make model-params` collects them, and say so in their first line. Today's sets come from lone model bench runs on the ring with its longer fine diodes, before the lock window's input gates, which delay ref_delayed by about 120 ps at tt (1531 against 1407 ps).
 
 ## Noise
 
@@ -202,26 +203,26 @@ The noise budget (`noise/`, described in `doc/noise_budget.md`) estimates the ou
 
 The ring's bias chain now splits in three: the band chain (units, DAC, diodes and bias_gen, behind the 8 kHz filters), the band filters' own resistors, and the unfiltered fine path (followers, their resistors and the fine diodes). The budget takes a gain for each of the four starving gates (vbp, vbn, fsum, vfn) from a current step into each in the running ring.
 
-| Figure at the worst lock point (model bench, schematic, estimate) | tt, before | tt | ss |
-|---|---|---|---|
-| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 1, 1.313 V | N = 13, band 2, 1.164 V |
-| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 11.39 | 9.10 |
-| of which the fine path | | 8.92 | 6.34 |
-| the ring's stages | 6.0 | 6.36 | 5.50 |
-| the pump | 2.2 | 2.02 | 2.54 |
-| the band chain (before: the whole bias chain) | 108.7 | 1.68 | 1.66 |
-| the band filters' resistors | | 1.31 | 1.30 |
-| the loop filter's resistor | 0.96 | 0.90 | 0.98 |
-| the feedback divider, upper bound | 0.47 | 0.45 | 0.73 |
-| divide2 and clock_buffer, upper bound | 0.03 | 0.03 | 0.04 |
-| Free ring L(1 MHz) at 600 MHz (dBc/Hz) | -72.7 | -93.3 | -96.4 |
-| of which the stages alone | -98.0 | -98.1 | -99.9 |
-| of which the fine path | | -95.1 | |
-| Free ring L(10 MHz) at 600 MHz (dBc/Hz) | -97.0 | -118.0 | |
+| Figure at the worst lock point (model bench, schematic, estimate) | tt, before | tt | ss | ff |
+|---|---|---|---|---|
+| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 1, 1.135 V | N = 12, band 2, 0.763 V | N = 13, band 1, 1.266 V |
+| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 7.37 | 6.86 | 6.47 |
+| of which the ring's stages | 6.0 | 5.80 | 5.38 | 4.96 |
+| the fine path | | 3.66 | 2.76 | 3.54 |
+| the pump | 2.2 | 1.82 | 2.36 | 1.38 |
+| the band chain (before: the whole bias chain) | 108.7 | 1.21 | 1.33 | 1.04 |
+| the band filters' resistors | | 1.15 | 1.19 | 0.96 |
+| the loop filter's resistor | 0.96 | 0.98 | 1.10 | 0.84 |
+| the feedback divider, upper bound | 0.47 | 0.48 | 0.80 | 0.37 |
+| divide2 and clock_buffer, upper bound | 0.03 | 0.03 | 0.04 | 0.02 |
+| Free ring L(1 MHz) at the carrier (dBc/Hz) | -72.7 | -96.7 | -98.7 | -96.2 |
+| of which the stages alone | -98.0 | -98.2 | -99.9 | -98.0 |
+| of which the fine path | | -102.3 | -105.6 | -101.1 |
+| Free ring L(10 MHz) at the carrier (dBc/Hz) | -97.0 | -119.0 | -120.2 | -119.4 |
 
-The "before" column is the CI run before the band current was redesigned (L(10 MHz) from `make noise-before`, which replays the budget on that ring). The tt and ss columns come from model bench runs on the ring as first redesigned, before its band units were split for temperature and its fine switches moved under their resistors; at 27 C those changes leave the currents as they were. The CI run recorded in the README gives the figures of the ring as it is, at all three corners.
+The carrier is the ring at the worst lock point, 600 MHz at N = 12 and 650 MHz at N = 13. The "before" column is the CI run before the band current was redesigned (L(10 MHz) from `make noise-before`, which replays the budget on that ring); the other columns are the CI run recorded in the README.
 
-The band filter took the bias chain from 108.7 ps to 1.7 ps, and the jitter now misses its 10 ps at tt by 14%. What remains is the fine path, whose current reaches 0.32 to 0.48 of the band current at the window's top and is not filtered, mostly the flicker of its diodes XM111 and XM113 and their copy XM112, and the stages themselves. `doc/plots/noise_ring_before.png` and `doc/plots/noise_ring.png` give the free ring's phase noise by source at the worst lock point at tt before and after, and `doc/plots/noise_output.png` the output's by source with the loop.
+The band filter took the bias chain from 108.7 ps to about 1.2 ps. The fine path, whose current is not filtered, was next: at L = 0.5 its diodes XM111 and XM113 gave 8.3 of 10.8 ps at tt. Diodes four times as long (XM111 and XM112 60/2, XM113 12/2) brought it to 3.7 ps, so the jitter now meets its 10 ps at every corner and the stretch 7 ps at ss and ff, and the ring's stages are the largest source. The fine path's largest device is still XM113, mostly in flicker. `doc/plots/noise_ring_before.png` and `doc/plots/noise_ring.png` give the free ring's phase noise by source at the worst lock point at tt before and after, and `doc/plots/noise_output.png` the output's by source with the loop.
 
 ## Bring-up
 

@@ -4,30 +4,30 @@ The model bench ends with an estimate of the loop's random jitter, integrated fr
 
 ## Results
 
-With the band bias filtered at 8 kHz, the bias chain that set the old ring's noise (108.7 ps at tt, the DAC's unit diode XM9 its largest source) now gives 1.7 ps, and the band filters' own resistors 1.3 ps. The jitter misses the specification's 10 ps by 14% at tt and ff and meets it at ss. The unfiltered fine path is now the largest source, almost all of it flicker in XM113, the small NMOS diode that makes vfn and is copied 1:4 into the stages' fine NMOS. Each figure below comes from the model bench's noise budget at its corner, on the schematic, in runs of the bench alone on the ring as first redesigned (before its band units were split for temperature and its fine switches moved under their resistors, which leave the currents at 27 C as they were).
+With the band bias filtered at 8 kHz, the bias chain that set the old ring's noise (108.7 ps at tt, the DAC's unit diode XM9 its largest source) gives about 1.2 ps, and the band filters' own resistors about 1.1 ps. The unfiltered fine path came next: with its diodes at L = 0.5 it gave 8.3 of 10.8 ps at tt, almost all of it flicker in XM113, the NMOS diode that makes vfn and is copied 1:4 into the stages' fine NMOS. With the fine diodes four times as long (XM111 and XM112 60/2, XM113 12/2) the jitter meets the specification's 10 ps at every corner, and the stretch's 7 ps at ss and ff; the ring's stages are now the largest source. Each figure below comes from the model bench's noise budget at its corner, on the schematic, in the CI run recorded in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst lock point | N = 12, band 1, 1.313 V | N = 13, band 2, 1.164 V | N = 12, band 1, 1.360 V |
-| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 11.39 | 9.10 | 11.47 |
-| of which the fine path | 8.92 | 6.34 | 9.51 |
-| the ring's stages | 6.36 | 5.50 | 5.86 |
-| the band chain | 1.68 | 1.66 | 1.45 |
-| the band filters' resistors | 1.31 | 1.30 | 1.13 |
-| the pump | 2.02 | 2.54 | 1.57 |
-| the loop filter's resistor | 0.90 | 0.98 | 0.80 |
-| the feedback divider, bound | 0.45 | 0.73 | 0.36 |
+| Worst lock point | N = 12, band 1, 1.135 V | N = 12, band 2, 0.763 V | N = 13, band 1, 1.266 V |
+| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 7.37 | 6.86 | 6.47 |
+| of which the ring's stages | 5.80 | 5.38 | 4.96 |
+| the fine path | 3.66 | 2.76 | 3.54 |
+| the pump | 1.82 | 2.36 | 1.38 |
+| the band chain | 1.21 | 1.33 | 1.04 |
+| the band filters' resistors | 1.15 | 1.19 | 0.96 |
+| the loop filter's resistor | 0.98 | 1.10 | 0.84 |
+| the feedback divider, bound | 0.48 | 0.80 | 0.37 |
 | divide2 and clock_buffer, bound | 0.03 | 0.04 | 0.02 |
-| Jitter at the best lock point (ps rms) | 4.84 | 4.57 | 5.52 |
-| Free ring L(1 MHz) (dBc/Hz; carrier 600, 650, 600 MHz) | -93.3 | -96.4 | -91.9 |
-| stages, band chain, band filters, fine path | -98.1, -117.3, -115.7, -95.1 | -99.9, -119.6, -118.0, -99.0 | -97.6, -115.9, -114.4, -93.3 |
-| Free ring L(10 MHz) (dBc/Hz) | -118.0 | -119.4 | -117.8 |
-| stages, band chain, band filters, fine path | -121.0, -161.2, -155.7, -121.1 | -121.5, -162.5, -158.0, -123.7 | -121.7, -160.6, -154.4, -120.0 |
-| XM113 alone at 1 MHz, with its flicker share | -95.9, 95% | -100.3, 92% | -93.9, 97% |
-| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.137, 1.733, -0.475, 0.643 | -1.010, 1.020, -0.379, 0.368 | -1.221, 2.247, -0.538, 0.889 |
-| CPU time of the budget (minutes) | 7.52 | 9.43 | 8.37 |
+| Jitter at the best lock point (ps rms) | 4.49 | 4.13 | 4.59 |
+| Free ring L(1 MHz) (dBc/Hz; carrier 600, 600, 650 MHz) | -96.7 | -98.7 | -96.2 |
+| stages, band chain, band filters, fine path | -98.2, -119.4, -115.5, -102.3 | -99.9, -120.7, -117.6, -105.6 | -98.0, -117.8, -114.3, -101.1 |
+| Free ring L(10 MHz) (dBc/Hz) | -119.0 | -120.2 | -119.4 |
+| stages, band chain, band filters, fine path | -120.8, -161.8, -155.5, -123.7 | -121.4, -162.7, -157.6, -126.4 | -121.7, -160.9, -154.3, -123.3 |
+| XM113 alone at 1 MHz, with its flicker share | -105.7, 60% | -111.3, 34% | -103.6, 74% |
+| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.122, 1.785, -0.524, 0.483 | -1.013, 1.116, -0.309, 0.205 | -1.318, 2.212, -0.723, 0.689 |
+| CPU time of the budget (minutes) | 3.91 | 3.83 | 4.51 |
 
-Before the change, `make noise-before` (ring_vco of commit 543bb5c at tt) gives 113.55 ps at N = 12, band 0, 0.981 V: the bias chain 113.36, the stages 6.05, and L(1 MHz) -72.3 dBc/Hz (stages -97.9), L(10 MHz) -97.0 (stages -120.7), XM9 alone -76.5 dBc/Hz with 74% flicker. One replay at tt outside the bench, with the fine diodes XM111 and XM112 at W = 60, L = 2 and XM113 at W = 16, L = 2, gave 7.78 ps (fine path 3.34, stages 6.30); that would meet 10 ps but not the stretch's 7, where the stages take over. It is not in the netlist, since it changes the fine mirror's ratio and the ring's tuning.
+Before the band filter, `make noise-before` (ring_vco of commit 543bb5c at tt) gives 113.55 ps at N = 12, band 0, 0.981 V: the bias chain 113.36, the stages 6.05, and L(1 MHz) -72.3 dBc/Hz (stages -97.9), L(10 MHz) -97.0 (stages -120.7), XM9 alone -76.5 dBc/Hz with 74% flicker. With the band filter and the fine diodes at L = 0.5 (model bench runs of the bench alone) the worst points gave 10.79 ps at tt and 11.47 ps at ff, the fine path 8.3 and 9.5 ps of it.
 
 `doc/plots/noise_ring.png` shows the free ring by source at the worst point at tt, and `doc/plots/noise_output.png` the output by source with the loop and the jitter as the integration's upper end rises. `make plots` draws them from a model bench run left in `build/`, which keeps its small tables as `noise_points.txt`, `noise_ring.txt` and `noise_output.txt`.
 
