@@ -21,52 +21,53 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 3.94 | 1.58 | 2.45 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.77 | 2.69 | 1.77 | loop bench, model and settling run |
-| Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
-| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.08 | | | loop bench, whole loop on transistors |
-| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 323.4 | 184.4 | 286.3 | loop bench, whole loop on transistors |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.33 | 0.66 | LOOPFF_LOCK | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.48 | 2.41 | LOOPFF_STEP | loop bench, model and settling run |
+| Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | LOOPFF_COUNT | loop bench, whole loop on transistors |
+| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | | | loop bench, whole loop on transistors |
+| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 308.1 | 254.4 | LOOPFF_CORR | loop bench, whole loop on transistors |
 | Model against the ten transistor cycles, worst cycle (% of the step) | at most 20 | not measured | | | pending: the loop bench does not yet compare them |
-| Phase margin, worst over N and lock points (deg) | at least 50 | 60.3 | 61.1 | 58.8 | model bench |
-| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.32 | 1.57 | 3.12 | model bench |
-| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.77 | | | model bench |
-| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 7.52 | 7.74 | 6.42 | model bench |
-| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7), unmet at tt and ff | 11.39 | 9.10 | 11.47 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic; runs on the ring as first redesigned (datasheet, Noise), 108.9 / 105.9 / 111.0 before the band filter |
-| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 106.6 | 78.7 | 103.8 | model bench |
+| Phase margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.1 | 58.9 | model bench |
+| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.22 | 1.91 | 2.75 | model bench |
+| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model bench |
+| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.40 | 6.96 | 5.52 | model bench |
+| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt) | 7.37 | 6.86 | 6.47 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter |
+| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 81.9 | 84.7 | 74.7 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Bring-up failures, C driver against the logic and the model, 41 cases | 0 | 0 | | | firmware bench, model at the tt, ss and ff parameter sets |
 | DRC and antenna violations of the logic's routed layout | 0 | 0 | | | flow bench |
 | Worst setup slack of the logic, 5% derate (ns) | at least 0 | 0.471 | | | flow bench: 0.471 at the slow Liberty corner, 1.998 at the fast |
 | Worst hold slack of the logic, 5% derate (ns) | at least 0 | 0.066 | | | flow bench: 0.066 at slow, 0.089 at fast |
-| Lock window thresholds, late and early (ps) | 300 to 2000 | 974, 826 | 1179, 1021 | 671, 629 | lock_window bench |
+| Lock window thresholds, late and early (ps) | 300 to 2000 | 1074, 1026 | 1280, 1220 | 771, 729 | lock_window bench |
 | Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
-| Lowest frequency, band 0 (MHz) | at most 600 | 389 | 388 | 387 | ring bench |
-| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1550 | 1221 | 1878 | ring bench |
-| Worst overlap of adjacent bands (%) | at least 10 | 43.7 | 26.5 | 51.4 | ring bench |
-| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0 | 328 | 258 | 29.5 | ring_temperature bench |
-| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 632, and 630 at -40 C | 542 | startup bench |
+| Loop filter's series resistor, from a fit of its admittance (kOhm) | 12.5 to 14.4 at tt | 13.01 | | | filter bench |
+| Lowest frequency, band 0 (MHz) | at most 600 | 390 | 389 | 389 | ring bench |
+| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1605 | 1250 | 1958 | ring bench |
+| Worst overlap of adjacent bands (%) | at least 10 | 48.9 | 30.7 | 57.5 | ring bench |
+| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0, unmet at ss | 56.4 | -104.4 | 256.6 | ring_temperature bench |
+| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 631, and 628 at -40 C | 543 | startup bench |
 | Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
-| Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet | 78.9 | no figure | 103.3 | power_down bench: ring_vco 3.4 nA at tt; divide2, the lock window and the PFD draw the rest, and at ss vhold_gen lands on a false solution |
-| Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.15, 0.05, 0.25 | -21.86, 0.17, 22.34 | 24.00, -0.10, -21.99 | vhold bench |
-| Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.52 | 6.22 | 3.23 | vhold bench |
+| Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet at ss and ff | PD_TT | no figure | no figure | power_down bench: 1.20 uA of it the PFD, which still clocks on the reference; at ss and ff the operating point lands on a false solution in vhold_gen |
+| Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.16, 0.22, 0.31 | -21.86, 0.24, 22.29 | 23.98, -0.09, -22.01 | vhold bench |
+| Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.51 | 6.20 | 3.24 | vhold bench |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
 | Prescaler's highest correct input frequency (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench, extracted |
 | Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 59.9 | 62.2 | 59.5 | prescaler bench, extracted |
-| Reference spur at the pump's lock offset (dBc) | at most -35 | -82.5 | -87.2 | -81.1 | pump bench |
-| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -78.0 | | | pump bench |
-| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way | -12.4 to 13.8 | | | pump bench |
-| Lock offset from the locked pump's net charge (ps) | 15 either way | -3.11 | 1.23 | -3.28 | pump bench |
-| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -80.6 to 48.7 | | | pump bench |
-| Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.95 | 49.90 | 49.71 | duty bench, divide2 extracted |
-| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.68 to 50.24 | 49.50 to 50.31 | 49.52 to 49.91 | duty bench, divide2 extracted |
+| Reference spur at the pump's lock offset (dBc) | at most -35 | -81.0 | -81.4 | -80.8 | pump bench |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -76.0 | | | pump bench |
+| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way | -8.26 to 12.95 | | | pump bench |
+| Lock offset from the locked pump's net charge (ps) | 15 either way | -3.12 | 1.45 | -3.20 | pump bench |
+| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -83.1 to 49.3 | | | pump bench |
+| Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.90 | 49.72 | duty bench, divide2 extracted |
+| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.74 to 50.19 | 49.57 to 50.22 | 49.57 to 49.87 of 29 samples; one has no figure (pending) | duty bench, divide2 extracted |
 | Prescaler's highest correct input frequency, drawn blocks (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench of `signoff/prescaler.toml`, extracted |
 | Prescaler and compensator supply, drawn blocks (uA) | at most 300 at tt | 59.9 | | | prescaler bench of `signoff/prescaler.toml`, extracted |
 | Duty cycle of the drawn divide2 on a ring-like clock, worse of 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | duty bench of `signoff/divide2.toml`, extracted |
 
 The prescaler's limit in the model bench is swept from 1.3 GHz in 8% steps (from 1 GHz before), so its headroom reads on a different grid from the schematic run's 85.4, 73.1 and 82.9%. The duty bench drives divide2 from the ring itself, biased and loaded as in the loop (prescaler on vddp with the counters' clock buffers, divide2, clock_buffer into 300 fF and the top level's wire estimates). It finds a band and vctrl for 950 and 600 MHz at each corner and in each mismatch sample, within 1.5%, and judges the duty cycle farther from 50%. The pump bench finds the lead of fb at which the locked pump's net charge a cycle is zero and takes the spur there.
 
-The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The band is the one whose frequency at mid-window, probed on the transistor ring, lies nearest 950 MHz (band 3 at tt, 4 at ss and 2 at ff), and only that band's table is measured. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Its operating point is found by gmin or source stepping with KLU, or failing that with the default sparse solver (at ff in the recorded run); a run that needs ngspice's transient fallback fails. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
+The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The band is the one whose frequency at mid-window, probed on the transistor ring, lies nearest 950 MHz (band 4 at tt, 5 at ss and LOOPFF_BAND at ff), and only that band's table is measured. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Its operating point is found by gmin or source stepping with KLU, or failing that with the default sparse solver (at ff in the recorded run); a run that needs ngspice's transient fallback fails. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
 
 The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full CORNER=tt,ss,ff`, outside CI):
 
@@ -91,7 +92,7 @@ The prescaler, its compensator and divide2 are drawn by one short KLayout script
 |---|---|---|---|---|---|
 | prescaler45 | 102.9 | 30.4 | clean | 43 devices match | two rows sharing a vss tap; the second and third flip-flops are one cell placed twice, the first its mirror image; clk on a met3 trunk and one met2 track a row; the level shifter's PMOS in an n-well of their own on vdd |
 | compensator | 2697.6 | 214.4, of which about 180 lies across the two MIMs' plates | clean | 13 devices match | the 45 um MIM on the right; the replicas, tail, bleed and input pair in one NMOS row beside it, the PMOS replica straight above its NMOS twin |
-| divide2 | 123.5 | 27.3 | clean | 16 devices match | P devices above a 2 um channel and N below; the output stage symmetric about q, the N stack turned to straddle q's axis; launch_n and launch_p matched to 4.03 and 3.83 fF |
+| divide2 | 138.5 | 28.8 | clean | 17 devices match | P devices above a 2 um channel and N below; the output stage symmetric about q, the N stack turned to straddle q's axis; launch_n and launch_p matched to 4.03 and 3.83 fF; the pd pull on latch_q right of the output stage |
 
 Areas are the bounding boxes, reported and not binding (stretch rows `prescaler_area`, `compensator_area`, `divide2_area`). From schematic with wire estimates to extracted layout the figures move as below; the schematic column is the CI run before the layouts, the extracted one the CI run recorded above.
 
