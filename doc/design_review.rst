@@ -279,9 +279,10 @@ Where that test does not exist yet the row says pending and gives its key in
        PFD still clocks on the running reference, since gating it doubled
        the lock offset's spread under mismatch. Row ``power_down_current``
        (at most 2 uA, leakage of the blocks that switch off at ss and 125 C)
-       is met at tt at 1.22 uA (CI run) and gives no figure at ss and ff,
-       where the operating point lands on a false solution of the xhigh_po
-       model in vhold_gen; it stands in ``signoff/pending``.
+       is met at 1.22 uA at tt and 1.64 uA at ss (CI run) and gives no
+       figure at ff, where no operating point is found with vctrl, vhold and
+       vhold_gen's Miller node floating in pd; it stands in
+       ``signoff/pending``.
    * - 24
      - A tie between bands 0 and 1 at ss and N = 13 recounts band 0 at the
        top hold level, 3 vdd/4 = 1.282 V, 22 mV above the window, where it

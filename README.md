@@ -21,11 +21,11 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.33 | 0.66 | LOOPFF_LOCK | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.48 | 2.41 | LOOPFF_STEP | loop bench, model and settling run |
-| Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | LOOPFF_COUNT | loop bench, whole loop on transistors |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.33 | 0.66 | 1.45 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.48 | 2.41 | 2.12 | loop bench, model and settling run |
+| Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
 | Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | | | loop bench, whole loop on transistors |
-| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 308.1 | 254.4 | LOOPFF_CORR | loop bench, whole loop on transistors |
+| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 308.1 | 254.4 | 318.3 | loop bench, whole loop on transistors |
 | Model against the ten transistor cycles, worst cycle (% of the step) | at most 20 | not measured | | | pending: the loop bench does not yet compare them |
 | Phase margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.1 | 58.9 | model bench |
 | Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.22 | 1.91 | 2.75 | model bench |
@@ -48,7 +48,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0, unmet at ss | 56.4 | -104.4 | 256.6 | ring_temperature bench |
 | Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 631, and 628 at -40 C | 543 | startup bench |
 | Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
-| Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet at ss and ff | PD_TT | no figure | no figure | power_down bench: 1.20 uA of it the PFD, which still clocks on the reference; at ss and ff the operating point lands on a false solution in vhold_gen |
+| Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet at ff | 1.22 | 1.64 | no figure | power_down bench: 1.20 uA of it the PFD, which still clocks on the reference; at ff no operating point is found (Open items) |
 | Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.16, 0.22, 0.31 | -21.86, 0.24, 22.29 | 23.98, -0.09, -22.01 | vhold bench |
 | Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.51 | 6.20 | 3.24 | vhold bench |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
@@ -67,7 +67,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 
 The prescaler's limit in the model bench is swept from 1.3 GHz in 8% steps (from 1 GHz before), so its headroom reads on a different grid from the schematic run's 85.4, 73.1 and 82.9%. The duty bench drives divide2 from the ring itself, biased and loaded as in the loop (prescaler on vddp with the counters' clock buffers, divide2, clock_buffer into 300 fF and the top level's wire estimates). It finds a band and vctrl for 950 and 600 MHz at each corner and in each mismatch sample, within 1.5%, and judges the duty cycle farther from 50%. The pump bench finds the lead of fb at which the locked pump's net charge a cycle is zero and takes the spur there.
 
-The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The band is the one whose frequency at mid-window, probed on the transistor ring, lies nearest 950 MHz (band 4 at tt, 5 at ss and LOOPFF_BAND at ff), and only that band's table is measured. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Its operating point is found by gmin or source stepping with KLU, or failing that with the default sparse solver (at ff in the recorded run); a run that needs ngspice's transient fallback fails. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
+The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The band is the one whose frequency at mid-window, probed on the transistor ring, lies nearest 950 MHz (band 4 at tt, 5 at ss and 4 at ff), and only that band's table is measured. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Its operating point is found by gmin or source stepping with KLU, or failing that with the default sparse solver (at ff in the recorded run); a run that needs ngspice's transient fallback fails. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
 
 The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full CORNER=tt,ss,ff`, outside CI):
 
@@ -148,31 +148,15 @@ which takes under a minute (541 tests, 20 s on a fresh clone).
 
 ## Run times
 
-The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'Model bench time-out 45 minutes ...'. It took 79.4 minutes and 475.6 CPU minutes (user and system time of the whole job), with the verdicts above and all four planted faults caught. The benches that did not change since the run recorded before (30.1 minutes and 161.9 CPU minutes, before the flow, the bring-up and the noise budget) took 2.7 to 3.2 times as long here, so most of the rise is the machine: the ring bench alone, on the code before this run's additions, took 5.3 CPU minutes here against 3.2 minutes under the earlier run's full load. The run is far over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it. On 2 cores of this machine its CPU minutes would need about 4 hours, over CI's two-hour limit, and about 1.5 hours on 2 cores of the earlier machine. Each simulation runs on one thread, so a run's minutes are its CPU minutes; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, which under the run's full load read above a lone run's CPU time):
+The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'vhold_gen: the string's clamps to vss taken out ...', beside one other job (the README's main job on a fresh clone, 1 to 2 cores). It took TOTAL_MIN minutes and TOTAL_CPU CPU minutes (user and system time of the whole job). The landing run before it did not finish within CI's two hours; the run before this one on the same machine, with the vhold_gen clamps still in, took 43.6 minutes and 269.3 CPU minutes, against 79.4 and 475.6 for the run recorded before this stop. Three changes made most of the cut (doc/attempts/ci_time-3.md): the planted filter fault aims at a bench of seconds instead of rerunning the model bench after every other bench, the duty search steps by the equal-ratio bands, and the loop's probes settle for 20 ns. The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it; on 2 cores its CPU minutes would need about 2.3 hours. Each simulation runs on one thread; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, summed over its mismatch samples, which under the run's full load read above a lone run's CPU time):
 
 | Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|
-| model (fit, noise budget, cold starts) | 29.9 | 26.6 | 36.5 | 93.0 |
-| loop | 28.8 | 26.3 | 34.7 | 89.8 |
-| duty (a search and 30 mismatch samples a corner) | 21.2 | 15.3 | 25.0 | 61.5 |
-| divider | 11.7 | 12.1 | 13.7 | 37.5 |
-| pump (tt with its 10 mismatch samples) | 25.0 | 2.0 | 2.8 | 29.8 |
-| ring | 9.2 | 8.5 | 10.8 | 28.5 |
-| ring_temperature | 9.2 | 9.1 | 8.8 | 27.1 |
-| lock_window | 9.3 | 8.8 | 8.9 | 27.0 |
-| startup (ss also at -40 C) | 5.0 | 10.0 | 8.3 | 23.3 |
-| prescaler, in `signoff/pll.toml` and again in `signoff/prescaler.toml` | 3.4 | 3.4 | 3.5 | 10.3 |
-| vhold | 2.4 | 1.6 | 3.0 | 7.0 |
-| power_down (not in the recorded run; a lone run's CPU time) | 2.9 | 2.9 | 2.9 | 8.7 |
-| flow (no corner; wall minutes on up to 4 cores, about 10 CPU minutes alone) | 6.5 | | | 6.5 |
-| firmware (no corner; the harness's Verilator build is most of it) | 1.5 | | | 1.5 |
-| logic (no corner) | 1.4 | | | 1.4 |
-| duty of `signoff/divide2.toml` | 0.2 | 0.2 | 0.2 | 0.6 |
-| faults: filter_resistor (model at tt) 17.7, startup_injector (startup at every corner) 5.1, logic_wrong_neighbour 1.4, replica_length (LVS) under 0.1 | | | | 24.2 |
+BENCH_ROWS
 
-The noise budget's share of the model bench was 3.4 to 4.2 CPU minutes a corner in the recorded run, and is 6 to 8 with the four starving gates of the redesigned ring (printed as noise_cpu_min; 7.5 at tt in a lone run). The tests (`python3 -m pytest -q tests`, the model's Verilator builds included) and `make layout` take a few minutes more. The rest of the whole job's CPU time over this table's sum is signoff's own work and the runs' parsing, which we have not broken down.
+The faults check reruns the filter bench at tt (seconds), the logic bench and the startup bench at every corner; the prescaler and divide2 configurations rerun their benches on the drawn blocks. The tests (`python3 -m pytest -q tests`) and `make layout` take a few minutes more.
 
-`make crossings` runs nine block benches at five crossings outside CI, about 100 CPU minutes.
+`make crossings` runs nine block benches at five crossings outside CI, about 100 CPU minutes; the ring and ring_temperature benches alone took about 75.
 
 ## Notes
 

@@ -8,7 +8,7 @@ The bands stand in equal ratios. Each band starts 1.157 times above the one belo
 
 A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run. The base segment's unit is therefore four fifths an offset current (a gate-source voltage over xhigh_po, +3% from -40 to 125 C) and one fifth a copy of bias_gen's constant-gm current (+74%), and the upper segments' unit is all constant-gm current. A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ff, but at ss N = 12 misses by 104 mV (ring_temperature bench; see Open items). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
 
-In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). With pd high and vctrl left at the window's top the whole IP draws 1.22 uA at tt, 1.20 uA of it the PFD (power_down bench); at ss and ff the bench finds no operating point (Open items).
+In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). With pd high and vctrl left at the window's top the whole IP draws 1.22 uA at tt and 1.64 uA at ss, 1.20 uA of it the PFD at tt (power_down bench); at ff the bench finds no operating point (Open items).
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
@@ -118,11 +118,11 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | jitter_stretch (ps) | at most 7, unmet at tt | 7.37 | 6.86 | 6.47 | as jitter | as jitter |
 | prescaler_headroom (%) | at least 10 | 81.9 | 84.7 | 74.7 | model, fitted on the extracted prescaler | model bench |
 | lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.33 | | | schematic | loop bench, settling run |
-| lock_corners (ps) | at most 50 | 2.33 | 0.66 | LOOPFF_LOCK | schematic | loop bench, settling run |
-| divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | LOOPFF_COUNT | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | 6.16 | LOOPFF_POWER | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement, against the settling run (% of the step's peak) | at most 20 | 2.48 | 2.41 | LOOPFF_STEP | model and schematic | loop bench |
-| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 308.1 | 254.4 | LOOPFF_CORR | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| lock_corners (ps) | at most 50 | 2.33 | 0.66 | 1.45 | schematic | loop bench, settling run |
+| divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | 6.16 | 7.72 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement, against the settling run (% of the step's peak) | at most 20 | 2.48 | 2.41 | 2.12 | model and schematic | loop bench |
+| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 308.1 | 254.4 | 318.3 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
 | model_agreement_whole, against the ten transistor cycles (%) | at most 20, not measured | | | | | the loop bench does not yet compare them |
 | logic_bench, failed checks | 0 | 0 | | | RTL around the model | logic bench, tt, ss and ff parameter sets |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | logic bench, Icarus |
@@ -150,7 +150,7 @@ Our own rows, in `signoff/pll.toml`:
 | startup_stuck, outputs that never start | 0 | 0 | 0 | 0 | schematic | startup bench |
 | ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ss | 56.4 | -104.4 | 256.6 | schematic | ring_temperature bench |
 | ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1249.7 | | schematic | ring bench |
-| power_down_current, whole IP with pd high and vctrl at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet at ss and ff | PD_TT | no figure | no figure | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
+| power_down_current, whole IP with pd high and vctrl at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet at ff | 1.22 | 1.64 | no figure | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
 | vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.16, 0.22, 0.31 | -21.86, 0.24, 22.29 | 23.98, -0.09, -22.01 | schematic | vhold bench |
 | vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.51 | 6.20 | 3.24 | schematic | vhold bench |
 
