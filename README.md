@@ -148,11 +148,26 @@ which takes under a minute (541 tests, 20 s on a fresh clone).
 
 ## Run times
 
-The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'vhold_gen: the string's clamps to vss taken out ...', beside one other job (the README's main job on a fresh clone, 1 to 2 cores). It took TOTAL_MIN minutes and TOTAL_CPU CPU minutes (user and system time of the whole job). The landing run before it did not finish within CI's two hours; the run before this one on the same machine, with the vhold_gen clamps still in, took 43.6 minutes and 269.3 CPU minutes, against 79.4 and 475.6 for the run recorded before this stop. Three changes made most of the cut (doc/attempts/ci_time-3.md): the planted filter fault aims at a bench of seconds instead of rerunning the model bench after every other bench, the duty search steps by the equal-ratio bands, and the loop's probes settle for 20 ns. The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it; on 2 cores its CPU minutes would need about 2.3 hours. Each simulation runs on one thread; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, summed over its mismatch samples, which under the run's full load read above a lone run's CPU time):
+The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'vhold_gen: the string's clamps to vss taken out ...', beside one other job (the README's main job on a fresh clone, 1 to 2 cores). It took 75.4 minutes and 368.1 CPU minutes (user and system time of the whole job). The landing run before it did not finish within CI's two hours; the run before this one on the same machine, with the vhold_gen clamps still in, took 43.6 minutes and 269.3 CPU minutes, against 79.4 and 475.6 for the run recorded before this stop. Three changes made most of the cut (doc/attempts/ci_time-3.md): the planted filter fault aims at a bench of seconds instead of rerunning the model bench after every other bench, the duty search steps by the equal-ratio bands, and the loop's probes settle for 20 ns. The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it; on 2 cores its CPU minutes would need about 3 hours; the power_down bench at ff alone runs to its 30-minute time-out. Each simulation runs on one thread; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, summed over its mismatch samples, which under the run's full load read above a lone run's CPU time):
 
 | Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|
-BENCH_ROWS
+| model | 22.9 | 20.9 | 26.1 | 69.8 |
+| loop | 19.4 | 18.9 | 20.4 | 58.8 |
+| duty | 16.2 | 15.3 | 19.0 | 50.5 |
+| ring_temperature | 8.4 | 8.8 | 9.3 | 26.5 |
+| pump | 18.8 | 2.3 | 3.4 | 24.5 |
+| ring | 8.2 | 7.4 | 8.7 | 24.4 |
+| divider | 7.9 | 7.1 | 8.0 | 23.1 |
+| startup | 5.2 | 7.0 | 5.1 | 17.2 |
+| lock_window | 4.0 | 3.8 | 5.0 | 12.9 |
+| power_down | 1.5 | 2.1 | 3.5 | 7.1 |
+| prescaler | 1.3 | 1.2 | 1.3 | 3.8 |
+| flow | 3.4 |  |  | 3.4 |
+| vhold | 0.8 | 0.6 | 1.4 | 2.8 |
+| firmware | 0.9 |  |  | 0.9 |
+| logic | 0.8 |  |  | 0.8 |
+| filter | 0.0 |  |  | 0.0 |
 
 The faults check reruns the filter bench at tt (seconds), the logic bench and the startup bench at every corner; the prescaler and divide2 configurations rerun their benches on the drawn blocks. The tests (`python3 -m pytest -q tests`) and `make layout` take a few minutes more.
 

@@ -11,3 +11,5 @@ The landing run before this stop did not finish within CI's two hours. Its spec 
 Two changes of this stop cost time: the model's ring table settles each vctrl step for 20 ns instead of 15, since the longer fine diodes settle slower at ff and -40 C (about 50 CPU seconds a corner), and the new filter bench.
 
 Lone runs at tt before the cuts, on this machine (CPU minutes): duty 21.5 (31 decks), pump 18.6 (11 decks), loop 18.2, model 17.5 (fit 14.0, of which the ring table 5.6, divider sweep 3.7 and start-up deck 3.2; noise budget 4.2), ring 7.2, divider 6.8, lock_window 4.0.
+
+Result: 43.6 minutes and 269.3 CPU minutes with vhold_gen's string clamped to vss, then 75.4 minutes and 368.1 CPU minutes for the recorded run, in which the power_down bench at ff, with those clamps gone, ran to its 30-minute time-out in ngspice's transient fallback for the operating point, and the README's main job ran beside it.
