@@ -19,9 +19,13 @@ Xb0 b0src 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
 Xb1 b1src 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
 Xb2 b2src 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
 
-* vctrl held by a weak source against the loop filter, as by an idle pump
+* vctrl held by a source against the loop filter
+* 1 kOhm, well above the filter's 130 Ohm at the ring's frequency, and fast
+* enough (42 ns into 42 pF) for ngspice's 300 ns transient fallback to reach
+* vctrl's level. Behind 100 kOhm of xhigh_po that fallback left vctrl at 0.5 V
+* in an ff mismatch sample, and the ring did not run.
 Vctrl vset 0 0.9
-XRset vset vctrl 0 sky130_fd_pr__res_xhigh_po w=1.41 l=67.6
+Rctrl vset vctrl 1k
 Xfilter vctrl 0 loop_filter
 
 Xring vctrl band0 band1 band2 ibias_ring pd 0 ring vdd 0 ring_vco

@@ -45,21 +45,23 @@ Clate7 late7 0 2f
 Cearly7 early7 0 2f
 
 * vctrl left at the window's top, as when pd rises after a lock there
-* vhold and the Miller node, joined to vctrl through the hold switch and Rnull,
-* start with it.
-.ic v(xpll4.vctrl)={vdd-0.45} v(xpll4.xfilter.zero)={vdd-0.45}
-+ v(xpll4.vhold)={vdd-0.45} v(xpll4.xhold.miller)={vdd-0.45}
-+ v(xpll7.vctrl)={vdd-0.45} v(xpll7.xfilter.zero)={vdd-0.45}
-+ v(xpll7.vhold)={vdd-0.45} v(xpll7.xhold.miller)={vdd-0.45}
+* vhold_gen's pd pull would drain it within microseconds; these sources hold it
+* at the top, the ring's worst case, and take the pull's current off the supply.
+Vleft4 xpll4.vctrl 0 {vdd-0.45}
+Vleft7 xpll7.vctrl 0 {vdd-0.45}
 
 * Trap rings on the supply current from one step to the next; the measure's
 * windows end on time points, where the ringing cancels.
-.options method=trap
+* In pd the ring, the prescaler's dynamic nodes and vhold_gen's string float or
+* hang on leakage alone, and at ff and -40 C Newton, gmin and source stepping
+* all failed; ngspice's transient fallback then landed on a false solution with
+* nodes at hundreds of volts. 1 TOhm from every node to ground stands in for
+* the leakage that sets them in silicon.
+.options method=trap rshunt=1e12
 .save v(vdd4) i(Vband4) i(Vband7) v(ref) v(xpll4.vctrl) v(xpll7.vctrl) v(xpll4.ring) v(xpll7.ring)
 + v(out4) v(out7)
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

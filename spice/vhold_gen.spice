@@ -86,9 +86,21 @@ XMdrive_hold vhold stage1 drive_s vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=
 XMsink_hold vhold nbias sink_s vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12
 XMsink_on sink_s hold vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* pd pull
+* In pd with hold high, vhold, vctrl through the pump's hold switches, the sense
+* network and the Miller node have no other DC path. Left floating, the
+* operating point found a false solution of the xhigh_po model across Rnull at
+* ff. Restart from a discharged vctrl is the start-up bench's own case.
+* 0.5 um long for its leakage on vhold outside pd; 43 uA at most from the
+* filter, which empties in about 1.5 us.
+XMpd_pull vhold pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Miller compensation with a nulling resistor
 XCmiller stage1 miller sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XRnull miller vhold vss sky130_fd_pr__res_xhigh_po w=1.41 l=1.2
+* 1.8 kOhm, long and wide: bp2 < 0 in the xhigh_po model turns the resistance
+* negative past 10 V across a 1.41 x 1.2 um one, and the operating point at ff
+* found that false solution with the Miller node at 11.5 V; at this size, past 37 V.
+XRnull miller vhold vss sky130_fd_pr__res_xhigh_po w=5.73 l=5.08
 
 * estimated wire load
 C1 hold_b vss 2f

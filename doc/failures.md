@@ -194,6 +194,10 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Hand runs without signoff's initialisation.** Decks run by hand without signoff's `.spiceinit` (ngbehavior=hsa) put the ring about 1.3% fast. Hand runs of the project's decks point SPICE_USERINIT_DIR at the `spice` folder of a signoff run.
 
+**Power-down with no operating point at ff.** At ff and -40 C the power_down bench found no operating point: Newton, gmin and source stepping failed, and ngspice's transient fallback either ran past the bench's 30 minutes or landed on a false solution, in one run with vhold_gen's Miller node at 11.5 V and vctrl at -0.94 V drawing 20 mA. Three causes met. vhold_gen's Rnull was a 1.41 x 1.2 um xhigh_po, whose model turns its resistance negative past 10 V across it (bp2 < 0), so a floating node could run away through it; in pd, vhold, the Miller node, vctrl and the sense network had no DC path at all; and in pd the ring, the prescaler's dynamic nodes and the string hang on leakage, which the stepping does not resolve at ff and -40 C. Fix: Rnull is 5.73 x 5.08 um, the same 1.8 kOhm with its negative region past 37 V; a pd pull (0.42/0.5 NMOS) takes vhold, and through the hold switches vctrl, to vss in pd, so a restart begins from the discharged vctrl that the start-up bench runs; the bench holds vctrl at the window's top with a source, which takes the pull's current off the supply, and gives every node 1 TOhm to ground in place of the leakage (about 4 nA more at tt: 1.2232 against 1.2191 uA). The bench now gives 1.22 / 1.47 / 1.26 uA at tt / ss / ff in 2 to 4 minutes.
+
+**Duty sample with vctrl left behind.** One ff mismatch sample of the duty bench gave no figure: for its last run gmin stepping failed, source stepping stopped on a singular matrix at vctrl, and ngspice's 300 ns transient fallback left vctrl at 0.5 V instead of 1.11 V, because the source set it through 100 kOhm of xhigh_po into the filter's 42 pF (4.2 us). The ring did not run at that level within the run. Fix: the source sets vctrl through an ideal 1 kOhm (42 ns), still well above the filter's 130 Ohm at 600 MHz. With the old resistor kept in a copy of the deck, shorted, so that the mismatch draws stayed in their order, the same sample found that operating point by gmin stepping and gave 49.79% at 600 MHz. In the committed deck the draws that follow the removed resistor have moved, so the samples are not the CI run's.
+
 ## Layout
 
 **divide2: implants too close.** Each device drawn by `kit.mos` has its own nsdm or psdm box, and where XT, XB and the first master stage stand 0.27 to 0.57 um apart the boxes came 0.02 to 0.32 um apart, under the 0.38 um implant spacing in both decks. Fix: one bridging implant box between each such pair, taken from the two devices' diffs.
