@@ -57,7 +57,14 @@ let points[1] = vsupply / 2
 let points[2] = vsupply - 0.45
 echo "band point vctrl_v freq_mhz freq_late_mhz swing_v power_mw vdd_v" > ring_table.txt
 
-* two windows of four periods, after 36 ns for the band bias to settle
+* Each point starts from its own operating point, where the bias is already
+* right: 7 ns later the ring runs within 0.05% of its final frequency (band 0,
+* tt), so two windows of four periods follow 8 ns. A run lasts ten periods of
+* the slowest point so far after that, since a band's bottom is its slowest
+* point and lies above the band below's. The first run allows for 230 MHz, and a
+* point that still runs out of time gets one run of 80 ns.
+let settle = 8n
+set period = 4.35e-9
 let band = 0
 while band lt 8
   let bit0 = band - 2 * floor(band / 2)
@@ -71,26 +78,44 @@ while band lt 8
     let vset = points[point]
     alter Vctrl dc = vset
     let step = band lt 4 ? 20e-12 : 12e-12
-    tran $&step 66n
+    let stop = settle + 10 * $period + 1n
+    foreach length $&stop 80e-9
+      tran $&step $length
 
-    * a failed measure keeps its old value, so each is cleared first
-    let early = 0
-    let late = 0
+      * a failed measure keeps its old value, so each is cleared first
+      let early = 0
+      let late = 0
+      let first = 0
+      let last = 0
+      meas tran early trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=5 > /dev/null
+      meas tran late trig v(ring) val=$&half td=$&settle rise=5 targ v(ring) val=$&half td=$&settle rise=9 > /dev/null
+      meas tran first when v(ring)=$&half td=$&settle rise=1 > /dev/null
+      meas tran last when v(ring)=$&half td=$&settle rise=9 > /dev/null
+      if last gt 0
+        break
+      end
+    end
+
+    * swing and supply current over the eight whole periods
     let high = 0
     let low = 0
     let current = 0
-    meas tran early trig v(ring) val=$&half td=36n rise=1 targ v(ring) val=$&half td=36n rise=5 > /dev/null
-    meas tran late trig v(ring) val=$&half td=48n rise=1 targ v(ring) val=$&half td=48n rise=5 > /dev/null
-    meas tran high max v(ring) from=36n to=66n > /dev/null
-    meas tran low min v(ring) from=36n to=66n > /dev/null
-    meas tran current avg i(Vring) from=36n to=66n > /dev/null
+    if last gt 0
+      meas tran high max v(ring) from=$&first to=$&last > /dev/null
+      meas tran low min v(ring) from=$&first to=$&last > /dev/null
+      meas tran current avg i(Vring) from=$&first to=$&last > /dev/null
+    end
     let vctrl_now = v(vctrl)[length(v(vctrl)) - 1]
     let freq = early gt 0 ? 4e-6 / early : 0
     let freq_late = late gt 0 ? 4e-6 / late : 0
     let swing = high - low
     let power = current * vsupply * 1e3
     echo "$&band $&point $&vctrl_now $&freq $&freq_late $&swing $&power $&vsupply" >> ring_table.txt
-    destroy $curplot
+    if point eq 0 and early gt 0
+      let bound = early / 4
+      set period = "$&bound"
+    end
+    destroy all
     let point = point + 1
   end
   let band = band + 1

@@ -16,13 +16,10 @@ Xb0 b0src 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
 Xb1 b1src 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
 Xb2 b2src 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
 
-* vctrl steps from the window's bottom to its middle and top, through 1 kOhm
-* Each level settles for 25 ns (20 ns for the first, from the DC solution) and is
-* then measured for 16 ns. After 15 ns the two measuring windows still differed
-* by 0.5%. The loop filter is left out, since it would stretch
-* each step to microseconds.
-Vctrl vset 0 pwl(0 0.45 36n 0.45 36.1n {vdd/2} 77n {vdd/2} 77.1n {vdd-0.45})
-Rctrl vset vctrl 1k
+* vctrl held by a weak source against the loop filter, as in the ring bench
+Vctrl vset 0 0.9
+XRset vset vctrl 0 sky130_fd_pr__res_xhigh_po w=1.41 l=67.6
+Xfilter vctrl 0 loop_filter
 
 * ring on its own supply branch
 Vring vdd vdd_ring 0
@@ -55,11 +52,17 @@ let half = vsupply / 2
 let temps = vector(2)
 let temps[0] = -40
 let temps[1] = 125
-let starts = vector(3)
-let starts[0] = 20n
-let starts[1] = 61n
-let starts[2] = 102n
+let points = vector(3)
+let points[0] = 0.45
+let points[1] = vsupply / 2
+let points[2] = vsupply - 0.45
 echo "temp_c band point vctrl_v freq_mhz freq_late_mhz vdd_v" > ring_temperature_table.txt
+
+* Each point starts from its own operating point and is measured over two
+* periods twice after 8 ns, as in the ring bench. A run lasts six periods of the
+* slowest point so far at that temperature after that; the first allows for
+* 230 MHz, and a point that still runs out of time gets one run of 80 ns.
+let settle = 8n
 
 * The corner's own temperature is replaced here. An option temp= set between
 * analyses gives the same figures as a deck run with that .temp.
@@ -67,6 +70,7 @@ let corner = 0
 while corner lt 2
   let celsius = temps[corner]
   option temp=$&celsius
+  set period = 4.35e-9
   let band = 0
   while band lt 8
     let bit0 = band - 2 * floor(band / 2)
@@ -75,31 +79,40 @@ while corner lt 2
     alter Vb0 dc = vsupply * (1 - bit0)
     alter Vb1 dc = vsupply * (1 - bit1)
     alter Vb2 dc = vsupply * (1 - bit2)
-    let step = band lt 4 ? 20e-12 : 12e-12
-    tran $&step 118n
-
-    * two periods twice at each level; a failed measure keeps its old value
     let point = 0
     while point lt 3
-      let from = starts[point]
-      let to = from + 16n
-      let early = 0
-      let late = 0
-      let finish = 0
+      let vset = points[point]
+      alter Vctrl dc = vset
+      let step = band lt 4 ? 20e-12 : 12e-12
+      let stop = settle + 6 * $period + 1n
+      foreach length $&stop 80e-9
+        tran $&step $length
+
+        * a failed measure keeps its old value, so each is cleared first
+        let early = 0
+        let late = 0
+        let finish = 0
+        meas tran early trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=3 > /dev/null
+        meas tran late trig v(ring) val=$&half td=$&settle rise=3 targ v(ring) val=$&half td=$&settle rise=5 > /dev/null
+        meas tran finish when v(ring)=$&half td=$&settle rise=5 > /dev/null
+        if finish gt 0
+          break
+        end
+      end
       let level = 0
-      meas tran early trig v(ring) val=$&half td=$&from rise=1 targ v(ring) val=$&half td=$&from rise=3 > /dev/null
-      meas tran late trig v(ring) val=$&half td=$&from rise=3 targ v(ring) val=$&half td=$&from rise=5 > /dev/null
-      meas tran finish when v(ring)=$&half rise=5 td=$&from > /dev/null
-      meas tran level avg v(vctrl) from=$&from to=$&to > /dev/null
+      if finish gt 0
+        meas tran level avg v(vctrl) from=$&settle to=$&finish > /dev/null
+      end
       let freq = early gt 0 ? 2e-6 / early : 0
       let freq_late = late gt 0 ? 2e-6 / late : 0
-
-      * a window that ran into the next level measured the wrong one
-      let freq_late = finish gt 0 and finish lt to ? freq_late : 0
       echo "$&celsius $&band $&point $&level $&freq $&freq_late $&vsupply" >> ring_temperature_table.txt
+      if point eq 0 and early gt 0
+        let bound = early / 2
+        set period = "$&bound"
+      end
+      destroy all
       let point = point + 1
     end
-    destroy $curplot
     let band = band + 1
   end
   let corner = corner + 1
