@@ -26,15 +26,28 @@ PUMP_OUTER_MARGIN = 0.2
 
 # ring table: each vctrl step settles the fine bias, whose diodes carry least
 # current at ff, -40 C and low vctrl; there 15 ns left band 2 0.5% short
-RING_FIRST_SETTLE = 20e-9
-RING_SETTLE = 20e-9
+# The settling is set point by point. The first point starts from the DC
+# solution and needs only the ring's start; the step onto the second, out of
+# the diodes' lowest current, is the slowest. Windows cut at these times from
+# the tt, ss and ff records with 20 ns at every point read within 0.14% of
+# them, and their two halves agree as closely as at 20 ns.
+RING_SETTLES = (10e-9, 20e-9, 16e-9, 16e-9, 14e-9, 12e-9, 12e-9)
+# From band 4 up the fine bias carries more current and settles faster: there
+# these read within 0.1% of 20 ns at every point. The second point keeps its
+# 20 ns, since the slope at the window's bottom is the difference of two close
+# points: 16 ns there read 0.1% low at band 4 and narrowed the tt loop by 2%.
+RING_FAST_BAND = 4
+RING_FAST_SETTLES = (8e-9, 20e-9, 12e-9, 12e-9, 10e-9, 10e-9, 10e-9)
 RING_MEASURE = 16e-9
 # Above band 0 the window holds this many periods of the band below's bottom,
 # which lies below the band's own, and no more than RING_MEASURE: two windows
 # of four periods each, less on the faster bands.
 RING_MEASURE_PERIODS = 9
 RING_AGREEMENT = 0.005
-RING_MAX_STEP = 20e-12
+# A band's top lay at most 1.19 times the top of the band below at tt, ss and ff.
+RING_TOP_RATIO = 1.2
+# 68 steps a cycle at the top of band 0 at ff, 591 MHz
+RING_MAX_STEP = 25e-12
 
 # divider: upward sweep in 8% steps, two feedback periods a step
 # At tt every N from 12 to 19 failed first at the same step (the prescaler's
@@ -51,10 +64,11 @@ DIVIDER_PERIODS = 2
 DIVIDER_LEAD_PERIODS = 2
 DIVIDER_MARGIN = 2e-9
 DIVIDER_EDGE = 50e-12
-# A correctness check rather than a frequency measurement: 20 ps is 50 steps a
-# cycle at the sweep's start and 23 at the tt limit, and 10 ps found the same
-# limit at tt in 1.5 times the CPU time.
-DIVIDER_MAX_STEP = 20e-12
+# A correctness check rather than a frequency measurement: 25 ps is 31 steps a
+# cycle at the sweep's start and 18 at the tt limit, and the clock's edges set
+# their own steps. 20 ps found the same limits at tt, ss and ff with 14% more
+# time points, and 10 ps the same at tt in 1.5 times the CPU time.
+DIVIDER_MAX_STEP = 25e-12
 
 PFD_EDGE = 22e-9
 STARTUP_DECK = ROOT / "benches" / "startup.sp"
@@ -453,12 +467,12 @@ def measure_filter(env, folder):
 
 # ---------------------------------------------------------------- ring table
 
-def ring_schedule(points, measure=RING_MEASURE):
+def ring_schedule(points, measure=RING_MEASURE, settles=RING_SETTLES):
     """Start and end of each vctrl step, the first from the DC solution."""
     steps = []
     start = 0.0
     for index, level in enumerate(points):
-        settle = RING_FIRST_SETTLE if index == 0 else RING_SETTLE
+        settle = settles[min(index, len(settles) - 1)]
         steps.append((level, start, start + settle + measure, settle))
         start += settle + measure
     return steps
@@ -468,16 +482,16 @@ def ring_run_settings(band_below):
     """Largest time step and measuring window of a band's run, from the band below's table.
 
     With no band below (band 0) they are RING_MAX_STEP and RING_MEASURE. The step
-    is a fiftieth of the fastest period the band can reach, taken as 1.3 times
-    the top of the band below; the window holds RING_MEASURE_PERIODS periods of
-    the band below's bottom.
+    is a fiftieth of the fastest period the band can reach, taken as
+    RING_TOP_RATIO times the top of the band below; the window holds
+    RING_MEASURE_PERIODS periods of the band below's bottom.
     """
     if band_below is None:
         return RING_MAX_STEP, RING_MEASURE
     top, bottom = max(band_below), min(band_below)
     if not bottom > 0:
         raise FitError(f"the band below reads {bottom:g} Hz at its bottom")
-    step = math.floor(min(RING_MAX_STEP, 1 / (50 * 1.3 * top)) * 2e12) / 2e12
+    step = math.floor(min(RING_MAX_STEP, 1 / (50 * RING_TOP_RATIO * top)) * 2e12) / 2e12
     return step, min(RING_MEASURE, math.ceil(RING_MEASURE_PERIODS / bottom * 1e10) / 1e10)
 
 
@@ -550,7 +564,7 @@ def settled_frequency(edges, start, stop, settle, where=""):
 
 def measure_ring_band(env, folder, band, points, max_step, measure=RING_MEASURE):
     vdd = float(env["SIGNOFF_VDD"])
-    steps = ring_schedule(points, measure)
+    steps = ring_schedule(points, measure, RING_FAST_SETTLES if band >= RING_FAST_BAND else RING_SETTLES)
     waves = f"ring_b{band}.txt"
     run_ngspice(ring_deck(env, band, steps, max_step, waves), f"ring_b{band}", folder)
     wave = read_wrdata(Path(folder) / waves, ["v(ring)"])
@@ -567,7 +581,7 @@ def measure_ring(env, folder, log=None):
     """Every band at seven vctrl points across the window, one transient a band.
 
     Each band's step is at most a fiftieth of the fastest period that it can
-    reach, taken as 1.3 times the top of the band below.
+    reach, taken as RING_TOP_RATIO times the top of the band below.
     """
     vdd = float(env["SIGNOFF_VDD"])
     low, high = window(vdd)
@@ -665,13 +679,22 @@ def divider_deck(env, modulus, segments, waves):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    # The run pauses at the end of each segment and ends at the first one whose
-    # feedback stalls or whose first judged period is wrong. Only the analysis
-    # afterwards judges, on every period.
+    lines += divider_control(modulus, segments, vdd, waves)
+    return "\n".join(lines) + "\n"
+
+
+def divider_control(modulus, segments, vdd, waves):
+    """The sweep's control lines.
+
+    The run pauses at the end of each segment and ends at the first one whose
+    feedback stalls or has a wrong period, as divider_limit judges it: a segment
+    holds at most three judged edges. The analysis afterwards judges again from
+    the record.
+    """
     ends = " ".join(f"{segment['stop']:.6e}" for segment in segments)
     froms = " ".join(f"{segment['judged_from']:.6e}" for segment in segments)
     freqs = " ".join(f"{segment['freq']:.6e}" for segment in segments)
-    lines += [
+    return [
         f"compose ends values {ends}",
         f"compose froms values {froms}",
         f"compose freqs values {freqs}",
@@ -684,15 +707,22 @@ def divider_deck(env, modulus, segments, waves):
         "while k < count",
         "  let first = 0",
         "  let second = 0",
+        "  let third = 0",
         "  let from = froms[k]",
         "  meas tran first when v(fb)=$&half rise=1 td=$&from",
         "  meas tran second when v(fb)=$&half rise=2 td=$&from",
+        "  meas tran third when v(fb)=$&half rise=3 td=$&from",
         "  let cycles = (second - first) * freqs[k]",
-        "  if first <= 0",
+        "  let more = (third - second) * freqs[k]",
+        "  if first <= 0 or second <= first or second > limit",
         "    echo \"divider_stopped $&k\"",
         "    break",
         "  end",
-        f"  if second > first and abs(cycles - {modulus}) > 0.5",
+        f"  if abs(cycles - {modulus}) > 0.5",
+        "    echo \"divider_stopped $&k\"",
+        "    break",
+        "  end",
+        f"  if third > second and third <= limit and abs(more - {modulus}) > 0.5",
         "    echo \"divider_stopped $&k\"",
         "    break",
         "  end",
@@ -708,7 +738,6 @@ def divider_deck(env, modulus, segments, waves):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def divider_limit(segments, fb_edges, modulus):

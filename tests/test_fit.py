@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -84,11 +87,11 @@ def test_a_band_half_zero_or_no_band_at_all_fails(tmp_path):
 
 def test_ring_run_settings_from_the_band_below():
     assert fit.ring_run_settings(None) == (fit.RING_MAX_STEP, fit.RING_MEASURE)
-    # a fiftieth of 1.3 x 998 MHz is 15.4 ps, floored to the half ps; 9 periods
+    # a fiftieth of 1.2 x 998 MHz is 16.7 ps, floored to the half ps; 9 periods
     # of 900 MHz are 10 ns
     for band_below in ([900e6, 998e6], [998e6, 900e6]):
         step, window = fit.ring_run_settings(band_below)
-        assert step == pytest.approx(15.0e-12)
+        assert step == pytest.approx(16.5e-12)
         assert window == pytest.approx(10.0e-9)
     # a slow band below leaves both at their ceilings
     assert fit.ring_run_settings([300e6, 500e6]) == (fit.RING_MAX_STEP, fit.RING_MEASURE)
@@ -240,9 +243,22 @@ def test_ring_schedule_steps_follow_each_other():
     steps = fit.ring_schedule([0.45, 0.6, 0.75])
     assert steps[0][1] == 0.0
     assert steps[1][1] == pytest.approx(steps[0][2])
-    assert steps[2][2] - steps[2][1] == pytest.approx(fit.RING_SETTLE + fit.RING_MEASURE)
+    assert steps[2][2] - steps[2][1] == pytest.approx(fit.RING_SETTLES[2] + fit.RING_MEASURE)
+    assert steps[0][3] == fit.RING_SETTLES[0] and steps[1][3] == fit.RING_SETTLES[1]
     short = fit.ring_schedule([0.45, 0.6], 10e-9)
-    assert short[1][2] - short[1][1] == pytest.approx(fit.RING_SETTLE + 10e-9)
+    assert short[1][2] - short[1][1] == pytest.approx(fit.RING_SETTLES[1] + 10e-9)
+    whole = fit.ring_schedule(np.linspace(0.45, 1.35, fit.POINTS))
+    assert whole[-1][2] == pytest.approx(sum(fit.RING_SETTLES) + fit.POINTS * fit.RING_MEASURE)
+
+
+def test_ring_settling_is_given_for_every_point():
+    for settles in (fit.RING_SETTLES, fit.RING_FAST_SETTLES):
+        assert len(settles) == fit.POINTS
+        assert all(5e-9 <= settle <= 20e-9 for settle in settles)
+        assert settles[1] == max(settles)
+    assert all(fast <= slow for fast, slow in zip(fit.RING_FAST_SETTLES, fit.RING_SETTLES))
+    fast = fit.ring_schedule([0.45, 0.6], 10e-9, fit.RING_FAST_SETTLES)
+    assert fast[1][2] - fast[1][1] == pytest.approx(fit.RING_FAST_SETTLES[1] + 10e-9)
 
 
 # ---------------------------------------------------------------- divider limit
@@ -304,6 +320,62 @@ def test_a_feedback_edge_on_a_clock_edge_is_not_a_miscount():
     fb = fb + np.where(np.arange(len(fb)) % 2 == 0, 1e-12, -1e-12)
     limit, wrong = fit.divider_limit(judged, fb, 18)
     assert wrong >= 2.0e9
+
+
+def stopped_segment(tmp_path, modulus, fb, vdd=1.8):
+    """Segment at which the sweep's control lines stop on a given feedback record, or None."""
+    if shutil.which("ngspice") is None:
+        pytest.skip("no ngspice")
+    segments = fit.divider_schedule(modulus)
+    points = ["0 0"]
+    for edge in fb:
+        points.append(f"{edge - 5e-12:.6e} 0 {edge + 5e-12:.6e} {vdd} {edge + 100e-12:.6e} {vdd} "
+                      f"{edge + 110e-12:.6e} 0")
+    deck = ["Feedback record through the divider sweep's control", "Vfb fb 0 pwl(",
+            *[f"+ {point}" for point in points], "+ )", "Rfb fb 0 1k", ".control"]
+    deck += fit.divider_control(modulus, segments, vdd, "fb.txt")
+    (tmp_path / "sweep.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.search(r"^divider_stopped\s+(\d+)", result.stdout, re.MULTILINE)
+    return int(found.group(1)) if found else None
+
+
+def first_index(freqs, at_least):
+    return next(index for index, frequency in enumerate(freqs) if frequency >= at_least)
+
+
+def test_sweep_stops_at_the_first_wrong_segment(tmp_path):
+    judged, clock, fb, freqs = sweep_record(16, wrong_from_hz=2.0e9)
+    assert stopped_segment(tmp_path, 16, fb) == first_index(freqs, 2.0e9)
+    judged, clock, fb, freqs = sweep_record(19, stall_from_hz=1.5e9)
+    assert stopped_segment(tmp_path, 19, fb) == first_index(freqs, 1.5e9)
+
+
+def test_sweep_stops_on_a_segment_s_second_wrong_period(tmp_path):
+    # only the second judged period of one segment is a clock period short;
+    # the first judged period alone would pass it
+    judged, clock, fb, freqs = sweep_record(13)
+    counts = [np.count_nonzero((fb >= start) & (fb <= stop)) for _, start, stop in judged]
+    index = next(index for index, count in enumerate(counts) if index >= 2 and count == 3)
+    frequency, start, stop = judged[index]
+    inside = np.nonzero((fb >= start) & (fb <= stop))[0]
+    fb = fb.copy()
+    fb[inside[2]:] -= 1 / frequency
+    assert stopped_segment(tmp_path, 13, fb) == index
+    limit, wrong = fit.divider_limit(judged, fb, 13)
+    assert wrong == pytest.approx(frequency)
+
+
+def test_sweep_stops_at_once_on_half_the_modulus_or_no_feedback(tmp_path):
+    judged, clock, fb, freqs = sweep_record(9)
+    assert stopped_segment(tmp_path, 18, fb) == 0
+    assert stopped_segment(tmp_path, 18, np.array([0.5e-9])) == 0
+
+
+def test_sweep_runs_to_the_end_on_a_correct_divider(tmp_path):
+    judged, clock, fb, freqs = sweep_record(15)
+    assert stopped_segment(tmp_path, 15, fb) is None
 
 
 def test_divider_settings_and_bad_modulus():
