@@ -60,11 +60,10 @@ set wr_vecnames
 * The held vctrl is the slowest: the generator charges the filter's 40 pF through
 * its 13 kOhm, so it needs the longer record.
 * No frequency is measured, so the step is left to the error control up to
-* 200 ps. A 50 ps limit and 1.2 us after the release took twice the CPU time
-* and moved no settling time by more than 4 ns; against 100 ps, 200 ps took
-* 12% less at tt and moved none by 0.1 ns. The running ring keeps its own
-* steps near 100 ps.
-tran 20p 2.4u 0 200p uic
+* 100 ps. A 50 ps limit and 1.2 us after the release took twice the CPU time
+* and moved no settling time by more than 4 ns; 200 ps took 12% less at tt, 13%
+* more at ff, and moved none by 0.4 ns.
+tran 20p 2.4u 0 100p uic
 let ring_a = i(Vring_meter)
 let pump_a = i(Vcp_meter)
 wrdata startup.txt v(vdd) v(pd) v(vddp) v(vctrl) ring_a pump_a

@@ -66,7 +66,7 @@ DIVIDER_MARGIN = 2e-9
 DIVIDER_EDGE = 50e-12
 # A correctness check rather than a frequency measurement: 25 ps is 31 steps a
 # cycle at the sweep's start and 18 at the tt limit, and the clock's edges set
-# their own steps. 20 ps found the same limits at tt, ss and ff with 14% more
+# their own steps. 20 ps found the same limits at tt, ss and ff with 16% more
 # time points, and 10 ps the same at tt in 1.5 times the CPU time.
 DIVIDER_MAX_STEP = 25e-12
 
