@@ -49,7 +49,7 @@ Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
 * divide2 and its buffer as their clock input's capacitance, which halves the run
 Cdivide ring 0 10f
 
-.save v(vdd) v(pd) v(vddp) v(vctrl) v(ring) i(Vring_meter) i(Vcp_meter)
+.save v(vdd) v(pd) v(vddp) v(vctrl) i(Vring_meter) i(Vcp_meter)
 .options method=trap
 
 .control
@@ -60,12 +60,14 @@ set wr_vecnames
 * The held vctrl is the slowest: the generator charges the filter's 40 pF through
 * its 13 kOhm, so it needs the longer record.
 * No frequency is measured, so the step is left to the error control up to
-* 100 ps. A 50 ps limit and 1.2 us after the release took twice the CPU time
-* and moved no settling time by more than 4 ns.
-tran 20p 2.4u 0 100p uic
+* 250 ps. Against 100 ps it takes 15% fewer iterations at tt, 20% at ss and
+* -40 C and 2% at ff, and moves no settling time by more than 3 ns; 500 ps
+* saved little more at tt. The record's length stays: ending it 100 ns sooner
+* moves vctrl's settling by 8 to 13 ns.
+tran 20p 2.4u 0 250p uic
 let ring_a = i(Vring_meter)
 let pump_a = i(Vcp_meter)
-wrdata startup.txt v(vdd) v(pd) v(vddp) v(vctrl) v(ring) ring_a pump_a
+wrdata startup.txt v(vdd) v(pd) v(vddp) v(vctrl) ring_a pump_a
 .endc
 
 .end
