@@ -38,6 +38,7 @@ Xpfdff fb vaux reset_b 0 0 vaux vaux fbq sky130_fd_sc_hd__dfrtp_1
 XRreset vaux reset_b 0 sky130_fd_pr__res_xhigh_po w=0.35 l=5
 
 .options method=trap
+.save v(clk) v(pout) v(fb) v(p0) v(p1) v(p2) v(s0) v(s1)
 
 .control
 set wr_singlescale
