@@ -277,12 +277,13 @@ Where that test does not exist yet the row says pending and gives its key in
        tt and 0.11 uA at ss and 125 C, and the ring does not swing. divide2
        pulls its latch_q low in pd and the lock window gates its inputs; the
        PFD still clocks on the running reference, since gating it doubled
-       the lock offset's spread under mismatch. Row ``power_down_current``
-       (at most 2 uA, leakage of the blocks that switch off at ss and 125 C)
-       is met at 1.22 uA at tt and 1.64 uA at ss (CI run) and gives no
-       figure at ff, where no operating point is found with vctrl, vhold and
-       vhold_gen's Miller node floating in pd; it stands in
-       ``signoff/pending``.
+       the lock offset's spread under mismatch. vhold_gen pulls vhold, and
+       through the hold switches vctrl, to vss in pd, and its Rnull is long
+       enough that the xhigh_po model's negative resistance lies past 37 V.
+       Row ``power_down_current`` (at most 2 uA, leakage of the blocks that
+       switch off at ss and 125 C) is met at 1.22, 1.47 and 1.26 uA at tt,
+       ss and ff (power_down bench, vctrl held at the window's top, CI
+       run).
    * - 24
      - A tie between bands 0 and 1 at ss and N = 13 recounts band 0 at the
        top hold level, 3 vdd/4 = 1.282 V, 22 mV above the window, where it
@@ -342,11 +343,12 @@ Where that test does not exist yet the row says pending and gives its key in
        crossings' spread; the base segment's unit is mostly an offset current
        (1/R), the upper segments' a constant-gm current. Ring bench at tt,
        ss and ff: ``ring_low``, ``ring_high`` and ``band_overlap`` met (see
-       the datasheet). ``make crossings`` reran the ring and ring_temperature
-       benches on today's ring (``crossings/results.md``): every ring row is
-       met at the five crossings but ``ring_low`` at ss, -40 C and low
-       resistors (612.2 MHz). ``ring_temperature_margin`` is met at tt and ff
-       and unmet at ss (-104.4 mV, CI run) after three mixes of the band units
+       the datasheet). ``make crossings`` ran every block bench on this
+       ring (``crossings/results.md``): every ring row is met at the five
+       crossings but ``ring_low`` at ss, -40 C and low resistors (612.3 MHz),
+       and ``ring_temperature_margin`` holds at ff, -40 C with high passives
+       by 130.8 mV. ``ring_temperature_margin`` is met at tt and ff and unmet
+       at ss (-107.8 mV, CI run) after three mixes of the band units
        (``doc/attempts/ring_temperature-1.md`` to ``-3.md``), and stands in
        ``signoff/pending`` with the crossings that miss.
    * - 30
@@ -374,7 +376,7 @@ Where that test does not exist yet the row says pending and gives its key in
        fine current comes from switched followers on vctrl into 1:4
        diodes four times the stages' length. The noise budget
        (``doc/noise_budget.md``) takes the four starving gates. Row
-       ``jitter`` is met at 7.37, 6.86 and 6.47 ps at tt, ss and ff (CI run,
+       ``jitter`` is met at 7.36, 6.85 and 6.45 ps at tt, ss and ff (CI run,
        schematic): at tt the stages 5.80, fine path 3.66, pump 1.82, band
        chain 1.21, band filter resistors 1.15. Before the change it was
        108.9 ps, 108.7 of it the bias chain, and with the band filter but

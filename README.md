@@ -21,18 +21,18 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.33 | 0.66 | 1.45 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 2.48 | 2.41 | 2.12 | loop bench, model and settling run |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.27 | 1.57 | 1.45 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 1.71 | 1.89 | 1.50 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
 | Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | | | loop bench, whole loop on transistors |
-| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 308.1 | 254.4 | 318.3 | loop bench, whole loop on transistors |
+| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.3 | 228.6 | 273.8 | loop bench, whole loop on transistors |
 | Model against the ten transistor cycles, worst cycle (% of the step) | at most 20 | not measured | | | pending: the loop bench does not yet compare them |
-| Phase margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.1 | 58.9 | model bench |
-| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.22 | 1.91 | 2.75 | model bench |
-| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model bench |
-| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.40 | 6.96 | 5.52 | model bench |
-| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt) | 7.37 | 6.86 | 6.47 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter |
-| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 81.9 | 84.7 | 74.7 | model bench |
+| Phase margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.2 | 58.9 | model bench |
+| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.19 | 1.88 | 2.76 | model bench |
+| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model bench: 1.597 |
+| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.50 | 6.92 | 5.52 | model bench |
+| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt) | 7.36 | 6.85 | 6.45 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter |
+| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 81.9 | 84.8 | 74.7 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Bring-up failures, C driver against the logic and the model, 41 cases | 0 | 0 | | | firmware bench, model at the tt, ss and ff parameter sets |
@@ -44,11 +44,11 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Loop filter's series resistor, from a fit of its admittance (kOhm) | 12.5 to 14.4 at tt | 13.01 | | | filter bench |
 | Lowest frequency, band 0 (MHz) | at most 600 | 390 | 389 | 389 | ring bench |
 | Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1605 | 1250 | 1958 | ring bench |
-| Worst overlap of adjacent bands (%) | at least 10 | 48.9 | 30.7 | 57.5 | ring bench |
-| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0, unmet at ss | 56.4 | -104.4 | 256.6 | ring_temperature bench |
-| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 631, and 628 at -40 C | 543 | startup bench |
+| Worst overlap of adjacent bands (%) | at least 10 | 49.0 | 30.7 | 57.5 | ring bench |
+| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0, unmet at ss | 54.0 | -107.8 | 253.9 | ring_temperature bench |
+| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 632, and 630 at -40 C | 542 | startup bench |
 | Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
-| Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet at ff | 1.22 | 1.64 | no figure | power_down bench: 1.20 uA of it the PFD, which still clocks on the reference; at ff no operating point is found (Open items) |
+| Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.47 | 1.26 | power_down bench: 1.20 uA of it the PFD, which still clocks on the reference |
 | Hold level error from vdd/4, vdd/2, 3 vdd/4 against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.16, 0.22, 0.31 | -21.86, 0.24, 22.29 | 23.98, -0.09, -22.01 | vhold bench |
 | Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.51 | 6.20 | 3.24 | vhold bench |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
@@ -60,7 +60,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Lock offset from the locked pump's net charge (ps) | 15 either way | -3.12 | 1.45 | -3.20 | pump bench |
 | Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -83.1 to 49.3 | | | pump bench |
 | Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.90 | 49.72 | duty bench, divide2 extracted |
-| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.74 to 50.19 | 49.57 to 50.22 | 49.57 to 49.87 of 29 samples; one has no figure (pending) | duty bench, divide2 extracted |
+| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.69 to 50.20 | 49.51 to 50.23 | 49.54 to 49.88 | duty bench, divide2 extracted |
 | Prescaler's highest correct input frequency, drawn blocks (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench of `signoff/prescaler.toml`, extracted |
 | Prescaler and compensator supply, drawn blocks (uA) | at most 300 at tt | 59.9 | | | prescaler bench of `signoff/prescaler.toml`, extracted |
 | Duty cycle of the drawn divide2 on a ring-like clock, worse of 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | duty bench of `signoff/divide2.toml`, extracted |
@@ -120,7 +120,7 @@ On a fresh machine, set up (the Python packages, the kit's cells, the drawn bloc
 make setup && signoff sim signoff/pll.toml loop --corner tt
 ```
 
-On a fresh clone with an empty HOME on the 8-core machine of the recorded CI run, and beside that run, the two took 19.6 minutes in all (18.4 CPU minutes), most of it the loop bench. The bench prints every loop row and meets each of them at tt but one: row model_agreement_whole has no figure yet and stands in `signoff/pending`, so `signoff sim` exits with status 1.
+On a fresh clone with an empty HOME on the 8-core machine of the recorded CI run, and beside that run, the two took 26.0 minutes in all, most of it the loop bench. The bench prints every loop row and meets each of them at tt but one: row model_agreement_whole has no figure yet and stands in `signoff/pending`, so `signoff sim` exits with status 1.
 
 and pass the tests:
 
@@ -128,7 +128,7 @@ and pass the tests:
 python3 -m pytest -q tests
 ```
 
-which takes under a minute (541 tests, 20 s on a fresh clone).
+which takes under a minute (546 tests, 30 s on a fresh clone beside the CI run).
 
 | Target | What it does |
 |---|---|
@@ -148,30 +148,30 @@ which takes under a minute (541 tests, 20 s on a fresh clone).
 
 ## Run times
 
-The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'vhold_gen: the string's clamps to vss taken out ...', beside one other job (the README's main job on a fresh clone, 1 to 2 cores). It took 75.4 minutes and 368.1 CPU minutes (user and system time of the whole job). The landing run before it did not finish within CI's two hours; the run before this one on the same machine, with the vhold_gen clamps still in, took 43.6 minutes and 269.3 CPU minutes, against 79.4 and 475.6 for the run recorded before this stop. Three changes made most of the cut (doc/attempts/ci_time-3.md): the planted filter fault aims at a bench of seconds instead of rerunning the model bench after every other bench, the duty search steps by the equal-ratio bands, and the loop's probes settle for 20 ns. The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it; on 2 cores its CPU minutes would need about 3 hours; the power_down bench at ff alone runs to its 30-minute time-out. Each simulation runs on one thread; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, summed over its mismatch samples, which under the run's full load read above a lone run's CPU time):
+The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'Model parameters refitted at tt, ss and ff ...', beside one other job (the README's main job on a fresh clone, 1 to 2 cores, for its first 26 minutes). It took 52.4 minutes and 335.8 CPU minutes (user and system time of the whole job), against 75.4 and 368.1 for the run recorded before, in which the power_down bench at ff ran to its 30-minute time-out; the landing run of that commit took 49.0 minutes. The power_down bench now finds its operating point at every corner in 2 to 3 minutes, the ring and ring_temperature benches start each point from its own operating point and run only as long as the slowest point needs, the model's ring table settles point by point and its divider sweep stops at the first wrong segment, and the startup bench steps up to 250 ps (doc/attempts/ci_time-4.md). The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it; on 2 cores its CPU minutes would need nearly 3 hours. Each simulation runs on one thread; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, summed over its mismatch samples; under the run's full load, which the README job raised to 9 to 10, these read about a third above a lone run's CPU time, as the duty, pump and divider benches, which did not change, show against the run before):
 
 | Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|
-| model | 22.9 | 20.9 | 26.1 | 69.8 |
-| loop | 19.4 | 18.9 | 20.4 | 58.8 |
-| duty | 16.2 | 15.3 | 19.0 | 50.5 |
-| ring_temperature | 8.4 | 8.8 | 9.3 | 26.5 |
-| pump | 18.8 | 2.3 | 3.4 | 24.5 |
-| ring | 8.2 | 7.4 | 8.7 | 24.4 |
-| divider | 7.9 | 7.1 | 8.0 | 23.1 |
-| startup | 5.2 | 7.0 | 5.1 | 17.2 |
-| lock_window | 4.0 | 3.8 | 5.0 | 12.9 |
-| power_down | 1.5 | 2.1 | 3.5 | 7.1 |
-| prescaler | 1.3 | 1.2 | 1.3 | 3.8 |
-| flow | 3.4 |  |  | 3.4 |
-| vhold | 0.8 | 0.6 | 1.4 | 2.8 |
-| firmware | 0.9 |  |  | 0.9 |
-| logic | 0.8 |  |  | 0.8 |
+| loop | 21.8 | 20.8 | 26.8 | 69.4 |
+| model | 23.1 | 20.1 | 26.1 | 69.3 |
+| duty | 22.5 | 20.2 | 24.7 | 67.4 |
+| pump | 24.0 | 2.8 | 4.3 | 31.1 |
+| divider | 9.6 | 8.6 | 10.1 | 28.3 |
+| lock_window | 6.1 | 4.8 | 4.3 | 15.2 |
+| ring_temperature | 4.2 | 4.8 | 5.4 | 14.5 |
+| startup | 3.8 | 6.3 | 4.3 | 14.4 |
+| ring | 3.5 | 3.7 | 4.4 | 11.7 |
+| power_down | 1.6 | 1.8 | 2.6 | 6.0 |
+| flow | 5.1 |  |  | 5.1 |
+| prescaler | 1.6 | 1.5 | 1.6 | 4.7 |
+| vhold | 0.8 | 0.7 | 1.6 | 3.2 |
+| firmware | 1.3 |  |  | 1.3 |
+| logic | 1.3 |  |  | 1.3 |
 | filter | 0.0 |  |  | 0.0 |
 
-The faults check reruns the filter bench at tt (seconds), the logic bench and the startup bench at every corner; the prescaler and divide2 configurations rerun their benches on the drawn blocks. The tests (`python3 -m pytest -q tests`) and `make layout` take a few minutes more.
+The faults check (3.2 minutes) reruns the filter bench at tt (seconds), the logic bench and the startup bench at every corner; the prescaler and divide2 configurations rerun their benches on the drawn blocks. The tests (`python3 -m pytest -q tests`) and `make layout` take a few minutes more.
 
-`make crossings` runs nine block benches at five crossings outside CI, about 100 CPU minutes; the ring and ring_temperature benches alone took about 75.
+`make crossings` runs nine block benches at five crossings outside CI; this stop's run of all nine took 58 minutes on 3 cores beside other work.
 
 ## Notes
 

@@ -6,9 +6,9 @@ The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600
 
 The bands stand in equal ratios. Each band starts 1.157 times above the one below and spans about 1.33 over the window, so that eight bands cover 3.7 times with about half a band of overlap. This spread covers the 2.3 times that band 0's bottom moves over the resistor's and the process's range, on top of the 1.58 times that 600 to 950 MHz needs. The stages give less frequency for each added microampere the harder they run, so the DAC's segments grow with the band (0.147 to 0.711 of the base segment) and the fine segments grow faster still.
 
-A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run. The base segment's unit is therefore four fifths an offset current (a gate-source voltage over xhigh_po, +3% from -40 to 125 C) and one fifth a copy of bias_gen's constant-gm current (+74%), and the upper segments' unit is all constant-gm current. A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ff, but at ss N = 12 misses by 104 mV (ring_temperature bench; see Open items). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
+A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run. The base segment's unit is therefore four fifths an offset current (a gate-source voltage over xhigh_po, +3% from -40 to 125 C) and one fifth a copy of bias_gen's constant-gm current (+74%), and the upper segments' unit is all constant-gm current. A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ff, but at ss N = 12 misses by 108 mV (ring_temperature bench; see Open items). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
 
-In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). With pd high and vctrl left at the window's top the whole IP draws 1.22 uA at tt and 1.64 uA at ss, 1.20 uA of it the PFD at tt (power_down bench); at ff the bench finds no operating point (Open items).
+In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.47 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run).
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
@@ -78,7 +78,7 @@ An unmapped address answers with PSLVERR.
 | charge_pump | 84 MOSFETs, 2 MIM | cascoded 5 uA units of four times the minimum-mismatch area, 7 each way and a replica of 2; replica-bias amplifier; rail-to-rail buffer on the dummy node; lvt hold switches |
 | loop_filter | 1 xhigh_po, 42 MIM units | R 13 kOhm, C1 40 pF, C2 2 pF |
 | ring_vco | 147 MOSFET instances (two of them MOS capacitors of 12 units), 11 xhigh_po | three lvt starved inverters, each side a band device on a filtered bias and a fine device; two 25 uA band units; thermometer band DAC into 1:8 diodes, 1 MOhm and 20 pF filters with a bypass in hold; switched fine followers on vctrl into 1:4 diodes four times the stages' length; pd gating; level restorer; stage-node wire loads from a floorplan |
-| vhold_gen | 32 MOSFETs, 15 xhigh_po, 2 MIM, 4 kit cells | amplifier sensing vctrl through the pump's hold switch; levels from a resistor divider; follower on vhold outside hold |
+| vhold_gen | 33 MOSFETs, 15 xhigh_po, 2 MIM, 4 kit cells | amplifier sensing vctrl through the pump's hold switch; levels from a resistor divider; follower on vhold outside hold; vhold pulled to vss in pd |
 | prescaler45 | 43 MOSFETs, drawn in 102.9 um2 (not binding) | E-TSPC 4/5 on vddp, level shifter to vdd in its own well; mc sampled at the third clock edge after out rises |
 | compensator | 10 MOSFETs, 1 xhigh_po, 2 MIM, drawn in 2697.6 um2 (not binding) | threshold replicas, error amplifier, PMOS pass device, 4.5 pF on vddp |
 | swallow_counter | 10 kit cells | 2-bit down counter, registered mc |
@@ -105,24 +105,24 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | prescaler_current_corners, stretch (uA) | none | 59.9 | 62.2 | 59.5 | extracted | prescaler bench |
 | swallow, N from 12 to 19 counted wrong | 0 | 0 | 0 | 0 | extracted prescaler, schematic counters | divider bench |
 | duty_cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.90 | 49.72 | extracted divide2 | duty bench |
-| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.74 to 50.19 | 49.57 to 50.22 | 49.57 to 49.87 of 29; one sample has no figure (Open items) | extracted divide2 | duty bench |
+| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.69 to 50.20 | 49.51 to 50.23 | 49.54 to 49.88 | extracted divide2 | duty bench |
 | duty_cycle_tight, stretch (%) | 49.25 to 50.75 | met, as above | | | extracted divide2 | duty bench |
 | reference_spur (dBc) | at most -35 | -81.0 | -81.4 | -80.8 | schematic | pump bench, at the pump's lock offset |
 | reference_spur_mismatch, worst of 10 samples (dBc) | at most -35 | -76.0 | | | schematic | pump bench |
-| phase_margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.1 | 58.9 | model | model bench |
-| bandwidth, largest (MHz) | at most 5 | 2.22 | 1.91 | 2.75 | model | model bench |
-| bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.22 | | | model | model bench |
+| phase_margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.2 | 58.9 | model | model bench |
+| bandwidth, largest (MHz) | at most 5 | 2.19 | 1.88 | 2.76 | model | model bench |
+| bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.19 | | | model | model bench |
 | bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model | model bench |
-| lock_time, cold start with band search, worst over N (us) | at most 10 | 6.40 | 6.96 | 5.52 | model | model bench |
-| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 | 7.37 | 6.86 | 6.47 | model with the noise estimate, schematic | model bench, noise budget (see Noise) |
-| jitter_stretch (ps) | at most 7, unmet at tt | 7.37 | 6.86 | 6.47 | as jitter | as jitter |
-| prescaler_headroom (%) | at least 10 | 81.9 | 84.7 | 74.7 | model, fitted on the extracted prescaler | model bench |
-| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.33 | | | schematic | loop bench, settling run |
-| lock_corners (ps) | at most 50 | 2.33 | 0.66 | 1.45 | schematic | loop bench, settling run |
+| lock_time, cold start with band search, worst over N (us) | at most 10 | 6.50 | 6.92 | 5.52 | model | model bench |
+| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 | 7.36 | 6.85 | 6.45 | model with the noise estimate, schematic | model bench, noise budget (see Noise) |
+| jitter_stretch (ps) | at most 7, unmet at tt | 7.36 | 6.85 | 6.45 | as jitter | as jitter |
+| prescaler_headroom (%) | at least 10 | 81.9 | 84.8 | 74.7 | model, fitted on the extracted prescaler | model bench |
+| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.27 | | | schematic | loop bench, settling run |
+| lock_corners (ps) | at most 50 | 2.27 | 1.57 | 1.45 | schematic | loop bench, settling run |
 | divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
 | power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | 6.16 | 7.72 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement, against the settling run (% of the step's peak) | at most 20 | 2.48 | 2.41 | 2.12 | model and schematic | loop bench |
-| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 308.1 | 254.4 | 318.3 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement, against the settling run (% of the step's peak) | at most 20 | 1.71 | 1.89 | 1.50 | model and schematic | loop bench |
+| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.3 | 228.6 | 273.8 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
 | model_agreement_whole, against the ten transistor cycles (%) | at most 20, not measured | | | | | the loop bench does not yet compare them |
 | logic_bench, failed checks | 0 | 0 | | | RTL around the model | logic bench, tt, ss and ff parameter sets |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | logic bench, Icarus |
@@ -145,18 +145,18 @@ Our own rows, in `signoff/pll.toml`:
 | pump_offset, mismatch times overlap, 3 sigma of 10 samples (ps) | 15 either way | -8.26 to 12.95 | | | schematic | pump bench |
 | pump_lock_offset (ps) | 15 either way | -3.12 | 1.45 | -3.20 | schematic | pump bench |
 | pump_lock_offset_mismatch, 3 sigma of 10 samples (ps) | 15 either way, unmet | -83.1 to 49.3 | | | schematic | pump bench |
-| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 630.2 | 630.6 | 543.1 | schematic | startup bench |
-| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 628.4 | | schematic | startup bench |
+| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 629.9 | 631.6 | 542.3 | schematic | startup bench |
+| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 629.6 | | schematic | startup bench |
 | startup_stuck, outputs that never start | 0 | 0 | 0 | 0 | schematic | startup bench |
-| ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ss | 56.4 | -104.4 | 256.6 | schematic | ring_temperature bench |
+| ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ss | 54.0 | -107.8 | 253.9 | schematic | ring_temperature bench |
 | ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1249.7 | | schematic | ring bench |
-| power_down_current, whole IP with pd high and vctrl at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2, unmet at ff | 1.22 | 1.64 | no figure | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
+| power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.47 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
 | vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.16, 0.22, 0.31 | -21.86, 0.24, 22.29 | 23.98, -0.09, -22.01 | schematic | vhold bench |
 | vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.51 | 6.20 | 3.24 | schematic | vhold bench |
 
 The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The whole loop on transistors, run 1.6 us after the step outside CI before this ring and vhold_gen, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
-The crossings of the ranges (`make crossings`, results in `crossings/results.md`) hold every row of the prescaler, pump, lock window and start-up benches, in a run on the linear DAC; the ring and ring_temperature benches were rerun there on today's ring. The ring's rows hold at every crossing but one: at ss, -40 C and low resistors band 0 bottoms out at 612.2 MHz, over the 600 MHz of ring_low. A band picked at one end of the temperature range and used at the other misses by 104.4 mV at ss and -40 C and by 84.5 mV at ss with low resistors, and at ff, -40 C with high resistors band 0 runs near 260 MHz, too slow for the ring_temperature bench's window. The divider miscounts at ff, -40 C with high resistors (N = 12 at 1.3 GHz) and at ss, -40 C with low resistors (five N at N x 50 MHz), in the run on the linear DAC, and the top hold level is 0.57 mV over its row at ss, -40 C and low resistors. `signoff/pending` lists each.
+The crossings of the ranges (`make crossings`, results in `crossings/results.md`, one run of all nine block benches on this ring, schematic) hold every row of the prescaler, lock window, start-up and duty benches, and all but one of the pump, vhold and ring rows. At ss, -40 C and low resistors band 0 bottoms out at 612.3 MHz, over the 600 MHz of ring_low, so the duty bench finds no band for 600 MHz there. A band picked at one end of the temperature range and used at the other misses by 107.8 mV at ss and -40 C and by 88.6 mV at ss with low resistors; at ff, -40 C with high resistors it holds by 130.8 mV. At ss, -40 C and high resistors the pump bench locks at vctrl 0.31 V, under the window, where the locked offset is 34.4 ps; with the one-unit replica it was -1.5 ps. The divider miscounts in 7 cases at ff, -40 C with high resistors and in one at ss, -40 C with low resistors, and the top hold level is 0.58 mV over its row at ss, -40 C and low resistors. `signoff/pending` lists each.
 
 ## Layout
 
@@ -205,20 +205,20 @@ The ring's bias chain now splits in three: the band chain (units, DAC, diodes an
 
 | Figure at the worst lock point (model bench, schematic, estimate) | tt, before | tt | ss | ff |
 |---|---|---|---|---|
-| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 1, 1.135 V | N = 12, band 2, 0.763 V | N = 13, band 1, 1.266 V |
-| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 7.37 | 6.86 | 6.47 |
-| of which the ring's stages | 6.0 | 5.80 | 5.38 | 4.96 |
-| the fine path | | 3.66 | 2.76 | 3.54 |
-| the pump | 2.2 | 1.82 | 2.36 | 1.38 |
-| the band chain (before: the whole bias chain) | 108.7 | 1.21 | 1.33 | 1.04 |
-| the band filters' resistors | | 1.15 | 1.19 | 0.96 |
+| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 1, 1.136 V | N = 12, band 2, 0.766 V | N = 13, band 1, 1.268 V |
+| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 7.36 | 6.85 | 6.45 |
+| of which the ring's stages | 6.0 | 5.82 | 5.37 | 4.96 |
+| the fine path | | 3.61 | 2.76 | 3.50 |
+| the pump | 2.2 | 1.82 | 2.37 | 1.38 |
+| the band chain (before: the whole bias chain) | 108.7 | 1.21 | 1.32 | 1.04 |
+| the band filters' resistors | | 1.15 | 1.18 | 0.96 |
 | the loop filter's resistor | 0.96 | 0.98 | 1.10 | 0.84 |
-| the feedback divider, upper bound | 0.47 | 0.48 | 0.80 | 0.37 |
+| the feedback divider, upper bound | 0.47 | 0.48 | 0.81 | 0.37 |
 | divide2 and clock_buffer, upper bound | 0.03 | 0.03 | 0.04 | 0.02 |
 | Free ring L(1 MHz) at the carrier (dBc/Hz) | -72.7 | -96.7 | -98.7 | -96.2 |
-| of which the stages alone | -98.0 | -98.2 | -99.9 | -98.0 |
-| of which the fine path | | -102.3 | -105.6 | -101.1 |
-| Free ring L(10 MHz) at the carrier (dBc/Hz) | -97.0 | -119.0 | -120.2 | -119.4 |
+| of which the stages alone | -98.0 | -98.2 | -99.8 | -98.0 |
+| of which the fine path | | -102.4 | -105.6 | -101.2 |
+| Free ring L(10 MHz) at the carrier (dBc/Hz) | -97.0 | -119.1 | -120.2 | -119.5 |
 
 The carrier is the ring at the worst lock point, 600 MHz at N = 12 and 650 MHz at N = 13. The "before" column is the CI run before the band current was redesigned (L(10 MHz) from `make noise-before`, which replays the budget on that ring); the other columns are the CI run recorded in the README.
 

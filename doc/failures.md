@@ -198,6 +198,10 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Duty sample with vctrl left behind.** One ff mismatch sample of the duty bench gave no figure: for its last run gmin stepping failed, source stepping stopped on a singular matrix at vctrl, and ngspice's 300 ns transient fallback left vctrl at 0.5 V instead of 1.11 V, because the source set it through 100 kOhm of xhigh_po into the filter's 42 pF (4.2 us). The ring did not run at that level within the run. Fix: the source sets vctrl through an ideal 1 kOhm (42 ns), still well above the filter's 130 Ohm at 600 MHz. With the old resistor kept in a copy of the deck, shorted, so that the mismatch draws stayed in their order, the same sample found that operating point by gmin stepping and gave 49.79% at 600 MHz. In the committed deck the draws that follow the removed resistor have moved, so the samples are not the CI run's.
 
+**ring_temperature's middle points read before they settled.** The bench stepped vctrl through 1 kOhm and measured each level 25 ns after the step; a 0.45 to 0.9 V step at tt and band 0 was still 0.2% low then, so the middle points read up to 0.45% low (ss, 125 C), which moves a margin by a few mV. Its 16 ns windows also could not hold five edges of band 0 at ff, -40 C and high passives (260 MHz), so that crossing gave no value. Fix: each level starts from its own operating point and runs six periods of the slowest point so far after 8 ns, with one 80 ns rerun where a run ends too soon; margins moved by 2 to 9 mV, and ff_high_rc reads 130.8 mV.
+
+**Pump's locked offset at ss, -40 C and high passives.** The crossings run of this stop gave a locked offset of 34.4 ps at ss_cold against 15, where the run on the one-unit replica gave -1.5 ps. The pump bench's lock there lands at vctrl 0.31 V, under the window's 0.45 V bottom, and with two replica units the locked up and down currents differ by 2.0% against 0.8% with one. Open: `crossing:pump`; the bench's lock point, which lies outside any band the logic would keep, has not been moved into the window.
+
 ## Layout
 
 **divide2: implants too close.** Each device drawn by `kit.mos` has its own nsdm or psdm box, and where XT, XB and the first master stage stand 0.27 to 0.57 um apart the boxes came 0.02 to 0.32 um apart, under the 0.38 um implant spacing in both decks. Fix: one bridging implant box between each such pair, taken from the two devices' diffs.

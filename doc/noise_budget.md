@@ -8,24 +8,24 @@ With the band bias filtered at 8 kHz, the bias chain that set the old ring's noi
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst lock point | N = 12, band 1, 1.135 V | N = 12, band 2, 0.763 V | N = 13, band 1, 1.266 V |
-| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 7.37 | 6.86 | 6.47 |
-| of which the ring's stages | 5.80 | 5.38 | 4.96 |
-| the fine path | 3.66 | 2.76 | 3.54 |
-| the pump | 1.82 | 2.36 | 1.38 |
-| the band chain | 1.21 | 1.33 | 1.04 |
-| the band filters' resistors | 1.15 | 1.19 | 0.96 |
+| Worst lock point | N = 12, band 1, 1.136 V | N = 12, band 2, 0.766 V | N = 13, band 1, 1.268 V |
+| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 7.36 | 6.85 | 6.45 |
+| of which the ring's stages | 5.82 | 5.37 | 4.96 |
+| the fine path | 3.61 | 2.76 | 3.50 |
+| the pump | 1.82 | 2.37 | 1.38 |
+| the band chain | 1.21 | 1.32 | 1.04 |
+| the band filters' resistors | 1.15 | 1.18 | 0.96 |
 | the loop filter's resistor | 0.98 | 1.10 | 0.84 |
-| the feedback divider, bound | 0.48 | 0.80 | 0.37 |
+| the feedback divider, bound | 0.48 | 0.81 | 0.37 |
 | divide2 and clock_buffer, bound | 0.03 | 0.04 | 0.02 |
-| Jitter at the best lock point (ps rms) | 4.49 | 4.13 | 4.59 |
+| Jitter at the best lock point (ps rms) | 4.49 | 4.12 | 4.60 |
 | Free ring L(1 MHz) (dBc/Hz; carrier 600, 600, 650 MHz) | -96.7 | -98.7 | -96.2 |
-| stages, band chain, band filters, fine path | -98.2, -119.4, -115.5, -102.3 | -99.9, -120.7, -117.6, -105.6 | -98.0, -117.8, -114.3, -101.1 |
-| Free ring L(10 MHz) (dBc/Hz) | -119.0 | -120.2 | -119.4 |
-| stages, band chain, band filters, fine path | -120.8, -161.8, -155.5, -123.7 | -121.4, -162.7, -157.6, -126.4 | -121.7, -160.9, -154.3, -123.3 |
-| XM113 alone at 1 MHz, with its flicker share | -105.7, 60% | -111.3, 34% | -103.6, 74% |
-| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.122, 1.785, -0.524, 0.483 | -1.013, 1.116, -0.309, 0.205 | -1.318, 2.212, -0.723, 0.689 |
-| CPU time of the budget (minutes) | 3.91 | 3.83 | 4.51 |
+| stages, band chain, band filters, fine path | -98.2, -119.4, -115.5, -102.4 | -99.8, -120.7, -117.6, -105.6 | -98.0, -117.8, -114.4, -101.2 |
+| Free ring L(10 MHz) (dBc/Hz) | -119.1 | -120.2 | -119.5 |
+| stages, band chain, band filters, fine path | -120.8, -161.8, -155.5, -123.8 | -121.4, -162.7, -157.6, -126.4 | -121.7, -161.0, -154.4, -123.4 |
+| XM113 alone at 1 MHz, with its flicker share | -105.9, 60% | -111.3, 34% | -103.9, 74% |
+| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.122, 1.788, -0.535, 0.471 | -1.012, 1.117, -0.311, 0.206 | -1.319, 2.206, -0.751, 0.671 |
+| CPU time of the budget (minutes) | 4.45 | 5.37 | 5.70 |
 
 Before the band filter, `make noise-before` (ring_vco of commit 543bb5c at tt) gives 113.55 ps at N = 12, band 0, 0.981 V: the bias chain 113.36, the stages 6.05, and L(1 MHz) -72.3 dBc/Hz (stages -97.9), L(10 MHz) -97.0 (stages -120.7), XM9 alone -76.5 dBc/Hz with 74% flicker. With the band filter and the fine diodes at L = 0.5 (model bench runs of the bench alone) the worst points gave 10.79 ps at tt and 11.47 ps at ff, the fine path 8.3 and 9.5 ps of it.
 
