@@ -346,8 +346,8 @@ Where that test does not exist yet the row says pending and gives its key in
        the datasheet). ``make crossings`` ran every block bench on this
        ring (``crossings/results.md``): every ring row is met at the five
        crossings but ``ring_low`` at ss, -40 C and low resistors (612.3 MHz),
-       where ``band_overlap`` rests on one false operating point of the bench
-       (``doc/failures.md``), and ``ring_temperature_margin`` holds at ff,
+       where the bench reaches one false operating point and now gives no
+       figures (``doc/failures.md``), and ``ring_temperature_margin`` holds at ff,
        -40 C with high passives by 130.8 mV. ``ring_temperature_margin`` is
        met at tt and ff and unmet
        at ss (-107.8 mV, CI run) after three mixes of the band units

@@ -36,7 +36,7 @@ def read_table(path):
 
 
 def check_rows(rows):
-    """Every point oscillates, full swing and settled, and frequency rises with vctrl in every band."""
+    """Every point oscillates, full swing and settled, on supply power, and frequency rises with vctrl in every band."""
     for (band, point), row in sorted(rows.items()):
         where = f"band {band} point {point}"
         if row["freq_mhz"] <= 0 or row["freq_late_mhz"] <= 0:
@@ -47,6 +47,9 @@ def check_rows(rows):
             )
         if row["swing_v"] < MIN_SWING * row["vdd_v"]:
             raise TableError(f"{where}: swing {row['swing_v']:g} V of a {row['vdd_v']:g} V supply")
+        # A run from a false operating point has read 1644 MHz at -172.6 mW.
+        if row["power_mw"] <= 0:
+            raise TableError(f"{where}: the ring draws {row['power_mw']:g} mW, a false operating point")
 
     for band in BANDS:
         points = [rows[(band, point)] for point in POINTS]

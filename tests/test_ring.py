@@ -136,6 +136,8 @@ def test_missing_file_fails(tmp_path):
         (3, "0", "no oscillation"),
         (4, "600", "not settled"),
         (5, "0.9", "swing"),
+        (6, "-172.6", "false operating point"),
+        (6, "0", "false operating point"),
     ],
 )
 def test_bad_point_fails(tmp_path, column, value, message):

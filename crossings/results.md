@@ -4,6 +4,8 @@ Written by crossings/run.py (`make crossings`), which runs each block's shortest
 at the crossings of the ranges, on the schematic and without mismatch samples. Rows held to
 tt alone are judged here too and may read missed. Do not edit by hand.
 
+The rows of divider, duty, lock_window, prescaler, pump, ring_temperature, startup, vhold were not run this time and are kept from make crossings of 5e40b09.
+
 | Crossing | Process, supply, temperature, passives |
 |---|---|
 | ss_cold | ss, 1.71 V, -40 C, high R and C |
@@ -30,10 +32,6 @@ tt alone are judged here too and may read missed. Do not edit by hand.
 | ring | ff_high_rc | ring_high | 1570 MHz | at least 950 | met |
 | ring | ff_high_rc | band_overlap | 55.078 % | at least 10 | met |
 | ring | ff_high_rc | ring_high_margin | 1570 MHz | at least 1092.5 | met |
-| ring | ss_cold_low_rc | ring_low | 612.27 MHz | at most 600 | missed |
-| ring | ss_cold_low_rc | ring_high | 1664.3 MHz | at least 950 | met |
-| ring | ss_cold_low_rc | band_overlap | 40.335 % | at least 10 | met |
-| ring | ss_cold_low_rc | ring_high_margin | 1664.3 MHz | at least 1092.5 | met |
 | ring_temperature | ss_cold | ring_temperature_margin | -107.79 mV | at least 0 | missed |
 | ring_temperature | ff_hot_low | ring_temperature_margin | 90.855 mV | at least 0 | met |
 | ring_temperature | ss_low_rc | ring_temperature_margin | -88.563 mV | at least 0 | missed |
@@ -128,4 +126,5 @@ tt alone are judged here too and may read missed. Do not edit by hand.
 
 | Bench | Crossing | Error |
 |---|---|---|
+| ring | ss_cold_low_rc | ring_low: 1 of 1 runs gave no value: at ss_cold_low_rc, the post of bench ring exited with 1: measure.ring: band 1 point 2: the ring draws -172.613 mW, a false operating point; see /work/runs/s19/cross-ring/ring-ss_cold_low_rc/spec/ring/ss_cold_low_rc/post.log / ring_high: 1 of 1 runs gave no value: at ss_cold_low_rc, the post of bench ring exited with 1: measure.ring: band 1 point 2: the ring draws -172.613 mW, a false operating point; see /work/runs/s19/cross-ring/ring-ss_cold_low_rc/spec/ring/ss_cold_low_rc/post.log / band_overlap: 1 of 1 runs gave no value: at ss_cold_low_rc, the post of bench ring exited with 1: measure.ring: band 1 point 2: the ring draws -172.613 mW, a false operating point; see /work/runs/s19/cross-ring/ring-ss_cold_low_rc/spec/ring/ss_cold_low_rc/post.log / ring_high_margin: 1 of 1 runs gave no value: at ss_cold_low_rc, the post of bench ring exited with 1: measure.ring: band 1 point 2: the ring draws -172.613 mW, a false operating point; see /work/runs/s19/cross-ring/ring-ss_cold_low_rc/spec/ring/ss_cold_low_rc/post.log |
 | duty | ss_cold_low_rc | duty_cycle: 1 of 1 runs gave no value: at ss_cold_low_rc, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 6.12479E+08 Hz; see /work/runs/s19/cross/duty-ss_cold_low_rc/spec/duty/ss_cold_low_rc/run.log |
