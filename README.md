@@ -148,7 +148,7 @@ which takes under a minute (546 tests, 30 s on a fresh clone beside the CI run).
 
 ## Run times
 
-The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'Model parameters refitted at tt, ss and ff ...', beside one other job (the README's main job on a fresh clone, 1 to 2 cores, for its first 26 minutes). It took 52.4 minutes and 335.8 CPU minutes (user and system time of the whole job), against 75.4 and 368.1 for the run recorded before, in which the power_down bench at ff ran to its 30-minute time-out; the landing run of that commit took 49.0 minutes. The power_down bench now finds its operating point at every corner in 2 to 3 minutes, the ring and ring_temperature benches start each point from its own operating point and run only as long as the slowest point needs, the model's ring table settles point by point and its divider sweep stops at the first wrong segment, and the startup bench steps up to 250 ps (doc/attempts/ci_time-4.md). The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it; on 2 cores its CPU minutes would need nearly 3 hours. Each simulation runs on one thread; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, summed over its mismatch samples; under the run's full load, which the README job raised to 9 to 10, these read about a third above a lone run's CPU time, as the duty, pump and divider benches, which did not change, show against the run before):
+The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core machine, on the commit 'Model parameters refitted at tt, ss and ff ...', beside one other job (the README's main job on a fresh clone, 1 to 2 cores, for its first 26 minutes). It took 52.4 minutes and 335.8 CPU minutes (user and system time of the whole job), against 75.4 and 368.1 for the run recorded before, in which the power_down bench at ff ran to its 30-minute time-out; the landing run of that commit took 49.0 minutes. The power_down bench now finds its operating point at every corner in 2 to 3 minutes, the ring and ring_temperature benches start each point from its own operating point and run only as long as the slowest point needs, the model's ring table settles point by point and its divider sweep stops at the first wrong segment, and the startup bench steps up to 250 ps (doc/attempts/ci_time-4.md). A second whole run, on the commit 'measure/ring refuses a point that draws no supply power ...' and with no other job beside it, took 52.7 minutes and 363.8 CPU minutes with the same verdicts. The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it; on 2 cores its CPU minutes would need nearly 3 hours. Each simulation runs on one thread; the flow runs on up to 4 cores. By bench, from the recorded run (minutes from each run's first to last file, summed over its mismatch samples; under the run's full load, which the README job raised to 9 to 10, these read about a third above a lone run's CPU time, as the duty, pump and divider benches, which did not change, show against the run before):
 
 | Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|

@@ -120,7 +120,7 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.27 | | | schematic | loop bench, settling run |
 | lock_corners (ps) | at most 50 | 2.27 | 1.57 | 1.45 | schematic | loop bench, settling run |
 | divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | 6.16 | 7.72 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | 6.16 | 7.71 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
 | model_agreement, against the settling run (% of the step's peak) | at most 20 | 1.71 | 1.89 | 1.50 | model and schematic | loop bench |
 | loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.3 | 228.6 | 273.8 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
 | model_agreement_whole, against the ten transistor cycles (%) | at most 20, not measured | | | | | the loop bench does not yet compare them |

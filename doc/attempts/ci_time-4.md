@@ -12,4 +12,4 @@ The run recorded before this attempt took 75.4 minutes and 368.1 CPU minutes; 30
 
 Tried and not kept: a 25 ps run for the lock window's delays with its flags on 50 ps steps moved the late threshold at ss from 1280 to 1382 ps; a 100 ps step in the divider bench moved fb's edges 25 to 60 ps; no safe cut was found in the pump bench, whose seven operating points each need gmin stepping.
 
-Result: 52.4 minutes and 335.8 CPU minutes for the `.ci/run` recorded in the README, run beside the README's main job, which raised the load to 9 to 10 on 8 cores; the duty, pump and divider benches, which did not change, read 25 to 35% above the run before. The spec check took 45.3 minutes, the faults check 3.2. The aims of 30 minutes and 150 CPU minutes are still missed: the loop, model and duty benches take 206 of the 343 bench minutes, and the loop and model benches at ff (27 and 26 minutes) run on the critical path once the 90 duty samples have gone before them.
+Result: 52.4 minutes and 335.8 CPU minutes for the `.ci/run` recorded in the README, run beside the README's main job, which raised the load to 9 to 10 on 8 cores; the duty, pump and divider benches, which did not change, read 25 to 35% above the run before. The spec check took 45.3 minutes, the faults check 3.2. The aims of 30 minutes and 150 CPU minutes are still missed: the loop, model and duty benches take 206 of the 343 bench minutes, and the loop and model benches at ff (27 and 26 minutes) run on the critical path once the 90 duty samples have gone before them. A second run on the final commit of the stop, with no other job beside it, took 52.7 minutes and 363.8 CPU minutes.
