@@ -91,8 +91,9 @@ XMsink_on sink_s hold vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as
 * network and the Miller node have no other DC path. Left floating, the
 * operating point found a false solution of the xhigh_po model across Rnull at
 * ff. Restart from a discharged vctrl is the start-up bench's own case.
-* 0.5 um long for its leakage on vhold outside pd; 43 uA at most from the
-* filter, which empties in about 1.5 us.
+* 0.5 um long for its leakage on vhold outside pd. Alone into the filter's 42 pF
+* from 1.35 V it starts at 92 uA at tt (148 uA at ff, -40 C), the filter's
+* charge and not the supply's, and takes vctrl to a tenth in 0.76 us (0.44).
 XMpd_pull vhold pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Miller compensation with a nulling resistor
