@@ -120,7 +120,7 @@ On a fresh machine, set up (the Python packages, the kit's cells, the drawn bloc
 make setup && signoff sim signoff/pll.toml loop --corner tt
 ```
 
-On a fresh clone with an empty HOME on the 8-core machine of the recorded CI run, and beside that run, the two took 26.0 minutes in all, most of it the loop bench. The bench prints every loop row and meets each of them at tt but one: row model_agreement_whole has no figure yet and stands in `signoff/pending`, so `signoff sim` exits with status 1.
+On a fresh clone with an empty HOME on the 8-core machine of the recorded CI run, and beside that run, the two took 26.0 minutes in all, most of it the loop bench; alone, on a later fresh clone, 17.9 minutes (19.3 CPU minutes). The bench prints every loop row and meets each of them at tt but one: row model_agreement_whole has no figure yet and stands in `signoff/pending`, so `signoff sim` exits with status 1.
 
 and pass the tests:
 
@@ -128,7 +128,7 @@ and pass the tests:
 python3 -m pytest -q tests
 ```
 
-which takes under a minute (546 tests, 30 s on a fresh clone beside the CI run).
+which takes under a minute (548 tests, 24 s on a fresh clone).
 
 | Target | What it does |
 |---|---|
