@@ -368,7 +368,7 @@ def loop_deck(env, band, vctrl, timing, stop, waves, klu=True):
         "* a flip-flop set inside at one netlist.",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.zero)={vctrl:.6f} v(xpll.xvco.x1)=0",
         ".ic v(xpll.xpfd.rst_b)=0",
-        ".save v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) i(vdd)",
+        ".save v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) v(xpll.xfilter.zero) i(vdd)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -379,7 +379,7 @@ def loop_deck(env, band, vctrl, timing, stop, waves, klu=True):
         "optran 1 1 1 1n 1n 0",
         f"tran 20p {stop:.6e} 0 20p",
         "let idd = -i(vdd)",
-        f"wrdata {waves} v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) idd",
+        f"wrdata {waves} v(ref_src) v(ref) v(select) v(xpll.fb) v(xpll.ring) v(xpll.vctrl) v(xpll.xfilter.zero) idd",
         ".endc",
         ".end",
     ]
@@ -449,18 +449,70 @@ def loop_timing(env, folder, band, vctrl, lead, klu=True):
 
 # ---------------------------------------------------------------- model
 
-def run_model(folder, params, band, vctrl, stop):
+def run_model(folder, params, band, vctrl, stop, step=STEP, name="model_step", fb_first=FB_FIRST, c1=None):
     if not MODEL_BINARY.is_file():
         raise BenchError(f"no model binary {MODEL_BINARY}; run 'make model' first")
-    record = folder / "model_step.txt"
+    record = folder / f"{name}.txt"
     command = [str(MODEL_BINARY), f"+params={params}", "+mode=step", f"+n={MODULUS}", f"+band={band}",
-               f"+vctrl0={vctrl:.6f}", f"+step_s={STEP:.6e}", f"+fb_first={FB_FIRST}",
+               f"+vctrl0={vctrl:.6f}", f"+step_s={step:.6e}", f"+fb_first={fb_first}",
                f"+out={record}", f"+stop_us={stop * 1e6:.4f}"]
-    with (folder / "model_step.log").open("w") as handle:
+    if c1 is not None:
+        command.append(f"+c1_v0={c1:.6f}")
+    with (folder / f"{name}.log").open("w") as handle:
         result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise BenchError(f"the model's step run failed; see {folder / 'model_step.log'}")
+        raise BenchError(f"the model's step run failed; see {folder / (name + '.log')}")
     return record
+
+
+# the model's first fb edge of the whole comparison, in ring edges from its start
+FB_WHOLE = 2
+
+
+def mean_between(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(t, time, values), t) / (stop - start))
+
+
+def model_of_transistor_run(folder, params, table, band, wavefile, after, vdd, cycles):
+    """The model's run of the step that the transistor run saw, from the same state.
+
+    Before the step the PFD sees fb against itself through the mux and buffer,
+    so dn pulses leave C1 above vctrl and the ring ramping when the step comes;
+    0.1% of ring frequency moves fb by 20 ps a cycle. The model therefore starts
+    just before the step with both filter voltages of the transistor run, moved
+    by the offset between the model's table and the transistor ring, which the
+    last feedback period before the step gives, and with the step as it reached
+    the PFD.
+    """
+    names = ["v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.xfilter.zero)"]
+    wave = read_wrdata(wavefile, names)
+    time = wave["time"]
+    ref = crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    fb = crossings(time, wave["v(xpll.fb)"], vdd / 2, "rise")
+    ref = ref[ref >= after]
+    if len(ref) < 2:
+        raise BenchError(f"fewer than two reference edges after {after:g} s in {wavefile}")
+    first = float(lock.phase_errors(ref, fb)[0])
+    until = ref[0] + first
+    frequency = lock.feedback_frequency(fb, until, MODULUS)
+    period_start = fb[fb <= until][-2]
+    points, freqs = table["vctrl_v"], table["bands"][band]
+    crossing = table_crossing(points, freqs, frequency)
+    if crossing is None:
+        raise BenchError(f"band {band}'s table does not reach the transistor run's {frequency / 1e6:.2f} MHz")
+    offset = crossing[0] - mean_between(time, wave["v(xpll.vctrl)"], period_start, until)
+
+    # the model's reference edge comes FB_WHOLE - 0.5 ring periods less the step after its start
+    start = ref[0] - ((FB_WHOLE - 0.5) / frequency - first)
+    vctrl = float(np.interp(start, time, wave["v(xpll.vctrl)"])) + offset
+    c1 = float(np.interp(start, time, wave["v(xpll.xfilter.zero)"])) + offset
+    print(f"transistor run before the step: ring {frequency / 1e6:.3f} MHz over the last feedback period, "
+          f"table offset {offset * 1e3:+.2f} mV, C1 {(c1 - vctrl) * 1e3:+.2f} mV from vctrl; "
+          f"step at the PFD {first * 1e12:.1f} ps")
+    stop = (cycles + 1) / FREF
+    return run_model(folder, params, band, vctrl, stop, first, "model_whole", FB_WHOLE, c1)
 
 
 def measure(module, args, label):
@@ -494,10 +546,8 @@ def main():
     print(f"preset_mhz = {frequency / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
 
-    # model of the same step
-    record = run_model(folder, params_file, band, vctrl, SETTLE + 0.1e-6)
-
     if whole == "split":
+        record = run_model(folder, params_file, band, vctrl, SETTLE + 0.1e-6)
         timing = settling_timing(env, folder, band, vctrl, table)
         stop = timing["edge"] + SETTLE
         wall = time.time()
@@ -523,6 +573,11 @@ def main():
                        "--ring", "v(xpll.ring)", "--modulus", str(MODULUS), "--supply", "idd",
                        "--correction", str(CHECK_CYCLES), "--after", f"{timing['release']:.6e}"],
                 "transistor run")
+        whole_record = model_of_transistor_run(folder, params_file, table, band, folder / "loop.txt",
+                                               timing["release"], vdd, CHECK_CYCLES)
+        measure(step, [str(folder / "loop.txt"), str(whole_record), "--vdd", str(vdd), "--ref", "v(ref)",
+                       "--fb", "v(xpll.fb)", "--after", f"{timing['release']:.6e}",
+                       "--cycles", str(CHECK_CYCLES), "--whole"], "transistor run against the model")
         return 0
 
     klu = loop_solver(env, folder, band, vctrl)
@@ -533,16 +588,26 @@ def main():
     print(f"whole transistor run: held open to {timing['release'] * 1e9:.1f} ns, then the reference "
           f"leads the next feedback edge at the PFD by {STEP * 1e9:.2f} ns; {FULL_SETTLE * 1e6:.2f} us "
           f"in {(time.time() - wall) / 60:.1f} min")
-    after = f"{timing['ref'] + timing['buffer'] - 1e-9:.6e}"
-    # both are judged, so that a run that has not settled still shows its step error
+    after = f"{timing['release']:.6e}"
+    cycles = int(FULL_SETTLE * FREF) - 2
+    # each is judged, so that a run that has not settled still shows its step error
     failed = []
-    for module, args, label in [
-            (lock, [str(folder / "loop.txt"), "--vdd", str(vdd), "--ref", "v(ref)", "--fb", "v(xpll.fb)",
-                    "--ring", "v(xpll.ring)", "--modulus", str(MODULUS), "--supply", "idd",
-                    "--last", str(JUDGED_CYCLES), "--after", f"{timing['release']:.6e}"], "whole transistor run"),
-            (step, [str(folder / "loop.txt"), str(record), "--vdd", str(vdd), "--ref", "v(ref)",
-                    "--fb", "v(xpll.fb)", "--after", after, "--cycles", str(int(FULL_SETTLE * FREF) - 2)],
-             "whole transistor run against the model")]:
+    try:
+        record = model_of_transistor_run(folder, params_file, table, band, folder / "loop.txt",
+                                         timing["release"], vdd, cycles)
+    except (BenchError, WaveformError) as error:
+        failed.append(str(error))
+        record = None
+    comparisons = [(lock, [str(folder / "loop.txt"), "--vdd", str(vdd), "--ref", "v(ref)", "--fb", "v(xpll.fb)",
+                           "--ring", "v(xpll.ring)", "--modulus", str(MODULUS), "--supply", "idd",
+                           "--last", str(JUDGED_CYCLES), "--after", after], "whole transistor run")]
+    if record:
+        compared = [str(folder / "loop.txt"), str(record), "--vdd", str(vdd), "--ref", "v(ref)",
+                    "--fb", "v(xpll.fb)", "--after", after, "--cycles"]
+        comparisons += [(step, compared + [str(cycles)], "whole transistor run against the model"),
+                        (step, compared + [str(CHECK_CYCLES), "--whole"],
+                         f"its first {CHECK_CYCLES} cycles against the model")]
+    for module, args, label in comparisons:
         try:
             measure(module, args, label)
         except BenchError as error:

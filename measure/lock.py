@@ -76,6 +76,18 @@ def count_errors(ring_edges, fb_edges, modulus):
     return int(np.sum(counts != modulus)), len(counts), counts
 
 
+def feedback_frequency(fb_edges, until, modulus):
+    """Ring frequency from the feedback period that ends at the last fb edge at or before `until`."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    before = fb_edges[fb_edges <= until]
+    if len(before) < 2:
+        raise WaveformError(f"fewer than two feedback edges up to {until:g} s")
+    period = before[-1] - before[-2]
+    if not period > 0:
+        raise WaveformError("feedback edges out of order")
+    return modulus / period
+
+
 def correction(ref_edges, fb_edges, cycles):
     """How far the phase error moved toward zero over the first reference cycles.
 

@@ -59,6 +59,26 @@ def step_error(reference, model, cycles):
     return float(100 * difference[worst] / peak), worst, peak
 
 
+def whole_step_error(reference, model, cycles):
+    """Largest difference of the model's error from the reference run's, as a share of the step.
+
+    The step is the reference run's error at its first cycle, as the phase
+    detector saw it. Returns the share in percent, the cycle where it is
+    largest, and the step.
+    """
+    reference = np.asarray(reference, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(reference) < cycles or len(model) < cycles:
+        raise WaveformError(f"{len(reference)} transistor and {len(model)} model cycles, {cycles} compared")
+    reference, model = reference[:cycles], model[:cycles]
+    step = float(reference[0])
+    if step == 0:
+        raise WaveformError("the transistor run shows no step at its first cycle")
+    difference = np.abs(model - reference)
+    worst = int(np.argmax(difference))
+    return float(100 * difference[worst] / abs(step)), worst, step
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.step")
     parser.add_argument("wavefile", help="wrdata record of the transistor run")
@@ -68,6 +88,8 @@ def main(argv=None):
     parser.add_argument("--fb", default="v(fb)")
     parser.add_argument("--after", type=float, required=True, help="time just before the step's reference edge (s)")
     parser.add_argument("--cycles", type=int, required=True, help="reference cycles compared")
+    parser.add_argument("--whole", action="store_true",
+                        help="share of the step rather than of the peak, printed as whole_step_*")
     args = parser.parse_args(argv)
 
     try:
@@ -79,10 +101,16 @@ def main(argv=None):
         if len(ref) < 2:
             raise WaveformError(f"fewer than two reference edges after {args.after:g} s")
         record = read_model_record(args.model)
-        share, worst, peak = step_error(phase_errors(ref, fb), record["phase_error_s"], args.cycles)
-        print(f"step_error_pct = {share:.2f}")
-        print(f"step_error_cycle = {worst}")
-        print(f"step_peak_ps = {peak * 1e12:.2f}")
+        if args.whole:
+            share, worst, step = whole_step_error(phase_errors(ref, fb), record["phase_error_s"], args.cycles)
+            print(f"whole_step_error_pct = {share:.2f}")
+            print(f"whole_step_error_cycle = {worst}")
+            print(f"whole_step_ps = {step * 1e12:.2f}")
+        else:
+            share, worst, peak = step_error(phase_errors(ref, fb), record["phase_error_s"], args.cycles)
+            print(f"step_error_pct = {share:.2f}")
+            print(f"step_error_cycle = {worst}")
+            print(f"step_peak_ps = {peak * 1e12:.2f}")
     except WaveformError as error:
         print(f"measure.step: {error}", file=sys.stderr)
         return 1

@@ -28,10 +28,12 @@ module loop_filter_model (
   endtask
 
   initial begin
-    real vctrl0;
+    real vctrl0, c1_v0;
     load_params();
     real_plusarg("vctrl0", 0.0, vctrl0);
-    c1_v = vctrl0;
+    // C1 may start apart from C2, as a transistor run's filter does after pump pulses
+    real_plusarg("c1_v0", vctrl0, c1_v0);
+    c1_v = c1_v0;
     vctrl_v = vctrl0;
     current_a = pump_a;
     solved_s = $realtime / PS_PER_S;

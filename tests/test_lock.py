@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.lock import average_power, correction, count_errors, drift, lock_error, main
+from measure.lock import average_power, correction, count_errors, drift, feedback_frequency, lock_error, main
 from measure.wave import WaveformError
 
 PERIOD = 20e-9
@@ -113,6 +113,21 @@ def test_a_growing_error_is_a_wrong_correction():
 def test_correction_needs_its_cycles():
     with pytest.raises(WaveformError, match="needed for the correction"):
         correction(edges(5), edges(5, 1e-10), 10)
+
+
+def test_feedback_frequency_from_the_last_period():
+    # 19 ring cycles a period: 950 MHz, then 960 MHz in the period that ends near 39.8 ns
+    fb = np.array([0.0, 20e-9, 20e-9 + 19 / 960e6, 60e-9])
+    assert feedback_frequency(fb, 45e-9, 19) == pytest.approx(960e6, rel=1e-12)
+    assert feedback_frequency(fb, 25e-9, 19) == pytest.approx(950e6, rel=1e-12)
+    assert feedback_frequency(fb, 45e-9, 38) == pytest.approx(1920e6, rel=1e-12)
+
+
+def test_feedback_frequency_needs_two_edges_in_order():
+    with pytest.raises(WaveformError, match="fewer than two"):
+        feedback_frequency(np.array([0.0, 20e-9]), 10e-9, 19)
+    with pytest.raises(WaveformError, match="out of order"):
+        feedback_frequency(np.array([20e-9, 0.0]), 30e-9, 19)
 
 
 def test_counts():

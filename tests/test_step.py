@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.step import MODEL_COLUMNS, main, read_model_record, step_error
+from measure.step import MODEL_COLUMNS, main, read_model_record, step_error, whole_step_error
 from measure.wave import WaveformError
 
 PERIOD = 20e-9
@@ -52,6 +52,50 @@ def test_too_short_a_record_fails():
         step_error(response(20), response(), 30)
 
 
+def ten_cycles(step=300e-12):
+    # a quick correction, as the ten transistor cycles show it
+    return step * np.exp(-np.arange(10) / 3)
+
+
+def test_whole_share_is_of_the_step_not_of_the_difference():
+    model = ten_cycles()
+    model[4] += 30e-12
+    share, worst, step = whole_step_error(ten_cycles(), model, 10)
+    assert share == pytest.approx(10, rel=1e-9)
+    assert worst == 4
+    assert step == pytest.approx(300e-12)
+
+
+def test_whole_share_of_a_step_twice_as_large_halves():
+    model = 2 * ten_cycles()
+    model[4] += 30e-12
+    share, _, _ = whole_step_error(2 * ten_cycles(), model, 10)
+    assert share == pytest.approx(5, rel=1e-9)
+
+
+def test_whole_share_of_a_leading_step_keeps_its_sign():
+    share, _, step = whole_step_error(-ten_cycles(), ten_cycles(), 10)
+    assert step == pytest.approx(-300e-12)
+    assert share == pytest.approx(200, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_whole_largest_difference_in_either_order(order):
+    model = ten_cycles()
+    bumps = [(2, 15e-12), (7, -45e-12)]
+    for cycle, size in bumps if order else bumps[::-1]:
+        model[cycle] += size
+    share, worst, _ = whole_step_error(ten_cycles(), model, 10)
+    assert (worst, share) == (7, pytest.approx(15, rel=1e-9))
+
+
+def test_whole_needs_a_step_and_its_cycles():
+    with pytest.raises(WaveformError, match="no step"):
+        whole_step_error(np.zeros(10), ten_cycles(), 10)
+    with pytest.raises(WaveformError, match="compared"):
+        whole_step_error(ten_cycles()[:8], ten_cycles(), 10)
+
+
 def write_model(path, errors, start=10e-9):
     lines = [" ".join(MODEL_COLUMNS)]
     for index, error in enumerate(errors):
@@ -87,6 +131,20 @@ def test_command_on_synthetic_records(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["step_error_pct"]) == pytest.approx(10, abs=0.05)
     assert float(figures["step_peak_ps"]) == pytest.approx(500, abs=0.5)
+
+
+def test_command_prints_the_whole_share(tmp_path, capsys):
+    errors = ten_cycles()
+    wave = write_wave(tmp_path / "loop.txt", errors)
+    model = errors.copy()
+    model[3] -= 60e-12
+    record = write_model(tmp_path / "model.txt", model)
+    assert main([str(wave), str(record), "--vdd", "1.8", "--after", "9e-9", "--cycles", "10", "--whole"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["whole_step_error_pct"]) == pytest.approx(20, abs=0.1)
+    assert int(figures["whole_step_error_cycle"]) == 3
+    assert float(figures["whole_step_ps"]) == pytest.approx(300, abs=0.5)
+    assert "step_error_pct" not in figures
 
 
 def test_command_fails_on_a_missing_or_garbled_model_record(tmp_path, capsys):
