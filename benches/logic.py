@@ -28,6 +28,9 @@ class BenchError(RuntimeError):
 def cases(corner):
     """Runs at one parameter set, each a name and its plusargs."""
     runs = [(f"lock_n{n}", ["+case=lock", f"+n={n}"]) for n in range(12, 20)]
+    if corner == "ss":
+        runs += [(f"tie_phase{phase}", ["+case=tie_phase", f"+phase={phase}"]) for phase in range(16)]
+        runs.append(("tie_exact32", ["+case=tie_exact"]))
     if corner == "tt":
         for band, count in [(3, 31), (3, 33), (1, 33), (0, 33), (7, 31)]:
             runs.append((f"band{band}_count{count}", ["+case=boundary", f"+band={band}", f"+count={count}"]))
@@ -37,6 +40,8 @@ def cases(corner):
             runs.append((f"held_{offset}pct_{when}", ["+case=held", f"+offset={offset}", f"+after_lock={after}"]))
         runs.append(("relock", ["+case=relock"]))
         runs.append(("registers", ["+case=registers"]))
+        for end_band in (0, 7):
+            runs.append((f"band{end_band}_edge_exact32", ["+case=edge_exact", f"+band={end_band}"]))
     return runs
 
 
@@ -132,7 +137,8 @@ def report(corner, name, checks):
             print(f"     {check_name}: {detail}")
     else:
         details = [detail for check_name, _, detail in checks
-                   if check_name == "search" or check_name.endswith(("_lock", "_frequency", "_gives_up", "_loss"))]
+                   if check_name == "search" or check_name.endswith(
+                       ("_lock", "_frequency", "_gives_up", "_loss", "_band", "_failed"))]
         print(f"PASS {corner} {name}: {len(checks)} checks; {'; '.join(details)}")
     return len(failed)
 

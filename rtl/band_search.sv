@@ -176,15 +176,17 @@ module band_search #(
                   phase       <= CHOOSE;
                 end
 
+                // A recount at an edge must pass the target by a whole count, because a band
+                // that reads 32 there may reach it only just outside the window.
                 STEP_TIE: begin
-                  if (count < TARGET) band <= tie_band;
+                  if (count <= TARGET) band <= tie_band;
                   hold_level <= LEVEL_MIDDLE;
                   done       <= 1'b1;
                   phase      <= FINISHED;
                 end
 
                 default: begin
-                  failed     <= (band == 3'd0) ? count > TARGET : count < TARGET;
+                  failed     <= (band == 3'd0) ? count >= TARGET : count <= TARGET;
                   hold_level <= LEVEL_MIDDLE;
                   done       <= 1'b1;
                   phase      <= FINISHED;

@@ -23,6 +23,16 @@ module tb_logic;
   real         ring_scale = 1.0;
   real         ring_force_hz = 0.0;
 
+  // ring shaped by band: a scale on each band's table, and during the search a count forced
+  // by band and hold level (0 leaves the table), for N = shaped_n
+  bit          shaped = 0;
+  int          shaped_n = 16;
+  real         band_scale[8] = '{default: 1.0};
+  real         search_count[8][4] = '{default: '{default: 0.0}};
+  real         shift_hz = 0.0;
+  real         model_scale;
+  real         model_force_hz;
+
   // wires between the logic and the model
   logic [31:0] prdata;
   logic        pready;
@@ -48,7 +58,7 @@ module tb_logic;
 
   pll_model model (
     .ref_clk, .pd, .hold, .hold_level, .band, .p, .s, .fb, .out, .late, .early,
-    .ring_scale, .ring_force_hz, .vctrl_v, .ring_hz
+    .ring_scale(model_scale), .ring_force_hz(model_force_hz), .vctrl_v, .ring_hz
   );
 
   // register map
@@ -67,6 +77,16 @@ module tb_logic;
   localparam logic [31:0] BIAS_LONG = 32'd255 << 8;
 
   localparam int OFF = 0, BIAS_WAIT = 1, SEARCH = 2, ACQUIRE = 3, LOCKED = 4, FAILED = 5;
+
+  // ring inputs of the model
+  always @* begin
+    model_scale = shaped ? band_scale[band] : ring_scale;
+    model_force_hz = ring_force_hz;
+    if (shift_hz > 0)
+      model_force_hz = shift_hz;
+    else if (shaped && dut.state == 3'(SEARCH) && search_count[band][hold_level] > 0)
+      model_force_hz = search_count[band][hold_level] * shaped_n * fref_hz / TARGET;
+  end
 
   // results
   int checks = 0;
@@ -222,6 +242,8 @@ module tb_logic;
   bit saw_search = 0;
   int lost_events = 0;
   int previous_state = 0;
+  int tie_counts[$];
+  int edge_counts[$];
 
   always @(negedge ref_clk) begin
     if (dut.state == 3'(SEARCH) && dut.count_done) begin
@@ -309,7 +331,7 @@ module tb_logic;
       end
     end
 
-    // a tie: the slower band counted again at the window's top
+    // a tie: the slower band counted again at the window's top, kept above 32
     if (problem == "" && tied) begin
       lower = neighbour < last_band ? neighbour : last_band;
       upper = neighbour < last_band ? last_band : neighbour;
@@ -319,13 +341,14 @@ module tb_logic;
         problem = $sformatf("tie step counted band %0d level %0d, expected band %0d level 2",
                             step_band[k], step_level[k], lower);
       else begin
-        kept = step_count[k] < TARGET ? upper : lower;
+        kept = step_count[k] > TARGET ? lower : upper;
+        tie_counts.push_back(step_count[k]);
         path = {path, $sformatf("%0d@top:%0d ", lower, step_count[k])};
         k++;
       end
     end
 
-    // end band at the window's edge
+    // end band at the window's edge, which reaches only a count past 32
     if (problem == "" && !tied && ((kept == 0 && kept_count > TARGET) || (kept == 7 && kept_count < TARGET))) begin
       if (k >= step_band.size())
         problem = $sformatf("band %0d counted %0d but was not counted again at the edge", kept, kept_count);
@@ -334,7 +357,8 @@ module tb_logic;
                             step_band[k], step_level[k], kept, kept == 0 ? 0 : 2);
       else begin
         edge_count = step_count[k];
-        expect_failed = kept == 0 ? edge_count > TARGET : edge_count < TARGET;
+        edge_counts.push_back(edge_count);
+        expect_failed = kept == 0 ? edge_count >= TARGET : edge_count <= TARGET;
         path = {path, $sformatf("%0d@%0s:%0d ", kept, edge_name(kept), edge_count)};
         k++;
       end
@@ -703,6 +727,87 @@ module tb_logic;
           $sformatf("pd %b hold %b level %0d STATUS 0x%02h", pd, hold, hold_level, value[7:0]));
   endtask
 
+  // Bands 2 and 3 bracket N = 13 at mid-window. During the search the ring gives exactly the
+  // counts given here, and after it band 2 runs on its table scaled to reach lower_top counts
+  // at the window's top, band 3 on its table scaled to count upper_mid at mid-window.
+  task automatic shape_tie(input real first_mid, input real lower_mid, input real upper_mid,
+                           input real lower_top);
+    real mid = (window_bottom_v + window_top_v) / 2;
+    shaped = 1;
+    shaped_n = 13;
+    band_scale[2] = lower_top * shaped_n * fref_hz / (TARGET * ring_table(2, window_top_v));
+    band_scale[3] = upper_mid * shaped_n * fref_hz / (TARGET * ring_table(3, mid));
+    search_count[4][1] = first_mid;
+    search_count[2][1] = lower_mid;
+    search_count[3][1] = upper_mid;
+    search_count[2][2] = lower_top;
+  endtask
+
+  // The ring is pulled ahead by phase/16 of an fb period during the bias wait, before any
+  // count, so that each case starts its counts at its own phase of fb against the reference.
+  task automatic shift_phase(input int phase);
+    wait (model.bias_up);
+    repeat (2) @(posedge ref_clk);
+    shift_hz = shaped_n * fref_hz * (1.0 + phase / 128.0);
+    repeat (8) @(posedge ref_clk);
+    shift_hz = 0.0;
+    if (dut.state != 3'(BIAS_WAIT)) $fatal(1, "tb_logic: the phase shift ran past the bias wait");
+  endtask
+
+  // counts of 28.5 and 34.4 at mid-window, and band 2 short of the target at the top (31.8)
+  task automatic case_tie_phase(input int phase);
+    string name = $sformatf("tie_phase%0d", phase);
+    shape_tie(40.4, 28.5, 34.4, 31.8);
+    start_loop(13, ENABLE | BIAS_LONG);
+    shift_phase(phase);
+    expect_lock(13, name, 40.0, -1);
+    check({name, "_band"}, searches == 1 && int'(band) == 3,
+          $sformatf("band %0d kept, %0d tie recounts%0s", band, tie_counts.size(),
+                    tie_counts.size() > 0 ? $sformatf(" reading %0d", tie_counts[0]) : ""));
+  endtask
+
+  // a tie whose lower band counts exactly 32 at the window's top
+  task automatic case_tie_exact();
+    shape_tie(40.0, 29.0, 35.0, 32.0);
+    start_loop(13, ENABLE | BIAS_LONG);
+    expect_lock(13, "tie_exact32", 40.0, -1);
+    check("tie_exact32_band", searches == 1 && tie_counts.size() == 1 && tie_counts[0] == TARGET
+          && int'(band) == 3,
+          $sformatf("band %0d kept after %0d tie recounts%0s", band, tie_counts.size(),
+                    tie_counts.size() > 0 ? $sformatf(", band 2 at the top counting %0d", tie_counts[0]) : ""));
+  endtask
+
+  // an end band that counts exactly 32 at the window's edge, which must fail
+  task automatic case_edge_exact(input int end_band);
+    bit reached;
+    logic error;
+    logic [31:0] status;
+    string name = $sformatf("band%0d_edge_exact32", end_band);
+
+    shaped = 1;
+    shaped_n = 16;
+    if (end_band == 7) begin
+      search_count[4][1] = 26.0;
+      search_count[6][1] = 29.0;
+      search_count[7][1] = 31.0;
+      search_count[7][2] = 32.0;
+    end else begin
+      search_count[4][1] = 38.0;
+      search_count[2][1] = 36.0;
+      search_count[1][1] = 34.0;
+      search_count[0][1] = 33.0;
+      search_count[0][0] = 32.0;
+    end
+    start_loop(16, ENABLE | IRQ_ON | BIAS_RESET);
+    wait_state(FAILED, 40.0, reached);
+    read_reg(STATUS, status, error);
+    check({name, "_failed"}, reached && !error && status[3:0] == 4'b0100 && status_state(status) == FAILED
+          && irq && int'(band) == end_band && edge_counts.size() == 1 && edge_counts[0] == TARGET,
+          $sformatf("STATUS 0x%02h, irq %b, band %0d, %0d edge recounts%0s", status[7:0], irq, band,
+                    edge_counts.size(), edge_counts.size() > 0 ? $sformatf(" reading %0d", edge_counts[0]) : ""));
+    check({name, "_never_locked"}, !saw_locked, $sformatf("locked seen %b", saw_locked));
+  endtask
+
   function automatic real abs_real(input real x);
     return x < 0 ? -x : x;
   endfunction
@@ -733,6 +838,19 @@ module tb_logic;
       end
       "relock": case_relock(16);
       "registers": case_registers();
+      "tie_phase": begin
+        int phase;
+        if (!$value$plusargs("phase=%d", phase) || phase < 0 || phase > 15)
+          $fatal(1, "tb_logic: tie_phase needs +phase=0..15");
+        case_tie_phase(phase);
+      end
+      "tie_exact": case_tie_exact();
+      "edge_exact": begin
+        int end_band;
+        if (!$value$plusargs("band=%d", end_band) || !(end_band inside {0, 7}))
+          $fatal(1, "tb_logic: edge_exact needs +band=0 or 7");
+        case_edge_exact(end_band);
+      end
       default: $fatal(1, "tb_logic: unknown case %s", name);
     endcase
     $display("summary checks=%0d failed=%0d time_us=%.2f", checks, failures, $realtime / 1e6);

@@ -140,6 +140,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **A tie kept a band that could not reach.** With the ring's new bands the ss parameter set put 650 MHz (N = 13) between band 0, which counted 29 at mid-window and reaches only 642 MHz at the window's top, and band 1, which counted 35. Equal distances kept the lower band, and the loop locked at 1.31 V, outside the window. Fix: on a tie the lower band is counted again at the window's top and kept only if it reaches 32, else the upper band is kept.
 
+**A recount of 32 at an edge kept a band that reached only outside the window.** On the ss set at N = 13, with bands 2 and 3 counting 28.5 and 34.4 at mid-window and band 2 reaching 31.8 counts at the window's top, one of 16 start phases read 29 and 35, a tie. Band 2 then read 32 at the top hold level, was kept, and the loop locked at 1.283 V, above the window's 1.26 V (logic bench, case tie_phase11, on a scratch copy with the old rule). A count of 32 at an edge is also what a band that reaches the target just past the edge reads, and the end bands' recounts accepted it in the same way. Fix: every recount at an edge must pass the target by a whole count, at least 33 at the top and at most 31 at the bottom. The tied band 2 is now dropped in every phase, and an end band that reads exactly 32 at its edge fails the search.
+
 ## Model
 
 **PFD reset swapped.** Verilator evaluated an intra-assignment delay (`up = #d 0`) with the value at the end of the delay, so the model's PFD reset the wrong output. Fix: a delay statement and then a blocking assignment.
