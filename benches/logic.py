@@ -42,6 +42,7 @@ def cases(corner):
         runs.append(("registers", ["+case=registers"]))
         for end_band in (0, 7):
             runs.append((f"band{end_band}_edge_exact32", ["+case=edge_exact", f"+band={end_band}"]))
+        runs.append(("windows", ["+case=windows"]))
     return runs
 
 
@@ -138,7 +139,8 @@ def report(corner, name, checks):
     else:
         details = [detail for check_name, _, detail in checks
                    if check_name == "search" or check_name.endswith(
-                       ("_lock", "_frequency", "_gives_up", "_loss", "_band", "_failed"))]
+                       ("_lock", "_frequency", "_gives_up", "_loss", "_band", "_failed", "_arm", "_back_to_back",
+                        "_flags"))]
         print(f"PASS {corner} {name}: {len(checks)} checks; {'; '.join(details)}")
     return len(failed)
 

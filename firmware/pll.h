@@ -63,7 +63,7 @@ enum pll_state {
 
 /* The lock wait spans 256 polls of 16 reference cycles, 4096 cycles in all. That is
    more than twice the logic's slowest outcome, no lock after 32 acquire windows with
-   the longest bias wait (about 1620 cycles), so the hardware reports its own failure
+   the longest bias wait (about 1370 cycles), so the hardware reports its own failure
    well before the driver gives up. */
 #define PLL_POLL_INTERVAL 16u
 #define PLL_POLL_LIMIT    256u

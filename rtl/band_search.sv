@@ -6,7 +6,7 @@ module band_search #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       run,
-  output logic       count_start,
+  output logic       count_run,
   input  logic       count_done,
   input  logic [5:0] count,
   output logic [2:0] band,
@@ -92,7 +92,7 @@ module band_search #(
       settle_cycles <= '0;
       band          <= 3'd4;
       hold_level    <= LEVEL_MIDDLE;
-      count_start   <= 1'b0;
+      count_run     <= 1'b0;
       done          <= 1'b0;
       failed        <= 1'b0;
       first_count   <= '0;
@@ -104,10 +104,10 @@ module band_search #(
       other_count   <= '0;
       tie_band      <= '0;
     end else begin
-      count_start <= 1'b0;
-      done        <= 1'b0;
+      done <= 1'b0;
 
       if (!run) begin
+        count_run  <= 1'b0;
         phase      <= IDLE;
         hold_level <= LEVEL_MIDDLE;
       end else begin
@@ -123,14 +123,15 @@ module band_search #(
 
           SETTLING:
             if (settle_cycles == 3'(SETTLE - 1)) begin
-              phase       <= COUNTING;
-              count_start <= 1'b1;
+              phase     <= COUNTING;
+              count_run <= 1'b1;
             end else begin
               settle_cycles <= settle_cycles + 3'd1;
             end
 
           COUNTING:
             if (count_done) begin
+              count_run     <= 1'b0;
               settle_cycles <= '0;
               case (step)
                 STEP_FIRST: begin

@@ -35,18 +35,19 @@ module pll_ctrl (
   logic       lost_event;
 
   logic       search_run;
-  logic       search_start;
+  logic       search_count_run;
   logic       search_done;
   logic       search_failed;
   logic [2:0] search_band;
 
   logic       lock_run;
-  logic       lock_start;
+  logic       lock_count_run;
   logic       window_done;
   logic       lock_locked;
   logic       lock_lost;
 
   logic       count_gate;
+  logic       count_last_cycle;
   logic       count_done;
   logic [5:0] count;
 
@@ -102,7 +103,7 @@ module pll_ctrl (
     .clk        (ref_clk),
     .rst_n      (rst_n),
     .run        (search_run),
-    .count_start(search_start),
+    .count_run  (search_count_run),
     .count_done (count_done),
     .count      (count),
     .band       (search_band),
@@ -112,31 +113,32 @@ module pll_ctrl (
   );
 
   lock_detect lock (
-    .clk        (ref_clk),
-    .rst_n      (rst_n),
-    .run        (lock_run),
-    .late       (late),
-    .early      (early),
-    .count_start(lock_start),
-    .count_gate (count_gate),
-    .count_done (count_done),
-    .count      (count),
-    .window_done(window_done),
-    .locked     (lock_locked),
-    .lost       (lock_lost)
+    .clk             (ref_clk),
+    .rst_n           (rst_n),
+    .run             (lock_run),
+    .late            (late),
+    .early           (early),
+    .count_run       (lock_count_run),
+    .count_gate      (count_gate),
+    .count_last_cycle(count_last_cycle),
+    .count_done      (count_done),
+    .count           (count),
+    .window_done     (window_done),
+    .locked          (lock_locked),
+    .lost            (lock_lost)
   );
 
-  // Band search and the lock detector never run together, so they share the counter. It is
-  // idle whenever ownership passes between them, since each hands over only after a window ends.
+  // Band search and the lock detector never run together, so they share the counter. Each
+  // holds its run low for at least a cycle when ownership passes, which clears the counter.
   freq_counter counter (
-    .clk   (ref_clk),
-    .rst_n (rst_n),
-    .enable(search_run || lock_run),
-    .start (search_start || lock_start),
-    .fb    (fb),
-    .gate  (count_gate),
-    .done  (count_done),
-    .count (count)
+    .clk       (ref_clk),
+    .rst_n     (rst_n),
+    .run       (search_count_run || lock_count_run),
+    .fb        (fb),
+    .gate      (count_gate),
+    .last_cycle(count_last_cycle),
+    .done      (count_done),
+    .count     (count)
   );
 
   // analog controls

@@ -22,6 +22,8 @@ module tb_logic;
   logic [31:0] pwdata = '0;
   real         ring_scale = 1.0;
   real         ring_force_hz = 0.0;
+  logic        late_injected = 1'b0;
+  logic        early_injected = 1'b0;
 
   // ring shaped by band: a scale on each band's table, and during the search a count forced
   // by band and hold level (0 leaves the table), for N = shaped_n
@@ -53,7 +55,8 @@ module tb_logic;
 
   pll_ctrl dut (
     .ref_clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr, .irq,
-    .fb, .late, .early, .pd, .hold, .hold_level, .band, .p, .s
+    .fb, .late(late || late_injected), .early(early || early_injected), .pd, .hold, .hold_level,
+    .band, .p, .s
   );
 
   pll_model model (
@@ -244,6 +247,9 @@ module tb_logic;
   int previous_state = 0;
   int tie_counts[$];
   int edge_counts[$];
+  int cycle = 0;
+
+  always @(posedge ref_clk) cycle++;
 
   always @(negedge ref_clk) begin
     if (dut.state == 3'(SEARCH) && dut.count_done) begin
@@ -266,6 +272,34 @@ module tb_logic;
       step_count.delete();
     end
     previous_state = int'(dut.state);
+  end
+
+  // after a loss: when the counter is armed again and by whom, and when the band moved
+  int   loss_cycle = -1;
+  int   band_before_loss = -1;
+  int   band_after_loss = -1;
+  int   band_cycle = -1;
+  int   arm_cycle = -1;
+  bit   armed_by_search = 0;
+  bit   lock_restarted = 0;
+  logic clear_before = 1'b0;
+
+  always @(negedge ref_clk) begin
+    if (loss_cycle < 0 && dut.lock_lost) begin
+      loss_cycle = cycle;
+      band_before_loss = int'(band);
+    end else if (loss_cycle >= 0) begin
+      if (band_cycle < 0 && int'(band) != band_before_loss) begin
+        band_cycle = cycle;
+        band_after_loss = int'(band);
+      end
+      if (arm_cycle < 0 && dut.lock_count_run) lock_restarted = 1;
+      if (arm_cycle < 0 && dut.counter.fb_clear_n && !clear_before) begin
+        arm_cycle = cycle;
+        armed_by_search = dut.search_count_run && !dut.lock_count_run;
+      end
+    end
+    clear_before = dut.counter.fb_clear_n;
   end
 
   // Replays the search on the counts that the logic measured and compares every step,
@@ -583,6 +617,12 @@ module tb_logic;
 
     expect_lock_after_loss(n, first_band);
 
+    check("relock_arm", loss_cycle >= 0 && band_cycle >= 0 && arm_cycle >= 0 && armed_by_search
+          && !lock_restarted && arm_cycle - band_cycle >= 8,
+          $sformatf("band %0d to %0d %0d cycles after the loss, counter armed %0d cycles after that by %0s, lock detector restarted %b",
+                    band_before_loss, band_after_loss, band_cycle - loss_cycle, arm_cycle - band_cycle,
+                    armed_by_search ? "band search" : "the lock detector", lock_restarted));
+
     // write 0 leaves it, write 1 clears it
     write_reg(STATUS, 32'h0, error);
     read_reg(STATUS, status, error);
@@ -808,6 +848,75 @@ module tb_logic;
     check({name, "_never_locked"}, !saw_locked, $sformatf("locked seen %b", saw_locked));
   endtask
 
+  task automatic wait_count_done();
+    do @(posedge ref_clk); while (!dut.count_done);
+  endtask
+
+  task automatic wait_window_done();
+    do @(posedge ref_clk); while (!dut.window_done);
+  endtask
+
+  // In lock every window follows the last after exactly 32 cycles, and a single flagged
+  // cycle at any place in the window, boundaries included, is tallied once.
+  task automatic case_windows();
+    int n = 16;
+    bit reached;
+    logic error;
+    logic [31:0] count_reg;
+    int last_done = -1;
+    int off_interval = 0, off_count = 0, flagged = 0;
+    int shortest = 1000, longest = 0;
+    string missed = "";
+
+    start_loop(n, ENABLE | BIAS_RESET);
+    wait_state(LOCKED, 40.0, reached);
+    check("windows_lock", reached, $sformatf("state %0d", dut.state));
+    if (!reached) return;
+    run_for(1.0);
+
+    // spacing and count of 24 windows
+    for (int window = 0; window < 24; window++) begin
+      wait_count_done();
+      if (last_done >= 0) begin
+        shortest = cycle - last_done < shortest ? cycle - last_done : shortest;
+        longest = cycle - last_done > longest ? cycle - last_done : longest;
+        if (cycle - last_done != 32) off_interval++;
+      end
+      if (dut.count != 6'(TARGET)) off_count++;
+      if (dut.lock.window_flags != 0) flagged++;
+      last_done = cycle;
+    end
+    read_reg(COUNT, count_reg, error);
+    check("windows_back_to_back", off_interval == 0 && off_count == 0 && flagged == 0 && count_reg == 32'(TARGET),
+          $sformatf("COUNT every %0d to %0d cycles over 24 windows, %0d counts off 32, %0d windows flagged, COUNT %0d",
+                    shortest, longest, off_count, flagged, count_reg));
+
+    // one flag of each kind at each offset from a count
+    for (int kind = 0; kind < 2; kind++) begin
+      for (int offset = 0; offset < 32; offset++) begin
+        int seen = 0;
+        wait_count_done();
+        repeat (offset) @(posedge ref_clk);
+        @(negedge ref_clk);
+        if (kind == 0) late_injected = 1'b1;
+        else           early_injected = 1'b1;
+        @(negedge ref_clk);
+        late_injected = 1'b0;
+        early_injected = 1'b0;
+        repeat (3) begin
+          wait_window_done();
+          seen += int'(dut.lock.window_flags);
+        end
+        if (seen != 1)
+          missed = {missed, $sformatf("%0s at offset %0d tallied %0d; ", kind == 0 ? "late" : "early", offset, seen)};
+      end
+    end
+    check("windows_flags", missed == "" && dut.state == 3'(LOCKED) && lost_events == 0,
+          missed == "" ? $sformatf("late and early at each of 32 offsets each tallied once, state %0d, %0d losses",
+                                   dut.state, lost_events)
+                       : missed);
+  endtask
+
   function automatic real abs_real(input real x);
     return x < 0 ? -x : x;
   endfunction
@@ -851,6 +960,7 @@ module tb_logic;
           $fatal(1, "tb_logic: edge_exact needs +band=0 or 7");
         case_edge_exact(end_band);
       end
+      "windows": case_windows();
       default: $fatal(1, "tb_logic: unknown case %s", name);
     endcase
     $display("summary checks=%0d failed=%0d time_us=%.2f", checks, failures, $realtime / 1e6);
