@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic"
+DATASHEET = ROOT / "doc" / "datasheet.md"
 SETS = ["tt", "ss", "ff"]
 # a hung simulation is a crash; every case ends in under 60 us of simulated time
 RUN_LIMIT_S = 900
@@ -19,10 +20,72 @@ RUN_LIMIT_S = 900
 CHECK = re.compile(r"^check (\S+) (PASS|FAIL) ?(.*)$")
 SUMMARY = re.compile(r"^summary checks=(\d+) failed=(\d+) time_us=([0-9.]+)$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
+REGISTER_HEADER = ["Address", "Name", "Bits", "Reset", "Description"]
+FIELD_BITS = re.compile(r"^(\d+)(?::(\d+))?(?:\s+\S.*)?$")
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def register_resets(text):
+    """Reset value of every register in the datasheet's register table, by address.
+
+    Each field's reset is shifted to its bits. A missing table, a row that cannot be read,
+    a reset wider than its field or two fields on one bit is an error.
+    """
+    lines = text.splitlines()
+    try:
+        start = lines.index("## Registers") + 1
+    except ValueError:
+        raise BenchError("the datasheet has no Registers section") from None
+    rows = []
+    for line in lines[start:]:
+        if line.startswith("#"):
+            break
+        if line.startswith("|"):
+            rows.append([cell.strip() for cell in line.strip().strip("|").split("|")])
+        elif rows:
+            break
+    if len(rows) < 3 or rows[0] != REGISTER_HEADER:
+        raise BenchError(f"the register table does not start with {' | '.join(REGISTER_HEADER)}")
+
+    resets = {}
+    used = {}
+    address = None
+    for row in rows[2:]:
+        if len(row) != len(REGISTER_HEADER):
+            raise BenchError(f"register row with {len(row)} cells: {row}")
+        if row[0]:
+            try:
+                address = int(row[0], 16)
+            except ValueError:
+                raise BenchError(f"register address {row[0]!r} is not hexadecimal") from None
+            if address in resets:
+                raise BenchError(f"register address {row[0]} appears twice")
+            resets[address] = 0
+            used[address] = 0
+        elif address is None:
+            raise BenchError(f"field row before any register: {row}")
+        bits = FIELD_BITS.match(row[2])
+        if not bits:
+            raise BenchError(f"field bits {row[2]!r} of register 0x{address:02X} cannot be read")
+        high = int(bits.group(1))
+        low = int(bits.group(2)) if bits.group(2) is not None else high
+        if not 31 >= high >= low:
+            raise BenchError(f"field bits {row[2]!r} of register 0x{address:02X} are not 31 >= high >= low")
+        try:
+            value = int(row[3], 0)
+        except ValueError:
+            raise BenchError(f"reset {row[3]!r} of register 0x{address:02X} bits {row[2]!r} is not a number") from None
+        if not 0 <= value < 1 << (high - low + 1):
+            raise BenchError(f"reset {value} does not fit bits {row[2]!r} of register 0x{address:02X}")
+        mask = ((1 << (high - low + 1)) - 1) << low
+        if used[address] & mask:
+            raise BenchError(f"bits {row[2]!r} of register 0x{address:02X} overlap another field")
+        used[address] |= mask
+        resets[address] |= value << low
+    return resets
 
 
 def cases(corner):
@@ -43,6 +106,10 @@ def cases(corner):
         for end_band in (0, 7):
             runs.append((f"band{end_band}_edge_exact32", ["+case=edge_exact", f"+band={end_band}"]))
         runs.append(("windows", ["+case=windows"]))
+        if not DATASHEET.is_file():
+            raise BenchError(f"no datasheet at {DATASHEET}")
+        table = ",".join(f"{address}:{value}" for address, value in register_resets(DATASHEET.read_text()).items())
+        runs.append(("reset_values", ["+case=reset_values", f"+reset_table={table}"]))
     return runs
 
 
@@ -140,7 +207,7 @@ def report(corner, name, checks):
         details = [detail for check_name, _, detail in checks
                    if check_name == "search" or check_name.endswith(
                        ("_lock", "_frequency", "_gives_up", "_loss", "_band", "_failed", "_arm", "_back_to_back",
-                        "_flags"))]
+                        "_flags", "reset_values"))]
         print(f"PASS {corner} {name}: {len(checks)} checks; {'; '.join(details)}")
     return len(failed)
 

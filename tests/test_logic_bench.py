@@ -97,3 +97,60 @@ def test_special_cases_run_at_tt():
                    "held_-3pct_from_start", "held_-0.5pct_after_lock", "held_3pct_after_lock",
                    "relock", "registers"]:
         assert wanted in names
+
+
+def register_table():
+    return (CASES / "logic_register_table.md").read_text()
+
+
+def test_register_resets_are_shifted_to_their_bits():
+    resets = logic_bench.register_resets(register_table())
+    assert resets == {0x00: 0x3201, 0x04: 19, 0x08: 0x406, 0x0C: 0, 0x10: 42}
+
+
+def test_field_order_does_not_change_a_reset():
+    lines = register_table().splitlines()
+    start = lines.index("| 0x08 | BAND | 10:8 calibrated band | 4 | read only |")
+    lines[start:start + 2] = ["| 0x08 | BAND | 2:0 manual band | 6 | |",
+                              "| | | 10:8 calibrated band | 4 | read only |"]
+    assert logic_bench.register_resets("\n".join(lines))[0x08] == 0x406
+
+
+def test_bench_asks_for_the_datasheet_resets():
+    plusargs = dict(logic_bench.cases("tt"))["reset_values"]
+    resets = logic_bench.register_resets(logic_bench.DATASHEET.read_text())
+    assert plusargs[1] == "+reset_table=" + ",".join(f"{address}:{value}" for address, value in resets.items())
+    assert set(resets) == {0x00, 0x04, 0x08, 0x0C, 0x10}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("## Registers", "## Register map", "no Registers section"),
+    ("| Address | Name | Bits | Reset | Description |", "| Address | Name | Bits | Description |", "does not start"),
+    ("| 0x04 | DIVIDE | 4:0 N | 19 | |", "| 0x04 | DIVIDE | 4:0 N | nineteen | |", "not a number"),
+    ("| 0x04 | DIVIDE | 4:0 N | 19 | |", "| 0x04 | DIVIDE | 4:0 N | 32 | |", "does not fit"),
+    ("| 0x04 | DIVIDE | 4:0 N | 19 | |", "| 0x04 | DIVIDE | four:0 N | 19 | |", "cannot be read"),
+    ("| 0x04 | DIVIDE | 4:0 N | 19 | |", "| 0x04 | DIVIDE | 0:4 N | 19 | |", "high >= low"),
+    ("| 0x04 | DIVIDE | 4:0 N | 19 | |", "| 0x04 | DIVIDE | 4:0 N | 19 |", "cells"),
+    ("| 0x04 | DIVIDE | 4:0 N | 19 | |", "| 0x00 | DIVIDE | 4:0 N | 19 | |", "twice"),
+    ("| 0x04 | DIVIDE | 4:0 N | 19 | |", "| 0x4G | DIVIDE | 4:0 N | 19 | |", "not hexadecimal"),
+    ("| | | 15:8 bias_wait | 50 | |", "| | | 15:1 bias_wait | 50 | |", "overlap"),
+    ("| 0x00 | CTRL | 0 enable | 1 | |", "| | | 0 enable | 1 | |", "before any register"),
+])
+def test_garbled_register_table_fails(old, new, message):
+    text = register_table()
+    assert old in text
+    with pytest.raises(BenchError, match=message):
+        logic_bench.register_resets(text.replace(old, new, 1))
+
+
+def test_empty_register_table_fails():
+    with pytest.raises(BenchError):
+        logic_bench.register_resets("## Registers\n\nNone yet.\n")
+
+
+def test_margin_and_window_cases_are_asked_for():
+    ss = [name for name, _ in logic_bench.cases("ss")]
+    tt = [name for name, _ in logic_bench.cases("tt")]
+    assert [f"tie_phase{phase}" for phase in range(16)] + ["tie_exact32"] == ss[8:]
+    for wanted in ["band0_edge_exact32", "band7_edge_exact32", "windows", "relock", "reset_values"]:
+        assert wanted in tt

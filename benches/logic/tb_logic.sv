@@ -667,16 +667,6 @@ module tb_logic;
           && !pslverr && pready && prdata == 32'h0,
           $sformatf("pd %b hold %b level %0d band %0d p %0d s %0d irq %b", pd, hold, hold_level, band, p, s, irq));
 
-    // reset values
-    ok = 1;
-    detail = "";
-    read_reg(CTRL, value, error);   ok &= !error && value == BIAS_RESET; detail = {detail, $sformatf("CTRL 0x%0h ", value)};
-    read_reg(DIVIDE, value, error); ok &= !error && value == 32'd19;   detail = {detail, $sformatf("DIVIDE %0d ", value)};
-    read_reg(BAND, value, error);   ok &= !error && value == 32'h404;  detail = {detail, $sformatf("BAND 0x%0h ", value)};
-    read_reg(STATUS, value, error); ok &= !error && value == 32'h0;    detail = {detail, $sformatf("STATUS 0x%0h ", value)};
-    read_reg(COUNT, value, error);  ok &= !error && value == 32'h0;    detail = {detail, $sformatf("COUNT %0d", value)};
-    check("reset_values", ok, detail);
-
     // every N, with P and S
     ok = 1;
     detail = "";
@@ -917,6 +907,43 @@ module tb_logic;
                        : missed);
   endtask
 
+  // every register after reset against the register table, given as ADDRESS:VALUE,...
+  task automatic case_reset_values(input string resets);
+    logic error;
+    logic [31:0] value;
+    string entries[$];
+    string entry = "";
+    string detail = "";
+    bit ok = 1;
+
+    for (int i = 0; i <= resets.len(); i++) begin
+      if (i == resets.len() || resets[i] == ",") begin
+        entries.push_back(entry);
+        entry = "";
+      end else begin
+        entry = {entry, string'(resets[i])};
+      end
+    end
+
+    reset_logic();
+    foreach (entries[k]) begin
+      int colon = -1;
+      int address;
+      longint expected;
+      for (int i = 0; i < entries[k].len(); i++)
+        if (entries[k][i] == ":") colon = i;
+      if (colon < 1 || colon == entries[k].len() - 1)
+        $fatal(1, "tb_logic: reset table entry %s is not ADDRESS:VALUE", entries[k]);
+      address = int'(number(entries[k].substr(0, colon - 1), "reset address", "+reset_table"));
+      expected = longint'(number(entries[k].substr(colon + 1, entries[k].len() - 1), "reset value", "+reset_table"));
+      read_reg(8'(address), value, error);
+      ok &= !error && longint'(value) == expected;
+      detail = {detail, $sformatf("0x%02h 0x%0h%0s ", address, value,
+                                  (!error && longint'(value) == expected) ? "" : $sformatf(" (table 0x%0h)", expected))};
+    end
+    check("reset_values", ok && entries.size() > 0, detail);
+  endtask
+
   function automatic real abs_real(input real x);
     return x < 0 ? -x : x;
   endfunction
@@ -961,6 +988,11 @@ module tb_logic;
         case_edge_exact(end_band);
       end
       "windows": case_windows();
+      "reset_values": begin
+        string resets;
+        if (!$value$plusargs("reset_table=%s", resets)) $fatal(1, "tb_logic: reset_values needs +reset_table=");
+        case_reset_values(resets);
+      end
       default: $fatal(1, "tb_logic: unknown case %s", name);
     endcase
     $display("summary checks=%0d failed=%0d time_us=%.2f", checks, failures, $realtime / 1e6);

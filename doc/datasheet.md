@@ -68,7 +68,7 @@ The logic's ports, `rtl/pll_ctrl.sv`:
 | | | 6:4 state | 0 | off, bias wait, search, acquire, locked, failed |
 | 0x10 | COUNT | 5:0 | 0 | fb edges in the last 32-cycle window, saturating at 63 |
 
-An unmapped address answers with PSLVERR.
+An unmapped address answers with PSLVERR. The logic bench reads every register after reset and compares it with the Reset column of this table, which it reads from this file.
 
 ## Blocks
 
