@@ -14,13 +14,13 @@ The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of i
 
 divide2 is a TSPC toggle whose output stage launches both edges from the ring edge through the same number of devices, and clock_buffer is three tapered inverters into 300 fF.
 
-The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each counting fb over 32 reference cycles, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top, and kept only if it reaches 32. An end band that still counts the wrong way is counted again with vctrl at the window's edge, and if it is still out the search fails and STATUS says so. It then releases hold and watches lock.
+The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each settling 8 reference cycles after the band changes and then counting fb over 32, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top. An end band that still counts the wrong way (band 0 above 32, band 7 below) is counted again with vctrl at the window's edge. Every such recount must pass the target by a whole count, at least 33 at the top and at most 31 at the bottom, because a band that reads 32 at an edge may reach the target only just outside the window. The tied lower band is kept only if it does, and an end band that does not fails the search, which STATUS reports. For example, at ss and N = 13 with counts of 29 and 35 at mid-window, the lower band reading 32 at the top is dropped and the upper band kept. The search then releases hold and watches lock.
 
 During hold, vhold_gen sets vctrl to the level that the logic selects. An amplifier senses vctrl itself, on the far side of the pump's hold switch, so the switch's drop does not show in the level. Switched resistors around the amplifier's input put vctrl at a quarter, a half or three quarters of vdd (0.45, 0.9 and 1.35 V at 1.8 V). The edges therefore move 22.5 mV with a 5% supply change, under 1% of ring frequency, against the 3% that one count in 32 resolves. Outside hold the amplifier follows the middle level on vhold at 70 uW, which keeps the pump's off hold switches reverse biased and avoids a step when hold rises.
 
 After pd falls the bias, the ring's current, vddp, the pump's bias and the held vctrl settle within 0.66 us of pd's release from discharged nodes at every corner (startup bench). The slowest is vctrl, which vhold_gen drives onto the filter's 40 pF through its 13 kOhm. The bias wait resets to 50 reference cycles, 1 us.
 
-Lock is judged on phase as well as on count. lock_window, a transistor block of kit cells, samples up a fixed delay after each reference edge and dn the same delay after each fb edge; a pulse still high then sets late or early. The delay puts the threshold near 1 ns of phase error (826 to 1179 ps over the corners). A 32-cycle window is good when it counts exactly 32 fb edges and neither flag shows in any of its cycles, and four good windows in a row declare lock. Once locked, a window off by two counts, or with a flag in four of its cycles, drops lock, raises irq if enabled and starts the search again. A loop held 0.5% off slips a full reference period every 200 cycles, so its phase passes the 1 ns threshold within about 10 cycles of any window, and it never reads locked.
+Lock is judged on phase as well as on count. lock_window, a transistor block of kit cells, samples up a fixed delay after each reference edge and dn the same delay after each fb edge; a pulse still high then sets late or early. The delay puts the threshold near 1 ns of phase error (826 to 1179 ps over the corners). The lock detector's windows run back to back, so every reference cycle belongs to exactly one window, both for the fb count and for the flags, and COUNT takes a new value every 32 reference cycles. Each boundary toggles a mark that the fb side picks up through a two-flop synchroniser. The fb side captures its count on the edge that sees the mark change and restarts on the same edge, so every window is 32 reference cycles long, shifted by the synchroniser's latency, and its count reaches the reference side a few cycles into the next window. A window is good when it counts exactly 32 fb edges and neither flag shows in any of its cycles, and four good windows in a row declare lock. Once locked, a window off by two counts, or with a flag in four of its cycles, drops lock, raises irq if enabled and starts the search again. The windows stop on the cycle that drops lock, and the counter is armed again only by the search, after its 8 settling cycles in band 4. A loop held 0.5% off slips a full reference period every 200 cycles, so its phase passes the 1 ns threshold within about 10 cycles of any window, and it never reads locked.
 
 ## Ports
 
@@ -62,11 +62,11 @@ The logic's ports, `rtl/pll_ctrl.sv`:
 | 0x08 | BAND | 2:0 manual band | 4 | |
 | | | 10:8 calibrated band | 4 | read only; the search starts from band 4 |
 | 0x0C | STATUS | 0 locked | 0 | read only |
-| | | 1 done | 0 | search finished; with failed: no lock in 32 windows |
+| | | 1 done | 0 | search finished; with failed: no lock in 32 windows (1024 reference cycles) |
 | | | 2 failed | 0 | with done low: no band reaches the target |
 | | | 3 lock_lost | 0 | write 1 to clear |
 | | | 6:4 state | 0 | off, bias wait, search, acquire, locked, failed |
-| 0x10 | COUNT | 5:0 | 0 | fb edges in the last 32-cycle window, saturating at 63 |
+| 0x10 | COUNT | 5:0 | 0 | fb edges in the last 32-cycle window, saturating at 63; renewed every 32 reference cycles while the lock detector runs |
 
 An unmapped address answers with PSLVERR. The logic bench reads every register after reset and compares it with the Reset column of this table, which it reads from this file.
 
