@@ -22,6 +22,18 @@ module tb_logic;
   logic [31:0] pwdata = '0;
   real         ring_scale = 1.0;
   real         ring_force_hz = 0.0;
+  logic        late_injected = 1'b0;
+  logic        early_injected = 1'b0;
+
+  // ring shaped by band: a scale on each band's table, and during the search a count forced
+  // by band and hold level (0 leaves the table), for N = shaped_n
+  bit          shaped = 0;
+  int          shaped_n = 16;
+  real         band_scale[8] = '{default: 1.0};
+  real         search_count[8][4] = '{default: '{default: 0.0}};
+  real         shift_hz = 0.0;
+  real         model_scale;
+  real         model_force_hz;
 
   // wires between the logic and the model
   logic [31:0] prdata;
@@ -43,12 +55,13 @@ module tb_logic;
 
   pll_ctrl dut (
     .ref_clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr, .irq,
-    .fb, .late, .early, .pd, .hold, .hold_level, .band, .p, .s
+    .fb, .late(late || late_injected), .early(early || early_injected), .pd, .hold, .hold_level,
+    .band, .p, .s
   );
 
   pll_model model (
     .ref_clk, .pd, .hold, .hold_level, .band, .p, .s, .fb, .out, .late, .early,
-    .ring_scale, .ring_force_hz, .vctrl_v, .ring_hz
+    .ring_scale(model_scale), .ring_force_hz(model_force_hz), .vctrl_v, .ring_hz
   );
 
   // register map
@@ -67,6 +80,16 @@ module tb_logic;
   localparam logic [31:0] BIAS_LONG = 32'd255 << 8;
 
   localparam int OFF = 0, BIAS_WAIT = 1, SEARCH = 2, ACQUIRE = 3, LOCKED = 4, FAILED = 5;
+
+  // ring inputs of the model
+  always @* begin
+    model_scale = shaped ? band_scale[band] : ring_scale;
+    model_force_hz = ring_force_hz;
+    if (shift_hz > 0)
+      model_force_hz = shift_hz;
+    else if (shaped && dut.state == 3'(SEARCH) && search_count[band][hold_level] > 0)
+      model_force_hz = search_count[band][hold_level] * shaped_n * fref_hz / TARGET;
+  end
 
   // results
   int checks = 0;
@@ -222,6 +245,11 @@ module tb_logic;
   bit saw_search = 0;
   int lost_events = 0;
   int previous_state = 0;
+  int tie_counts[$];
+  int edge_counts[$];
+  int cycle = 0;
+
+  always @(posedge ref_clk) cycle++;
 
   always @(negedge ref_clk) begin
     if (dut.state == 3'(SEARCH) && dut.count_done) begin
@@ -244,6 +272,34 @@ module tb_logic;
       step_count.delete();
     end
     previous_state = int'(dut.state);
+  end
+
+  // after a loss: when the counter is armed again and by whom, and when the band moved
+  int   loss_cycle = -1;
+  int   band_before_loss = -1;
+  int   band_after_loss = -1;
+  int   band_cycle = -1;
+  int   arm_cycle = -1;
+  bit   armed_by_search = 0;
+  bit   lock_restarted = 0;
+  logic clear_before = 1'b0;
+
+  always @(negedge ref_clk) begin
+    if (loss_cycle < 0 && dut.lock_lost) begin
+      loss_cycle = cycle;
+      band_before_loss = int'(band);
+    end else if (loss_cycle >= 0) begin
+      if (band_cycle < 0 && int'(band) != band_before_loss) begin
+        band_cycle = cycle;
+        band_after_loss = int'(band);
+      end
+      if (arm_cycle < 0 && dut.lock_count_run) lock_restarted = 1;
+      if (arm_cycle < 0 && dut.counter.fb_clear_n && !clear_before) begin
+        arm_cycle = cycle;
+        armed_by_search = dut.search_count_run && !dut.lock_count_run;
+      end
+    end
+    clear_before = dut.counter.fb_clear_n;
   end
 
   // Replays the search on the counts that the logic measured and compares every step,
@@ -309,7 +365,7 @@ module tb_logic;
       end
     end
 
-    // a tie: the slower band counted again at the window's top
+    // a tie: the slower band counted again at the window's top, kept above 32
     if (problem == "" && tied) begin
       lower = neighbour < last_band ? neighbour : last_band;
       upper = neighbour < last_band ? last_band : neighbour;
@@ -319,13 +375,14 @@ module tb_logic;
         problem = $sformatf("tie step counted band %0d level %0d, expected band %0d level 2",
                             step_band[k], step_level[k], lower);
       else begin
-        kept = step_count[k] < TARGET ? upper : lower;
+        kept = step_count[k] > TARGET ? lower : upper;
+        tie_counts.push_back(step_count[k]);
         path = {path, $sformatf("%0d@top:%0d ", lower, step_count[k])};
         k++;
       end
     end
 
-    // end band at the window's edge
+    // end band at the window's edge, which reaches only a count past 32
     if (problem == "" && !tied && ((kept == 0 && kept_count > TARGET) || (kept == 7 && kept_count < TARGET))) begin
       if (k >= step_band.size())
         problem = $sformatf("band %0d counted %0d but was not counted again at the edge", kept, kept_count);
@@ -334,7 +391,8 @@ module tb_logic;
                             step_band[k], step_level[k], kept, kept == 0 ? 0 : 2);
       else begin
         edge_count = step_count[k];
-        expect_failed = kept == 0 ? edge_count > TARGET : edge_count < TARGET;
+        edge_counts.push_back(edge_count);
+        expect_failed = kept == 0 ? edge_count >= TARGET : edge_count <= TARGET;
         path = {path, $sformatf("%0d@%0s:%0d ", kept, edge_name(kept), edge_count)};
         k++;
       end
@@ -559,6 +617,12 @@ module tb_logic;
 
     expect_lock_after_loss(n, first_band);
 
+    check("relock_arm", loss_cycle >= 0 && band_cycle >= 0 && arm_cycle >= 0 && armed_by_search
+          && !lock_restarted && arm_cycle - band_cycle >= 8,
+          $sformatf("band %0d to %0d %0d cycles after the loss, counter armed %0d cycles after that by %0s, lock detector restarted %b",
+                    band_before_loss, band_after_loss, band_cycle - loss_cycle, arm_cycle - band_cycle,
+                    armed_by_search ? "band search" : "the lock detector", lock_restarted));
+
     // write 0 leaves it, write 1 clears it
     write_reg(STATUS, 32'h0, error);
     read_reg(STATUS, status, error);
@@ -602,16 +666,6 @@ module tb_logic;
     check("reset_outputs", pd && hold && hold_level == 2'd1 && band == 3'd4 && p == 3'd4 && s == 2'd3 && !irq
           && !pslverr && pready && prdata == 32'h0,
           $sformatf("pd %b hold %b level %0d band %0d p %0d s %0d irq %b", pd, hold, hold_level, band, p, s, irq));
-
-    // reset values
-    ok = 1;
-    detail = "";
-    read_reg(CTRL, value, error);   ok &= !error && value == BIAS_RESET; detail = {detail, $sformatf("CTRL 0x%0h ", value)};
-    read_reg(DIVIDE, value, error); ok &= !error && value == 32'd19;   detail = {detail, $sformatf("DIVIDE %0d ", value)};
-    read_reg(BAND, value, error);   ok &= !error && value == 32'h404;  detail = {detail, $sformatf("BAND 0x%0h ", value)};
-    read_reg(STATUS, value, error); ok &= !error && value == 32'h0;    detail = {detail, $sformatf("STATUS 0x%0h ", value)};
-    read_reg(COUNT, value, error);  ok &= !error && value == 32'h0;    detail = {detail, $sformatf("COUNT %0d", value)};
-    check("reset_values", ok, detail);
 
     // every N, with P and S
     ok = 1;
@@ -703,6 +757,193 @@ module tb_logic;
           $sformatf("pd %b hold %b level %0d STATUS 0x%02h", pd, hold, hold_level, value[7:0]));
   endtask
 
+  // Bands 2 and 3 bracket N = 13 at mid-window. During the search the ring gives exactly the
+  // counts given here, and after it band 2 runs on its table scaled to reach lower_top counts
+  // at the window's top, band 3 on its table scaled to count upper_mid at mid-window.
+  task automatic shape_tie(input real first_mid, input real lower_mid, input real upper_mid,
+                           input real lower_top);
+    real mid = (window_bottom_v + window_top_v) / 2;
+    shaped = 1;
+    shaped_n = 13;
+    band_scale[2] = lower_top * shaped_n * fref_hz / (TARGET * ring_table(2, window_top_v));
+    band_scale[3] = upper_mid * shaped_n * fref_hz / (TARGET * ring_table(3, mid));
+    search_count[4][1] = first_mid;
+    search_count[2][1] = lower_mid;
+    search_count[3][1] = upper_mid;
+    search_count[2][2] = lower_top;
+  endtask
+
+  // The ring is pulled ahead by phase/16 of an fb period during the bias wait, before any
+  // count, so that each case starts its counts at its own phase of fb against the reference.
+  task automatic shift_phase(input int phase);
+    wait (model.bias_up);
+    repeat (2) @(posedge ref_clk);
+    shift_hz = shaped_n * fref_hz * (1.0 + phase / 128.0);
+    repeat (8) @(posedge ref_clk);
+    shift_hz = 0.0;
+    if (dut.state != 3'(BIAS_WAIT)) $fatal(1, "tb_logic: the phase shift ran past the bias wait");
+  endtask
+
+  // counts of 28.5 and 34.4 at mid-window, and band 2 short of the target at the top (31.8)
+  task automatic case_tie_phase(input int phase);
+    string name = $sformatf("tie_phase%0d", phase);
+    shape_tie(40.4, 28.5, 34.4, 31.8);
+    start_loop(13, ENABLE | BIAS_LONG);
+    shift_phase(phase);
+    expect_lock(13, name, 40.0, -1);
+    check({name, "_band"}, searches == 1 && int'(band) == 3,
+          $sformatf("band %0d kept, %0d tie recounts%0s", band, tie_counts.size(),
+                    tie_counts.size() > 0 ? $sformatf(" reading %0d", tie_counts[0]) : ""));
+  endtask
+
+  // a tie whose lower band counts exactly 32 at the window's top
+  task automatic case_tie_exact();
+    shape_tie(40.0, 29.0, 35.0, 32.0);
+    start_loop(13, ENABLE | BIAS_LONG);
+    expect_lock(13, "tie_exact32", 40.0, -1);
+    check("tie_exact32_band", searches == 1 && tie_counts.size() == 1 && tie_counts[0] == TARGET
+          && int'(band) == 3,
+          $sformatf("band %0d kept after %0d tie recounts%0s", band, tie_counts.size(),
+                    tie_counts.size() > 0 ? $sformatf(", band 2 at the top counting %0d", tie_counts[0]) : ""));
+  endtask
+
+  // an end band that counts exactly 32 at the window's edge, which must fail
+  task automatic case_edge_exact(input int end_band);
+    bit reached;
+    logic error;
+    logic [31:0] status;
+    string name = $sformatf("band%0d_edge_exact32", end_band);
+
+    shaped = 1;
+    shaped_n = 16;
+    if (end_band == 7) begin
+      search_count[4][1] = 26.0;
+      search_count[6][1] = 29.0;
+      search_count[7][1] = 31.0;
+      search_count[7][2] = 32.0;
+    end else begin
+      search_count[4][1] = 38.0;
+      search_count[2][1] = 36.0;
+      search_count[1][1] = 34.0;
+      search_count[0][1] = 33.0;
+      search_count[0][0] = 32.0;
+    end
+    start_loop(16, ENABLE | IRQ_ON | BIAS_RESET);
+    wait_state(FAILED, 40.0, reached);
+    read_reg(STATUS, status, error);
+    check({name, "_failed"}, reached && !error && status[3:0] == 4'b0100 && status_state(status) == FAILED
+          && irq && int'(band) == end_band && edge_counts.size() == 1 && edge_counts[0] == TARGET,
+          $sformatf("STATUS 0x%02h, irq %b, band %0d, %0d edge recounts%0s", status[7:0], irq, band,
+                    edge_counts.size(), edge_counts.size() > 0 ? $sformatf(" reading %0d", edge_counts[0]) : ""));
+    check({name, "_never_locked"}, !saw_locked, $sformatf("locked seen %b", saw_locked));
+  endtask
+
+  task automatic wait_count_done();
+    do @(posedge ref_clk); while (!dut.count_done);
+  endtask
+
+  task automatic wait_window_done();
+    do @(posedge ref_clk); while (!dut.window_done);
+  endtask
+
+  // In lock every window follows the last after exactly 32 cycles, and a single flagged
+  // cycle at any place in the window, boundaries included, is tallied once.
+  task automatic case_windows();
+    int n = 16;
+    bit reached;
+    logic error;
+    logic [31:0] count_reg;
+    int last_done = -1;
+    int off_interval = 0, off_count = 0, flagged = 0;
+    int shortest = 1000, longest = 0;
+    string missed = "";
+
+    start_loop(n, ENABLE | BIAS_RESET);
+    wait_state(LOCKED, 40.0, reached);
+    check("windows_lock", reached, $sformatf("state %0d", dut.state));
+    if (!reached) return;
+    run_for(1.0);
+
+    // spacing and count of 24 windows
+    for (int window = 0; window < 24; window++) begin
+      wait_count_done();
+      if (last_done >= 0) begin
+        shortest = cycle - last_done < shortest ? cycle - last_done : shortest;
+        longest = cycle - last_done > longest ? cycle - last_done : longest;
+        if (cycle - last_done != 32) off_interval++;
+      end
+      if (dut.count != 6'(TARGET)) off_count++;
+      if (dut.lock.window_flags != 0) flagged++;
+      last_done = cycle;
+    end
+    read_reg(COUNT, count_reg, error);
+    check("windows_back_to_back", off_interval == 0 && off_count == 0 && flagged == 0 && count_reg == 32'(TARGET),
+          $sformatf("COUNT every %0d to %0d cycles over 24 windows, %0d counts off 32, %0d windows flagged, COUNT %0d",
+                    shortest, longest, off_count, flagged, count_reg));
+
+    // one flag of each kind at each offset from a count
+    for (int kind = 0; kind < 2; kind++) begin
+      for (int offset = 0; offset < 32; offset++) begin
+        int seen = 0;
+        wait_count_done();
+        repeat (offset) @(posedge ref_clk);
+        @(negedge ref_clk);
+        if (kind == 0) late_injected = 1'b1;
+        else           early_injected = 1'b1;
+        @(negedge ref_clk);
+        late_injected = 1'b0;
+        early_injected = 1'b0;
+        repeat (3) begin
+          wait_window_done();
+          seen += int'(dut.lock.window_flags);
+        end
+        if (seen != 1)
+          missed = {missed, $sformatf("%0s at offset %0d tallied %0d; ", kind == 0 ? "late" : "early", offset, seen)};
+      end
+    end
+    check("windows_flags", missed == "" && dut.state == 3'(LOCKED) && lost_events == 0,
+          missed == "" ? $sformatf("late and early at each of 32 offsets each tallied once, state %0d, %0d losses",
+                                   dut.state, lost_events)
+                       : missed);
+  endtask
+
+  // every register after reset against the register table, given as ADDRESS:VALUE,...
+  task automatic case_reset_values(input string resets);
+    logic error;
+    logic [31:0] value;
+    string entries[$];
+    string entry = "";
+    string detail = "";
+    bit ok = 1;
+
+    for (int i = 0; i <= resets.len(); i++) begin
+      if (i == resets.len() || resets[i] == ",") begin
+        entries.push_back(entry);
+        entry = "";
+      end else begin
+        entry = {entry, string'(resets[i])};
+      end
+    end
+
+    reset_logic();
+    foreach (entries[k]) begin
+      int colon = -1;
+      int address;
+      longint expected;
+      for (int i = 0; i < entries[k].len(); i++)
+        if (entries[k][i] == ":") colon = i;
+      if (colon < 1 || colon == entries[k].len() - 1)
+        $fatal(1, "tb_logic: reset table entry %s is not ADDRESS:VALUE", entries[k]);
+      address = int'(number(entries[k].substr(0, colon - 1), "reset address", "+reset_table"));
+      expected = longint'(number(entries[k].substr(colon + 1, entries[k].len() - 1), "reset value", "+reset_table"));
+      read_reg(8'(address), value, error);
+      ok &= !error && longint'(value) == expected;
+      detail = {detail, $sformatf("0x%02h 0x%0h%0s ", address, value,
+                                  (!error && longint'(value) == expected) ? "" : $sformatf(" (table 0x%0h)", expected))};
+    end
+    check("reset_values", ok && entries.size() > 0, detail);
+  endtask
+
   function automatic real abs_real(input real x);
     return x < 0 ? -x : x;
   endfunction
@@ -733,6 +974,25 @@ module tb_logic;
       end
       "relock": case_relock(16);
       "registers": case_registers();
+      "tie_phase": begin
+        int phase;
+        if (!$value$plusargs("phase=%d", phase) || phase < 0 || phase > 15)
+          $fatal(1, "tb_logic: tie_phase needs +phase=0..15");
+        case_tie_phase(phase);
+      end
+      "tie_exact": case_tie_exact();
+      "edge_exact": begin
+        int end_band;
+        if (!$value$plusargs("band=%d", end_band) || !(end_band inside {0, 7}))
+          $fatal(1, "tb_logic: edge_exact needs +band=0 or 7");
+        case_edge_exact(end_band);
+      end
+      "windows": case_windows();
+      "reset_values": begin
+        string resets;
+        if (!$value$plusargs("reset_table=%s", resets)) $fatal(1, "tb_logic: reset_values needs +reset_table=");
+        case_reset_values(resets);
+      end
       default: $fatal(1, "tb_logic: unknown case %s", name);
     endcase
     $display("summary checks=%0d failed=%0d time_us=%.2f", checks, failures, $realtime / 1e6);
