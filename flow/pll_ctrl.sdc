@@ -45,9 +45,9 @@ set_input_delay -clock fb -max 5.0 [get_ports early]
 set_input_delay -clock fb -min 1.0 [get_ports early]
 
 # ref_clk and fb crossings
-# Between the clocks run only the two-flop synchronisers of the counter's gate and run flag
-# and of early, the clear of the fb side, and the fb count, which ref reads at least two
-# cycles after the run flag falls. Each keeps a bound of one fb period without the clock trees,
+# Between the clocks run only the two-flop synchronisers of the counter's mark and echo
+# and of early, the clear of the fb side, and the captured count, which ref reads at least
+# two cycles after the echo changes. Each keeps a bound of one fb period without the clock trees,
 # and no hold or removal check.
 set_max_delay -ignore_clock_latency 8.0 -from [get_clocks ref_clk] -to [get_clocks fb]
 set_max_delay -ignore_clock_latency 8.0 -from [get_clocks fb] -to [get_clocks ref_clk]

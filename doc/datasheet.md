@@ -241,7 +241,7 @@ The firmware bench compiles the driver with gcc, links it into a Verilator harne
 
 ## Logic's layout
 
-`pll_ctrl` goes through the kit's stock OpenROAD flow on sky130hd by `benches/flow.py` (`make flow`), with the configuration and SDC in `flow/`. It is timed at the slow (ss, 1.60 V, 100 C, the slowest hd view of the kit) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. The APB inputs arrive 40% of the cycle after the clock and the outputs must be valid 40% before the next, both counted from the clock tree's mean arrival, and late and early are timed from the lock window's own flip-flops. The crossings between ref_clk and fb are the counter's and the early flag's synchronisers and the count that ref reads after the run flag falls, each bounded to one fb period.
+`pll_ctrl` goes through the kit's stock OpenROAD flow on sky130hd by `benches/flow.py` (`make flow`), with the configuration and SDC in `flow/`. It is timed at the slow (ss, 1.60 V, 100 C, the slowest hd view of the kit) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. The APB inputs arrive 40% of the cycle after the clock and the outputs must be valid 40% before the next, both counted from the clock tree's mean arrival, and late and early are timed from the lock window's own flip-flops. The crossings between ref_clk and fb are the counter's and the early flag's synchronisers and the captured count that ref reads after its echo comes back, each bounded to one fb period.
 
 | Figure (flow bench) | slow | fast | Limit |
 |---|---|---|---|
