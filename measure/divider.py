@@ -51,15 +51,22 @@ def check_period(start, stop, clk_edges, pout_edges, p, s):
     """Problems with one fb period, as text; empty when it is right."""
     problems = []
     n = 4 * p + s
-    cycles = count_between(clk_edges, start, stop)
-    if cycles != n:
-        problems.append(f"{cycles} input cycles")
 
     # the prescaler edge that launched each fb edge is the last one before it
     before = pout_edges[pout_edges <= start]
     after = pout_edges[pout_edges <= stop]
     if len(before) == 0:
-        return problems + ["no prescaler edge before fb"]
+        return ["no prescaler edge before fb"]
+
+    # Count input cycles between the prescaler edges that launched fb, not
+    # between the fb edges. fb trails its clk edge by 0.8 to 1.2 ns at the cold
+    # crossings, more than a period at 1.3 GHz and less than one at N x 50 MHz,
+    # so a period that straddles the bench's step in frequency would hold one
+    # clk edge too few. pout trails clk by under 0.45 ns.
+    cycles = count_between(clk_edges, before[-1], after[-1])
+    if cycles != n:
+        problems.append(f"{cycles} input cycles")
+
     launch = pout_edges[(pout_edges >= before[-1]) & (pout_edges <= after[-1])]
     moduli = [count_between(clk_edges, a, b) for a, b in zip(launch[:-1], launch[1:])]
     fives = moduli.count(5)

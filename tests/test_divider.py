@@ -4,6 +4,7 @@ import pytest
 from measure import divider
 from measure.divider import FAST_HZ, analyse
 from measure.prescaler import AnalysisError
+from measure.wave import crossings
 
 VDD = 1.8
 STEP = 5e-12
@@ -20,12 +21,13 @@ def square(time, rises, falls):
     return np.where(last >= 0, kinds[np.maximum(last, 0)], 0.0) * VDD
 
 
-def divider_run(plan=PLAN, periods=None, lead=26, faults=None, missing=()):
+def divider_run(plan=PLAN, periods=None, lead=26, faults=None, missing=(), fb_delay=400e-12):
     """Waveforms of the divider bench from a behavioural model of the counters.
 
     faults maps (n, speed) to the fault put into one checked fb period of that case:
     "extra" adds an input cycle to one prescaler cycle, "swallow" turns a 4 and a 4
     into a 5 and a 3 (the period stays N), "fall" moves one fb falling edge.
+    fb_delay is fb's lag behind the prescaler edge that launches it.
     """
     faults = faults or {}
     periods = periods or {"fast": 5, "lock": 3}
@@ -64,10 +66,10 @@ def divider_run(plan=PLAN, periods=None, lead=26, faults=None, missing=()):
         key = (n, speed)
         fault = faults.get(key) if fb_count.get(key) == (3 if speed == "fast" else 2) else None
         if load:
-            fb_rises.append(launch + 400e-12)
+            fb_rises.append(launch + fb_delay)
             fb_count[key] = fb_count.get(key, 0) + 1
         elif len(fb_falls) < len(fb_rises):
-            fall = launch + 400e-12
+            fall = launch + fb_delay
             if fault == "fall" and "fall" not in done:
                 fall += edges[edge + 1] - edges[edge]
                 done.add("fall")
@@ -174,6 +176,37 @@ def test_the_file_is_read_and_printed(tmp_path, monkeypatch, capsys):
     assert "miscounts = 1" in captured.out
     assert "N = 15" in captured.err
 
+
+def fb_counts(columns):
+    """Input cycles between consecutive fb rises, for every fb period of the run."""
+    clk = crossings(columns["time"], columns["v(clk)"], VDD / 2, "rise")
+    fb = crossings(columns["time"], columns["v(fb)"], VDD / 2, "rise")
+    return [int(np.count_nonzero((clk > a) & (clk <= b))) for a, b in zip(fb[:-1], fb[1:])]
+
+
+def test_a_feedback_lag_longer_than_a_fast_period_is_no_miscount():
+    # 950 ps from clk to fb is over a period at 1.3 GHz and under one at N x 50 MHz.
+    # From lead 13 each fast run ends just after an fb launch, so counted from
+    # fb to fb every lock run opens with a period one cycle short, as at ff_high_rc.
+    lagging = divider_run(lead=13, fb_delay=800e-12)
+    short, long = fb_counts(divider_run(lead=13)), fb_counts(lagging)
+    assert len(short) == len(long)
+    assert sum(b == a - 1 for a, b in zip(short, long)) == 8
+    assert analyse(lagging)["miscounts"] == 0
+
+
+@pytest.mark.parametrize(
+    "case, fault, problem",
+    [
+        ((15, "lock"), "extra", "16 input cycles"),
+        ((17, "fast"), "extra", "18 input cycles"),
+        ((16, "lock"), "swallow", "prescaler periods [4, 5, 3, 4]"),
+    ],
+)
+def test_a_long_feedback_lag_still_shows_a_wrong_period(case, fault, problem):
+    figures = analyse(divider_run(lead=13, faults={case: fault}, fb_delay=800e-12))
+    assert figures["miscounts"] == 1
+    assert problem in figures["failures"][case[0]][0]
 
 
 @pytest.mark.parametrize("lead", range(14, 50, 3))
