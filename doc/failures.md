@@ -74,6 +74,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Divider bench took 30 minutes a corner.** Almost all of it is the kit cells' transistors. Fix: five fb periods at 1.2 GHz and three at N x 50 MHz, with one period skipped only after P and S change, about 20 minutes a corner.
 
+**Divider miscounts at the cold crossings were the measure's.** The crossings run counted seven values of N one cycle short at ff_high_rc and one at ss_cold_low_rc (review finding 25), each time in the first fb period at N x 50 MHz after the 1.3 GHz run of the same N. In those records the prescaler edges that launched fb were exactly N input cycles apart in every period, and every prescaler period was 4 or 5 as mc asked. fb trails the clk edge that launches it by the prescaler, the level shifter and the program counter: 0.77 to 0.86 ns at ff_high_rc and 1.12 to 1.18 ns at ss_cold_low_rc (divider bench, extracted prescaler), which is more than a period at 1.3 GHz (0.77 ns) and less than one at N x 50 MHz (1.05 to 1.67 ns). A period that opened with an fb edge launched at 1.3 GHz and closed with one launched at the lower frequency therefore held one clk edge fewer between its fb edges. Whether a run met this depended only on where the fast run's last launch fell, so tt, ss and ff passed by phase: tt at -40 C reads 7 on the old count, and the schematic prescaler, 0.12 ns faster, gives 7 at ss_cold_low_rc and none at ff_high_rc. Fix: measure/divider.py counts the input cycles between the prescaler edges that launch fb, which trail clk by under 0.45 ns. The circuit is unchanged. In the same records mc reaches the prescaler at least 1.17 ns before the clk rise that samples it, the level shifter swings rail to rail from vddp at 1.21 V, and the counters' inputs settle at least 2 ns before their next clock.
+
 ## PFD, charge pump and loop filter
 
 **Multi-finger ratio error.** A 7-finger source carried 1.8% more current per unit than a single finger, for 2.1% mismatch at ss. Fix: repeated units.
