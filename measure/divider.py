@@ -67,6 +67,13 @@ def check_period(start, stop, clk_edges, pout_edges, p, s):
     if cycles != n:
         problems.append(f"{cycles} input cycles")
 
+    # fb's own lag must hold still, or the loop would see a period other than N cycles
+    inside = clk_edges[(clk_edges > before[-1]) & (clk_edges <= after[-1])]
+    if len(inside) >= 2:
+        moved = (stop - after[-1]) - (start - before[-1])
+        if abs(moved) > np.min(np.diff(inside)) / 2:
+            problems.append(f"fb's lag behind the prescaler moved {moved * 1e12:+.0f} ps")
+
     launch = pout_edges[(pout_edges >= before[-1]) & (pout_edges <= after[-1])]
     moduli = [count_between(clk_edges, a, b) for a, b in zip(launch[:-1], launch[1:])]
     fives = moduli.count(5)

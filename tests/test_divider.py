@@ -26,7 +26,8 @@ def divider_run(plan=PLAN, periods=None, lead=26, faults=None, missing=(), fb_de
 
     faults maps (n, speed) to the fault put into one checked fb period of that case:
     "extra" adds an input cycle to one prescaler cycle, "swallow" turns a 4 and a 4
-    into a 5 and a 3 (the period stays N), "fall" moves one fb falling edge.
+    into a 5 and a 3 (the period stays N), "fall" moves one fb falling edge, and
+    "late" or "early" moves one fb rising edge by 0.6 input periods.
     fb_delay is fb's lag behind the prescaler edge that launches it.
     """
     faults = faults or {}
@@ -66,7 +67,10 @@ def divider_run(plan=PLAN, periods=None, lead=26, faults=None, missing=(), fb_de
         key = (n, speed)
         fault = faults.get(key) if fb_count.get(key) == (3 if speed == "fast" else 2) else None
         if load:
-            fb_rises.append(launch + fb_delay)
+            shift = {"late": 0.6, "early": -0.6}.get(fault, 0) if (key, "shift") not in done else 0
+            if shift:
+                done.add((key, "shift"))
+            fb_rises.append(launch + fb_delay + shift * (edges[edge + 1] - edges[edge]))
             fb_count[key] = fb_count.get(key, 0) + 1
         elif len(fb_falls) < len(fb_rises):
             fall = launch + fb_delay
@@ -207,6 +211,26 @@ def test_a_long_feedback_lag_still_shows_a_wrong_period(case, fault, problem):
     figures = analyse(divider_run(lead=13, faults={case: fault}, fb_delay=800e-12))
     assert figures["miscounts"] == 1
     assert problem in figures["failures"][case[0]][0]
+
+
+@pytest.mark.parametrize("fault", ["late", "early"])
+@pytest.mark.parametrize("case", [(13, "fast"), (18, "lock")])
+def test_a_feedback_edge_that_moves_against_its_prescaler_edge_is_caught(case, fault):
+    figures = analyse(divider_run(faults={case: fault}, fb_delay=800e-12))
+    assert figures["miscounts"] == 1
+    assert "fb's lag behind the prescaler moved" in figures["failures"][case[0]][0]
+    assert "input cycles" not in figures["failures"][case[0]][0]
+
+
+@pytest.mark.parametrize("delay, count", [(77e-12, 0), (460e-12, 1)])
+def test_a_feedback_edge_moved_by_a_tenth_of_a_period_is_no_miscount(delay, count):
+    # a tenth and 0.6 of a period at 1.3 GHz, on an fb edge inside N = 13's fast run
+    columns = divider_run()
+    time, fb = columns["time"], columns["v(fb)"]
+    rises = crossings(time, fb, VDD / 2, "rise")
+    moved = (time >= rises[10]) & (time < rises[10] + delay)
+    columns["v(fb)"] = np.where(moved, 0.0, fb)
+    assert analyse(columns)["miscounts"] == count
 
 
 @pytest.mark.parametrize("lead", range(14, 50, 3))
