@@ -12,6 +12,8 @@ In power-down ring_vco turns its reference, both DACs and the starving biases of
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
+The prescaler samples mc at the third clock rise after out rises, so the swallow counter has three input periods, less out's delay and its own clock-to-Q, to change the modulus. At 1.3 GHz mc arrives at least 1.17 ns ahead of that edge at the two cold crossings, where vddp falls to 1.21 V (ff, 1.89 V, -40 C, high passives) and the counters are slowest (ss, 1.71 V, -40 C, low passives), in hand runs of the divider bench's deck with mc and the prescaler's nodes saved. fb trails the ring edge that launches it through the prescaler, the level shifter and the program counter, by 0.72 ns at ff up to 1.20 ns at ss (divider bench at tt, ss, ff and the two cold crossings, extracted prescaler). That lag is a fixed phase, which the loop takes up, but it is longer than one ring period at the top of the range. The divider bench therefore counts each fb period's input cycles between the prescaler edges that launch fb, and separately requires fb's lag behind them to stay within half an input period.
+
 divide2 is a TSPC toggle whose output stage launches both edges from the ring edge through the same number of devices, and clock_buffer is three tapered inverters into 300 fF.
 
 The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each counting fb over 32 reference cycles, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top, and kept only if it reaches 32. An end band that still counts the wrong way is counted again with vctrl at the window's edge, and if it is still out the search fails and STATUS says so. It then releases hold and watches lock.
@@ -148,6 +150,7 @@ Our own rows, in `signoff/pll.toml`:
 | startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 629.9 | 631.6 | 542.3 | schematic | startup bench |
 | startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 629.6 | | schematic | startup bench |
 | startup_stuck, outputs that never start | 0 | 0 | 0 | 0 | schematic | startup bench |
+| swallow_ss_cold, N from 12 to 19 counted wrong at ss and -40 C | 0 | | 0 | | extracted prescaler, schematic counters | divider bench, lone run on branch divider, not yet in a CI run |
 | ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ss | 54.0 | -107.8 | 253.9 | schematic | ring_temperature bench |
 | ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1249.7 | | schematic | ring bench |
 | power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.47 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
