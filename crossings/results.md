@@ -4,7 +4,7 @@ Written by crossings/run.py (`make crossings`), which runs each block's shortest
 at the crossings of the ranges, on the schematic and without mismatch samples. Rows held to
 tt alone are judged here too and may read missed. Do not edit by hand.
 
-The rows of divider, duty, lock_window, prescaler, pump, ring_temperature, startup, vhold were not run this time and are kept from make crossings of 5e40b09.
+The rows of duty, lock_window, pump, ring, ring_temperature, startup, vhold were not run this time and are kept from 99f3562.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -16,6 +16,31 @@ The rows of divider, duty, lock_window, prescaler, pump, ring_temperature, start
 
 | Bench | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
+| divider | ss_cold | swallow | 0 | at most 0 | met |
+| divider | ss_cold | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
+| divider | ff_hot_low | swallow | 0 | at most 0 | met |
+| divider | ff_hot_low | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
+| divider | ss_low_rc | swallow | 0 | at most 0 | met |
+| divider | ss_low_rc | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
+| divider | ff_high_rc | swallow | 0 | at most 0 | met |
+| divider | ff_high_rc | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
+| divider | ss_cold_low_rc | swallow | 0 | at most 0 | met |
+| divider | ss_cold_low_rc | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
+| prescaler | ss_cold | prescaler_speed | 1800 MHz | at least 1050 | met |
+| prescaler | ss_cold | prescaler_current | 53.06 uA | at most 300 | met |
+| prescaler | ss_cold | prescaler_current_corners | 53.06 uA | no limit | measured |
+| prescaler | ff_hot_low | prescaler_speed | 2300 MHz | at least 1050 | met |
+| prescaler | ff_hot_low | prescaler_current | 67.65 uA | at most 300 | met |
+| prescaler | ff_hot_low | prescaler_current_corners | 67.65 uA | no limit | measured |
+| prescaler | ss_low_rc | prescaler_speed | 2200 MHz | at least 1050 | met |
+| prescaler | ss_low_rc | prescaler_current | 73.87 uA | at most 300 | met |
+| prescaler | ss_low_rc | prescaler_current_corners | 73.87 uA | no limit | measured |
+| prescaler | ff_high_rc | prescaler_speed | 2100 MHz | at least 1050 | met |
+| prescaler | ff_high_rc | prescaler_current | 52.17 uA | at most 300 | met |
+| prescaler | ff_high_rc | prescaler_current_corners | 52.17 uA | no limit | measured |
+| prescaler | ss_cold_low_rc | prescaler_speed | 1800 MHz | at least 1050 | met |
+| prescaler | ss_cold_low_rc | prescaler_current | 56.84 uA | at most 300 | met |
+| prescaler | ss_cold_low_rc | prescaler_current_corners | 56.84 uA | no limit | measured |
 | ring | ss_cold | ring_low | 473.25 MHz | at most 600 | met |
 | ring | ss_cold | ring_high | 1445.3 MHz | at least 950 | met |
 | ring | ss_cold | band_overlap | 41.46 % | at least 10 | met |
@@ -37,26 +62,6 @@ The rows of divider, duty, lock_window, prescaler, pump, ring_temperature, start
 | ring_temperature | ss_low_rc | ring_temperature_margin | -88.563 mV | at least 0 | missed |
 | ring_temperature | ff_high_rc | ring_temperature_margin | 130.81 mV | at least 0 | met |
 | ring_temperature | ss_cold_low_rc | ring_temperature_margin | -88.563 mV | at least 0 | missed |
-| prescaler | ss_cold | prescaler_speed | 1800 MHz | at least 1050 | met |
-| prescaler | ss_cold | prescaler_current | 53.06 uA | at most 300 | met |
-| prescaler | ss_cold | prescaler_current_corners | 53.06 uA | no limit | measured |
-| prescaler | ff_hot_low | prescaler_speed | 2300 MHz | at least 1050 | met |
-| prescaler | ff_hot_low | prescaler_current | 67.65 uA | at most 300 | met |
-| prescaler | ff_hot_low | prescaler_current_corners | 67.65 uA | no limit | measured |
-| prescaler | ss_low_rc | prescaler_speed | 2200 MHz | at least 1050 | met |
-| prescaler | ss_low_rc | prescaler_current | 73.87 uA | at most 300 | met |
-| prescaler | ss_low_rc | prescaler_current_corners | 73.87 uA | no limit | measured |
-| prescaler | ff_high_rc | prescaler_speed | 2100 MHz | at least 1050 | met |
-| prescaler | ff_high_rc | prescaler_current | 52.17 uA | at most 300 | met |
-| prescaler | ff_high_rc | prescaler_current_corners | 52.17 uA | no limit | measured |
-| prescaler | ss_cold_low_rc | prescaler_speed | 1800 MHz | at least 1050 | met |
-| prescaler | ss_cold_low_rc | prescaler_current | 56.84 uA | at most 300 | met |
-| prescaler | ss_cold_low_rc | prescaler_current_corners | 56.84 uA | no limit | measured |
-| divider | ss_cold | swallow | 0 | at most 0 | met |
-| divider | ff_hot_low | swallow | 0 | at most 0 | met |
-| divider | ss_low_rc | swallow | 0 | at most 0 | met |
-| divider | ff_high_rc | swallow | 7 | at most 0 | missed |
-| divider | ss_cold_low_rc | swallow | 1 | at most 0 | missed |
 | duty | ss_cold | duty_cycle | 49.9492 % | at least 48.5, at most 51.5 | met |
 | duty | ff_hot_low | duty_cycle | 50.0328 % | at least 48.5, at most 51.5 | met |
 | duty | ss_low_rc | duty_cycle | 49.9051 % | at least 48.5, at most 51.5 | met |
