@@ -8,6 +8,8 @@ Xpd_inv pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1
 Xhold_inv hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
 Xbottom_or level0 level1 hold_b vss vss vdd vdd bottom_b sky130_fd_sc_hd__or3_1
 Xtop_and hold level1 vss vss vdd vdd top sky130_fd_sc_hd__and2_1
+Xbottom_inv bottom_b vss vss vdd vdd bottom sky130_fd_sc_hd__inv_1
+Xtop_inv top vss vss vdd vdd top_b sky130_fd_sc_hd__inv_1
 
 * mid-supply reference, 4 x 100 kOhm a side
 XRref1 vdd ref_a vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
@@ -24,26 +26,97 @@ XMref_on ref_on pd_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=
 XCref middle vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * sense network
-* The amplifier holds sense at middle. With 100 kOhm from vctrl and 200 kOhm to
-* a rail, vctrl sits a quarter of vdd from that rail, and at middle with
-* neither rail switched in. Sensing vctrl itself takes the hold switch's drop
-* out of the level. Outside hold the amplifier follows middle on vhold, which
-* keeps the pump's off hold switches reverse biased and the amplifier settled.
-* The gates are wide: 4.5 uA flows through them at the window's edges, and each
-* rail switch's drop must stay near twice the sense gate's. The rail switches are
-* 0.5 um long, since an off switch's leakage runs through Rfeedback into vctrl:
-* at minimum length it moved the levels by 7.5 mV at ff and 125 C.
+* The amplifier holds sense at middle, and vctrl reaches sense through
+* Rfeedback. For the top level Rtop to vss and the edge current into sense give
+* vctrl = vdd - Iedge x Rfeedback, and for the bottom Rbottom from vdd and the
+* edge current out of sense give vctrl = Iedge x Rfeedback: the rail resistors
+* equal Rfeedback, so vdd/2 cancels. With neither rail switched in vctrl sits at
+* middle. Sensing vctrl itself takes the hold switch's drop out of the level.
+* Outside hold the amplifier follows middle on vhold, which keeps the pump's off
+* hold switches reverse biased and the amplifier settled.
+* wide, for the edges' 4.5 uA
 XMsense1 vctrl hold sense_f vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsense2 vctrl hold_b sense_f vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMfollow1 vhold hold_b sense_f vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfollow2 vhold hold sense_f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRfeedback sense_f sense vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
-XRbottom1 sense bottom_a vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
-XRbottom2 bottom_a bottom_s vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
-XMbottom bottom_s bottom_b vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRtop1 sense top_a vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
-XRtop2 top_a top_s vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
-XMtop top_s top vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRbottom bottom_s sense vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
+XRtop sense top_s vss sky130_fd_pr__res_xhigh_po w=0.69 l=34.5
+* Rail switches 0.5 um long, since an off switch leaks through Rfeedback into
+* vctrl (7.5 mV at minimum length, ff and 125 C). Their drop at 9 uA adds to the
+* edges. Wider than this, the bottom switch's drain held sense up for 10 ns after
+* the bottom level and the return to middle slowed by 40 ns at ss.
+XMbottom bottom_s bottom_b vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+XMtop top_s top vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* edge currents, two reference units each way
+* The units run all the time and are steered to a rail when not selected, so they
+* stay saturated. Switched off at their drains, they went into triode and dumped
+* their channel charge onto edge_gate when switched on, and the top level took
+* 140 ns to settle. lvt steering switches, since sense sits near vdd/2.
+XMedge_top1 edge_top edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMedge_top2 edge_top edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMedge_top_on sense top_b edge_top vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMedge_top_park edge_top top_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMedge_flip1 edge_flip edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMedge_flip2 edge_flip edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* narrow, so edge_flip sits near sense's vdd/2: at W = 4 the sinks read 0.6% high
+XMedge_diode1 edge_flip edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMedge_diode2 edge_flip edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMedge_bottom1 edge_bottom edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMedge_bottom2 edge_bottom edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMedge_bottom_on sense bottom edge_bottom vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMedge_bottom_park edge_bottom bottom vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* edge reference, current-mode bandgap
+* Each branch carries Vbe/R1 in its R1 and dVbe/R0 in its PNPs, with R1/R0 set
+* for a flat sum from -40 to 125 C, and two branch currents through Rfeedback
+* make the 0.45 V edge. The edge is thus a ratio of resistors. All of them are
+* xhigh_po, so its spread cancels, and so does the temperature coefficient that
+* ngspice leaves out of xhigh_po. res_high_po would serve too, but at a sixth of
+* the sheet resistance the 1.5 MOhm here would take about seven times the area.
+* Moving R1 or R0 to another type alone would put that type's spread on the edge.
+* branch units 8 um long for output resistance, since the branches sit near
+* 0.75 V and sense near vdd/2
+XMgap_a gap_a edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMgap_b gap_b edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQgap_a vss vss gap_a sky130_fd_pr__pnp_05v5_W0p68L0p68
+* R1, 2.25 uA a branch at tt
+XRgap_a gap_a vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=187.3
+XRgap_b gap_b vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=187.3
+* R0, for the 1:8 PNPs' dVbe
+XRgap_0 gap_b gap_e vss sky130_fd_pr__res_xhigh_po w=0.69 l=21.85
+XQgap_b1 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b2 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b3 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b4 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b5 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b6 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b7 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b8 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+* n+ junction clamps, since the PNPs do not stop a negative swing: a first deck's
+* DC solution at -40 C put gap_a at -2.1 kV, on the xhigh_po model's false solution
+XMgap_clamp_a gap_a vss gap_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgap_clamp_b gap_b vss gap_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reference amplifier, on one 5 uA bias unit
+* lvt inputs, wide, to leave the tail 0.16 V at ss, where gap_a sits at 0.57 V.
+* The loads are branch units, so edge_gate sits where the branches need it.
+XMgap_tail gap_tail nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgap_in_b gap_load gap_b gap_tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMgap_in_a edge_gate gap_a gap_tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMgap_load1 gap_load gap_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMgap_load2 edge_gate gap_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference start-up and pd
+* With both PNPs off the branches could rest at a low current through R1 alone.
+* While gap_a is under an NMOS threshold, start stays high and pulls edge_gate
+* down through a 2 um long device, which limits the kick.
+XMgap_start_up start pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgap_start_sense start gap_a vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgap_start_kick edge_gate start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgap_start_off start pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgap_off edge_gate pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * junction clamps on resistor-only nodes, against the xhigh_po model's false
 * high-voltage solution, which stopped the operating point at ff, 125 C, 1.71 V
@@ -53,8 +126,6 @@ XMclamp3 ref_c vdd ref_c vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMclamp4 ref_d vdd ref_d vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp5 ref_e vdd ref_e vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp6 ref_f vdd ref_f vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp7 bottom_a vdd bottom_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMclamp8 top_a vdd top_a vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp9 sense vdd sense vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclamp10 miller vdd miller vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -120,9 +191,7 @@ C9 ref_e vss 0.5f
 C10 ref_f vss 0.5f
 C11 sense_f vss 1f
 C12 sense vss 2f
-C13 bottom_a vss 0.5f
 C14 bottom_s vss 1f
-C15 top_a vss 0.5f
 C16 top_s vss 1f
 C17 bias_r vss 1f
 C18 nbias vss 3f
@@ -130,5 +199,17 @@ C19 tail vss 1f
 C20 mirror vss 1f
 C21 stage1 vss 2f
 C22 miller vss 1f
+C27 bottom vss 1f
+C28 top_b vss 1f
+C29 edge_top vss 2f
+C30 edge_flip vss 2f
+C31 edge_bottom vss 2f
+C32 edge_gate vss 4f
+C33 gap_a vss 2f
+C34 gap_b vss 2f
+C35 gap_e vss 2f
+C36 gap_tail vss 1f
+C37 gap_load vss 1f
+C38 start vss 1f
 
 .ends
