@@ -4,7 +4,7 @@ Written by crossings/run.py (`make crossings`), which runs each block's shortest
 at the crossings of the ranges, on the schematic and without mismatch samples. Rows held to
 tt alone are judged here too and may read missed. Do not edit by hand.
 
-The rows of divider, duty, lock_window, prescaler, pump, ring_temperature, startup, vhold were not run this time and are kept from make crossings of 5e40b09.
+The rows of divider, duty, lock_window, prescaler, pump, ring, ring_temperature, startup were not run this time and are kept from 99f3562.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -16,6 +16,26 @@ The rows of divider, duty, lock_window, prescaler, pump, ring_temperature, start
 
 | Bench | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
+| vhold | ss_cold | vhold_bottom | 1.25 mV | at least -25, at most 25 | met |
+| vhold | ss_cold | vhold_middle | -0.08 mV | at least -5, at most 5 | met |
+| vhold | ss_cold | vhold_top | 4.63 mV | at least -25, at most 25 | met |
+| vhold | ss_cold | vhold_settling | 5.98 reference cycles | at most 8 | met |
+| vhold | ff_hot_low | vhold_bottom | 0.77 mV | at least -25, at most 25 | met |
+| vhold | ff_hot_low | vhold_middle | 0.19 mV | at least -5, at most 5 | met |
+| vhold | ff_hot_low | vhold_top | 1.43 mV | at least -25, at most 25 | met |
+| vhold | ff_hot_low | vhold_settling | 3.98 reference cycles | at most 8 | met |
+| vhold | ss_low_rc | vhold_bottom | -0.02 mV | at least -25, at most 25 | met |
+| vhold | ss_low_rc | vhold_middle | 0.41 mV | at least -5, at most 5 | met |
+| vhold | ss_low_rc | vhold_top | 2.58 mV | at least -25, at most 25 | met |
+| vhold | ss_low_rc | vhold_settling | 4.42 reference cycles | at most 8 | met |
+| vhold | ff_high_rc | vhold_bottom | 3.86 mV | at least -25, at most 25 | met |
+| vhold | ff_high_rc | vhold_middle | -0.17 mV | at least -5, at most 5 | met |
+| vhold | ff_high_rc | vhold_top | 1.46 mV | at least -25, at most 25 | met |
+| vhold | ff_high_rc | vhold_settling | 5.09 reference cycles | at most 8 | met |
+| vhold | ss_cold_low_rc | vhold_bottom | 0.79 mV | at least -25, at most 25 | met |
+| vhold | ss_cold_low_rc | vhold_middle | -0.17 mV | at least -5, at most 5 | met |
+| vhold | ss_cold_low_rc | vhold_top | 5.45 mV | at least -25, at most 25 | met |
+| vhold | ss_cold_low_rc | vhold_settling | 5.17 reference cycles | at most 8 | met |
 | ring | ss_cold | ring_low | 473.25 MHz | at most 600 | met |
 | ring | ss_cold | ring_high | 1445.3 MHz | at least 950 | met |
 | ring | ss_cold | band_overlap | 41.46 % | at least 10 | met |
@@ -86,26 +106,6 @@ The rows of divider, duty, lock_window, prescaler, pump, ring_temperature, start
 | lock_window | ss_cold_low_rc | lock_window_threshold_late | 1486 ps | at least 300, at most 2000 | met |
 | lock_window | ss_cold_low_rc | lock_window_threshold_early | 1414 ps | at least 300, at most 2000 | met |
 | lock_window | ss_cold_low_rc | lock_window_false_flags | 0 | at most 0 | met |
-| vhold | ss_cold | vhold_bottom | -21.53 mV | at least -25, at most 25 | met |
-| vhold | ss_cold | vhold_middle | -0.13 mV | at least -5, at most 5 | met |
-| vhold | ss_cold | vhold_top | 24.46 mV | at least -25, at most 25 | met |
-| vhold | ss_cold | vhold_settling | 6.08 reference cycles | at most 8 | met |
-| vhold | ff_hot_low | vhold_bottom | -21.3 mV | at least -25, at most 25 | met |
-| vhold | ff_hot_low | vhold_middle | 0.18 mV | at least -5, at most 5 | met |
-| vhold | ff_hot_low | vhold_top | 21.59 mV | at least -25, at most 25 | met |
-| vhold | ff_hot_low | vhold_settling | 4.02 reference cycles | at most 8 | met |
-| vhold | ss_low_rc | vhold_bottom | -21.69 mV | at least -25, at most 25 | met |
-| vhold | ss_low_rc | vhold_middle | 0.39 mV | at least -5, at most 5 | met |
-| vhold | ss_low_rc | vhold_top | 22.61 mV | at least -25, at most 25 | met |
-| vhold | ss_low_rc | vhold_settling | 4.43 reference cycles | at most 8 | met |
-| vhold | ff_high_rc | vhold_bottom | 23.75 mV | at least -25, at most 25 | met |
-| vhold | ff_high_rc | vhold_middle | -0.19 mV | at least -5, at most 5 | met |
-| vhold | ff_high_rc | vhold_top | -22.48 mV | at least -25, at most 25 | met |
-| vhold | ff_high_rc | vhold_settling | 4.71 reference cycles | at most 8 | met |
-| vhold | ss_cold_low_rc | vhold_bottom | -21.37 mV | at least -25, at most 25 | met |
-| vhold | ss_cold_low_rc | vhold_middle | -0.22 mV | at least -5, at most 5 | met |
-| vhold | ss_cold_low_rc | vhold_top | 25.58 mV | at least -25, at most 25 | missed |
-| vhold | ss_cold_low_rc | vhold_settling | 5.16 reference cycles | at most 8 | met |
 | startup | ss_cold | startup_settle | 629.5 ns | at most 1000 | met |
 | startup | ss_cold | startup_stuck | 0 | at most 0 | met |
 | startup | ss_cold | startup_settle_ss_cold (at -40 C) | 629.5 ns | at most 1000 | met |
