@@ -82,10 +82,11 @@ XMgap_a gap_a edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32
 XMgap_b gap_b edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQgap_a vss vss gap_a sky130_fd_pr__pnp_05v5_W0p68L0p68
 * R1, 2.25 uA a branch at tt
-XRgap_a gap_a vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=187.3
-XRgap_b gap_b vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=187.3
-* R0, for the 1:8 PNPs' dVbe
-XRgap_0 gap_b gap_e vss sky130_fd_pr__res_xhigh_po w=0.69 l=21.85
+XRgap_a gap_a vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=189.3
+XRgap_b gap_b vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=189.3
+* R0 and 24 PNPs: 85 mV of dVbe, so that the amplifier's offset moves the edge
+* only 0.5% a millivolt
+XRgap_0 gap_b gap_e vss sky130_fd_pr__res_xhigh_po w=0.69 l=33.1
 XQgap_b1 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQgap_b2 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQgap_b3 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -94,19 +95,41 @@ XQgap_b5 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQgap_b6 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQgap_b7 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQgap_b8 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b9 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b10 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b11 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b12 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b13 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b14 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b15 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b16 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b17 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b18 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b19 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b20 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b21 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b22 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b23 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQgap_b24 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 * n+ junction clamps, since the PNPs do not stop a negative swing: a first deck's
 * DC solution at -40 C put gap_a at -2.1 kV, on the xhigh_po model's false solution
 XMgap_clamp_a gap_a vss gap_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgap_clamp_b gap_b vss gap_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reference amplifier, on one 5 uA bias unit
-* lvt inputs, wide, to leave the tail 0.16 V at ss, where gap_a sits at 0.57 V.
-* The loads are branch units, so edge_gate sits where the branches need it.
-XMgap_tail gap_tail nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgap_in_b gap_load gap_b gap_tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMgap_in_a edge_gate gap_a gap_tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* reference amplifier
+* The tail comes from the flip diode. On the main amplifier's nbias, hold's
+* rise kicked the tail and the reference took over 400 ns to settle. lvt inputs of 64 um2
+* for offset, with the tail 0.18 V up at ss, where gap_a sits at 0.57 V. The
+* loads are branch units, so edge_gate sits where the branches need it.
+XMgap_tail1 gap_tail edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgap_tail2 gap_tail edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgap_in_b gap_load gap_b gap_tail vss sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
+XMgap_in_a edge_gate gap_a gap_tail vss sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 XMgap_load1 gap_load gap_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMgap_load2 edge_gate gap_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MOS capacitor of about 2 pF to vdd, the loop's dominant pole, which also
+* keeps the steering kicks off the edge currents
+XMgap_comp vdd edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * reference start-up and pd
 * With both PNPs off the branches could rest at a low current through R1 alone.
