@@ -111,25 +111,28 @@ XQgap_b21 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQgap_b22 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQgap_b23 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQgap_b24 vss vss gap_e sky130_fd_pr__pnp_05v5_W0p68L0p68
-* n+ junction clamps, since the PNPs do not stop a negative swing: a first deck's
-* DC solution at -40 C put gap_a at -2.1 kV, on the xhigh_po model's false solution
+* n+ junction clamps, since the PNPs do not stop a negative swing. A first deck's
+* DC solution at -40 C put gap_a at -2.1 kV, on the xhigh_po model's false
+* solution, and one in pd at ss put gap_e at -69 MV.
 XMgap_clamp_a gap_a vss gap_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgap_clamp_b gap_b vss gap_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgap_clamp_e gap_e vss gap_e vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference amplifier
-* The tail comes from the flip diode. On the main amplifier's nbias, hold's
-* rise kicked the tail and the reference took over 400 ns to settle. lvt inputs of 64 um2
-* for offset, with the tail 0.18 V up at ss, where gap_a sits at 0.57 V. The
-* loads are branch units, so edge_gate sits where the branches need it.
-XMgap_tail1 gap_tail edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgap_tail2 gap_tail edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail is one flip unit. On the main amplifier's nbias, hold's rise kicked
+* the tail and the reference took over 400 ns to settle. lvt inputs of 64 um2
+* for offset, with the tail 0.21 V up at ss, where gap_a sits at 0.57 V. The
+* loads run at the branch units' density, so edge_gate sits where the branches
+* need it.
+XMgap_tail gap_tail edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMgap_in_b gap_load gap_b gap_tail vss sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
 XMgap_in_a edge_gate gap_a gap_tail vss sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
-XMgap_load1 gap_load gap_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMgap_load2 edge_gate gap_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* MOS capacitor of about 2 pF to vdd, the loop's dominant pole, which also
-* keeps the steering kicks off the edge currents
-XMgap_comp vdd edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMgap_load1 gap_load gap_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgap_load2 edge_gate gap_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MOS capacitor of about 5 pF to vdd as the loop's dominant pole, since by hand
+* gap_b's own pole lies near 2 MHz. At 2 pF the reference rang for 1.5 us after
+* pd fell (ss, -40 C). It also keeps the steering kicks off the edge currents.
+XMgap_comp vdd edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=16 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * reference start-up and pd
 * With both PNPs off the branches could rest at a low current through R1 alone.
