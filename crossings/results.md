@@ -16,26 +16,26 @@ The rows of divider, duty, lock_window, prescaler, pump, ring, ring_temperature,
 
 | Bench | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
-| vhold | ss_cold | vhold_bottom | -0.41 mV | at least -25, at most 25 | met |
+| vhold | ss_cold | vhold_bottom | -0.81 mV | at least -25, at most 25 | met |
 | vhold | ss_cold | vhold_middle | -0.08 mV | at least -5, at most 5 | met |
-| vhold | ss_cold | vhold_top | 5.53 mV | at least -25, at most 25 | met |
+| vhold | ss_cold | vhold_top | 5.91 mV | at least -25, at most 25 | met |
 | vhold | ss_cold | vhold_settling | 5.98 reference cycles | at most 8 | met |
-| vhold | ff_hot_low | vhold_bottom | -1.27 mV | at least -25, at most 25 | met |
+| vhold | ff_hot_low | vhold_bottom | -1.63 mV | at least -25, at most 25 | met |
 | vhold | ff_hot_low | vhold_middle | 0.19 mV | at least -5, at most 5 | met |
-| vhold | ff_hot_low | vhold_top | 2.99 mV | at least -25, at most 25 | met |
+| vhold | ff_hot_low | vhold_top | 3.36 mV | at least -25, at most 25 | met |
 | vhold | ff_hot_low | vhold_settling | 3.99 reference cycles | at most 8 | met |
-| vhold | ss_low_rc | vhold_bottom | -1.86 mV | at least -25, at most 25 | met |
+| vhold | ss_low_rc | vhold_bottom | -1.76 mV | at least -25, at most 25 | met |
 | vhold | ss_low_rc | vhold_middle | 0.41 mV | at least -5, at most 5 | met |
-| vhold | ss_low_rc | vhold_top | 4.01 mV | at least -25, at most 25 | met |
+| vhold | ss_low_rc | vhold_top | 3.94 mV | at least -25, at most 25 | met |
 | vhold | ss_low_rc | vhold_settling | 4.42 reference cycles | at most 8 | met |
-| vhold | ff_high_rc | vhold_bottom | 0.97 mV | at least -25, at most 25 | met |
+| vhold | ff_high_rc | vhold_bottom | 0.47 mV | at least -25, at most 25 | met |
 | vhold | ff_high_rc | vhold_middle | -0.17 mV | at least -5, at most 5 | met |
-| vhold | ff_high_rc | vhold_top | 3.56 mV | at least -25, at most 25 | met |
-| vhold | ff_high_rc | vhold_settling | 4.8 reference cycles | at most 8 | met |
-| vhold | ss_cold_low_rc | vhold_bottom | -0.35 mV | at least -25, at most 25 | met |
+| vhold | ff_high_rc | vhold_top | 4.13 mV | at least -25, at most 25 | met |
+| vhold | ff_high_rc | vhold_settling | 4.79 reference cycles | at most 8 | met |
+| vhold | ss_cold_low_rc | vhold_bottom | -0.59 mV | at least -25, at most 25 | met |
 | vhold | ss_cold_low_rc | vhold_middle | -0.18 mV | at least -5, at most 5 | met |
-| vhold | ss_cold_low_rc | vhold_top | 6.58 mV | at least -25, at most 25 | met |
-| vhold | ss_cold_low_rc | vhold_settling | 5.17 reference cycles | at most 8 | met |
+| vhold | ss_cold_low_rc | vhold_top | 6.81 mV | at least -25, at most 25 | met |
+| vhold | ss_cold_low_rc | vhold_settling | 5.18 reference cycles | at most 8 | met |
 | ring | ss_cold | ring_low | 473.25 MHz | at most 600 | met |
 | ring | ss_cold | ring_high | 1445.3 MHz | at least 950 | met |
 | ring | ss_cold | band_overlap | 41.46 % | at least 10 | met |
