@@ -98,7 +98,7 @@ def test_worst_middle_in_either_order(tmp_path, first, second):
 
 
 def test_errors_follow_the_supply(tmp_path):
-    # at 1.71 V the targets are 0.45, 0.855 and 1.26 V; levels a quarter of vdd read -22.5 and +22.5 mV
+    # at 1.71 V the targets are 0.45, 0.855 and 1.26 V, so levels fixed for 1.8 V read 0, +45 and +90 mV
     wave = record()
     wave["v(vdd)"] = np.full_like(wave["time"], 1.71)
     write(tmp_path, wave)

@@ -16,7 +16,11 @@ divide2 is a TSPC toggle whose output stage launches both edges from the ring ed
 
 The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each counting fb over 32 reference cycles, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top, and kept only if it reaches 32. An end band that still counts the wrong way is counted again with vctrl at the window's edge, and if it is still out the search fails and STATUS says so. It then releases hold and watches lock.
 
-During hold, vhold_gen sets vctrl to the level that the logic selects. An amplifier senses vctrl itself, on the far side of the pump's hold switch, so the switch's drop does not show in the level. Switched resistors around the amplifier's input put vctrl at a quarter, a half or three quarters of vdd (0.45, 0.9 and 1.35 V at 1.8 V). The edges therefore move 22.5 mV with a 5% supply change, under 1% of ring frequency, against the 3% that one count in 32 resolves. Outside hold the amplifier follows the middle level on vhold at 70 uW, which keeps the pump's off hold switches reverse biased and avoids a step when hold rises.
+During hold, vhold_gen sets vctrl to the level that the logic selects: the window's bottom (0.45 V), its middle (vdd/2) or its top (vdd - 0.45 V). An amplifier senses vctrl itself, on the far side of the pump's hold switch, so the switch's drop does not show in the level, and holds its sense node at vdd/2 from a resistor string. For the middle level vctrl simply follows. For the top level a resistor equal to the 100 kOhm feedback resistor is switched from the sense node to vss, which alone would put vctrl at vdd, and an edge current of 4.5 uA is steered into the node, which takes vctrl 0.45 V down from there. The bottom level is the same from vdd, with the edge current drawn out of the node. The edges therefore sit 0.45 V from their rails at any supply, where levels at a quarter and three quarters of vdd moved 22.5 mV with a 5% supply change.
+
+The edge current comes from a current-mode bandgap inside vhold_gen. Each of its branches carries Vbe/R1 and dVbe/R0 of a 1:24 pair of the kit's PNPs, and two branch currents through the feedback resistor make the edge. The edge is thus a ratio of xhigh_po resistors times a sum of Vbe and dVbe, so neither the resistor's corner nor its temperature coefficient moves it, and R1/R0 is set for a flat sum: at tt the edge reads 447.3, 449.7 and 447.4 mV at -40, 27 and 125 C (operating point of the vhold bench's deck, from the bottom and top levels). The bandgap's amplifier takes its tail from the edge mirror and has about 5 pF on its output, so level changes and hold's edges leave it within 0.25 mV (vhold bench's deck, tt). It settles within 1.5 us of pd's release at tt, ss, ff and the five crossings (a scratch deck of vhold_gen alone), well before the search's first recount at an edge. The edge currents run all the time and are steered to a rail when their level is not selected. Outside hold the amplifier follows the middle level on vhold, which keeps the pump's off hold switches reverse biased and avoids a step when hold rises. The generator draws 104 uW in lock at tt (vhold bench), 34 uW more than with ratio levels.
+
+The levels stay within 7 mV of their targets at every corner and crossing, and settle within 6.12 reference cycles at the corners and 6.0 at the crossings (vhold bench, schematic; `crossings/results.md`). Under mismatch they spread more than the ratio levels did: over 20 mismatch samples at tt (operating points of the vhold bench's deck, schematic) the bottom, middle and top levels have a sigma of 18.5, 6.8 and 16.7 mV, against 11.7, 7.7 and 14.2 mV before. Each edge now carries twice the amplifier's offset and the string's error, and the full mismatch of two equal resistors, where the ratio levels carried one and a half times the first two and half of the last.
 
 After pd falls the bias, the ring's current, vddp, the pump's bias and the held vctrl settle within 0.66 us of pd's release from discharged nodes at every corner (startup bench). The slowest is vctrl, which vhold_gen drives onto the filter's 40 pF through its 13 kOhm. The bias wait resets to 50 reference cycles, 1 us.
 
@@ -30,7 +34,7 @@ Lock is judged on phase as well as on count. lock_window, a transistor block of 
 | out | out | sampling clock, 300 to 475 MHz, into 300 fF |
 | pd | in | power-down, high turns every bias current and the ring off, holds divide2's output still and gates the lock window's inputs; the PFD still clocks on the running reference, 1.2 uA at tt (Open items) |
 | hold | in | high holds vctrl at the selected level and steers the pump to its dummy node (band search) |
-| hold_level0, hold_level1 | in | level during hold: 0 bottom (vdd/4), 1 middle (vdd/2), 2 or 3 top (3 vdd/4) |
+| hold_level0, hold_level1 | in | level during hold: 0 bottom (0.45 V), 1 middle (vdd/2), 2 or 3 top (vdd - 0.45 V) |
 | band2..band0 | in | ring current band, band2 the MSB |
 | p2..p0 | in | P of N = 4P + S, 3 or 4 |
 | s1..s0 | in | S of N = 4P + S, 0 to 3 |
@@ -78,7 +82,7 @@ An unmapped address answers with PSLVERR.
 | charge_pump | 84 MOSFETs, 2 MIM | cascoded 5 uA units of four times the minimum-mismatch area, 7 each way and a replica of 2; replica-bias amplifier; rail-to-rail buffer on the dummy node; lvt hold switches |
 | loop_filter | 1 xhigh_po, 42 MIM units | R 13 kOhm, C1 40 pF, C2 2 pF |
 | ring_vco | 147 MOSFET instances (two of them MOS capacitors of 12 units), 11 xhigh_po | three lvt starved inverters, each side a band device on a filtered bias and a fine device; two 25 uA band units; thermometer band DAC into 1:8 diodes, 1 MOhm and 20 pF filters with a bypass in hold; switched fine followers on vctrl into 1:4 diodes four times the stages' length; pd gating; level restorer; stage-node wire loads from a floorplan |
-| vhold_gen | 33 MOSFETs, 15 xhigh_po, 2 MIM, 4 kit cells | amplifier sensing vctrl through the pump's hold switch; levels from a resistor divider; follower on vhold outside hold; vhold pulled to vss in pd |
+| vhold_gen | 59 MOSFETs (one a MOS capacitor), 25 PNPs, 16 xhigh_po, 2 MIM, 6 kit cells | amplifier sensing vctrl through the pump's hold switch; middle from a resistor string; edges 0.45 V from each rail from a switched rail resistor and a steered bandgap current; follower on vhold outside hold; vhold pulled to vss in pd |
 | prescaler45 | 43 MOSFETs, drawn in 102.9 um2 (not binding) | E-TSPC 4/5 on vddp, level shifter to vdd in its own well; mc sampled at the third clock edge after out rises |
 | compensator | 10 MOSFETs, 1 xhigh_po, 2 MIM, drawn in 2697.6 um2 (not binding) | threshold replicas, error amplifier, PMOS pass device, 4.5 pF on vddp |
 | swallow_counter | 10 kit cells | 2-bit down counter, registered mc |

@@ -164,6 +164,26 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Start-up bench held vctrl on an ideal source.** The first start-up bench ramped a source on vhold with the supply, so it timed only the bias, the ring's current, vddp and the pump's bias (at most 0.32 us at ss and -40 C), and the bias wait was cut to 40 cycles. With vhold_gen in the bench, the held vctrl is the slowest output: the generator charges the filter's 40 pF through its 13 kOhm from 0 V and settles within 2% 0.54 to 0.66 us after pd's release. Fix: vctrl joins the start-up measurement, and the bias wait went back to 50 cycles (1 us).
 
+**Edges from a gate-source voltage moved with the resistor corner.** Our first edge current was a copy of bias_gen's pump reference, a gate-source voltage at the constant-gm current over a resistor of the feedback resistor's type. In a probe deck (operating point, schematic) its voltage read 673 mV at tt, 743 mV at ss with low resistors and 634 mV at ff with high resistors: the overdrive that flattens it over temperature goes as 1/R. bias_gen's own reference reads 726 to 771 mV over the corners and crossings, which alone would move a 0.45 V edge by -14.5 to +12.7 mV. Fix: a current-mode bandgap, so that the edge is a ratio of resistors times a sum of Vbe and dVbe.
+
+**Reference nodes named like the string's.** The bandgap's first nodes reused the mid-supply string's names (ref_a, ref_b, ref_e) and shorted into it. middle sat at 0.73 V and the middle level read -176 mV (vhold bench, tt). Fix: the reference's nodes are gap_a, gap_b and gap_e.
+
+**False solution on a bandgap node.** In the probe deck the DC solution at tt and -40 C put gap_a at -2.1 kV, on the xhigh_po model's false solution, since the PNP blocks a negative swing and R1 is 189 um long. Fix: an n+ junction clamp to vss on gap_a and gap_b.
+
+**Standard NMOS switches on the edge currents.** With sense near vdd/2 an NMOS switch with its gate at vdd had too little drive after its body effect. The top source's drain stuck at 1.64 V in triode and the top level read +70 mV (vhold bench, tt). Fix: lvt switches, a PMOS on the top current and an NMOS on the bottom one.
+
+**Edge units switched at their drains.** Switched off, the output units sat in triode at a rail, and when switched on their channel charge pulled edge_gate down while the reference recovered. The top level took 146 ns to settle at tt (7.3 reference cycles, against 8). Fix: the units run all the time and are steered to a rail when their level is not selected, so they stay saturated (4.7 cycles at tt).
+
+**Wide bottom rail switch held sense up.** At 60 um, chosen to make its drop at 9 uA negligible, the switch's drain charge held sense 0.2 V up for 10 ns after the bottom level ended, and the amplifier first drove vctrl the wrong way. The return to middle took 137 ns at ss against 95 ns at 20 um (vhold bench). Fix: 20 um, whose 3 to 4 mV of drop stays in the bottom level's error.
+
+**Reference offset under mismatch.** With 16/1 lvt inputs and 1:8 PNPs, the bandgap's amplifier had 2.8 mV of offset sigma over 20 mismatch samples (operating point at tt, schematic). An offset moves the edge by 0.8% a millivolt there, and the bottom and top levels spread with 22.1 and 17.4 mV of sigma. Fix: 32/2 inputs and 1:24 PNPs, for 1.0 mV of offset sigma that moves the edge by 0.5% a millivolt.
+
+**Reference rang after hold rose.** With the larger inputs and the amplifier's tail on the main amplifier's nbias, hold's rise pulled nbias from 0.71 to 0.61 V, gap_a jumped 20 mV and the bandgap took over 400 ns to settle, so the bottom level read 6.0 mV and vhold_settling 7.58 cycles at tt (vhold bench). Fix: the tail comes from the flip diode, and a MOS capacitor on edge_gate sets the loop's dominant pole. The bandgap now stays within 0.25 mV through every level change, and the bench reads 4.55 cycles at tt.
+
+**Reference rang at start-up.** With 2 pF on edge_gate and a two-unit tail, the bandgap rang at 2 to 3 MHz for 1.5 us after pd fell at ss and -40 C (scratch deck of vhold_gen alone, bottom level held), with gap_a and gap_b up to 0.38 V apart. Fix: a one-unit tail and about 5 pF, after which edge_gate settles within 1 mV 0.6 to 1.4 us after pd falls at tt, ss, ff and the five crossings, decaying without ringing.
+
+**False solution on the PNPs' emitters.** In the same scratch deck the DC solution in pd at ss put gap_e at -69 MV, on the xhigh_po model's false solution across R0, and the bandgap never started. gap_a and gap_b had clamps and gap_e had none. Fix: an n+ junction clamp on gap_e as well.
+
 ## Benches and CI time
 
 **A divider limit counted from clock edges.** The model's divider sweep counted the clock edges between two feedback edges. At N = 18 at tt the feedback edge fell on a clock edge, so the count read 19, 18, 17 at 1.1 GHz and the limit came out at 1.05 GHz instead of 2.08. Fix: each feedback period is measured in time against the segment's clock period.
