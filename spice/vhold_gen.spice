@@ -53,14 +53,15 @@ XMtop top_s top vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 p
 * The units run all the time and are steered to a rail when not selected, so they
 * stay saturated. Switched off at their drains, they went into triode and dumped
 * their channel charge onto edge_gate when switched on, and the top level took
-* 140 ns to settle. lvt steering switches, since sense sits near vdd/2.
+* 146 ns to settle at tt. lvt steering switches, since sense sits near vdd/2.
 XMedge_top1 edge_top edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMedge_top2 edge_top edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMedge_top_on sense top_b edge_top vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMedge_top_park edge_top top_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMedge_flip1 edge_flip edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMedge_flip2 edge_flip edge_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* narrow, so edge_flip sits near sense's vdd/2: at W = 4 the sinks read 0.6% high
+* narrow, so that edge_flip sits nearer the sinks' drains at vdd/2: at W = 4 the
+* sinks read 0.6% high
 XMedge_diode1 edge_flip edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMedge_diode2 edge_flip edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMedge_bottom1 edge_bottom edge_flip vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
