@@ -165,9 +165,10 @@ Where that test does not exist yet the row says pending and gives its key in
      - Block vhold_gen senses vctrl through the pump's hold switch. Rows
        ``vhold_bottom``, ``vhold_middle``, ``vhold_top`` and
        ``vhold_settling`` of the vhold bench, with the pump running into its
-       dummy: levels within 24 mV of 0.45 V and vdd - 0.45 V and 0.25 mV of
-       vdd/2, settled in 4.5, 6.2 and 3.2 reference cycles at tt, ss and ff.
-       The model takes the fitted levels and settling.
+       dummy: levels within 5.1 mV of 0.45 V and vdd - 0.45 V and 0.27 mV
+       of vdd/2, settled in 4.55, 6.12 and 3.33 reference cycles at tt, ss
+       and ff (lone runs of the vhold bench, schematic). The model takes the
+       fitted levels and settling.
    * - 14
      - The sequencer waits a fixed 0.5 us for the bias, which no bench
        measures from discharged nodes, least of all at slow and cold.
@@ -292,8 +293,18 @@ Where that test does not exist yet the row says pending and gives its key in
      - Hold levels at the window's edges from an I x R edge, and one count of
        margin on every recount (at least 33 at the top, at most 31 at the
        bottom).
-     - Not built yet. Listed as ``own:search_margin``; the supply's share of
-       the levels is ``crossing:vhold``.
+     - Hold levels 0.45 V from each rail: a rail resistor equal to the
+       feedback resistor cancels vdd/2, and a bandgap current inside vhold_gen
+       through the feedback resistor sets the 0.45 V. Rows ``vhold_bottom``
+       and ``vhold_top`` read 1.52 and 2.15 mV at tt, -2.89 and 5.02 mV at ss
+       and 0.55 and 4.21 mV at ff (lone runs of the vhold bench, schematic),
+       and at most 6.81 mV over the five crossings (``crossings/results.md``),
+       where the top level had missed by 0.57 mV. Band search keeps a band
+       recounted at the top only at 33 or more and at the bottom only at 31
+       or less: logic bench cases ``tie_phase0`` to ``tie_phase15`` (ss
+       parameter set, N = 13 over 16 start phases of the count, one of which
+       ties), ``tie_exact32`` (a lower band counting exactly 32 at the top is
+       not kept) and ``band0_edge_exact32``, ``band7_edge_exact32`` pass.
    * - 25
      - No row reads the ten transistor cycles' correction, so a loop whose
        pump up and dn are swapped in ``pll.spice`` leaves CI green.
@@ -302,8 +313,10 @@ Where that test does not exist yet the row says pending and gives its key in
        that swaps the pump's up and dn.
      - Row ``loop_correction`` of the loop bench (``correction_ps``, at least
        10 ps), met at 323.4, 184.4 and 286.3 ps at tt, ss and ff (CI run,
-       drawn blocks extracted). The planted fault is not built yet
-       (``own:fault_pump_swap``).
+       drawn blocks extracted). The planted fault ``pump_swap``
+       (``tests/faults/pump_swap.patch``) swaps the pump's up and dn in
+       ``pll.spice``; on a lone run of the loop bench at tt it turned the
+       correction to -598.1 ps, so the row fails.
    * - 26
      - The model is compared only with the settling run, whose ring is the
        model's own table and whose divider is ideal.
@@ -311,25 +324,37 @@ Where that test does not exist yet the row says pending and gives its key in
      - Locked row ``model_agreement_whole``: the model against the ten-cycle
        transistor run after the same step, and ``make loop-full`` rerun on
        today's netlists.
-     - Not built yet: ``pll:spec:model_agreement_whole`` in
-       ``signoff/pending``.
+     - Row ``model_agreement_whole`` of the loop bench: the model runs the
+       step from the ten-cycle run's own state at the step (the ring
+       frequency of the last feedback period, both filter voltages and the
+       step as it reached the PFD) and is compared cycle by cycle. Lone runs
+       read 9.65, 13.28 and 7.32% of the step at tt, ss and ff, worst at
+       cycle 3, where the transistor ring answers the first pump pulse about
+       a cycle later than the model's. ``make loop-full`` was rerun on the
+       netlists of this change (README).
    * - 27
      - Lock windows are not back to back: COUNT changes every 39 to 42
        reference cycles, so about 8 cycles in 40 go unwatched.
      - minor
      - Windows back to back, every reset value as the register table gives
        it.
-     - The datasheet gives BAND's calibrated field the reset value the logic
-       has, 4, and the firmware bench's case ``reset_values`` reads every
-       register after reset. The windows are not back to back yet
-       (``own:lock_windows``).
+     - Windows back to back: each window boundary marks the fb side, which
+       captures its count and restarts on the same fb edge. Logic bench case
+       ``windows`` sees COUNT change every 32 reference cycles in lock over 24
+       windows and tallies a late and an early flag at each of the 32
+       offsets once. Case ``reset_values`` reads every register after reset
+       and compares it with the register table, which it reads from the
+       datasheet. Both pass.
    * - 28
      - After a loss of lock the lock detector opens the search's first count
        3 cycles after the band switch, not after the 8 settling cycles.
      - minor
      - No restart in lock_detect on the cycle that lost is high; the counter
        arms only from band search.
-     - Not built yet (``own:relock_arm``).
+     - Band search and the lock detector each drive their own run level
+       into the counter, and the lock detector drops its level on the edge
+       that raises lost. Logic bench case ``relock`` checks that after a loss
+       the counter arms 8 cycles after the band switch; it passes.
    * - 29
      - With low passives band 0 bottoms out at 632 to 724 MHz at the
        crossings and N = 12 has no band; with high passives at ff band 0
@@ -359,8 +384,17 @@ Where that test does not exist yet the row says pending and gives its key in
        N = 12 at 1.3 GHz).
      - critical
      - Trace and mend it, and a divider row at ss and -40 C.
-     - Row ``swallow`` at tt, ss and ff, met; the crossings stand as
-       ``crossing:divider``.
+     - The short counts were the measure's, not the divider's. fb lags the
+       clk edge that launches it by 0.77 to 1.19 ns at the cold crossings,
+       more than a 1.3 GHz period and less than one at N x 50 MHz, so counted
+       between fb edges the first period after the bench's step down in
+       frequency held one clk edge fewer, while the launching prescaler
+       edges were N cycles apart in every period. ``measure/divider.py`` now
+       counts between those edges and fails an fb lag that moves by half an
+       input period (``doc/failures.md``). mc arrives at least 1.17 ns ahead
+       of its sampling edge at 1.3 GHz at the cold crossings. Row ``swallow``
+       is met at tt, ss and ff and at the five crossings, and the new row
+       ``swallow_ss_cold`` (divider bench at ss and -40 C) reads 0.
    * - 31
      - The ring's bias chain sets its noise. The band DAC's unit current is
        mirrored 5 to 10 times into the DAC and 17.5 times into each stage,

@@ -106,6 +106,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Ring bias still settling when the reference started.** In the first transistor loop the ring ran at 878 MHz 5 ns after start and 927 MHz at 15 ns, while its band bias settled, and the reference arrived at 19.6 ns. The loop saw a frequency step on top of the phase step, undershot by 272 ps and still read 45.7 ps at the end. Fix: the bench holds the loop open through the pump's hold input with vctrl at the preset for 80 ns, then releases it just before the step. The ring's later version, with half-width starving devices, settles its band bias with a time constant of about 6 ns.
 
+**Model against the ten transistor cycles, started from rest.** The first comparison of the model with the ten-cycle transistor run read 41.3% of the step at tt: the transistor loop corrected 319 ps to 37 ps in nine cycles, the model only to 168 ps. Until the release the PFD sees fb against itself through the mux and buffer, 234 ps late, so each cycle gives a dn pulse; at the step C1 sat 3.25 mV above vctrl and the ring was still ramping up, a state that the model, started with both capacitors at one voltage, did not have. Fix: the model starts 1.3 ns before the step from the transistor run's own state there, both filter voltages shifted by the offset between the model's table and the transistor ring over the last feedback period, and with the step as it reached the PFD; it then read 9.65% at tt.
+
 **Feedback edge three times slower than the reference's.** fb came straight from a kit flip-flop with a 100 ps edge, against 30 ps on the reference, and the loop locked with fb 35 ps early at vdd/2 (15 ps at 1.2 V). Fix: fb leaves the program counter through the same kit buffer as the reference.
 
 ## divide2 and clock_buffer
