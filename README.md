@@ -69,20 +69,22 @@ The prescaler's limit in the model bench is swept from 1.3 GHz in 8% steps (from
 
 The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The band is the one whose frequency at mid-window, probed on the transistor ring, lies nearest 950 MHz (band 4 at tt, 5 at ss and 4 at ff), and only that band's table is measured. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Its operating point is found by gmin or source stepping with KLU, or failing that with the default sparse solver (at ff in the recorded run); a run that needs ngspice's transient fallback fails. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
 
-The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full CORNER=tt,ss,ff`, outside CI):
+The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full CORNER=tt,ss,ff`, outside CI, on the commit 'Merge branch 'vhold' ...', schematic with the drawn blocks extracted):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst phase error over the last 8 cycles (ps) | 24.7 | 43.9 | 14.0 |
-| Mean of those cycles, fb minus ref (ps) | -23.0 | -40.6 | -13.8 |
-| Drift over those cycles (ps) | 3.04 | 6.23 | 0.17 |
+| Worst phase error over the last 8 cycles (ps) | 50.80 | 56.76 | 15.48 |
+| Mean of those cycles, fb minus ref (ps) | -49.50 | -54.74 | -15.23 |
+| Drift over those cycles (ps) | 2.12 | 4.19 | 0.01 |
 | Cycles with a count other than 19 | 0 of 79 | 0 of 79 | 0 of 79 |
-| Power over the last 8 cycles (mW) | 5.77 | 5.26 | 6.71 |
-| Model against this run, worst cycle of 78 (% of the step's peak) | 14.9 (cycle 3) | 8.7 (cycle 4) | 15.1 (cycle 3) |
-| Transistor run (min) | 16.5 | 15.6 | 19.3 |
-| Whole bench, fit and preset included (min) | 20.0 | 18.8 | 23.4 |
+| Power over the last 8 cycles (mW) | 6.71 | 6.18 | 7.75 |
+| Model against this run, worst cycle of 78 (% of the step's peak) | 8.35 (cycle 76) | 10.19 (cycle 4) | 5.67 (cycle 2) |
+| Model against its first 10 cycles (% of the step) | 6.62 (cycle 3) | 10.26 (cycle 4) | 5.67 (cycle 2) |
+| vctrl's slope over the last 30 cycles (mV/us) | -1.15 | -0.49 | 0.15 |
+| Transistor run (min) | 26.7 | 25.9 | 29.5 |
+| Whole bench, fit and preset included (min) | 31.4 | 30.2 | 34.2 |
 
-The three corners ran at once on the 8-core machine beside other runs. At tt and ss the error still moves by more than 2 ps over the judged cycles after 1.6 us, so `measure/lock.py` refuses those two records as not settled (review finding 12) and the bench stopped there; the figures above for them come from the same records, read without the drift check by the same functions. The bench now prints the step error before it exits with that error. The whole run's static offset, -14 to -41 ps, is far larger than the settling run's, and its first cycles after the step differ from the model by up to 15% of the step, while the settling run agrees with the model within 2.3%: the model holds the PFD, pump and filter as the transistors have them, and what differs is the ring, the divider and the supply. The pump is not the cause: with the edges aligned at the PFD's inputs, the PFD, pump and filter alone leave under 0.11 fC a cycle, about 3 ps of offset (pump bench). These figures come from the loop before the ring's temperature slope and vhold_gen, and the whole run has not been repeated since.
+The three corners ran at once on the 8-core machine beside other runs (34.2 minutes and 95.6 CPU minutes for the three). At tt and ss the error still moves by more than 2 ps over the judged cycles after 1.6 us, so `measure/lock.py` refuses those two records as not settled (review finding 12) and the bench stops there after printing the step error; the figures above for them come from the same records, read without the drift check by the same functions. At tt the worst error, 50.80 ps, lies over the 50 ps that row lock_typical holds the settling run to. The model starts from the transistor run's own state 1.3 ns before the step, as in the ten-cycle comparison of CI's loop bench (datasheet, Results). The whole run's offset, -15 to -55 ps, is far larger than the settling run's. Part of it follows a slow rise of the transistor ring's frequency: vctrl still falls by 1.15 mV/us at tt, which the pump must track with about 48 nA, or 28 ps of lead at 35 uA, and 0.49 mV/us (about 12 ps) at ss. We have not traced that drift to a node; the band filters' 20 us, which the operating point sets for a ring that is not yet running, would be one candidate. The rest, about -21 ps at tt and -43 ps at ss, is the static offset that the run before this one also showed (-23 and -41 ps on the loop before the ring's temperature slope and vhold_gen). The pump is not the cause: with the edges aligned at the PFD's inputs, the PFD, pump and filter alone leave under 0.11 fC a cycle, about 3 ps of offset (pump bench).
 
 ## Layout
 
