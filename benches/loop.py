@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -515,6 +516,13 @@ def model_of_transistor_run(folder, params, table, band, wavefile, after, vdd, c
     return run_model(folder, params, band, vctrl, stop, first, "model_whole", FB_WHOLE, c1)
 
 
+def minutes_of(function, *args):
+    """Wall minutes of one call."""
+    start = time.time()
+    function(*args)
+    return (time.time() - start) / 60
+
+
 def measure(module, args, label):
     """Run a measure's main() and fail the bench if it fails."""
     print(f"{label}:")
@@ -548,27 +556,34 @@ def main():
 
     if whole == "split":
         record = run_model(folder, params_file, band, vctrl, SETTLE + 0.1e-6)
-        timing = settling_timing(env, folder, band, vctrl, table)
-        stop = timing["edge"] + SETTLE
-        wall = time.time()
-        run_ngspice(settling_deck(env, band, vctrl, table, timing, stop, "settle.txt"), "settle", folder)
+        settle_timing = settling_timing(env, folder, band, vctrl, table)
+        settle_stop = settle_timing["edge"] + SETTLE
+
+        # The settling run shares nothing with the ten cycles but the preset, so it
+        # runs beside them on a second single-threaded ngspice, which takes its
+        # minutes off the bench's wall time and adds no CPU time.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            settling = pool.submit(minutes_of, run_ngspice, settling_deck(
+                env, band, vctrl, table, settle_timing, settle_stop, "settle.txt"), "settle", folder)
+            klu = loop_solver(env, folder, band, vctrl)
+            timing = loop_timing(env, folder, band, vctrl, SMALL_STEP, klu)
+            stop = timing["ref"] + timing["buffer"] + (CHECK_CYCLES + 0.5) / FREF
+            loop_minutes = minutes_of(checked_loop_run, env, folder, band, vctrl, timing, stop, "loop.txt",
+                                      klu, "loop")
+            settle_minutes = settling.result()
+
         print(f"settling run: PFD, pump and filter on transistors, ring and divider behavioural from "
               f"this corner's table; {STEP * 1e9:.2f} ns step, {SETTLE * 1e6:.2f} us in "
-              f"{(time.time() - wall) / 60:.1f} min")
-        after = f"{timing['edge'] - 1e-9:.6e}"
+              f"{settle_minutes:.1f} min")
+        after = f"{settle_timing['edge'] - 1e-9:.6e}"
         measure(lock, [str(folder / "settle.txt"), "--vdd", str(vdd), "--last", str(JUDGED_CYCLES),
                        "--after", after], "settling run")
         measure(step, [str(folder / "settle.txt"), str(record), "--vdd", str(vdd), "--after", after,
                        "--cycles", str(COMPARED_CYCLES)], "settling run against the model")
 
-        klu = loop_solver(env, folder, band, vctrl)
-        timing = loop_timing(env, folder, band, vctrl, SMALL_STEP, klu)
-        stop = timing["ref"] + timing["buffer"] + (CHECK_CYCLES + 0.5) / FREF
-        wall = time.time()
-        checked_loop_run(env, folder, band, vctrl, timing, stop, "loop.txt", klu, "loop")
         print(f"transistor run: whole loop held at the preset to {timing['release'] * 1e9:.1f} ns, then "
               f"{CHECK_CYCLES} reference cycles after a {SMALL_STEP * 1e9:.2f} ns step, in "
-              f"{(time.time() - wall) / 60:.1f} min")
+              f"{loop_minutes:.1f} min")
         measure(lock, [str(folder / "loop.txt"), "--vdd", str(vdd), "--ref", "v(ref)", "--fb", "v(xpll.fb)",
                        "--ring", "v(xpll.ring)", "--modulus", str(MODULUS), "--supply", "idd",
                        "--correction", str(CHECK_CYCLES), "--after", f"{timing['release']:.6e}"],
