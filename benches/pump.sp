@@ -109,9 +109,8 @@ compose window values 0.45 0 0
 let window[1] = vsupply / 2
 let window[2] = vsupply - 0.45
 let iup = vector(3)
-let idn = vector(3)
+let idn_high = 0
 let level = 0
-let point = 0
 let failed = 0
 
 * Each measure is preset, because a failed one keeps whatever was there.
@@ -135,7 +134,9 @@ let pfd_current = 0
 * Its bias settles from the operating point within 6 ns, and we time the next
 * four cycles. The dc pump holds still through every run, with up on and vctrl
 * at the window's bottom, middle and top in turn, so each run's first point
-* gives one up current.
+* gives one up current. The spur run, last, gives the down current at the top.
+* Three short runs for the down currents at every level cost a quarter of the
+* bench's CPU time at ff, and no row reads them.
 alter Vup_select dc = $&vsupply
 alter Vdn_select dc = 0
 let level = window[0]
@@ -154,23 +155,6 @@ meas tran ring_span_high trig v(ring) val=$&half td=6n rise=1 targ v(ring) val=$
 let iup[1] = i(Vctrl_dc)[0]
 set ring_span_high = "$&ring_span_high"
 
-* down currents, with the ring's bias off, each from a short run's first point
-* A run's initial point holds the filter and the ring at their .ic values,
-* which a plain op does not: at one ss sample gmin stepping drove the
-* filter's zero node far enough for its resistor model to overflow.
-alter Vring_ctrl dc = 0
-alter Vring_on dc = 0
-alter Vup_select dc = 0
-alter Vdn_select dc = $&vsupply
-let point = 0
-while point < 3
-  let level = window[point]
-  alter Vctrl_dc dc = $&level
-  tran 10p 20p
-  let idn[point] = -i(Vctrl_dc)[0]
-  let point = point + 1
-end
-
 * locked pump's charge, overlap and currents, with the ring stopped
 * The ripple is about 50 uV on a 0.9 V node, under the default tolerance of
 * 0.9 mV, so the lock runs tighten it; with the ring stopped their steps are
@@ -178,8 +162,8 @@ end
 * vctrl's offset across the filter's resistor, so the charge is taken over the
 * second. Each current is averaged once its switch has settled and before the
 * other side's edge.
-alter Vup_select dc = $&vsupply
-alter Vdn_select dc = 0
+alter Vring_ctrl dc = 0
+alter Vring_on dc = 0
 let level = window[2]
 alter Vctrl_dc dc = $&level
 option reltol=1e-5
@@ -236,28 +220,26 @@ let edge3_top = edge_top + 40e-9
 let edge3_end = edge_end + 40e-9
 let edge3_low = edge_low + 40e-9
 alter @Vfb[pwl] = [ 0 0 $&edge 0 $&edge_top $&vsupply $&edge_end $&vsupply $&edge_low 0 $&edge2 0 $&edge2_top $&vsupply $&edge2_end $&vsupply $&edge2_low 0 $&edge3 0 $&edge3_top $&vsupply $&edge3_end $&vsupply $&edge3_low 0 ]
+alter Vup_select dc = 0
+alter Vdn_select dc = $&vsupply
 tran 10p 60n 20n 500p
+let idn_high = -i(Vctrl_dc)[0]
 meas tran residual_charge integ i(Vfilter_meter) from=40n to=60n > /dev/null
 meas tran pump_current avg i(Vpump_meter) from=20n to=60n > /dev/null
 meas tran pfd_current avg i(Vpfd_meter) from=20n to=60n > /dev/null
 let ring_span_low = $ring_span_low
 let ring_span_high = $ring_span_high
 
-let mismatch = 100 * abs(iup - idn) / ((iup + idn) / 2)
-let mismatch_pct = vecmax(mismatch)
+let mismatch_high_pct = 100 * abs(iup[2] - idn_high) / ((iup[2] + idn_high) / 2)
 let iup_low_ua = 1e6 * iup[0]
 let iup_mid_ua = 1e6 * iup[1]
 let iup_high_ua = 1e6 * iup[2]
-let idn_low_ua = 1e6 * idn[0]
-let idn_mid_ua = 1e6 * idn[1]
-let idn_high_ua = 1e6 * idn[2]
+let idn_high_ua = 1e6 * idn_high
 echo "iup_low_ua = $&iup_low_ua"
 echo "iup_mid_ua = $&iup_mid_ua"
 echo "iup_high_ua = $&iup_high_ua"
-echo "idn_low_ua = $&idn_low_ua"
-echo "idn_mid_ua = $&idn_mid_ua"
 echo "idn_high_ua = $&idn_high_ua"
-echo "mismatch_pct = $&mismatch_pct"
+echo "mismatch_high_pct = $&mismatch_high_pct"
 
 if ring_span_low <= 0 or ring_span_high <= 0
   echo "Error: the ring did not run four cycles in a measuring window"
