@@ -51,8 +51,10 @@ RING_MAX_STEP = 25e-12
 
 # divider: upward sweep in 8% steps, two feedback periods a step
 # At tt every N from 12 to 19 failed first at the same step (the prescaler's
-# limit, 2.08 GHz correct); N = 13 and 19 cover one and three swallowed cycles.
-DIVIDER_MODULI = (13, 19)
+# limit, 2.08 GHz correct). N = 19 swallows three cycles a period; N = 13,
+# with one, failed at the same step as N = 19 at tt, ss and ff in every run
+# that swept both, so its sweep was dropped.
+DIVIDER_MODULI = (19,)
 # The sweep starts at the divider bench's top speed, 10% over the top of the
 # band that band search picks at ff. A divider wrong there already fails that
 # bench, and here ends the fit with an error. Starting at 1 GHz cost a third
@@ -944,11 +946,6 @@ def parameters(env, folder, moduli=DIVIDER_MODULI, log=None):
         "lock_window_delay_s": delay,
         "bias_settle_s": settle,
     }
-
-
-def step_parameters(env, folder, log=None):
-    """The parameters for a phase step at N = 19: the divider's speed is swept at that N alone."""
-    return parameters(env, folder, moduli=(19,), log=log)
 
 
 # ---------------------------------------------------------------- parameter file
