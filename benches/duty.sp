@@ -61,7 +61,9 @@ Cw_iref_comp iref_comp 0 5f
 * of this deck. Once in 221 runs gmin and source stepping then failed too and
 * ngspice fell back to a 10 us transient with the ring running, 11 minutes for
 * one sample. Going straight to gmin stepping avoided it.
-.options method=trap noopiter
+* KLU gave the same duty cycles to five digits in 15% less CPU time.
+.options method=trap noopiter klu
+.save v(out) v(ring) v(vdd) i(vdivide) i(vbuffer)
 
 .control
 set wr_singlescale
@@ -77,7 +79,9 @@ let highest = vsupply - 0.45
 echo "target_mhz band vctrl_v freq_mhz runs" > duty_search.txt
 
 * relative gain per volt, a first guess until two runs in one band measure it
-let gain = 0.3
+* The gain near 950 MHz was 0.29, 0.36 and 0.44 at ss, tt and ff.
+let gain = 0.36
+let gain_measured = 0
 let band_found = 5
 
 * The search's state stays in the const plot, since each run's plot is
@@ -93,7 +97,7 @@ foreach target 950 600
   let level = vsupply / 2
   let level_last = 0
   let freq_last = 0
-  let miss = 1
+  let last = 0
   let runs = 0
   let found = 0
   while found eq 0
@@ -107,11 +111,11 @@ foreach target 950 600
     let runs = runs + 1
 
     * Far from the target a short run only places the level, 50 steps a
-    * cycle after 6 ns. A run that may be the last settles for 10 ns, which
-    * the ring bias needs at ss, and takes 100 steps a cycle for edges within
-    * 1 ps. Two output cycles make one whole cycle of the prescaler.
-    let last = miss le 0.04
-    let settle = last ? 10n : 6n
+    * cycle after 3 ns, when the ring already runs within 0.15% of its final
+    * frequency (ff and ss). A run that may be the last settles for 10 ns,
+    * which the ring bias needs at ss, and takes 100 steps a cycle for edges
+    * within 1 ps. Two output cycles make one whole cycle of the prescaler.
+    let settle = last ? 10n : 3n
     let step = last ? 0.01 / goal : 0.02 / goal
     let stop = settle + (last ? 7 : 8) / goal
     tran $&step $&stop $&settle $&step
@@ -148,12 +152,17 @@ foreach target 950 600
       quit 1
     end
 
-    * next level by secant, or by the gain so far on a band's first run
+    * gain by secant over two runs in one band
+    * It carries over to 600 MHz within 5% of that band's own gain (tt, ss, ff).
+    let secant = level_last gt 0 and abs(level - level_last) gt 0.01
+    if secant
+      let slope = (ln(freq) - ln(freq_last)) / (level - level_last)
+      let gain = slope gt 0.05 ? slope : gain
+      let gain_measured = gain_measured or slope gt 0.05
+    end
+
+    * next level from this run's frequency and the gain
     if found eq 0
-      if level_last gt 0 and abs(level - level_last) gt 0.01
-        let slope = (ln(freq) - ln(freq_last)) / (level - level_last)
-        let gain = slope gt 0.05 ? slope : gain
-      end
       let level_next = level + ln(goal / freq) / gain
       let level_last = level
       let freq_last = freq
@@ -173,15 +182,20 @@ foreach target 950 600
         let band = band + bands
         let level_next = level_next - bands * 0.146 / gain
         let level_last = 0
-        let miss = 1
       end
       if down
         let bands = (band - bands) lt 0 ? band : bands
         let band = band - bands
         let level_next = level_next + bands * 0.146 / gain
         let level_last = 0
-        let miss = 1
       end
+
+      * The next run is the slow one that may be the last when its level
+      * should land within about 1%: from a miss of up to 10% on a measured
+      * gain, 6% on the first guess, which lies within 25% of the gain at every
+      * corner. A run in a new band only places the level.
+      let reach = gain_measured ? 0.1 : 0.06
+      let last = (up or down) ? 0 : (miss le reach)
       let level = level_next gt highest ? highest : level_next
       let level = level lt lowest ? lowest : level
     end
