@@ -8,7 +8,8 @@ Xref_buffer ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 
 * fb at 50 MHz, each edge offset from ref's: four cycles at zero (two to
 * settle), then lag and lead alternately: 0.3 ns twice, 0.4 to 1.7 ns in
-* 0.1 ns steps (0.6, 0.9, 1.2 and 1.5 ns twice), then 2 and 3 ns twice
+* 0.1 ns steps, then 2 and 3 ns. Each offset but 0.3 ns was once run twice,
+* which cost a quarter of the run and gave the same flags.
 Vfb fb_src 0 pwl(0 0
 + 2n 0 2.06n {vdd} 12n {vdd} 12.06n 0
 + 22n 0 22.06n {vdd} 32n {vdd} 32.06n 0
@@ -24,44 +25,32 @@ Vfb fb_src 0 pwl(0 0
 + 221.5n 0 221.56n {vdd} 231.5n {vdd} 231.56n 0
 + 242.6n 0 242.66n {vdd} 252.6n {vdd} 252.66n 0
 + 261.4n 0 261.46n {vdd} 271.4n {vdd} 271.46n 0
-+ 282.6n 0 282.66n {vdd} 292.6n {vdd} 292.66n 0
-+ 301.4n 0 301.46n {vdd} 311.4n {vdd} 311.46n 0
-+ 322.7n 0 322.76n {vdd} 332.7n {vdd} 332.76n 0
-+ 341.3n 0 341.36n {vdd} 351.3n {vdd} 351.36n 0
-+ 362.8n 0 362.86n {vdd} 372.8n {vdd} 372.86n 0
-+ 381.2n 0 381.26n {vdd} 391.2n {vdd} 391.26n 0
-+ 402.9n 0 402.96n {vdd} 412.9n {vdd} 412.96n 0
-+ 421.1n 0 421.16n {vdd} 431.1n {vdd} 431.16n 0
-+ 442.9n 0 442.96n {vdd} 452.9n {vdd} 452.96n 0
-+ 461.1n 0 461.16n {vdd} 471.1n {vdd} 471.16n 0
-+ 483n 0 483.06n {vdd} 493n {vdd} 493.06n 0
-+ 501n 0 501.06n {vdd} 511n {vdd} 511.06n 0
-+ 523.1n 0 523.16n {vdd} 533.1n {vdd} 533.16n 0
-+ 540.9n 0 540.96n {vdd} 550.9n {vdd} 550.96n 0
-+ 563.2n 0 563.26n {vdd} 573.2n {vdd} 573.26n 0
-+ 580.8n 0 580.86n {vdd} 590.8n {vdd} 590.86n 0
-+ 603.2n 0 603.26n {vdd} 613.2n {vdd} 613.26n 0
-+ 620.8n 0 620.86n {vdd} 630.8n {vdd} 630.86n 0
-+ 643.3n 0 643.36n {vdd} 653.3n {vdd} 653.36n 0
-+ 660.7n 0 660.76n {vdd} 670.7n {vdd} 670.76n 0
-+ 683.4n 0 683.46n {vdd} 693.4n {vdd} 693.46n 0
-+ 700.6n 0 700.66n {vdd} 710.6n {vdd} 710.66n 0
-+ 723.5n 0 723.56n {vdd} 733.5n {vdd} 733.56n 0
-+ 740.5n 0 740.56n {vdd} 750.5n {vdd} 750.56n 0
-+ 763.5n 0 763.56n {vdd} 773.5n {vdd} 773.56n 0
-+ 780.5n 0 780.56n {vdd} 790.5n {vdd} 790.56n 0
-+ 803.6n 0 803.66n {vdd} 813.6n {vdd} 813.66n 0
-+ 820.4n 0 820.46n {vdd} 830.4n {vdd} 830.46n 0
-+ 843.7n 0 843.76n {vdd} 853.7n {vdd} 853.76n 0
-+ 860.3n 0 860.36n {vdd} 870.3n {vdd} 870.36n 0
-+ 884n 0 884.06n {vdd} 894n {vdd} 894.06n 0
-+ 900n 0 900.06n {vdd} 910n {vdd} 910.06n 0
-+ 924n 0 924.06n {vdd} 934n {vdd} 934.06n 0
-+ 940n 0 940.06n {vdd} 950n {vdd} 950.06n 0
-+ 965n 0 965.06n {vdd} 975n {vdd} 975.06n 0
-+ 979n 0 979.06n {vdd} 989n {vdd} 989.06n 0
-+ 1005n 0 1005.06n {vdd} 1015n {vdd} 1015.06n 0
-+ 1019n 0 1019.06n {vdd} 1029n {vdd} 1029.06n 0)
++ 282.7n 0 282.76n {vdd} 292.7n {vdd} 292.76n 0
++ 301.3n 0 301.36n {vdd} 311.3n {vdd} 311.36n 0
++ 322.8n 0 322.86n {vdd} 332.8n {vdd} 332.86n 0
++ 341.2n 0 341.26n {vdd} 351.2n {vdd} 351.26n 0
++ 362.9n 0 362.96n {vdd} 372.9n {vdd} 372.96n 0
++ 381.1n 0 381.16n {vdd} 391.1n {vdd} 391.16n 0
++ 403n 0 403.06n {vdd} 413n {vdd} 413.06n 0
++ 421n 0 421.06n {vdd} 431n {vdd} 431.06n 0
++ 443.1n 0 443.16n {vdd} 453.1n {vdd} 453.16n 0
++ 460.9n 0 460.96n {vdd} 470.9n {vdd} 470.96n 0
++ 483.2n 0 483.26n {vdd} 493.2n {vdd} 493.26n 0
++ 500.8n 0 500.86n {vdd} 510.8n {vdd} 510.86n 0
++ 523.3n 0 523.36n {vdd} 533.3n {vdd} 533.36n 0
++ 540.7n 0 540.76n {vdd} 550.7n {vdd} 550.76n 0
++ 563.4n 0 563.46n {vdd} 573.4n {vdd} 573.46n 0
++ 580.6n 0 580.66n {vdd} 590.6n {vdd} 590.66n 0
++ 603.5n 0 603.56n {vdd} 613.5n {vdd} 613.56n 0
++ 620.5n 0 620.56n {vdd} 630.5n {vdd} 630.56n 0
++ 643.6n 0 643.66n {vdd} 653.6n {vdd} 653.66n 0
++ 660.4n 0 660.46n {vdd} 670.4n {vdd} 670.46n 0
++ 683.7n 0 683.76n {vdd} 693.7n {vdd} 693.76n 0
++ 700.3n 0 700.36n {vdd} 710.3n {vdd} 710.36n 0
++ 724n 0 724.06n {vdd} 734n {vdd} 734.06n 0
++ 740n 0 740.06n {vdd} 750n {vdd} 750.06n 0
++ 765n 0 765.06n {vdd} 775n {vdd} 775.06n 0
++ 779n 0 779.06n {vdd} 789n {vdd} 789.06n 0)
 Xfb_buffer fb_src 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 
 * static controls: pd and hold low
@@ -111,7 +100,7 @@ let high = 0.8 * @Vdd[dc]
 * the two cycles that settle the bias and the flip-flops are not kept
 * Steps of at most 25 ps put the delayed clock within 5 ps of a 10 ps run, at
 * half its time; the offsets tested are 100 ps apart.
-tran 25p 1042n 40n
+tran 25p 802n 40n
 
 * delays in the first kept cycle, at zero offset
 * Each measure is preset, because a failed one keeps whatever was there.
