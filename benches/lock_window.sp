@@ -8,8 +8,8 @@ Xref_buffer ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 
 * fb at 50 MHz, each edge offset from ref's: four cycles at zero (two to
 * settle), then lag and lead alternately: 0.3 ns twice, 0.4 to 1.7 ns in
-* 0.1 ns steps, then 2 and 3 ns. Each offset but 0.3 ns was once run twice,
-* which cost a quarter of the run and gave the same flags.
+* 0.1 ns steps, then 2 and 3 ns. 0.3 ns, where the false flags are judged,
+* runs twice; a second pass over the others gave the same flags.
 Vfb fb_src 0 pwl(0 0
 + 2n 0 2.06n {vdd} 12n {vdd} 12.06n 0
 + 22n 0 22.06n {vdd} 32n {vdd} 32.06n 0
