@@ -87,7 +87,7 @@ Xearly_input logic_clock early 0 0 vdd vdd early_q sky130_fd_sc_hd__dfxtp_1
 Cw_late late 0 5f
 Cw_early early 0 5f
 
-.options method=trap
+.options method=trap klu
 .save v(ref) v(fb) v(late) v(early) v(xwindow.ref_delayed) v(xwindow.fb_delayed)
 
 .control

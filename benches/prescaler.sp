@@ -28,7 +28,7 @@ Xload2 out 0 0 vaux vaux load2 sky130_fd_sc_hd__clkbuf_2
 Cload1 load1 0 10f
 Cload2 load2 0 14f
 
-.options method=trap
+.options method=trap klu
 
 .control
 set wr_singlescale

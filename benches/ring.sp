@@ -46,7 +46,7 @@ Cw_pout pout 0 5f
 .ic v(xdut.x1)=0
 
 .save v(ring) v(vctrl) i(Vring)
-.options method=trap
+.options method=trap klu
 
 .control
 let vsupply = @Vdd[dc]

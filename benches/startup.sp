@@ -50,7 +50,7 @@ Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
 Cdivide ring 0 10f
 
 .save v(vdd) v(pd) v(vddp) v(vctrl) i(Vring_meter) i(Vcp_meter)
-.options method=trap
+.options method=trap klu
 
 .control
 set wr_singlescale
