@@ -56,7 +56,8 @@ Vleft7 xpll7.vctrl 0 {vdd-0.45}
 * hang on leakage alone, and at ff and -40 C Newton, gmin and source stepping
 * all failed; ngspice's transient fallback then landed on a false solution with
 * nodes at hundreds of volts. 1 TOhm from every node to ground stands in for
-* the leakage that sets them in silicon.
+* the leakage that sets them in silicon. With KLU no operating point was found
+* at ff.
 .options method=trap rshunt=1e12
 .save v(vdd4) i(Vband4) i(Vband7) v(ref) v(xpll4.vctrl) v(xpll7.vctrl) v(xpll4.ring) v(xpll7.ring)
 + v(out4) v(out7)

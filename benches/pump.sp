@@ -93,6 +93,9 @@ Cload3 load_sum 0 4f
 Cload4 load_source 0 1f
 Cload5 load_fine 0 8f
 
+* No KLU: with it, or without the dc copy of the pump above, the lock run at ff
+* started from another operating point and read a lock offset of 18.4 or
+* 21.0 ps where this deck reads -3.2 ps.
 .options method=trap
 
 .control

@@ -204,6 +204,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Pump's locked offset at ss, -40 C and high passives.** The crossings run of this stop gave a locked offset of 34.4 ps at ss_cold against 15, where the run on the one-unit replica gave -1.5 ps. The pump bench's lock there lands at vctrl 0.31 V, under the window's 0.45 V bottom, and with two replica units the locked up and down currents differ by 2.0% against 0.8% with one. Open: `crossing:pump`; the bench's lock point, which lies outside any band the logic would keep, has not been moved into the window.
 
+**Pump bench's lock offset rests on its operating point.** At ff, the pump bench's deck run with KLU, or with the DC copy of the pump taken out, started its lock run from another operating point: the locked up and down currents read 33.1 and 32.3 uA (KLU) against 34.6 and 34.1 uA, and the lock offset 18.4 ps (KLU) and 21.0 ps (no DC copy) against -3.2 ps, while the ring's frequencies and the DC copy's up currents stayed within 0.01%. The second reference cycle, where the charge is taken, still carries the state that the stepping left, so the figure depends on which solution gmin stepping lands on. Not traced, and open: the deck keeps the default solver and the DC copy, and says why. The unexplained spread of pump_lock_offset_mismatch may come partly from this.
+
 ## Layout
 
 **divide2: implants too close.** Each device drawn by `kit.mos` has its own nsdm or psdm box, and where XT, XB and the first master stage stand 0.27 to 0.57 um apart the boxes came 0.02 to 0.32 um apart, under the 0.38 um implant spacing in both decks. Fix: one bridging implant box between each such pair, taken from the two devices' diffs.
