@@ -29,6 +29,7 @@ Cload1 load1 0 10f
 Cload2 load2 0 14f
 
 .options method=trap klu
+.save v(clk) v(out) v(mc) v(vddp) i(Vdd)
 
 .control
 set wr_singlescale

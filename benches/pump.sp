@@ -97,6 +97,7 @@ Cload5 load_fine 0 8f
 * started from another operating point and read a lock offset of 18.4 or
 * 21.0 ps where this deck reads -3.2 ps.
 .options method=trap
+.save v(ring) v(up) v(dn) v(vctrl) i(Vctrl_dc) i(Vfilter_meter) i(Vpump_meter) i(Vpfd_meter)
 
 .control
 set wr_singlescale
