@@ -50,7 +50,9 @@ Xcount pout 0 0 vdd vdd count_clk sky130_fd_sc_hd__clkbuf_1
 Cdivide ring 0 10f
 
 .save v(vdd) v(pd) v(vddp) v(vctrl) i(Vring_meter) i(Vcp_meter)
-.options method=trap klu
+* No KLU: it moved the settling at tt by 0.2 ns, which moved the model's lock
+* time, fitted on this deck, by a reference cycle.
+.options method=trap
 
 .control
 set wr_singlescale
