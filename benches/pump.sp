@@ -47,7 +47,7 @@ Xdiv2 ring 0 q vdd 0 divide2
 Xbuffer q out vdd 0 clock_buffer
 Cout out 0 300f
 
-* a second pump at dc for the current match, vctrl held by a source
+* a second pump at dc for the up currents, vctrl held by a source
 Xbias_dc pd ibias_dc ibias_ring_dc iref_dc vdd 0 bias_gen
 * copy of the ring's reference stack as the load of the unused ring output
 XMring_dc1 ibias_ring_dc ibias_ring_dc ring_dc_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -113,7 +113,6 @@ compose window values 0.45 0 0
 let window[1] = vsupply / 2
 let window[2] = vsupply - 0.45
 let iup = vector(3)
-let idn_high = 0
 let level = 0
 let failed = 0
 
@@ -138,9 +137,8 @@ let pfd_current = 0
 * Its bias settles from the operating point within 6 ns, and we time the next
 * four cycles. The dc pump holds still through every run, with up on and vctrl
 * at the window's bottom, middle and top in turn, so each run's first point
-* gives one up current. The spur run, last, gives the down current at the top.
-* Three short runs for the down currents at every level cost a quarter of the
-* bench's CPU time at ff, and no row reads them.
+* gives one up current. Three more runs for the down currents cost a quarter
+* of the bench's CPU time at ff, and no row reads them.
 alter Vup_select dc = $&vsupply
 alter Vdn_select dc = 0
 let level = window[0]
@@ -224,26 +222,19 @@ let edge3_top = edge_top + 40e-9
 let edge3_end = edge_end + 40e-9
 let edge3_low = edge_low + 40e-9
 alter @Vfb[pwl] = [ 0 0 $&edge 0 $&edge_top $&vsupply $&edge_end $&vsupply $&edge_low 0 $&edge2 0 $&edge2_top $&vsupply $&edge2_end $&vsupply $&edge2_low 0 $&edge3 0 $&edge3_top $&vsupply $&edge3_end $&vsupply $&edge3_low 0 ]
-alter Vup_select dc = 0
-alter Vdn_select dc = $&vsupply
 tran 10p 60n 20n 500p
-let idn_high = -i(Vctrl_dc)[0]
 meas tran residual_charge integ i(Vfilter_meter) from=40n to=60n > /dev/null
 meas tran pump_current avg i(Vpump_meter) from=20n to=60n > /dev/null
 meas tran pfd_current avg i(Vpfd_meter) from=20n to=60n > /dev/null
 let ring_span_low = $ring_span_low
 let ring_span_high = $ring_span_high
 
-let mismatch_high_pct = 100 * abs(iup[2] - idn_high) / ((iup[2] + idn_high) / 2)
 let iup_low_ua = 1e6 * iup[0]
 let iup_mid_ua = 1e6 * iup[1]
 let iup_high_ua = 1e6 * iup[2]
-let idn_high_ua = 1e6 * idn_high
 echo "iup_low_ua = $&iup_low_ua"
 echo "iup_mid_ua = $&iup_mid_ua"
 echo "iup_high_ua = $&iup_high_ua"
-echo "idn_high_ua = $&idn_high_ua"
-echo "mismatch_high_pct = $&mismatch_high_pct"
 
 if ring_span_low <= 0 or ring_span_high <= 0
   echo "Error: the ring did not run four cycles in a measuring window"

@@ -65,7 +65,6 @@ echo "band point vctrl_v freq_mhz freq_late_mhz swing_v power_mw vdd_v" > ring_t
 * point that still runs out of time gets one run of 80 ns.
 let settle = 8n
 set period = 4.35e-9
-set recent = 0
 let band = 0
 while band lt 8
   let bit0 = band - 2 * floor(band / 2)
@@ -78,12 +77,7 @@ while band lt 8
   while point lt 3
     let vset = points[point]
     alter Vctrl dc = vset
-    * A 65th of the last period measured still gives 50 steps a cycle to a
-    * point up to 1.3 times as fast. It is taken where it is coarser than the
-    * fixed 20 ps (bands 0 to 3) or 12 ps (4 to 7), mostly in the low bands.
-    let recent = $recent
     let step = band lt 4 ? 20e-12 : 12e-12
-    let step = recent / 65 gt step ? recent / 65 : step
     let stop = settle + 10 * $period + 1n
     foreach length $&stop 80e-9
       tran $&step $length
@@ -117,10 +111,6 @@ while band lt 8
     let swing = high - low
     let power = current * vsupply * 1e3
     echo "$&band $&point $&vctrl_now $&freq $&freq_late $&swing $&power $&vsupply" >> ring_table.txt
-    if early gt 0
-      let bound = early / 4
-      set recent = "$&bound"
-    end
     if point eq 0 and early gt 0
       let bound = early / 4
       set period = "$&bound"

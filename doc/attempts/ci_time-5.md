@@ -1,4 +1,4 @@
-# CI time, attempt 5: the duty search, the pump's operating points, KLU and leaner lock-window, ring and model benches
+# CI time, attempt 5: the duty search, the pump's down-current runs, KLU, the lock window's repeats and the model's second divider sweep
 
 The run recorded before this attempt took 52.4 minutes and 335.8 CPU minutes, and a second whole run on the final commit of that stop 52.7 and 363.8 (README, Run times).
 
@@ -25,12 +25,11 @@ Each change was run before and after at the bench's costliest corner. Where a li
 | Change | CPU, before and after | Figures, before and after |
 |---|---|---|
 | duty: KLU; only the five written vectors saved; the search's short runs settle 3 ns instead of 6 (the ring runs within 0.15% of its final frequency after 2 ns at ff and ss); a run may be the final one whenever the measured gain should land it within about 1%, and the gain measured at 950 MHz carries over to 600 MHz | ff, paired: 16.0 to 11.0 min; 166 to 128 search runs | duty_cycle 49.722 to 49.713%; duty_cycle_mismatch, 3 sigma of 30, 49.540 to 49.878 to 49.528 to 49.883% |
-| pump: the down current at the window's top taken from the spur run's first point, instead of three runs for the down currents at every level | tt, paired: 9.8 to 8.3 min | every row's figure the same but reference_spur_mismatch's worst sample, -75.99 to -75.97 dBc; idn_low_ua, idn_mid_ua and mismatch_pct are no longer printed, idn_high_ua and mismatch_high_pct are |
+| pump: the three runs for the down currents at the window's bottom, middle and top dropped | tt, paired: 9.8 to 8.3 min | every figure the same; idn_low_ua, idn_mid_ua, idn_high_ua and mismatch_pct are no longer printed |
 | pump and prescaler: only the vectors that the deck reads or writes saved | ff (pump), tt (prescaler), paired: 1.61 to 1.47 and 1.17 to 1.04 min | the same |
 | model: the divider swept at N = 19 alone | ff, paired: 19.0 to 17.5 min, of which the divider 157 to 89 s and the start-up deck 222 to 195 s with a KLU that was not kept (below), so about 18.4 min for this change | the same, every printed figure; N = 13 and N = 19 were correct to the same step at every corner (2.228, 1.910 and 2.406 GHz at tt, ss and ff) |
 | lock_window: each offset once, and 0.3 ns twice for the false flags, in 40 reference cycles instead of 52; the second pass over 0.6 to 3 ns had given the same flags | tt, with KLU below, paired: 2.74 to 1.93 min | the same at tt, ss and ff: 1074 / 1026, 1280 / 1220, 771 / 729 ps, no false flag |
-| ring: steps of a 65th of the last period measured, where that is coarser than the fixed 20 or 12 ps | ff, with KLU below, paired: 2.96 to 2.36 min | ring_low, ring_high and band_overlap the same (388.62 MHz, 1957.7 MHz, 57.516%); points inside the bands moved by up to 0.11% (band 4 at mid-window), as far as the model fit's table lies from the ring bench at the same points (0.05 to 0.10% at ff); kappa_max 0.4265 to 0.4259 |
-| KLU in the ring, ring_temperature, lock_window and prescaler decks | ff, ff, tt, tt, paired: -13, -15, -18 and -7% | the same |
+| KLU in the ring, ring_temperature, lock_window and prescaler decks | ff, ff, tt, tt, paired: 2.68 to 2.33, 4.32 to 3.66, 2.20 to 1.80 and 1.17 to 1.09 min | the same |
 
 The duty figure of a sample depends on where its final run lands within the search's 1.5% and on the ring's phase against the prescaler's four-cycle load at the start of the judged window. At ff, final runs at the nominal level and 1 and 2 mV either side of it gave 49.713 to 49.731% at 950 MHz and 49.780 to 49.809% at 600 MHz, so a spread of about 0.02 points, and each sample moved by at most 0.026 points between the two searches.
 
@@ -38,7 +37,9 @@ The duty figure of a sample depends on where its final run lands within the sear
 
 - startup: KLU, 15% less CPU time at ss and -40 C, where the settling moved from 629.3 to 629.2 ns. At tt it moved from 629.9 to 629.7 ns, and the model bench, which fits its bias delay on this deck, then read a lock time one reference cycle shorter (6.50 to 6.48 us; 5.04 to 4.96 us at N = 18). The deck now says why it keeps the default solver.
 - duty: final runs settling 6 ns instead of 10. At ff the nominal figures moved by 0.003 points, within the spread above, but at ss and 600 MHz the mean over five levels 2 mV apart moved from 49.941 to 49.931% (49.927% at 3 ns), against a spread of 0.007 points there. It would have saved about a fifth of the final runs.
-- ring_temperature: the ring bench's step rule. It saved 3% at ff and moved the margin from 253.92 to 255.37 mV.
+- ring: steps of a 65th of the last period measured, where that is coarser than the fixed 20 or 12 ps, so at least 50 a cycle at a point up to 1.3 times faster than the last. It saved about 8% at ff and left ring_low, ring_high and band_overlap there as they were, but at ss ring_high moved from 1249.7 to 1249.5 MHz and band_overlap from 30.73 to 30.66%, and points inside the bands moved by up to 0.09%, more than the 0.06% between the bench's own two windows.
+- pump: the down current at the window's top from the spur run's first point, for one match figure. The worst mismatch sample's spur moved from -75.99 to -75.97 dBc.
+- ring_temperature: the ring bench's step rule above. It saved 3% at ff and moved the margin from 253.92 to 255.37 mV.
 - pump with KLU, and the pump without its DC copy: the lock run at ff started from another operating point and read a lock offset of 18.4 and 21.0 ps against -3.2 ps (doc/failures.md). The deck now says why it keeps both.
 - pump with noopiter: the same figures and no less CPU time (118 against 111 s at ff).
 - power_down with KLU: no operating point at ff.
@@ -60,11 +61,11 @@ The table scales each bench's minutes in the README's recorded run by the change
 | lock_window | 15.2 | 0.71 | 10.8 |
 | ring_temperature | 14.5 | 0.87 | 12.6 |
 | startup | 14.4 | 1 | 14.4 |
-| ring | 11.7 | 0.80 | 9.4 |
+| ring | 11.7 | 0.87 | 10.2 |
 | power_down | 6.0 | 1 | 6.0 |
 | flow | 5.1 | 1 | 5.1 |
 | prescaler | 4.7 | 0.83 | 3.9 |
 | vhold, firmware, logic, filter | 5.8 | 1 | 5.8 |
-| Total | 343 | | 301 |
+| Total | 343 | | 302 |
 
-Scaled by the same 301 / 343, with the prescaler configuration's prescaler runs, the whole run should take about 295 to 320 CPU minutes (from the two recorded runs' 335.8 and 363.8) and, at the same packing on 8 cores, about 46 minutes, against the aims of 150 and 30. The loop, model, duty and divider benches still take 209 of the 301 bench minutes, the loop and model benches at ff still run last, and on 2 cores the run would still need about 2.5 hours. A whole CI run on the final commit will give the measured result.
+Scaled by the same 302 / 343, with the prescaler configuration's prescaler runs, the whole run should take about 295 to 320 CPU minutes (from the two recorded runs' 335.8 and 363.8) and, at the same packing on 8 cores, about 46 minutes, against the aims of 150 and 30. The loop, model, duty and divider benches still take 209 of the 302 bench minutes, the loop and model benches at ff still run last, and on 2 cores the run would still need about 2.5 hours. A whole CI run on the final commit will give the measured result.
