@@ -25,7 +25,7 @@ Each change was run before and after at the bench's costliest corner. Where a li
 | Change | CPU, before and after | Figures, before and after |
 |---|---|---|
 | duty: KLU; only the five written vectors saved; the search's short runs settle 3 ns instead of 6 (the ring runs within 0.15% of its final frequency after 2 ns at ff and ss); a run may be the final one whenever the measured gain should land it within about 1%, and the gain measured at 950 MHz carries over to 600 MHz | ff, paired: 16.0 to 11.0 min; 166 to 128 search runs | duty_cycle 49.722 to 49.713%; duty_cycle_mismatch, 3 sigma of 30, 49.540 to 49.878 to 49.528 to 49.883% |
-| pump: the three runs for the down currents at the window's bottom, middle and top dropped | tt, paired: 9.8 to 8.3 min | every figure the same; idn_low_ua, idn_mid_ua, idn_high_ua and mismatch_pct are no longer printed |
+| pump: the three runs for the down currents at the window's bottom, middle and top dropped | tt, paired: 9.8 to 8.3 min; with the saved vectors below, 11.9 to 9.4 min in a second paired run on a busier machine | every figure the same; idn_low_ua, idn_mid_ua, idn_high_ua and mismatch_pct are no longer printed |
 | pump and prescaler: only the vectors that the deck reads or writes saved | ff (pump), tt (prescaler), paired: 1.61 to 1.47 and 1.17 to 1.04 min | the same |
 | model: the divider swept at N = 19 alone | ff, paired: 19.0 to 17.5 min, of which the divider 157 to 89 s and the start-up deck 222 to 195 s with a KLU that was not kept (below), so about 18.4 min for this change | the same, every printed figure; N = 13 and N = 19 were correct to the same step at every corner (2.228, 1.910 and 2.406 GHz at tt, ss and ff) |
 | lock_window: each offset once, and 0.3 ns twice for the false flags, in 40 reference cycles instead of 52; the second pass over 0.6 to 3 ns had given the same flags | tt, with KLU below, paired: 2.74 to 1.93 min | the same at tt, ss and ff: 1074 / 1026, 1280 / 1220, 771 / 729 ps, no false flag |
@@ -56,7 +56,7 @@ The table scales each bench's minutes in the README's recorded run by the change
 | loop | 69.4 | 1 | 69.4 |
 | model | 69.3 | 0.94 | 65.1 |
 | duty | 67.4 | 0.69 | 46.2 |
-| pump | 31.1 | 0.77 | 23.9 |
+| pump | 31.1 | 0.79 | 24.6 |
 | divider | 28.3 | 1 | 28.3 |
 | lock_window | 15.2 | 0.71 | 10.8 |
 | ring_temperature | 14.5 | 0.87 | 12.6 |
