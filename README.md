@@ -110,7 +110,7 @@ The drawn prescaler is a step of the bench's 100 MHz sweep faster than its schem
 
 The logic, `pll_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, configuration and SDC in `flow/`), timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. In the recorded CI run it placed 1235 cells, 270 of them well taps and 148 flip-flops, with 9965 um2 of cell area on a 145.2 um square die at 49% utilisation, and routed with no DRC or antenna violation (flow bench).
 
-The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner).
+The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner); `pump_swap` swaps the pump's up and dn in `pll.spice`, so the ten transistor cycles drive the phase error away from zero, and is caught by row `loop_correction` (loop bench at every corner, the costliest fault: -598.1 ps at tt on a lone run).
 
 ## Running it
 
@@ -173,7 +173,7 @@ The `.ci/run` recorded here ran on a clean clone with an empty HOME on an 8-core
 
 The faults check (3.2 minutes) reruns the filter bench at tt (seconds), the logic bench and the startup bench at every corner; the prescaler and divide2 configurations rerun their benches on the drawn blocks. The tests (`python3 -m pytest -q tests`) and `make layout` take a few minutes more.
 
-`make crossings` runs nine block benches at five crossings outside CI; this stop's run of all nine took 58 minutes on 3 cores beside other work.
+`make crossings` runs nine block benches at five crossings outside CI; its last run of all nine took 58 minutes on 3 cores beside other work. The vhold, divider and prescaler benches were rerun at the five crossings on this change's netlists, and the other benches' rows are kept from the earlier runs (`crossings/results.md` says which).
 
 ## Notes
 
