@@ -252,11 +252,14 @@ Where that test does not exist yet the row says pending and gives its key in
      - The loop bench split into a settling run and ten transistor cycles, the
        whole run kept as ``make loop-full``, lean block benches, and each
        bench's core-minutes in the README.
-     - The CI run recorded in the README, on 8 cores, over the aims of 30
-       minutes and 150 CPU minutes and listed in ``signoff/pending``
-       (``own:ci_time``) with three rounds of cuts in ``doc/attempts/``; the
-       third moved the planted filter fault from the model bench to a filter
-       bench of seconds.
+     - The CI run recorded in the README, on 8 cores: 48.8 minutes and 239.9
+       CPU minutes, over the aims of 30 minutes and 150 CPU minutes and
+       listed in ``signoff/pending`` (``own:ci_time``) with five rounds of
+       cuts in ``doc/attempts/ci_time-1.md`` to ``-5.md``; the third moved
+       the planted filter fault from the model bench to a filter bench of
+       seconds. Of the 48.8 minutes, 18.6 are the faults check, almost all
+       of them the planted fault ``pump_swap`` rerunning the loop bench at
+       three corners.
    * - 22
      - Ring DAC units multiplied with m but not mult get one unit's mismatch.
      - minor
@@ -282,7 +285,7 @@ Where that test does not exist yet the row says pending and gives its key in
        through the hold switches vctrl, to vss in pd, and its Rnull is long
        enough that the xhigh_po model's negative resistance lies past 37 V.
        Row ``power_down_current`` (at most 2 uA, leakage of the blocks that
-       switch off at ss and 125 C) is met at 1.22, 1.47 and 1.26 uA at tt,
+       switch off at ss and 125 C) is met at 1.22, 1.48 and 1.26 uA at tt,
        ss and ff (power_down bench, vctrl held at the window's top, CI
        run).
    * - 24
@@ -312,11 +315,12 @@ Where that test does not exist yet the row says pending and gives its key in
      - Locked row ``loop_correction`` at every corner, and a planted fault
        that swaps the pump's up and dn.
      - Row ``loop_correction`` of the loop bench (``correction_ps``, at least
-       10 ps), met at 323.4, 184.4 and 286.3 ps at tt, ss and ff (CI run,
+       10 ps), met at 282.2, 228.6 and 274.1 ps at tt, ss and ff (CI run,
        drawn blocks extracted). The planted fault ``pump_swap``
        (``tests/faults/pump_swap.patch``) swaps the pump's up and dn in
-       ``pll.spice``; on a lone run of the loop bench at tt it turned the
-       correction to -598.1 ps, so the row fails.
+       ``pll.spice``; in the same CI run's faults check it turned the
+       correction to -597.8, -365.6 and -1234.1 ps at tt, ss and ff, so the
+       row fails and the fault is caught.
    * - 26
      - The model is compared only with the settling run, whose ring is the
        model's own table and whose divider is ideal.
@@ -327,10 +331,11 @@ Where that test does not exist yet the row says pending and gives its key in
      - Row ``model_agreement_whole`` of the loop bench: the model runs the
        step from the ten-cycle run's own state at the step (the ring
        frequency of the last feedback period, both filter voltages and the
-       step as it reached the PFD) and is compared cycle by cycle. Lone runs
-       read 9.65, 13.28 and 7.32% of the step at tt, ss and ff, worst at
-       cycle 3, where the transistor ring answers the first pump pulse about
-       a cycle later than the model's. ``make loop-full`` was rerun on the
+       step as it reached the PFD) and is compared cycle by cycle. The CI run
+       reads 9.66, 13.27 and 7.21% of the step at tt, ss and ff, worst at
+       cycles 3, 5 and 2 (lone runs before it: 9.65, 13.28 and 7.32%); at
+       tt the worst cycle is where the transistor ring answers the first
+       pump pulse about a cycle later than the model's. ``make loop-full`` was rerun on the
        netlists of this change (README).
    * - 27
      - Lock windows are not back to back: COUNT changes every 39 to 42
@@ -394,7 +399,8 @@ Where that test does not exist yet the row says pending and gives its key in
        input period (``doc/failures.md``). mc arrives at least 1.17 ns ahead
        of its sampling edge at 1.3 GHz at the cold crossings. Row ``swallow``
        is met at tt, ss and ff and at the five crossings, and the new row
-       ``swallow_ss_cold`` (divider bench at ss and -40 C) reads 0.
+       ``swallow_ss_cold`` (divider bench at ss and -40 C) reads 0 in the CI
+       run recorded in the README.
    * - 31
      - The ring's bias chain sets its noise. The band DAC's unit current is
        mirrored 5 to 10 times into the DAC and 17.5 times into each stage,

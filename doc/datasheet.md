@@ -8,7 +8,7 @@ The bands stand in equal ratios. Each band starts 1.157 times above the one belo
 
 A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run. The base segment's unit is therefore four fifths an offset current (a gate-source voltage over xhigh_po, +3% from -40 to 125 C) and one fifth a copy of bias_gen's constant-gm current (+74%), and the upper segments' unit is all constant-gm current. A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ff, but at ss N = 12 misses by 108 mV (ring_temperature bench; see Open items). Note that ngspice builds the xhigh_po resistor as a behavioural resistor and drops its temperature coefficient, so our benches see the offset and fine currents flat over temperature; silicon with that coefficient would run the hot bands faster than simulated.
 
-In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.47 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run).
+In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.48 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run).
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
@@ -93,7 +93,7 @@ An unmapped address answers with PSLVERR. The logic bench reads every register a
 | clock_buffer | 6 MOSFETs | three tapered inverters |
 | bias_gen | 27 MOSFETs, 2 xhigh_po | 1:4 beta multiplier with start-up and pd; Icp reference as a gate-source voltage over xhigh_po |
 | lock_window | 13 kit cells | ref and fb gated by pd through identical and2_1 cells, four clock-delay buffers on each, and a flip-flop that samples up (late) or dn (early) |
-| pll_ctrl | 1235 kit cells (270 of them well taps, 148 flip-flops), 9965 um2 of cell area after the stock OpenROAD flow (flow bench), on a 145.2 um square die | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
+| pll_ctrl | 1308 kit cells (280 of them well taps, 164 flip-flops), 10675 um2 of cell area after the stock OpenROAD flow (flow bench), on a 151.4 um square die | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
 
 Every schematic MOSFET carries junction areas and every net of a schematic an estimated wire capacitance. prescaler45, compensator and divide2 are drawn, and every bench simulates their netlists as Magic extracts them from the layouts (capacitance only), so their schematics carry no wire estimates. The kit cells are simulated from netlists extracted from the kit's layouts by `kit/extract.sh`.
 
@@ -103,15 +103,15 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 
 | Row | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
-| ring_low, band 0's lowest frequency (MHz) | at most 600 | 390.1 | 388.7 | 388.6 | schematic | ring bench |
-| ring_high, band 7's highest frequency (MHz) | at least 950 | 1604.6 | 1249.7 | 1957.7 | schematic | ring bench |
-| band_overlap, worst of adjacent bands (%) | at least 10 | 48.9 | 30.7 | 57.5 | schematic | ring bench |
+| ring_low, band 0's lowest frequency (MHz) | at most 600 | 390.1 | 388.9 | 388.6 | schematic | ring bench |
+| ring_high, band 7's highest frequency (MHz) | at least 950 | 1605.0 | 1249.7 | 1957.7 | schematic | ring bench |
+| band_overlap, worst of adjacent bands (%) | at least 10 | 49.0 | 30.7 | 57.5 | schematic | ring bench |
 | prescaler_speed (MHz) | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
 | prescaler_current, prescaler and compensator at 950 MHz (uA) | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
 | prescaler_current_corners, stretch (uA) | none | 59.9 | 62.2 | 59.5 | extracted | prescaler bench |
 | swallow, N from 12 to 19 counted wrong | 0 | 0 | 0 | 0 | extracted prescaler, schematic counters | divider bench |
-| duty_cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.90 | 49.72 | extracted divide2 | duty bench |
-| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.69 to 50.20 | 49.51 to 50.23 | 49.54 to 49.88 | extracted divide2 | duty bench |
+| duty_cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.91 | 49.71 | extracted divide2 | duty bench |
+| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.69 to 50.20 | 49.51 to 50.23 | 49.53 to 49.88 | extracted divide2 | duty bench |
 | duty_cycle_tight, stretch (%) | 49.25 to 50.75 | met, as above | | | extracted divide2 | duty bench |
 | reference_spur (dBc) | at most -35 | -81.0 | -81.4 | -80.8 | schematic | pump bench, at the pump's lock offset |
 | reference_spur_mismatch, worst of 10 samples (dBc) | at most -35 | -76.0 | | | schematic | pump bench |
@@ -119,23 +119,23 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | bandwidth, largest (MHz) | at most 5 | 2.19 | 1.88 | 2.76 | model | model bench |
 | bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.19 | | | model | model bench |
 | bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model | model bench |
-| lock_time, cold start with band search, worst over N (us) | at most 10 | 6.50 | 6.92 | 5.52 | model | model bench |
+| lock_time, cold start with band search, worst over N (us) | at most 10 | 6.98 | 6.86 | 5.58 | model | model bench |
 | jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 | 7.36 | 6.85 | 6.45 | model with the noise estimate, schematic | model bench, noise budget (see Noise) |
 | jitter_stretch (ps) | at most 7, unmet at tt | 7.36 | 6.85 | 6.45 | as jitter | as jitter |
 | prescaler_headroom (%) | at least 10 | 81.9 | 84.8 | 74.7 | model, fitted on the extracted prescaler | model bench |
 | lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.27 | | | schematic | loop bench, settling run |
-| lock_corners (ps) | at most 50 | 2.27 | 1.57 | 1.45 | schematic | loop bench, settling run |
+| lock_corners (ps) | at most 50 | 2.27 | 1.55 | 1.45 | schematic | loop bench, settling run |
 | divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.68 | 6.16 | 7.71 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement, against the settling run (% of the step's peak) | at most 20 | 1.71 | 1.89 | 1.50 | model and schematic | loop bench |
-| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.3 | 228.6 | 273.8 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement_whole, against the ten transistor cycles (%) | at most 20, not measured | | | | | the loop bench does not yet compare them |
+| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.72 | 6.19 | 7.76 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement, against the settling run (% of the step's peak) | at most 20 | 1.76 | 1.89 | 1.58 | model and schematic | loop bench |
+| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.2 | 228.6 | 274.1 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement_whole, against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.66 | 13.27 | 7.21 | model and schematic, drawn blocks extracted | loop bench, model started from the ten-cycle run's state before the step |
 | logic_bench, failed checks | 0 | 0 | | | RTL around the model | logic bench, tt, ss and ff parameter sets |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | logic bench, Icarus |
 | bringup, failed cases of 41 | 0 | 0 | | | C driver, RTL and model | firmware bench, tt, ss and ff parameter sets |
 | flow_violations, DRC and antenna | 0 | 0 | | | routed logic | flow bench |
-| flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.471 | | | routed logic | flow bench |
-| flow_hold, worst of slow and fast (ns) | at least 0 | 0.066 | | | routed logic | flow bench |
+| flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.320 | | | routed logic | flow bench |
+| flow_hold, worst of slow and fast (ns) | at least 0 | 0.206 | | | routed logic | flow bench |
 | prescaler_area, compensator_area, divide2_area (um2) | not binding | 102.9, 2697.6, 138.5 | | | layout, bounding box | signoff's LVS |
 | drawn_prescaler_speed (MHz), `signoff/prescaler.toml` | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
 | drawn_prescaler_current (uA), `signoff/prescaler.toml` | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
@@ -151,15 +151,15 @@ Our own rows, in `signoff/pll.toml`:
 | pump_offset, mismatch times overlap, 3 sigma of 10 samples (ps) | 15 either way | -8.26 to 12.95 | | | schematic | pump bench |
 | pump_lock_offset (ps) | 15 either way | -3.12 | 1.45 | -3.20 | schematic | pump bench |
 | pump_lock_offset_mismatch, 3 sigma of 10 samples (ps) | 15 either way, unmet | -83.1 to 49.3 | | | schematic | pump bench |
-| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 629.9 | 631.6 | 542.3 | schematic | startup bench |
-| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 629.6 | | schematic | startup bench |
+| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 630.0 | 632.0 | 542.3 | schematic | startup bench |
+| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 629.9 | | schematic | startup bench |
 | startup_stuck, outputs that never start | 0 | 0 | 0 | 0 | schematic | startup bench |
-| swallow_ss_cold, N from 12 to 19 counted wrong at ss and -40 C | 0 | | 0 | | extracted prescaler, schematic counters | divider bench, lone run on branch divider, not yet in a CI run |
+| swallow_ss_cold, N from 12 to 19 counted wrong at ss and -40 C | 0 | | 0 | | extracted prescaler, schematic counters | divider bench |
 | ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ss | 54.0 | -107.8 | 253.9 | schematic | ring_temperature bench |
 | ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1249.7 | | schematic | ring bench |
-| power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.47 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
-| vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.16, 0.22, 0.31 | -21.86, 0.24, 22.29 | 23.98, -0.09, -22.01 | schematic | vhold bench |
-| vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.51 | 6.20 | 3.24 | schematic | vhold bench |
+| power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
+| vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.89, 0.27, 5.02 | 0.55, -0.09, 4.21 | schematic | vhold bench |
+| vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.55 | 6.12 | 3.33 | schematic | vhold bench |
 
 The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The model is also run on the step that the ten cycles saw, from their own state 1.3 ns before it: the transistor ring's frequency over the last feedback period read off the model's table, both filter voltages shifted by the same offset, and the step as it reached the PFD. We need that start because until the step the PFD sees fb against itself through a mux and buffer, 234 ps late at tt, so C1 sits 2 to 5 mV above vctrl when the step comes. The largest difference over the ten cycles, as a share of the step, is row model_agreement_whole. The whole loop on transistors, run 1.6 us after the step outside CI on this change's netlists, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
@@ -252,10 +252,10 @@ The firmware bench compiles the driver with gcc, links it into a Verilator harne
 
 | Figure (flow bench) | slow | fast | Limit |
 |---|---|---|---|
-| Setup slack (ns) | 0.471 | 1.998 | at least 0 |
-| Hold slack (ns) | 0.066 | 0.089 | at least 0 |
+| Setup slack (ns) | 0.320 | 2.036 | at least 0 |
+| Hold slack (ns) | 0.633 | 0.206 | at least 0 |
 | DRC and antenna violations after routing | 0 | | 0 |
-| Cells, area | 1235 cells (270 well taps, 148 flip-flops), 9965 um2 on a 145.2 um square die | | not binding |
+| Cells, area | 1308 cells (280 well taps, 164 flip-flops), 10675 um2 on a 151.4 um square die | | not binding |
 
 The worst setup path is the combinational APB read from pwdata to pslverr at the slow corner, which the 40% budgets on each side leave a fifth of the cycle. Tighter bus budgets would break this path first.
 

@@ -68,4 +68,8 @@ The table scales each bench's minutes in the README's recorded run by the change
 | vhold, firmware, logic, filter | 5.8 | 1 | 5.8 |
 | Total | 343 | | 302 |
 
-Scaled by the same 302 / 343, with the prescaler configuration's prescaler runs, the whole run should take about 295 to 320 CPU minutes (from the two recorded runs' 335.8 and 363.8) and, at the same packing on 8 cores, about 46 minutes, against the aims of 150 and 30. The loop, model, duty and divider benches still take 209 of the 302 bench minutes, the loop and model benches at ff still run last, and on 2 cores the run would still need about 2.5 hours. A whole CI run on the final commit will give the measured result.
+Scaled by the same 302 / 343, with the prescaler configuration's prescaler runs, the whole run should take about 295 to 320 CPU minutes (from the two recorded runs' 335.8 and 363.8) and, at the same packing on 8 cores, about 46 minutes, against the aims of 150 and 30. The loop, model, duty and divider benches still take 209 of the 302 bench minutes, the loop and model benches at ff still run last, and on 2 cores the run would still need about 2.5 hours. A whole CI run on the final commit gives the measured result below.
+
+## Measured
+
+The whole `.ci/run` on the commit 'README and datasheet: pump_swap fault, vhold at the crossings; pending: pump's four operating points', alone on the 8-core machine, took 48.8 minutes and 239.9 CPU minutes (README, Run times), against the estimate of 46 minutes and 295 to 320 CPU minutes. The benches of the spec check took 205 minutes of ngspice in all, against the estimate's 302 on the old measure, and the check itself 26.9 minutes. The faults check took 18.6 minutes, against 3.2 before: the planted fault pump_swap, which came with row loop_correction in the same issue, reruns the loop bench at all three corners, 40.5 minutes of ngspice. The aims of 30 minutes and 150 CPU minutes are still missed, so `own:ci_time` stays in `signoff/pending`.
