@@ -123,7 +123,7 @@ On a fresh machine, set up (the Python packages, the kit's cells, the drawn bloc
 make setup && signoff sim signoff/pll.toml loop --corner tt
 ```
 
-On a fresh clone with an empty HOME on the 8-core machine of the recorded CI run, and beside that run, the two took 26.0 minutes in all, most of it the loop bench; alone, on a later fresh clone, 17.9 minutes (19.3 CPU minutes). The bench prints every loop row and meets each of them at tt but one: row model_agreement_whole has no figure yet and stands in `signoff/pending`, so `signoff sim` exits with status 1.
+On a fresh clone with an empty HOME, alone on the 8-core machine of the recorded CI run and on the same commit, the two took 9.8 minutes in all (14.8 CPU minutes), most of it the loop bench, whose settling run and ten transistor cycles run as two ngspice runs at once. The bench prints every loop row and meets each of them at tt (lock_typical 2.26 ps, model_agreement 1.76%, loop_correction 282.2 ps, model_agreement_whole 9.66%, power 6.72 mW), and `signoff sim` exits with status 0.
 
 and pass the tests:
 
@@ -131,7 +131,7 @@ and pass the tests:
 python3 -m pytest -q tests
 ```
 
-which takes under a minute (548 tests, 24 s on a fresh clone).
+which takes under a minute (588 tests, 16 s on the same fresh clone).
 
 | Target | What it does |
 |---|---|
