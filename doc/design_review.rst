@@ -241,9 +241,10 @@ Where that test does not exist yet the row says pending and gives its key in
        950 MHz.
      - Rows ``duty_cycle``, ``duty_cycle_mismatch`` and ``duty_cycle_tight``
        of the duty bench, which finds a band and vctrl for each frequency at
-       the run's corner and in each sample and judges the worse: 49.95,
-       49.90 and 49.71% at tt, ss and ff, 49.50 to 50.31% at three sigma,
-       with divide2 and the prescaler extracted (CI run). Row
+       the run's corner and in each sample and judges the worse: 49.97,
+       49.91 and 49.71% at tt, ss and ff, 49.51 to 50.23% at three sigma,
+       with divide2 and the prescaler extracted (CI run recorded in the
+       README). Row
        ``drawn_duty_cycle`` of ``signoff/divide2.toml`` drives the drawn
        divide2 from a copy of the ring's output stage.
    * - 21
@@ -419,7 +420,7 @@ Where that test does not exist yet the row says pending and gives its key in
        diodes four times the stages' length. The noise budget
        (``doc/noise_budget.md``) takes the four starving gates. Row
        ``jitter`` is met at 7.36, 6.85 and 6.45 ps at tt, ss and ff (CI run,
-       schematic): at tt the stages 5.80, fine path 3.66, pump 1.82, band
+       schematic): at tt the stages 5.82, fine path 3.61, pump 1.82, band
        chain 1.21, band filter resistors 1.15. Before the change it was
        108.9 ps, 108.7 of it the bias chain, and with the band filter but
        fine diodes at L = 0.5 it was 10.79 ps at tt. L(1 MHz) at 600 MHz

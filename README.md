@@ -97,7 +97,7 @@ The prescaler, its compensator and divide2 are drawn by one short KLayout script
 | compensator | 2697.6 | 214.4, of which about 180 lies across the two MIMs' plates | clean | 13 devices match | the 45 um MIM on the right; the replicas, tail, bleed and input pair in one NMOS row beside it, the PMOS replica straight above its NMOS twin |
 | divide2 | 138.5 | 28.8 | clean | 17 devices match | P devices above a 2 um channel and N below; the output stage symmetric about q, the N stack turned to straddle q's axis; launch_n and launch_p matched to 4.03 and 3.83 fF; the pd pull on latch_q right of the output stage |
 
-Areas are the bounding boxes, reported and not binding (stretch rows `prescaler_area`, `compensator_area`, `divide2_area`). From schematic with wire estimates to extracted layout the figures move as below; the schematic column is the CI run before the layouts, the extracted one the CI run recorded above.
+Areas are the bounding boxes, reported and not binding (stretch rows `prescaler_area`, `compensator_area`, `divide2_area`). From schematic with wire estimates to extracted layout the figures move as below; the schematic column is the CI run before the layouts, the extracted one the first CI run on the drawn blocks. Later changes to the other blocks moved the duty figures of the run recorded above by up to 0.08 points (Results).
 
 | Figure | Schematic, tt / ss / ff | Extracted, tt / ss / ff |
 |---|---|---|

@@ -161,9 +161,9 @@ Our own rows, in `signoff/pll.toml`:
 | vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.89, 0.27, 5.02 | 0.55, -0.09, 4.21 | schematic | vhold bench |
 | vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.55 | 6.12 | 3.33 | schematic | vhold bench |
 
-The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 2.8% of the step (`doc/plots/step_response.png`). The model is also run on the step that the ten cycles saw, from their own state 1.3 ns before it: the transistor ring's frequency over the last feedback period read off the model's table, both filter voltages shifted by the same offset, and the step as it reached the PFD. We need that start because until the step the PFD sees fb against itself through a mux and buffer, 234 ps late at tt, so C1 sits 2 to 5 mV above vctrl when the step comes. The largest difference over the ten cycles, as a share of the step, is row model_agreement_whole. The whole loop on transistors, run 1.6 us after the step outside CI on this change's netlists, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
+The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 1.9% of the step's peak at every corner (CI run recorded in the README; `doc/plots/step_response.png` draws that run at tt). The model is also run on the step that the ten cycles saw, from their own state 1.3 ns before it: the transistor ring's frequency over the last feedback period read off the model's table, both filter voltages shifted by the same offset, and the step as it reached the PFD. We need that start because until the step the PFD sees fb against itself through a mux and buffer, 234 ps late at tt, so C1 sits 2 to 5 mV above vctrl when the step comes. The largest difference over the ten cycles, as a share of the step, is row model_agreement_whole. The whole loop on transistors, run 1.6 us after the step outside CI on this change's netlists, is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
-The crossings of the ranges (`make crossings`, results in `crossings/results.md`, one run of all nine block benches on this ring, schematic) hold every row of the prescaler, divider, lock window, start-up, vhold and duty benches, and all but one of the pump and ring rows. The vhold, divider and prescaler benches were rerun there on this change's netlists. At ss, -40 C and low resistors band 0 bottoms out at 612.3 MHz, over the 600 MHz of ring_low, so the duty bench finds no band for 600 MHz there; the ring bench's table there also holds one false operating point (band 1 at the window's top, 1644 MHz at negative supply power), which its measure refuses, so that run gives no figures. A band picked at one end of the temperature range and used at the other misses by 107.8 mV at ss and -40 C and by 88.6 mV at ss with low resistors; at ff, -40 C with high resistors it holds by 130.8 mV. At ss, -40 C and high resistors the pump bench locks at vctrl 0.31 V, under the window, where the locked offset is 34.4 ps; with the one-unit replica it was -1.5 ps. The divider counts right at all five crossings (divider bench, rerun on its present measure, extracted prescaler); the 7 cases at ff, -40 C with high resistors and the one at ss, -40 C with low resistors of the earlier run came from the measure's count across the bench's step in frequency, not from the divider (`doc/failures.md`). The hold levels, now set 0.45 V from each rail by vhold_gen's bandgap current, lie within 6.81 mV of their targets at all five crossings, where the old top level had missed by 0.57 mV at ss, -40 C and low resistors. `signoff/pending` lists what still misses.
+The crossings of the ranges (`make crossings`, results in `crossings/results.md`, schematic, the drawn blocks extracted) hold every row of the prescaler, divider, lock window, start-up and vhold benches at all five crossings, and every row of the duty, pump, ring and ring_temperature benches except at the crossings below. The vhold, divider and prescaler benches were rerun there on this change's netlists. At ss, -40 C and low resistors band 0 bottoms out at 612.3 MHz, over the 600 MHz of ring_low, so the duty bench finds no band for 600 MHz there; the ring bench's table there also holds one false operating point (band 1 at the window's top, 1644 MHz at negative supply power), which its measure refuses, so that run gives no figures. A band picked at one end of the temperature range and used at the other misses by 107.8 mV at ss and -40 C and by 88.6 mV at ss with low resistors; at ff, -40 C with high resistors it holds by 130.8 mV. At ss, -40 C and high resistors the pump bench locks at vctrl 0.31 V, under the window, where the locked offset is 34.4 ps; with the one-unit replica it was -1.5 ps. The divider counts right at all five crossings (divider bench, rerun on its present measure, extracted prescaler); the 7 cases at ff, -40 C with high resistors and the one at ss, -40 C with low resistors of the earlier run came from the measure's count across the bench's step in frequency, not from the divider (`doc/failures.md`). The hold levels, now set 0.45 V from each rail by vhold_gen's bandgap current, lie within 6.81 mV of their targets at all five crossings, where the old top level had missed by 0.57 mV at ss, -40 C and low resistors. `signoff/pending` lists what still misses.
 
 ## Layout
 
@@ -173,7 +173,7 @@ prescaler45, compensator and divide2 are drawn by the scripts in `layout/`, one 
 |---|---|---|---|
 | prescaler45 | 102.9 | 30.4 | the three flip-flops are alike (the second and third one cell, the first its mirror), clk reaches each row on one met2 track from a met3 trunk, and the level shifter sits in a well of its own on vdd |
 | compensator | 2697.6 | 214.4, about 180 of it across the MIMs' plates | the replicas, tail, bleed and input pair share one NMOS row beside the 45 um MIM, the PMOS replica above its NMOS twin |
-| divide2 | 123.5 | 27.3 | the output stage is symmetric about q and the two launch nets carry 4.03 and 3.83 fF |
+| divide2 | 138.5 | 28.8 | the output stage is symmetric about q and the two launch nets carry 4.03 and 3.83 fF |
 
 | Figure, tt / ss / ff | Schematic with wire estimates | Extracted |
 |---|---|---|
@@ -182,7 +182,7 @@ prescaler45, compensator and divide2 are drawn by the scripts in `layout/`, one 
 | Duty cycle on the ring, worse of 600 and 950 MHz (%) | 50.06 / 49.94 / 49.81 | 49.95 / 49.90 / 49.71 |
 | Duty cycle, 3 sigma of 30 mismatch samples (%) | 49.77-50.33 / 49.58-50.32 / 49.64-49.98 | 49.68-50.24 / 49.50-50.31 / 49.52-49.91 |
 
-The schematic column is the CI run before the layouts, the extracted one the CI run recorded in the README.
+The schematic column is the CI run before the layouts, the extracted one the first CI run on the drawn blocks. Later changes to the other blocks moved the duty figures of the CI run recorded in the README by up to 0.08 points (Results).
 
 ## Model
 
