@@ -55,10 +55,11 @@ def tuning_curves(out):
 def lock_transient(out):
     # the whole transistor run of make loop-full, which has no settling run
     folder = run_folder("loop", "tt", "loop.txt", lacking="settle.txt")
-    wave = read_wrdata(folder / "loop.txt", ["v(ref)", "v(hold)", "v(xpll.fb)", "v(xpll.vctrl)"])
+    wave = read_wrdata(folder / "loop.txt", ["v(ref)", "v(select)", "v(xpll.fb)", "v(xpll.vctrl)"])
     time = wave["time"]
     half = 0.5 * (wave["v(ref)"].max() + wave["v(ref)"].min())
-    release = crossings(time, wave["v(hold)"], half, "fall")[0]
+    # the mux hands the PFD's reference from fb to the source
+    release = crossings(time, wave["v(select)"], half, "rise")[0]
     ref = crossings(time, wave["v(ref)"], half, "rise")
     ref = ref[ref > release]
     fb = crossings(time, wave["v(xpll.fb)"], half, "rise")
@@ -75,7 +76,7 @@ def lock_transient(out):
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time after the 0.5 ns step (us)")
     bottom.grid(True, linewidth=0.3)
-    figure.suptitle("Lock transient, whole loop on transistors at tt, N = 19, schematic (make loop-full)", fontsize=9)
+    figure.suptitle("Lock transient at tt, N = 19: whole loop on transistors, drawn blocks extracted (make loop-full)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

@@ -85,7 +85,7 @@ The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full COR
 | Transistor run (min) | 26.7 | 25.9 | 29.5 |
 | Whole bench, fit and preset included (min) | 31.4 | 30.2 | 34.2 |
 
-The three corners ran at once on the 8-core machine beside other runs (34.2 minutes and 95.6 CPU minutes for the three). At tt and ss the error still moves by more than 2 ps over the judged cycles after 1.6 us, so `measure/lock.py` refuses those two records as not settled (review finding 12) and the bench stops there after printing the step error; the figures above for them come from the same records, read without the drift check by the same functions. At tt the worst error, 50.80 ps, lies over the 50 ps that row lock_typical holds the settling run to. The model starts from the transistor run's own state 1.3 ns before the step, as in the ten-cycle comparison of CI's loop bench (datasheet, Results). The whole run's offset, -15 to -55 ps, is far larger than the settling run's. Part of it follows a slow rise of the transistor ring's frequency: vctrl still falls by 1.15 mV/us at tt, which the pump must track with about 48 nA, or 28 ps of lead at 35 uA, and 0.49 mV/us (about 12 ps) at ss. We have not traced that drift to a node; the band filters' 20 us, which the operating point sets for a ring that is not yet running, would be one candidate. The rest, about -21 ps at tt and -43 ps at ss, is the static offset that the run before this one also showed (-23 and -41 ps on the loop before the ring's temperature slope and vhold_gen). The pump is not the cause: with the edges aligned at the PFD's inputs, the PFD, pump and filter alone leave under 0.11 fC a cycle, about 3 ps of offset (pump bench).
+The three corners ran at once on the 8-core machine beside other runs (34.2 minutes and 95.6 CPU minutes for the three). A rerun at tt by itself, on the same netlists and beside other work, gave the same drift (2.12 ps) and the same step errors against the model (8.35% at cycle 76, 6.62% at cycle 3) after 28.3 minutes of transistor run and 32.5 minutes in all; `doc/plots/lock_transient.png` draws that rerun. At tt and ss the error still moves by more than 2 ps over the judged cycles after 1.6 us, so `measure/lock.py` refuses those two records as not settled (review finding 12) and the bench stops there after printing the step error; the figures above for them come from the same records, read without the drift check by the same functions. At tt the worst error, 50.80 ps, lies over the 50 ps that row lock_typical holds the settling run to. The model starts from the transistor run's own state 1.3 ns before the step, as in the ten-cycle comparison of CI's loop bench (datasheet, Results). The whole run's offset, -15 to -55 ps, is far larger than the settling run's. Part of it follows a slow rise of the transistor ring's frequency: vctrl still falls by 1.15 mV/us at tt, which the pump must track with about 48 nA, or 28 ps of lead at 35 uA, and 0.49 mV/us (about 12 ps) at ss. We have not traced that drift to a node; the band filters' 20 us, which the operating point sets for a ring that is not yet running, would be one candidate. The rest, about -21 ps at tt and -43 ps at ss, is the static offset that the run before this one also showed (-23 and -41 ps on the loop before the ring's temperature slope and vhold_gen). The pump is not the cause: with the edges aligned at the PFD's inputs, the PFD, pump and filter alone leave under 0.11 fC a cycle, about 3 ps of offset (pump bench).
 
 ## Layout
 
