@@ -42,7 +42,7 @@ Cw_hold hold 0 3f
 
 * ring's input end on vctrl, as in the loop
 XMvco_in vco_sum vctrl vco_fine 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRvco_fine vco_fine 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=49.1
+XRvco_fine vco_fine 0 0 sky130_fd_pr__res_high_po w=0.69 l=327.8
 XMvco_load vco_sum vco_sum vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vctrl starts off mid-window, as after lock elsewhere

@@ -65,7 +65,7 @@ def chain_groups(path, gates, cell="ring_vco", instance="xvco"):
     fine = [gate.node for gate in gates if gate.path == "fine"]
     band = {gate.node for gate in gates if gate.path == "band"}
     groups = {f"{instance}.{name}": "fine"
-              for name, _ in reached_devices(table, cell, fine, kinds=("fet", "res_xhigh_po"))}
+              for name, _ in reached_devices(table, cell, fine, kinds=("fet", "res_xhigh_po", "res_high_po"))}
     for name, model, first, second in netlist.devices(table, cell):
         if "res_xhigh_po" in model and {first, second} & band:
             groups[f"{instance}.{name}"] = "filter"

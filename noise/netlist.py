@@ -33,7 +33,7 @@ def subckt_table(paths):
 
 
 def devices(table, cell):
-    """A subcircuit's transistors and xhigh_po resistors as (name, model, drain, source).
+    """A subcircuit's transistors and poly resistors as (name, model, drain, source).
 
     A resistor's two ends stand as drain and source.
     """
@@ -44,7 +44,7 @@ def devices(table, cell):
         nets = [field for field in line.split() if "=" not in field]
         if not nets or nets[0][0] != "x":
             continue
-        if "res_xhigh_po" in line and len(nets) >= 5:
+        if ("res_xhigh_po" in line or "res_high_po" in line) and len(nets) >= 5:
             found.append((nets[0], nets[4], nets[1], nets[2]))
         elif "fet" in line and len(nets) >= 6:
             found.append((nets[0], nets[5], nets[1], nets[3]))

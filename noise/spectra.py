@@ -8,9 +8,10 @@ import numpy as np
 from model import fit
 from noise import NoiseError
 
-# onoise.m.xvco.xm9.msky130_fd_pr__nfet_01v8, onoise_r.xvco.xr1.rend1, onoise_rbody_xvco_xr1
+# onoise.m.xvco.xm9.msky130_fd_pr__nfet_01v8, onoise_r.xvco.xr5.rend1 (xhigh_po),
+# onoise_r.xvco.xr1.rbody (res_high_po), onoise_rbody_xvco_xr5
 _MOSFET = re.compile(r"^onoise\.m\.(?P<path>.+)\.m[^.]+$")
-_RESISTOR = re.compile(r"^onoise_r\.(?P<path>.+)\.rend\d+$")
+_RESISTOR = re.compile(r"^onoise_r\.(?P<path>.+)\.(?:rend\d+|rhead|rbody)$")
 _BODY = re.compile(r"^onoise_rbody_(?P<path>.+)$")
 _FLICKER_SUFFIXES = (".1overf", "_1overf")
 _PART_SUFFIXES = (*_FLICKER_SUFFIXES, "_thermal")

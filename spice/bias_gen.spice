@@ -8,9 +8,8 @@ XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=
 XM2 vbp vbn nsrc vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XM3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XR1 nsrc vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=4.5
-* junction clamp against the xhigh_po model's false high-voltage solution
-XM5 nsrc vdd nsrc vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* res_high_po, whose tc1 and tc2 ngspice keeps; 6.69 kOhm at 27 C
+XR1 nsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=27.84
 
 * start-up
 * weak pull-up, which XM7 overrides once the core runs
@@ -41,9 +40,8 @@ XM17 vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 p
 XM18 drive vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM19 drive vref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM20 vgs_mirror drive vref vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR2 vref vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
-* junction clamp, as XM5
-XM21 vref vdd vref vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 72.4 kOhm, the filter resistor's type and width
+XR2 vref vss vss sky130_fd_pr__res_high_po w=1.41 l=313.3
 * lvt, since a standard PMOS diode above vref leaves XM20 in triode
 XM22 vgs_mirror vgs_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * 1:1 output mirror, wide cascode for headroom

@@ -33,21 +33,18 @@ XM2 stack stack vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd
 * band units, 25 uA each
 * The stages' frequency for a given current falls with temperature, and falls
 * further the harder they are driven, so the upper bands need a current that rises
-* more. The base unit takes four fifths of its current from the stack's lower
-* gate-source voltage over XR1 (+3% from -40 to 125 C at tt) and one fifth from the
-* constant-gm reference (+74%); the segments' unit is all constant-gm current.
-* Half from the constant-gm reference left band 2 at ff 30% faster hot, a third
-* missed at both ss and ff (doc/attempts/ring_temperature-1.md to -3.md).
-* Twice the old unit's current and four times its area, for flicker.
-XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=39.6 L=2 nf=4 ad=5.742 as=8.613 pd=41.16 ps=61.74
-XR1 base vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=11.85
-XM40 sum stack vss vss sky130_fd_pr__nfet_01v8 W=5.1 L=2 ad=1.479 as=1.479 pd=10.78 ps=10.78
+* more. The base unit takes 24% of its current from the stack's lower gate-source
+* voltage over XR1 (-6% from -40 to 125 C at ss, res_high_po rising 9%) and 76%
+* from the constant-gm reference (+58%); the segments' unit is all constant-gm
+* current. On res_high_po one fifth from the constant-gm reference left N = 12
+* at ss 279 mV under the window, one half N = 19 at ss 108 mV over it, 70% N = 12
+* at ss 62 mV under it (doc/attempts/ring_temperature-4.md to -6.md).
+* XM3 keeps its current density, so base keeps its level.
+XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=12.25 L=2 nf=2 ad=1.776 as=3.553 pd=13.83 ps=27.66
+* res_high_po, 121.5 kOhm at 27 C; ngspice keeps its tc1 and tc2
+XR1 base vss vss sky130_fd_pr__res_high_po w=0.69 l=256.9
+XM40 sum stack vss vss sky130_fd_pr__nfet_01v8 W=19.9 L=2 nf=2 ad=2.886 as=5.771 pd=21.08 ps=42.16
 XM48 sumb stack vss vss sky130_fd_pr__nfet_01v8 W=25.5 L=2 nf=2 ad=3.698 as=7.395 pd=26.08 ps=52.16
-* junction clamp
-* The xhigh_po model's resistance turns negative a few hundred volts up, which
-* gives the DC solver a false solution with base near 50 kV. A p+ junction to vdd
-* rules that out. The channel never conducts.
-XM5 base vdd base vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt diodes leave XM3, XM40 and XM48 in saturation
 XM7 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM8 sumb sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -97,6 +94,30 @@ XM33 draw7 b2n dser7a vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.6
 XM34 dser7a b1n dser7b vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM35 dser7b b0n rawn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* off segments steered to vss
+* An off segment's mirror pulls its drain to vdd, and its lvt switches then leak
+* into rawn: 15 uA at ff and 125 C, 13% of band 0, which made band 0's drift
+* with temperature differ by 20 points between ss and ff. Pulled to vss, the
+* drain sits under rawn and the switches are reverse-biased. Each network is
+* the dual of the segment's switches, so it conducts exactly when they are off.
+XM170 draw1 b0n s1a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM171 s1a b1n s1b vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM172 s1b b2n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM173 draw2 b1n s2a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM174 s2a b2n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM175 draw3 b2n s3a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM176 s3a b1n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM177 s3a b0n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM178 draw4 b2n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM179 draw5 b2n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM180 draw5 b1n s5a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM181 s5a b0n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM182 draw6 b2n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM183 draw6 b1n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM184 draw7 b2n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM185 draw7 b1n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM186 draw7 b0n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * band current into the stages, 1:8
 * 100 uA in band 0 keeps the diode's 1/gm near 1.5 kOhm, so the filter settles in
 * 40 ns with its bypass on, five times within the search's 8 settling cycles.
@@ -111,6 +132,8 @@ XM38 rawp rawp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.
 * loop suppresses it. The filters carry no vctrl signal, so they add no pole to
 * the loop. During hold the band may change, and the bypass switches settle the
 * filters within the search's settling cycles.
+* xhigh_po: no current rests on them, and noise/ adds their thermal noise, which
+* ngspice leaves out of this type, by hand.
 XR5 rawn vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=316
 XR6 rawp vbp vss sky130_fd_pr__res_xhigh_po w=0.69 l=316
 * vbn sits near 1 V, where an NMOS switch alone left 60 mV after the 8 cycles, so
@@ -127,7 +150,8 @@ XM44 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps
 * fine V-to-I, the same segments as the band DAC
 * Each segment is its own degenerated follower on vctrl, width and conductance in
 * the segment's weight, so the fine current is a fixed share of the band current
-* in every band. Base: 21 um over about 10 kOhm. The fine segments grow faster than the
+* in every band. Base: 21 um over 10.4 kOhm of res_high_po, whose coefficient
+* ngspice keeps (the resistances of the xhigh_po before). The fine segments grow faster than the
 * band's (0.155 to 1.302 of the base), since a band needs a larger share of fine
 * current for the same 1.33 span where the stages run harder.
 * lvt so the fine path still conducts at the window's bottom when cold.
@@ -136,49 +160,49 @@ XM44 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps
 * then fell with vctrl.
 XM70 fsum vctrl fsrc0 vss sky130_fd_pr__nfet_01v8_lvt W=21 L=1 nf=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
 XM80 fres0 pdb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR10 fsrc0 fres0 vss sky130_fd_pr__res_xhigh_po w=2.85 l=14.45
+XR10 fsrc0 fres0 vss sky130_fd_pr__res_high_po w=1.41 l=43.9
 * segment 1: any bit
 XM71 fsum vctrl fsrc1 vss sky130_fd_pr__nfet_01v8_lvt W=3.247 L=1 ad=0.9415 as=0.9415 pd=7.073 ps=7.073
 XM81 fres1 b0p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM82 fres1 b1p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM83 fres1 b2p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR11 fsrc1 fres1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=93.47
+XR11 fsrc1 fres1 vss sky130_fd_pr__res_high_po w=1.41 l=289.5
 * segment 2: band1 or band2
 XM72 fsum vctrl fsrc2 vss sky130_fd_pr__nfet_01v8_lvt W=4.92 L=1 ad=1.427 as=1.427 pd=10.42 ps=10.42
 XM84 fres2 b1p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM85 fres2 b2p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR12 fsrc2 fres2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=61.67
+XR12 fsrc2 fres2 vss sky130_fd_pr__res_high_po w=1.41 l=190.66
 * segment 3: band2, or band1 and band0
 XM73 fsum vctrl fsrc3 vss sky130_fd_pr__nfet_01v8_lvt W=6.533 L=1 ad=1.895 as=1.895 pd=13.65 ps=13.65
 XM86 fres3 b2p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM87 fres3 b1p fser3a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM88 fser3a b0p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR13 fsrc3 fres3 vss sky130_fd_pr__res_xhigh_po w=2.85 l=46.45
+XR13 fsrc3 fres3 vss sky130_fd_pr__res_high_po w=1.41 l=143.36
 * segment 4: band2
 XM74 fsum vctrl fsrc4 vss sky130_fd_pr__nfet_01v8_lvt W=8.73 L=1 ad=2.532 as=2.532 pd=18.04 ps=18.04
 XM89 fres4 b2p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR14 fsrc4 fres4 vss sky130_fd_pr__res_xhigh_po w=2.85 l=34.76
+XR14 fsrc4 fres4 vss sky130_fd_pr__res_high_po w=1.41 l=107.03
 * segment 5: band2, and band1 or band0
 XM75 fsum vctrl fsrc5 vss sky130_fd_pr__nfet_01v8_lvt W=12.14 L=1 ad=3.522 as=3.522 pd=24.87 ps=24.87
 XM90 fres5 b2p fser5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM91 fser5 b1p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM92 fser5 b0p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR15 fsrc5 fres5 vss sky130_fd_pr__res_xhigh_po w=2.85 l=24.99
+XR15 fsrc5 fres5 vss sky130_fd_pr__res_high_po w=1.41 l=76.66
 * segment 6: band2 and band1
 XM76 fsum vctrl fsrc6 vss sky130_fd_pr__nfet_01v8_lvt W=17.54 L=1 ad=5.086 as=5.086 pd=35.65 ps=35.65
 XM93 fres6 b2p fser6a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM94 fser6a b1p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR16 fsrc6 fres6 vss sky130_fd_pr__res_xhigh_po w=2.85 l=17.3
+XR16 fsrc6 fres6 vss sky130_fd_pr__res_high_po w=1.41 l=52.76
 * segment 7: all three
 XM77 fsum vctrl fsrc7 vss sky130_fd_pr__nfet_01v8_lvt W=27.35 L=1 ad=7.931 as=7.931 pd=55.28 ps=55.28
 XM95 fres7 b2p fser7a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM96 fser7a b1p fser7b vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM97 fser7b b0p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR17 fsrc7 fres7 vss sky130_fd_pr__res_xhigh_po w=2.85 l=11.1
+XR17 fsrc7 fres7 vss sky130_fd_pr__res_high_po w=1.41 l=33.49
 
-* junction clamps, as XM5
-* With its switches off a segment's resistor has no DC path at either end, and
-* band 4 at the window's top then found the false solution and drew 13.9 mW.
+* junction clamps
+* With its switches off a segment's resistor has no DC path at either end; on
+* xhigh_po, band 4 at the window's top then found a false solution at 13.9 mW.
 XM160 fsrc0 vdd fsrc0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM161 fsrc1 vdd fsrc1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM162 fsrc2 vdd fsrc2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

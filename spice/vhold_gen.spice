@@ -73,8 +73,8 @@ XMedge_bottom_park edge_bottom bottom vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0
 * Each branch carries Vbe/R1 in its R1 and dVbe/R0 in its PNPs, with R1/R0 set
 * for a flat sum from -40 to 125 C, and two branch currents through Rfeedback
 * make the 0.45 V edge. The edge is thus a ratio of resistors. All of them are
-* xhigh_po, so its spread cancels, and so does the temperature coefficient that
-* ngspice leaves out of xhigh_po. res_high_po would serve too, but at a sixth of
+* xhigh_po, so its spread cancels, and so does its temperature coefficient on
+* silicon, which ngspice leaves out of xhigh_po. res_high_po would serve too, but at a sixth of
 * the sheet resistance the 1.5 MOhm here would take about seven times the area.
 * Moving R1 or R0 to another type alone would put that type's spread on the edge.
 * branch units 8 um long for output resistance, since the branches sit near
@@ -157,8 +157,9 @@ XMclamp9 sense vdd sense vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMclamp10 miller vdd miller vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias, 5 uA from a resistor
+* res_high_po, 252 kOhm at 27 C, a type whose coefficient ngspice keeps
 XMbias_on bias_r pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRbias bias_r nbias vss sky130_fd_pr__res_xhigh_po w=0.69 l=80
+XRbias bias_r nbias vss sky130_fd_pr__res_high_po w=0.69 l=534.7
 XMbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbias_off nbias pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -196,10 +197,9 @@ XMpd_pull vhold pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 a
 
 * Miller compensation with a nulling resistor
 XCmiller stage1 miller sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* 1.8 kOhm, long and wide: bp2 < 0 in the xhigh_po model turns the resistance
-* negative past 10 V across a 1.41 x 1.2 um one, and the operating point at ff
-* found that false solution with the Miller node at 11.5 V; at this size, past 37 V.
-XRnull miller vhold vss sky130_fd_pr__res_xhigh_po w=5.73 l=5.08
+* 1.82 kOhm of res_high_po, which is linear: on xhigh_po the operating point at
+* ff once found a false solution of its model with the Miller node at 11.5 V.
+XRnull miller vhold vss sky130_fd_pr__res_high_po w=1.41 l=6.70
 
 * estimated wire load
 C1 hold_b vss 2f

@@ -398,6 +398,15 @@ def test_noise_table_splits_white_and_flicker_by_device():
     assert spectra.total_density(table) == pytest.approx([25, 3, 3])
 
 
+def test_res_high_po_head_and_body_add_under_the_resistor():
+    # res_high_po is a head and a body of plain model resistors, both noisy in ngspice
+    table = spectra.read_table(CASES / "noise_table_high_po.txt")
+    parts = spectra.device_spectra(table)
+    assert sorted(parts) == ["xvco.xr10"]
+    assert parts["xvco.xr10"]["white"] == pytest.approx([5, 5])
+    assert parts["xvco.xr10"]["flicker"] == pytest.approx([0, 0])
+
+
 def test_missing_or_garbled_noise_table_fails(tmp_path):
     with pytest.raises(NoiseError):
         spectra.read_table(tmp_path / "none.txt")
