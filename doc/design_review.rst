@@ -6,7 +6,7 @@ part in it and worked concrete cases through it by hand. The ten findings below
 were all accepted and the plan changed. A second reading of the plan added cases
 11 to 15, and the review of the first closed loop added its findings 11 to 17,
 which stand here as rows 16 to 22. The review of the drawn loop added findings
-18 to 26, rows 23 to 31. Each row names the test or run that covers it.
+18 to 26, rows 23 to 31, and its finding 27 stands as row 32. Each row names the test or run that covers it.
 Where that test does not exist yet the row says pending and gives its key in
 ``signoff/pending``.
 
@@ -426,3 +426,33 @@ Where that test does not exist yet the row says pending and gives its key in
        fine diodes at L = 0.5 it was 10.79 ps at tt. L(1 MHz) at 600 MHz
        went from -72.7 to -96.7 dBc/Hz. Plots
        ``doc/plots/noise_ring_before.png`` and ``noise_ring.png``.
+   * - 32
+     - ngspice drops the temperature coefficient of xhigh_po. Its body is a
+       voltage-dependent resistor, which ngspice builds as a behavioural
+       element without the card's tc1 = -2.47e-3/K and tc2 = 2.7e-6, so
+       every current set as V/R on it (bias_gen, the ring's base unit and
+       fine followers, vhold_gen's bias) and the filter's zero were flat over
+       temperature, and so were every ss and ff figure resting on them and
+       the three ring_temperature attempts.
+     - critical
+     - Currents, gains and the filter's zero on a kit resistor whose model
+       ngspice simulates in full (res_high_po); xhigh_po only where neither
+       its coefficient nor its noise matters, with the reason beside it; a
+       short resistor bench at -40, 27 and 125 C that fails on a flat
+       resistor; the ring rebalanced over temperature on the true resistor.
+     - bias_gen's XR1 and XR2, the filter's XR1, the ring's XR1 and XR10 to
+       XR17 and vhold_gen's XRbias and XRnull are res_high_po at the
+       resistance each had at 27 C; the band filters, vhold_gen's string and
+       bandgap (a ratio) and the drawn compensator's Miller resistor stay
+       xhigh_po, each with its reason in the netlist. Resistor bench, row
+       ``resistor_tc``: res_high_po reads 0.9715 and 1.0614 of R(27 C) at -40
+       and 125 C, within 0.196% of the card (tt, ss, ff); its measure's tests
+       fail a flat, a doubled and a reversed coefficient by more than 2%. The
+       ring was rebalanced in attempts 4 to 6
+       (``doc/attempts/ring_temperature-4.md`` to ``-6.md``): off segments
+       steered to vss, which removed 14.9 uA of switch leakage at ff and
+       125 C, and 76% of the base unit from the constant-gm reference.
+       ``ring_temperature_margin`` stays pending (``signoff/pending``) with
+       the analysis in attempt 6. The whole CI run on this change reran every
+       ss and ff row, and ``make model-params`` and ``make crossings`` were
+       rerun on it.
