@@ -18,6 +18,11 @@ SUPPLY_HZ = 950e6
 SKIP_PERIODS = 2
 MIN_PERIODS = 2
 
+# A run of fewer input cycles than one output period holds nothing to judge. At
+# ss and -40 C one such run of a single cycle came at a step of mc, where one
+# clock edge moved with the prescaler's load, and read 2070 MHz amid 2100.
+SHORT_RUN = 5
+
 
 class AnalysisError(ValueError):
     pass
@@ -113,6 +118,8 @@ def analyse(columns):
     results = {}
     order = []
     for segment in segments:
+        if round(segment["frequency"] * (segment["stop"] - segment["start"])) < SHORT_RUN:
+            continue
         key = 10 * round(segment["frequency"] / 10e6)
         if key not in results:
             if order and key < order[-1]:

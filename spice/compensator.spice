@@ -29,6 +29,9 @@ XM9 vddp gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd
 * Miller compensation with a zero resistor
 * The resistor, about 60 kOhm, puts a zero near crossover. Without it the loop
 * rings when the load falls to the bleed current alone.
+* xhigh_po, whose coefficient ngspice drops: a copy that keeps it (R 0.78 at
+* 125 C, 1.17 at -40 C) left the prescaler bench at ss and ff unchanged and vddp
+* settling in the startup bench at 212.5 against 213.8 ns at ss
 XR1 gate zero vss sky130_fd_pr__res_xhigh_po w=0.35 l=8
 * junction clamp, since the DC solver can run the resistor's model out of range
 XM10 zero vdd zero vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -8,19 +8,26 @@ VDD = 1.8
 STEP = 2e-12
 
 
-def sweep(plan, cycles=40, latency=100e-12, supply=None, vddp=None):
+def sweep(plan, cycles=40, latency=100e-12, supply=None, vddp=None, stretch=None):
     """Waveforms of a prescaler sweep.
 
     plan is a list of (frequency in MHz, modulus with mc low, modulus with mc high);
     each frequency runs `cycles` input cycles with mc low, then as many with mc high.
-    supply and vddp map a frequency in MHz to a constant value during its cycles.
+    supply and vddp map a frequency in MHz to a constant value during its cycles;
+    stretch maps (MHz, mc level) to a factor on the first cycle of that run,
+    taken back from the second, as when one edge moves late.
     """
     rises, periods, mc_levels, moduli, labels = [], [], [], [], []
     now = 0.0
     for mhz, low, high in plan:
         period = 1 / (mhz * 1e6)
         for level, modulus in ((0, low), (1, high)):
-            for _ in range(cycles):
+            for cycle in range(cycles):
+                if cycle < 2 and (mhz, level) in (stretch or {}):
+                    factor = stretch[(mhz, level)]
+                    period = (factor if cycle == 0 else 2 - factor) / (mhz * 1e6)
+                else:
+                    period = 1 / (mhz * 1e6)
                 rises.append(now)
                 periods.append(period)
                 mc_levels.append(level)
@@ -155,3 +162,17 @@ def test_the_file_is_read_and_printed(tmp_path, monkeypatch, capsys):
     assert "fmax_mhz = 1300" in printed
     assert "supply_ua = 62.0" in printed
     assert "vddp_v = 1.3000" in printed
+
+
+def test_a_one_cycle_run_at_a_step_of_mc_is_not_a_frequency():
+    # the clock edge that moves late as mc steps splits off one cycle 1.5% long
+    plan = GOOD + [(1500, 4, 5)]
+    figures = analyse(sweep(plan, stretch={(1100, 1): 1.015}))
+    assert figures["fmax_mhz"] == 1500
+
+
+def test_a_sweep_that_really_goes_down_still_fails():
+    plan = [(600, 4, 5), (950, 4, 5), (800, 4, 5), (1100, 4, 5)]
+    with pytest.raises(AnalysisError, match="goes down from 950 MHz to 800 MHz"):
+        analyse(sweep(plan))
+

@@ -4,8 +4,6 @@ Written by crossings/run.py (`make crossings`), which runs each block's shortest
 at the crossings of the ranges, on the schematic and without mismatch samples. Rows held to
 tt alone are judged here too and may read missed. Do not edit by hand.
 
-The rows of duty, lock_window, pump, ring, ring_temperature, startup were not run this time and are kept from make crossings of 5e40b09, the ring's rows of b77a199.
-
 | Crossing | Process, supply, temperature, passives |
 |---|---|
 | ss_cold | ss, 1.71 V, -40 C, high R and C |
@@ -16,26 +14,43 @@ The rows of duty, lock_window, pump, ring, ring_temperature, startup were not ru
 
 | Bench | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
-| vhold | ss_cold | vhold_bottom | -0.81 mV | at least -25, at most 25 | met |
-| vhold | ss_cold | vhold_middle | -0.08 mV | at least -5, at most 5 | met |
-| vhold | ss_cold | vhold_top | 5.91 mV | at least -25, at most 25 | met |
-| vhold | ss_cold | vhold_settling | 5.98 reference cycles | at most 8 | met |
-| vhold | ff_hot_low | vhold_bottom | -1.63 mV | at least -25, at most 25 | met |
-| vhold | ff_hot_low | vhold_middle | 0.19 mV | at least -5, at most 5 | met |
-| vhold | ff_hot_low | vhold_top | 3.36 mV | at least -25, at most 25 | met |
-| vhold | ff_hot_low | vhold_settling | 3.99 reference cycles | at most 8 | met |
-| vhold | ss_low_rc | vhold_bottom | -1.76 mV | at least -25, at most 25 | met |
-| vhold | ss_low_rc | vhold_middle | 0.41 mV | at least -5, at most 5 | met |
-| vhold | ss_low_rc | vhold_top | 3.94 mV | at least -25, at most 25 | met |
-| vhold | ss_low_rc | vhold_settling | 4.42 reference cycles | at most 8 | met |
-| vhold | ff_high_rc | vhold_bottom | 0.47 mV | at least -25, at most 25 | met |
-| vhold | ff_high_rc | vhold_middle | -0.17 mV | at least -5, at most 5 | met |
-| vhold | ff_high_rc | vhold_top | 4.13 mV | at least -25, at most 25 | met |
-| vhold | ff_high_rc | vhold_settling | 4.79 reference cycles | at most 8 | met |
-| vhold | ss_cold_low_rc | vhold_bottom | -0.59 mV | at least -25, at most 25 | met |
-| vhold | ss_cold_low_rc | vhold_middle | -0.18 mV | at least -5, at most 5 | met |
-| vhold | ss_cold_low_rc | vhold_top | 6.81 mV | at least -25, at most 25 | met |
-| vhold | ss_cold_low_rc | vhold_settling | 5.18 reference cycles | at most 8 | met |
+| ring | ss_cold | ring_low | 519.07 MHz | at most 600 | met |
+| ring | ss_cold | ring_high | 1488.3 MHz | at least 950 | met |
+| ring | ss_cold | band_overlap | 41.669 % | at least 10 | met |
+| ring | ss_cold | ring_high_margin | 1488.3 MHz | at least 1092.5 | met |
+| ring | ff_hot_low | ring_low | 561.1 MHz | at most 600 | met |
+| ring | ff_hot_low | ring_high | 1402.7 MHz | at least 950 | met |
+| ring | ff_hot_low | band_overlap | 42.254 % | at least 10 | met |
+| ring | ff_hot_low | ring_high_margin | 1402.7 MHz | at least 1092.5 | met |
+| ring | ss_low_rc | ring_low | 660.1 MHz | at most 600 | missed |
+| ring | ss_low_rc | ring_high | 1326.5 MHz | at least 950 | met |
+| ring | ss_low_rc | band_overlap | 46.287 % | at least 10 | met |
+| ring | ss_low_rc | ring_high_margin | 1326.5 MHz | at least 1092.5 | met |
+| ring | ff_high_rc | ring_low | 292.47 MHz | at most 600 | met |
+| ring | ff_high_rc | ring_high | 1624.2 MHz | at least 950 | met |
+| ring | ff_high_rc | band_overlap | 55.43 % | at least 10 | met |
+| ring | ff_high_rc | ring_high_margin | 1624.2 MHz | at least 1092.5 | met |
+| ring | ss_cold_low_rc | ring_low | 686.96 MHz | at most 600 | missed |
+| ring | ss_cold_low_rc | ring_high | 1699 MHz | at least 950 | met |
+| ring | ss_cold_low_rc | band_overlap | 42.427 % | at least 10 | met |
+| ring | ss_cold_low_rc | ring_high_margin | 1699 MHz | at least 1092.5 | met |
+| ring_temperature | ss_cold | ring_temperature_margin | -1.2456 mV | at least 0 | missed |
+| ring_temperature | ff_hot_low | ring_temperature_margin | 129.3 mV | at least 0 | met |
+| ring_temperature | ss_low_rc | ring_temperature_margin | -634.06 mV | at least 0 | missed |
+| ring_temperature | ff_high_rc | ring_temperature_margin | 250.75 mV | at least 0 | met |
+| ring_temperature | ss_cold_low_rc | ring_temperature_margin | -634.06 mV | at least 0 | missed |
+| prescaler | ff_hot_low | prescaler_speed | 2200 MHz | at least 1050 | met |
+| prescaler | ff_hot_low | prescaler_current | 64.45 uA | at most 300 | met |
+| prescaler | ff_hot_low | prescaler_current_corners | 64.45 uA | no limit | measured |
+| prescaler | ss_low_rc | prescaler_speed | 2200 MHz | at least 1050 | met |
+| prescaler | ss_low_rc | prescaler_current | 71.71 uA | at most 300 | met |
+| prescaler | ss_low_rc | prescaler_current_corners | 71.71 uA | no limit | measured |
+| prescaler | ff_high_rc | prescaler_speed | 2100 MHz | at least 1050 | met |
+| prescaler | ff_high_rc | prescaler_current | 52.76 uA | at most 300 | met |
+| prescaler | ff_high_rc | prescaler_current_corners | 52.76 uA | no limit | measured |
+| prescaler | ss_cold_low_rc | prescaler_speed | 1800 MHz | at least 1050 | met |
+| prescaler | ss_cold_low_rc | prescaler_current | 57.16 uA | at most 300 | met |
+| prescaler | ss_cold_low_rc | prescaler_current_corners | 57.16 uA | no limit | measured |
 | divider | ss_cold | swallow | 0 | at most 0 | met |
 | divider | ss_cold | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
 | divider | ff_hot_low | swallow | 0 | at most 0 | met |
@@ -46,56 +61,19 @@ The rows of duty, lock_window, pump, ring, ring_temperature, startup were not ru
 | divider | ff_high_rc | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
 | divider | ss_cold_low_rc | swallow | 0 | at most 0 | met |
 | divider | ss_cold_low_rc | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
-| prescaler | ss_cold | prescaler_speed | 1800 MHz | at least 1050 | met |
-| prescaler | ss_cold | prescaler_current | 53.06 uA | at most 300 | met |
-| prescaler | ss_cold | prescaler_current_corners | 53.06 uA | no limit | measured |
-| prescaler | ff_hot_low | prescaler_speed | 2300 MHz | at least 1050 | met |
-| prescaler | ff_hot_low | prescaler_current | 67.65 uA | at most 300 | met |
-| prescaler | ff_hot_low | prescaler_current_corners | 67.65 uA | no limit | measured |
-| prescaler | ss_low_rc | prescaler_speed | 2200 MHz | at least 1050 | met |
-| prescaler | ss_low_rc | prescaler_current | 73.87 uA | at most 300 | met |
-| prescaler | ss_low_rc | prescaler_current_corners | 73.87 uA | no limit | measured |
-| prescaler | ff_high_rc | prescaler_speed | 2100 MHz | at least 1050 | met |
-| prescaler | ff_high_rc | prescaler_current | 52.17 uA | at most 300 | met |
-| prescaler | ff_high_rc | prescaler_current_corners | 52.17 uA | no limit | measured |
-| prescaler | ss_cold_low_rc | prescaler_speed | 1800 MHz | at least 1050 | met |
-| prescaler | ss_cold_low_rc | prescaler_current | 56.84 uA | at most 300 | met |
-| prescaler | ss_cold_low_rc | prescaler_current_corners | 56.84 uA | no limit | measured |
-| ring | ss_cold | ring_low | 473.25 MHz | at most 600 | met |
-| ring | ss_cold | ring_high | 1445.3 MHz | at least 950 | met |
-| ring | ss_cold | band_overlap | 41.46 % | at least 10 | met |
-| ring | ss_cold | ring_high_margin | 1445.3 MHz | at least 1092.5 | met |
-| ring | ff_hot_low | ring_low | 492.14 MHz | at most 600 | met |
-| ring | ff_hot_low | ring_high | 1412.9 MHz | at least 950 | met |
-| ring | ff_hot_low | band_overlap | 34.617 % | at least 10 | met |
-| ring | ff_hot_low | ring_high_margin | 1412.9 MHz | at least 1092.5 | met |
-| ring | ss_low_rc | ring_low | 541.52 MHz | at most 600 | met |
-| ring | ss_low_rc | ring_high | 1330 MHz | at least 950 | met |
-| ring | ss_low_rc | band_overlap | 33.963 % | at least 10 | met |
-| ring | ss_low_rc | ring_high_margin | 1330 MHz | at least 1092.5 | met |
-| ring | ff_high_rc | ring_low | 259.27 MHz | at most 600 | met |
-| ring | ff_high_rc | ring_high | 1570 MHz | at least 950 | met |
-| ring | ff_high_rc | band_overlap | 55.078 % | at least 10 | met |
-| ring | ff_high_rc | ring_high_margin | 1570 MHz | at least 1092.5 | met |
-| ring_temperature | ss_cold | ring_temperature_margin | -107.79 mV | at least 0 | missed |
-| ring_temperature | ff_hot_low | ring_temperature_margin | 90.855 mV | at least 0 | met |
-| ring_temperature | ss_low_rc | ring_temperature_margin | -88.563 mV | at least 0 | missed |
-| ring_temperature | ff_high_rc | ring_temperature_margin | 130.81 mV | at least 0 | met |
-| ring_temperature | ss_cold_low_rc | ring_temperature_margin | -88.563 mV | at least 0 | missed |
-| duty | ss_cold | duty_cycle | 49.9492 % | at least 48.5, at most 51.5 | met |
-| duty | ff_hot_low | duty_cycle | 50.0328 % | at least 48.5, at most 51.5 | met |
-| duty | ss_low_rc | duty_cycle | 49.9051 % | at least 48.5, at most 51.5 | met |
-| duty | ff_high_rc | duty_cycle | 49.7223 % | at least 48.5, at most 51.5 | met |
-| pump | ss_cold | reference_spur | -81.48 dBc | at most -35 | met |
-| pump | ss_cold | pump_lock_offset | 34.3911 ps | at least -15, at most 15 | missed |
-| pump | ff_hot_low | reference_spur | -82.84 dBc | at most -35 | met |
-| pump | ff_hot_low | pump_lock_offset | 0.260728 ps | at least -15, at most 15 | met |
-| pump | ss_low_rc | reference_spur | -77.19 dBc | at most -35 | met |
-| pump | ss_low_rc | pump_lock_offset | 2.80529 ps | at least -15, at most 15 | met |
-| pump | ff_high_rc | reference_spur | -84.99 dBc | at most -35 | met |
-| pump | ff_high_rc | pump_lock_offset | -7.41648 ps | at least -15, at most 15 | met |
-| pump | ss_cold_low_rc | reference_spur | -76.84 dBc | at most -35 | met |
-| pump | ss_cold_low_rc | pump_lock_offset | 2.22898 ps | at least -15, at most 15 | met |
+| duty | ss_cold | duty_cycle | 49.9567 % | at least 48.5, at most 51.5 | met |
+| duty | ff_hot_low | duty_cycle | 50.0353 % | at least 48.5, at most 51.5 | met |
+| duty | ff_high_rc | duty_cycle | 49.716 % | at least 48.5, at most 51.5 | met |
+| pump | ss_cold | reference_spur | -81.51 dBc | at most -35 | met |
+| pump | ss_cold | pump_lock_offset | 20.8985 ps | at least -15, at most 15 | missed |
+| pump | ff_hot_low | reference_spur | -83.56 dBc | at most -35 | met |
+| pump | ff_hot_low | pump_lock_offset | -0.364644 ps | at least -15, at most 15 | met |
+| pump | ss_low_rc | reference_spur | -77.74 dBc | at most -35 | met |
+| pump | ss_low_rc | pump_lock_offset | 2.94307 ps | at least -15, at most 15 | met |
+| pump | ff_high_rc | reference_spur | -84.79 dBc | at most -35 | met |
+| pump | ff_high_rc | pump_lock_offset | -6.94368 ps | at least -15, at most 15 | met |
+| pump | ss_cold_low_rc | reference_spur | -65.02 dBc | at most -35 | met |
+| pump | ss_cold_low_rc | pump_lock_offset | 2.38894 ps | at least -15, at most 15 | met |
 | lock_window | ss_cold | lock_window_threshold_late | 1486 ps | at least 300, at most 2000 | met |
 | lock_window | ss_cold | lock_window_threshold_early | 1414 ps | at least 300, at most 2000 | met |
 | lock_window | ss_cold | lock_window_false_flags | 0 | at most 0 | met |
@@ -111,25 +89,46 @@ The rows of duty, lock_window, pump, ring, ring_temperature, startup were not ru
 | lock_window | ss_cold_low_rc | lock_window_threshold_late | 1486 ps | at least 300, at most 2000 | met |
 | lock_window | ss_cold_low_rc | lock_window_threshold_early | 1414 ps | at least 300, at most 2000 | met |
 | lock_window | ss_cold_low_rc | lock_window_false_flags | 0 | at most 0 | met |
-| startup | ss_cold | startup_settle | 629.5 ns | at most 1000 | met |
+| vhold | ss_cold | vhold_bottom | -0.83 mV | at least -25, at most 25 | met |
+| vhold | ss_cold | vhold_middle | 0.11 mV | at least -5, at most 5 | met |
+| vhold | ss_cold | vhold_top | 5.93 mV | at least -25, at most 25 | met |
+| vhold | ss_cold | vhold_settling | 5.84 reference cycles | at most 8 | met |
+| vhold | ff_hot_low | vhold_bottom | -1.58 mV | at least -25, at most 25 | met |
+| vhold | ff_hot_low | vhold_middle | 0.19 mV | at least -5, at most 5 | met |
+| vhold | ff_hot_low | vhold_top | 3.34 mV | at least -25, at most 25 | met |
+| vhold | ff_hot_low | vhold_settling | 4.1 reference cycles | at most 8 | met |
+| vhold | ss_low_rc | vhold_bottom | -1.67 mV | at least -25, at most 25 | met |
+| vhold | ss_low_rc | vhold_middle | 0.38 mV | at least -5, at most 5 | met |
+| vhold | ss_low_rc | vhold_top | 3.87 mV | at least -25, at most 25 | met |
+| vhold | ss_low_rc | vhold_settling | 4.49 reference cycles | at most 8 | met |
+| vhold | ff_high_rc | vhold_bottom | 0.46 mV | at least -25, at most 25 | met |
+| vhold | ff_high_rc | vhold_middle | -0.2 mV | at least -5, at most 5 | met |
+| vhold | ff_high_rc | vhold_top | 4.12 mV | at least -25, at most 25 | met |
+| vhold | ff_high_rc | vhold_settling | 4.75 reference cycles | at most 8 | met |
+| vhold | ss_cold_low_rc | vhold_bottom | -0.61 mV | at least -25, at most 25 | met |
+| vhold | ss_cold_low_rc | vhold_middle | -0.16 mV | at least -5, at most 5 | met |
+| vhold | ss_cold_low_rc | vhold_top | 6.77 mV | at least -25, at most 25 | met |
+| vhold | ss_cold_low_rc | vhold_settling | 5.11 reference cycles | at most 8 | met |
+| startup | ss_cold | startup_settle | 627.5 ns | at most 1000 | met |
 | startup | ss_cold | startup_stuck | 0 | at most 0 | met |
-| startup | ss_cold | startup_settle_ss_cold (at -40 C) | 629.5 ns | at most 1000 | met |
+| startup | ss_cold | startup_settle_ss_cold (at -40 C) | 627.5 ns | at most 1000 | met |
 | startup | ff_hot_low | startup_settle | 546.4 ns | at most 1000 | met |
 | startup | ff_hot_low | startup_stuck | 0 | at most 0 | met |
-| startup | ff_hot_low | startup_settle_ss_cold (at -40 C) | 543.1 ns | at most 1000 | met |
-| startup | ss_low_rc | startup_settle | 551.4 ns | at most 1000 | met |
+| startup | ff_hot_low | startup_settle_ss_cold (at -40 C) | 543.2 ns | at most 1000 | met |
+| startup | ss_low_rc | startup_settle | 547.6 ns | at most 1000 | met |
 | startup | ss_low_rc | startup_stuck | 0 | at most 0 | met |
-| startup | ss_low_rc | startup_settle_ss_cold (at -40 C) | 548.8 ns | at most 1000 | met |
-| startup | ff_high_rc | startup_settle | 623.7 ns | at most 1000 | met |
+| startup | ss_low_rc | startup_settle_ss_cold (at -40 C) | 547.3 ns | at most 1000 | met |
+| startup | ff_high_rc | startup_settle | 624.2 ns | at most 1000 | met |
 | startup | ff_high_rc | startup_stuck | 0 | at most 0 | met |
-| startup | ff_high_rc | startup_settle_ss_cold (at -40 C) | 623.7 ns | at most 1000 | met |
-| startup | ss_cold_low_rc | startup_settle | 548.8 ns | at most 1000 | met |
+| startup | ff_high_rc | startup_settle_ss_cold (at -40 C) | 624.2 ns | at most 1000 | met |
+| startup | ss_cold_low_rc | startup_settle | 547.3 ns | at most 1000 | met |
 | startup | ss_cold_low_rc | startup_stuck | 0 | at most 0 | met |
-| startup | ss_cold_low_rc | startup_settle_ss_cold (at -40 C) | 548.8 ns | at most 1000 | met |
+| startup | ss_cold_low_rc | startup_settle_ss_cold (at -40 C) | 547.3 ns | at most 1000 | met |
 
 ## Benches that did not finish
 
 | Bench | Crossing | Error |
 |---|---|---|
-| ring | ss_cold_low_rc | ring_low: 1 of 1 runs gave no value: at ss_cold_low_rc, the post of bench ring exited with 1: measure.ring: band 1 point 2: the ring draws -172.613 mW, a false operating point; see /work/runs/s19/cross-ring/ring-ss_cold_low_rc/spec/ring/ss_cold_low_rc/post.log / ring_high: 1 of 1 runs gave no value: at ss_cold_low_rc, the post of bench ring exited with 1: measure.ring: band 1 point 2: the ring draws -172.613 mW, a false operating point; see /work/runs/s19/cross-ring/ring-ss_cold_low_rc/spec/ring/ss_cold_low_rc/post.log / band_overlap: 1 of 1 runs gave no value: at ss_cold_low_rc, the post of bench ring exited with 1: measure.ring: band 1 point 2: the ring draws -172.613 mW, a false operating point; see /work/runs/s19/cross-ring/ring-ss_cold_low_rc/spec/ring/ss_cold_low_rc/post.log / ring_high_margin: 1 of 1 runs gave no value: at ss_cold_low_rc, the post of bench ring exited with 1: measure.ring: band 1 point 2: the ring draws -172.613 mW, a false operating point; see /work/runs/s19/cross-ring/ring-ss_cold_low_rc/spec/ring/ss_cold_low_rc/post.log |
-| duty | ss_cold_low_rc | duty_cycle: 1 of 1 runs gave no value: at ss_cold_low_rc, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 6.12479E+08 Hz; see /work/runs/s19/cross/duty-ss_cold_low_rc/spec/duty/ss_cold_low_rc/run.log |
+| prescaler | ss_cold | prescaler_speed: 1 of 1 runs gave no value: at ss_cold, the post of bench prescaler exited with 1: measure.prescaler: the sweep goes down from 2100 MHz to 2070 MHz; see build/crossings/prescaler-ss_cold/spec/prescaler/ss_cold/post.log / prescaler_current: 1 of 1 runs gave no value: at ss_cold, the post of bench prescaler exited with 1: measure.prescaler: the sweep goes down from 2100 MHz to 2070 MHz; see build/crossings/prescaler-ss_cold/spec/prescaler/ss_cold/post.log / prescaler_current_corners: 1 of 1 runs gave no value: at ss_cold, the post of bench prescaler exited with 1: measure.prescaler: the sweep goes down from 2100 MHz to 2070 MHz; see build/crossings/prescaler-ss_cold/spec/prescaler/ss_cold/post.log |
+| duty | ss_low_rc | duty_cycle: 1 of 1 runs gave no value: at ss_low_rc, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 6.59228E+08 Hz; see build/crossings/duty-ss_low_rc/spec/duty/ss_low_rc/run.log |
+| duty | ss_cold_low_rc | duty_cycle: 1 of 1 runs gave no value: at ss_cold_low_rc, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 6.85159E+08 Hz; see build/crossings/duty-ss_cold_low_rc/spec/duty/ss_cold_low_rc/run.log |
