@@ -78,9 +78,9 @@ XMring_comp iref_ring iref_ring 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0
 * pump's bias as the ring does in the loop.
 XMload1 ibias_ring ibias_ring load_stack 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMload2 load_stack load_stack 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMload3 load_sum ibias_ring load_base 0 sky130_fd_pr__nfet_01v8_lvt W=6.1 L=2 ad=1.769 as=1.769 pd=13.78 ps=13.78
-XRload1 load_base 0 0 sky130_fd_pr__res_high_po w=0.69 l=514.8
-XMload4 load_sum load_stack 0 0 sky130_fd_pr__nfet_01v8 W=19.85 L=2 nf=2 ad=2.878 as=5.756 pd=21.01 ps=42.02
+XMload3 load_sum ibias_ring load_base 0 sky130_fd_pr__nfet_01v8_lvt W=5.03 L=2 ad=1.459 as=1.459 pd=11.64 ps=11.64
+XRload1 load_base 0 0 sky130_fd_pr__res_high_po w=0.69 l=626.9
+XMload4 load_sum load_stack 0 0 sky130_fd_pr__nfet_01v8 W=18.1 L=2 nf=2 ad=2.625 as=5.249 pd=19.26 ps=38.52
 XMload6 load_sum load_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * the fine followers of band 7 as one device: 95.2 um and their 2.33 kOhm in parallel
 XMload7 load_fine vctrl load_source 0 sky130_fd_pr__nfet_01v8_lvt W=95.2 L=1 nf=8 ad=13.8 as=15.53 pd=98.52 ps=110.83

@@ -39,11 +39,12 @@ XM2 stack stack vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd
 * current. On res_high_po one fifth from the constant-gm reference left N = 12
 * at ss 279 mV under the window, one half N = 19 at ss 108 mV over it, 70% N = 12
 * at ss 62 mV under it (doc/attempts/ring_temperature-4.md to -6.md).
-* XM3 keeps its current density, so base keeps its level.
-XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=12.25 L=2 nf=2 ad=1.776 as=3.553 pd=13.83 ps=27.66
-* res_high_po, 121.5 kOhm at 27 C; ngspice keeps its tc1 and tc2
-XR1 base vss vss sky130_fd_pr__res_high_po w=0.69 l=256.9
-XM40 sum stack vss vss sky130_fd_pr__nfet_01v8 W=19.9 L=2 nf=2 ad=2.886 as=5.771 pd=21.08 ps=42.16
+* XM3 keeps its current density, so base keeps its level, and the unit keeps
+* the old unit's 25.8 uA at tt, 27 C.
+XM3 sum ibias base vss sky130_fd_pr__nfet_01v8_lvt W=10.06 L=2 nf=2 ad=1.459 as=2.917 pd=11.64 ps=23.28
+* res_high_po, 147.9 kOhm at 27 C; ngspice keeps its tc1 and tc2
+XR1 base vss vss sky130_fd_pr__res_high_po w=0.69 l=312.9
+XM40 sum stack vss vss sky130_fd_pr__nfet_01v8 W=16.35 L=2 nf=2 ad=2.371 as=4.742 pd=17.67 ps=35.34
 XM48 sumb stack vss vss sky130_fd_pr__nfet_01v8 W=25.5 L=2 nf=2 ad=3.698 as=7.395 pd=26.08 ps=52.16
 * lvt diodes leave XM3, XM40 and XM48 in saturation
 XM7 sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

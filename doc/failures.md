@@ -32,6 +32,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Off segments leaked into the band current when hot.** With the base unit rebalanced on res_high_po, band 0 drifted -22.9% from -40 to 125 C at ss and -2.3% at ff. At ff and 125 C the lvt switches of the seven off segments leaked 14.9 uA into rawn (0.5 uA at ss), 13% of band 0's current, since each off segment's mirror pulls its drain to vdd and leaves the switches a full Vds at Vgs = 0. Fix: an NMOS network on each segment's drain, the dual of its switches, pulls the drain to vss while the segment is off, so the switches are reverse-biased; band 0's current then rises 26% and 27% over the range at ss and ff.
 
+**Base unit rebalanced at the wrong temperature.** Moving the base unit toward constant-gm current, we kept its current at ss and -40 C. The constant-gm share rises fastest with temperature, so at 76% the unit ran 21.8% more current at tt and 27 C than before, kappa fell by 15%, the model bench's smallest bandwidth at tt fell to 1.36 MHz (under 1.5) and band 0's bottom rose to 687.0 MHz at ss, -40 C and low resistors. The constant-gm current also goes as 1/R², so low resistors raise it more than a V/R current. Fix: both parts scaled to the old unit's 25.8 uA at tt, 27 C; band 0's bottom there is 591.5 MHz.
+
 **Band mirrors out of headroom at ss.** At ss and 125 C vbp sat 0.31 V above ground, the band mirrors ran in triode, and the top bands stepped by only 4 to 5%. Band 7 stopped at 1041 MHz. Fix: mirrors of twice the width, switches three times as wide, and code units of 1.25 base units.
 
 **Wider starving devices for the top margin.** Tried at 1.3 times the width: band 7 reached 1263 MHz at ss and 125 C, but band 0 ran at 821 MHz at ss, -40 C and low resistors, charge sharing again. Dropped.
