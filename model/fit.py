@@ -30,8 +30,10 @@ PUMP_OUTER_MARGIN = 0.2
 # solution and needs only the ring's start; the step onto the second, out of
 # the diodes' lowest current, is the slowest. Windows cut at these times from
 # the tt, ss and ff records with 20 ns at every point read within 0.14% of
-# them, and their two halves agree as closely as at 20 ns.
-RING_SETTLES = (10e-9, 20e-9, 16e-9, 16e-9, 14e-9, 12e-9, 12e-9)
+# them, and their two halves agree as closely as at 20 ns. On res_high_po the
+# band current at ff, -40 C is lower and the second point's tail slower
+# (about 12 ns): 20 ns there left band 0 at 377.2 then 379.1 MHz.
+RING_SETTLES = (10e-9, 40e-9, 16e-9, 16e-9, 14e-9, 12e-9, 12e-9)
 # From band 4 up the fine bias carries more current and settles faster: there
 # these read within 0.1% of 20 ns at every point. The second point keeps its
 # 20 ns, since the slope at the window's bottom is the difference of two close

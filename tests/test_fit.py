@@ -254,7 +254,7 @@ def test_ring_schedule_steps_follow_each_other():
 def test_ring_settling_is_given_for_every_point():
     for settles in (fit.RING_SETTLES, fit.RING_FAST_SETTLES):
         assert len(settles) == fit.POINTS
-        assert all(5e-9 <= settle <= 20e-9 for settle in settles)
+        assert all(5e-9 <= settle <= 40e-9 for settle in settles)
         assert settles[1] == max(settles)
     assert all(fast <= slow for fast, slow in zip(fit.RING_FAST_SETTLES, fit.RING_SETTLES))
     fast = fit.ring_schedule([0.45, 0.6], 10e-9, fit.RING_FAST_SETTLES)
