@@ -14,31 +14,34 @@ tt alone are judged here too and may read missed. Do not edit by hand.
 
 | Bench | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
-| ring | ss_cold | ring_low | 519.07 MHz | at most 600 | met |
-| ring | ss_cold | ring_high | 1488.3 MHz | at least 950 | met |
-| ring | ss_cold | band_overlap | 41.669 % | at least 10 | met |
-| ring | ss_cold | ring_high_margin | 1488.3 MHz | at least 1092.5 | met |
-| ring | ff_hot_low | ring_low | 561.1 MHz | at most 600 | met |
-| ring | ff_hot_low | ring_high | 1402.7 MHz | at least 950 | met |
-| ring | ff_hot_low | band_overlap | 42.254 % | at least 10 | met |
-| ring | ff_hot_low | ring_high_margin | 1402.7 MHz | at least 1092.5 | met |
-| ring | ss_low_rc | ring_low | 660.1 MHz | at most 600 | missed |
-| ring | ss_low_rc | ring_high | 1326.5 MHz | at least 950 | met |
-| ring | ss_low_rc | band_overlap | 46.287 % | at least 10 | met |
-| ring | ss_low_rc | ring_high_margin | 1326.5 MHz | at least 1092.5 | met |
-| ring | ff_high_rc | ring_low | 292.47 MHz | at most 600 | met |
-| ring | ff_high_rc | ring_high | 1624.2 MHz | at least 950 | met |
-| ring | ff_high_rc | band_overlap | 55.43 % | at least 10 | met |
-| ring | ff_high_rc | ring_high_margin | 1624.2 MHz | at least 1092.5 | met |
-| ring | ss_cold_low_rc | ring_low | 686.96 MHz | at most 600 | missed |
-| ring | ss_cold_low_rc | ring_high | 1699 MHz | at least 950 | met |
-| ring | ss_cold_low_rc | band_overlap | 42.427 % | at least 10 | met |
-| ring | ss_cold_low_rc | ring_high_margin | 1699 MHz | at least 1092.5 | met |
-| ring_temperature | ss_cold | ring_temperature_margin | -1.2456 mV | at least 0 | missed |
-| ring_temperature | ff_hot_low | ring_temperature_margin | 129.3 mV | at least 0 | met |
-| ring_temperature | ss_low_rc | ring_temperature_margin | -634.06 mV | at least 0 | missed |
-| ring_temperature | ff_high_rc | ring_temperature_margin | 250.75 mV | at least 0 | met |
-| ring_temperature | ss_cold_low_rc | ring_temperature_margin | -634.06 mV | at least 0 | missed |
+| ring | ss_cold | ring_low | 434.44 MHz | at most 600 | met |
+| ring | ss_cold | ring_high | 1462.4 MHz | at least 950 | met |
+| ring | ss_cold | band_overlap | 40.302 % | at least 10 | met |
+| ring | ss_cold | ring_high_margin | 1462.4 MHz | at least 1092.5 | met |
+| ring | ff_hot_low | ring_low | 467.75 MHz | at most 600 | met |
+| ring | ff_hot_low | ring_high | 1395.5 MHz | at least 950 | met |
+| ring | ff_hot_low | band_overlap | 36.5 % | at least 10 | met |
+| ring | ff_hot_low | ring_high_margin | 1395.5 MHz | at least 1092.5 | met |
+| ring | ss_low_rc | ring_low | 573.76 MHz | at most 600 | met |
+| ring | ss_low_rc | ring_high | 1321.7 MHz | at least 950 | met |
+| ring | ss_low_rc | band_overlap | 37.614 % | at least 10 | met |
+| ring | ss_low_rc | ring_high_margin | 1321.7 MHz | at least 1092.5 | met |
+| ring | ff_high_rc | ring_low | 233.84 MHz | at most 600 | met |
+| ring | ff_high_rc | ring_high | 1583.8 MHz | at least 950 | met |
+| ring | ff_high_rc | band_overlap | 54.5 % | at least 10 | met |
+| ring | ff_high_rc | ring_high_margin | 1583.8 MHz | at least 1092.5 | met |
+| ring | ss_cold_low_rc | ring_low | 591.49 MHz | at most 600 | met |
+| ring | ss_cold_low_rc | ring_high | 1678.4 MHz | at least 950 | met |
+| ring | ss_cold_low_rc | band_overlap | 39.073 % | at least 10 | met |
+| ring | ss_cold_low_rc | ring_high_margin | 1678.4 MHz | at least 1092.5 | met |
+| ring_temperature | ss_cold | ring_temperature_margin | 51.304 mV | at least 0 | met |
+| ring_temperature | ff_hot_low | ring_temperature_margin | 284.09 mV | at least 0 | met |
+| ring_temperature | ss_low_rc | ring_temperature_margin | -25.68 mV | at least 0 | missed |
+| ring_temperature | ff_high_rc | ring_temperature_margin | 13.992 mV | at least 0 | met |
+| ring_temperature | ss_cold_low_rc | ring_temperature_margin | -25.68 mV | at least 0 | missed |
+| prescaler | ss_cold | prescaler_speed | 1800 MHz | at least 1050 | met |
+| prescaler | ss_cold | prescaler_current | 53.69 uA | at most 300 | met |
+| prescaler | ss_cold | prescaler_current_corners | 53.69 uA | no limit | measured |
 | prescaler | ff_hot_low | prescaler_speed | 2200 MHz | at least 1050 | met |
 | prescaler | ff_hot_low | prescaler_current | 64.45 uA | at most 300 | met |
 | prescaler | ff_hot_low | prescaler_current_corners | 64.45 uA | no limit | measured |
@@ -61,19 +64,21 @@ tt alone are judged here too and may read missed. Do not edit by hand.
 | divider | ff_high_rc | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
 | divider | ss_cold_low_rc | swallow | 0 | at most 0 | met |
 | divider | ss_cold_low_rc | swallow_ss_cold (at -40 C) | 0 | at most 0 | met |
-| duty | ss_cold | duty_cycle | 49.9567 % | at least 48.5, at most 51.5 | met |
-| duty | ff_hot_low | duty_cycle | 50.0353 % | at least 48.5, at most 51.5 | met |
-| duty | ff_high_rc | duty_cycle | 49.716 % | at least 48.5, at most 51.5 | met |
-| pump | ss_cold | reference_spur | -81.51 dBc | at most -35 | met |
-| pump | ss_cold | pump_lock_offset | 20.8985 ps | at least -15, at most 15 | missed |
-| pump | ff_hot_low | reference_spur | -83.56 dBc | at most -35 | met |
-| pump | ff_hot_low | pump_lock_offset | -0.364644 ps | at least -15, at most 15 | met |
-| pump | ss_low_rc | reference_spur | -77.74 dBc | at most -35 | met |
-| pump | ss_low_rc | pump_lock_offset | 2.94307 ps | at least -15, at most 15 | met |
-| pump | ff_high_rc | reference_spur | -84.79 dBc | at most -35 | met |
-| pump | ff_high_rc | pump_lock_offset | -6.94368 ps | at least -15, at most 15 | met |
-| pump | ss_cold_low_rc | reference_spur | -65.02 dBc | at most -35 | met |
-| pump | ss_cold_low_rc | pump_lock_offset | 2.38894 ps | at least -15, at most 15 | met |
+| duty | ss_cold | duty_cycle | 49.947 % | at least 48.5, at most 51.5 | met |
+| duty | ff_hot_low | duty_cycle | 50.0332 % | at least 48.5, at most 51.5 | met |
+| duty | ss_low_rc | duty_cycle | 49.9043 % | at least 48.5, at most 51.5 | met |
+| duty | ff_high_rc | duty_cycle | 49.7153 % | at least 48.5, at most 51.5 | met |
+| duty | ss_cold_low_rc | duty_cycle | 49.9706 % | at least 48.5, at most 51.5 | met |
+| pump | ss_cold | reference_spur | -74.31 dBc | at most -35 | met |
+| pump | ss_cold | pump_lock_offset | -2.04798 ps | at least -15, at most 15 | met |
+| pump | ff_hot_low | reference_spur | -84 dBc | at most -35 | met |
+| pump | ff_hot_low | pump_lock_offset | -0.364648 ps | at least -15, at most 15 | met |
+| pump | ss_low_rc | reference_spur | -77.7 dBc | at most -35 | met |
+| pump | ss_low_rc | pump_lock_offset | 2.94308 ps | at least -15, at most 15 | met |
+| pump | ff_high_rc | reference_spur | -84.72 dBc | at most -35 | met |
+| pump | ff_high_rc | pump_lock_offset | -6.94363 ps | at least -15, at most 15 | met |
+| pump | ss_cold_low_rc | reference_spur | -58.02 dBc | at most -35 | met |
+| pump | ss_cold_low_rc | pump_lock_offset | 75.1396 ps | at least -15, at most 15 | missed |
 | lock_window | ss_cold | lock_window_threshold_late | 1486 ps | at least 300, at most 2000 | met |
 | lock_window | ss_cold | lock_window_threshold_early | 1414 ps | at least 300, at most 2000 | met |
 | lock_window | ss_cold | lock_window_false_flags | 0 | at most 0 | met |
@@ -93,13 +98,13 @@ tt alone are judged here too and may read missed. Do not edit by hand.
 | vhold | ss_cold | vhold_middle | 0.11 mV | at least -5, at most 5 | met |
 | vhold | ss_cold | vhold_top | 5.93 mV | at least -25, at most 25 | met |
 | vhold | ss_cold | vhold_settling | 5.84 reference cycles | at most 8 | met |
-| vhold | ff_hot_low | vhold_bottom | -1.58 mV | at least -25, at most 25 | met |
-| vhold | ff_hot_low | vhold_middle | 0.19 mV | at least -5, at most 5 | met |
+| vhold | ff_hot_low | vhold_bottom | -1.57 mV | at least -25, at most 25 | met |
+| vhold | ff_hot_low | vhold_middle | 0.2 mV | at least -5, at most 5 | met |
 | vhold | ff_hot_low | vhold_top | 3.34 mV | at least -25, at most 25 | met |
 | vhold | ff_hot_low | vhold_settling | 4.1 reference cycles | at most 8 | met |
 | vhold | ss_low_rc | vhold_bottom | -1.67 mV | at least -25, at most 25 | met |
-| vhold | ss_low_rc | vhold_middle | 0.38 mV | at least -5, at most 5 | met |
-| vhold | ss_low_rc | vhold_top | 3.87 mV | at least -25, at most 25 | met |
+| vhold | ss_low_rc | vhold_middle | 0.39 mV | at least -5, at most 5 | met |
+| vhold | ss_low_rc | vhold_top | 3.88 mV | at least -25, at most 25 | met |
 | vhold | ss_low_rc | vhold_settling | 4.49 reference cycles | at most 8 | met |
 | vhold | ff_high_rc | vhold_bottom | 0.46 mV | at least -25, at most 25 | met |
 | vhold | ff_high_rc | vhold_middle | -0.2 mV | at least -5, at most 5 | met |
@@ -112,23 +117,19 @@ tt alone are judged here too and may read missed. Do not edit by hand.
 | startup | ss_cold | startup_settle | 627.5 ns | at most 1000 | met |
 | startup | ss_cold | startup_stuck | 0 | at most 0 | met |
 | startup | ss_cold | startup_settle_ss_cold (at -40 C) | 627.5 ns | at most 1000 | met |
-| startup | ff_hot_low | startup_settle | 546.4 ns | at most 1000 | met |
+| startup | ff_hot_low | startup_settle | 546.7 ns | at most 1000 | met |
 | startup | ff_hot_low | startup_stuck | 0 | at most 0 | met |
-| startup | ff_hot_low | startup_settle_ss_cold (at -40 C) | 543.2 ns | at most 1000 | met |
-| startup | ss_low_rc | startup_settle | 547.6 ns | at most 1000 | met |
+| startup | ff_hot_low | startup_settle_ss_cold (at -40 C) | 543.5 ns | at most 1000 | met |
+| startup | ss_low_rc | startup_settle | 548 ns | at most 1000 | met |
 | startup | ss_low_rc | startup_stuck | 0 | at most 0 | met |
-| startup | ss_low_rc | startup_settle_ss_cold (at -40 C) | 547.3 ns | at most 1000 | met |
-| startup | ff_high_rc | startup_settle | 624.2 ns | at most 1000 | met |
+| startup | ss_low_rc | startup_settle_ss_cold (at -40 C) | 547.6 ns | at most 1000 | met |
+| startup | ff_high_rc | startup_settle | 624.3 ns | at most 1000 | met |
 | startup | ff_high_rc | startup_stuck | 0 | at most 0 | met |
-| startup | ff_high_rc | startup_settle_ss_cold (at -40 C) | 624.2 ns | at most 1000 | met |
-| startup | ss_cold_low_rc | startup_settle | 547.3 ns | at most 1000 | met |
+| startup | ff_high_rc | startup_settle_ss_cold (at -40 C) | 624.3 ns | at most 1000 | met |
+| startup | ss_cold_low_rc | startup_settle | 547.6 ns | at most 1000 | met |
 | startup | ss_cold_low_rc | startup_stuck | 0 | at most 0 | met |
-| startup | ss_cold_low_rc | startup_settle_ss_cold (at -40 C) | 547.3 ns | at most 1000 | met |
+| startup | ss_cold_low_rc | startup_settle_ss_cold (at -40 C) | 547.6 ns | at most 1000 | met |
 
 ## Benches that did not finish
 
-| Bench | Crossing | Error |
-|---|---|---|
-| prescaler | ss_cold | prescaler_speed: 1 of 1 runs gave no value: at ss_cold, the post of bench prescaler exited with 1: measure.prescaler: the sweep goes down from 2100 MHz to 2070 MHz; see build/crossings/prescaler-ss_cold/spec/prescaler/ss_cold/post.log / prescaler_current: 1 of 1 runs gave no value: at ss_cold, the post of bench prescaler exited with 1: measure.prescaler: the sweep goes down from 2100 MHz to 2070 MHz; see build/crossings/prescaler-ss_cold/spec/prescaler/ss_cold/post.log / prescaler_current_corners: 1 of 1 runs gave no value: at ss_cold, the post of bench prescaler exited with 1: measure.prescaler: the sweep goes down from 2100 MHz to 2070 MHz; see build/crossings/prescaler-ss_cold/spec/prescaler/ss_cold/post.log |
-| duty | ss_low_rc | duty_cycle: 1 of 1 runs gave no value: at ss_low_rc, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 6.59228E+08 Hz; see build/crossings/duty-ss_low_rc/spec/duty/ss_low_rc/run.log |
-| duty | ss_cold_low_rc | duty_cycle: 1 of 1 runs gave no value: at ss_cold_low_rc, ngspice: Error: no band and vctrl within 1.5% of 600 MHz after 8 runs, last 6.85159E+08 Hz; see build/crossings/duty-ss_cold_low_rc/spec/duty/ss_cold_low_rc/run.log |
+None.
