@@ -442,9 +442,12 @@ Where that test does not exist yet the row says pending and gives its key in
        resistor; the ring rebalanced over temperature on the true resistor.
      - bias_gen's XR1 and XR2, the filter's XR1, the ring's XR1 and XR10 to
        XR17 and vhold_gen's XRbias and XRnull are res_high_po at the
-       resistance each had at 27 C; the band filters, vhold_gen's string and
-       bandgap (a ratio) and the drawn compensator's Miller resistor stay
-       xhigh_po, each with its reason in the netlist. Resistor bench, row
+       resistance each had at 27 C (the ring's XR1 re-sized with its base
+       unit, 147.9 kOhm), and so are the band filters XR5 and XR6, where
+       xhigh_po's body found a false operating point (duty bench, tt,
+       mismatch sample 24); vhold_gen's string and bandgap (a ratio) and the
+       drawn compensator's Miller resistor stay xhigh_po, each with its
+       reason in the netlist. Resistor bench, row
        ``resistor_tc``: res_high_po reads 0.9715 and 1.0614 of R(27 C) at -40
        and 125 C, within 0.196% of the card (tt, ss, ff); its measure's tests
        fail a flat, a doubled and a reversed coefficient by more than 2%. The
@@ -454,5 +457,7 @@ Where that test does not exist yet the row says pending and gives its key in
        125 C, and 76% of the base unit from the constant-gm reference.
        ``ring_temperature_margin`` stays pending (``signoff/pending``) with
        the analysis in attempt 6. The whole CI run on this change reran every
-       ss and ff row, and ``make model-params`` and ``make crossings`` were
-       rerun on it.
+       ss and ff row, and ``make model-params`` and ``make crossings`` (all
+       nine benches) were rerun on it: every ring row is met at the five
+       crossings, ring_temperature misses by 25.7 mV at ss with low passives
+       (``crossing:ring_temperature_ss_low_rc``).

@@ -67,7 +67,7 @@ def chain_groups(path, gates, cell="ring_vco", instance="xvco"):
     groups = {f"{instance}.{name}": "fine"
               for name, _ in reached_devices(table, cell, fine, kinds=("fet", "res_xhigh_po", "res_high_po"))}
     for name, model, first, second in netlist.devices(table, cell):
-        if "res_xhigh_po" in model and {first, second} & band:
+        if ("res_xhigh_po" in model or "res_high_po" in model) and {first, second} & band:
             groups[f"{instance}.{name}"] = "filter"
     return groups
 

@@ -133,10 +133,11 @@ XM38 rawp rawp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.
 * loop suppresses it. The filters carry no vctrl signal, so they add no pole to
 * the loop. During hold the band may change, and the bypass switches settle the
 * filters within the search's settling cycles.
-* xhigh_po: no current rests on them, and noise/ adds their thermal noise, which
-* ngspice leaves out of this type, by hand.
-XR5 rawn vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=316
-XR6 rawp vbp vss sky130_fd_pr__res_xhigh_po w=0.69 l=316
+* res_high_po, 2166 um for the 1 MOhm of the xhigh_po before: that type's
+* behavioural body found false operating points here, 0.83 V across it with no
+* current and the band gates near the rails (duty bench, tt, mismatch sample 24)
+XR5 rawn vbn vss sky130_fd_pr__res_high_po w=0.69 l=2166
+XR6 rawp vbp vss sky130_fd_pr__res_high_po w=0.69 l=2166
 * vbn sits near 1 V, where an NMOS switch alone left 60 mV after the 8 cycles, so
 * an lvt PMOS on holdb joins it
 XM41 rawn hold vbn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

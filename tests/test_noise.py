@@ -364,6 +364,13 @@ def test_chain_devices_fall_in_the_fine_path_and_the_band_filter():
         {"xr.xr1": "filter"}
 
 
+def test_band_filter_on_res_high_po_falls_in_the_band_filter():
+    gates = (ring.Gate("vbn", 3e-9, 1, "band"), ring.Gate("fsum", 1e-6, -1, "fine"))
+    groups = devices.chain_groups(CASES / "noise_ring_paths_high_po.spice", gates, cell="paths", instance="xr")
+    assert groups == {"xr.xm4": "fine", "xr.xm5": "fine", "xr.xr2": "fine", "xr.xr1": "filter"}
+    assert devices.resistor_bodies(CASES / "noise_ring_paths_high_po.spice", {"xr": "paths"}) == []
+
+
 def test_window_frequency_and_cycle_points():
     period = 1.5e-9
     time = np.linspace(0, 30e-9, 30001)

@@ -6,7 +6,7 @@ The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600
 
 The bands stand in equal ratios. Each band starts 1.157 times above the one below and spans about 1.33 over the window, so that eight bands cover 3.7 times with about half a band of overlap. This spread covers the 2.3 times that band 0's bottom moves over the resistor's and the process's range, on top of the 1.58 times that 600 to 950 MHz needs. The stages give less frequency for each added microampere the harder they run, so the DAC's segments grow with the band (0.147 to 0.711 of the base segment) and the fine segments grow faster still.
 
-A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run, and more at ss than at ff (30% against 20% from -40 to 125 C in band 0). The base segment's unit is therefore a quarter an offset current (a gate-source voltage over res_high_po, -6% from -40 to 125 C at ss) and three quarters a copy of bias_gen's constant-gm current (+58%), and the upper segments' unit is all constant-gm current. Each off segment's drain is pulled to vss, so that its lvt switches do not leak into the band current when hot (14.9 uA at ff and 125 C before). Every resistor that sets a current, a gain or the filter's zero is res_high_po, whose tc1 and tc2 ngspice keeps (R rises 9.3% from -40 to 125 C; resistor bench, row resistor_tc); ngspice drops the coefficient of the behavioural xhigh_po body, which we keep only where no current rests on it (the band filters, vhold_gen's ratio string and bandgap, the drawn compensator's Miller resistor). A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ss (138.4 and 51.3 mV to spare, ring_temperature bench, schematic), but at ff N = 12 lands 40.1 mV outside it (Open items): the stages' drift differs too much between ss and ff for any one mix of the two currents to hold both (doc/attempts/ring_temperature-6.md).
+A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run, and more at ss than at ff (30% against 20% from -40 to 125 C in band 0). The base segment's unit is therefore a quarter an offset current (a gate-source voltage over res_high_po, -6% from -40 to 125 C at ss) and three quarters a copy of bias_gen's constant-gm current (+58%), and the upper segments' unit is all constant-gm current. Each off segment's drain is pulled to vss, so that its lvt switches do not leak into the band current when hot (14.9 uA at ff and 125 C before). Every resistor that sets a current, a gain or the filter's zero is res_high_po, whose tc1 and tc2 ngspice keeps (R rises 9.3% from -40 to 125 C; resistor bench, row resistor_tc); ngspice drops the coefficient of the behavioural xhigh_po body, which we keep only where no current rests on it and its false operating points cannot strand a node (vhold_gen's ratio string and bandgap, the drawn compensator's Miller resistor); the band filters moved to res_high_po when xhigh_po's body held 0.83 V with no current across one of them (`doc/failures.md`). A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ss (138.4 and 51.3 mV to spare, ring_temperature bench, schematic), but at ff N = 12 lands 40.1 mV outside it (Open items): the stages' drift differs too much between ss and ff for any one mix of the two currents to hold both (doc/attempts/ring_temperature-6.md).
 
 In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.48 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run).
 
@@ -83,7 +83,7 @@ An unmapped address answers with PSLVERR. The logic bench reads every register a
 | pfd | 36 MOSFETs and 5 kit cells | tri-state PFD, reset through a NAND and two inverters; NAND-latch output pairs for the steering switches |
 | charge_pump | 84 MOSFETs, 2 MIM | cascoded 5 uA units of four times the minimum-mismatch area, 7 each way and a replica of 2; replica-bias amplifier; rail-to-rail buffer on the dummy node; lvt hold switches |
 | loop_filter | 1 res_high_po, 42 MIM units | R 13 kOhm, C1 40 pF, C2 2 pF |
-| ring_vco | 163 MOSFET instances (two of them MOS capacitors of 12 units), 9 res_high_po, 2 xhigh_po | three lvt starved inverters, each side a band device on a filtered bias and a fine device; two 25 uA band units; thermometer band DAC with off segments steered to vss, into 1:8 diodes, 1 MOhm and 20 pF filters with a bypass in hold; switched fine followers on vctrl into 1:4 diodes four times the stages' length; pd gating; level restorer; stage-node wire loads from a floorplan |
+| ring_vco | 163 MOSFET instances (two of them MOS capacitors of 12 units), 11 res_high_po | three lvt starved inverters, each side a band device on a filtered bias and a fine device; two 25 uA band units; thermometer band DAC with off segments steered to vss, into 1:8 diodes, 1 MOhm and 20 pF filters with a bypass in hold; switched fine followers on vctrl into 1:4 diodes four times the stages' length; pd gating; level restorer; stage-node wire loads from a floorplan |
 | vhold_gen | 60 MOSFETs (one a MOS capacitor), 25 PNPs, 14 xhigh_po, 2 res_high_po, 2 MIM, 6 kit cells | amplifier sensing vctrl through the pump's hold switch; middle from a resistor string; edges 0.45 V from each rail from a switched rail resistor and a steered bandgap current; follower on vhold outside hold; vhold pulled to vss in pd |
 | prescaler45 | 43 MOSFETs, drawn in 102.9 um2 (not binding) | E-TSPC 4/5 on vddp, level shifter to vdd in its own well; mc sampled at the third clock edge after out rises |
 | compensator | 10 MOSFETs, 1 xhigh_po, 2 MIM, drawn in 2697.6 um2 (not binding) | threshold replicas, error amplifier, PMOS pass device, 4.5 pF on vddp |

@@ -28,11 +28,15 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Slower when hot.** At a fixed band and vctrl the ring fell 22% from -40 to 125 C at tt. The stages give 30% less frequency for each microampere when hot, and the unit current rose only 10%. Fix: half of each unit is a copy of the constant-gm reference, which rises about 70% over the range. Over -40 to 125 C a band's mid-window frequency now moves by -8.8 to +2.8% at tt, -6.7 to -3.3% at ss and -7.6 to +17% at ff, where band 0 gains most.
 
-**xhigh_po has no temperature coefficient in ngspice.** Its body resistance depends on its own voltage, so ngspice builds it as a behavioural resistor and drops the model's tc1 of -2.5e-3 per kelvin. Only the head resistors keep theirs. A 0.5 V drop across one gave 7.090, 7.089 and 7.092 uA at -40, 27 and 125 C. The offset and fine currents are therefore flat over temperature in every bench, and a part whose resistor does have that coefficient would run hot bands faster than simulated. The combined models that signoff reads do the same (finding 27): the card gives R(125 C) / R(27 C) = 0.78 and R(-40 C) / R(27 C) = 1.17, and every ss and ff figure resting on bias_gen's references, the ring's base unit and fine followers, the filter's zero or vhold_gen's bias was made on a flat resistor. Fix: each of those is res_high_po, a head and a body of plain model resistors whose tc1 and tc2 ngspice keeps (+9.3% from -40 to 125 C), at the resistance it had at 27 C; the resistor bench (row resistor_tc) fails a flat resistor by 5.8%. xhigh_po stays only where no current rests on it: the band filters, vhold_gen's ratio string and bandgap, whose edge is a ratio of its resistors, and the drawn compensator's Miller resistor.
+**xhigh_po has no temperature coefficient in ngspice.** Its body resistance depends on its own voltage, so ngspice builds it as a behavioural resistor and drops the model's tc1 of -2.5e-3 per kelvin. Only the head resistors keep theirs. A 0.5 V drop across one gave 7.090, 7.089 and 7.092 uA at -40, 27 and 125 C. The offset and fine currents are therefore flat over temperature in every bench, and a part whose resistor does have that coefficient would run hot bands faster than simulated. The combined models that signoff reads do the same (finding 27): the card gives R(125 C) / R(27 C) = 0.78 and R(-40 C) / R(27 C) = 1.17, and every ss and ff figure resting on bias_gen's references, the ring's base unit and fine followers, the filter's zero or vhold_gen's bias was made on a flat resistor. Fix: each of those is res_high_po, a head and a body of plain model resistors whose tc1 and tc2 ngspice keeps (+9.3% from -40 to 125 C), at the resistance it had at 27 C; the resistor bench (row resistor_tc) fails a flat resistor by 5.8%. xhigh_po stays only where no current rests on it: vhold_gen's ratio string and bandgap, whose edge is a ratio of its resistors, and the drawn compensator's Miller resistor. The band filters stayed xhigh_po at first too (next note).
 
 **Off segments leaked into the band current when hot.** With the base unit rebalanced on res_high_po, band 0 drifted -22.9% from -40 to 125 C at ss and -2.3% at ff. At ff and 125 C the lvt switches of the seven off segments leaked 14.9 uA into rawn (0.5 uA at ss), 13% of band 0's current, since each off segment's mirror pulls its drain to vdd and leaves the switches a full Vds at Vgs = 0. Fix: an NMOS network on each segment's drain, the dual of its switches, pulls the drain to vss while the segment is off, so the switches are reverse-biased; band 0's current then rises 26% and 27% over the range at ss and ff.
 
 **Base unit rebalanced at the wrong temperature.** Moving the base unit toward constant-gm current, we kept its current at ss and -40 C. The constant-gm share rises fastest with temperature, so at 76% the unit ran 21.8% more current at tt and 27 C than before, kappa fell by 15%, the model bench's smallest bandwidth at tt fell to 1.36 MHz (under 1.5) and band 0's bottom rose to 687.0 MHz at ss, -40 C and low resistors. The constant-gm current also goes as 1/R², so low resistors raise it more than a V/R current. Fix: both parts scaled to the old unit's 25.8 uA at tt, 27 C; band 0's bottom there is 591.5 MHz.
+
+**False operating points across the band filters.** The first whole CI run on res_high_po failed the duty bench at tt in mismatch sample 24: from the fourth of its eight runs on, the operating point held 0.83 V across the xhigh_po body of the band filter XR5 with no current through it, and 1.2 V across XR6, so vbn sat at 0.16 V and vbp at 1.56 V, the band current never reached the stages, and the ring ran at 570 MHz where it had read 952 MHz in band 4 a run before. The 1 MOhm filters carry no DC current, so nothing but the resistor ties vbn to rawn, and the behavioural body's solution is not unique there. Fix: both band filters on res_high_po, 2166 um at 0.69 um for the same 1 MOhm, a plain model resistor that has one solution and whose thermal noise ngspice keeps, so noise/ counts it in the band-filter group without the hand-made copy.
+
+**A planted fault that no longer applied.** The faults check of the same run stopped on `filter_resistor`: its patch still named the loop filter's xhigh_po line, which the move to res_high_po had changed, so patch failed and the fault was never simulated. Fix: the patch halves the res_high_po resistor's length, 55.30 to 27.65 um.
 
 **Band mirrors out of headroom at ss.** At ss and 125 C vbp sat 0.31 V above ground, the band mirrors ran in triode, and the top bands stepped by only 4 to 5%. Band 7 stopped at 1041 MHz. Fix: mirrors of twice the width, switches three times as wide, and code units of 1.25 base units.
 

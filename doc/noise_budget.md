@@ -62,7 +62,7 @@ As a check at tt, at the lock point N = 12 in band 1 (vctrl 1.313 V), the four g
 
 The fine path holds every device on a drain-source or resistor path from a fine gate to a supply, and the band filter the resistors with an end on a band gate, both found in the netlist. Every other device of the chain, bias_gen's among them, counts in the band chain.
 
-The kit builds the xhigh_po body as a behavioural resistor, which is silent in .noise. We put a thermal copy across each body in ring_vco, a plain resistor of the body's value at the operating point read by a noiseless VCCS of gain 1/R, which adds 4kT/R. That covers the band filters' XR5 and XR6, the only xhigh_po left in the ring's chain. The fine path's XR10 to XR17, the reference unit's XR1 and bias_gen's XR1 and XR2 are res_high_po, a head and a body of plain model resistors, which ngspice makes noisy itself; their two parts add up under the resistor's name. ngspice 45 writes each copy's noise once more in a column ending in `_thermal`, which the split by device reads as a part of the copy and not as a device of its own.
+The kit builds the xhigh_po body as a behavioural resistor, which is silent in .noise. noise/ puts a thermal copy across each such body in the cells it reads, a plain resistor of the body's value at the operating point read by a noiseless VCCS of gain 1/R, which adds 4kT/R. The ring's chain now holds none: the band filters' XR5 and XR6, the fine path's XR10 to XR17, the reference unit's XR1 and bias_gen's XR1 and XR2 are all res_high_po, a head and a body of plain model resistors, which ngspice makes noisy itself; their two parts add up under the resistor's name. ngspice 45 writes each copy's noise once more in a column ending in `_thermal`, which the split by device reads as a part of the copy and not as a device of its own.
 
 ## The pump and the filter
 
