@@ -28,7 +28,14 @@ Xpump up upb dn dnb hold vhold ibias_cp vctrl vdd_pump 0 charge_pump
 * the meter gives the net charge into the filter
 Vfilter_meter vctrl vfilter 0
 Xfilter vfilter 0 loop_filter
-.ic v(vctrl)={vdd/2} v(vfilter)={vdd/2} v(xfilter.zero)={vdd/2}
+* vctrl preset to mid-window through a switch that opens at 1 ns, before the
+* first reference edge. An .ic alone was lost where the operating point fell to
+* ngspice's transient fallback: at ff the lock run then started at 0.35 V, under
+* the window, and read 21.0 ps.
+Vpreset preset 0 {vdd/2}
+Vpreset_open preset_open 0 pwl(0 1 1n 1 1.01n 0)
+Spreset vctrl preset preset_open 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
 * ring in band 7, the highest gain, on a control source and a bias of its own
 Vring_ctrl ring_ctrl 0 0
@@ -126,6 +133,7 @@ let dn_rise = 0
 let dn_fall = 0
 let lock_up_current = 0
 let lock_dn_current = 0
+let vctrl_start = 0
 
 * net charge, up and down currents, overlap and lock offset of the locked pump
 let lock = vector(5)
@@ -170,6 +178,7 @@ alter Vctrl_dc dc = $&level
 option reltol=1e-5
 tran 10p 63n 0 500p
 meas tran net_charge integ i(Vfilter_meter) from=20n to=40n > /dev/null
+meas tran vctrl_start find v(vctrl) at=1.5n > /dev/null
 meas tran up_rise when v(up)=$&half rise=1 td=20n > /dev/null
 meas tran up_fall when v(up)=$&half fall=1 td=20n > /dev/null
 meas tran dn_rise when v(dn)=$&half rise=1 td=20n > /dev/null
@@ -189,6 +198,10 @@ if dn_rise > up_rise
   let overlap = overlap - (dn_rise - up_rise)
 end
 let lock[3] = overlap
+if abs(vctrl_start - half) > 0.01
+  echo "Error: the lock run started with vctrl at $&vctrl_start V, not at its preset"
+  let failed = 1
+end
 if up_rise <= 20e-9 or dn_rise <= 20e-9 or overlap <= 0 or overlap >= 2e-9
   echo "Error: no overlapping up and dn pulses in the second reference cycle"
   let failed = 1

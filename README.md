@@ -70,7 +70,7 @@ The prescaler's limit in the model bench is swept from 1.3 GHz in 8% steps (from
 
 The loop bench runs the step in two parts, as the specification allows where the whole transistor run passes 30 minutes a corner. The settling run puts the PFD, pump, filter and bias on transistors and the ring and divider in XSPICE, the ring's frequency read from a table over band and vctrl that the bench measures on the transistor ring at the same corner; it runs 3.0 us after the step and judges the last 8 cycles, and the model's response to the same step is compared with it over the first 100. The band is the one whose frequency at mid-window, probed on the transistor ring, lies nearest 950 MHz (band 4 at tt, 5 at ss and 4 at ff), and only that band's table is measured. The second part runs the whole loop on transistors for ten reference cycles from lock after a 0.3 ns step, and prints the divider's count, the power and the correction. It starts with hold low and vctrl preset, with no source on vhold. Its operating point is found by gmin or source stepping with KLU, or failing that with the default sparse solver (at ff in the recorded run); a run that needs ngspice's transient fallback fails. Until the step a kit mux feeds the PFD's reference from fb itself, so the pump stays nearly idle while the ring's bias settles; a pre-run of the same netlist finds the feedback edges, and the mux then switches to the reference source, whose first edge leads the next feedback edge by 0.3 ns. The settling run does not repeat exactly: a second CI run of the same netlists gave 2.07, 2.04 and 2.63 ps (drift 0.00, -0.10 and 0.01 ps) and a model agreement of 2.25, 1.72 and 1.55%; we have not traced where the run-to-run spread of under 1 ps comes from.
 
-The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full CORNER=tt,ss,ff`, outside CI, on the commit 'Merge branch 'vhold' ...', schematic with the drawn blocks extracted):
+The whole loop on transistors, 1.6 us after the 0.5 ns step (`make loop-full CORNER=tt,ss,ff`, outside CI, on the commit 'Merge branch 'vhold' ...', schematic with the drawn blocks extracted; not rerun since the resistors moved to res_high_po):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
