@@ -16,7 +16,7 @@ Attempts 4 and 5 and the first run of this one held the base unit's current at s
 | ss | +51.3 mV | +51.3 / +57.5 mV (band 1 / 2) | +291.1 / +332.0 mV (band 5 / 5) | -12.1 to -3.8% |
 | ff | -40.1 mV | -40.1 / +257.9 mV (band 2 / 1) | +389.4 / +463.8 mV (band 4 / 4) | -13.6 to +10.8% |
 
-The first run, at the unit's current held at -40 C, read +207.8, -1.2 and -41.6 mV at tt, ss and ff.
+The first run, at the unit's current held at -40 C, read +207.8, -1.2 and -41.6 mV at tt, ss and ff. After the band filters moved from xhigh_po to res_high_po (false operating points, `doc/failures.md`), which leaves the balance as it was, the whole CI run read +138.4, +51.1 and -35.3 mV, and the crossings run -25.7 mV at ss with low passives.
 
 Ring bench (schematic, kept design): ring_low 389.6 / 413.7 / 355.4 MHz, ring_high 1605.2 / 1240.7 / 1960.9 MHz, band_overlap 48.9 / 32.9 / 56.8% at tt / ss / ff; at the five crossings every ring row is met, band 0's bottom highest at ss_cold_low_rc with 591.5 MHz (ring bench through `crossings/run.py`). The CI run's figures for the kept design are in the README.
 
