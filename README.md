@@ -178,7 +178,7 @@ The `.ci/run` recorded here ran alone on a clean clone with an empty HOME on an 
 
 The pump bench's tt column holds its 10 mismatch samples, the duty bench's each corner's 30, and the startup bench's ss column its run at -40 C, as the divider bench's ss column holds swallow_ss_cold. The tests (`python3 -m pytest -q tests`), the model's build and `make layout` take a few minutes more.
 
-`make crossings` runs nine block benches at five crossings outside CI; its last run, of all nine on this change's netlists (45 runs, `python3 crossings/run.py --jobs 5`), took 26 minutes on 5 cores beside the model bench at three corners.
+`make crossings` runs nine block benches at five crossings outside CI; its last run, of all nine on this change's netlists (45 runs, `python3 crossings/run.py --jobs 5`), took 34 minutes on 5 cores, the first 15 of them beside the model bench at three corners.
 
 ## Notes
 

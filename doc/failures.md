@@ -242,7 +242,7 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **A false operating point in the ring bench at one crossing.** At ss, -40 C and low passives, band 1 at the window's top reads 1644 MHz with -172.6 mW of ring power, in the ring bench before and after this stop's change; the operating point there starts from the point before, and a lone operating point at the same band and level gives 2.1 mA of ring current. measure/ring.py took the point, and that crossing's band_overlap with it. Fix, in part: the measure refuses a point that draws no supply power, so the ring bench now gives no figures at that crossing instead of wrong ones; the bench still reached that operating point then. On the res_high_po ring the bench no longer reaches it, and gives its figures at that crossing (crossings run of the resistor change). The measure gives the same figures on the CI run's tables at tt, ss and ff, none of whose points reads negative.
 
-**Pump's locked offset at ss, -40 C and high passives.** The crossings run of this stop gave a locked offset of 34.4 ps at ss_cold against 15, where the run on the one-unit replica gave -1.5 ps. The pump bench's lock there lands at vctrl 0.31 V, under the window's 0.45 V bottom, and with two replica units the locked up and down currents differ by 2.0% against 0.8% with one. A rerun of the pump bench on the netlists of just before the resistor change gives -2.1 ps there, so the 34.4 ps came from an older netlist. On res_high_po the same crossing gives -2.0 ps at vctrl 0.38 V, but ss, -40 C with low passives, where bias_gen's pump current rises to 42.2 uA, gives 75.1 ps at vctrl 0.59 V with locked currents of 35.3 and 32.2 uA, where the netlists of before gave 40.7 uA and 2.2 ps. Open: `crossing:pump`.
+**Pump's locked offset at ss, -40 C and high passives.** The crossings run of this stop gave a locked offset of 34.4 ps at ss_cold against 15, where the run on the one-unit replica gave -1.5 ps. The pump bench's lock there lands at vctrl 0.31 V, under the window's 0.45 V bottom, and with two replica units the locked up and down currents differ by 2.0% against 0.8% with one. A rerun of the pump bench on the netlists of just before the resistor change gives -2.1 ps there, so the 34.4 ps came from an older netlist. On res_high_po the same crossing gives -2.0 ps at vctrl 0.38 V, but ss, -40 C with low passives, where bias_gen's pump current rises to 42.2 uA, gives 75.1 ps at vctrl 0.59 V with locked currents of 35.3 and 32.2 uA, where the netlists of before gave 40.7 uA and 2.2 ps. Fix: the lock run's vctrl preset through a switch (next note but one on the pump bench's operating point); the same crossing then reads 2.1 ps with locked currents of 35.2 and 35.3 uA, and the pump bench meets its rows at all five crossings.
 
 **Pump bench's lock offset rests on its operating point.** At ff, the pump bench's deck run with KLU, or with the DC copy of the pump taken out, started its lock run from another operating point: the locked up and down currents read 33.1 and 32.3 uA (KLU) against 34.6 and 34.1 uA, and the lock offset 18.4 ps (KLU) and 21.0 ps (no DC copy) against -3.2 ps, while the ring's frequencies and the DC copy's up currents stayed within 0.01%. The second reference cycle, where the charge is taken, still carries the state that the stepping left, so the figure depends on which solution gmin stepping lands on. The deck kept the default solver and the DC copy, and said why. The cause came out when the band filters moved to res_high_po: the same lock run at ff read 21.0 ps again, and its operating point, reached only by ngspice's transient fallback after gmin and source stepping failed, had dropped the .ic on vctrl, so the run started at 0.35 V, under the window. Fix: vctrl is preset through an ideal switch from a vdd/2 source that opens at 1 ns, before the first reference edge, and the bench fails a lock run that does not start within 10 mV of it. The deck now reads -2.98 ps at ff and 1.72 ps at ss (pump bench), against -3.20 and 1.45 ps in the CI run before the resistor change. The unexplained spread of pump_lock_offset_mismatch may still come partly from the operating point: the bench run at ss under mismatch (outside CI) stopped on a lock offset beyond 1 ns in one of 10 samples.
 
