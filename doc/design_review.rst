@@ -316,11 +316,11 @@ Where that test does not exist yet the row says pending and gives its key in
      - Locked row ``loop_correction`` at every corner, and a planted fault
        that swaps the pump's up and dn.
      - Row ``loop_correction`` of the loop bench (``correction_ps``, at least
-       10 ps), met at 282.2, 228.6 and 274.1 ps at tt, ss and ff (CI run,
+       10 ps), met at 282.2, 203.8 and 285.9 ps at tt, ss and ff (CI run,
        drawn blocks extracted). The planted fault ``pump_swap``
        (``tests/faults/pump_swap.patch``) swaps the pump's up and dn in
        ``pll.spice``; in the same CI run's faults check it turned the
-       correction to -597.8, -365.6 and -1234.1 ps at tt, ss and ff, so the
+       correction to -602.9, -367.4 and -1272.7 ps at tt, ss and ff, so the
        row fails and the fault is caught.
    * - 26
      - The model is compared only with the settling run, whose ring is the
@@ -333,11 +333,11 @@ Where that test does not exist yet the row says pending and gives its key in
        step from the ten-cycle run's own state at the step (the ring
        frequency of the last feedback period, both filter voltages and the
        step as it reached the PFD) and is compared cycle by cycle. The CI run
-       reads 9.66, 13.27 and 7.21% of the step at tt, ss and ff, worst at
-       cycles 3, 5 and 2 (lone runs before it: 9.65, 13.28 and 7.32%); at
+       reads 9.57, 13.38 and 7.34% of the step at tt, ss and ff, worst at
+       cycles 3, 5 and 2 (9.66, 13.27 and 7.21% before the resistor change); at
        tt the worst cycle is where the transistor ring answers the first
        pump pulse about a cycle later than the model's. ``make loop-full`` was rerun on the
-       netlists of this change (README).
+       netlists of that change, and not since the resistor change (README).
    * - 27
      - Lock windows are not back to back: COUNT changes every 39 to 42
        reference cycles, so about 8 cycles in 40 go unwatched.
@@ -383,7 +383,11 @@ Where that test does not exist yet the row says pending and gives its key in
        met at tt and ff and unmet
        at ss (-107.8 mV, CI run) after three mixes of the band units
        (``doc/attempts/ring_temperature-1.md`` to ``-3.md``), and stands in
-       ``signoff/pending`` with the crossings that miss.
+       ``signoff/pending`` with the crossings that miss. Those figures rest
+       on the flat resistor of row 32; on res_high_po every ring row is met
+       at the five crossings, and the margin is met at tt and ss (138.4 and
+       51.1 mV) and unmet at ff (-35.3 mV, CI run) and at ss with low
+       passives (-25.7 mV, crossings run).
    * - 30
      - The divider counts short at two crossings inside the operating range
        (ss, -40 C, low passives at N x 50 MHz; ff, -40 C, high passives,

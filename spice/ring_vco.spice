@@ -133,7 +133,7 @@ XM38 rawp rawp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.
 * loop suppresses it. The filters carry no vctrl signal, so they add no pole to
 * the loop. During hold the band may change, and the bypass switches settle the
 * filters within the search's settling cycles.
-* res_high_po, 2166 um for the 1 MOhm of the xhigh_po before: that type's
+* res_high_po, 1.02 MOhm at 2166 um (the xhigh_po before read 0.997): that type's
 * behavioural body found false operating points here, 0.83 V across it with no
 * current and the band gates near the rails (duty bench, tt, mismatch sample 24)
 XR5 rawn vbn vss sky130_fd_pr__res_high_po w=0.69 l=2166

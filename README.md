@@ -21,18 +21,18 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.27 | 1.55 | 1.45 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 1.76 | 1.89 | 1.58 | loop bench, model and settling run |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.29 | 1.56 | 1.46 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 1.96 | 2.25 | 1.49 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
-| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.72 | | | loop bench, whole loop on transistors |
-| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.2 | 228.6 | 274.1 | loop bench, whole loop on transistors |
-| Model against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.66 (cycle 3) | 13.27 (cycle 5) | 7.21 (cycle 2) | loop bench, model started from the ten-cycle run's state before the step |
-| Phase margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.2 | 58.9 | model bench |
-| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.19 | 1.88 | 2.76 | model bench |
-| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model bench: 1.597 |
-| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.98 | 6.86 | 5.58 | model bench |
-| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt) | 7.36 | 6.85 | 6.45 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter, in an earlier run |
-| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 81.9 | 84.8 | 74.7 | model bench |
+| Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 7.04 | | | loop bench, whole loop on transistors |
+| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.2 | 203.8 | 285.9 | loop bench, whole loop on transistors |
+| Model against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.57 (cycle 3) | 13.38 (cycle 5) | 7.34 (cycle 2) | loop bench, model started from the ten-cycle run's state before the step |
+| Phase margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.3 | 58.9 | model bench |
+| Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.19 | 1.81 | 2.88 | model bench |
+| Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model bench: 1.598 |
+| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.32 | 7.08 | 6.48 | model bench |
+| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt and ss) | 7.37 | 8.04 | 6.48 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter, in an earlier run |
+| Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 81.9 | 86.3 | 75.6 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Bring-up failures, C driver against the logic and the model, 41 cases | 0 | 0 | | | firmware bench, model at the tt, ss and ff parameter sets |
@@ -42,27 +42,28 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Lock window thresholds, late and early (ps) | 300 to 2000 | 1074, 1026 | 1280, 1220 | 771, 729 | lock_window bench |
 | Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
 | Loop filter's series resistor, from a fit of its admittance (kOhm) | 12.5 to 14.4 at tt | 13.01 | | | filter bench |
-| Lowest frequency, band 0 (MHz) | at most 600 | 390 | 389 | 389 | ring bench |
-| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1605 | 1250 | 1958 | ring bench |
-| Worst overlap of adjacent bands (%) | at least 10 | 49.0 | 30.7 | 57.5 | ring bench |
-| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0, unmet at ss | 54.0 | -107.8 | 253.9 | ring_temperature bench |
-| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 632, and 630 at -40 C | 542 | startup bench |
+| res_high_po's ratio to 27 C at -40 and 125 C, worst error against the kit card's tc1 and tc2 (%) | at most 2 | 0.191 | 0.189 | 0.196 | resistor bench (row resistor_tc, our own) |
+| Lowest frequency, band 0 (MHz) | at most 600 | 390 | 414 | 355 | ring bench |
+| Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1605 | 1241 | 1961 | ring bench |
+| Worst overlap of adjacent bands (%) | at least 10 | 48.9 | 32.9 | 56.8 | ring bench |
+| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0, unmet at ff | 138.4 | 51.1 | -35.3 | ring_temperature bench |
+| Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 633, and 627 at -40 C | 543 | startup bench |
 | Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
 | Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | power_down bench: 1.20 uA of it the PFD, which still clocks on the reference |
-| Hold level error against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.89, 0.27, 5.02 | 0.55, -0.09, 4.21 | vhold bench |
-| Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.55 | 6.12 | 3.33 | vhold bench |
+| Hold level error against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.83, 0.28, 4.98 | 0.51, -0.09, 4.22 | vhold bench |
+| Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.55 | 6.16 | 3.32 | vhold bench |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
 | The same at ss and -40 C (row swallow_ss_cold, our own) | 0 | | 0 | | divider bench |
-| Prescaler's highest correct input frequency (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench, extracted |
-| Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 59.9 | 62.2 | 59.5 | prescaler bench, extracted |
-| Reference spur at the pump's lock offset (dBc) | at most -35 | -81.0 | -81.4 | -80.8 | pump bench |
-| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -76.0 | | | pump bench |
-| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way | -8.26 to 12.95 | | | pump bench |
-| Lock offset from the locked pump's net charge (ps) | 15 either way | -3.12 | 1.45 | -3.20 | pump bench |
-| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -83.1 to 49.3 | | | pump bench |
+| Prescaler's highest correct input frequency (MHz) | at least 1050 | 2300 | 1900 | 2400 | prescaler bench, extracted |
+| Prescaler and compensator supply at 950 MHz (uA) | at most 300 at tt | 59.9 | 60.8 | 60.1 | prescaler bench, extracted |
+| Reference spur at the pump's lock offset (dBc) | at most -35 | -81.0 | -81.7 | -80.6 | pump bench |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -35 | -74.1 | | | pump bench |
+| Pump mismatch times PFD overlap, 3 sigma of 10 samples (ps) | 15 either way, unmet | -11.26 to 17.43 | | | pump bench |
+| Lock offset from the locked pump's net charge (ps) | 15 either way | -3.10 | 1.72 | -2.98 | pump bench |
+| Lock offset, 3 sigma of 10 mismatch samples (ps) | 15 either way, unmet | -114.2 to 97.2 | | | pump bench |
 | Output duty cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.91 | 49.71 | duty bench, divide2 extracted |
-| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.69 to 50.20 | 49.51 to 50.23 | 49.53 to 49.88 | duty bench, divide2 extracted |
-| Prescaler's highest correct input frequency, drawn blocks (MHz) | at least 1050 | 2300 | 2000 | 2400 | prescaler bench of `signoff/prescaler.toml`, extracted |
+| Duty cycle, mean and 3 sigma of 30 mismatch samples (%) | 48.5 to 51.5 | 49.65 to 50.30 | 49.45 to 50.38 | 49.51 to 49.95 | duty bench, divide2 extracted |
+| Prescaler's highest correct input frequency, drawn blocks (MHz) | at least 1050 | 2300 | 1900 | 2400 | prescaler bench of `signoff/prescaler.toml`, extracted |
 | Prescaler and compensator supply, drawn blocks (uA) | at most 300 at tt | 59.9 | | | prescaler bench of `signoff/prescaler.toml`, extracted |
 | Duty cycle of the drawn divide2 on a ring-like clock, worse of 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | duty bench of `signoff/divide2.toml`, extracted |
 
@@ -111,7 +112,7 @@ The drawn prescaler is a step of the bench's 100 MHz sweep faster than its schem
 
 The logic, `pll_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, configuration and SDC in `flow/`), timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. In the recorded CI run it placed 1308 cells, 280 of them well taps and 164 flip-flops, with 10675 um2 of cell area on a 151.4 um square die at 49% utilisation, and routed with no DRC or antenna violation (flow bench).
 
-The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner); `pump_swap` swaps the pump's up and dn in `pll.spice`, so the ten transistor cycles drive the phase error away from zero, and is caught by row `loop_correction` (loop bench at every corner, the costliest fault: -597.8, -365.6 and -1234.1 ps at tt, ss and ff in the recorded run).
+The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor (6.65 kOhm in the recorded run) and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner); `pump_swap` swaps the pump's up and dn in `pll.spice`, so the ten transistor cycles drive the phase error away from zero, and is caught by row `loop_correction` (loop bench at every corner, the costliest fault: -602.9, -367.4 and -1272.7 ps at tt, ss and ff in the recorded run).
 
 ## Running it
 
@@ -123,7 +124,7 @@ On a fresh machine, set up (the Python packages, the kit's cells, the drawn bloc
 make setup && signoff sim signoff/pll.toml loop --corner tt
 ```
 
-On a fresh clone with an empty HOME, alone on the 8-core machine of the recorded CI run and on the same commit, the two took 9.8 minutes in all (14.8 CPU minutes), most of it the loop bench, whose settling run and ten transistor cycles run as two ngspice runs at once. The bench prints every loop row and meets each of them at tt (lock_typical 2.26 ps, model_agreement 1.76%, loop_correction 282.2 ps, model_agreement_whole 9.66%, power 6.72 mW), and `signoff sim` exits with status 0.
+On a fresh clone with an empty HOME, alone on the 8-core machine of the recorded CI run and on the same netlists (commit f34ed64 and its docs), the two took 6.8 minutes in all (11.1 CPU minutes), most of it the loop bench, whose settling run and ten transistor cycles run as two ngspice runs at once. The bench prints every loop row and meets each of them at tt (lock_typical 2.25 ps, model_agreement 1.96%, loop_correction 282.2 ps, model_agreement_whole 9.57%, power 7.04 mW), and `signoff sim` exits with status 0.
 
 and pass the tests:
 
@@ -131,7 +132,7 @@ and pass the tests:
 python3 -m pytest -q tests
 ```
 
-which takes under a minute (588 tests, 16 s on the same fresh clone).
+which takes under a minute (598 tests, 13 s on the same fresh clone).
 
 | Target | What it does |
 |---|---|
@@ -151,29 +152,30 @@ which takes under a minute (588 tests, 16 s on the same fresh clone).
 
 ## Run times
 
-The `.ci/run` recorded here ran alone on a clean clone with an empty HOME on an 8-core machine, on the commit 'README and datasheet: pump_swap fault, vhold at the crossings; pending: pump's four operating points'. It took 48.8 minutes and 239.9 CPU minutes (user and system time of the whole job), against 52.4 and 335.8 for the run recorded before this change; an earlier whole run of this change, on the commit 'Merge branch 'citime'' (94e7ef3), took 60.1 and 274.2. Of the 48.8 minutes, the spec check of `signoff/pll.toml` took 26.9 and its faults check 18.6, almost all of them the planted fault `pump_swap`, which reruns the loop bench at all three corners. The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it, with five rounds of cuts in doc/attempts/ci_time-1.md to -5.md; on 2 cores its CPU minutes would need about 2 hours, the whole of CI's limit there. Each simulation runs on one thread; the flow runs on up to 4 cores, and the loop bench runs its settling run and its ten transistor cycles as two ngspice runs at once. By bench, from the recorded run, in minutes of ngspice: the sum over the bench's runs of each run's time from its deck to its last log line, summed over corners and mismatch samples. Each run is one single-threaded ngspice, so this is about its CPU time under the run's load of 8 to 10; the model bench's figure is the span of its run folder, which includes its Verilator runs, and the flow's is its own print.
+The `.ci/run` recorded here ran alone on a clean clone with an empty HOME on an 8-core machine, on the commit 'Crossings rerun on the res_high_po band filters and the pump bench's preset: ...' (f34ed64). It took 38.3 minutes and 199.6 CPU minutes (user and system time of the whole job), against 48.8 and 239.9 for the run recorded before this change, on the same machine; the model bench took 38.2 against 46.1 ngspice minutes and the faults check's pump_swap 31.4 against 40.5, which we have not traced. Of the 38.3 minutes, the spec check of `signoff/pll.toml` took 21.5 and its faults check 14.2, almost all of them the planted fault `pump_swap`, which reruns the loop bench at all three corners. The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it, with five rounds of cuts in doc/attempts/ci_time-1.md to -5.md; on 2 cores its CPU minutes would need about 100 minutes of CI's two hours there. Each simulation runs on one thread; the flow runs on up to 4 cores, and the loop bench runs its settling run and its ten transistor cycles as two ngspice runs at once. By bench, from the recorded run, in minutes of ngspice: the sum over the bench's runs of each run's time from its deck to its last log line, summed over corners and mismatch samples. Each run is one single-threaded ngspice, so this is about its CPU time under the run's load of 8 to 10; the model bench's figure is the span of its run folder, which includes its Verilator runs, the flow's its own print of wall minutes, and the logic and firmware benches' their own prints of CPU time.
 
 | Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|
-| loop | 16.2 | 14.7 | 17.3 | 48.2 |
-| model | 14.2 | 13.5 | 18.4 | 46.1 |
-| duty | 10.9 | 10.0 | 9.4 | 30.3 |
-| divider | 4.7 | 9.0 | 5.0 | 18.7 |
-| pump | 8.7 | 1.0 | 1.4 | 11.0 |
-| ring_temperature | 3.3 | 3.4 | 3.8 | 10.4 |
-| startup | 2.8 | 3.8 | 3.2 | 9.8 |
-| ring | 2.4 | 2.5 | 2.8 | 7.7 |
-| lock_window | 2.3 | 2.7 | 2.7 | 7.7 |
-| power_down | 1.1 | 1.0 | 1.7 | 3.8 |
-| flow | 3.8 | | | 3.8 |
-| prescaler | 1.1 | 1.1 | 1.2 | 3.4 |
-| vhold | 0.7 | 0.8 | 1.4 | 2.9 |
-| firmware | 0.8 | | | 0.8 |
-| logic | 0.6 | | | 0.6 |
+| loop | 15.0 | 14.4 | 15.7 | 45.1 |
+| model | 11.7 | 11.7 | 14.9 | 38.2 |
+| duty | 9.4 | 6.5 | 8.5 | 24.5 |
+| divider | 3.7 | 7.5 | 4.0 | 15.2 |
+| pump | 7.6 | 1.1 | 1.2 | 9.9 |
+| startup | 1.9 | 3.1 | 2.7 | 7.7 |
+| lock_window | 2.4 | 2.7 | 2.5 | 7.6 |
+| ring_temperature | 2.4 | 2.3 | 2.5 | 7.1 |
+| ring | 1.6 | 1.5 | 1.9 | 5.0 |
+| power_down | 0.9 | 1.2 | 1.6 | 3.6 |
+| flow | 3.1 | | | 3.1 |
+| prescaler | 0.8 | 0.8 | 0.8 | 2.4 |
+| vhold | 0.6 | 0.5 | 1.0 | 2.2 |
+| logic | 1.1 | | | 1.1 |
+| firmware | 1.0 | | | 1.0 |
+| resistor | 0.0 | 0.0 | 0.0 | 0.0 |
 | filter | 0.0 | | | 0.0 |
-| faults check: pump_swap (loop bench) | | | | 40.5 |
-| faults check: startup_injector, logic_wrong_neighbour, filter_resistor | | | | 4.1 |
-| `signoff/prescaler.toml`, prescaler bench | 1.1 | 1.0 | 1.1 | 3.1 |
+| faults check: pump_swap (loop bench) | | | | 31.4 |
+| faults check: startup_injector, logic_wrong_neighbour, filter_resistor | | | | 2.4 |
+| `signoff/prescaler.toml`, prescaler bench | 0.8 | 0.8 | 0.8 | 2.4 |
 | `signoff/divide2.toml`, duty bench | 0.1 | 0.1 | 0.1 | 0.4 |
 
 The pump bench's tt column holds its 10 mismatch samples, the duty bench's each corner's 30, and the startup bench's ss column its run at -40 C, as the divider bench's ss column holds swallow_ss_cold. The tests (`python3 -m pytest -q tests`), the model's build and `make layout` take a few minutes more.

@@ -6,7 +6,7 @@ The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600
 
 The bands stand in equal ratios. Each band starts 1.157 times above the one below and spans about 1.33 over the window, so that eight bands cover 3.7 times with about half a band of overlap. This spread covers the 2.3 times that band 0's bottom moves over the resistor's and the process's range, on top of the 1.58 times that 600 to 950 MHz needs. The stages give less frequency for each added microampere the harder they run, so the DAC's segments grow with the band (0.147 to 0.711 of the base segment) and the fine segments grow faster still.
 
-A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run, and more at ss than at ff (30% against 20% from -40 to 125 C in band 0). The base segment's unit is therefore a quarter an offset current (a gate-source voltage over res_high_po, -6% from -40 to 125 C at ss) and three quarters a copy of bias_gen's constant-gm current (+58%), and the upper segments' unit is all constant-gm current. Each off segment's drain is pulled to vss, so that its lvt switches do not leak into the band current when hot (14.9 uA at ff and 125 C before). Every resistor that sets a current, a gain or the filter's zero is res_high_po, whose tc1 and tc2 ngspice keeps (R rises 9.3% from -40 to 125 C; resistor bench, row resistor_tc); ngspice drops the coefficient of the behavioural xhigh_po body, which we keep only where no current rests on it and its false operating points cannot strand a node (vhold_gen's ratio string and bandgap, the drawn compensator's Miller resistor); the band filters moved to res_high_po when xhigh_po's body held 0.83 V with no current across one of them (`doc/failures.md`). A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ss (138.4 and 51.3 mV to spare, ring_temperature bench, schematic), but at ff N = 12 lands 40.1 mV outside it (Open items): the stages' drift differs too much between ss and ff for any one mix of the two currents to hold both (doc/attempts/ring_temperature-6.md).
+A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run, and more at ss than at ff (30% against 20% from -40 to 125 C in band 0). The base segment's unit is therefore a quarter an offset current (a gate-source voltage over res_high_po, -6% from -40 to 125 C at ss) and three quarters a copy of bias_gen's constant-gm current (+58%), and the upper segments' unit is all constant-gm current. Each off segment's drain is pulled to vss, so that its lvt switches do not leak into the band current when hot (14.9 uA at ff and 125 C before). Every resistor that sets a current, a gain or the filter's zero is res_high_po, whose tc1 and tc2 ngspice keeps (R rises 9.3% from -40 to 125 C; resistor bench, row resistor_tc); ngspice drops the coefficient of the behavioural xhigh_po body, which we keep only where no current rests on it and its false operating points cannot strand a node (vhold_gen's ratio string and bandgap, the drawn compensator's Miller resistor); the band filters moved to res_high_po when xhigh_po's body held 0.83 V with no current across one of them (`doc/failures.md`). A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ss (138.4 and 51.1 mV to spare, ring_temperature bench, schematic, CI run), but at ff N = 12 lands 35.3 mV outside it, and at ss with low passives N = 19 25.7 mV (crossings run; Open items): the stages' drift differs too much between ss and ff for any one mix of the two currents to hold both (doc/attempts/ring_temperature-6.md).
 
 In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.48 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run).
 
@@ -103,33 +103,33 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 
 | Row | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
-| ring_low, band 0's lowest frequency (MHz) | at most 600 | 390.1 | 388.9 | 388.6 | schematic | ring bench |
-| ring_high, band 7's highest frequency (MHz) | at least 950 | 1605.0 | 1249.7 | 1957.7 | schematic | ring bench |
-| band_overlap, worst of adjacent bands (%) | at least 10 | 49.0 | 30.7 | 57.5 | schematic | ring bench |
-| prescaler_speed (MHz) | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
+| ring_low, band 0's lowest frequency (MHz) | at most 600 | 389.6 | 413.7 | 355.4 | schematic | ring bench |
+| ring_high, band 7's highest frequency (MHz) | at least 950 | 1605.2 | 1240.7 | 1960.9 | schematic | ring bench |
+| band_overlap, worst of adjacent bands (%) | at least 10 | 48.9 | 32.9 | 56.8 | schematic | ring bench |
+| prescaler_speed (MHz) | at least 1050 | 2300 | 1900 | 2400 | extracted | prescaler bench |
 | prescaler_current, prescaler and compensator at 950 MHz (uA) | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
-| prescaler_current_corners, stretch (uA) | none | 59.9 | 62.2 | 59.5 | extracted | prescaler bench |
+| prescaler_current_corners, stretch (uA) | none | 59.9 | 60.8 | 60.1 | extracted | prescaler bench |
 | swallow, N from 12 to 19 counted wrong | 0 | 0 | 0 | 0 | extracted prescaler, schematic counters | divider bench |
 | duty_cycle, worse of the ring at 600 and 950 MHz (%) | 48.5 to 51.5 | 49.97 | 49.91 | 49.71 | extracted divide2 | duty bench |
-| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.69 to 50.20 | 49.51 to 50.23 | 49.53 to 49.88 | extracted divide2 | duty bench |
+| duty_cycle_mismatch, mean and 3 sigma of 30 samples (%) | 48.5 to 51.5 | 49.65 to 50.30 | 49.45 to 50.38 | 49.51 to 49.95 | extracted divide2 | duty bench |
 | duty_cycle_tight, stretch (%) | 49.25 to 50.75 | met, as above | | | extracted divide2 | duty bench |
-| reference_spur (dBc) | at most -35 | -81.0 | -81.4 | -80.8 | schematic | pump bench, at the pump's lock offset |
-| reference_spur_mismatch, worst of 10 samples (dBc) | at most -35 | -76.0 | | | schematic | pump bench |
-| phase_margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.2 | 58.9 | model | model bench |
-| bandwidth, largest (MHz) | at most 5 | 2.19 | 1.88 | 2.76 | model | model bench |
+| reference_spur (dBc) | at most -35 | -81.0 | -81.7 | -80.6 | schematic | pump bench, at the pump's lock offset |
+| reference_spur_mismatch, worst of 10 samples (dBc) | at most -35 | -74.1 | | | schematic | pump bench |
+| phase_margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.3 | 58.9 | model | model bench |
+| bandwidth, largest (MHz) | at most 5 | 2.19 | 1.81 | 2.88 | model | model bench |
 | bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.19 | | | model | model bench |
 | bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model | model bench |
-| lock_time, cold start with band search, worst over N (us) | at most 10 | 6.98 | 6.86 | 5.58 | model | model bench |
-| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 | 7.36 | 6.85 | 6.45 | model with the noise estimate, schematic | model bench, noise budget (see Noise) |
-| jitter_stretch (ps) | at most 7, unmet at tt | 7.36 | 6.85 | 6.45 | as jitter | as jitter |
-| prescaler_headroom (%) | at least 10 | 81.9 | 84.8 | 74.7 | model, fitted on the extracted prescaler | model bench |
-| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.27 | | | schematic | loop bench, settling run |
-| lock_corners (ps) | at most 50 | 2.27 | 1.55 | 1.45 | schematic | loop bench, settling run |
+| lock_time, cold start with band search, worst over N (us) | at most 10 | 6.32 | 7.08 | 6.48 | model | model bench |
+| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 | 7.37 | 8.04 | 6.48 | model with the noise estimate, schematic | model bench, noise budget (see Noise) |
+| jitter_stretch (ps) | at most 7, unmet at tt and ss | 7.37 | 8.04 | 6.48 | as jitter | as jitter |
+| prescaler_headroom (%) | at least 10 | 81.9 | 86.3 | 75.6 | model, fitted on the extracted prescaler | model bench |
+| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.29 | | | schematic | loop bench, settling run |
+| lock_corners (ps) | at most 50 | 2.29 | 1.56 | 1.46 | schematic | loop bench, settling run |
 | divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 6.72 | 6.19 | 7.76 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement, against the settling run (% of the step's peak) | at most 20 | 1.76 | 1.89 | 1.58 | model and schematic | loop bench |
-| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.2 | 228.6 | 274.1 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement_whole, against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.66 | 13.27 | 7.21 | model and schematic, drawn blocks extracted | loop bench, model started from the ten-cycle run's state before the step |
+| power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 7.04 | 6.42 | 8.13 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement, against the settling run (% of the step's peak) | at most 20 | 1.96 | 2.25 | 1.49 | model and schematic | loop bench |
+| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.2 | 203.8 | 285.9 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement_whole, against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.57 | 13.38 | 7.34 | model and schematic, drawn blocks extracted | loop bench, model started from the ten-cycle run's state before the step |
 | logic_bench, failed checks | 0 | 0 | | | RTL around the model | logic bench, tt, ss and ff parameter sets |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | logic bench, Icarus |
 | bringup, failed cases of 41 | 0 | 0 | | | C driver, RTL and model | firmware bench, tt, ss and ff parameter sets |
@@ -137,7 +137,7 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.320 | | | routed logic | flow bench |
 | flow_hold, worst of slow and fast (ns) | at least 0 | 0.206 | | | routed logic | flow bench |
 | prescaler_area, compensator_area, divide2_area (um2) | not binding | 102.9, 2697.6, 138.5 | | | layout, bounding box | signoff's LVS |
-| drawn_prescaler_speed (MHz), `signoff/prescaler.toml` | at least 1050 | 2300 | 2000 | 2400 | extracted | prescaler bench |
+| drawn_prescaler_speed (MHz), `signoff/prescaler.toml` | at least 1050 | 2300 | 1900 | 2400 | extracted | prescaler bench |
 | drawn_prescaler_current (uA), `signoff/prescaler.toml` | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
 | drawn_duty_cycle (%), `signoff/divide2.toml` | 48.5 to 51.5 | 49.97 | 49.88 | 49.73 | extracted | duty bench of the drawn divide2 on a copy of the ring's output stage |
 
@@ -146,22 +146,23 @@ Our own rows, in `signoff/pll.toml`:
 | Row | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
 | filter_resistor, the loop filter's series resistor (kOhm) | 12.5 to 14.4 at tt | 13.01 | | | schematic | filter bench, a fit of the filter's admittance |
+| resistor_tc, res_high_po's ratio to 27 C at -40 and 125 C against the kit card's tc1 and tc2, worse of the two (%) | at most 2 | 0.191 | 0.189 | 0.196 | schematic | resistor bench |
 | lock_window_threshold_late, early (ps) | 300 to 2000 | 1074, 1026 | 1280, 1220 | 771, 729 | schematic | lock_window bench |
 | lock_window_false_flags, offsets up to 0.3 ns | 0 | 0 | 0 | 0 | schematic | lock_window bench |
-| pump_offset, mismatch times overlap, 3 sigma of 10 samples (ps) | 15 either way | -8.26 to 12.95 | | | schematic | pump bench |
-| pump_lock_offset (ps) | 15 either way | -3.12 | 1.45 | -3.20 | schematic | pump bench |
-| pump_lock_offset_mismatch, 3 sigma of 10 samples (ps) | 15 either way, unmet | -83.1 to 49.3 | | | schematic | pump bench |
-| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 630.0 | 632.0 | 542.3 | schematic | startup bench |
-| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 629.9 | | schematic | startup bench |
+| pump_offset, mismatch times overlap, 3 sigma of 10 samples (ps) | 15 either way, unmet | -11.26 to 17.43 | | | schematic | pump bench |
+| pump_lock_offset (ps) | 15 either way | -3.10 | 1.72 | -2.98 | schematic | pump bench |
+| pump_lock_offset_mismatch, 3 sigma of 10 samples (ps) | 15 either way, unmet | -114.2 to 97.2 | | | schematic | pump bench |
+| startup_settle, from discharged nodes to 2% (ns) | at most 1000, the bias wait | 630.2 | 633.3 | 542.5 | schematic | startup bench |
+| startup_settle_ss_cold, at ss and -40 C (ns) | at most 1000 | | 627.3 | | schematic | startup bench |
 | startup_stuck, outputs that never start | 0 | 0 | 0 | 0 | schematic | startup bench |
 | swallow_ss_cold, N from 12 to 19 counted wrong at ss and -40 C | 0 | | 0 | | extracted prescaler, schematic counters | divider bench |
-| ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ss | 54.0 | -107.8 | 253.9 | schematic | ring_temperature bench |
-| ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1249.7 | | schematic | ring bench |
+| ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ff | 138.4 | 51.1 | -35.3 | schematic | ring_temperature bench |
+| ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1240.7 | | schematic | ring bench |
 | power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
-| vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.89, 0.27, 5.02 | 0.55, -0.09, 4.21 | schematic | vhold bench |
-| vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.55 | 6.12 | 3.33 | schematic | vhold bench |
+| vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.83, 0.28, 4.98 | 0.51, -0.09, 4.22 | schematic | vhold bench |
+| vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.55 | 6.16 | 3.32 | schematic | vhold bench |
 
-The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 1.9% of the step's peak at every corner (CI run recorded in the README; `doc/plots/step_response.png` draws that run at tt). The model is also run on the step that the ten cycles saw, from their own state 1.3 ns before it: the transistor ring's frequency over the last feedback period read off the model's table, both filter voltages shifted by the same offset, and the step as it reached the PFD. We need that start because until the step the PFD sees fb against itself through a mux and buffer, 234 ps late at tt, so C1 sits 2 to 5 mV above vctrl when the step comes. The largest difference over the ten cycles, as a share of the step, is row model_agreement_whole. The whole loop on transistors, run 1.6 us after the step outside CI on the netlists of an earlier change (before the resistors moved to res_high_po; the README names its commit), is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
+The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 2.3% of the step's peak at every corner (CI run recorded in the README; `doc/plots/step_response.png` draws that run at tt). The model is also run on the step that the ten cycles saw, from their own state 1.3 ns before it: the transistor ring's frequency over the last feedback period read off the model's table, both filter voltages shifted by the same offset, and the step as it reached the PFD. We need that start because until the step the PFD sees fb against itself through a mux and buffer, 234 ps late at tt, so C1 sits 2 to 5 mV above vctrl when the step comes. The largest difference over the ten cycles, as a share of the step, is row model_agreement_whole. The whole loop on transistors, run 1.6 us after the step outside CI on the netlists of an earlier change (before the resistors moved to res_high_po; the README names its commit), is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
 The crossings of the ranges (`make crossings`, results in `crossings/results.md`, schematic, the drawn blocks extracted) hold every row of the ring, prescaler, divider, duty, pump, lock window, start-up and vhold benches at all five crossings, and every row of the ring_temperature bench except at the two below; all nine benches were rerun there on this change's netlists. Band 0 now bottoms out at 591.5 MHz at ss, -40 C and low passives, the highest of the five and under ring_low's 600 MHz (612.3 MHz before), and the duty bench finds its 600 MHz band at every crossing. A band picked at one end of the temperature range and used at the other holds by 51.1 mV at ss_cold, 289.3 mV at ff_hot_low and 18.8 mV at ff_high_rc, but misses by 25.7 mV at ss with low passives (N = 19, band 4 picked at 125 C and used at -40 C). The pump's locked offset lies within -6.9 to 2.9 ps at the five crossings, where bias_gen's pump current ranges from 29.9 to 42.2 uA. The divider counts right at all five crossings (divider bench, extracted prescaler). The hold levels lie within 6.77 mV of their targets at all five crossings. `signoff/pending` lists what still misses.
 
@@ -202,34 +203,34 @@ The real-number model in `model/` has one SystemVerilog module a block and close
 
 `model/loop.py` holds the loop's equations. It finds every lock point (N = 12 to 19, each band whose window holds N x 50 MHz), takes the ring's gain and the pump's current there, and solves the open loop with the PFD's half-period sampling delay for crossover, phase margin and the closed loop's 3 dB bandwidth.
 
-The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, are the params.txt that the model bench writes at each corner, as `make model-params` collects them, and say so in their first line. Today's sets come from lone model bench runs on the ring with its longer fine diodes, before the lock window's input gates, which delay ref_delayed by about 120 ps at tt (1531 against 1407 ps).
+The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, are the params.txt that the model bench writes at each corner, as `make model-params` collects them, and say so in their first line. Today's sets come from `make model-params` on this change's netlists, every current-setting resistor and the band filters on res_high_po.
 
 ## Noise
 
-The noise budget (`noise/`, described in `doc/noise_budget.md`) estimates the output's random jitter at every lock point of the model bench's corner. It is an estimate, not a measured random jitter, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's stages come from their impulse sensitivity, measured with 20 charge kicks in one transient, and from .noise at 24 bias points of the running cycle. The ring's bias chain, the pump and the filter resistor come from .noise at the lock point, with the xhigh_po resistors' 4kT/R added by hand, and the dividers and buffers from a kT/C bound at their switching nodes. The model's fitted loop shapes them, the ring's through 1/(1 + L) and the reference side's through L/(1 + L), and the jitter is integrated from 10 kHz to 20 MHz.
+The noise budget (`noise/`, described in `doc/noise_budget.md`) estimates the output's random jitter at every lock point of the model bench's corner. It is an estimate, not a measured random jitter, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's stages come from their impulse sensitivity, measured with 20 charge kicks in one transient, and from .noise at 24 bias points of the running cycle. The ring's bias chain, the pump and the filter resistor come from .noise at the lock point, every resistor of it res_high_po, whose thermal noise ngspice keeps, and the dividers and buffers from a kT/C bound at their switching nodes. The model's fitted loop shapes them, the ring's through 1/(1 + L) and the reference side's through L/(1 + L), and the jitter is integrated from 10 kHz to 20 MHz.
 
 The ring's bias chain now splits in three: the band chain (units, DAC, diodes and bias_gen, behind the 8 kHz filters), the band filters' own resistors, and the unfiltered fine path (followers, their resistors and the fine diodes). The budget takes a gain for each of the four starving gates (vbp, vbn, fsum, vfn) from a current step into each in the running ring.
 
 | Figure at the worst lock point (model bench, schematic, estimate) | tt, before | tt | ss | ff |
 |---|---|---|---|---|
-| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 1, 1.136 V | N = 12, band 2, 0.766 V | N = 13, band 1, 1.268 V |
-| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 7.36 | 6.85 | 6.45 |
-| of which the ring's stages | 6.0 | 5.82 | 5.37 | 4.96 |
-| the fine path | | 3.61 | 2.76 | 3.50 |
-| the pump | 2.2 | 1.82 | 2.37 | 1.38 |
-| the band chain (before: the whole bias chain) | 108.7 | 1.21 | 1.32 | 1.04 |
-| the band filters' resistors | | 1.15 | 1.18 | 0.96 |
-| the loop filter's resistor | 0.96 | 0.98 | 1.10 | 0.84 |
-| the feedback divider, upper bound | 0.47 | 0.48 | 0.81 | 0.37 |
+| Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 1, 1.138 V | N = 12, band 1, 1.205 V | N = 13, band 1, 1.373 V |
+| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 7.37 | 8.04 | 6.48 |
+| of which the ring's stages | 6.0 | 5.69 | 6.13 | 4.82 |
+| the fine path | | 3.69 | 3.93 | 3.68 |
+| the pump | 2.2 | 1.82 | 2.18 | 1.36 |
+| the band chain (before: the whole bias chain) | 108.7 | 1.63 | 1.82 | 1.31 |
+| the band filters' resistors | | 1.13 | 1.33 | 0.88 |
+| the loop filter's resistor | 0.96 | 0.98 | 1.05 | 0.85 |
+| the feedback divider, upper bound | 0.47 | 0.48 | 0.80 | 0.38 |
 | divide2 and clock_buffer, upper bound | 0.03 | 0.03 | 0.04 | 0.02 |
-| Free ring L(1 MHz) at the carrier (dBc/Hz) | -72.7 | -96.7 | -98.7 | -96.2 |
-| of which the stages alone | -98.0 | -98.2 | -99.8 | -98.0 |
-| of which the fine path | | -102.4 | -105.6 | -101.2 |
-| Free ring L(10 MHz) at the carrier (dBc/Hz) | -97.0 | -119.1 | -120.2 | -119.5 |
+| Free ring L(1 MHz) at the carrier (dBc/Hz) | -72.7 | -96.8 | -97.8 | -96.0 |
+| of which the stages alone | -98.0 | -98.4 | -99.4 | -98.0 |
+| of which the fine path | | -102.2 | -103.1 | -100.6 |
+| Free ring L(10 MHz) at the carrier (dBc/Hz) | -97.0 | -119.1 | -119.2 | -119.2 |
 
 The carrier is the ring at the worst lock point, 600 MHz at N = 12 and 650 MHz at N = 13. The "before" column is the CI run before the band current was redesigned (L(10 MHz) from `make noise-before`, which replays the budget on that ring); the other columns are the CI run recorded in the README.
 
-The band filter took the bias chain from 108.7 ps to about 1.2 ps. The fine path, whose current is not filtered, was next: at L = 0.5 its diodes XM111 and XM113 gave 8.3 of 10.8 ps at tt. Diodes four times as long (XM111 and XM112 60/2, XM113 12/2) brought it to 3.7 ps, so the jitter now meets its 10 ps at every corner and the stretch 7 ps at ss and ff, and the ring's stages are the largest source. The fine path's largest device is still XM113, mostly in flicker. `doc/plots/noise_ring_before.png` and `doc/plots/noise_ring.png` give the free ring's phase noise by source at the worst lock point at tt before and after, and `doc/plots/noise_output.png` the output's by source with the loop.
+The band filter took the bias chain from 108.7 ps to about 1.6 ps (1.2 ps on xhigh_po, whose body ngspice leaves silent and noise/ gave a 4kT/R copy). The fine path, whose current is not filtered, was next: at L = 0.5 its diodes XM111 and XM113 gave 8.3 of 10.8 ps at tt. Diodes four times as long (XM111 and XM112 60/2, XM113 12/2) brought it to 3.7 ps, so the jitter meets its 10 ps at every corner. The stretch's 7 ps held at ss and ff on xhigh_po; on res_high_po the worst point at ss moved to the top of band 1 (N = 12 at 1.205 V, where the fine gain is larger) and reads 8.04 ps, so the stretch now holds at ff alone. The ring's stages are the largest source. The fine path's largest device is still XM113, mostly in flicker. `doc/plots/noise_ring_before.png` and `doc/plots/noise_ring.png` give the free ring's phase noise by source at the worst lock point at tt before and after, and `doc/plots/noise_output.png` the output's by source with the loop.
 
 ## Bring-up
 

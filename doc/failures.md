@@ -34,7 +34,7 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Base unit rebalanced at the wrong temperature.** Moving the base unit toward constant-gm current, we kept its current at ss and -40 C. The constant-gm share rises fastest with temperature, so at 76% the unit ran 21.8% more current at tt and 27 C than before, kappa fell by 15%, the model bench's smallest bandwidth at tt fell to 1.36 MHz (under 1.5) and band 0's bottom rose to 687.0 MHz at ss, -40 C and low resistors. The constant-gm current also goes as 1/R², so low resistors raise it more than a V/R current. Fix: both parts scaled to the old unit's 25.8 uA at tt, 27 C; band 0's bottom there is 591.5 MHz.
 
-**False operating points across the band filters.** The first whole CI run on res_high_po failed the duty bench at tt in mismatch sample 24: from the fourth of its eight runs on, the operating point held 0.83 V across the xhigh_po body of the band filter XR5 with no current through it, and 1.2 V across XR6, so vbn sat at 0.16 V and vbp at 1.56 V, the band current never reached the stages, and the ring ran at 570 MHz where it had read 952 MHz in band 4 a run before. The 1 MOhm filters carry no DC current, so nothing but the resistor ties vbn to rawn, and the behavioural body's solution is not unique there. Fix: both band filters on res_high_po, 2166 um at 0.69 um for the same 1 MOhm, a plain model resistor that has one solution and whose thermal noise ngspice keeps, so noise/ counts it in the band-filter group without the hand-made copy.
+**False operating points across the band filters.** The first whole CI run on res_high_po failed the duty bench at tt in mismatch sample 24: from the fourth of its eight runs on, the operating point held 0.83 V across the xhigh_po body of the band filter XR5 with no current through it, and 1.2 V across XR6, so vbn sat at 0.16 V and vbp at 1.56 V, the band current never reached the stages, and the ring ran at 570 MHz where it had read 952 MHz in band 4 a run before. The 1 MOhm filters carry no DC current, so nothing but the resistor ties vbn to rawn, and the behavioural body's solution is not unique there. Fix: both band filters on res_high_po, 2166 um at 0.69 um, 1.02 MOhm against the 0.997 MOhm of the xhigh_po, a plain model resistor that has one solution and whose thermal noise ngspice keeps, so noise/ counts it in the band-filter group without the hand-made copy.
 
 **A planted fault that no longer applied.** The faults check of the same run stopped on `filter_resistor`: its patch still named the loop filter's xhigh_po line, which the move to res_high_po had changed, so patch failed and the fault was never simulated. Fix: the patch halves the res_high_po resistor's length, 55.30 to 27.65 um.
 

@@ -4,28 +4,28 @@ The model bench ends with an estimate of the loop's random jitter, integrated fr
 
 ## Results
 
-With the band bias filtered at 8 kHz, the bias chain that set the old ring's noise (108.7 ps at tt, the DAC's unit diode XM9 its largest source) gives about 1.2 ps, and the band filters' own resistors about 1.1 ps. The unfiltered fine path came next: with its diodes at L = 0.5 it gave 8.3 of 10.8 ps at tt, almost all of it flicker in XM113, the NMOS diode that makes vfn and is copied 1:4 into the stages' fine NMOS. With the fine diodes four times as long (XM111 and XM112 60/2, XM113 12/2) the jitter meets the specification's 10 ps at every corner, and the stretch's 7 ps at ss and ff; the ring's stages are now the largest source. Each figure below comes from the model bench's noise budget at its corner, on the schematic, in the CI run recorded in the README.
+With the band bias filtered at 8 kHz, the bias chain that set the old ring's noise (108.7 ps at tt, the DAC's unit diode XM9 its largest source) gives about 1.6 ps, and the band filters' own resistors about 1.1 ps. The unfiltered fine path came next: with its diodes at L = 0.5 it gave 8.3 of 10.8 ps at tt, almost all of it flicker in XM113, the NMOS diode that makes vfn and is copied 1:4 into the stages' fine NMOS. With the fine diodes four times as long (XM111 and XM112 60/2, XM113 12/2) the jitter meets the specification's 10 ps at every corner, and the stretch's 7 ps at ff; the ring's stages are now the largest source. On res_high_po the worst point at ss moved to the top of band 1, where the fine gain is larger, and the stretch no longer holds there. Each figure below comes from the model bench's noise budget at its corner, on the schematic, in the CI run recorded in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst lock point | N = 12, band 1, 1.136 V | N = 12, band 2, 0.766 V | N = 13, band 1, 1.268 V |
-| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 7.36 | 6.85 | 6.45 |
-| of which the ring's stages | 5.82 | 5.37 | 4.96 |
-| the fine path | 3.61 | 2.76 | 3.50 |
-| the pump | 1.82 | 2.37 | 1.38 |
-| the band chain | 1.21 | 1.32 | 1.04 |
-| the band filters' resistors | 1.15 | 1.18 | 0.96 |
-| the loop filter's resistor | 0.98 | 1.10 | 0.84 |
-| the feedback divider, bound | 0.48 | 0.81 | 0.37 |
+| Worst lock point | N = 12, band 1, 1.138 V | N = 12, band 1, 1.205 V | N = 13, band 1, 1.373 V |
+| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 7.37 | 8.04 | 6.48 |
+| of which the ring's stages | 5.69 | 6.13 | 4.82 |
+| the fine path | 3.69 | 3.93 | 3.68 |
+| the pump | 1.82 | 2.18 | 1.36 |
+| the band chain | 1.63 | 1.82 | 1.31 |
+| the band filters' resistors | 1.13 | 1.33 | 0.88 |
+| the loop filter's resistor | 0.98 | 1.05 | 0.85 |
+| the feedback divider, bound | 0.48 | 0.80 | 0.38 |
 | divide2 and clock_buffer, bound | 0.03 | 0.04 | 0.02 |
-| Jitter at the best lock point (ps rms) | 4.49 | 4.12 | 4.60 |
-| Free ring L(1 MHz) (dBc/Hz; carrier 600, 600, 650 MHz) | -96.7 | -98.7 | -96.2 |
-| stages, band chain, band filters, fine path | -98.2, -119.4, -115.5, -102.4 | -99.8, -120.7, -117.6, -105.6 | -98.0, -117.8, -114.4, -101.2 |
-| Free ring L(10 MHz) (dBc/Hz) | -119.1 | -120.2 | -119.5 |
-| stages, band chain, band filters, fine path | -120.8, -161.8, -155.5, -123.8 | -121.4, -162.7, -157.6, -126.4 | -121.7, -161.0, -154.4, -123.4 |
-| XM113 alone at 1 MHz, with its flicker share | -105.9, 60% | -111.3, 34% | -103.9, 74% |
-| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.122, 1.788, -0.535, 0.471 | -1.012, 1.117, -0.311, 0.206 | -1.319, 2.206, -0.751, 0.671 |
-| CPU time of the budget (minutes) | 4.45 | 5.37 | 5.70 |
+| Jitter at the best lock point (ps rms) | 4.53 | 4.21 | 4.70 |
+| Free ring L(1 MHz) (dBc/Hz; carrier 600, 600, 650 MHz) | -96.8 | -97.8 | -96.0 |
+| stages, band chain, band filters, fine path | -98.4, -115.9, -115.7, -102.2 | -99.4, -118.8, -118.0, -103.1 | -98.0, -114.5, -114.8, -100.6 |
+| Free ring L(10 MHz) (dBc/Hz) | -119.1 | -119.2 | -119.2 |
+| stages, band chain, band filters, fine path | -121.0, -160.1, -155.7, -123.7 | -120.9, -162.0, -158.0, -124.1 | -121.7, -158.9, -154.8, -122.9 |
+| XM113 alone at 1 MHz, with its flicker share | -105.5, 60% | -107.3, 46% | -103.0, 76% |
+| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.118, 1.789, -0.510, 0.493 | -0.943, 1.144, -0.411, 0.346 | -1.268, 2.119, -0.793, 0.742 |
+| CPU time of the budget (minutes) | 3.15 | 3.51 | 3.59 |
 
 Before the band filter, `make noise-before` (ring_vco of commit 543bb5c at tt) gives 113.55 ps at N = 12, band 0, 0.981 V: the bias chain 113.36, the stages 6.05, and L(1 MHz) -72.3 dBc/Hz (stages -97.9), L(10 MHz) -97.0 (stages -120.7), XM9 alone -76.5 dBc/Hz with 74% flicker. With the band filter and the fine diodes at L = 0.5 (model bench runs of the bench alone) the worst points gave 10.79 ps at tt and 11.47 ps at ff, the fine path 8.3 and 9.5 ps of it.
 
