@@ -101,7 +101,8 @@ Cload5 load_fine 0 8f
 
 * No KLU: with it, or without the dc copy of the pump above, the lock run at ff
 * started from another operating point and read a lock offset of 18.4 or
-* 21.0 ps where this deck reads -3.2 ps.
+* 21.0 ps where this deck read -3.2 ps, before vctrl had its preset; not
+* retried since.
 .options method=trap
 .save v(ring) v(up) v(dn) v(vctrl) i(Vctrl_dc) i(Vfilter_meter) i(Vpump_meter) i(Vpfd_meter)
 
