@@ -91,6 +91,7 @@ def register_resets(text):
 def cases(corner):
     """Runs at one parameter set, each a name and its plusargs."""
     runs = [(f"lock_n{n}", ["+case=lock", f"+n={n}"]) for n in range(12, 20)]
+    runs.append(("handover_n17", ["+case=handover", "+n=17"]))
     if corner == "ss":
         runs += [(f"tie_phase{phase}", ["+case=tie_phase", f"+phase={phase}"]) for phase in range(16)]
         runs.append(("tie_exact32", ["+case=tie_exact"]))
@@ -207,7 +208,7 @@ def report(corner, name, checks):
         details = [detail for check_name, _, detail in checks
                    if check_name == "search" or check_name.endswith(
                        ("_lock", "_frequency", "_gives_up", "_loss", "_band", "_failed", "_arm", "_back_to_back",
-                        "_flags", "reset_values"))]
+                        "_flags", "reset_values", "handover"))]
         print(f"PASS {corner} {name}: {len(checks)} checks; {'; '.join(details)}")
     return len(failed)
 

@@ -20,7 +20,8 @@ module band_search #(
   localparam logic [1:0] LEVEL_TOP    = 2'd2;
 
   typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, CHOOSE, FINISHED} phase_t;
-  typedef enum logic [2:0] {STEP_FIRST, STEP_SECOND, STEP_THIRD, STEP_NEIGHBOUR, STEP_EDGE, STEP_TIE} step_t;
+  typedef enum logic [2:0] {STEP_FIRST, STEP_SECOND, STEP_THIRD, STEP_NEIGHBOUR, STEP_EDGE, STEP_TIE,
+                            STEP_KEPT} step_t;
 
   phase_t     phase;
   step_t      step;
@@ -121,10 +122,17 @@ module band_search #(
             failed        <= 1'b0;
           end
 
+          // The band filters settle only while their bypass is on, so done waits for
+          // the kept band's settling cycles and hold falls after them.
           SETTLING:
             if (settle_cycles == 3'(SETTLE - 1)) begin
-              phase     <= COUNTING;
-              count_run <= 1'b1;
+              if (step == STEP_KEPT) begin
+                done  <= 1'b1;
+                phase <= FINISHED;
+              end else begin
+                phase     <= COUNTING;
+                count_run <= 1'b1;
+              end
             end else begin
               settle_cycles <= settle_cycles + 3'd1;
             end
@@ -182,15 +190,15 @@ module band_search #(
                 STEP_TIE: begin
                   if (count <= TARGET) band <= tie_band;
                   hold_level <= LEVEL_MIDDLE;
-                  done       <= 1'b1;
-                  phase      <= FINISHED;
+                  step       <= STEP_KEPT;
+                  phase      <= SETTLING;
                 end
 
                 default: begin
                   failed     <= (band == 3'd0) ? count >= TARGET : count <= TARGET;
                   hold_level <= LEVEL_MIDDLE;
-                  done       <= 1'b1;
-                  phase      <= FINISHED;
+                  step       <= STEP_KEPT;
+                  phase      <= SETTLING;
                 end
               endcase
             end
@@ -212,8 +220,8 @@ module band_search #(
               step       <= STEP_EDGE;
               phase      <= SETTLING;
             end else begin
-              done  <= 1'b1;
-              phase <= FINISHED;
+              step  <= STEP_KEPT;
+              phase <= SETTLING;
             end
           end
 

@@ -274,6 +274,33 @@ module tb_logic;
     previous_state = int'(dut.state);
   end
 
+  // hand-over: reference cycles from the band's last change to each fall of hold
+  localparam int SETTLE_CYCLES = 8;
+  int         band_change_cycle = -1;
+  int         handovers[$];
+  logic [2:0] band_seen = 3'd4;
+  logic       hold_seen = 1'b1;
+
+  always @(negedge ref_clk) begin
+    if (band !== band_seen) band_change_cycle = cycle;
+    if (hold_seen === 1'b1 && hold === 1'b0)
+      handovers.push_back(band_change_cycle < 0 ? 1 << 30 : cycle - band_change_cycle);
+    band_seen = band;
+    hold_seen = hold;
+  end
+
+  task automatic check_handover(input string name);
+    string detail = "";
+    bit ok = 1;
+    foreach (handovers[k]) begin
+      ok &= handovers[k] >= SETTLE_CYCLES;
+      detail = {detail, handovers[k] >= 1 << 30 ? "no band change, " : $sformatf("%0d, ", handovers[k])};
+    end
+    check(name, ok && handovers.size() > 0,
+          handovers.size() == 0 ? "hold never fell"
+                                : {"cycles from the last band change to hold's fall: ", detail.substr(0, detail.len() - 3)});
+  endtask
+
   // after a loss: when the counter is armed again and by whom, and when the band moved
   int   loss_cycle = -1;
   int   band_before_loss = -1;
@@ -634,6 +661,22 @@ module tb_logic;
           $sformatf("STATUS 0x%02h after writing 1, irq %b", status[7:0], irq));
   endtask
 
+  // cold start and a relock through the search, the band's last change settled before hold falls
+  task automatic case_handover(input int n);
+    bit reached;
+    start_loop(n, ENABLE | BIAS_RESET);
+    wait_state(LOCKED, 40.0, reached);
+    check("handover_first_lock", reached, $sformatf("state %0d at band %0d", dut.state, band));
+    if (!reached) return;
+    run_for(1.0);
+    ring_scale = 0.78;
+    wait_state(SEARCH, 20.0, reached);
+    if (reached) wait_state(LOCKED, 40.0, reached);
+    check("handover_relock", reached && searches == 2,
+          $sformatf("state %0d at band %0d, %0d searches", dut.state, band, searches));
+    check("handover_falls", handovers.size() == 2, $sformatf("hold fell %0d times", handovers.size()));
+  endtask
+
   task automatic expect_lock_after_loss(input int n, input int first_band);
     bit reached;
     real mean_hz, error_pct;
@@ -973,6 +1016,10 @@ module tb_logic;
         case_held(16, offset, after != 0);
       end
       "relock": case_relock(16);
+      "handover": begin
+        if (!$value$plusargs("n=%d", n) || n < 12 || n > 19) $fatal(1, "tb_logic: handover needs +n=12..19");
+        case_handover(n);
+      end
       "registers": case_registers();
       "tie_phase": begin
         int phase;
@@ -995,6 +1042,7 @@ module tb_logic;
       end
       default: $fatal(1, "tb_logic: unknown case %s", name);
     endcase
+    if (handovers.size() > 0 || name == "handover") check_handover("handover");
     $display("summary checks=%0d failed=%0d time_us=%.2f", checks, failures, $realtime / 1e6);
     $finish;
   end
