@@ -135,9 +135,11 @@ let dn_fall = 0
 let lock_up_current = 0
 let lock_dn_current = 0
 let vctrl_start = 0
+let lock_vctrl = 0
 
 * net charge, up and down currents, overlap and lock offset of the locked pump
-let lock = vector(5)
+* zeros, since vector(5) counts 0 to 4 and a failed run would read a lock offset of 4 s
+let lock = 0 * vector(5)
 let pump_current = 0
 let pfd_current = 0
 
@@ -180,6 +182,7 @@ option reltol=1e-5
 tran 10p 63n 0 500p
 meas tran net_charge integ i(Vfilter_meter) from=20n to=40n > /dev/null
 meas tran vctrl_start find v(vctrl) at=1.5n > /dev/null
+meas tran lock_vctrl avg v(vctrl) from=20n to=40n > /dev/null
 meas tran up_rise when v(up)=$&half rise=1 td=20n > /dev/null
 meas tran up_fall when v(up)=$&half fall=1 td=20n > /dev/null
 meas tran dn_rise when v(dn)=$&half rise=1 td=20n > /dev/null
@@ -201,6 +204,14 @@ end
 let lock[3] = overlap
 if abs(vctrl_start - half) > 0.01
   echo "Error: the lock run started with vctrl at $&vctrl_start V, not at its preset"
+  let failed = 1
+end
+* The logic picks the band whose lock point lies inside the window, so a charge
+* taken with vctrl outside it is a case the loop never stays in. Here the preset
+* alone sets vctrl: the stopped ring's followers load it with their gates only,
+* and the aligned edges' net charge moves it by under 0.1 mV.
+if lock_vctrl < window[0] or lock_vctrl > window[2]
+  echo "Error: the lock run's vctrl of $&lock_vctrl V is outside the lock window"
   let failed = 1
 end
 if up_rise <= 20e-9 or dn_rise <= 20e-9 or overlap <= 0 or overlap >= 2e-9
@@ -278,6 +289,7 @@ if failed = 0
   echo "lock_mismatch_pct = $&lock_mismatch_pct"
   echo "offset_ps = $&offset_ps"
   echo "lock_offset_ps = $&lock_offset_ps"
+  echo "lock_vctrl_v = $&lock_vctrl"
   echo "residual_ps = $&residual_ps"
   echo "pump_power_mw = $&pump_power_mw"
   echo "pfd_power_mw = $&pfd_power_mw"

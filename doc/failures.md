@@ -246,6 +246,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Pump bench's lock offset rests on its operating point.** At ff, the pump bench's deck run with KLU, or with the DC copy of the pump taken out, started its lock run from another operating point: the locked up and down currents read 33.1 and 32.3 uA (KLU) against 34.6 and 34.1 uA, and the lock offset 18.4 ps (KLU) and 21.0 ps (no DC copy) against -3.2 ps, while the ring's frequencies and the DC copy's up currents stayed within 0.01%. The second reference cycle, where the charge is taken, still carries the state that the stepping left, so the figure depends on which solution gmin stepping lands on. The deck kept the default solver and the DC copy, and said why. The cause came out when the band filters moved to res_high_po: the same lock run at ff read 21.0 ps again, and its operating point, reached only by ngspice's transient fallback after gmin and source stepping failed, had dropped the .ic on vctrl, so the run started at 0.35 V, under the window. Fix: vctrl is preset through an ideal switch from a vdd/2 source that opens at 1 ns, before the first reference edge, and the bench fails a lock run that does not start within 10 mV of it. The deck now reads -2.98 ps at ff and 1.72 ps at ss (pump bench), against -3.20 and 1.45 ps in the CI run before the resistor change. The unexplained spread of pump_lock_offset_mismatch may still come partly from the operating point: the bench run at ss under mismatch (outside CI) stopped on a lock offset beyond 1 ns in one of 10 samples.
 
+**A pump lock below the window went unseen.** The pump bench did not print where its lock run held vctrl, so no figure showed the 0.31 V lock at ss, -40 C and high passives of the note above. The bench now prints the locked vctrl (pump.lock_vctrl_v, the mean over the cycle where the charge is taken) and fails a lock run whose vctrl lies outside 0.45 V to vdd - 0.45 V, where the loop never stays. The stopped ring's followers load vctrl with their gates only and the aligned edges move it by under 0.1 mV, so the preset alone sets the lock point, and every crossing now locks at vdd/2 (pump bench alone at the five crossings, schematic): lock offsets of -0.89, -0.36, 2.95, -6.91 and 2.06 ps at ss_cold, ff_hot_low, ss_low_rc, ff_high_rc and ss_cold_low_rc, the figures of `crossings/results.md`. A copy of the ss_cold deck with the preset at 0.31 V fails with the window error alone. The same deck built its lock vector with `vector(5)`, which counts 0 to 4, so every failed lock run also reported a lock offset beyond 1 ns. Fix: the vector starts at zeros.
+
 ## Layout
 
 **divide2: implants too close.** Each device drawn by `kit.mos` has its own nsdm or psdm box, and where XT, XB and the first master stage stand 0.27 to 0.57 um apart the boxes came 0.02 to 0.32 um apart, under the 0.38 um implant spacing in both decks. Fix: one bridging implant box between each such pair, taken from the two devices' diffs.
