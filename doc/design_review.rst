@@ -6,7 +6,9 @@ part in it and worked concrete cases through it by hand. The ten findings below
 were all accepted and the plan changed. A second reading of the plan added cases
 11 to 15, and the review of the first closed loop added its findings 11 to 17,
 which stand here as rows 16 to 22. The review of the drawn loop added findings
-18 to 26, rows 23 to 31, and its finding 27 stands as row 32. Each row names the test or run that covers it.
+18 to 26, rows 23 to 31, and its finding 27 stands as row 32. The review of
+the move to res_high_po added findings 28 and 29, rows 33 and 34. Each row
+names the test or run that covers it.
 Where that test does not exist yet the row says pending and gives its key in
 ``signoff/pending``.
 
@@ -465,3 +467,18 @@ Where that test does not exist yet the row says pending and gives its key in
        nine benches) were rerun on it: every ring row is met at the five
        crossings, ring_temperature misses by 25.7 mV at ss with low passives
        (``crossing:ring_temperature_ss_low_rc``).
+   * - 34
+     - The pd pull-up on vbp leaks into the filtered node. XM106, a 0.42/0.15
+       PMOS from vdd to vbp, leaks 9.5 nA at ff, 1.71 V and 125 C with vbp
+       near 0.35 V, about 9 mV across the 1 MOhm band filter once its bypass
+       opens: some 1.2% of frequency and 40 mV of vctrl out of the
+       temperature margin, and a second slow drift after lock.
+     - minor
+     - XM106 and its NMOS twin on vbn, XM103, at L = 1, so that in pd they
+       still pull both filtered nodes to their off rails.
+     - An operating point of bias_gen, the compensator and ring_vco at ff,
+       1.71 V, 125 C, band 4, hold low (hand deck on the crossing's models):
+       XM106 passes 9.40 nA at L = 0.15 with vbp 8.67 mV above rawp, and
+       0.14 pA at L = 1 with vbp 0.15 mV under it; XM103 falls from 35 to
+       16 pA. Row ``power_down_current`` on the changed ring: 1.478 uA at ss
+       and 1.265 uA at ff (power_down bench, schematic), as before.

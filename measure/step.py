@@ -10,7 +10,7 @@ import numpy as np
 from measure.lock import phase_errors
 from measure.wave import WaveformError, crossings, read_wrdata
 
-MODEL_COLUMNS = ("time_s", "phase_error_s", "vctrl_v", "ring_hz", "band", "state", "locked")
+MODEL_COLUMNS = ("time_s", "phase_error_s", "vctrl_v", "ring_hz", "band", "state", "locked", "hold")
 
 
 def read_model_record(path):

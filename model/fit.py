@@ -74,6 +74,28 @@ DIVIDER_EDGE = 50e-12
 # time points, and 10 ps the same at tt in 1.5 times the CPU time.
 DIVIDER_MAX_STEP = 25e-12
 
+# band filters: a step from band 3 to band 4 at mid-window with hold low, then hold
+# raised. Bands 3 and 4 lie near the middle of the range at every corner. The
+# unfiltered share grows with the band (at ss 15% from band 1 to 2, 21% from 3 to 4
+# and 30% from 5 to 6 in hand runs of this deck), so the model's one share is the
+# middle's. The share is read once the fine path has settled, within 40 ns of the
+# step, and the bypass's time constant from the approach once hold rises. The
+# filters' RC of about 20 us would take tens of microseconds of ring, so it comes
+# from an .ac of the same deck, vbn over rawn and vbp over rawp.
+FILTER_BANDS = (3, 4)
+FILTER_BEFORE = (10e-9, 30e-9)
+FILTER_STEP = 30e-9
+FILTER_AFTER = (75e-9, 90e-9)
+FILTER_HOLD = 90e-9
+# past the switches' own edge
+FILTER_APPROACH_FROM = 95e-9
+FILTER_STOP = 310e-9
+# periods a frequency sample, one prescaler pattern
+FILTER_GROUP = 4
+# vbn's and vbp's RC differed by 5% at ss; their mean stands for both
+FILTER_RC_AGREEMENT = 0.15
+FILTER_FIRST_ORDER = 0.02
+
 PFD_EDGE = 22e-9
 STARTUP_DECK = ROOT / "benches" / "startup.sp"
 LOCK_WINDOW_EDGES = (2e-9, 22e-9)
@@ -83,10 +105,12 @@ KEYS = (
     ("cp_vctrl_v", POINTS), ("cp_up_a", POINTS), ("cp_dn_a", POINTS), ("hold_levels_v", 3), ("hold_tau_s", 1),
     ("filter_r_ohm", 1), ("filter_c1_f", 1), ("filter_c2_f", 1),
     ("window_bottom_v", 1), ("window_top_v", 1), ("ring_vctrl_v", POINTS), ("ring_band_hz", None),
+    ("band_filtered_share", 1), ("band_bypass_tau_s", 1), ("band_filter_tau_s", 1),
     ("divider_fmax_hz", 1), ("lock_window_delay_s", 1), ("bias_settle_s", 1),
 )
 POSITIVE = ("vdd_v", "fref_hz", "pfd_reset_s", "hold_tau_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
-            "window_bottom_v", "window_top_v", "divider_fmax_hz", "lock_window_delay_s", "bias_settle_s")
+            "window_bottom_v", "window_top_v", "divider_fmax_hz", "lock_window_delay_s", "bias_settle_s",
+            "band_bypass_tau_s", "band_filter_tau_s")
 
 
 class FitError(RuntimeError):
@@ -499,24 +523,12 @@ def ring_run_settings(band_below):
     return step, min(RING_MEASURE, math.ceil(RING_MEASURE_PERIODS / bottom * 1e10) / 1e10)
 
 
-def ring_deck(env, band, steps, max_step, waves):
-    vdd = float(env["SIGNOFF_VDD"])
-    band_bits = [(band >> index) & 1 for index in range(3)]
-    pwl = [f"0 {steps[0][0]:.6f}"]
-    for (_, _, end, _), (level, _, _, _) in zip(steps, steps[1:]):
-        pwl.append(f"{end:.6e} {pwl[-1].split()[1]}")
-        pwl.append(f"{end + 100e-12:.6e} {level:.6f}")
-    stop = steps[-1][2]
-    lines = deck_head(env, f"Ring table, band {band}, vctrl stepped across the window")
-    lines += [
-        "Vpd pd_src 0 0",
-        "Rpd pd_src pd 1k",
-        f"Vctrl vctrl_src 0 pwl({' '.join(pwl)})",
-        "Rctrl vctrl_src vctrl 1k",
-        *logic_sources("band", band_bits, vdd),
+def ring_lines(hold):
+    """bias_gen, the ring with its hold on the given node, and its loads in the loop."""
+    return [
         "Xbias pd ibias_cp ibias_ring iref_comp vdd 0 bias_gen",
         "Xcp_load ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Xvco vctrl band0 band1 band2 ibias_ring pd 0 ring vdd 0 ring_vco",
+        f"Xvco vctrl band0 band1 band2 ibias_ring pd {hold} ring vdd 0 ring_vco",
         "* the ring's loads in the loop, with the top level's wire estimates",
         "Xcomp iref_comp vddp vdd 0 compensator",
         "Vmc mc_src 0 0",
@@ -532,6 +544,25 @@ def ring_deck(env, band, steps, max_step, waves):
         "Cw_pout pout 0 5f",
         "* kicks the ring off its metastable point",
         ".ic v(xvco.x1)=0",
+    ]
+
+
+def ring_deck(env, band, steps, max_step, waves):
+    vdd = float(env["SIGNOFF_VDD"])
+    band_bits = [(band >> index) & 1 for index in range(3)]
+    pwl = [f"0 {steps[0][0]:.6f}"]
+    for (_, _, end, _), (level, _, _, _) in zip(steps, steps[1:]):
+        pwl.append(f"{end:.6e} {pwl[-1].split()[1]}")
+        pwl.append(f"{end + 100e-12:.6e} {level:.6f}")
+    stop = steps[-1][2]
+    lines = deck_head(env, f"Ring table, band {band}, vctrl stepped across the window")
+    lines += [
+        "Vpd pd_src 0 0",
+        "Rpd pd_src pd 1k",
+        f"Vctrl vctrl_src 0 pwl({' '.join(pwl)})",
+        "Rctrl vctrl_src vctrl 1k",
+        *logic_sources("band", band_bits, vdd),
+        *ring_lines("0"),
         ".save v(ring)",
         ".control",
         "set wr_singlescale",
@@ -596,6 +627,202 @@ def measure_ring(env, folder, log=None):
         if log:
             log(f"ring band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
     return points, table
+
+
+# ---------------------------------------------------------------- band filters
+
+def band_filter_deck(env, max_step, ac_table, waves):
+    vdd = float(env["SIGNOFF_VDD"])
+    low, high = FILTER_BANDS
+    edge = 100e-12
+    lines = deck_head(env, f"Band filters, band {low} to {high} with hold low, then hold raised")
+    lines += [
+        "Vpd pd_src 0 0",
+        "Rpd pd_src pd 1k",
+        f"Vctrl vctrl_src 0 {vdd / 2:.6f}",
+        "Rctrl vctrl_src vctrl 1k",
+        f"Vhold hold_src 0 pwl(0 0 {FILTER_HOLD:.6e} 0 {FILTER_HOLD + edge:.6e} {vdd})",
+        "Rhold hold_src hold 1k",
+    ]
+    for index in range(3):
+        before, after = (vdd * ((band >> index) & 1) for band in FILTER_BANDS)
+        lines += [
+            f"Vband{index} band{index}_src 0 pwl(0 {before} {FILTER_STEP:.6e} {before} "
+            f"{FILTER_STEP + edge:.6e} {after})",
+            f"Rband{index} band{index}_src band{index} 1k",
+        ]
+    lines += [
+        "* moves the band current alone in the .ac, and nothing at DC",
+        "Iprobe 0 ibias_ring dc 0 ac 1u",
+        *ring_lines("hold"),
+        ".save v(ring) v(xvco.vbn) v(xvco.rawn) v(xvco.vbp) v(xvco.rawp)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 5 100 1meg",
+        "let vbn_re = real(v(xvco.vbn) / v(xvco.rawn))",
+        "let vbn_im = imag(v(xvco.vbn) / v(xvco.rawn))",
+        "let vbp_re = real(v(xvco.vbp) / v(xvco.rawp))",
+        "let vbp_im = imag(v(xvco.vbp) / v(xvco.rawp))",
+        f"wrdata {ac_table} vbn_re vbn_im vbp_re vbp_im",
+        "destroy all",
+        f"tran {max_step:.3e} {FILTER_STOP:.6e} 0 {max_step:.3e}",
+        f"wrdata {waves} v(ring)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ac_time_constant(frequency, response, name):
+    """Time constant of a first-order low-pass of unity gain, from its AC response.
+
+    1/H = 1 + j w tau, so each point gives tau = Im(1/H) / w. The points where |H|
+    lies from 0.05 to 0.95 are read, and they must agree, with Re(1/H) at 1.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if len(frequency) != len(response) or not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise FitError(f"{name}: the AC response is garbled")
+    used = (np.abs(response) > 0.05) & (np.abs(response) < 0.95)
+    if used.sum() < 3:
+        raise FitError(f"{name}: {used.sum()} points of the response lie from 0.05 to 0.95, at least 3 needed")
+    inverse = 1 / response[used]
+    taus = inverse.imag / (2 * np.pi * frequency[used])
+    tau = float(np.median(taus))
+    if not tau > 0:
+        raise FitError(f"{name}: the response does not fall with frequency")
+    if np.max(np.abs(taus / tau - 1)) > FILTER_FIRST_ORDER or np.max(np.abs(inverse.real - 1)) > FILTER_FIRST_ORDER:
+        raise FitError(f"{name}: not a first-order low-pass of unity gain; tau reads "
+                       f"{taus.min() * 1e6:.3f} to {taus.max() * 1e6:.3f} us, Re(1/H) "
+                       f"{inverse.real.min():.3f} to {inverse.real.max():.3f}")
+    return tau
+
+
+def filter_time_constant(frequency, vbn_gain, vbp_gain):
+    """Mean of the two band filters' RC, and each of them."""
+    tau_n = ac_time_constant(frequency, vbn_gain, "vbn over rawn")
+    tau_p = ac_time_constant(frequency, vbp_gain, "vbp over rawp")
+    if abs(tau_n / tau_p - 1) > FILTER_RC_AGREEMENT:
+        raise FitError(f"the band filters' RC differ, {tau_n * 1e6:.2f} us on vbn and {tau_p * 1e6:.2f} us "
+                       "on vbp, too far apart for one time constant")
+    return (tau_n + tau_p) / 2, tau_n, tau_p
+
+
+def window_frequency(edges, start, stop, where):
+    """Frequency over whole prescaler patterns of rising edges in a window, and its middle time."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    periods = (len(inside) - 1) // FILTER_GROUP * FILTER_GROUP
+    if periods < FILTER_GROUP:
+        raise FitError(f"{where}: {max(len(inside) - 1, 0)} ring periods, at least {FILTER_GROUP} needed")
+    return periods / (inside[periods] - inside[0]), (inside[periods] + inside[0]) / 2
+
+
+def group_frequencies(edges, start):
+    """Frequency over each prescaler pattern of rising edges from start, at the pattern's middle."""
+    edges = np.asarray(edges, dtype=float)
+    starts = edges[edges >= start][::FILTER_GROUP]
+    return (starts[1:] + starts[:-1]) / 2, FILTER_GROUP / np.diff(starts)
+
+
+def exponential_fit(times, values, where):
+    """Final value, amplitude and time constant of values = final + amplitude exp(-times / tau), and the rms misfit.
+
+    For each tau the final value and amplitude follow by least squares, so tau is
+    searched on a logarithmic grid from 0.2 ns to 2 us and refined by golden section.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(times) < 8 or len(times) != len(values):
+        raise FitError(f"{where}: {min(len(times), len(values))} samples, at least 8 needed")
+
+    def solve(log_tau):
+        basis = np.column_stack([np.ones_like(times), np.exp(-times / math.exp(log_tau))])
+        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        return float(np.sum((basis @ coefficients - values) ** 2)), coefficients
+
+    grid = np.log(np.geomspace(0.2e-9, 2e-6, 400))
+    best = int(np.argmin([solve(log_tau)[0] for log_tau in grid]))
+    if best in (0, len(grid) - 1):
+        raise FitError(f"{where}: the time constant lies at the search's end, {math.exp(grid[best]) * 1e9:.3g} ns")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    while high - low > 1e-7:
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    log_tau = (low + high) / 2
+    error, (final, amplitude) = solve(log_tau)
+    return float(final), float(amplitude), math.exp(log_tau), math.sqrt(error / len(times))
+
+
+def filtered_share(before, after, settled, delay, filter_tau):
+    """Share of a band step that passes the band filters.
+
+    before and settled are the ring's frequencies in the two bands, after its frequency
+    a delay after the step with the bypass open. The filtered part is then left at
+    exp(-delay / filter_tau) of itself: settled - after = share (settled - before) exp(-delay / filter_tau).
+    """
+    step = settled - before
+    if not abs(step) > 0.01 * abs(settled):
+        raise FitError(f"the band step moves the ring from {before / 1e6:.2f} to {settled / 1e6:.2f} MHz, "
+                       "too little to split")
+    share = (settled - after) / step * math.exp(delay / filter_tau)
+    if not 0 < share < 1:
+        raise FitError(f"filtered share {share:.3f} lies outside 0 to 1: {before / 1e6:.2f} MHz before the "
+                       f"step, {after / 1e6:.2f} MHz after it, {settled / 1e6:.2f} MHz settled")
+    return share
+
+
+def band_filter_figures(edges, low_hz, high_hz, filter_tau):
+    """Filtered share and bypass time constant from the step run's rising ring edges.
+
+    low_hz and high_hz are the ring table's frequencies of the two bands at
+    mid-window, which the run must reproduce before the step and after the bypass.
+    """
+    before, _ = window_frequency(edges, *FILTER_BEFORE, "before the band step")
+    after, middle = window_frequency(edges, *FILTER_AFTER, "after the band step")
+    times, frequencies = group_frequencies(edges, FILTER_APPROACH_FROM)
+    settled, amplitude, bypass_tau, misfit = exponential_fit(times - FILTER_HOLD, frequencies,
+                                                             "the approach once hold rises")
+    for name, measured, table in (("before the step", before, low_hz), ("settled", settled, high_hz)):
+        if abs(measured / table - 1) > RING_AGREEMENT:
+            raise FitError(f"band filter run {name}: {measured / 1e6:.2f} MHz, the ring table "
+                           f"{table / 1e6:.2f} MHz")
+    if misfit > FILTER_FIRST_ORDER * abs(amplitude):
+        raise FitError(f"the approach once hold rises is not first order: {misfit / 1e6:.3f} MHz rms "
+                       f"about a step of {amplitude / 1e6:.2f} MHz")
+    share = filtered_share(before, after, settled, middle - FILTER_STEP, filter_tau)
+    return {"share": float(share), "bypass_tau_s": bypass_tau, "before_hz": float(before),
+            "after_hz": float(after), "settled_hz": settled, "misfit_hz": misfit}
+
+
+BAND_FILTER_AC = "band_filter_ac.txt"
+BAND_FILTER_WAVES = "band_filter.txt"
+
+
+def band_filter_results(folder, vdd, table):
+    """Figures of the band filter run's AC table and ring waveform in folder."""
+    folder = Path(folder)
+    low, high = FILTER_BANDS
+    middle = POINTS // 2
+    ac = read_columns(folder / BAND_FILTER_AC, "frequency", ["vbn_re", "vbn_im", "vbp_re", "vbp_im"])
+    filter_tau, tau_n, tau_p = filter_time_constant(ac["frequency"], ac["vbn_re"] + 1j * ac["vbn_im"],
+                                                    ac["vbp_re"] + 1j * ac["vbp_im"])
+    wave = read_wrdata(folder / BAND_FILTER_WAVES, ["v(ring)"])
+    edges = crossings(wave["time"], wave["v(ring)"], vdd / 2, "rise")
+    figures = band_filter_figures(edges, table[low][middle], table[high][middle], filter_tau)
+    return {**figures, "filter_tau_s": filter_tau, "vbn_tau_s": tau_n, "vbp_tau_s": tau_p}
+
+
+def measure_band_filter(env, folder, table):
+    # 50 steps a cycle of the faster band
+    max_step = math.floor(min(RING_MAX_STEP, 1 / (50 * table[FILTER_BANDS[1]][POINTS // 2])) * 2e12) / 2e12
+    run_ngspice(band_filter_deck(env, max_step, BAND_FILTER_AC, BAND_FILTER_WAVES), "band_filter", folder)
+    return band_filter_results(folder, float(env["SIGNOFF_VDD"]), table)
 
 
 # ---------------------------------------------------------------- divider speed
@@ -924,6 +1151,11 @@ def parameters(env, folder, moduli=DIVIDER_MODULI, log=None):
     say(f"bias: ring reference {final * 1e6:.2f} uA; ring current, vddp and pump bias within 2% "
         f"{settle * 1e9:.0f} ns after pd falls, from discharged nodes and a ramped supply")
     points, table = measure_ring(env, folder, say)
+    band_filter = measure_band_filter(env, folder, table)
+    say(f"band filters: {band_filter['share'] * 100:.1f}% of a step from band {FILTER_BANDS[0]} to "
+        f"{FILTER_BANDS[1]} filtered ({band_filter['before_hz'] / 1e6:.2f}, {band_filter['after_hz'] / 1e6:.2f} "
+        f"and {band_filter['settled_hz'] / 1e6:.2f} MHz); bypass tau {band_filter['bypass_tau_s'] * 1e9:.1f} ns; "
+        f"RC {band_filter['vbn_tau_s'] * 1e6:.2f} us on vbn, {band_filter['vbp_tau_s'] * 1e6:.2f} us on vbp")
     fmax, _ = measure_divider(env, folder, moduli, say)
 
     return {
@@ -944,6 +1176,9 @@ def parameters(env, folder, moduli=DIVIDER_MODULI, log=None):
         "window_top_v": high,
         "ring_vctrl_v": points,
         "ring_band_hz": table,
+        "band_filtered_share": band_filter["share"],
+        "band_bypass_tau_s": band_filter["bypass_tau_s"],
+        "band_filter_tau_s": band_filter["filter_tau_s"],
         "divider_fmax_hz": fmax,
         "lock_window_delay_s": delay,
         "bias_settle_s": settle,
@@ -995,6 +1230,11 @@ def check_params(params):
     levels = numbers("hold_levels_v", 3)
     if not 0 < levels[0] < levels[1] < levels[2]:
         raise ParamsError("hold_levels_v: bottom, middle and top do not rise from zero")
+    share = numbers("band_filtered_share", 1)[0]
+    if not 0 <= share <= 1:
+        raise ParamsError(f"band_filtered_share: {share} lies outside 0 to 1")
+    if not numbers("band_bypass_tau_s", 1)[0] < numbers("band_filter_tau_s", 1)[0]:
+        raise ParamsError("band_bypass_tau_s: the bypass is not faster than the filters' RC")
 
     table = params["ring_band_hz"]
     if not isinstance(table, dict) or sorted(table) != list(BANDS):
@@ -1052,9 +1292,6 @@ def read_params(path):
             expected += [(key, band) for band in BANDS]
         else:
             expected.append((key, count))
-    if len(entries) != len(expected):
-        raise ParamsError(f"{path}: {len(entries)} entries, {len(expected)} expected")
-
     params = {"ring_band_hz": {}}
     for (number, fields), (key, count) in zip(entries, expected):
         where = f"{path}:{number}"
@@ -1082,6 +1319,11 @@ def read_params(path):
             params[key][count] = numbers
         else:
             params[key] = numbers if size > 1 else numbers[0]
+    if len(entries) < len(expected):
+        raise ParamsError(f"{path}: key '{expected[len(entries)][0]}' missing at the end of the file")
+    if len(entries) > len(expected):
+        number, fields = entries[len(expected)]
+        raise ParamsError(f"{path}:{number}: unexpected key '{fields[0]}' after the last one")
     try:
         check_params(params)
     except ParamsError as error:

@@ -186,7 +186,7 @@ def loop_figures(params, moduli=MODULI):
 
 # ---------------------------------------------------------------- cold-start record
 
-RECORD_COLUMNS = ("time_s", "phase_error_s", "vctrl_v", "ring_hz", "band", "state", "locked")
+RECORD_COLUMNS = ("time_s", "phase_error_s", "vctrl_v", "ring_hz", "band", "state", "locked", "hold")
 
 
 def read_record(path):

@@ -37,8 +37,8 @@ module pll_model (
 
   loop_filter_model filter (.pump_a(filter_a), .hold, .vctrl_v, .c1_v, .current_a, .solved_s);
 
-  ring_vco_model vco (.bias_up, .band, .vctrl_v, .c1_v, .current_a, .solved_s, .ring_scale,
-                      .ring_force_hz, .ring, .ring_hz);
+  ring_vco_model vco (.bias_up, .hold, .band, .vctrl_v, .c1_v, .current_a, .solved_s,
+                      .ring_scale, .ring_force_hz, .ring, .ring_hz);
 
   divider_model divider (.ring, .p, .s, .fb);
 

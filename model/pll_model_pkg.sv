@@ -17,6 +17,7 @@ package pll_model_pkg;
   real window_bottom_v, window_top_v;
   real ring_vctrl_v[POINTS];
   real ring_band_hz[BANDS][POINTS];
+  real band_filtered_share, band_bypass_tau_s, band_filter_tau_s;
   real divider_fmax_hz, lock_window_delay_s, bias_settle_s;
   bit  loaded;
 
@@ -206,6 +207,9 @@ package pll_model_pkg;
                params_path, line_number, band, tokens[1]);
       for (int i = 0; i < POINTS; i++) ring_band_hz[band][i] = values[i + 1];
     end
+    read_number("band_filtered_share", band_filtered_share);
+    read_number("band_bypass_tau_s", band_bypass_tau_s);
+    read_number("band_filter_tau_s", band_filter_tau_s);
     read_number("divider_fmax_hz", divider_fmax_hz);
     read_number("lock_window_delay_s", lock_window_delay_s);
     read_number("bias_settle_s", bias_settle_s);
@@ -224,6 +228,10 @@ package pll_model_pkg;
     require(window_top_v > window_bottom_v, "window_top_v must lie above window_bottom_v");
     require(divider_fmax_hz > 0 && lock_window_delay_s > 0 && bias_settle_s > 0,
             "divider_fmax_hz, lock_window_delay_s and bias_settle_s must be positive");
+    require(band_filtered_share >= 0 && band_filtered_share <= 1,
+            "band_filtered_share must lie between 0 and 1");
+    require(band_bypass_tau_s > 0 && band_bypass_tau_s < band_filter_tau_s,
+            "band_bypass_tau_s must be positive and shorter than band_filter_tau_s");
     loaded = 1;
   endtask
 
@@ -267,6 +275,11 @@ package pll_model_pkg;
     frequency = scale * line_through(vctrl, ring_vctrl_v[i], ring_vctrl_v[i + 1],
                                      ring_band_hz[band][i], ring_band_hz[band][i + 1]);
     return (frequency > RING_FLOOR_HZ) ? frequency : RING_FLOOR_HZ;
+  endfunction
+
+  // a band's level: its frequency at the table's middle point
+  function automatic real band_level_hz(int band);
+    return ring_frequency_hz(band, ring_vctrl_v[POINTS / 2], 1.0);
   endfunction
 
   function automatic real hold_level_v(int level);

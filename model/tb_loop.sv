@@ -105,13 +105,13 @@ module tb_loop;
 
   bit  pending = 0;
   real pending_s, pending_vctrl, pending_ring_hz;
-  int  pending_band, pending_state, pending_locked;
+  int  pending_band, pending_state, pending_locked, pending_hold;
 
   task automatic write_line(input bit known, input real error_s);
     string error_text = "nan";
     if (known) error_text = $sformatf("%.6e", error_s);
-    $fdisplay(out_fd, "%.9e %s %.6f %.6e %0d %0d %0d", pending_s - t0_s, error_text,
-              pending_vctrl, pending_ring_hz, pending_band, pending_state, pending_locked);
+    $fdisplay(out_fd, "%.9e %s %.6f %.6e %0d %0d %0d %0d", pending_s - t0_s, error_text,
+              pending_vctrl, pending_ring_hz, pending_band, pending_state, pending_locked, pending_hold);
     pending = 0;
   endtask
 
@@ -142,6 +142,7 @@ module tb_loop;
       pending_band = int'(model_band);
       pending_state = int'(state);
       pending_locked = int'(locked);
+      pending_hold = int'(model_hold);
       pending = 1;
     end
   end
@@ -219,7 +220,7 @@ module tb_loop;
 
     out_fd = $fopen(out_path, "w");
     if (out_fd == 0) $fatal(1, "tb_loop: cannot write '%s'", out_path);
-    $fdisplay(out_fd, "time_s phase_error_s vctrl_v ring_hz band state locked");
+    $fdisplay(out_fd, "time_s phase_error_s vctrl_v ring_hz band state locked hold");
 
     if (cold) cold_start();
     else step_run();

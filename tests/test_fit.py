@@ -6,6 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from measure.wave import WaveformError
 from model import fit, loop
 
 
@@ -28,6 +29,9 @@ def sample_params():
         "window_top_v": 1.35,
         "ring_vctrl_v": [0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35],
         "ring_band_hz": {band: [384e6 * 1.15**band * (1 + 0.06 * k) for k in range(7)] for band in range(8)},
+        "band_filtered_share": 0.79,
+        "band_bypass_tau_s": 4.6e-8,
+        "band_filter_tau_s": 2.2e-5,
         "divider_fmax_hz": 2.08e9,
         "lock_window_delay_s": 1.4e-9,
         "bias_settle_s": 2.3e-7,
@@ -121,11 +125,24 @@ def write_and_edit(tmp_path, edit):
                    for line in lines],
     lambda lines: [line.replace("hold_levels_v 0.4509 0.9 1.3508", "hold_levels_v 0.4509 0.9")
                    for line in lines],
+    lambda lines: [line.replace("band_filtered_share 0.79", "band_filtered_share 1.5") for line in lines],
+    lambda lines: [line.replace("band_filtered_share 0.79", "band_filtered_share -0.1") for line in lines],
+    lambda lines: [line.replace("band_bypass_tau_s 4.6e-08", "band_bypass_tau_s 3e-05") for line in lines],
+    lambda lines: [line.replace("band_filter_tau_s 2.2e-05", "band_filter_tau_s -2.2e-05") for line in lines],
 ], ids=["missing", "garbled", "renamed", "long", "band_order", "key_order", "nan", "negative", "extra",
-        "hold_order", "hold_short"])
+        "hold_order", "hold_short", "share_high", "share_negative", "bypass_slower", "filter_negative"])
 def test_reader_refuses_a_bad_file(tmp_path, edit):
     with pytest.raises(fit.ParamsError):
         fit.read_params(write_and_edit(tmp_path, edit))
+
+
+def test_a_file_without_the_band_filter_names_the_first_missing_key(tmp_path):
+    path = write_and_edit(tmp_path, lambda lines: [line for line in lines if not line.startswith("band_")])
+    with pytest.raises(fit.ParamsError, match="'divider_fmax_hz' where 'band_filtered_share' belongs"):
+        fit.read_params(path)
+    short = write_and_edit(tmp_path, lambda lines: lines[:-1])
+    with pytest.raises(fit.ParamsError, match="key 'bias_settle_s' missing at the end"):
+        fit.read_params(short)
 
 
 def test_reader_refuses_a_missing_file(tmp_path):
@@ -385,6 +402,161 @@ def test_divider_settings_and_bad_modulus():
         fit.divider_settings(20)
 
 
+# ---------------------------------------------------------------- band filters
+
+AC_FREQUENCIES = np.logspace(2, 6, 21)
+
+
+def low_pass(tau, gain=1.0, order=1):
+    return gain / (1 + 2j * np.pi * AC_FREQUENCIES * tau) ** order
+
+
+def test_ac_time_constant_known_answer():
+    assert fit.ac_time_constant(AC_FREQUENCIES, low_pass(22e-6), "vbn") == pytest.approx(22e-6, rel=1e-9)
+    assert fit.ac_time_constant(AC_FREQUENCIES, low_pass(44e-6), "vbn") == pytest.approx(44e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("response", [
+    low_pass(22e-6, gain=0.5),
+    low_pass(22e-6, order=2),
+    1 / (1 - 2j * np.pi * AC_FREQUENCIES * 22e-6),
+    np.where(AC_FREQUENCIES > 1e4, np.nan, low_pass(22e-6)),
+    low_pass(1e-9),
+], ids=["half_gain", "second_order", "rising_phase", "garbled", "corner_above_the_sweep"])
+def test_ac_time_constant_refuses_what_is_not_one_rc(response):
+    with pytest.raises(fit.FitError):
+        fit.ac_time_constant(AC_FREQUENCIES, response, "vbn")
+
+
+def test_filter_time_constant_is_the_mean_in_either_order():
+    for first, second in ((22e-6, 21e-6), (21e-6, 22e-6)):
+        tau, tau_n, tau_p = fit.filter_time_constant(AC_FREQUENCIES, low_pass(first), low_pass(second))
+        assert tau == pytest.approx(21.5e-6, rel=1e-9)
+        assert (tau_n, tau_p) == pytest.approx((first, second), rel=1e-9)
+    with pytest.raises(fit.FitError, match="differ"):
+        fit.filter_time_constant(AC_FREQUENCIES, low_pass(22e-6), low_pass(40e-6))
+
+
+@pytest.mark.parametrize("amplitude, tau", [(-80e6, 46e-9), (80e6, 46e-9), (-80e6, 92e-9)])
+def test_exponential_fit_known_answer(amplitude, tau):
+    times = np.arange(5e-9, 220e-9, 5e-9)
+    final, fitted_amplitude, fitted_tau, misfit = fit.exponential_fit(
+        times, 818e6 + amplitude * np.exp(-times / tau), "test")
+    assert fitted_tau == pytest.approx(tau, rel=1e-5)
+    assert (final, fitted_amplitude) == pytest.approx((818e6, amplitude), rel=1e-5)
+    assert misfit < 1e3
+
+
+def test_exponential_fit_refuses_too_few_samples_or_no_decay():
+    times = np.arange(5e-9, 30e-9, 5e-9)
+    with pytest.raises(fit.FitError, match="samples"):
+        fit.exponential_fit(times, 818e6 - 80e6 * np.exp(-times / 46e-9), "test")
+    times = np.arange(5e-9, 220e-9, 5e-9)
+    with pytest.raises(fit.FitError, match="search's end"):
+        fit.exponential_fit(times, 818e6 + 1e5 * times / 220e-9, "test")
+
+
+def test_filtered_share_known_answer_both_ways():
+    assert fit.filtered_share(700e6, 720e6, 800e6, 0.0, 22e-6) == pytest.approx(0.8, rel=1e-12)
+    assert fit.filtered_share(800e6, 780e6, 700e6, 0.0, 22e-6) == pytest.approx(0.8, rel=1e-12)
+    # 2.2 us into the RC the filtered part has moved by 1 - exp(-0.1)
+    after = 800e6 - 0.8 * 100e6 * math.exp(-0.1)
+    assert fit.filtered_share(700e6, after, 800e6, 2.2e-6, 22e-6) == pytest.approx(0.8, rel=1e-12)
+
+
+@pytest.mark.parametrize("after, settled", [(810e6, 800e6), (690e6, 800e6), (700.5e6, 701e6)],
+                         ids=["past_the_settled", "behind_the_start", "no_step"])
+def test_filtered_share_refuses_a_wrong_sign_or_no_step(after, settled):
+    with pytest.raises(fit.FitError):
+        fit.filtered_share(700e6, after, settled, 0.0, 22e-6)
+
+
+def band_step_edges(share, bypass_tau, filter_tau=22e-6, low=719.6e6, high=818.7e6):
+    """Rising edges of a ring stepped from band 3 to 4 as the band filter run steps it."""
+    def settling(t):
+        return share * (high - low) * math.exp(-(t - fit.FILTER_STEP) / filter_tau)
+
+    def frequency(t):
+        if t < fit.FILTER_STEP:
+            return low
+        if t < fit.FILTER_HOLD:
+            return high - settling(t)
+        return high - settling(fit.FILTER_HOLD) * math.exp(-(t - fit.FILTER_HOLD) / bypass_tau)
+
+    return ring_edges(frequency, fit.FILTER_STOP)
+
+
+@pytest.mark.parametrize("share, bypass_tau", [(0.79, 46e-9), (0.6, 23e-9)])
+def test_band_filter_figures_known_answer(share, bypass_tau):
+    figures = fit.band_filter_figures(band_step_edges(share, bypass_tau), 719.6e6, 818.7e6, 22e-6)
+    assert figures["share"] == pytest.approx(share, abs=5e-4)
+    assert figures["bypass_tau_s"] == pytest.approx(bypass_tau, rel=0.005)
+    assert figures["settled_hz"] == pytest.approx(818.7e6, rel=1e-4)
+
+
+def test_band_filter_figures_refuse_a_run_off_the_table_or_cut_short():
+    edges = band_step_edges(0.79, 46e-9)
+    with pytest.raises(fit.FitError, match="ring table"):
+        fit.band_filter_figures(edges, 719.6e6 * 1.02, 818.7e6, 22e-6)
+    with pytest.raises(fit.FitError):
+        fit.band_filter_figures(edges[edges < 80e-9], 719.6e6, 818.7e6, 22e-6)
+
+
+def write_band_filter_run(folder, share=0.79, vdd=1.8):
+    edges = band_step_edges(share, 46e-9)
+    time = np.sort(np.concatenate([edges, edges + 0.3e-9, edges - 0.3e-9]))
+    level = np.where(np.isin(time, edges), vdd / 2, 0.0)
+    level[np.isin(time, edges + 0.3e-9)] = vdd
+    (folder / fit.BAND_FILTER_WAVES).write_text(
+        "time v(ring)\n" + "".join(f"{t:.15e} {v:.6f}\n" for t, v in zip(time, level)))
+    vbn, vbp = low_pass(22.6e-6), low_pass(21.5e-6)
+    (folder / fit.BAND_FILTER_AC).write_text("frequency vbn_re vbn_im vbp_re vbp_im\n" + "".join(
+        f"{f:.6e} {n.real:.9e} {n.imag:.9e} {p.real:.9e} {p.imag:.9e}\n"
+        for f, n, p in zip(AC_FREQUENCIES, vbn, vbp)))
+
+
+def band_filter_table():
+    table = {band: [0.0] * fit.POINTS for band in fit.BANDS}
+    table[3][fit.POINTS // 2] = 719.6e6
+    table[4][fit.POINTS // 2] = 818.7e6
+    return table
+
+
+def test_band_filter_results_from_the_run_files(tmp_path):
+    write_band_filter_run(tmp_path)
+    figures = fit.band_filter_results(tmp_path, 1.8, band_filter_table())
+    assert figures["filter_tau_s"] == pytest.approx(22.05e-6, rel=1e-6)
+    assert figures["share"] == pytest.approx(0.79, abs=5e-4)
+    assert figures["bypass_tau_s"] == pytest.approx(46e-9, rel=0.005)
+
+
+@pytest.mark.parametrize("damage", ["no_ac", "garbled_ac", "no_waves"])
+def test_band_filter_results_refuse_a_missing_or_garbled_file(tmp_path, damage):
+    write_band_filter_run(tmp_path)
+    if damage == "no_ac":
+        (tmp_path / fit.BAND_FILTER_AC).unlink()
+    elif damage == "garbled_ac":
+        path = tmp_path / fit.BAND_FILTER_AC
+        path.write_text(path.read_text().replace("e-0", "x-0", 1))
+    else:
+        (tmp_path / fit.BAND_FILTER_WAVES).unlink()
+    with pytest.raises((fit.FitError, WaveformError)):
+        fit.band_filter_results(tmp_path, 1.8, band_filter_table())
+
+
+def test_band_filter_deck_steps_the_band_then_raises_hold():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8"}
+    deck = fit.band_filter_deck(env, 22e-12, "ac.txt", "waves.txt").splitlines()
+    assert deck[0].startswith("Band filters")
+    assert f"Vhold hold_src 0 pwl(0 0 {fit.FILTER_HOLD:.6e} 0 {fit.FILTER_HOLD + 100e-12:.6e} 1.8)" in deck
+    # band 3 is 011 and band 4 is 100
+    for index, (before, after) in enumerate([(1.8, 0.0), (1.8, 0.0), (0.0, 1.8)]):
+        assert (f"Vband{index} band{index}_src 0 pwl(0 {before} {fit.FILTER_STEP:.6e} {before} "
+                f"{fit.FILTER_STEP + 100e-12:.6e} {after})") in deck
+    assert "Xvco vctrl band0 band1 band2 ibias_ring pd hold ring vdd 0 ring_vco" in deck
+    assert deck.index("ac dec 5 100 1meg") < deck.index("tran 2.200e-11 3.100000e-07 0 2.200e-11")
+
+
 # ---------------------------------------------------------------- filter, delays and settling
 
 def test_filter_fit_recovers_the_elements():
@@ -574,24 +746,25 @@ def test_lock_time_fails_when_never_settled_or_cut_short():
 
 def test_record_reader(tmp_path):
     path = tmp_path / "record.txt"
-    path.write_text("time_s phase_error_s vctrl_v ring_hz band state locked\n"
-                    "2.0e-8 1e-9 0.9 9.5e8 4 3 0\n"
-                    "4.0e-8 2e-11 0.9 9.5e8 4 4 1\n"
-                    "6.0e-8 nan 0.9 9.5e8 4 4 1\n")
+    path.write_text("time_s phase_error_s vctrl_v ring_hz band state locked hold\n"
+                    "2.0e-8 1e-9 0.9 9.5e8 4 3 0 1\n"
+                    "4.0e-8 2e-11 0.9 9.5e8 4 4 1 0\n"
+                    "6.0e-8 nan 0.9 9.5e8 4 4 1 0\n")
     record = loop.read_record(path)
     assert record["phase_error_s"][1] == pytest.approx(2e-11)
     assert np.isnan(record["phase_error_s"][2])
     assert record["locked"][1] == 1
+    assert list(record["hold"]) == [1, 0, 0]
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "time phase vctrl ring band state locked\n1 2 3 4 5 6 7\n2 2 3 4 5 6 7\n",
-    "time_s phase_error_s vctrl_v ring_hz band state locked\n2e-8 1e-9 0.9 9.5e8 4 3\n4e-8 0 0 0 0 0 0\n",
-    "time_s phase_error_s vctrl_v ring_hz band state locked\n2e-8 x 0.9 9.5e8 4 3 0\n4e-8 0 0 0 0 0 0\n",
-    "time_s phase_error_s vctrl_v ring_hz band state locked\n4e-8 0 0.9 9.5e8 4 3 0\n2e-8 0 0 0 0 0 0\n",
-    "time_s phase_error_s vctrl_v ring_hz band state locked\n2e-8 0 nan 9.5e8 4 3 0\n4e-8 0 0 0 0 0 0\n",
-    "time_s phase_error_s vctrl_v ring_hz band state locked\n2e-8 inf 0.9 9.5e8 4 3 0\n4e-8 0 0 0 0 0 0\n",
+    "time phase vctrl ring band state locked hold\n1 2 3 4 5 6 7 8\n2 2 3 4 5 6 7 8\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked hold\n2e-8 1e-9 0.9 9.5e8 4 3 0\n4e-8 0 0 0 0 0 0 0\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked hold\n2e-8 x 0.9 9.5e8 4 3 0 1\n4e-8 0 0 0 0 0 0 0\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked hold\n4e-8 0 0.9 9.5e8 4 3 0 1\n2e-8 0 0 0 0 0 0 0\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked hold\n2e-8 0 nan 9.5e8 4 3 0 1\n4e-8 0 0 0 0 0 0 0\n",
+    "time_s phase_error_s vctrl_v ring_hz band state locked hold\n2e-8 inf 0.9 9.5e8 4 3 0 1\n4e-8 0 0 0 0 0 0 0\n",
 ], ids=["empty", "header", "short_row", "garbled", "backwards", "nan", "infinite"])
 def test_record_reader_refuses_bad_input(tmp_path, text):
     path = tmp_path / "record.txt"

@@ -1,5 +1,6 @@
 """Real-number model in SystemVerilog, built with Verilator by `make model`."""
 
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TT = CASES / "model_params_tt.txt"
 SS = CASES / "model_params_ss.txt"
-HEADER = "time_s phase_error_s vctrl_v ring_hz band state locked"
+HEADER = "time_s phase_error_s vctrl_v ring_hz band state locked hold"
 
 
 def build(target):
@@ -219,6 +220,110 @@ def test_hold_time_constant_doubles(blocks, tmp_path):
     assert (target - fast[at]) / (target - 0.2) == pytest.approx(np.exp(-times[at] / tau), abs=0.01)
 
 
+# ring's band filters
+
+@pytest.fixture(scope="session")
+def ring_alone(tmp_path_factory):
+    """The ring model on its own testbench, tests/cases/tb_ring_filter.sv."""
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on the PATH")
+    folder = tmp_path_factory.mktemp("tb_ring_filter")
+    command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-O2", "--build-jobs", "2",
+               "--top-module", "tb_ring_filter", "-Mdir", str(folder / "obj"), "-o", "../tb_ring_filter",
+               str(ROOT / "model" / "pll_model_pkg.sv"), str(ROOT / "model" / "ring_vco_model.sv"),
+               str(CASES / "tb_ring_filter.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"verilator failed on tb_ring_filter:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+    return folder / "tb_ring_filter"
+
+
+def ring_table(path):
+    return {int(row[0]): [float(value) for value in row[1:]] for row in params(path)["ring_band_hz"]}
+
+
+def ring_run(binary, tmp_path, schedule, vctrl, path=TT):
+    """Edges and the frequencies they set, with band and hold from (time, band, hold, sample) rows."""
+    file = tmp_path / "schedule.txt"
+    file.write_text("".join(f"{time:.12e} {band} {hold} {sample}\n" for time, band, hold, sample in schedule))
+    table = block_rows(binary, "edge_s ring_hz", f"+params={path}", f"+schedule={file}", f"+vctrl={vctrl}")
+    assert len(table) == sum(row[3] for row in schedule)
+    return table[:, 0], table[:, 1]
+
+
+def filtered_frequencies(path, schedule, point, edges):
+    """Closed form: the held level relaxes toward the band's own with the RC, or the bypass's while hold is high."""
+    table = ring_table(path)
+    share = number(path, "band_filtered_share")
+    taus = {0: number(path, "band_filter_tau_s"), 1: number(path, "band_bypass_tau_s")}
+    middle = len(table[0]) // 2
+    frequencies = []
+    for edge in edges:
+        since, band, hold, _ = schedule[0]
+        held = table[band][middle]
+        for time, next_band, next_hold, _ in [row for row in schedule[1:] if row[0] <= edge] + [(edge, None, None, 0)]:
+            target = table[band][middle]
+            held = target + (held - target) * math.exp(-(time - since) / taus[hold])
+            since = time
+            if next_band is not None:
+                band, hold = next_band, next_hold
+        frequencies.append(table[band][point] * (1 + share * (held / table[band][middle] - 1)))
+    return np.array(frequencies)
+
+
+def test_band_step_with_hold_low_moves_the_unfiltered_share_at_once_and_the_rest_with_the_rc(ring_alone, tmp_path):
+    share, tau = number(TT, "band_filtered_share"), number(TT, "band_filter_tau_s")
+    middle = params(TT)["ring_vctrl_v"][0][3]
+    step = 1e-6
+    schedule = [(0.0, 3, 0, 0), (0.5e-6, 3, 0, 1), (step, 4, 0, 0), (step + 1e-12, 4, 0, 1)]
+    schedule += [(step + k * tau, 4, 0, 1) for k in (0.5, 1, 2, 3)]
+    edges, ring = ring_run(ring_alone, tmp_path, schedule, middle)
+    low, high = ring_table(TT)[3][3], ring_table(TT)[4][3]
+    assert ring[0] == pytest.approx(low, rel=1e-12)
+
+    # at the first edge after the step the ring has taken the unfiltered share
+    assert edges[1] - step < 2e-9
+    taken = (ring[1:] - low) / (high - low)
+    assert taken[0] == pytest.approx(1 - share, abs=1e-4)
+
+    # and the filtered share follows with the RC, e^-1 of it left after tau
+    left = (1 - taken) / share
+    assert left == pytest.approx(np.exp(-(edges[1:] - step) / tau), abs=1e-9)
+    assert left[2] == pytest.approx(math.exp(-1), abs=1e-4)
+    assert ring == pytest.approx(filtered_frequencies(TT, schedule, 3, edges), rel=1e-9)
+
+
+def test_band_step_with_hold_high_settles_with_the_bypass(ring_alone, tmp_path):
+    share, tau = number(TT, "band_filtered_share"), number(TT, "band_bypass_tau_s")
+    middle = params(TT)["ring_vctrl_v"][0][3]
+    step = 1e-6
+    schedule = [(0.0, 4, 1, 0), (step, 3, 1, 0), (step + 1e-12, 3, 1, 1)]
+    schedule += [(step + k * tau, 3, 1, 1) for k in (1, 2, 5)]
+    edges, ring = ring_run(ring_alone, tmp_path, schedule, middle)
+    low, high = ring_table(TT)[3][3], ring_table(TT)[4][3]
+    left = (ring - low) / (share * (high - low))
+    assert left == pytest.approx(np.exp(-(edges - step) / tau), abs=1e-9)
+    assert left[1] == pytest.approx(math.exp(-1), abs=0.02)
+    assert left[3] < 0.01
+
+
+def test_band_and_hold_changes_in_a_row_compose(ring_alone, tmp_path):
+    # off the middle point, so the filtered share scales a frequency that is not the level's
+    point = 1
+    vctrl = params(TT)["ring_vctrl_v"][0][point]
+    schedule = [(0.0, 3, 0, 0)]
+    for time, band, hold in [(1e-6, 4, 0), (3e-6, 6, 0), (5e-6, 6, 1), (5.05e-6, 2, 1), (5.1e-6, 2, 0),
+                             (6e-6, 5, 0), (8e-6, 1, 0)]:
+        schedule += [(time, band, hold, 0), (time + 1e-12, band, hold, 1), (time + 20e-9, band, hold, 1)]
+    schedule += [(30e-6, 1, 0, 1)]
+    edges, ring = ring_run(ring_alone, tmp_path, schedule, vctrl)
+    assert ring == pytest.approx(filtered_frequencies(TT, schedule, point, edges), rel=1e-9)
+
+    # the last step starts from a level that two earlier steps left, neither settled
+    table = ring_table(TT)
+    assert abs(ring[-3] / table[1][point] - 1) > 0.05
+
+
 # loop
 
 def step_vctrl(path, band, frequency):
@@ -236,7 +341,7 @@ def loop_rows(loop, tmp_path, *plusargs):
     text = out.read_text().splitlines()
     assert text[0] == HEADER
     table = np.array([[float(field) for field in line.split()] for line in text[1:]])
-    assert table.shape[1] == 7
+    assert table.shape[1] == 8
     return table
 
 
@@ -287,6 +392,9 @@ def test_cold_start_locks_within_50_ps_and_stays(loop, tmp_path, modulus):
     assert table[-1, 5] == 4 and table[-1, 6] == 1
     assert set(table[:, 5]) >= {1, 2, 3, 4}
 
+    # hold high through the search, low once it ends
+    assert table[0, 7] == 1 and table[-1, 7] == 0
+
 
 # bad input
 
@@ -311,6 +419,9 @@ def test_no_parameter_plusarg_fails(loop, tmp_path):
     ("hold_levels_v", "hold_levels_v 0.45 1.35 0.9", "must rise"),
     ("corner", "vdd_v 1.8", "expected key 'corner'"),
     ("ring_vctrl_v", "ring_vctrl_v 0.45 0.6 0.75 0.7 1.05 1.2 1.35", "must rise"),
+    ("band_filtered_share", None, "expected key 'band_filtered_share'"),
+    ("band_filtered_share", "band_filtered_share 1.2", "band_filtered_share must lie between 0 and 1"),
+    ("band_bypass_tau_s", "band_bypass_tau_s 30e-6", "shorter than band_filter_tau_s"),
 ])
 def test_garbled_parameter_file_fails(loop, tmp_path, key, text, message):
     broken = edited(TT, tmp_path, key, text)
@@ -318,6 +429,16 @@ def test_garbled_parameter_file_fails(loop, tmp_path, key, text, message):
                  "+step_s=0.5e-9", f"+out={tmp_path / 'out.txt'}")
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
+
+
+def test_a_parameter_file_without_the_band_filter_fails(loop, tmp_path):
+    lines = [line for line in TT.read_text().splitlines() if not line.startswith("band_")]
+    old = tmp_path / "without_band_filter.txt"
+    old.write_text("\n".join(lines) + "\n")
+    result = run(loop, f"+params={old}", "+mode=step", "+n=19", "+stop_us=0.1", "+band=4",
+                 "+step_s=0.5e-9", f"+out={tmp_path / 'out.txt'}")
+    assert result.returncode != 0
+    assert "expected key 'band_filtered_share', found 'divider_fmax_hz'" in result.stdout + result.stderr
 
 
 def only_band(path, tmp_path, kept):

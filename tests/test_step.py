@@ -99,7 +99,7 @@ def test_whole_needs_a_step_and_its_cycles():
 def write_model(path, errors, start=10e-9):
     lines = [" ".join(MODEL_COLUMNS)]
     for index, error in enumerate(errors):
-        lines.append(f"{start + index * PERIOD:.12e} {error:.6e} 0.9 9.5e8 4 0 0")
+        lines.append(f"{start + index * PERIOD:.12e} {error:.6e} 0.9 9.5e8 4 0 0 0")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -151,7 +151,7 @@ def test_command_fails_on_a_missing_or_garbled_model_record(tmp_path, capsys):
     wave = write_wave(tmp_path / "settle.txt", response(30))
     assert main([str(wave), str(tmp_path / "none.txt"), "--vdd", "1.8", "--after", "9e-9", "--cycles", "25"]) == 1
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" ".join(MODEL_COLUMNS) + "\n1e-8 5e-10 0.9 x 4 0 0\n")
+    garbled.write_text(" ".join(MODEL_COLUMNS) + "\n1e-8 5e-10 0.9 x 4 0 0 0\n")
     assert main([str(wave), str(garbled), "--vdd", "1.8", "--after", "9e-9", "--cycles", "25"]) == 1
     assert "measure.step" in capsys.readouterr().err
 

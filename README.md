@@ -112,7 +112,7 @@ The drawn prescaler is a step of the bench's 100 MHz sweep faster than its schem
 
 The logic, `pll_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, configuration and SDC in `flow/`), timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. In the recorded CI run it placed 1308 cells, 280 of them well taps and 164 flip-flops, with 10675 um2 of cell area on a 151.4 um square die at 49% utilisation, and routed with no DRC or antenna violation (flow bench).
 
-The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor (6.65 kOhm in the recorded run) and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner); `pump_swap` swaps the pump's up and dn in `pll.spice`, so the ten transistor cycles drive the phase error away from zero, and is caught by row `loop_correction` (loop bench at every corner, the costliest fault: -602.9, -367.4 and -1272.7 ps at tt, ss and ff in the recorded run).
+The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor (6.65 kOhm in the recorded run) and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner); `pump_swap` swaps the pump's up and dn in `pll.spice`, so the ten transistor cycles drive the phase error away from zero, and is caught by row `loop_correction` (loop bench at every corner, the costliest fault: -602.9, -367.4 and -1272.7 ps at tt, ss and ff in the recorded run); `pump_reference_ratio` draws the pump's reference mirror with four units instead of two, so Icp halves (17.65 against 35.28 uA at mid-window), and is caught by row `bandwidth_typical_low` (model bench at tt, run alone on a copy with the patch: 0.850 MHz against 1.598 MHz and a minimum of 1.5).
 
 ## Running it
 

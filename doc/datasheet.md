@@ -195,7 +195,7 @@ The real-number model in `model/` has one SystemVerilog module a block and close
 | charge_pump | up and down currents interpolated over vctrl | DC currents at seven vctrl points |
 | vhold_gen | during hold vctrl approaches the measured level with one time constant | levels and slowest settling from the vhold bench's deck |
 | loop_filter | R, C1 and C2, integrated exactly between events | AC admittance of the filter, fitted |
-| ring_vco | frequency over band and vctrl, a table of 8 by 7 | transient frequency at each point |
+| ring_vco | frequency over band and vctrl, a table of 8 by 7; a band change moves it at once by the unfiltered share and by the filtered share through a first-order state, with the bypass's time constant while hold is high and the filters' RC while it is low | transient frequency at each point; a step from band 3 to 4 at mid-window with hold low, then hold raised, for the share and the bypass; an .ac of vbn and vbp over their diodes for the RC |
 | divider | counts N = 4P + S, drops edges above divider_fmax_hz | the whole divider swept upward at N = 13 and 19 |
 | divide2 | toggles on each ring edge | |
 | lock_window | samples up and dn lock_window_delay_s after each edge | up's rise to the delayed reference |
