@@ -481,4 +481,8 @@ Where that test does not exist yet the row says pending and gives its key in
        XM106 passes 9.40 nA at L = 0.15 with vbp 8.67 mV above rawp, and
        0.14 pA at L = 1 with vbp 0.15 mV under it; XM103 falls from 35 to
        16 pA. Row ``power_down_current`` on the changed ring: 1.478 uA at ss
-       and 1.265 uA at ff (power_down bench, schematic), as before.
+       and 1.265 uA at ff (power_down bench, schematic), as before. Row
+       ``ring_temperature_margin`` at the ff_hot_low crossing reads 235.1 mV
+       against 289.3 with the leak (ring_temperature bench alone there,
+       schematic): without the leak raising vbp the hot ring runs faster,
+       so N = 12's band needs a lower vctrl at 125 C.

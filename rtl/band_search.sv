@@ -1,7 +1,9 @@
 // Band search on fb counts, vctrl held
 module band_search #(
   parameter logic [5:0] TARGET = 6'd32,
-  parameter int unsigned SETTLE = 8
+  parameter int unsigned SETTLE = 8,
+  // kept band: what is left on the filters when hold falls drifts out over 20 us
+  parameter int unsigned KEPT_SETTLE = 16
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -25,7 +27,7 @@ module band_search #(
 
   phase_t     phase;
   step_t      step;
-  logic [2:0] settle_cycles;
+  logic [4:0] settle_cycles;
 
   // counted trials
   logic [5:0] first_count;
@@ -123,9 +125,10 @@ module band_search #(
           end
 
           // The band filters settle only while their bypass is on, so done waits for
-          // the kept band's settling cycles and hold falls after them.
+          // the kept band's settling cycles and hold falls after them. The kept band
+          // waits twice as long as a trial, since 8 cycles left 2 MHz of drift at ss.
           SETTLING:
-            if (settle_cycles == 3'(SETTLE - 1)) begin
+            if (settle_cycles == 5'((step == STEP_KEPT ? KEPT_SETTLE : SETTLE) - 1)) begin
               if (step == STEP_KEPT) begin
                 done  <= 1'b1;
                 phase <= FINISHED;
@@ -134,7 +137,7 @@ module band_search #(
                 count_run <= 1'b1;
               end
             end else begin
-              settle_cycles <= settle_cycles + 3'd1;
+              settle_cycles <= settle_cycles + 5'd1;
             end
 
           COUNTING:

@@ -275,7 +275,7 @@ module tb_logic;
   end
 
   // hand-over: reference cycles from the band's last change to each fall of hold
-  localparam int SETTLE_CYCLES = 8;
+  localparam int SETTLE_CYCLES = 16;
   int         band_change_cycle = -1;
   int         handovers[$];
   logic [2:0] band_seen = 3'd4;

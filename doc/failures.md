@@ -68,6 +68,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Power-down current read with ringing.** Once the IP drew about 20 nA, trap's step-to-step ringing of about 13 uA on the supply current moved a window's mean by up to 0.1 uA and the bench's settle check failed. Fix: the measure's windows end on the record's own time points and take the trapezoid's charge, which does not ring.
 
+**A pd pull leaking into vbp.** The power-down pull-up on the filtered vbp, XM106 (0.42/0.15 PMOS), leaked 9.40 nA at ff, 1.71 V and 125 C with pd low, which put vbp 8.67 mV above rawp across the band filter's 1 MOhm once the bypass opened, and let it drift there over the filter's 20 us after every hold's fall. Fix: XM106 and its NMOS twin on vbn, XM103, at L = 1, which still pull both nodes off in pd. The same operating point (bias_gen, the compensator and ring_vco at that crossing, band 4, hand deck) gives 0.14 pA through XM106 and vbp 0.15 mV under rawp; power_down_current stays at 1.478 uA at ss.
+
 ## Prescaler, compensator and counters
 
 **Prescaler divided by 6 at 1.2 GHz.** vddp at 1.1 V was below vtn + |vtp| (about 1.19 V at tt), and the path from q2 back into the first flip-flop had three PMOS devices in series plus an inverter. Fix: the inverter moved ahead of the second flip-flop, the OR split over two input latches with an AND in the n stage, and vddp raised to about 1.3 V. At ff with vddp at 1.26 V the limit rose from about 1.4 to 1.9 GHz.
