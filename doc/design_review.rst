@@ -467,6 +467,33 @@ Where that test does not exist yet the row says pending and gives its key in
        nine benches) were rerun on it: every ring row is met at the five
        crossings, ring_temperature misses by 25.7 mV at ss with low passives
        (``crossing:ring_temperature_ss_low_rc``).
+   * - 33
+     - The last band change lands on hold's fall. band_search set the kept
+       band and done on one edge and the sequencer dropped hold on the
+       next, so the bypass opened 20 ns after the band current moved and the
+       rest settled through 1 MOhm into 20 pF. At ss, N = 17 the loop lags
+       about 0.5 ns for tens of microseconds while the lock window reads
+       locked, and the model's ring, with no filter state, read a lock time
+       of 6.9 us. The same last-moment switch came in 13 of 24 cold starts
+       and every relock.
+     - critical
+     - The search switches to the kept band and settles it with hold high
+       before done, on every relock too, for 16 cycles where a trial
+       settles 8 (the hand-over bench read -2.10 MHz at 8). The model's
+       ring carries the filtered share of a band change through a
+       first-order state, with the bypass's time constant while hold is
+       high and the filters' RC while it is low, each fitted from a
+       transistor run.
+     - Logic bench, case ``handover_n17`` and a hand-over check on every
+       case where hold falls (row ``logic_bench``): at least 16 cycles from
+       the last band change to hold's fall at every set, 0 on the old RTL,
+       which fails 21 cases. Hand-over bench, row ``handover_drift`` at ss:
+       the ring drifts -0.73 MHz from 20 ns to 20 us after hold falls, -2.10
+       with 8 cycles and -34.0 with the old timing (schematic). Model bench:
+       the fit reads 79.3% of a band step filtered, a bypass time constant
+       of 46.1 ns and an RC of 22.0 us at ss, and lock_time reads 6.28,
+       7.24 and 5.74 us at tt, ss and ff with the filter state and the
+       8-cycle wait (``make model-params``).
    * - 34
      - The pd pull-up on vbp leaks into the filtered node. XM106, a 0.42/0.15
        PMOS from vdd to vbp, leaks 9.5 nA at ff, 1.71 V and 125 C with vbp

@@ -2,7 +2,7 @@
 
 ## Design
 
-The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600 to 950 MHz, and divides the ring by two into the ADC's 300 to 475 MHz sampling clock. A tri-state PFD of two kit flip-flops drives a current-steering charge pump of 35 uA each way into a second-order passive filter (13 kOhm with 40 pF, and 2 pF in shunt). The ring is three current-starved inverters, each starved on both sides by two devices in parallel: a band device on a filtered bias and a fine device on the vctrl path. The band current comes from two 25 uA units through a thermometer DAC into diodes that carry 1/8 of the stages' band current, and from those diodes through 1 MOhm and 20 pF (8 kHz) onto the band devices' gates. The filter sits well below the loop's 2 MHz bandwidth, so the DAC's, the units' and bias_gen's noise is cut where the loop no longer suppresses the ring's, and since no vctrl signal passes through it, it adds no pole to the loop. While hold is high the filter's resistors are bypassed, so a band settles within the search's 8 settling cycles. The fine current comes from degenerated lvt followers on vctrl, one per DAC segment and switched with it, into an lvt diode that drives the fine devices 1:4. It is thus a fixed share of the band current in every band, and the oscillator's gain stays a roughly fixed share of its frequency, so that the loop bandwidth does not follow N.
+The PLL multiplies a 50 MHz reference by N = 12 to 19 into a ring running at 600 to 950 MHz, and divides the ring by two into the ADC's 300 to 475 MHz sampling clock. A tri-state PFD of two kit flip-flops drives a current-steering charge pump of 35 uA each way into a second-order passive filter (13 kOhm with 40 pF, and 2 pF in shunt). The ring is three current-starved inverters, each starved on both sides by two devices in parallel: a band device on a filtered bias and a fine device on the vctrl path. The band current comes from two 25 uA units through a thermometer DAC into diodes that carry 1/8 of the stages' band current, and from those diodes through 1 MOhm and 20 pF (8 kHz) onto the band devices' gates. The filter sits well below the loop's 2 MHz bandwidth, so the DAC's, the units' and bias_gen's noise is cut where the loop no longer suppresses the ring's, and since no vctrl signal passes through it, it adds no pole to the loop. While hold is high the filter's resistors are bypassed, so a band settles within the search's settling cycles. The fine current comes from degenerated lvt followers on vctrl, one per DAC segment and switched with it, into an lvt diode that drives the fine devices 1:4. It is thus a fixed share of the band current in every band, and the oscillator's gain stays a roughly fixed share of its frequency, so that the loop bandwidth does not follow N.
 
 The bands stand in equal ratios. Each band starts 1.157 times above the one below and spans about 1.33 over the window, so that eight bands cover 3.7 times with about half a band of overlap. This spread covers the 2.3 times that band 0's bottom moves over the resistor's and the process's range, on top of the 1.58 times that 600 to 950 MHz needs. The stages give less frequency for each added microampere the harder they run, so the DAC's segments grow with the band (0.147 to 0.711 of the base segment) and the fine segments grow faster still.
 
@@ -16,7 +16,7 @@ The prescaler samples mc at the third clock rise after out rises, so the swallow
 
 divide2 is a TSPC toggle whose output stage launches both edges from the ring edge through the same number of devices, and clock_buffer is three tapered inverters into 300 fF.
 
-The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each settling 8 reference cycles after the band changes and then counting fb over 32, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top. An end band that still counts the wrong way (band 0 above 32, band 7 below) is counted again with vctrl at the window's edge. Every such recount must pass the target by a whole count, at least 33 at the top and at most 31 at the bottom, because a band that reads 32 at an edge may reach the target only just outside the window. The tied lower band is kept only if it does, and an end band that does not fails the search, which STATUS reports. For example, at ss and N = 13 with counts of 29 and 35 at mid-window, the lower band reading 32 at the top is dropped and the upper band kept. The search then switches to the kept band and waits another 8 settling cycles with hold still high, so the band filters settle through their bypass before hold falls and the bypass opens. The same holds for every relock. Without that wait the last band step (109 MHz at ss, N = 17, from band 5 to 4) would settle through the filter's 20 us after the loop had closed, while the lock window already read locked. The search then releases hold and watches lock.
+The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each settling 8 reference cycles after the band changes and then counting fb over 32, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top. An end band that still counts the wrong way (band 0 above 32, band 7 below) is counted again with vctrl at the window's edge. Every such recount must pass the target by a whole count, at least 33 at the top and at most 31 at the bottom, because a band that reads 32 at an edge may reach the target only just outside the window. The tied lower band is kept only if it does, and an end band that does not fails the search, which STATUS reports. For example, at ss and N = 13 with counts of 29 and 35 at mid-window, the lower band reading 32 at the top is dropped and the upper band kept. The search then switches to the kept band and waits 16 settling cycles with hold still high, so the band filters settle through their bypass before hold falls and the bypass opens. The same holds for every relock. Without that wait the last band step (103 MHz at ss and mid-window, from band 5 to 4 as at N = 17, hand-over bench) would settle through the filter's 20 us after the loop had closed, while the lock window already read locked. The kept band waits twice as long as a trial because what is left on the filters when hold falls drifts out over the next 20 us, and the loop must follow it (row handover_drift below). The search then releases hold and watches lock.
 
 During hold, vhold_gen sets vctrl to the level that the logic selects: the window's bottom (0.45 V), its middle (vdd/2) or its top (vdd - 0.45 V). An amplifier senses vctrl itself, on the far side of the pump's hold switch, so the switch's drop does not show in the level, and holds its sense node at vdd/2 from a resistor string. For the middle level vctrl simply follows. For the top level a resistor equal to the 100 kOhm feedback resistor is switched from the sense node to vss, which alone would put vctrl at vdd, and an edge current of 4.5 uA is steered into the node, which takes vctrl 0.45 V down from there. The bottom level is the same from vdd, with the edge current drawn out of the node. The edges therefore sit 0.45 V from their rails at any supply, where levels at a quarter and three quarters of vdd moved 22.5 mV with a 5% supply change.
 
@@ -161,10 +161,13 @@ Our own rows, in `signoff/pll.toml`:
 | power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
 | vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.83, 0.28, 4.98 | 0.51, -0.09, 4.22 | schematic | vhold bench |
 | vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.55 | 6.16 | 3.32 | schematic | vhold bench |
+| handover_drift, ring's drift from 20 ns to 20 us after hold falls, band 5 then band 4 as at N = 17 (MHz) | 1 either way | | -0.73 | | schematic | hand-over bench; -2.10 with 8 settling cycles, -34.0 with the old single cycle |
 
 The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 2.3% of the step's peak at every corner (CI run recorded in the README; `doc/plots/step_response.png` draws that run at tt). The model is also run on the step that the ten cycles saw, from their own state 1.3 ns before it: the transistor ring's frequency over the last feedback period read off the model's table, both filter voltages shifted by the same offset, and the step as it reached the PFD. We need that start because until the step the PFD sees fb against itself through a mux and buffer, 234 ps late at tt, so C1 sits 2 to 5 mV above vctrl when the step comes. The largest difference over the ten cycles, as a share of the step, is row model_agreement_whole. The whole loop on transistors, run 1.6 us after the step outside CI on the netlists of an earlier change (before the resistors moved to res_high_po; the README names its commit), is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
-The crossings of the ranges (`make crossings`, results in `crossings/results.md`, schematic, the drawn blocks extracted) hold every row of the ring, prescaler, divider, duty, pump, lock window, start-up and vhold benches at all five crossings, and every row of the ring_temperature bench except at the two below; all nine benches were rerun there on this change's netlists. Band 0 now bottoms out at 591.5 MHz at ss, -40 C and low passives, the highest of the five and under ring_low's 600 MHz (612.3 MHz before), and the duty bench finds its 600 MHz band at every crossing. A band picked at one end of the temperature range and used at the other holds by 51.1 mV at ss_cold, 289.3 mV at ff_hot_low and 18.8 mV at ff_high_rc, but misses by 25.7 mV at ss with low passives (N = 19, band 4 picked at 125 C and used at -40 C). The pump's locked offset lies within -6.9 to 2.9 ps at the five crossings, where bias_gen's pump current ranges from 29.9 to 42.2 uA. The divider counts right at all five crossings (divider bench, extracted prescaler). The hold levels lie within 6.77 mV of their targets at all five crossings. `signoff/pending` lists what still misses.
+The hand-over bench runs bias_gen and ring_vco with the ring's loads through the end of the worst cold start at ss: band 5 from its operating point, band 4 from 50 ns, and hold's fall 16 reference cycles later, with vctrl held at mid-window. It measures the ring 20 ns after hold falls, then reruns band 4 with its bypass on throughout for the levels that the filters relax to, and takes the filters' RC from an .ac with the bypass open (22.2 us at ss). Once the bypass opens, vbn and vbp relax toward those levels along that RC, so the drift to 20 us is the difference of the two frequencies times 1 - exp(-19.98/22.2). We do not run the 20 us on transistors in CI: the filters integrate the charge that each time step gets slightly wrong, and over 20 us that error alone reaches megahertz, where the three short runs take 1.7 CPU minutes. At 16 cycles 0.12 MHz of the band step is left when hold falls; most of the -0.73 MHz is the bypass switches' charge, which moves the ring 1.2 MHz when they open.
+
+The crossings of the ranges (`make crossings`, results in `crossings/results.md`, schematic, the drawn blocks extracted) hold every row of the ring, prescaler, divider, duty, pump, lock window, start-up and vhold benches at all five crossings, and every row of the ring_temperature bench except at the two below; all nine benches were rerun there on this change's netlists. Band 0 now bottoms out at 591.5 MHz at ss, -40 C and low passives, the highest of the five and under ring_low's 600 MHz (612.3 MHz before), and the duty bench finds its 600 MHz band at every crossing. A band picked at one end of the temperature range and used at the other holds by 51.1 mV at ss_cold, 289.3 mV at ff_hot_low (235.1 mV once the vbp pull stopped leaking, ring_temperature bench alone there on the later ring) and 18.8 mV at ff_high_rc, but misses by 25.7 mV at ss with low passives (N = 19, band 4 picked at 125 C and used at -40 C). The pump's locked offset lies within -6.9 to 2.9 ps at the five crossings, where bias_gen's pump current ranges from 29.9 to 42.2 uA. The divider counts right at all five crossings (divider bench, extracted prescaler). The hold levels lie within 6.77 mV of their targets at all five crossings. `signoff/pending` lists what still misses.
 
 ## Layout
 

@@ -162,6 +162,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **Flag injection that missed half the window.** The first windows case injected late on even offsets and early on odd ones. early passes one more flop than late, so every injected flag reached the tally on an even cycle of the window, and a tally that dropped the window's last cycle still passed. Fix: both flags are injected at each of the 32 offsets, and the same faulty tally now fails the case.
 
+**The last band change landed on hold's fall.** band_search set the kept band and done on one edge and the sequencer dropped hold on the next, so the band filters' bypass opened 20 ns after the band current moved and the rest of the step settled through 1 MOhm and 20 pF. On the old RTL the logic bench's hand-over check reads 0 cycles from the last band change to hold's fall and fails 21 cases. On transistors (hand-over bench at ss, band 5 then band 4, schematic) the ring then drifts -34.0 MHz from 20 ns to 20 us after hold falls. Fix, in two steps: the search switches to the kept band and settles it with hold high before done, every relock too. At the trials' 8 cycles the drift was still -2.10 MHz, 4 MHz of the step being left when hold fell, so the kept band now settles 16 cycles (KEPT_SETTLE), which reads -0.73 MHz, most of it the bypass switches' own charge.
+
 ## Model
 
 **PFD reset swapped.** Verilator evaluated an intra-assignment delay (`up = #d 0`) with the value at the end of the delay, so the model's PFD reset the wrong output. Fix: a delay statement and then a blocking assignment.
@@ -173,6 +175,8 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 **Declarations with initialisers inside loops.** Both simulators run the initialiser once, not on every pass, and the filter's step carried the previous pass's values. Fix: declarations at the top, assignments in the loop.
 
 **Icarus could not read the model.** Icarus lacks "\r" in strings, methods on array elements and queues of reals. Fix: the model builds under Verilator only, which the C bring-up uses too; the reset test, which needs X, runs the RTL alone in Icarus.
+
+**The model's ring had no band filter.** The model's ring moved its whole frequency on a band change, so the model bench's cold starts could not show a band step left on the filters when hold fell, and lock_time read 6.9 us at ss, N = 17, where a transistor deck of the same timing lagged about 0.5 ns for tens of microseconds. Fix: ring_vco_model carries the filtered share of a band change through a first-order state, with the bypass's time constant while hold is high and the filters' RC while it is low, each fitted from a transistor step and an .ac (79.3%, 46.1 ns and 22.0 us at ss, make model-params).
 
 ## vhold_gen
 
