@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all kit setup test loop ring ring_temperature prescaler divider duty pump startup vhold resistor signoff plots layout clean
+.PHONY: all kit setup test loop ring ring_temperature prescaler divider duty pump startup vhold resistor handover signoff plots layout clean
 
 all: kit
 
@@ -38,7 +38,7 @@ test:
 
 # one bench at one corner while designing
 loop: model
-loop ring ring_temperature prescaler divider duty pump startup vhold resistor: kit
+loop ring ring_temperature prescaler divider duty pump startup vhold resistor handover: kit
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # The whole loop on transistors for 1.6 us after the step, outside CI: about

@@ -136,7 +136,7 @@ which takes under a minute (598 tests, 13 s on the same fresh clone).
 
 | Target | What it does |
 |---|---|
-| `make loop` (or `model`, `ring`, `ring_temperature`, `prescaler`, `divider`, `duty`, `pump`, `startup`, `vhold`, `resistor`, `lock_window`) | one bench at `CORNER=tt`, `ss` or `ff` |
+| `make loop` (or `model`, `ring`, `ring_temperature`, `prescaler`, `divider`, `duty`, `pump`, `startup`, `vhold`, `resistor`, `lock_window`, `handover`) | one bench at `CORNER=tt`, `ss` or `ff`; `handover` judges its row at ss alone |
 | `make layout` | the drawn blocks' GDS in `build/gds/` |
 | `make layout-plots` | a PNG of each drawn block in `doc/plots/` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into `crossings/results.md` |
