@@ -151,6 +151,7 @@ def test_empty_register_table_fails():
 def test_margin_and_window_cases_are_asked_for():
     ss = [name for name, _ in logic_bench.cases("ss")]
     tt = [name for name, _ in logic_bench.cases("tt")]
-    assert [f"tie_phase{phase}" for phase in range(16)] + ["tie_exact32"] == ss[8:]
-    for wanted in ["band0_edge_exact32", "band7_edge_exact32", "windows", "relock", "reset_values"]:
+    assert [f"tie_phase{phase}" for phase in range(16)] + ["tie_exact32"] == ss[9:]
+    assert ss[8] == "handover_n17"
+    for wanted in ["handover_n17", "band0_edge_exact32", "band7_edge_exact32", "windows", "relock", "reset_values"]:
         assert wanted in tt
