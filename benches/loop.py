@@ -95,10 +95,11 @@ def reference_source(timing, running=True):
 UNMEASURED = (
     "Fitted by the loop bench for the model's step run at N = 19. That run stays near 950 MHz",
     "in one band, with the bias up from the start and no logic, so the hold levels, the divider's",
-    "speed, the lock window, the bias's start and the other bands play no part in it and are not",
-    "measured: hold_levels_v, hold_tau_s, divider_fmax_hz, lock_window_delay_s and bias_settle_s",
-    "below are placeholders, the other bands' rows of ring_band_hz are zero, and the model bench",
-    "measures them all.",
+    "speed, the lock window, the bias's start, the band filters and the other bands play no part",
+    "in it and are not measured: hold_levels_v, hold_tau_s, divider_fmax_hz, lock_window_delay_s,",
+    "bias_settle_s and the band filter keys below are placeholders (no filtered share, so a band",
+    "change would move the ring at once), the other bands' rows of ring_band_hz are zero, and the",
+    "model bench measures them all.",
 )
 
 # band walk: starts where the target lay at tt
@@ -159,6 +160,7 @@ def step_parameters(env, folder):
         "cp_vctrl_v": pump["cp_vctrl_v"], "cp_up_a": pump["cp_up_a"], "cp_dn_a": pump["cp_dn_a"],
         "hold_levels_v": [low, vdd / 2, high], "hold_tau_s": 1e-9, "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2,
         "window_bottom_v": low, "window_top_v": high, "ring_vctrl_v": points, "ring_band_hz": table,
+        "band_filtered_share": 0.0, "band_bypass_tau_s": 1e-9, "band_filter_tau_s": 1e-6,
         "divider_fmax_hz": 10 * TARGET_HZ, "lock_window_delay_s": 1 / FREF, "bias_settle_s": 1e-9,
     }
 

@@ -489,7 +489,9 @@ Where that test does not exist yet the row says pending and gives its key in
        the last band change to hold's fall at every set, 0 on the old RTL,
        which fails 21 cases. Hand-over bench, row ``handover_drift`` at ss:
        the ring drifts -0.73 MHz from 20 ns to 20 us after hold falls, -2.10
-       with 8 cycles and -34.0 with the old timing (schematic). Model bench:
+       with 8 cycles and -34.0 with the old timing (schematic); 20 us
+       transistor runs of the same sequence, outside CI, read -1.13 and
+       -32.4 MHz (datasheet, Results, on the difference). Model bench:
        the fit reads 79.3% of a band step filtered, a bypass time constant
        of 46.1 ns and an RC of 22.0 us at ss, and lock_time reads 6.28,
        7.24 and 5.74 us at tt, ss and ff with the filter state and the

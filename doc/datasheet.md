@@ -165,7 +165,7 @@ Our own rows, in `signoff/pll.toml`:
 
 The loop bench runs the step in two parts: a settling run with the PFD, pump, filter, bias and vhold_gen on transistors and the ring and divider behavioural (the ring a table over band and vctrl, measured on the transistor ring at that corner), 3.0 us after the step; then ten reference cycles of the whole loop on transistors from lock after a 0.3 ns step, which must count 19 in every cycle and pull the phase error toward zero (row loop_correction). The model's step response follows the settling run's within 2.3% of the step's peak at every corner (CI run recorded in the README; `doc/plots/step_response.png` draws that run at tt). The model is also run on the step that the ten cycles saw, from their own state 1.3 ns before it: the transistor ring's frequency over the last feedback period read off the model's table, both filter voltages shifted by the same offset, and the step as it reached the PFD. We need that start because until the step the PFD sees fb against itself through a mux and buffer, 234 ps late at tt, so C1 sits 2 to 5 mV above vctrl when the step comes. The largest difference over the ten cycles, as a share of the step, is row model_agreement_whole. The whole loop on transistors, run 1.6 us after the step outside CI on the netlists of an earlier change (before the resistors moved to res_high_po; the README names its commit), is in the README; its lock transient at tt is in `doc/plots/lock_transient.png`, and the ring's tuning at the three corners in `doc/plots/ring_tuning.png`.
 
-The hand-over bench runs bias_gen and ring_vco with the ring's loads through the end of the worst cold start at ss: band 5 from its operating point, band 4 from 50 ns, and hold's fall 16 reference cycles later, with vctrl held at mid-window. It measures the ring 20 ns after hold falls, then reruns band 4 with its bypass on throughout for the levels that the filters relax to, and takes the filters' RC from an .ac with the bypass open (22.2 us at ss). Once the bypass opens, vbn and vbp relax toward those levels along that RC, so the drift to 20 us is the difference of the two frequencies times 1 - exp(-19.98/22.2). We do not run the 20 us on transistors: the filters integrate the charge that each time step gets slightly wrong, and over the 180 ns after hold falls the choice of step and tolerance moved the frequency's slope by up to 0.7 MHz/us, which 20 us would carry to megahertz. A 20 us run also took over 40 CPU minutes at ss, where the two short transients and the .ac take 1.7. At 16 cycles 0.12 MHz of the band step is left when hold falls; most of the -0.73 MHz is the bypass switches' charge, which moves the ring 1.2 MHz when they open.
+The hand-over bench runs bias_gen and ring_vco with the ring's loads through the end of the worst cold start at ss: band 5 from its operating point, band 4 from 50 ns, and hold's fall 16 reference cycles later, with vctrl held at mid-window. It measures the ring 20 ns after hold falls, then reruns band 4 with its bypass on throughout for the levels that the filters relax to, and takes the filters' RC from an .ac with the bypass open (22.2 us at ss). Once the bypass opens, vbn and vbp relax toward those levels along that RC, so the drift to 20 us is the difference of the two frequencies times 1 - exp(-19.98/22.2). We do not run the 20 us on transistors: the filters integrate the charge that each time step gets slightly wrong, and over the 180 ns after hold falls the choice of step and tolerance moved the frequency's slope by up to 0.7 MHz/us, which 20 us would carry to megahertz. A 20 us run also took 43 CPU minutes at ss, where the two short transients and the .ac take 1.7. Two such runs, outside CI with 25 ps steps and a reltol of 1e-4, read -1.13 MHz at 8 settling cycles and -32.4 MHz on the old single cycle, against the bench's -2.10 and -34.0 from the same frequencies at 20 ns. The final frequencies that those two long runs imply differ by 1.1 MHz, although both end in the same state, so we take that much as the long runs' own error and keep the short bench, which read the larger drift in both. At 16 cycles 0.12 MHz of the band step is left when hold falls; most of the -0.73 MHz is the bypass switches' charge, which moves the ring 1.2 MHz when they open.
 
 The crossings of the ranges (`make crossings`, results in `crossings/results.md`, schematic, the drawn blocks extracted) hold every row of the ring, prescaler, divider, duty, pump, lock window, start-up and vhold benches at all five crossings, and every row of the ring_temperature bench except at the two below; all nine benches were rerun there on this change's netlists. Band 0 now bottoms out at 591.5 MHz at ss, -40 C and low passives, the highest of the five and under ring_low's 600 MHz (612.3 MHz before), and the duty bench finds its 600 MHz band at every crossing. A band picked at one end of the temperature range and used at the other holds by 51.1 mV at ss_cold, 289.3 mV at ff_hot_low (235.1 mV once the vbp pull stopped leaking, ring_temperature bench alone there on the later ring) and 18.8 mV at ff_high_rc, but misses by 25.7 mV at ss with low passives (N = 19, band 4 picked at 125 C and used at -40 C). The pump's locked offset lies within -6.9 to 2.9 ps at the five crossings, where bias_gen's pump current ranges from 29.9 to 42.2 uA. The divider counts right at all five crossings (divider bench, extracted prescaler). The hold levels lie within 6.77 mV of their targets at all five crossings. `signoff/pending` lists what still misses.
 
