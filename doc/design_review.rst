@@ -388,8 +388,9 @@ Where that test does not exist yet the row says pending and gives its key in
        ``signoff/pending`` with the crossings that miss. Those figures rest
        on the flat resistor of row 32; on res_high_po every ring row is met
        at the five crossings, and the margin is met at tt and ss (138.4 and
-       51.1 mV) and unmet at ff (-35.3 mV, CI run) and at ss with low
-       passives (-25.7 mV, crossings run).
+       53.4 mV) and unmet at ff (-86.1 mV, CI run; -35.3 mV while the vbp
+       pull of row 34 leaked) and at ss with low passives (-25.7 mV,
+       crossings run).
    * - 30
      - The divider counts short at two crossings inside the operating range
        (ss, -40 C, low passives at N x 50 MHz; ff, -40 C, high passives,
@@ -493,9 +494,10 @@ Where that test does not exist yet the row says pending and gives its key in
        transistor runs of the same sequence, outside CI, read -1.13 and
        -32.4 MHz (datasheet, Results, on the difference). Model bench:
        the fit reads 79.3% of a band step filtered, a bypass time constant
-       of 46.1 ns and an RC of 22.0 us at ss, and lock_time reads 6.28,
-       7.24 and 5.74 us at tt, ss and ff with the filter state and the
-       8-cycle wait (``make model-params``).
+       of 46.1 ns and an RC of 22.0 us at ss, and lock_time reads 6.88,
+       7.14 and 5.88 us at tt, ss and ff with the filter state and the
+       16-cycle wait (CI run), 6.28, 7.24 and 5.74 us with 8 cycles
+       (``make model-params``).
    * - 34
      - The pd pull-up on vbp leaks into the filtered node. XM106, a 0.42/0.15
        PMOS from vdd to vbp, leaks 9.5 nA at ff, 1.71 V and 125 C with vbp

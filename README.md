@@ -30,7 +30,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Phase margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.3 | 58.9 | model bench |
 | Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.19 | 1.81 | 2.88 | model bench |
 | Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model bench: 1.598 |
-| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.32 | 7.08 | 6.48 | model bench |
+| Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.88 | 7.14 | 5.88 | model bench, with the band filters' state and the kept band's 16 settling cycles |
 | Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt and ss) | 7.37 | 8.04 | 6.48 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter, in an earlier run |
 | Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 81.9 | 86.3 | 75.6 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
@@ -46,12 +46,13 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Lowest frequency, band 0 (MHz) | at most 600 | 390 | 414 | 355 | ring bench |
 | Highest frequency, band 7 (MHz) | at least 950; 1092.5 at ss | 1605 | 1241 | 1961 | ring bench |
 | Worst overlap of adjacent bands (%) | at least 10 | 48.9 | 32.9 | 56.8 | ring bench |
-| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0, unmet at ff | 138.4 | 51.1 | -35.3 | ring_temperature bench |
+| Worst vctrl margin to the window's edge, band picked at one end of -40 to 125 C and used at the other, N = 12 and 19 (mV) | at least 0, unmet at ff | 138.4 | 53.4 | -86.1 | ring_temperature bench; -35.3 at ff while the vbp pull leaked |
 | Start-up from discharged nodes to 2% (ring current, vddp, pump bias, held vctrl) (ns) | at most 1000 (the bias wait) | 630 | 633, and 627 at -40 C | 543 | startup bench |
 | Outputs that never start | 0 | 0 | 0 | 0 | startup bench |
 | Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | power_down bench: 1.20 uA of it the PFD, which still clocks on the reference |
 | Hold level error against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.83, 0.28, 4.98 | 0.51, -0.09, 4.22 | vhold bench |
 | Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.55 | 6.16 | 3.32 | vhold bench |
+| Ring's drift from 20 ns to 20 us after hold falls, band 5 then band 4 (MHz) | 1 either way at ss (row handover_drift, our own) | | -0.728 | | hand-over bench: -2.10 with 8 settling cycles, -34.0 with the old single cycle |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
 | The same at ss and -40 C (row swallow_ss_cold, our own) | 0 | | 0 | | divider bench |
 | Prescaler's highest correct input frequency (MHz) | at least 1050 | 2300 | 1900 | 2400 | prescaler bench, extracted |
