@@ -318,11 +318,11 @@ Where that test does not exist yet the row says pending and gives its key in
      - Locked row ``loop_correction`` at every corner, and a planted fault
        that swaps the pump's up and dn.
      - Row ``loop_correction`` of the loop bench (``correction_ps``, at least
-       10 ps), met at 282.2, 203.8 and 285.9 ps at tt, ss and ff (CI run,
+       10 ps), met at 279.8, 207.7 and 286.7 ps at tt, ss and ff (CI run,
        drawn blocks extracted). The planted fault ``pump_swap``
        (``tests/faults/pump_swap.patch``) swaps the pump's up and dn in
        ``pll.spice``; in the same CI run's faults check it turned the
-       correction to -602.9, -367.4 and -1272.7 ps at tt, ss and ff, so the
+       correction to -604.4, -358.4 and -1270.0 ps at tt, ss and ff, so the
        row fails and the fault is caught.
    * - 26
      - The model is compared only with the settling run, whose ring is the
@@ -335,7 +335,7 @@ Where that test does not exist yet the row says pending and gives its key in
        step from the ten-cycle run's own state at the step (the ring
        frequency of the last feedback period, both filter voltages and the
        step as it reached the PFD) and is compared cycle by cycle. The CI run
-       reads 9.57, 13.38 and 7.34% of the step at tt, ss and ff, worst at
+       reads 9.58, 14.06 and 7.56% of the step at tt, ss and ff, worst at
        cycles 3, 5 and 2 (9.66, 13.27 and 7.21% before the resistor change); at
        tt the worst cycle is where the transistor ring answers the first
        pump pulse about a cycle later than the model's. ``make loop-full`` was rerun on the

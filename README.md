@@ -21,24 +21,24 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.29 | 1.56 | 1.46 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
-| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 1.96 | 2.25 | 1.49 | loop bench, model and settling run |
+| Phase error after a 0.5 ns step, settled, N = 19 (ps) | at most 50 | 2.26 | 1.63 | 1.46 | loop bench, settling run: PFD, pump, filter, bias and vhold_gen on transistors, ring and divider behavioural |
+| Model against the settling run, worst cycle of 100 (% of the step's peak) | at most 20 | 1.65 | 2.28 | 1.56 | loop bench, model and settling run |
 | Reference cycles with a count other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | loop bench, whole loop on transistors |
 | Power in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 7.04 | | | loop bench, whole loop on transistors |
-| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.2 | 203.8 | 285.9 | loop bench, whole loop on transistors |
-| Model against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.57 (cycle 3) | 13.38 (cycle 5) | 7.34 (cycle 2) | loop bench, model started from the ten-cycle run's state before the step |
+| Correction over the ten cycles after a 0.3 ns step (ps) | at least 10 | 279.8 | 207.7 | 286.7 | loop bench, whole loop on transistors |
+| Model against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.58 (cycle 3) | 14.06 (cycle 5) | 7.56 (cycle 2) | loop bench, model started from the ten-cycle run's state before the step |
 | Phase margin, worst over N and lock points (deg) | at least 50 | 60.5 | 61.3 | 58.9 | model bench |
 | Closed-loop bandwidth, largest (MHz) | at most 5; 1.5 to 2.5 at tt | 2.19 | 1.81 | 2.88 | model bench |
 | Closed-loop bandwidth, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model bench: 1.598 |
 | Cold start to within 50 ps, band search included, worst over N (us) | at most 10 | 6.88 | 7.14 | 5.88 | model bench, with the band filters' state and the kept band's 16 settling cycles |
-| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt and ss) | 7.37 | 8.04 | 6.48 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter, in an earlier run |
+| Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt and ss) | 7.39 | 8.04 | 6.48 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter, in an earlier run |
 | Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 81.9 | 86.3 | 75.6 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Bring-up failures, C driver against the logic and the model, 41 cases | 0 | 0 | | | firmware bench, model at the tt, ss and ff parameter sets |
 | DRC and antenna violations of the logic's routed layout | 0 | 0 | | | flow bench |
-| Worst setup slack of the logic, 5% derate (ns) | at least 0 | 0.320 | | | flow bench: 0.320 at the slow Liberty corner, 2.036 at the fast |
-| Worst hold slack of the logic, 5% derate (ns) | at least 0 | 0.206 | | | flow bench: 0.633 at slow, 0.206 at fast |
+| Worst setup slack of the logic, 5% derate (ns) | at least 0 | 0.487 | | | flow bench: 0.487 at the slow Liberty corner, 2.054 at the fast |
+| Worst hold slack of the logic, 5% derate (ns) | at least 0 | 0.198 | | | flow bench: 0.625 at slow, 0.198 at fast |
 | Lock window thresholds, late and early (ps) | 300 to 2000 | 1074, 1026 | 1280, 1220 | 771, 729 | lock_window bench |
 | Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
 | Loop filter's series resistor, from a fit of its admittance (kOhm) | 12.5 to 14.4 at tt | 13.01 | | | filter bench |
@@ -52,7 +52,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Supply current in power-down, vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | power_down bench: 1.20 uA of it the PFD, which still clocks on the reference |
 | Hold level error against 0.45 V, vdd/2, vdd - 0.45 V (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.83, 0.28, 4.98 | 0.51, -0.09, 4.22 | vhold bench |
 | Hold settling to 5 mV, slowest change (reference cycles) | at most 8 | 4.55 | 6.16 | 3.32 | vhold bench |
-| Ring's drift from 20 ns to 20 us after hold falls, band 5 then band 4 (MHz) | 1 either way at ss (row handover_drift, our own) | | -0.728 | | hand-over bench: -2.10 with 8 settling cycles, -34.0 with the old single cycle |
+| Ring's drift from 20 ns to 20 us after hold falls, band 5 then band 4 (MHz) | 1 either way at ss (row handover_drift, our own) | | -0.727 | | hand-over bench: -2.10 with 8 settling cycles, -34.0 with the old single cycle |
 | Divider miscounts, N = 12 to 19, at N x 50 MHz and 1.3 GHz | 0 | 0 | 0 | 0 | divider bench |
 | The same at ss and -40 C (row swallow_ss_cold, our own) | 0 | | 0 | | divider bench |
 | Prescaler's highest correct input frequency (MHz) | at least 1050 | 2300 | 1900 | 2400 | prescaler bench, extracted |
@@ -111,9 +111,9 @@ Areas are the bounding boxes, reported and not binding (stretch rows `prescaler_
 
 The drawn prescaler is a step of the bench's 100 MHz sweep faster than its schematic: its diffusions are shared and its 30 fF of wiring is less than the 41 fF the schematic estimated. The planted layout fault of `signoff/prescaler.toml`, `replica_length`, draws the compensator's NMOS threshold replica 0.18 um long instead of 0.15 um and is caught by LVS.
 
-The logic, `pll_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, configuration and SDC in `flow/`), timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. In the recorded CI run it placed 1308 cells, 280 of them well taps and 164 flip-flops, with 10675 um2 of cell area on a 151.4 um square die at 49% utilisation, and routed with no DRC or antenna violation (flow bench).
+The logic, `pll_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, configuration and SDC in `flow/`), timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. In the recorded CI run it placed 1328 cells, 280 of them well taps and 168 flip-flops, with 10710 um2 of cell area on a 151.8 um square die at 49% utilisation, and routed with no DRC or antenna violation (flow bench).
 
-The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor (6.65 kOhm in the recorded run) and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner); `pump_swap` swaps the pump's up and dn in `pll.spice`, so the ten transistor cycles drive the phase error away from zero, and is caught by row `loop_correction` (loop bench at every corner, the costliest fault: -602.9, -367.4 and -1272.7 ps at tt, ss and ff in the recorded run); `pump_reference_ratio` draws the pump's reference mirror with four units instead of two, so Icp halves (17.65 against 35.28 uA at mid-window), and is caught by row `bandwidth_typical_low` (model bench at tt, run alone on a copy with the patch: 0.850 MHz against 1.598 MHz and a minimum of 1.5).
+The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor (6.65 kOhm in the recorded run) and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner); `pump_swap` swaps the pump's up and dn in `pll.spice`, so the ten transistor cycles drive the phase error away from zero, and is caught by row `loop_correction` (loop bench at every corner, the costliest fault: -604.4, -358.4 and -1270.0 ps at tt, ss and ff in the recorded run); `pump_reference_ratio` draws the pump's reference mirror with four units instead of two, so Icp halves (17.65 against 35.28 uA at mid-window), and is caught by row `bandwidth_typical_low` (model bench at tt: 0.85 MHz against 1.599 MHz and a minimum of 1.5 in the recorded run, 8.1 minutes).
 
 ## Running it
 
@@ -153,31 +153,33 @@ which takes under a minute (598 tests, 13 s on the same fresh clone).
 
 ## Run times
 
-The `.ci/run` recorded here ran alone on a clean clone with an empty HOME on an 8-core machine, on the commit 'Crossings rerun on the res_high_po band filters and the pump bench's preset: ...' (f34ed64). It took 38.3 minutes and 199.6 CPU minutes (user and system time of the whole job), against 48.8 and 239.9 for the run recorded before this change, on the same machine; the model bench took 38.2 against 46.1 ngspice minutes and the faults check's pump_swap 31.4 against 40.5, which we have not traced. Of the 38.3 minutes, the spec check of `signoff/pll.toml` took 21.5 and its faults check 14.2, almost all of them the planted fault `pump_swap`, which reruns the loop bench at all three corners. The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it, with five rounds of cuts in doc/attempts/ci_time-1.md to -5.md; on 2 cores its CPU minutes would need about 100 minutes of CI's two hours there. Each simulation runs on one thread; the flow runs on up to 4 cores, and the loop bench runs its settling run and its ten transistor cycles as two ngspice runs at once. By bench, from the recorded run, in minutes of ngspice: the sum over the bench's runs of each run's time from its deck to its last log line, summed over corners and mismatch samples. Each run is one single-threaded ngspice, so this is about its CPU time under the run's load of 8 to 10; the model bench's figure is the span of its run folder, which includes its Verilator runs, the flow's its own print of wall minutes, and the logic and firmware benches' their own prints of CPU time.
+The `.ci/run` recorded here ran alone on a clean clone with an empty HOME on an 8-core machine, on the commit 'Loop bench writes placeholder band filter keys ...' (8fcbbb5). It took 41.2 minutes and 192.7 CPU minutes (user and system time of the whole job), against 38.3 and 199.6 for the run recorded before this change, on the same machine. Of the 41.2 minutes, the spec check of `signoff/pll.toml` took 19.8 and its faults check 19.1, most of them the planted fault `pump_swap`, which reruns the loop bench at all three corners (25.8 ngspice minutes), beside the new `pump_reference_ratio`, which reruns the model bench at tt (8.1 minutes). The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it, with five rounds of cuts in doc/attempts/ci_time-1.md to -5.md; on 2 cores its CPU minutes would need about 97 minutes of CI's two hours there. Each simulation runs on one thread; the flow runs on up to 4 cores, and the loop bench runs its settling run and its ten transistor cycles as two ngspice runs at once. By bench, from the recorded run, in minutes of ngspice: the sum over the bench's runs of each run's time from its deck to its last log line, summed over corners and mismatch samples. Each run is one single-threaded ngspice, so this is about its CPU time under the run's load of 8 to 10; the model bench's figure is the span of its run folder, which includes its Verilator runs, the flow's its own print of wall minutes, and the logic and firmware benches' their own prints of CPU time.
 
 | Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|
-| loop | 15.0 | 14.4 | 15.7 | 45.1 |
-| model | 11.7 | 11.7 | 14.9 | 38.2 |
-| duty | 9.4 | 6.5 | 8.5 | 24.5 |
-| divider | 3.7 | 7.5 | 4.0 | 15.2 |
-| pump | 7.6 | 1.1 | 1.2 | 9.9 |
-| startup | 1.9 | 3.1 | 2.7 | 7.7 |
-| lock_window | 2.4 | 2.7 | 2.5 | 7.6 |
-| ring_temperature | 2.4 | 2.3 | 2.5 | 7.1 |
-| ring | 1.6 | 1.5 | 1.9 | 5.0 |
-| power_down | 0.9 | 1.2 | 1.6 | 3.6 |
-| flow | 3.1 | | | 3.1 |
-| prescaler | 0.8 | 0.8 | 0.8 | 2.4 |
-| vhold | 0.6 | 0.5 | 1.0 | 2.2 |
-| logic | 1.1 | | | 1.1 |
-| firmware | 1.0 | | | 1.0 |
+| loop | 15.9 | 14.8 | 16.5 | 47.2 |
+| model | 11.2 | 11.0 | 13.7 | 35.9 |
+| duty | 6.8 | 5.7 | 8.3 | 20.7 |
+| divider | 3.6 | 6.0 | 4.1 | 13.8 |
+| pump | 8.0 | 0.8 | 1.0 | 9.9 |
+| lock_window | 2.3 | 2.8 | 2.0 | 7.1 |
+| startup | 1.7 | 2.3 | 1.9 | 5.9 |
+| ring_temperature | 1.8 | 1.7 | 2.0 | 5.5 |
+| flow | 4.3 | | | 4.3 |
+| power_down | 0.9 | 1.1 | 1.7 | 3.7 |
+| ring | 1.1 | 1.2 | 1.4 | 3.7 |
+| prescaler | 0.7 | 0.7 | 0.7 | 2.1 |
+| handover | | 1.7 | | 1.7 |
+| vhold | 0.4 | 0.4 | 0.7 | 1.6 |
+| logic | 1.5 | | | 1.5 |
+| firmware | 1.2 | | | 1.2 |
 | resistor | 0.0 | 0.0 | 0.0 | 0.0 |
 | filter | 0.0 | | | 0.0 |
-| faults check: pump_swap (loop bench) | | | | 31.4 |
-| faults check: startup_injector, logic_wrong_neighbour, filter_resistor | | | | 2.4 |
-| `signoff/prescaler.toml`, prescaler bench | 0.8 | 0.8 | 0.8 | 2.4 |
-| `signoff/divide2.toml`, duty bench | 0.1 | 0.1 | 0.1 | 0.4 |
+| faults check: pump_swap (loop bench) | 9.1 | 7.2 | 9.5 | 25.8 |
+| faults check: pump_reference_ratio (model bench) | 8.1 | | | 8.1 |
+| faults check: startup_injector (startup bench 2.5), logic_wrong_neighbour (logic bench 1.2), filter_resistor | | | | 3.7 |
+| `signoff/prescaler.toml`, prescaler bench | 0.6 | 0.6 | 0.6 | 1.8 |
+| `signoff/divide2.toml`, duty bench | 0.1 | 0.1 | 0.1 | 0.2 |
 
 The pump bench's tt column holds its 10 mismatch samples, the duty bench's each corner's 30, and the startup bench's ss column its run at -40 C, as the divider bench's ss column holds swallow_ss_cold. The tests (`python3 -m pytest -q tests`), the model's build and `make layout` take a few minutes more.
 

@@ -93,7 +93,7 @@ An unmapped address answers with PSLVERR. The logic bench reads every register a
 | clock_buffer | 6 MOSFETs | three tapered inverters |
 | bias_gen | 25 MOSFETs, 2 res_high_po | 1:4 beta multiplier with start-up and pd; Icp reference as a gate-source voltage over res_high_po, the filter resistor's type |
 | lock_window | 13 kit cells | ref and fb gated by pd through identical and2_1 cells, four clock-delay buffers on each, and a flip-flop that samples up (late) or dn (early) |
-| pll_ctrl | 1308 kit cells (280 of them well taps, 164 flip-flops), 10675 um2 of cell area after the stock OpenROAD flow (flow bench), on a 151.4 um square die | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
+| pll_ctrl | 1328 kit cells (280 of them well taps, 168 flip-flops), 10710 um2 of cell area after the stock OpenROAD flow (flow bench), on a 151.8 um square die | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
 
 Every schematic MOSFET carries junction areas and every net of a schematic an estimated wire capacitance. prescaler45, compensator and divide2 are drawn, and every bench simulates their netlists as Magic extracts them from the layouts (capacitance only), so their schematics carry no wire estimates. The kit cells are simulated from netlists extracted from the kit's layouts by `kit/extract.sh`.
 
@@ -120,22 +120,22 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | bandwidth_typical (MHz) | 1.5 to 2.5 at tt | 2.19 | | | model | model bench |
 | bandwidth_typical_low, smallest (MHz) | at least 1.5 at tt | 1.60 | | | model | model bench |
 | lock_time, cold start with band search, worst over N (us) | at most 10 | 6.88 | 7.14 | 5.88 | model | model bench, with the band filters' state |
-| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 | 7.37 | 8.04 | 6.48 | model with the noise estimate, schematic | model bench, noise budget (see Noise) |
-| jitter_stretch (ps) | at most 7, unmet at tt and ss | 7.37 | 8.04 | 6.48 | as jitter | as jitter |
+| jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 | 7.39 | 8.04 | 6.48 | model with the noise estimate, schematic | model bench, noise budget (see Noise) |
+| jitter_stretch (ps) | at most 7, unmet at tt and ss | 7.39 | 8.04 | 6.48 | as jitter | as jitter |
 | prescaler_headroom (%) | at least 10 | 81.9 | 86.3 | 75.6 | model, fitted on the extracted prescaler | model bench |
-| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.29 | | | schematic | loop bench, settling run |
-| lock_corners (ps) | at most 50 | 2.29 | 1.56 | 1.46 | schematic | loop bench, settling run |
+| lock_typical, phase error settled after a 0.5 ns step, N = 19 (ps) | at most 50 at tt | 2.26 | | | schematic | loop bench, settling run |
+| lock_corners (ps) | at most 50 | 2.26 | 1.63 | 1.46 | schematic | loop bench, settling run |
 | divider_count, cycles counting other than 19 | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
 | power, in lock at 475 MHz into 300 fF (mW) | at most 20 at tt | 7.04 | 6.42 | 8.13 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement, against the settling run (% of the step's peak) | at most 20 | 1.96 | 2.25 | 1.49 | model and schematic | loop bench |
-| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 282.2 | 203.8 | 285.9 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
-| model_agreement_whole, against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.57 | 13.38 | 7.34 | model and schematic, drawn blocks extracted | loop bench, model started from the ten-cycle run's state before the step |
+| model_agreement, against the settling run (% of the step's peak) | at most 20 | 1.65 | 2.28 | 1.56 | model and schematic | loop bench |
+| loop_correction, over the ten cycles after a 0.3 ns step (ps) | at least 10 | 279.8 | 207.7 | 286.7 | schematic, drawn blocks extracted | loop bench, ten transistor cycles |
+| model_agreement_whole, against the ten transistor cycles, worst cycle (% of the step) | at most 20 | 9.58 | 14.06 | 7.56 | model and schematic, drawn blocks extracted | loop bench, model started from the ten-cycle run's state before the step |
 | logic_bench, failed checks | 0 | 0 | | | RTL around the model | logic bench, tt, ss and ff parameter sets |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | logic bench, Icarus |
 | bringup, failed cases of 41 | 0 | 0 | | | C driver, RTL and model | firmware bench, tt, ss and ff parameter sets |
 | flow_violations, DRC and antenna | 0 | 0 | | | routed logic | flow bench |
-| flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.320 | | | routed logic | flow bench |
-| flow_hold, worst of slow and fast (ns) | at least 0 | 0.206 | | | routed logic | flow bench |
+| flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.487 | | | routed logic | flow bench |
+| flow_hold, worst of slow and fast (ns) | at least 0 | 0.198 | | | routed logic | flow bench |
 | prescaler_area, compensator_area, divide2_area (um2) | not binding | 102.9, 2697.6, 138.5 | | | layout, bounding box | signoff's LVS |
 | drawn_prescaler_speed (MHz), `signoff/prescaler.toml` | at least 1050 | 2300 | 1900 | 2400 | extracted | prescaler bench |
 | drawn_prescaler_current (uA), `signoff/prescaler.toml` | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
@@ -217,7 +217,7 @@ The ring's bias chain now splits in three: the band chain (units, DAC, diodes an
 | Figure at the worst lock point (model bench, schematic, estimate) | tt, before | tt | ss | ff |
 |---|---|---|---|---|
 | Worst lock point | N = 12, band 0, 0.981 V | N = 12, band 1, 1.138 V | N = 12, band 1, 1.205 V | N = 13, band 1, 1.373 V |
-| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 7.37 | 8.04 | 6.48 |
+| Jitter, 10 kHz to 20 MHz (ps rms; limit 10, stretch 7) | 108.9 | 7.39 | 8.04 | 6.48 |
 | of which the ring's stages | 6.0 | 5.69 | 6.13 | 4.82 |
 | the fine path | | 3.69 | 3.93 | 3.68 |
 | the pump | 2.2 | 1.82 | 2.18 | 1.36 |
@@ -256,10 +256,10 @@ The firmware bench compiles the driver with gcc, links it into a Verilator harne
 
 | Figure (flow bench) | slow | fast | Limit |
 |---|---|---|---|
-| Setup slack (ns) | 0.320 | 2.036 | at least 0 |
-| Hold slack (ns) | 0.633 | 0.206 | at least 0 |
+| Setup slack (ns) | 0.487 | 2.054 | at least 0 |
+| Hold slack (ns) | 0.625 | 0.198 | at least 0 |
 | DRC and antenna violations after routing | 0 | | 0 |
-| Cells, area | 1308 cells (280 well taps, 164 flip-flops), 10675 um2 on a 151.4 um square die | | not binding |
+| Cells, area | 1328 cells (280 well taps, 168 flip-flops), 10710 um2 on a 151.8 um square die | | not binding |
 
 The worst setup path is the combinational APB read from pwdata to pslverr at the slow corner, which the 40% budgets on each side leave a fifth of the cycle. Tighter bus budgets would break this path first.
 

@@ -9,22 +9,22 @@ With the band bias filtered at 8 kHz, the bias chain that set the old ring's noi
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Worst lock point | N = 12, band 1, 1.138 V | N = 12, band 1, 1.205 V | N = 13, band 1, 1.373 V |
-| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 7.37 | 8.04 | 6.48 |
+| Jitter at the worst point, 10 kHz to 20 MHz (ps rms) | 7.39 | 8.04 | 6.48 |
 | of which the ring's stages | 5.69 | 6.13 | 4.82 |
-| the fine path | 3.69 | 3.93 | 3.68 |
+| the fine path | 3.71 | 3.93 | 3.68 |
 | the pump | 1.82 | 2.18 | 1.36 |
 | the band chain | 1.63 | 1.82 | 1.31 |
 | the band filters' resistors | 1.13 | 1.33 | 0.88 |
 | the loop filter's resistor | 0.98 | 1.05 | 0.85 |
 | the feedback divider, bound | 0.48 | 0.80 | 0.38 |
 | divide2 and clock_buffer, bound | 0.03 | 0.04 | 0.02 |
-| Jitter at the best lock point (ps rms) | 4.53 | 4.21 | 4.70 |
+| Jitter at the best lock point (ps rms) | 4.51 | 4.21 | 4.70 |
 | Free ring L(1 MHz) (dBc/Hz; carrier 600, 600, 650 MHz) | -96.8 | -97.8 | -96.0 |
 | stages, band chain, band filters, fine path | -98.4, -115.9, -115.7, -102.2 | -99.4, -118.8, -118.0, -103.1 | -98.0, -114.5, -114.8, -100.6 |
 | Free ring L(10 MHz) (dBc/Hz) | -119.1 | -119.2 | -119.2 |
-| stages, band chain, band filters, fine path | -121.0, -160.1, -155.7, -123.7 | -120.9, -162.0, -158.0, -124.1 | -121.7, -158.9, -154.8, -122.9 |
-| XM113 alone at 1 MHz, with its flicker share | -105.5, 60% | -107.3, 46% | -103.0, 76% |
-| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.118, 1.789, -0.510, 0.493 | -0.943, 1.144, -0.411, 0.346 | -1.268, 2.119, -0.793, 0.742 |
+| stages, band chain, band filters, fine path | -121.0, -160.1, -155.7, -123.6 | -120.9, -162.0, -158.0, -124.1 | -121.7, -158.9, -154.8, -122.9 |
+| XM113 alone at 1 MHz, with its flicker share | -105.6, 60% | -107.3, 46% | -103.0, 76% |
+| Gains of vbp, vbn, fsum, vfn (GHz/V) | -1.130, 1.774, -0.532, 0.490 | -0.943, 1.144, -0.411, 0.346 | -1.268, 2.119, -0.793, 0.742 |
 | CPU time of the budget (minutes) | 3.15 | 3.51 | 3.59 |
 
 Before the band filter, `make noise-before` (ring_vco of commit 543bb5c at tt) gives 113.55 ps at N = 12, band 0, 0.981 V: the bias chain 113.36, the stages 6.05, and L(1 MHz) -72.3 dBc/Hz (stages -97.9), L(10 MHz) -97.0 (stages -120.7), XM9 alone -76.5 dBc/Hz with 74% flicker. With the band filter and the fine diodes at L = 0.5 (model bench runs of the bench alone) the worst points gave 10.79 ps at tt and 11.47 ps at ff, the fine path 8.3 and 9.5 ps of it.
