@@ -125,7 +125,7 @@ On a fresh machine, set up (the Python packages, the kit's cells, the drawn bloc
 make setup && signoff sim signoff/pll.toml loop --corner tt
 ```
 
-On a fresh clone with an empty HOME, alone on the 8-core machine of the recorded CI run and on the same netlists (commit f34ed64 and its docs), the two took 6.8 minutes in all (11.1 CPU minutes), most of it the loop bench, whose settling run and ten transistor cycles run as two ngspice runs at once. The bench prints every loop row and meets each of them at tt (lock_typical 2.25 ps, model_agreement 1.96%, loop_correction 282.2 ps, model_agreement_whole 9.57%, power 7.04 mW), and `signoff sim` exits with status 0.
+On a fresh clone with an empty HOME, alone on the 8-core machine of the recorded CI run and on the same netlists (commit 8fcbbb5 and its docs), the two took 8.0 minutes in all (11.6 CPU minutes), most of it the loop bench, whose settling run and ten transistor cycles run as two ngspice runs at once. The bench prints every loop row and meets each of them at tt (lock_typical 2.35 ps, model_agreement 1.65%, loop_correction 279.8 ps, model_agreement_whole 9.58%, power 7.04 mW), and `signoff sim` exits with status 0.
 
 and pass the tests:
 
@@ -133,7 +133,7 @@ and pass the tests:
 python3 -m pytest -q tests
 ```
 
-which takes under a minute (598 tests, 13 s on the same fresh clone).
+which takes under a minute (654 tests, 29 s on the same fresh clone).
 
 | Target | What it does |
 |---|---|
