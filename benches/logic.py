@@ -14,6 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic"
 DATASHEET = ROOT / "doc" / "datasheet.md"
 SETS = ["tt", "ss", "ff"]
+# sets fitted at the crossings of the ranges (make model-params-crossings)
+CROSSINGS = ["ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc", "ss_cold_low_rc"]
+# fb's start phase against the reference, in sixteenths of its period
+CROSSING_PHASES = (0, 4, 8, 12)
 # a hung simulation is a crash; every case ends in under 60 us of simulated time
 RUN_LIMIT_S = 900
 
@@ -90,6 +94,9 @@ def register_resets(text):
 
 def cases(corner):
     """Runs at one parameter set, each a name and its plusargs."""
+    if corner in CROSSINGS:
+        return [(f"lock_n{n}_phase{phase}", ["+case=lock", f"+n={n}", f"+phase={phase}"])
+                for n in range(12, 20) for phase in CROSSING_PHASES]
     runs = [(f"lock_n{n}", ["+case=lock", f"+n={n}"]) for n in range(12, 20)]
     runs.append(("handover_n17", ["+case=handover", "+n=17"]))
     if corner == "ss":
@@ -105,7 +112,12 @@ def cases(corner):
         runs.append(("relock", ["+case=relock"]))
         runs.append(("registers", ["+case=registers"]))
         for end_band in (0, 7):
-            runs.append((f"band{end_band}_edge_exact32", ["+case=edge_exact", f"+band={end_band}"]))
+            runs.append((f"band{end_band}_edge_exact32", ["+case=edge", f"+band={end_band}", "+count=32"]))
+        # a band within a count of the target at the edge, from both halves of fb's phase
+        for end_band, count in [(0, "31.5"), (0, "32.5"), (7, "32.5"), (7, "31.5")]:
+            for phase in (0, 8):
+                runs.append((f"band{end_band}_edge_count{count}_phase{phase}",
+                             ["+case=edge", f"+band={end_band}", f"+count={count}", f"+phase={phase}"]))
         runs.append(("windows", ["+case=windows"]))
         if not DATASHEET.is_file():
             raise BenchError(f"no datasheet at {DATASHEET}")
@@ -217,7 +229,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", type=Path, default=ROOT / "model", help="folder of the model's sources")
     parser.add_argument("--params", type=Path, default=ROOT / "model" / "params",
-                        help="folder of tt.txt, ss.txt and ff.txt")
+                        help="folder of the parameter sets, tt.txt to ss_cold_low_rc.txt")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
@@ -225,19 +237,19 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
 
     try:
-        params = {corner: (args.params / f"{corner}.txt").resolve() for corner in SETS}
+        params = {corner: (args.params / f"{corner}.txt").resolve() for corner in SETS + CROSSINGS}
         for corner, path in params.items():
             if not path.is_file():
                 raise BenchError(f"no parameter set for {corner}: {path}")
         binary = build(work, args.model.resolve())
 
-        jobs = [(corner, name, plusargs) for corner in SETS for name, plusargs in cases(corner)]
+        jobs = [(corner, name, plusargs) for corner in SETS + CROSSINGS for name, plusargs in cases(corner)]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = [pool.submit(run_case, binary, params[corner], corner, name, plusargs, work)
                        for corner, name, plusargs in jobs]
             results = [future.result() for future in futures]
 
-        failures = {corner: 0 for corner in SETS}
+        failures = {corner: 0 for corner in SETS + CROSSINGS}
         for corner, name, checks in results:
             failures[corner] += report(corner, name, checks)
         unknown = reset_test(work)
@@ -246,9 +258,10 @@ def main(argv=None):
         return 1
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for corner in SETS:
+    for corner in SETS + CROSSINGS:
         print(f"failures_{corner} = {failures[corner]}")
-    print(f"failures = {sum(failures.values())}")
+    print(f"failures = {sum(failures[corner] for corner in SETS)}")
+    print(f"failures_crossings = {sum(failures[corner] for corner in CROSSINGS)}")
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0

@@ -7,8 +7,8 @@ were all accepted and the plan changed. A second reading of the plan added cases
 11 to 15, and the review of the first closed loop added its findings 11 to 17,
 which stand here as rows 16 to 22. The review of the drawn loop added findings
 18 to 26, rows 23 to 31, and its finding 27 stands as row 32. The review of
-the move to res_high_po added findings 28 and 29, rows 33 and 34. Each row
-names the test or run that covers it.
+the move to res_high_po added findings 28 and 29, rows 33 and 34, and band
+search at the crossings row 35. Each row names the test or run that covers it.
 Where that test does not exist yet the row says pending and gives its key in
 ``signoff/pending``.
 
@@ -517,3 +517,9 @@ Where that test does not exist yet the row says pending and gives its key in
        against 289.3 with the leak (ring_temperature bench alone there,
        schematic): without the leak raising vbp the hot ring runs faster,
        so N = 12's band needs a lower vctrl at 125 C.
+   * - 35
+     - At ss, 1.71 V, -40 C, low passives, band 0 bottoms out at 591 MHz
+       and reads 31 or 32 by phase, failing N = 12.
+     - major
+     - A recount of 32 sums the next windows, up to four.
+     - Logic bench, ``search_crossings``.

@@ -41,6 +41,9 @@ RING_SETTLES = (10e-9, 40e-9, 16e-9, 16e-9, 14e-9, 12e-9, 12e-9)
 RING_FAST_BAND = 4
 RING_FAST_SETTLES = (8e-9, 20e-9, 12e-9, 12e-9, 10e-9, 10e-9, 10e-9)
 RING_MEASURE = 16e-9
+# Band 0 at ff, 1.89 V, -40 C with high passives runs at 234 MHz, 3.7 periods in
+# RING_MEASURE, so a band whose window ends short is run once more with this one.
+RING_SLOW_MEASURE = 40e-9
 # Above band 0 the window holds this many periods of the band below's bottom,
 # which lies below the band's own, and no more than RING_MEASURE: two windows
 # of four periods each, less on the faster bands.
@@ -114,6 +117,10 @@ POSITIVE = ("vdd_v", "fref_hz", "pfd_reset_s", "hold_tau_s", "filter_r_ohm", "fi
 
 
 class FitError(RuntimeError):
+    pass
+
+
+class ShortWindow(FitError):
     pass
 
 
@@ -588,7 +595,7 @@ def settled_frequency(edges, start, stop, settle, where=""):
     if periods >= 4:
         periods -= periods % 4
     if periods < 2:
-        raise FitError(f"{where}: {max(len(inside) - 1, 0)} ring periods after settling, at least 4 needed")
+        raise ShortWindow(f"{where}: {max(len(inside) - 1, 0)} ring periods after settling, at least 4 needed")
     late = inside[-1 - 2 * periods:]
     early_hz = periods / (late[periods] - late[0])
     late_hz = periods / (late[-1] - late[periods])
@@ -623,7 +630,13 @@ def measure_ring(env, folder, log=None):
     points = np.linspace(low, high, POINTS).tolist()
     table = {}
     for band in BANDS:
-        table[band] = measure_ring_band(env, folder, band, points, *ring_run_settings(table.get(band - 1)))
+        max_step, measure = ring_run_settings(table.get(band - 1))
+        try:
+            table[band] = measure_ring_band(env, folder, band, points, max_step, measure)
+        except ShortWindow as error:
+            if log:
+                log(f"ring band {band}: {error}; run again with {RING_SLOW_MEASURE * 1e9:.0f} ns windows")
+            table[band] = measure_ring_band(env, folder, band, points, max_step, RING_SLOW_MEASURE)
         if log:
             log(f"ring band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
     return points, table

@@ -3,7 +3,9 @@ module band_search #(
   parameter logic [5:0] TARGET = 6'd32,
   parameter int unsigned SETTLE = 8,
   // kept band: what is left on the filters when hold falls drifts out over 20 us
-  parameter int unsigned KEPT_SETTLE = 16
+  parameter int unsigned KEPT_SETTLE = 16,
+  // windows an edge recount may sum before it gives up on a band that sits at the target
+  parameter int unsigned EDGE_WINDOWS = 4
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -37,6 +39,17 @@ module band_search #(
   logic [5:0] last_count;
   logic [2:0] other_band;
   logic [5:0] other_count;
+
+  // edge recount, summed over back-to-back windows
+  logic [7:0] edge_sum;
+  logic [1:0] edge_windows;
+  logic [7:0] edge_total;
+  logic [7:0] edge_goal;
+  logic       edge_open;
+
+  assign edge_total = edge_sum + 8'(count);
+  assign edge_goal  = 8'(TARGET) * (8'(edge_windows) + 8'd1);
+  assign edge_open  = edge_total == edge_goal && 32'(edge_windows) + 1 < EDGE_WINDOWS;
 
   // binary search step
   logic [2:0] step_bit;
@@ -106,6 +119,8 @@ module band_search #(
       other_band    <= '0;
       other_count   <= '0;
       tie_band      <= '0;
+      edge_sum      <= '0;
+      edge_windows  <= '0;
     end else begin
       done <= 1'b0;
 
@@ -197,12 +212,23 @@ module band_search #(
                   phase      <= SETTLING;
                 end
 
-                default: begin
-                  failed     <= (band == 3'd0) ? count >= TARGET : count <= TARGET;
-                  hold_level <= LEVEL_MIDDLE;
-                  step       <= STEP_KEPT;
-                  phase      <= SETTLING;
-                end
+                // A band less than a count from the target reads 32 or the count on its own
+                // side, by phase alone. Windows run back to back, so their sum keeps a single
+                // count of phase error and the next window decides what 32 left open. A sum
+                // still on the target after the last window fails.
+                STEP_EDGE:
+                  if (edge_open) begin
+                    count_run    <= 1'b1;
+                    edge_sum     <= edge_total;
+                    edge_windows <= edge_windows + 2'd1;
+                  end else begin
+                    failed     <= (band == 3'd0) ? edge_total >= edge_goal : edge_total <= edge_goal;
+                    hold_level <= LEVEL_MIDDLE;
+                    step       <= STEP_KEPT;
+                    phase      <= SETTLING;
+                  end
+
+                default: ;
               endcase
             end
 
@@ -215,13 +241,17 @@ module band_search #(
               step       <= STEP_TIE;
               phase      <= SETTLING;
             end else if (kept_band == 3'd0 && kept_count > TARGET) begin
-              hold_level <= LEVEL_BOTTOM;
-              step       <= STEP_EDGE;
-              phase      <= SETTLING;
+              hold_level   <= LEVEL_BOTTOM;
+              step         <= STEP_EDGE;
+              phase        <= SETTLING;
+              edge_sum     <= '0;
+              edge_windows <= '0;
             end else if (kept_band == 3'd7 && kept_count < TARGET) begin
-              hold_level <= LEVEL_TOP;
-              step       <= STEP_EDGE;
-              phase      <= SETTLING;
+              hold_level   <= LEVEL_TOP;
+              step         <= STEP_EDGE;
+              phase        <= SETTLING;
+              edge_sum     <= '0;
+              edge_windows <= '0;
             end else begin
               step  <= STEP_KEPT;
               phase <= SETTLING;

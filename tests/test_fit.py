@@ -240,8 +240,34 @@ def test_settling_ring_reads_the_later_window():
 
 def test_too_few_ring_periods_fail():
     edges = ring_edges(lambda t: 400e6, 20e-9)
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.ShortWindow):
         fit.settled_frequency(edges, 0.0, 20e-9, 15e-9)
+
+
+def test_unsettled_ring_is_not_a_short_window():
+    def frequency(t):
+        return 1.0e9 * (1 + 0.05 * (1 - math.exp(-t / 6e-9)))
+
+    edges = ring_edges(frequency, 60e-9)
+    with pytest.raises(fit.FitError) as error:
+        fit.settled_frequency(edges, 0.0, 16e-9, 0.0)
+    assert not isinstance(error.value, fit.ShortWindow)
+
+
+def test_slow_band_runs_again_with_the_long_window(monkeypatch):
+    windows = []
+
+    def band_run(env, folder, band, points, max_step, measure):
+        windows.append((band, measure))
+        if band == 0 and measure < fit.RING_SLOW_MEASURE:
+            raise fit.ShortWindow("band 0 at 0.450 V: 3 ring periods after settling, at least 4 needed")
+        return [1e8 * (band + 2) + 1e6 * index for index in range(len(points))]
+
+    monkeypatch.setattr(fit, "measure_ring_band", band_run)
+    _, table = fit.measure_ring({"SIGNOFF_VDD": "1.89"}, "unused")
+    assert windows[:3] == [(0, fit.RING_MEASURE), (0, fit.RING_SLOW_MEASURE), (1, windows[2][1])]
+    assert windows[2][1] <= fit.RING_MEASURE
+    assert sorted(table) == list(fit.BANDS)
 
 
 def test_windows_hold_whole_patterns_of_four():

@@ -1,4 +1,5 @@
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -89,6 +90,23 @@ def test_every_n_at_every_set():
     for corner in logic_bench.SETS:
         names = [name for name, _ in logic_bench.cases(corner)]
         assert [f"lock_n{n}" for n in range(12, 20)] == names[:8]
+
+
+def test_every_n_from_four_phases_at_every_crossing():
+    crossings = tomllib.loads((ROOT / "crossings" / "crossings.toml").read_text())["corner"]
+    assert logic_bench.CROSSINGS == [corner["name"] for corner in crossings]
+    for corner in logic_bench.CROSSINGS:
+        names = [name for name, _ in logic_bench.cases(corner)]
+        assert names == [f"lock_n{n}_phase{phase}" for n in range(12, 20) for phase in (0, 4, 8, 12)]
+
+
+def test_edge_cases_within_a_count_of_the_target():
+    runs = dict(logic_bench.cases("tt"))
+    for band, count in [(0, "31.5"), (0, "32.5"), (7, "32.5"), (7, "31.5")]:
+        for phase in (0, 8):
+            assert runs[f"band{band}_edge_count{count}_phase{phase}"] == [
+                "+case=edge", f"+band={band}", f"+count={count}", f"+phase={phase}"]
+    assert runs["band0_edge_exact32"] == ["+case=edge", "+band=0", "+count=32"]
 
 
 def test_special_cases_run_at_tt():

@@ -3,6 +3,7 @@
 module tb_logic;
 
   localparam int TARGET = 32;
+  localparam int EDGE_WINDOWS = 4;
 
   // parameter set
   real fref_hz;
@@ -336,7 +337,7 @@ module tb_logic;
     int base = 0;
     int trial = 0;
     int counted[8] = '{default: -1};
-    int last_band, last_count, kept, kept_count, neighbour, neighbour_count, edge_count;
+    int last_band, last_count, kept, kept_count, neighbour, neighbour_count, edge_count, edge_windows;
     int lower, upper;
     bit tied = 0;
     bit expect_failed = 0;
@@ -417,11 +418,24 @@ module tb_logic;
         problem = $sformatf("edge step counted band %0d level %0d, expected band %0d level %0d",
                             step_band[k], step_level[k], kept, kept == 0 ? 0 : 2);
       else begin
-        edge_count = step_count[k];
-        edge_counts.push_back(edge_count);
-        expect_failed = kept == 0 ? edge_count >= TARGET : edge_count <= TARGET;
-        path = {path, $sformatf("%0d@%0s:%0d ", kept, edge_name(kept), edge_count)};
-        k++;
+        // windows summed while the sum sits on the target
+        edge_count = 0;
+        edge_windows = 0;
+        do begin
+          if (k >= step_band.size())
+            problem = $sformatf("edge sum %0d after %0d windows was not counted on", edge_count, edge_windows);
+          else if (step_band[k] != kept || step_level[k] != (kept == 0 ? 0 : 2))
+            problem = $sformatf("edge window %0d counted band %0d level %0d, expected band %0d level %0d",
+                                edge_windows + 1, step_band[k], step_level[k], kept, kept == 0 ? 0 : 2);
+          else begin
+            edge_count += step_count[k];
+            edge_windows++;
+            edge_counts.push_back(step_count[k]);
+            path = {path, $sformatf("%0d@%0s:%0d ", kept, edge_name(kept), step_count[k])};
+            k++;
+          end
+        end while (problem == "" && edge_count == TARGET * edge_windows && edge_windows < EDGE_WINDOWS);
+        expect_failed = kept == 0 ? edge_count >= TARGET * edge_windows : edge_count <= TARGET * edge_windows;
       end
     end
 
@@ -545,8 +559,15 @@ module tb_logic;
   endfunction
 
   // cases
-  task automatic case_lock(input int n);
-    start_loop(n, ENABLE | BIAS_RESET);
+  // a phase below 0 leaves the ring's start phase alone
+  task automatic case_lock(input int n, input int phase);
+    if (phase < 0) begin
+      start_loop(n, ENABLE | BIAS_RESET);
+    end else begin
+      shaped_n = n;
+      start_loop(n, ENABLE | BIAS_LONG);
+      shift_phase(phase);
+    end
     expect_lock(n, $sformatf("n%0d", n), 40.0, -1);
     run_for(3.0);
     check($sformatf("n%0d_stays_locked", n), dut.state == 3'(LOCKED) && lost_events == 0 && searches == 1,
@@ -850,12 +871,16 @@ module tb_logic;
                     tie_counts.size() > 0 ? $sformatf(", band 2 at the top counting %0d", tie_counts[0]) : ""));
   endtask
 
-  // an end band that counts exactly 32 at the window's edge, which must fail
-  task automatic case_edge_exact(input int end_band);
+  // An end band that counts a given real number of fb edges a window at the window's edge.
+  // It must fail unless it passes the target there, and 32 exactly fails after every window.
+  task automatic case_edge(input int end_band, input real edge_count, input int phase);
     bit reached;
     logic error;
     logic [31:0] status;
-    string name = $sformatf("band%0d_edge_exact32", end_band);
+    bit expect_failed = end_band == 0 ? edge_count >= TARGET : edge_count <= TARGET;
+    int expect_windows = edge_count == TARGET ? EDGE_WINDOWS : 0;
+    string name = $sformatf("band%0d_edge_%0s", end_band, edge_label(edge_count, phase));
+    string readings = "";
 
     shaped = 1;
     shaped_n = 16;
@@ -863,23 +888,33 @@ module tb_logic;
       search_count[4][1] = 26.0;
       search_count[6][1] = 29.0;
       search_count[7][1] = 31.0;
-      search_count[7][2] = 32.0;
+      search_count[7][2] = edge_count;
     end else begin
       search_count[4][1] = 38.0;
       search_count[2][1] = 36.0;
       search_count[1][1] = 34.0;
       search_count[0][1] = 33.0;
-      search_count[0][0] = 32.0;
+      search_count[0][0] = edge_count;
     end
-    start_loop(16, ENABLE | IRQ_ON | BIAS_RESET);
-    wait_state(FAILED, 40.0, reached);
+    start_loop(16, ENABLE | IRQ_ON | BIAS_LONG);
+    if (phase >= 0) shift_phase(phase);
+    wait_state(expect_failed ? FAILED : ACQUIRE, 40.0, reached);
     read_reg(STATUS, status, error);
-    check({name, "_failed"}, reached && !error && status[3:0] == 4'b0100 && status_state(status) == FAILED
-          && irq && int'(band) == end_band && edge_counts.size() == 1 && edge_counts[0] == TARGET,
-          $sformatf("STATUS 0x%02h, irq %b, band %0d, %0d edge recounts%0s", status[7:0], irq, band,
-                    edge_counts.size(), edge_counts.size() > 0 ? $sformatf(" reading %0d", edge_counts[0]) : ""));
-    check({name, "_never_locked"}, !saw_locked, $sformatf("locked seen %b", saw_locked));
+    foreach (edge_counts[k]) readings = {readings, $sformatf(" %0d", edge_counts[k])};
+    check({name, expect_failed ? "_failed" : "_passed"},
+          reached && !error && status[2] == expect_failed && status_state(status) == (expect_failed ? FAILED : ACQUIRE)
+          && irq == expect_failed && int'(band) == end_band
+          && edge_counts.size() > 0 && (expect_windows == 0 || edge_counts.size() == expect_windows),
+          $sformatf("STATUS 0x%02h, irq %b, band %0d, edge windows reading%0s", status[7:0], irq, band,
+                    edge_counts.size() > 0 ? readings : " none"));
+    if (expect_failed)
+      check({name, "_never_locked"}, !saw_locked, $sformatf("locked seen %b", saw_locked));
   endtask
+
+  function automatic string edge_label(input real edge_count, input int phase);
+    string label = edge_count == TARGET ? "exact32" : $sformatf("count%.1f", edge_count);
+    return phase < 0 ? label : $sformatf("%0s_phase%0d", label, phase);
+  endfunction
 
   task automatic wait_count_done();
     do @(posedge ref_clk); while (!dut.count_done);
@@ -999,8 +1034,11 @@ module tb_logic;
     #1;
     case (name)
       "lock": begin
+        int phase;
         if (!$value$plusargs("n=%d", n) || n < 12 || n > 19) $fatal(1, "tb_logic: lock needs +n=12..19");
-        case_lock(n);
+        if (!$value$plusargs("phase=%d", phase)) phase = -1;
+        else if (phase < 0 || phase > 15) $fatal(1, "tb_logic: lock takes +phase=0..15");
+        case_lock(n, phase);
       end
       "boundary": begin
         int b, count;
@@ -1028,11 +1066,15 @@ module tb_logic;
         case_tie_phase(phase);
       end
       "tie_exact": case_tie_exact();
-      "edge_exact": begin
-        int end_band;
-        if (!$value$plusargs("band=%d", end_band) || !(end_band inside {0, 7}))
-          $fatal(1, "tb_logic: edge_exact needs +band=0 or 7");
-        case_edge_exact(end_band);
+      "edge": begin
+        int end_band, phase;
+        real edge_count;
+        if (!$value$plusargs("band=%d", end_band) || !(end_band inside {0, 7})
+            || !$value$plusargs("count=%f", edge_count) || edge_count < 24 || edge_count > 40)
+          $fatal(1, "tb_logic: edge needs +band=0 or 7 and +count=24..40");
+        if (!$value$plusargs("phase=%d", phase)) phase = -1;
+        else if (phase < 0 || phase > 15) $fatal(1, "tb_logic: edge takes +phase=0..15");
+        case_edge(end_band, edge_count, phase);
       end
       "windows": case_windows();
       "reset_values": begin

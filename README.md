@@ -17,7 +17,7 @@ The control logic in `rtl/` (`pll_ctrl`, clocked by the reference) powers the an
 
 ## Results
 
-Figures are printed by the benches in `benches/` in one whole `.ci/run` on a clean clone (the run recorded under Run times), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Every bench simulates the schematics, except prescaler45, compensator and divide2, which it takes from their extracted layouts wherever it uses them (every transistor bench loads or biases something with them); the runs marked extracted are those whose figures are the drawn blocks' own. The verdicts are SIGNOFF OPEN for `signoff/pll.toml`, where the rows that fail are those of the parts not built yet, listed in `signoff/pending`, and SIGNOFF PASS for `signoff/prescaler.toml` and `signoff/divide2.toml`.
+Figures are printed by the benches in `benches/` in one whole `.ci/run` on a clean clone (the run recorded under Run times), at tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Every bench simulates the schematics, except prescaler45, compensator and divide2, which it takes from their extracted layouts wherever it uses them (every transistor bench loads or biases something with them); the runs marked extracted are those whose figures are the drawn blocks' own. The verdicts are SIGNOFF OPEN for `signoff/pll.toml`, where every row that fails is listed in `signoff/pending` with its reason, and SIGNOFF PASS for `signoff/prescaler.toml` and `signoff/divide2.toml`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -34,6 +34,7 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Random jitter, 10 kHz to 20 MHz, worst over N and lock points (ps) | at most 10 (stretch 7, unmet at tt and ss) | 7.39 | 8.04 | 6.48 | model bench, noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic (datasheet, Noise); 108.9 / 105.9 / 111.0 before the band filter, in an earlier run |
 | Divider's highest correct frequency over the highest ring frequency reached, less one (%) | at least 10 | 81.9 | 86.3 | 75.6 | model bench |
 | Logic bench failures, tt, ss and ff parameter sets | 0 | 0 | | | logic bench |
+| Band search at the crossings: failed checks of cold starts at every N from four phases of fb | 0 (row search_crossings, our own) | 0 | | | logic bench, model fitted at each of the five crossings |
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Bring-up failures, C driver against the logic and the model, 41 cases | 0 | 0 | | | firmware bench, model at the tt, ss and ff parameter sets |
 | DRC and antenna violations of the logic's routed layout | 0 | 0 | | | flow bench |
@@ -147,7 +148,8 @@ which takes under a minute (654 tests, 29 s on the same fresh clone).
 | `make firmware` | the bring-up driver and its Verilator harness, in `build/firmware` |
 | `make rtl` | Verilator lint of the logic and a Yosys synthesis that must hold no latch |
 | `make model` | the model's testbenches under Verilator, in `build/model/` |
-| `make model-params` | the model bench at tt, ss and ff, and `model/params/*.txt` from its fits |
+| `make model-params` | the model bench at tt, ss and ff, and `model/params/{tt,ss,ff}.txt` from its fits |
+| `make model-params-crossings` | the model bench at the five crossings, outside CI, and the logic bench's sets there from its fits |
 | `make plots` | the figures in `doc/plots/` from the runs left in `build/`, the noise budget's from a model bench run |
 | `.ci/run` | what CI does: the tests, the model's build, `signoff run` on every configuration in `signoff/`, then the pending list |
 
