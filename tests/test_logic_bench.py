@@ -90,6 +90,9 @@ def test_every_n_at_every_set():
     for corner in logic_bench.SETS:
         names = [name for name, _ in logic_bench.cases(corner)]
         assert [f"lock_n{n}" for n in range(12, 20)] == names[:8]
+        for n in range(12, 20):
+            for phase in (4, 8, 12):
+                assert f"lock_n{n}_phase{phase}" in names
 
 
 def test_every_n_from_four_phases_at_every_crossing():
@@ -169,7 +172,8 @@ def test_empty_register_table_fails():
 def test_margin_and_window_cases_are_asked_for():
     ss = [name for name, _ in logic_bench.cases("ss")]
     tt = [name for name, _ in logic_bench.cases("tt")]
-    assert [f"tie_phase{phase}" for phase in range(16)] + ["tie_exact32"] == ss[9:]
+    phases = [f"lock_n{n}_phase{phase}" for n in range(12, 20) for phase in (4, 8, 12)]
+    assert phases + [f"tie_phase{phase}" for phase in range(16)] + ["tie_exact32"] == ss[9:]
     assert ss[8] == "handover_n17"
     for wanted in ["handover_n17", "band0_edge_exact32", "band7_edge_exact32", "windows", "relock", "reset_values"]:
         assert wanted in tt

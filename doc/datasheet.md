@@ -207,7 +207,7 @@ The real-number model in `model/` has one SystemVerilog module a block and close
 
 `model/loop.py` holds the loop's equations. It finds every lock point (N = 12 to 19, each band whose window holds N x 50 MHz), takes the ring's gain and the pump's current there, and solves the open loop with the PFD's half-period sampling delay for crossover, phase margin and the closed loop's 3 dB bandwidth.
 
-The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, are the params.txt that the model bench writes at each corner, as `make model-params` collects them, and say so in their first line. Today's sets come from `make model-params` on this change's netlists, every current-setting resistor and the band filters on res_high_po. The logic bench also runs cold starts at every N from four start phases of fb on sets fitted at the five crossings of `crossings/crossings.toml` (`model/params/ss_cold.txt` and the others), which `make model-params-crossings` collects from the model bench run at each crossing outside CI (row search_crossings). A slow band 0 gives the fit's 16 ns windows too few periods at ff, 1.89 V, -40 C with high passives (234 MHz), so a band whose window ends short is run again with 40 ns windows.
+The parameter sets that the logic bench runs on, `model/params/{tt,ss,ff}.txt`, are the params.txt that the model bench writes at each corner, as `make model-params` collects them, and say so in their first line. Today's sets come from `make model-params` on this change's netlists, every current-setting resistor and the band filters on res_high_po. At every set the logic bench runs cold starts at every N from four start phases of fb, and it runs the same on sets fitted at the five crossings of `crossings/crossings.toml` (`model/params/ss_cold.txt` and the others), which `make model-params-crossings` collects from the model bench run at each crossing outside CI (row search_crossings). A slow band 0 gives the fit's 16 ns windows too few periods at ff, 1.89 V, -40 C with high passives (234 MHz), so a band whose window ends short is run again with 40 ns windows.
 
 ## Noise
 
