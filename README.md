@@ -38,8 +38,8 @@ Figures are printed by the benches in `benches/` in one whole `.ci/run` on a cle
 | Unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | Bring-up failures, C driver against the logic and the model, 41 cases | 0 | 0 | | | firmware bench, model at the tt, ss and ff parameter sets |
 | DRC and antenna violations of the logic's routed layout | 0 | 0 | | | flow bench |
-| Worst setup slack of the logic, 5% derate (ns) | at least 0 | 0.487 | | | flow bench: 0.487 at the slow Liberty corner, 2.054 at the fast |
-| Worst hold slack of the logic, 5% derate (ns) | at least 0 | 0.198 | | | flow bench: 0.625 at slow, 0.198 at fast |
+| Worst setup slack of the logic, 5% derate (ns) | at least 0 | 0.340 | | | flow bench: 0.340 at the slow Liberty corner, 2.030 at the fast |
+| Worst hold slack of the logic, 5% derate (ns) | at least 0 | 0.192 | | | flow bench: 0.593 at slow, 0.192 at fast |
 | Lock window thresholds, late and early (ps) | 300 to 2000 | 1074, 1026 | 1280, 1220 | 771, 729 | lock_window bench |
 | Lock window flags at offsets up to 0.3 ns | 0 | 0 | 0 | 0 | lock_window bench |
 | Loop filter's series resistor, from a fit of its admittance (kOhm) | 12.5 to 14.4 at tt | 13.01 | | | filter bench |
@@ -112,7 +112,7 @@ Areas are the bounding boxes, reported and not binding (stretch rows `prescaler_
 
 The drawn prescaler is a step of the bench's 100 MHz sweep faster than its schematic: its diffusions are shared and its 30 fF of wiring is less than the 41 fF the schematic estimated. The planted layout fault of `signoff/prescaler.toml`, `replica_length`, draws the compensator's NMOS threshold replica 0.18 um long instead of 0.15 um and is caught by LVS.
 
-The logic, `pll_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, configuration and SDC in `flow/`), timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. In the recorded CI run it placed 1328 cells, 280 of them well taps and 168 flip-flops, with 10710 um2 of cell area on a 151.8 um square die at 49% utilisation, and routed with no DRC or antenna violation (flow bench).
+The logic, `pll_ctrl`, goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, configuration and SDC in `flow/`), timed at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate. In the recorded CI run it placed 1438 cells, 319 of them well taps and 178 flip-flops, with 11637 um2 of cell area on a 158.4 um square die at 49% utilisation, and routed with no DRC or antenna violation (flow bench).
 
 The planted faults of `signoff/pll.toml`, each a patch applied to a copy of the project: `filter_resistor` halves the loop filter's resistor (6.65 kOhm in the recorded run) and is caught by row `filter_resistor` (filter bench at tt, a fit of the filter's admittance, seconds where the model bench's `bandwidth_typical` took 18 CPU minutes); `logic_wrong_neighbour` makes band search keep the farther of the two bracketing bands and is caught by row `logic_bench`; `startup_injector` wires bias_gen's start-up injector to the wrong gate line, so the bias never leaves its zero-current state, and is caught by row `startup_stuck` (startup bench at every corner); `pump_swap` swaps the pump's up and dn in `pll.spice`, so the ten transistor cycles drive the phase error away from zero, and is caught by row `loop_correction` (loop bench at every corner, the costliest fault: -604.4, -358.4 and -1270.0 ps at tt, ss and ff in the recorded run); `pump_reference_ratio` draws the pump's reference mirror with four units instead of two, so Icp halves (17.65 against 35.28 uA at mid-window), and is caught by row `bandwidth_typical_low` (model bench at tt: 0.85 MHz against 1.599 MHz and a minimum of 1.5 in the recorded run, 8.1 minutes).
 
@@ -126,7 +126,7 @@ On a fresh machine, set up (the Python packages, the kit's cells, the drawn bloc
 make setup && signoff sim signoff/pll.toml loop --corner tt
 ```
 
-On a fresh clone with an empty HOME, alone on the 8-core machine of the recorded CI run and on the same netlists (commit 8fcbbb5 and its docs), the two took 8.0 minutes in all (11.6 CPU minutes), most of it the loop bench, whose settling run and ten transistor cycles run as two ngspice runs at once. The bench prints every loop row and meets each of them at tt (lock_typical 2.35 ps, model_agreement 1.65%, loop_correction 279.8 ps, model_agreement_whole 9.58%, power 7.04 mW), and `signoff sim` exits with status 0.
+On a fresh clone with an empty HOME, alone on the 8-core machine of the recorded CI run and on the same netlists (commit 'Logic bench: cold starts from four start phases ...' and its docs), the two took 12.7 minutes in all (18.6 CPU minutes), against 8.0 and 11.6 for the same work on the day of the run recorded before, most of it the loop bench, whose settling run and ten transistor cycles run as two ngspice runs at once. The bench prints every loop row and meets each of them at tt (lock_typical 2.25 ps, model_agreement 1.65%, loop_correction 279.8 ps, model_agreement_whole 9.58%, power 7.04 mW), and `signoff sim` exits with status 0.
 
 and pass the tests:
 
@@ -134,7 +134,7 @@ and pass the tests:
 python3 -m pytest -q tests
 ```
 
-which takes under a minute (654 tests, 29 s on the same fresh clone).
+which takes under a minute (658 tests, 45 s on the same fresh clone).
 
 | Target | What it does |
 |---|---|
@@ -155,33 +155,33 @@ which takes under a minute (654 tests, 29 s on the same fresh clone).
 
 ## Run times
 
-The `.ci/run` recorded here ran alone on a clean clone with an empty HOME on an 8-core machine, on the commit 'Loop bench writes placeholder band filter keys ...' (8fcbbb5). It took 41.2 minutes and 192.7 CPU minutes (user and system time of the whole job), against 38.3 and 199.6 for the run recorded before this change, on the same machine. Of the 41.2 minutes, the spec check of `signoff/pll.toml` took 19.8 and its faults check 19.1, most of them the planted fault `pump_swap`, which reruns the loop bench at all three corners (25.8 ngspice minutes), beside the new `pump_reference_ratio`, which reruns the model bench at tt (8.1 minutes). The run is still over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it, with five rounds of cuts in doc/attempts/ci_time-1.md to -5.md; on 2 cores its CPU minutes would need about 97 minutes of CI's two hours there. Each simulation runs on one thread; the flow runs on up to 4 cores, and the loop bench runs its settling run and its ten transistor cycles as two ngspice runs at once. By bench, from the recorded run, in minutes of ngspice: the sum over the bench's runs of each run's time from its deck to its last log line, summed over corners and mismatch samples. Each run is one single-threaded ngspice, so this is about its CPU time under the run's load of 8 to 10; the model bench's figure is the span of its run folder, which includes its Verilator runs, the flow's its own print of wall minutes, and the logic and firmware benches' their own prints of CPU time.
+The `.ci/run` recorded here ran alone on a clean clone with an empty HOME on an 8-core machine, on the commit 'Logic bench: cold starts from four start phases of fb at the tt, ss and ff sets too' (324e867). It took 66.5 minutes and 298.3 CPU minutes (user and system time of the whole job), against 41.2 and 192.7 for the run recorded before (8fcbbb5), on the same machine. Most of the rise is the machine's speed on the day: the README's two commands, whose loop bench at tt this change does not touch, took 12.7 minutes and 18.6 CPU minutes against 8.0 and 11.6 on that day, 1.6 times as long, and the benches that this change leaves alone took 1.2 to 1.8 times their minutes of that run. The change itself adds the logic bench's sets at the crossings and its start phases, about 2.5 CPU minutes, and as much again where the faults check reruns the logic bench for `logic_wrong_neighbour`. Of the 66.5 minutes, the spec check of `signoff/pll.toml` took 29.2 and its faults check 33.4, most of them the planted fault `pump_swap`, which reruns the loop bench at all three corners (46.1 ngspice minutes), beside `pump_reference_ratio`, which reruns the model bench at tt (13.6 minutes). The run is over CI's aims of 30 minutes and 150 CPU minutes, and `own:ci_time` in `signoff/pending` stands for it, with five rounds of cuts in doc/attempts/ci_time-1.md to -5.md. On 2 cores its CPU minutes would need about 150 minutes at this day's speed, over CI's two hours there, and about 100 at the speed of the run before. Each simulation runs on one thread; the flow runs on up to 4 cores, and the loop bench runs its settling run and its ten transistor cycles as two ngspice runs at once. By bench, from the recorded run, in minutes of ngspice: the sum over the bench's runs of each run's time from its deck to its last log line, summed over corners and mismatch samples. Each run is one single-threaded ngspice, so this is about its CPU time under the run's load of 8 to 10; the model bench's figure is the span of its run folder, which includes its Verilator runs, the flow's its own print of wall minutes, and the logic and firmware benches' their own prints of CPU time.
 
 | Bench | tt | ss | ff | Total (min) |
 |---|---|---|---|---|
-| loop | 15.9 | 14.8 | 16.5 | 47.2 |
-| model | 11.2 | 11.0 | 13.7 | 35.9 |
-| duty | 6.8 | 5.7 | 8.3 | 20.7 |
-| divider | 3.6 | 6.0 | 4.1 | 13.8 |
-| pump | 8.0 | 0.8 | 1.0 | 9.9 |
-| lock_window | 2.3 | 2.8 | 2.0 | 7.1 |
-| startup | 1.7 | 2.3 | 1.9 | 5.9 |
-| ring_temperature | 1.8 | 1.7 | 2.0 | 5.5 |
-| flow | 4.3 | | | 4.3 |
-| power_down | 0.9 | 1.1 | 1.7 | 3.7 |
-| ring | 1.1 | 1.2 | 1.4 | 3.7 |
-| prescaler | 0.7 | 0.7 | 0.7 | 2.1 |
-| handover | | 1.7 | | 1.7 |
-| vhold | 0.4 | 0.4 | 0.7 | 1.6 |
-| logic | 1.5 | | | 1.5 |
-| firmware | 1.2 | | | 1.2 |
+| loop | 21.4 | 20.8 | 22.7 | 64.9 |
+| model | 16.7 | 16.5 | 19.8 | 53.0 |
+| duty | 10.3 | 8.5 | 11.2 | 30.0 |
+| divider | 5.9 | 11.3 | 5.6 | 22.9 |
+| pump | 11.3 | 1.3 | 1.2 | 13.8 |
+| startup | 2.6 | 4.5 | 3.2 | 10.3 |
+| lock_window | 3.6 | 2.7 | 3.2 | 9.6 |
+| ring_temperature | 2.9 | 2.8 | 3.0 | 8.7 |
+| ring | 2.1 | 2.2 | 2.3 | 6.6 |
+| flow | 5.5 | | | 5.5 |
+| power_down | 1.3 | 1.3 | 2.0 | 4.5 |
+| logic | 4.0 | | | 4.0 |
+| prescaler | 1.0 | 1.0 | 1.0 | 3.0 |
+| handover | | 2.7 | | 2.7 |
+| vhold | 0.7 | 0.6 | 1.3 | 2.6 |
+| firmware | 1.6 | | | 1.6 |
 | resistor | 0.0 | 0.0 | 0.0 | 0.0 |
 | filter | 0.0 | | | 0.0 |
-| faults check: pump_swap (loop bench) | 9.1 | 7.2 | 9.5 | 25.8 |
-| faults check: pump_reference_ratio (model bench) | 8.1 | | | 8.1 |
-| faults check: startup_injector (startup bench 2.5), logic_wrong_neighbour (logic bench 1.2), filter_resistor | | | | 3.7 |
-| `signoff/prescaler.toml`, prescaler bench | 0.6 | 0.6 | 0.6 | 1.8 |
-| `signoff/divide2.toml`, duty bench | 0.1 | 0.1 | 0.1 | 0.2 |
+| faults check: pump_swap (loop bench) | 14.1 | 15.0 | 17.0 | 46.1 |
+| faults check: pump_reference_ratio (model bench) | 13.6 | | | 13.6 |
+| faults check: startup_injector (startup bench 4.9), logic_wrong_neighbour (logic bench 4.8), filter_resistor | | | | 9.7 |
+| `signoff/prescaler.toml`, prescaler bench | 1.1 | 1.1 | 1.1 | 3.3 |
+| `signoff/divide2.toml`, duty bench | 0.2 | 0.1 | 0.1 | 0.4 |
 
 The pump bench's tt column holds its 10 mismatch samples, the duty bench's each corner's 30, and the startup bench's ss column its run at -40 C, as the divider bench's ss column holds swallow_ss_cold. The tests (`python3 -m pytest -q tests`), the model's build and `make layout` take a few minutes more.
 

@@ -93,7 +93,7 @@ An unmapped address answers with PSLVERR. The logic bench reads every register a
 | clock_buffer | 6 MOSFETs | three tapered inverters |
 | bias_gen | 25 MOSFETs, 2 res_high_po | 1:4 beta multiplier with start-up and pd; Icp reference as a gate-source voltage over res_high_po, the filter resistor's type |
 | lock_window | 13 kit cells | ref and fb gated by pd through identical and2_1 cells, four clock-delay buffers on each, and a flip-flop that samples up (late) or dn (early) |
-| pll_ctrl | 1328 kit cells (280 of them well taps, 168 flip-flops), 10710 um2 of cell area after the stock OpenROAD flow (flow bench), on a 151.8 um square die | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
+| pll_ctrl | 1438 kit cells (319 of them well taps, 178 flip-flops), 11637 um2 of cell area after the stock OpenROAD flow (flow bench), on a 158.4 um square die | sequencer, band search, fb counter with synchronisers, lock detection, APB registers |
 
 Every schematic MOSFET carries junction areas and every net of a schematic an estimated wire capacitance. prescaler45, compensator and divide2 are drawn, and every bench simulates their netlists as Magic extracts them from the layouts (capacitance only), so their schematics carry no wire estimates. The kit cells are simulated from netlists extracted from the kit's layouts by `kit/extract.sh`.
 
@@ -135,8 +135,8 @@ Every row of the limits is below, with its limit, its figure at each corner and 
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | logic bench, Icarus |
 | bringup, failed cases of 41 | 0 | 0 | | | C driver, RTL and model | firmware bench, tt, ss and ff parameter sets |
 | flow_violations, DRC and antenna | 0 | 0 | | | routed logic | flow bench |
-| flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.487 | | | routed logic | flow bench |
-| flow_hold, worst of slow and fast (ns) | at least 0 | 0.198 | | | routed logic | flow bench |
+| flow_setup, worst of slow and fast, 5% derate (ns) | at least 0 | 0.340 | | | routed logic | flow bench |
+| flow_hold, worst of slow and fast (ns) | at least 0 | 0.192 | | | routed logic | flow bench |
 | prescaler_area, compensator_area, divide2_area (um2) | not binding | 102.9, 2697.6, 138.5 | | | layout, bounding box | signoff's LVS |
 | drawn_prescaler_speed (MHz), `signoff/prescaler.toml` | at least 1050 | 2300 | 1900 | 2400 | extracted | prescaler bench |
 | drawn_prescaler_current (uA), `signoff/prescaler.toml` | at most 300 at tt | 59.9 | | | extracted | prescaler bench |
@@ -257,10 +257,10 @@ The firmware bench compiles the driver with gcc, links it into a Verilator harne
 
 | Figure (flow bench) | slow | fast | Limit |
 |---|---|---|---|
-| Setup slack (ns) | 0.487 | 2.054 | at least 0 |
-| Hold slack (ns) | 0.625 | 0.198 | at least 0 |
+| Setup slack (ns) | 0.340 | 2.030 | at least 0 |
+| Hold slack (ns) | 0.593 | 0.192 | at least 0 |
 | DRC and antenna violations after routing | 0 | | 0 |
-| Cells, area | 1328 cells (280 well taps, 168 flip-flops), 10710 um2 on a 151.8 um square die | | not binding |
+| Cells, area | 1438 cells (319 well taps, 178 flip-flops), 11637 um2 on a 158.4 um square die | | not binding |
 
 The worst setup path is the combinational APB read from pwdata to pslverr at the slow corner, which the 40% budgets on each side leave a fifth of the cycle. Tighter bus budgets would break this path first.
 

@@ -156,7 +156,7 @@ Each entry is something that did not work, with its cause and the fix. Figures a
 
 **A recount of 32 at an edge kept a band that reached only outside the window.** On the ss set at N = 13, with bands 2 and 3 counting 28.5 and 34.4 at mid-window and band 2 reaching 31.8 counts at the window's top, one of 16 start phases read 29 and 35, a tie. Band 2 then read 32 at the top hold level, was kept, and the loop locked at 1.283 V, above the window's 1.26 V (logic bench, case tie_phase11, on a scratch copy with the old rule). A count of 32 at an edge is also what a band that reaches the target just past the edge reads, and the end bands' recounts accepted it in the same way. Fix: every recount at an edge must pass the target by a whole count, at least 33 at the top and at most 31 at the bottom. The tied band 2 is now dropped in every phase, and an end band that reads exactly 32 at its edge fails the search.
 
-**Band 0 within a count of the target at the window's bottom.** At ss, 1.71 V, -40 C with low passives, band 0 runs at 591.0 MHz at the window's bottom (model fitted there, loaded as in the loop), 31.5 counts of the 32 that N = 12 asks. The search keeps band 0 counting 34 or 35 at mid-window and counts it again at the bottom, where a single window reads 31 or 32 according to fb's phase, and 32 failed the search. On the old RTL three of four start phases at N = 12 ended failed (logic bench on that crossing's set). The recount's one-count margin needs band 0 at most 581.25 MHz there for every phase, where ring_low asks only 600. Fix: a recount at an edge that reads exactly 32 goes on with back-to-back windows, whose sum carries a single count of phase error, and passes once the sum clears 32 times the windows by a count, failing if it is still on the target after four windows. That crossing now passes in the first or second window at every phase, and a band on the target fails after four.
+**Band 0 within a count of the target at the window's bottom.** At ss, 1.71 V, -40 C with low passives, band 0 runs at 591.0 MHz at the window's bottom (model fitted there, loaded as in the loop), 31.5 counts of the 32 that N = 12 asks. The search keeps band 0 counting 34 or 35 at mid-window and counts it again at the bottom, where a single window reads 31 or 32 according to fb's phase, and 32 failed the search. On the old RTL three of four start phases at N = 12 ended failed (logic bench on that crossing's set). The recount's one-count margin needs band 0 at most 581.25 MHz there for every phase, where ring_low asks only 600. Fix: a recount at an edge that reads exactly 32 goes on with back-to-back windows, whose sum carries a single count of phase error, and passes once the sum clears 32 times the windows by a count, failing if it is still on the target after four windows. At that crossing N = 12 now passes in the first or second window at each of the logic bench's four start phases, and a band held exactly on the target fails after four windows (logic bench, case band0_edge_exact32).
 
 **Lock windows with gaps.** The counter ran one window at a time. After 32 cycles it waited for fb's run flag to come back through the synchronisers, handed over its count and was started again by the lock detector, so COUNT changed every 39 to 42 reference cycles and about 8 cycles in 40 were watched for neither count nor flags. Fix: the windows run back to back. Each boundary toggles a mark that the fb side synchronises, and the fb side captures its count and restarts on the same fb edge, so every window is 32 cycles long and the flags are tallied over the same contiguous windows. In lock COUNT now changes every 32 cycles, and a single flag at each of the 32 places in a window is tallied once (logic bench, case windows).
 
