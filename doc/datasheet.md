@@ -16,7 +16,7 @@ The prescaler samples mc at the third clock rise after out rises, so the swallow
 
 divide2 is a TSPC toggle whose output stage launches both edges from the ring edge through the same number of devices, and clock_buffer is three tapered inverters into 300 fF.
 
-The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each settling 8 reference cycles after the band changes and then counting fb over 32, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top. An end band that still counts the wrong way (band 0 above 32, band 7 below) is counted again with vctrl at the window's edge. Every such recount must pass the target by a whole count, at least 33 at the top and at most 31 at the bottom, because a band that reads 32 at an edge may reach the target only just outside the window. The tied lower band is kept only if it does, and an end band that does not fails the search, which STATUS reports. For example, at ss and N = 13 with counts of 29 and 35 at mid-window, the lower band reading 32 at the top is dropped and the upper band kept. An end band less than a count from the target reads 32 or the count on its own side according to fb's phase, so an end band's recount that reads exactly 32 goes on counting. The windows run back to back, and their sum carries a single count of phase error, so the band passes once the sum clears 32 times the number of windows by a count, and fails if the sum is still on the target after four windows. At ss, 1.71 V, -40 C with low passives, band 0 runs at 591.0 MHz at the window's bottom, 31.5 counts at N = 12 (model fitted there), and reads 31 or 32 in its first window, 63 or 64 over two and 94 or 95 over three, so it passes within three windows whatever the phase. The logic bench's four start phases at N = 12 there pass in the first or second window, where one window alone failed three of them. Cold starts of the model's testbench on the crossings' sets lock within 9.22 us at every N (N = 12 at that crossing, in band 0, outside CI). The search then switches to the kept band and waits 16 settling cycles with hold still high, so the band filters settle through their bypass before hold falls and the bypass opens. The same holds for every relock. Without that wait the last band step (103 MHz at ss and mid-window, from band 5 to 4 as at N = 17, hand-over bench) would settle through the filter's 20 us after the loop had closed, while the lock window already read locked. The kept band waits twice as long as a trial because what is left on the filters when hold falls drifts out over the next 20 us, and the loop must follow it (row handover_drift below). The search then releases hold and watches lock.
+The control logic, `pll_ctrl` in `rtl/`, runs on the reference at 50 MHz and is reached over APB. After enable it holds pd low for the bias wait, then searches the band with vctrl held on vhold: three binary steps from band 4, each settling 8 reference cycles after the band changes and then counting fb over 32, then the bracketing neighbour, keeping the band whose count is nearer 32. On a tie the lower band is counted again with vctrl at the window's top. An end band that still counts the wrong way (band 0 above 32, band 7 below) is counted again with vctrl at the window's edge. Every such recount must pass the target by a whole count, at least 33 at the top and at most 31 at the bottom, because a band that reads 32 at an edge may reach the target only just outside the window. The tied lower band is kept only if it does, and an end band that does not fails the search, which STATUS reports. For example, at ss and N = 13 with counts of 29 and 35 at mid-window, the lower band reading 32 at the top is dropped and the upper band kept. An end band less than a count from the target reads 32 or the count on its own side according to fb's phase, so an end band's recount that reads exactly 32 goes on counting. The windows run back to back, and their sum carries a single count of phase error, so the band passes once the sum clears 32 times the number of windows by a count, and fails if the sum is still on the target after four windows. At ss, 1.71 V, -40 C with low passives, band 0 runs at 591.0 MHz at the window's bottom, 31.5 counts at N = 12 (model fitted there), and reads 31 or 32 in its first window, 63 or 64 over two and 94 or 95 over three, so it passes within three windows whatever the phase. At the logic bench's four start phases N = 12 passes there in the first or second window. Cold starts of the model's testbench on the crossings' sets lock within 9.22 us at every N (N = 12 at that crossing, in band 0, outside CI). The search then switches to the kept band and waits 16 settling cycles with hold still high, so the band filters settle through their bypass before hold falls and the bypass opens. The same holds for every relock. Without that wait the last band step (103 MHz at ss and mid-window, from band 5 to 4 as at N = 17, hand-over bench) would settle through the filter's 20 us after the loop had closed, while the lock window already read locked. The kept band waits twice as long as a trial because what is left on the filters when hold falls drifts out over the next 20 us, and the loop must follow it (row handover_drift below). The search then releases hold and watches lock.
 
 During hold, vhold_gen sets vctrl to the level that the logic selects: the window's bottom (0.45 V), its middle (vdd/2) or its top (vdd - 0.45 V). An amplifier senses vctrl itself, on the far side of the pump's hold switch, so the switch's drop does not show in the level, and holds its sense node at vdd/2 from a resistor string. For the middle level vctrl simply follows. For the top level a resistor equal to the 100 kOhm feedback resistor is switched from the sense node to vss, which alone would put vctrl at vdd, and an edge current of 4.5 uA is steered into the node, which takes vctrl 0.45 V down from there. The bottom level is the same from vdd, with the edge current drawn out of the node. The edges therefore sit 0.45 V from their rails at any supply, where levels at a quarter and three quarters of vdd moved 22.5 mV with a 5% supply change.
 
