@@ -16,9 +16,9 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 SETS = ["tt", "ss", "ff"]
 # sets fitted at the crossings of the ranges (make model-params-crossings)
 CROSSINGS = ["ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc", "ss_cold_low_rc"]
-# fb's start phase against the reference, in sixteenths of its period; the corners'
-# plain lock cases stand for phase 0
-CROSSING_PHASES = (0, 4, 8, 12)
+# fb's start phase against the reference, in sixteenths of its period; at the corners
+# the plain lock cases stand for phase 0
+PHASES = (0, 4, 8, 12)
 # a hung simulation is a crash; every case ends in under 60 us of simulated time
 RUN_LIMIT_S = 900
 
@@ -97,11 +97,11 @@ def cases(corner):
     """Runs at one parameter set, each a name and its plusargs."""
     if corner in CROSSINGS:
         return [(f"lock_n{n}_phase{phase}", ["+case=lock", f"+n={n}", f"+phase={phase}"])
-                for n in range(12, 20) for phase in CROSSING_PHASES]
+                for n in range(12, 20) for phase in PHASES]
     runs = [(f"lock_n{n}", ["+case=lock", f"+n={n}"]) for n in range(12, 20)]
     runs.append(("handover_n17", ["+case=handover", "+n=17"]))
     runs += [(f"lock_n{n}_phase{phase}", ["+case=lock", f"+n={n}", f"+phase={phase}"])
-             for n in range(12, 20) for phase in CROSSING_PHASES[1:]]
+             for n in range(12, 20) for phase in PHASES[1:]]
     if corner == "ss":
         runs += [(f"tie_phase{phase}", ["+case=tie_phase", f"+phase={phase}"]) for phase in range(16)]
         runs.append(("tie_exact32", ["+case=tie_exact"]))

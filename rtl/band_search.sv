@@ -47,6 +47,11 @@ module band_search #(
   logic [7:0] edge_goal;
   logic       edge_open;
 
+  // edge_windows and the 8-bit sum hold four windows of up to 63
+  if (EDGE_WINDOWS < 1 || EDGE_WINDOWS > 4) begin : edge_windows_range
+    $error("band_search: EDGE_WINDOWS must lie from 1 to 4");
+  end
+
   assign edge_total = edge_sum + 8'(count);
   assign edge_goal  = 8'(TARGET) * (8'(edge_windows) + 8'd1);
   assign edge_open  = edge_total == edge_goal && 32'(edge_windows) + 1 < EDGE_WINDOWS;
