@@ -1,8 +1,9 @@
 Start-up from discharged nodes: supply ramped, then pd released
 
 * supply ramp
-* We ramp the supply in 1 us, the fast end of the usual 1 to 10 us, since a
-* slower ramp leaves the nodes nearer their final values at the release.
+* 1 us, the fast end of the usual 1 to 10 us
+* A slower ramp is not easier: after 10 us with pd high the held vctrl
+* overshoots the middle level at the release and settles later.
 .param ramp=1u
 .param release={ramp + 100n}
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})

@@ -61,8 +61,8 @@ module apb_regs (
       start_calibration <= 1'b0;
       manual            <= 1'b0;
       irq_enable        <= 1'b0;
-      // 1 us, half as long again as the slowest start-up on the schematic: the
-      // held vctrl charging the filter from 0 V, about 0.66 us at ss
+      // 1 us; the held vctrl settles 0.66 us after pd at ss with a 1 us
+      // supply ramp, later after a slower ramp
       bias_wait         <= 8'd50;
       divide            <= 5'd19;
       manual_band       <= 3'd4;

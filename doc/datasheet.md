@@ -8,7 +8,7 @@ The bands stand in equal ratios. Each band starts 1.157 times above the one belo
 
 A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run, and more at ss than at ff (30% against 20% from -40 to 125 C in band 0). The base segment's unit is therefore a quarter an offset current (a gate-source voltage over res_high_po, -6% from -40 to 125 C at ss) and three quarters a copy of bias_gen's constant-gm current (+58%), and the upper segments' unit is all constant-gm current. Each off segment's drain is pulled to vss, so that its lvt switches do not leak into the band current when hot (14.9 uA at ff and 125 C before). Every resistor that sets a current, a gain or the filter's zero is res_high_po, whose tc1 and tc2 ngspice keeps (R rises 9.3% from -40 to 125 C; resistor bench, row resistor_tc); ngspice drops the coefficient of the behavioural xhigh_po body, which we keep only where no current rests on it and its false operating points cannot strand a node (vhold_gen's ratio string and bandgap, the drawn compensator's Miller resistor); the band filters moved to res_high_po when xhigh_po's body held 0.83 V with no current across one of them (`doc/failures.md`). A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ss (138.4 and 53.4 mV to spare, ring_temperature bench, schematic, CI run), but at ff N = 12 lands 86.1 mV outside it, and at ss with low passives N = 19 25.7 mV (crossings run; Open items). ff read 35.3 mV outside before the power-down pull on vbp stopped leaking: its 9 nA at 125 C held vbp up and slowed the hot ring, which hid part of the drift. The stages' drift differs too much between ss and ff for any one mix of the two currents to hold both (doc/attempts/ring_temperature-6.md).
 
-In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.48 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run).
+In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.48 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run). The 2 uA of row power_down_current holds at those three corners only. Fast devices at 125 C leak far more: the same deck draws 17.0 uA at ff, 1.89 V and 125 C and 12.7 uA at ff, 1.71 V and 125 C (power_down bench alone there, schematic, outside CI), so a standby budget for a hot part should allow 17 uA.
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
@@ -24,7 +24,7 @@ The edge current comes from a current-mode bandgap inside vhold_gen. Each of its
 
 The levels stay within 7 mV of their targets at every corner and crossing, and settle within 6.12 reference cycles at the corners and 6.0 at the crossings (vhold bench, schematic; `crossings/results.md`). Under mismatch they spread more than the ratio levels did: over 20 mismatch samples at tt (operating points of the vhold bench's deck, schematic) the bottom, middle and top levels have a sigma of 18.5, 6.8 and 16.7 mV, against 11.7, 7.7 and 14.2 mV before. Each edge now carries twice the amplifier's offset and the string's error, and the full mismatch of two equal resistors, where the ratio levels carried one and a half times the first two and half of the last.
 
-After pd falls the bias, the ring's current, vddp, the pump's bias and the held vctrl settle within 0.66 us of pd's release from discharged nodes at every corner (startup bench). The slowest is vctrl, which vhold_gen drives onto the filter's 40 pF through its 13 kOhm. The bias wait resets to 50 reference cycles, 1 us.
+After a 1 us supply ramp from discharged nodes, the bias, the ring's current, vddp, the pump's bias and the held vctrl settle within 0.66 us of pd's release at every corner (startup bench). The slowest is vctrl, which vhold_gen drives onto the filter's 40 pF through its 13 kOhm. After a slower ramp, with pd held high through it as the logic holds it through reset, the held vctrl overshoots the middle level and settles later: at ss 1.10 us after pd's release following a 10 us ramp (startup bench's deck with only the ramp changed, 3 us record, outside CI), 0.10 us past the bias wait's reset value of 50 reference cycles, 1 us. bias_wait should therefore not be set below its reset value.
 
 Lock is judged on phase as well as on count. lock_window, a transistor block of kit cells, samples up a fixed delay after each reference edge and dn the same delay after each fb edge; a pulse still high then sets late or early. The delay puts the threshold near 1 ns of phase error (826 to 1179 ps over the corners). The lock detector's windows run back to back, so every reference cycle belongs to exactly one window, both for the fb count and for the flags, and COUNT takes a new value every 32 reference cycles. Each boundary toggles a mark that the fb side picks up through a two-flop synchroniser. The fb side captures its count on the edge that sees the mark change and restarts on the same edge, so every window is 32 reference cycles long, shifted by the synchroniser's latency, and its count reaches the reference side a few cycles into the next window. A window is good when it counts exactly 32 fb edges and neither flag shows in any of its cycles, and four good windows in a row declare lock. Once locked, a window off by two counts, or with a flag in four of its cycles, drops lock, raises irq if enabled and starts the search again. The windows stop on the cycle that drops lock, and the counter is armed again only by the search, after its 8 settling cycles in band 4. A loop held 0.5% off slips a full reference period every 200 cycles, so its phase passes the 1 ns threshold within about 10 cycles of any window, and it never reads locked.
 
@@ -63,7 +63,7 @@ The logic's ports, `rtl/pll_ctrl.sv`:
 | | | 1 start | 0 | write 1 to search again; reads 0 |
 | | | 2 manual | 0 | skip the search and use BAND's manual band |
 | | | 3 irq_enable | 0 | |
-| | | 15:8 bias_wait | 50 | reference cycles from pd low to the search, 1 us; the start-up from discharged nodes takes at most 0.66 us (startup bench) |
+| | | 15:8 bias_wait | 50 | reference cycles from pd low to the search, 1 us; the start-up from discharged nodes takes at most 0.66 us after a 1 us supply ramp (startup bench), and after a slower ramp the held vctrl settles later, beyond 1 us at ss, so do not set it below 50 |
 | 0x04 | DIVIDE | 4:0 N | 19 | 12 to 19; any other value is refused with PSLVERR and N is kept |
 | 0x08 | BAND | 2:0 manual band | 4 | |
 | | | 10:8 calibrated band | 4 | read only; the search starts from band 4 |
@@ -159,7 +159,7 @@ Our own rows, in `signoff/pll.toml`:
 | swallow_ss_cold, N from 12 to 19 counted wrong at ss and -40 C | 0 | | 0 | | extracted prescaler, schematic counters | divider bench |
 | ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ff | 138.4 | 53.4 | -86.1 | schematic | ring_temperature bench; -35.3 at ff with the vbp pull's leak |
 | ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1240.7 | | schematic | ring bench |
-| power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss |
+| power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss; holds at tt, ss and ff, missed with fast devices at 125 C (power-down paragraph) |
 | vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.83, 0.28, 4.98 | 0.51, -0.09, 4.22 | schematic | vhold bench |
 | vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.55 | 6.16 | 3.32 | schematic | vhold bench |
 | handover_drift, ring's drift from 20 ns to 20 us after hold falls, band 5 then band 4 as at N = 17 (MHz) | 1 either way | | -0.73 | | schematic | hand-over bench; -2.10 with 8 settling cycles, -34.0 with the old single cycle |
