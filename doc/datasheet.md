@@ -8,7 +8,7 @@ The bands stand in equal ratios. Each band starts 1.157 times above the one belo
 
 A band must hold over temperature, since the band is chosen once at whatever temperature the part calibrates and then kept. The stages lose frequency for a given current when hot, more the harder they run, and more at ss than at ff (30% against 20% from -40 to 125 C in band 0). The base segment's unit is therefore a quarter an offset current (a gate-source voltage over res_high_po, -6% from -40 to 125 C at ss) and three quarters a copy of bias_gen's constant-gm current (+58%), and the upper segments' unit is all constant-gm current. Each off segment's drain is pulled to vss, so that its lvt switches do not leak into the band current when hot (14.9 uA at ff and 125 C before). Every resistor that sets a current, a gain or the filter's zero is res_high_po, whose tc1 and tc2 ngspice keeps (R rises 9.3% from -40 to 125 C; resistor bench, row resistor_tc); ngspice drops the coefficient of the behavioural xhigh_po body, which we keep only where no current rests on it and its false operating points cannot strand a node (vhold_gen's ratio string and bandgap, the drawn compensator's Miller resistor); the band filters moved to res_high_po when xhigh_po's body held 0.83 V with no current across one of them (`doc/failures.md`). A band that the logic picks at one end of the range for N = 12 or 19 still reaches its target inside the window at the other at tt and ss (138.4 and 53.4 mV to spare, ring_temperature bench, schematic, CI run), but at ff N = 12 lands 86.1 mV outside it, and at ss with low passives N = 19 25.7 mV (crossings run; Open items). ff read 35.3 mV outside before the power-down pull on vbp stopped leaking: its 9 nA at 125 C held vbp up and slowed the hot ring, which hid part of the drift. The stages' drift differs too much between ss and ff for any one mix of the two currents to hold both (doc/attempts/ring_temperature-6.md).
 
-In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.48 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run). The 2 uA of row power_down_current holds at those three corners only. Fast devices at 125 C leak far more: the same deck draws 17.0 uA at ff, 1.89 V and 125 C and 12.7 uA at ff, 1.71 V and 125 C (power_down bench alone there, schematic, outside CI), so a standby budget for a hot part should allow 17 uA.
+In power-down ring_vco turns its reference, both DACs and the starving biases off and pulls its stage nodes to the rails, whatever the filter holds on vctrl. The ring then stops with its output high, and divide2 pulls its master's latch_q low, which leaves every divide2 node static. The lock window's ref and fb pass identical and2_1 gates that pd closes. The PFD is left ungated and clocks on the running reference: gating its inputs the same way removed its 1.2 uA but doubled the lock offset's spread under mismatch (pump bench, 22.1 to 46.1 ps of sigma at tt). vhold_gen pulls vhold, and through the pump's hold switches vctrl, to vss in pd, so that no node of the filter and hold path floats and a restart begins from the discharged vctrl that the startup bench runs. With pd high and vctrl held at the window's top the whole IP draws 1.22 uA at tt, 1.48 uA at ss and 1.26 uA at ff, 1.20 uA of it the PFD at tt (power_down bench, CI run). The 2 uA of row power_down_current holds at those three corners only. Fast devices at 125 C leak far more: the same deck draws 17.0 uA at ff, 1.89 V and 125 C and 12.7 uA at ff, 1.71 V and 125 C (power_down bench alone there, schematic with the drawn blocks extracted, outside CI), so a standby budget for a hot part should allow 17 uA.
 
 The feedback divider is pulse-swallow. The 4/5 prescaler divides by 5 for S of its output cycles and by 4 for the other P - S, under the swallow counter's mc, and the program counter's terminal count reloads both counters and is fb. The prescaler is an E-TSPC circuit on its own rail, vddp. The compensator sets vddp from a diode NMOS and a diode lvt PMOS in series, fed by bias_gen's constant-gm current, and holds it with a PMOS pass device in a local loop. Because that current's overdrive grows as mobility falls, vddp comes out highest at ss and 125 C and lowest at ff and -40 C, so the prescaler gets just enough current at each corner.
 
@@ -159,7 +159,7 @@ Our own rows, in `signoff/pll.toml`:
 | swallow_ss_cold, N from 12 to 19 counted wrong at ss and -40 C | 0 | | 0 | | extracted prescaler, schematic counters | divider bench |
 | ring_temperature_margin, band picked at one end of -40 to 125 C and used at the other (mV) | at least 0, unmet at ff | 138.4 | 53.4 | -86.1 | schematic | ring_temperature bench; -35.3 at ff with the vbp pull's leak |
 | ring_high_margin, band 7's top at ss (MHz) | at least 1092.5 | | 1240.7 | | schematic | ring bench |
-| power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | schematic, divide2 and compensator extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss; holds at tt, ss and ff, missed with fast devices at 125 C (power-down paragraph) |
+| power_down_current, whole IP with pd high and vctrl held at vdd - 0.45 V, worse of bands 4 and 7 (uA) | at most 2 | 1.22 | 1.48 | 1.26 | schematic, drawn blocks extracted | power_down bench; ring_vco alone 3.4 nA at tt and 0.11 uA at ss; holds at tt, ss and ff, missed with fast devices at 125 C (power-down paragraph) |
 | vhold_bottom, middle, top, level error (mV) | 25, 5, 25 either way | 1.52, 0.24, 2.15 | -2.83, 0.28, 4.98 | 0.51, -0.09, 4.22 | schematic | vhold bench |
 | vhold_settling, to 5 mV (reference cycles) | at most 8 | 4.55 | 6.16 | 3.32 | schematic | vhold bench |
 | handover_drift, ring's drift from 20 ns to 20 us after hold falls, band 5 then band 4 as at N = 17 (MHz) | 1 either way | | -0.73 | | schematic | hand-over bench; -2.10 with 8 settling cycles, -34.0 with the old single cycle |
